@@ -1,0 +1,68 @@
+# extract.tcl -- Magic extraction of a finished layout (run in its build dir).
+#
+#   cd $BUILD/layout/base && TG_CELL=test_diffpair TG_MODE=<mode> [TG_PEX_PORTS="TAIL"] \
+#   magic -dnull -noconsole -rcfile $BUILD/tech/ihp-sg13g2.magicrc <repo>/layout/extract.tcl
+#
+# TG_MODE
+#   lvs  hierarchical netlist, no parasitics          -> <cell>_lvs.spice (netgen)
+#   c    hierarchical, all coupling/ground C kept     -> <cell>_c.spice
+#   rc   flattened copy <cell>_flat, R (extresist) + C -> <cell>_rc.spice
+#   lef  abstract view                                  -> <cell>.lef
+#
+# TG_PEX_PORTS (rc mode): labelled internal nets turned into ports on the flat
+# copy before extraction.  Needed for every net that touches an npn13G2
+# emitter: Magic 8.3.629 anchors such a net on the emitter contact (gec) and
+# extresist then fails with "Error in extracting node" (the net silently gets
+# no resistor network).  A port label on metal anchors the net there.
+# Magic reports extraction problems only as messages: the make rule greps the
+# log for them (see layout.mk) and fails.
+
+set cell $env(TG_CELL)
+set mode $env(TG_MODE)
+set pexports {}
+if {[info exists env(TG_PEX_PORTS)]} {set pexports $env(TG_PEX_PORTS)}
+
+load $cell
+select top cell
+switch $mode {
+    lvs {
+        extract all
+        ext2spice lvs
+        ext2spice -o ${cell}_lvs.spice
+    }
+    c {
+        extract all
+        ext2spice lvs
+        ext2spice cthresh 0
+        ext2spice -o ${cell}_c.spice
+    }
+    rc {
+        # promote labels to ports on the (never saved) loaded cell, then flatten
+        foreach p $pexports {
+            select top cell
+            findlabel $p
+            port make
+        }
+        select top cell
+        flatten ${cell}_flat
+        load ${cell}_flat
+        select top cell
+        extract all
+        ext2sim labels on
+        ext2sim
+        extresist tolerance 10
+        extresist all
+        ext2spice lvs
+        ext2spice cthresh 0
+        ext2spice extresist on
+        ext2spice -o ${cell}_rc.spice
+    }
+    lef {
+        select top cell
+        property FIXED_BBOX [box values]
+        lef write ${cell}.lef -hide
+    }
+    default {puts stderr "extract.tcl: unknown TG_MODE $mode"}
+}
+puts "EXTRACT_DONE $cell $mode"
+quit -noprompt
