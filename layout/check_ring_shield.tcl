@@ -1,0 +1,297 @@
+# check_ring_shield.tcl -- layout check: closed substrate guard ring, and
+# grounded shields beside every control line.  FAILS (exit status 1) if the
+# ring is missing, broken or does not enclose every device, or if a control
+# line lacks a grounded shield on either side over its whole length.
+#
+# Run by Magic (it dumps the geometry itself, then analyses it in plain Tcl):
+#   cd $BUILD/layout/<variant> && \
+#   TG_CELL=test_diffpair TG_RING_NET=VSS TG_CONTROL_NETS="EN" \
+#   magic -dnull -noconsole -rcfile $BUILD/tech/ihp-sg13g2.magicrc <repo>/layout/check_ring_shield.tcl
+# The analysis part also runs under tclsh on an existing dump:
+#   tclsh layout/check_ring_shield.tcl <dumpdir> <ring_net> <control nets...>
+#
+# What is checked (all on a flattened copy, by connectivity, not by names of
+# shapes or cells, so a drawn-but-floating ring or shield does not pass):
+#   RING   the p+ tap contact area (psubdiffcont/ptapdiffcont, i.e. contacted
+#          diffusion under metal1) that is electrically part of the ring net
+#          must form closed loop(s) such that no device (HBT, MOSFET channel,
+#          resistor body, MIM) can be reached from outside the layout without
+#          crossing it.  No ring material at all -> FAIL.
+#   SHIELD every straight run of a control net on a routing layer (Metal2 and
+#          up, length >= TG_SHIELD_MINLEN, default 2 um) must have metal of the
+#          ring net (ground) on the SAME layer on BOTH sides, within
+#          TG_SHIELD_MAXGAP (default 1 um) of the run's edge, along the whole
+#          run.  A control net without any such run -> FAIL (the check could
+#          not see the line).
+# Parameters (environment): TG_CELL, TG_RING_NET (VSS), TG_CONTROL_NETS (EN),
+# TG_SHIELD_MINLEN (2.0), TG_SHIELD_MAXGAP (1.0), TG_CHECK_DIR (ringcheck).
+
+namespace eval rc {
+    # types that are ring material (p+ tap contacts, metal1 on top implied)
+    variable ring_types {psubdiffcont ptapdiffcont hvpsubdiffcont hvptapdiffcont}
+    # device types that must lie inside the ring
+    variable dev_types {pbase gemitterc nemitterc hvnemitterc nmos pmos hvnmos hvpmos
+        ppolyres npolyres xpolyres mimcap mimcapcontact varactor pvaractor}
+    # routing layers and the types that carry them (vias belong to both metals)
+    variable layer_types {
+        m2 {metal2 via1 via2}
+        m3 {metal3 via2 via3}
+        m4 {metal4 via3 via4}
+        m5 {metal5 via4 via5}
+        m6 {metal6 via5 via6 mimcapcontact}
+    }
+}
+
+# ---- .mag reader: returns dict type -> list of rects (um)
+proc rc::readmag {file} {
+    set fh [open $file r]; set lines [split [read $fh] \n]; close $fh
+    set unit 0.01
+    set cur ""
+    set out [dict create]
+    foreach l $lines {
+        if {[regexp {^magscale (\d+) (\d+)} $l -> a b]} {set unit [expr {0.01 * $a / $b}]}
+        if {[regexp {^<< (\S+) >>} $l -> t]} {set cur $t; continue}
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $l -> x1 y1 x2 y2]} {
+            if {$cur in {checkpaint labels properties}} continue
+            dict lappend out $cur [list [expr {$x1*$unit}] [expr {$y1*$unit}] \
+                                        [expr {$x2*$unit}] [expr {$y2*$unit}]]
+        }
+    }
+    return $out
+}
+
+proc rc::rects_of {mag types} {
+    set r {}
+    foreach t $types {if {[dict exists $mag $t]} {lappend r {*}[dict get $mag $t]}}
+    return $r
+}
+
+# index of the interval of sorted coordinate list `c` containing value v
+proc rc::cell_index {c v} {
+    set lo 0; set hi [expr {[llength $c] - 2}]
+    while {$lo < $hi} {
+        set mid [expr {($lo + $hi + 1) / 2}]
+        if {[lindex $c $mid] <= $v} {set lo $mid} else {set hi [expr {$mid - 1}]}
+    }
+    return $lo
+}
+
+# ---- RING: returns list {ok message}
+proc rc::check_ring {flat ringnet} {
+    variable ring_types
+    variable dev_types
+    set ring [rc::rects_of $ringnet $ring_types]
+    set devs [rc::rects_of $flat $dev_types]
+    if {![llength $devs]} {return {0 "no devices found in the layout (nothing to guard?)"}}
+    if {![llength $ring]} {return {0 "guard ring missing: no p+ tap contact on the ring net"}}
+    # compressed grid over ring edges plus a margin around everything
+    set xs {}; set ys {}
+    set bx1 1e9; set by1 1e9; set bx2 -1e9; set by2 -1e9
+    foreach r [concat $ring $devs] {
+        lassign $r x1 y1 x2 y2
+        set bx1 [expr {min($bx1,$x1)}]; set by1 [expr {min($by1,$y1)}]
+        set bx2 [expr {max($bx2,$x2)}]; set by2 [expr {max($by2,$y2)}]
+    }
+    foreach r $ring {lassign $r x1 y1 x2 y2; lappend xs $x1 $x2; lappend ys $y1 $y2}
+    lappend xs [expr {$bx1-1}] [expr {$bx2+1}]
+    lappend ys [expr {$by1-1}] [expr {$by2+1}]
+    set xs [lsort -real -unique $xs]; set ys [lsort -real -unique $ys]
+    set nx [expr {[llength $xs]-1}]; set ny [expr {[llength $ys]-1}]
+    # blocked cells: centre inside a ring rectangle
+    array set blk {}
+    foreach r $ring {
+        lassign $r x1 y1 x2 y2
+        set i1 [rc::cell_index $xs $x1]; set i2 [expr {[rc::cell_index $xs $x2] - 1}]
+        set j1 [rc::cell_index $ys $y1]; set j2 [expr {[rc::cell_index $ys $y2] - 1}]
+        for {set i $i1} {$i <= $i2} {incr i} {
+            for {set j $j1} {$j <= $j2} {incr j} {set blk($i,$j) 1}
+        }
+    }
+    # flood from the outer frame (4-connected)
+    array set out {}
+    set stack {}
+    for {set i 0} {$i < $nx} {incr i} {lappend stack [list $i 0] [list $i [expr {$ny-1}]]}
+    for {set j 0} {$j < $ny} {incr j} {lappend stack [list 0 $j] [list [expr {$nx-1}] $j]}
+    while {[llength $stack]} {
+        lassign [lindex $stack end] i j
+        set stack [lreplace $stack end end]
+        if {$i < 0 || $j < 0 || $i >= $nx || $j >= $ny} continue
+        if {[info exists out($i,$j)] || [info exists blk($i,$j)]} continue
+        set out($i,$j) 1
+        lappend stack [list [expr {$i+1}] $j] [list [expr {$i-1}] $j] \
+                      [list $i [expr {$j+1}]] [list $i [expr {$j-1}]]
+    }
+    # every device rectangle must touch no outside cell
+    set bad 0; set first ""
+    foreach r $devs {
+        lassign $r x1 y1 x2 y2
+        set i1 [rc::cell_index $xs $x1]; set i2 [rc::cell_index $xs [expr {$x2-1e-6}]]
+        set j1 [rc::cell_index $ys $y1]; set j2 [rc::cell_index $ys [expr {$y2-1e-6}]]
+        set hit 0
+        for {set i $i1} {$i <= $i2 && !$hit} {incr i} {
+            for {set j $j1} {$j <= $j2} {incr j} {if {[info exists out($i,$j)]} {set hit 1; break}}
+        }
+        if {$hit} {incr bad; if {$first eq ""} {set first $r}}
+    }
+    if {$bad} {
+        return [list 0 [format "guard ring open or not enclosing: %d device shape(s) reachable from outside, first at {%.3f %.3f %.3f %.3f}" $bad {*}$first]]
+    }
+    return [list 1 "closed guard ring ([llength $ring] contact shapes) encloses all [llength $devs] device shapes"]
+}
+
+# merge rectangles into straight runs: horizontal (same y span, touching in x)
+# and vertical (same x span, touching in y)
+proc rc::runs {rects} {
+    set out {}
+    foreach dir {h v} {
+        array unset g
+        foreach r $rects {
+            lassign $r x1 y1 x2 y2
+            if {$dir eq "h"} {lappend g([list $y1 $y2]) [list $x1 $x2]} else {lappend g([list $x1 $x2]) [list $y1 $y2]}
+        }
+        foreach key [array names g] {
+            set iv [lsort -real -index 0 $g($key)]
+            set cur [lindex $iv 0]
+            foreach s [lrange $iv 1 end] {
+                if {[lindex $s 0] <= [lindex $cur 1] + 1e-6} {
+                    lset cur 1 [expr {max([lindex $cur 1], [lindex $s 1])}]
+                } else {
+                    lappend out [list $dir $key $cur]; set cur $s
+                }
+            }
+            lappend out [list $dir $key $cur]
+        }
+    }
+    return $out
+}
+
+# covered length of [a,b] by the union of intervals
+proc rc::uncovered {a b ivs} {
+    set ivs [lsort -real -index 0 $ivs]
+    set pos $a; set gap 0.0
+    foreach iv $ivs {
+        lassign $iv s e
+        if {$e <= $pos} continue
+        if {$s > $pos} {set gap [expr {$gap + min($s,$b) - $pos}]}
+        set pos [expr {max($pos,$e)}]
+        if {$pos >= $b} break
+    }
+    if {$pos < $b} {set gap [expr {$gap + $b - $pos}]}
+    return $gap
+}
+
+# ---- SHIELD: returns list {ok message}
+proc rc::check_shield {ctrl ground name minlen maxgap} {
+    variable layer_types
+    set nruns 0
+    set msgs {}
+    set ok 1
+    foreach {layer types} $layer_types {
+        set crects [rc::rects_of $ctrl $types]
+        set grects [rc::rects_of $ground $types]
+        foreach run [rc::runs $crects] {
+            lassign $run dir span iv
+            lassign $span w1 w2
+            lassign $iv a b
+            set len [expr {$b - $a}]
+            set wid [expr {$w2 - $w1}]
+            if {$len < $minlen || $len < 3*$wid} continue
+            incr nruns
+            foreach side {lo hi} {
+                set cov {}
+                foreach g $grects {
+                    lassign $g gx1 gy1 gx2 gy2
+                    if {$dir eq "h"} {set p1 $gy1; set p2 $gy2; set q1 $gx1; set q2 $gx2} \
+                    else             {set p1 $gx1; set p2 $gx2; set q1 $gy1; set q2 $gy2}
+                    if {$side eq "hi"} {
+                        set d [expr {$p1 - $w2}]
+                    } else {
+                        set d [expr {$w1 - $p2}]
+                    }
+                    if {$d <= 0 || $d > $maxgap} continue
+                    if {$q2 <= $a || $q1 >= $b} continue
+                    lappend cov [list $q1 $q2]
+                }
+                set gap [rc::uncovered $a $b $cov]
+                if {$gap > 1e-6} {
+                    set ok 0
+                    lappend msgs [format "%s %s %s run %.3f..%.3f (across %.3f..%.3f): %s-side grounded shield missing over %.3f um" \
+                        $name $layer [expr {$dir eq "h" ? "horizontal" : "vertical"}] $a $b $w1 $w2 $side $gap]
+                }
+            }
+        }
+    }
+    if {!$nruns} {return [list 0 "control net $name: no run >= $minlen um on Metal2..TopMetal1 found"]}
+    if {$ok} {return [list 1 "control net $name: $nruns run(s), grounded shields on both sides"]}
+    return [list 0 [join $msgs "; "]]
+}
+
+proc rc::analyse {dir ringnet ctrls minlen maxgap} {
+    set flat [rc::readmag [file join $dir flat.mag]]
+    set fails 0
+    set gnd [dict create]
+    if {[file exists [file join $dir net_$ringnet.mag]]} {
+        set gnd [rc::readmag [file join $dir net_$ringnet.mag]]
+    }
+    lassign [rc::check_ring $flat $gnd] ok msg
+    puts "RINGCHECK ring [expr {$ok ? "PASS" : "FAIL"}]: $msg"
+    if {!$ok} {incr fails}
+    foreach c $ctrls {
+        set f [file join $dir net_$c.mag]
+        if {![file exists $f]} {
+            puts "RINGCHECK shield FAIL: control net $c not found (no label)"
+            incr fails; continue
+        }
+        lassign [rc::check_shield [rc::readmag $f] $gnd $c $minlen $maxgap] ok msg
+        puts "RINGCHECK shield [expr {$ok ? "PASS" : "FAIL"}]: $msg"
+        if {!$ok} {incr fails}
+    }
+    puts "RINGCHECK [expr {$fails ? "FAIL" : "PASS"}] ($fails failure(s))"
+    return $fails
+}
+
+# ---------------------------------------------------------------- main
+proc rc::env {name default} {
+    global env
+    if {[info exists env($name)] && $env($name) ne ""} {return $env($name)}
+    return $default
+}
+
+if {[llength [info commands ::magic::*]] || [llength [info commands magic::tech]]} {
+    # running inside Magic: dump geometry of the flattened cell and its nets
+    set cell   [rc::env TG_CELL test_diffpair]
+    set ringn  [rc::env TG_RING_NET VSS]
+    set ctrls  [rc::env TG_CONTROL_NETS EN]
+    set dir    [file normalize [rc::env TG_CHECK_DIR ringcheck]]
+    set minlen [rc::env TG_SHIELD_MINLEN 2.0]
+    set maxgap [rc::env TG_SHIELD_MAXGAP 1.0]
+    file delete -force $dir
+    file mkdir $dir
+    load $cell
+    select top cell
+    flatten ${cell}_ringcheck
+    load ${cell}_ringcheck
+    select top cell
+    save [file join $dir flat]
+    foreach n [concat $ringn $ctrls] {
+        select top cell
+        select clear
+        if {[catch {findlabel $n} e] || [box values] eq ""} continue
+        # findlabel leaves the box where it was when there is no such label:
+        # keep the net only if the selected net really carries label $n
+        select clear
+        select net
+        set found 0
+        foreach l [lindex [what -list] 1] {if {[lindex $l 0] eq $n} {set found 1}}
+        if {!$found} {puts "ringcheck: label $n not found"; continue}
+        catch {select save [file join $dir net_$n]}
+    }
+    set fails [rc::analyse $dir $ringn $ctrls $minlen $maxgap]
+    exit [expr {$fails ? 1 : 0}]
+} elseif {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
+    if {$argc < 2} {puts stderr "usage: tclsh check_ring_shield.tcl dumpdir ringnet ?ctrl ...?"; exit 2}
+    set dir [lindex $argv 0]
+    set fails [rc::analyse $dir [lindex $argv 1] [lrange $argv 2 end] \
+        [rc::env TG_SHIELD_MINLEN 2.0] [rc::env TG_SHIELD_MAXGAP 1.0]]
+    exit [expr {$fails ? 1 : 0}]
+}
