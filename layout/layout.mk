@@ -1,0 +1,227 @@
+# layout/layout.mk -- layout flow rules for thistle-gain, included by the top
+# Makefile (`include layout/layout.mk`).  All output goes under $(BUILD).
+#
+# Targets (see layout/README.md):
+#   layout-tech      patched Magic tech copy in $(BUILD)/tech
+#   layout-hbt       unit npn13G2 GDS from the SG13_dev PCell
+#   layout-test      test_diffpair layout (Magic), Magic DRC must be 0
+#   drc-test         KLayout DRC (--no_density) = 0 errors on test_diffpair,
+#                    and the planted DRC fault (tightpitch) must be caught
+#   lvs-test         KLayout LVS (deep) + netgen LVS must match; planted LVS
+#                    faults (opened enable gate, mis-sized rppd) must fail
+#   pex-test         Magic C-only and flattened R+C extraction, ngspice on
+#                    schematic / C / R+C netlists, results compared
+#   ringcheck-test   ring/shield check passes on test_diffpair and fails on the
+#                    noring / brokenring / noshield / floatshield variants
+#   lef-test         Magic LEF of test_diffpair
+#   techcheck-test   the three tech fixes: npn13G2/L/V and rppd extraction and
+#                    EXTBlock output (fails on the stock kit tech)
+#   layout-all       all of the above
+#   layout-clean     remove $(BUILD)/tech $(BUILD)/hbt $(BUILD)/layout
+
+BUILD    ?= build
+PDK_ROOT ?= /opt/pdk
+PDK      ?= ihp-sg13g2
+
+LAYOUT_DIR := $(patsubst %/,%,$(dir $(lastword $(MAKEFILE_LIST))))
+LAY_SRC    := $(abspath $(LAYOUT_DIR))
+LAY_BUILD  := $(abspath $(BUILD))
+
+MAGIC      ?= magic
+KLAYOUT    ?= klayout
+NETGEN     ?= netgen
+NGSPICE    ?= ngspice
+TCLSH      ?= tclsh
+KPYTHON    ?= /opt/eda/bin/python
+
+KIT        := $(PDK_ROOT)/$(PDK)/libs.tech
+LAY_ENV    := PDK_ROOT=$(PDK_ROOT) PDK=$(PDK)
+LAY_RC     := $(LAY_BUILD)/tech/ihp-sg13g2.magicrc
+LAY_MAGIC  := $(LAY_ENV) $(MAGIC) -dnull -noconsole -rcfile $(LAY_RC)
+LAY_DRC    := $(LAY_ENV) $(KPYTHON) $(KIT)/klayout/tech/drc/run_drc.py
+LAY_LVS    := $(LAY_ENV) $(KPYTHON) $(KIT)/klayout/tech/lvs/run_lvs.py
+LAY_HBT    := $(LAY_BUILD)/hbt/hbt_n1.gds
+LAY_OUT    := $(LAY_BUILD)/layout
+LAY_CELL   := test_diffpair
+LAY_SCH    := $(LAY_SRC)/test_diffpair_lvs.spice
+LAY_LIBSRC := $(LAY_SRC)/lib.tcl $(LAY_SRC)/test_diffpair.tcl
+
+.PHONY: layout-tech layout-hbt layout-test drc-test lvs-test pex-test \
+        ringcheck-test lef-test techcheck-test layout-all layout-clean
+
+layout-all: layout-test drc-test lvs-test pex-test ringcheck-test lef-test techcheck-test
+
+# The shell here exports PDK=sky130A: the top Makefile must set PDK (and
+# PDK_ROOT) itself.  Every rule below starts from the tech rule, which refuses
+# any other kit.
+# ------------------------------------------------------------------ tech
+$(LAY_RC): $(LAY_SRC)/tech/patch_tech.tcl $(LAY_SRC)/tech/magicrc
+	@test "$(PDK)" = ihp-sg13g2 || { echo "layout.mk: PDK=$(PDK); this flow needs PDK=ihp-sg13g2 (set it in the Makefile)"; false; }
+	rm -rf $(LAY_BUILD)/tech
+	$(TCLSH) $(LAY_SRC)/tech/patch_tech.tcl $(KIT)/magic $(LAY_BUILD)/tech
+layout-tech: $(LAY_RC)
+
+# ------------------------------------------------------------------ HBT
+$(LAY_HBT): $(LAY_SRC)/hbt_pcell.py
+	$(LAY_ENV) KLAYOUT_PATH=$(KIT)/klayout $(KLAYOUT) -zz -r $(LAY_SRC)/hbt_pcell.py \
+	    -rd nx=1 -rd le=0.9u -rd we=0.07u -rd cell=hbt_n1 -rd out=$@
+layout-hbt: $(LAY_HBT)
+
+# ------------------------------------------------------------------ layouts
+# $(LAY_OUT)/<variant>/test_diffpair.gds ; variant "base" is the real cell
+LAY_VARIANTS := base noring brokenring noshield floatshield openen tightpitch
+define LAY_VARIANT_RULE
+$(LAY_OUT)/$(1)/$(LAY_CELL).gds: $(LAY_RC) $(LAY_HBT) $(LAY_LIBSRC)
+	rm -rf $(LAY_OUT)/$(1) && mkdir -p $(LAY_OUT)/$(1)
+	cd $(LAY_OUT)/$(1) && TG_HBT_GDS=$(LAY_HBT) TG_VARIANT=$(if $(filter base,$(1)),,$(1)) \
+	    $(LAY_MAGIC) $(LAY_SRC)/test_diffpair.tcl > magic.log 2>&1 || (cat magic.log; false)
+	@grep -q "^TEST_DIFFPAIR .* magic_drc=0$$$$" $(LAY_OUT)/$(1)/magic.log || \
+	    { grep "MAGIC-DRC\|TEST_DIFFPAIR\|rror" $(LAY_OUT)/$(1)/magic.log; echo "layout $(1): Magic DRC not clean"; false; }
+	@grep "^TEST_DIFFPAIR" $(LAY_OUT)/$(1)/magic.log
+endef
+$(foreach v,$(LAY_VARIANTS),$(eval $(call LAY_VARIANT_RULE,$(v))))
+
+layout-test: $(LAY_OUT)/base/$(LAY_CELL).gds
+
+# ------------------------------------------------------------------ DRC
+# KLayout DRC, every rule except density/fill (a finished tile only).
+# Count the markers in the result databases: 0 required.
+# $(1) variant, $(2) "clean" or "fail"
+define LAY_KDRC
+	rm -rf $(LAY_OUT)/$(1)/drc
+	cd $(LAY_OUT)/$(1) && $(LAY_DRC) --path=$(LAY_CELL).gds --topcell=$(LAY_CELL) \
+	    --no_density --run_dir=drc > drc.log 2>&1 || true
+	@ls $(LAY_OUT)/$(1)/drc/*.lyrdb > /dev/null 2>&1 || { tail -20 $(LAY_OUT)/$(1)/drc.log; echo "DRC $(1): no result database"; false; }
+	@n=$$(cat $(LAY_OUT)/$(1)/drc/*.lyrdb | grep -c "<item>"); \
+	  cats=$$(cat $(LAY_OUT)/$(1)/drc/*.lyrdb | grep -A2 "<item>" | grep "<category>" | sort | uniq -c | tr -s ' ' | tr '\n' ';'); \
+	  echo "KLAYOUT-DRC $(1): $$n marker(s) $$cats"; \
+	  if [ "$(2)" = clean ]; then test $$n -eq 0; else test $$n -gt 0 || { echo "planted DRC fault $(1) NOT caught"; false; }; fi
+endef
+
+drc-test: $(LAY_OUT)/base/$(LAY_CELL).gds $(LAY_OUT)/tightpitch/$(LAY_CELL).gds
+	$(call LAY_KDRC,base,clean)
+	$(call LAY_KDRC,tightpitch,fail)
+	@echo "drc-test: PASS (test_diffpair clean, planted fault caught)"
+
+# ------------------------------------------------------------------ LVS
+# KLayout LVS (deep): pass = the deck's "Netlists match" line.  $(3): schematic
+define LAY_KLVS
+	rm -rf $(LAY_OUT)/$(1)/lvs_$(2)
+	cd $(LAY_OUT)/$(1) && $(LAY_LVS) --layout=$(LAY_CELL).gds --netlist=$(3) \
+	    --topcell=$(LAY_CELL) --run_mode=deep --run_dir=lvs_$(2) > lvs_$(2).log 2>&1 || true
+endef
+LAY_KLVS_OK = grep -q "Congratulations! Netlists match" $(LAY_OUT)/$(1)/lvs_$(2).log
+
+$(LAY_OUT)/base/$(LAY_CELL)_lvs.spice: $(LAY_OUT)/base/$(LAY_CELL).gds $(LAY_SRC)/extract.tcl
+	cd $(LAY_OUT)/base && TG_CELL=$(LAY_CELL) TG_MODE=lvs $(LAY_MAGIC) $(LAY_SRC)/extract.tcl > ext_lvs.log 2>&1
+	@grep -q "EXTRACT_DONE" $(LAY_OUT)/base/ext_lvs.log
+
+$(LAY_OUT)/sch/$(LAY_CELL).spice: $(LAY_SCH) $(LAY_SRC)/cdl2spice.tcl
+	mkdir -p $(dir $@)
+	$(TCLSH) $(LAY_SRC)/cdl2spice.tcl $< $@
+$(LAY_OUT)/sch/$(LAY_CELL)_sim.spice: $(LAY_SCH) $(LAY_SRC)/cdl2spice.tcl
+	mkdir -p $(dir $@)
+	$(TCLSH) $(LAY_SRC)/cdl2spice.tcl -sim $< $@
+
+# planted schematic fault: RN drawn 5 um, schematic says 4 um
+$(LAY_OUT)/sch/$(LAY_CELL)_missized.spice: $(LAY_SCH)
+	mkdir -p $(dir $@)
+	sed 's/^\(RN .*\) l=5e-6/\1 l=4e-6/' $< > $@
+	@! cmp -s $< $@ || { echo "mis-sizing edit did not apply"; false; }
+$(LAY_OUT)/sch/$(LAY_CELL)_missized_x.spice: $(LAY_OUT)/sch/$(LAY_CELL)_missized.spice $(LAY_SRC)/cdl2spice.tcl
+	$(TCLSH) $(LAY_SRC)/cdl2spice.tcl $< $@
+
+define LAY_NETGEN
+	cd $(LAY_OUT)/base && $(LAY_ENV) $(NETGEN) -batch lvs "$(LAY_CELL)_lvs.spice $(LAY_CELL)" \
+	    "$(2) $(LAY_CELL)" $(KIT)/netgen/ihp-sg13g2_setup.tcl netgen_$(1).out > netgen_$(1).log 2>&1 || true
+endef
+# netgen: topology match AND no property errors
+LAY_NETGEN_OK = grep -q "Circuits match uniquely" $(LAY_OUT)/base/netgen_$(1).out && \
+                ! grep -q "Property errors were found" $(LAY_OUT)/base/netgen_$(1).out
+
+lvs-test: $(LAY_OUT)/base/$(LAY_CELL).gds $(LAY_OUT)/openen/$(LAY_CELL).gds \
+          $(LAY_OUT)/base/$(LAY_CELL)_lvs.spice $(LAY_OUT)/sch/$(LAY_CELL).spice \
+          $(LAY_OUT)/sch/$(LAY_CELL)_missized.spice $(LAY_OUT)/sch/$(LAY_CELL)_missized_x.spice
+	$(call LAY_KLVS,base,ok,$(LAY_SCH))
+	@$(call LAY_KLVS_OK,base,ok) && echo "KLAYOUT-LVS base: match" || { tail -30 $(LAY_OUT)/base/lvs_ok.log; echo "KLAYOUT-LVS base: MISMATCH"; false; }
+	$(call LAY_KLVS,openen,ok,$(LAY_SCH))
+	@! $(call LAY_KLVS_OK,openen,ok) && echo "KLAYOUT-LVS openen (EN gate opened): mismatch, fault caught" || { echo "planted fault openen NOT caught"; false; }
+	$(call LAY_KLVS,base,missized,$(LAY_OUT)/sch/$(LAY_CELL)_missized.spice)
+	@! $(call LAY_KLVS_OK,base,missized) && echo "KLAYOUT-LVS missized rppd: mismatch, fault caught" || { echo "planted fault missized NOT caught"; false; }
+	$(call LAY_NETGEN,ok,$(LAY_OUT)/sch/$(LAY_CELL).spice)
+	@( $(call LAY_NETGEN_OK,ok) ) && echo "NETGEN-LVS base: match" || { tail -30 $(LAY_OUT)/base/netgen_ok.out; echo "NETGEN-LVS base: MISMATCH"; false; }
+	$(call LAY_NETGEN,missized,$(LAY_OUT)/sch/$(LAY_CELL)_missized_x.spice)
+	@! ( $(call LAY_NETGEN_OK,missized) ) && echo "NETGEN-LVS missized rppd: mismatch, fault caught" || { echo "planted fault missized NOT caught by netgen"; false; }
+	@echo "lvs-test: PASS"
+
+# ------------------------------------------------------------------ PEX + sim
+$(LAY_OUT)/base/$(LAY_CELL)_c.spice: $(LAY_OUT)/base/$(LAY_CELL).gds $(LAY_SRC)/extract.tcl
+	cd $(LAY_OUT)/base && TG_CELL=$(LAY_CELL) TG_MODE=c $(LAY_MAGIC) $(LAY_SRC)/extract.tcl > ext_c.log 2>&1
+	$(TCLSH) $(LAY_SRC)/check_extlog.tcl $(LAY_OUT)/base/ext_c.log $(LAY_OUT)/base/$(LAY_CELL).ext
+
+$(LAY_OUT)/base/$(LAY_CELL)_rc.spice: $(LAY_OUT)/base/$(LAY_CELL).gds $(LAY_SRC)/extract.tcl
+	cd $(LAY_OUT)/base && TG_CELL=$(LAY_CELL) TG_MODE=rc TG_PEX_PORTS="TAIL" \
+	    $(LAY_MAGIC) $(LAY_SRC)/extract.tcl > ext_rc.log 2>&1
+	$(TCLSH) $(LAY_SRC)/check_extlog.tcl $(LAY_OUT)/base/ext_rc.log $(LAY_OUT)/base/$(LAY_CELL)_flat.ext
+
+# $(1) tag, $(2) netlist, $(3) subckt
+define LAY_SIM
+	cd $(LAY_OUT)/sim && $(TCLSH) $(LAY_SRC)/sim_bench.tcl $(2) $(3) $(1).cir $(1) && \
+	    $(LAY_ENV) $(NGSPICE) -b $(1).cir > $(1).log 2>&1
+	@grep "^SIMRESULT $(1) " $(LAY_OUT)/sim/$(1).log || { tail -20 $(LAY_OUT)/sim/$(1).log; false; }
+endef
+
+pex-test: $(LAY_OUT)/base/$(LAY_CELL)_c.spice $(LAY_OUT)/base/$(LAY_CELL)_rc.spice $(LAY_OUT)/sch/$(LAY_CELL)_sim.spice
+	rm -rf $(LAY_OUT)/sim && mkdir -p $(LAY_OUT)/sim
+	cp $(KIT)/ngspice/.spiceinit $(LAY_OUT)/sim/
+	$(call LAY_SIM,sch,$(LAY_OUT)/sch/$(LAY_CELL)_sim.spice,$(LAY_CELL))
+	$(call LAY_SIM,c,$(LAY_OUT)/base/$(LAY_CELL)_c.spice,$(LAY_CELL))
+	$(call LAY_SIM,rc,$(LAY_OUT)/base/$(LAY_CELL)_rc.spice,$(LAY_CELL)_flat)
+	cat $(LAY_OUT)/sim/sch.log $(LAY_OUT)/sim/c.log $(LAY_OUT)/sim/rc.log | grep "^SIMRESULT" | \
+	    $(TCLSH) $(LAY_SRC)/check_sim.tcl
+	@echo "pex-test: PASS"
+
+# ------------------------------------------------------------------ ring/shield
+# $(1) variant, $(2) pass|fail
+define LAY_RING
+	cd $(LAY_OUT)/$(1) && TG_CELL=$(LAY_CELL) TG_RING_NET=VSS TG_CONTROL_NETS=EN \
+	    $(LAY_MAGIC) $(LAY_SRC)/check_ring_shield.tcl > ringcheck.log 2>&1; \
+	  st=$$?; grep "^RINGCHECK" $(LAY_OUT)/$(1)/ringcheck.log | sed 's/^/[$(1)] /'; \
+	  if [ "$(2)" = pass ]; then test $$st -eq 0; \
+	  else test $$st -eq 1 || { echo "planted fault $(1) NOT caught by the ring/shield check"; false; }; fi
+endef
+
+ringcheck-test: $(foreach v,base noring brokenring noshield floatshield,$(LAY_OUT)/$(v)/$(LAY_CELL).gds)
+	$(call LAY_RING,base,pass)
+	$(call LAY_RING,noring,fail)
+	$(call LAY_RING,brokenring,fail)
+	$(call LAY_RING,noshield,fail)
+	$(call LAY_RING,floatshield,fail)
+	@echo "ringcheck-test: PASS (clean cell passes, 4 planted faults caught)"
+
+# ------------------------------------------------------------------ LEF
+$(LAY_OUT)/base/$(LAY_CELL).lef: $(LAY_OUT)/base/$(LAY_CELL).gds $(LAY_SRC)/extract.tcl
+	cd $(LAY_OUT)/base && TG_CELL=$(LAY_CELL) TG_MODE=lef $(LAY_MAGIC) $(LAY_SRC)/extract.tcl > ext_lef.log 2>&1
+	@grep -q "EXTRACT_DONE" $(LAY_OUT)/base/ext_lef.log
+lef-test: $(LAY_OUT)/base/$(LAY_CELL).lef
+	@for p in INP INN OUTP OUTN VCC VSS EN VBIAS; do grep -q "PIN $$p$$" $< || { echo "LEF: pin $$p missing"; exit 1; }; done
+	@grep -E "^  (SIZE|ORIGIN)" $<
+	@echo "lef-test: PASS (8 pins)"
+
+# ------------------------------------------------------------------ tech fixes
+techcheck-test: $(LAY_RC)
+	rm -rf $(LAY_OUT)/techcheck && mkdir -p $(LAY_OUT)/techcheck
+	for d in npn13G2:hbt_n1:0.9u:0.07u npn13G2L:hbt_l:1u:0.07u npn13G2V:hbt_v:1u:0.12u; do \
+	  set -- $$(echo $$d | tr : ' '); dev=$$1; cell=$$2; le=$$3; we=$$4; \
+	  $(LAY_ENV) KLAYOUT_PATH=$(KIT)/klayout $(KLAYOUT) -zz -r $(LAY_SRC)/hbt_pcell.py \
+	    -rd dev=$$dev -rd le=$$le -rd we=$$we -rd cell=$$cell -rd out=$(LAY_OUT)/techcheck/$$cell.gds || exit 1; \
+	done
+	cd $(LAY_OUT)/techcheck && $(LAY_MAGIC) $(LAY_SRC)/tech/check_tech.tcl > patched.log 2>&1; \
+	  st=$$?; grep "^TECHCHECK" patched.log; test $$st -eq 0
+	cd $(LAY_OUT)/techcheck && THISTLE_STOCK_TECH=1 $(LAY_MAGIC) $(LAY_SRC)/tech/check_tech.tcl > stock.log 2>&1; \
+	  st=$$?; grep "^TECHCHECK" stock.log | sed 's/^/[stock kit tech] /'; \
+	  test $$st -eq 1 || { echo "techcheck passes on the STOCK tech: the check cannot fail"; false; }
+	@echo "techcheck-test: PASS (patched tech correct, stock tech defects detected)"
+
+layout-clean:
+	rm -rf $(LAY_BUILD)/tech $(LAY_BUILD)/hbt $(LAY_OUT)
