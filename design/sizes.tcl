@@ -1,0 +1,129 @@
+# sizes.tcl -- the one source of truth for the vga_core circuit values.
+#
+# Read by: the hand analysis (analysis/hand.tcl), the xschem schematics (through `tcleval($::sz(NAME))`
+# in instance attributes; xschem/xschemrc sources this file), the benches and the layout scripts.
+# Units are SI. Resistors are given as target values and widths; their rppd lengths are computed here
+# with the kit's own rppd formula (the one in the xschem rppd symbol) and rounded to the 5 nm grid,
+# and the analysis uses the value of the rounded geometry.
+namespace eval ::sz {}
+array unset ::sz
+array set ::sz {}
+
+proc ::sz::set_ {args} { foreach {k v} $args { set ::sz($k) $v } }
+
+# ---------------------------------------------------------------- supply and bias currents
+::sz::set_ \
+    vdd        3.3      \
+    i_ref      50e-6    \
+    i_tas      1.0e-3   \
+    i_tis      1.0e-3   \
+    i_ef       0.2e-3   \
+    i_inj      0.4e-3   \
+    i_ea       40e-6    \
+    i_0r       50e-6    \
+    i_t        50e-6    \
+    i_ps       50e-6
+
+# ---------------------------------------------------------------- HBT unit counts (npn13G2, Nx=1 units)
+# Separate unit instances average the kit's per-instance area mismatch (10 % sigma): see docs/milestone-1.md.
+::sz::set_ \
+    n_tas  2  \
+    n_q1   8  \
+    n_q2   4  \
+    n_q3   4  \
+    n_tis  2  \
+    n_ef   1  \
+    hbt_le 0.9e-6 \
+    hbt_we 0.07e-6
+
+# ---------------------------------------------------------------- resistors: value, width, kit device
+# rppd everywhere but the control pair's degeneration (re): rhigh there, whose negative temperature coefficient
+# against the rppd R_a makes the control step dV = R_a*I_c nearly proportional to absolute temperature, so that
+# the dB-per-volt slope (dV/VT) holds within about +-7 % from -40 to 125 C (docs/milestone-1.md).
+# name  value(ohm) width(m) device
+foreach {name val w dev} {
+    rterm   50      4e-6    rppd
+    r1      200     2e-6    rppd
+    r2      1000    1e-6    rppd
+    rf      350     1e-6    rppd
+    rd      1240    1e-6    rppd
+    rr      6200    0.5e-6  rppd
+    ra      7600    0.5e-6  rppd
+    re      14000   0.5e-6  rhigh
+    rs      5000    0.5e-6  rppd
+    rref    40000   0.5e-6  rppd
+    ri      2000    0.5e-6  rppd
+    rsd     100000  0.5e-6  rppd
+    rlp     50000   0.5e-6  rppd
+    rvt     53120   0.5e-6  rppd
+    rvb     50000   0.5e-6  rppd
+    rk      2300    0.5e-6  rppd
+} {
+    set ::sz(${name}_target) $val
+    set ::sz(${name}_w) $w
+    set ::sz(${name}_dev) $dev
+}
+
+# ---------------------------------------------------------------- capacitors (cap_cmim, square)
+# name  value(F)
+foreach {name val} {
+    cint  3.3e-12
+    clp   1e-12
+    cos   1e-12
+} {
+    set ::sz(${name}_target) $val
+}
+
+# ---------------------------------------------------------------- kit formulas
+# rppd and rhigh, from the kit's xschem symbols (b = 0, m = 1):
+#   rppd  R = 70e-6/w  + 260  * l/(w + 6e-9)
+#   rhigh R = 1.6e-4/w + 1360 * l/(w - 0.04e-6)
+proc ::sz::res_r {dev w l} {
+    switch -- $dev {
+        rppd  { expr {70.0e-6 / $w + 260.0 * $l / ($w + 6.0e-9)} }
+        rhigh { expr {1.6e-4 / $w + 1360.0 * $l / ($w - 0.04e-6)} }
+        default { error "unknown resistor device '$dev'" }
+    }
+}
+proc ::sz::res_l {dev r w} {
+    switch -- $dev {
+        rppd  { set l [expr {($r - 70.0e-6 / $w) * ($w + 6.0e-9) / 260.0}] }
+        rhigh { set l [expr {($r - 1.6e-4 / $w) * ($w - 0.04e-6) / 1360.0}] }
+        default { error "unknown resistor device '$dev'" }
+    }
+    set l [expr {round($l / 5e-9) * 5e-9}]
+    if {$l < 0.5e-6} { error "$dev for $r ohm at w=$w gives l=$l < 0.5 um: widen or narrow it" }
+    return [format %.3fe-6 [expr {$l * 1e6}]]
+}
+# cap_cmim: square plate, side from value at the nominal density (1.5 fF/um^2); rounded to 5 nm.
+proc ::sz::cmim_side {c} {
+    set a [expr {$c / 1.5e-3}]        ;# m^2 at 1.5e-3 F/m^2
+    return [format %.3fe-6 [expr {round(sqrt($a) / 5e-9) * 5e-3}]]
+}
+
+foreach k [array names ::sz *_target] {
+    set name [string range $k 0 end-7]
+    if {[info exists ::sz(${name}_w)] && ![string match c* $name]} {
+        set dev $::sz(${name}_dev)
+        set ::sz(${name}_l) [::sz::res_l $dev $::sz($k) $::sz(${name}_w)]
+        set ::sz($name) [::sz::res_r $dev $::sz(${name}_w) $::sz(${name}_l)]
+    } else {
+        set ::sz(${name}_side) [::sz::cmim_side $::sz($k)]
+        set ::sz($name) $::sz($k)
+    }
+}
+
+# ---------------------------------------------------------------- hv MOS units (w, l per unit; m = count)
+::sz::set_ \
+    mn_w   10e-6  mn_l   1e-6 \
+    mp_w   20e-6  mp_l   1e-6 \
+    mpv_m  10 \
+    mni_w  10e-6  mni_l  1e-6
+::sz::set_ \
+    mea_w  20e-6  mea_l  2e-6 \
+    mc_w   20e-6  mc_l   1e-6 \
+    mpx_w  60e-6  mpx_l  1e-6 \
+    mpe_w  10e-6  mpe_l  4e-6
+
+# the control reference is the rppd divider rvt/rvb from VDD (ratiometric to the supply)
+set ::sz(vref_ctrl) [expr {$::sz(vdd) * $::sz(rvb) / ($::sz(rvt) + $::sz(rvb))}]

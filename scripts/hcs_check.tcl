@@ -1,0 +1,67 @@
+#!/usr/bin/env tclsh
+# hcs_check.tcl -- the 2:1:1 HCS cell alone (xschem/hcs.sch, kit npn13G2, ideal sources only here in the bench):
+# small-signal current gain G_I = (alpha1 + alpha2 - alpha3) versus V2 - V1, printed beside the hand analysis
+# (analysis/model.tcl, model::hcs) and the paper's eq. (11) at the same points. Fails if simulation and hand
+# analysis differ by more than TOL_DB wherever the gain is above FLOOR_DB (see the note printed with the table).
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts lib env.tcl]
+source [file join $root scripts lib spec.tcl]
+source [file join $root scripts lib netlist.tcl]
+source [file join $root design sizes.tcl]
+source [file join $root analysis char.tcl]
+source [file join $root analysis model.tcl]
+
+set TOL_DB 0.5
+set FLOOR_DB -60.0
+env::main {
+    env::kit
+    spec::load
+    set net [netlist::spice hcs]
+    set dir [env::build bench hcs_cell]
+    set i0 [expr {$sz(i_tas)/2.0}]
+    # V2 - V1 points (V): from full gain to deep attenuation
+    set pts {}
+    for {set k -4} {$k <= 24} {incr k} { lappend pts [expr {$k * 0.025}] }
+    set d "* HCS cell bench: current gain versus V2-V1\n"
+    append d ".lib cornerHBT.lib hbt_typ\n.lib cornerRES.lib res_typ\n.option rshunt=1e12\n.temp 27\n"
+    append d ".include $net\n"
+    append d "Xh inp inn v1 v2 outp outn 0 hcs\n"
+    append d "* ideal bench sources: the TAS currents (I0 + i, I0 - i), the bases, the TIS inputs\n"
+    append d "Iinp inp 0 dc $i0 ac 1\nIinn inn 0 dc $i0 ac 1 180\n"
+    append d "Vv2 v2 0 dc 2.3\nVv1 v1 0 dc 2.3\n"
+    append d "Voutp outp 0 dc 2.4\nVoutn outn 0 dc 2.4\n"
+    append d ".control\nset noaskquit\n"
+    foreach dv $pts {
+        append d "alter vv1 dc=[expr {2.3 - $dv}]\nop\nac lin 1 10e6 10e6\n"
+        append d "let g = real((i(voutn) - i(voutp))/2)\nlet gq = imag((i(voutn) - i(voutp))/2)\n"
+        append d "echo \"HCS $dv \$&g \$&gq\"\n"
+    }
+    append d ".endc\n.end\n"
+    set fh [open [file join $dir hcs_cell.spice] w]; puts -nonewline $fh $d; close $fh
+    set out [env::ngspice $dir hcs_cell.spice hcs_cell]
+    # hand analysis at the same points (characterised re included through the external gm)
+    set C [char::run {27}]
+    set ::model::C $C
+    set fails 0; set n 0; set worst 0.0
+    puts [format "%8s %12s %12s %12s %9s  %s" "V2-V1/mV" "G_I sim" "G_I hand" "G_I eq(11)" "diff/dB" ""]
+    foreach row [env::rows $out HCS] {
+        lassign $row dv gs gq
+        if {![string is double -strict $gs]} { env::die "bench hcs_cell: no gain at V2-V1 = $dv" }
+        set gh [lindex [model::hcs 27 [expr {-$dv}]] 2]
+        set g11 [model::eq11 27 $dv]
+        set gsm [expr {hypot($gs,$gq)}]
+        set diff [expr {[model::db $gsm] - [model::db $gh]}]
+        set judged [expr {[model::db $gh] > $FLOOR_DB}]
+        set tag ""
+        if {$judged} {
+            incr n
+            set worst [expr {max($worst, abs($diff))}]
+            if {abs($diff) > $TOL_DB} { incr fails; set tag FAIL }
+        } else { set tag "(below floor, not judged)" }
+        puts [format "%8.1f %12.5g %12.5g %12.5g %9.3f  %s" [expr {$dv*1e3}] $gsm $gh $g11 $diff $tag]
+    }
+    puts "HCS check: $n points judged, worst |sim - hand| = [format %.3f $worst] dB, tolerance $TOL_DB dB above $FLOOR_DB dB"
+    if {$n < 10} { env::die "HCS check judged only $n points" }
+    if {$fails} { puts "HCS check: FAIL ($fails points outside tolerance)"; exit 1 }
+    puts "HCS check: PASS"
+}

@@ -1,0 +1,137 @@
+# spec.tcl -- the one reader of spec/vga_core_spec.md.
+# Every checker calls spec::load; a malformed row is an error that names the file, line and row.
+namespace eval spec {
+    variable rows  {}      ;# ordered list of row names
+    variable row           ;# row(name,field)
+    variable cond          ;# cond(name) -> value in SI (or C for temperatures)
+    variable condunit
+    variable file ""
+    variable default [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] spec vga_core_spec.md]
+    # unit -> factor to SI
+    variable units
+    array set units {
+        dB 1  GHz 1e9  MHz 1e6  kHz 1e3  Hz 1  nV/rtHz 1e-9  mV 1e-3  V 1  mA 1e-3  uA 1e-6  A 1
+        us 1e-6  ns 1e-9  s 1  mm2 1e-6  um2 1e-12  ohm 1  kohm 1e3  fF 1e-15  pF 1e-12  C 1  1 1
+    }
+    variable rowcols {name figure brief limit unit condition bench reason}
+    variable condcols {name value unit meaning}
+}
+
+proc spec::fail {msg} {
+    return -code error -errorcode {SPEC MALFORMED} $msg
+}
+
+# Split one markdown table line into trimmed cells.
+proc spec::cells {line} {
+    set l [string trim $line]
+    set l [string range $l 1 end-1]
+    set out {}
+    foreach c [split $l |] { lappend out [string trim $c] }
+    return $out
+}
+
+# "OP VALUE" -> {op value}; error naming the row if malformed.
+proc spec::parse_limit {txt where} {
+    if {![regexp {^(>=|<=|<|>)\s*(\S+)$} $txt -> op val]} {
+        spec::fail "$where: limit '$txt' is not of the form 'OP VALUE' (OP one of >= <= < >)"
+    }
+    if {![string is double -strict $val]} {
+        spec::fail "$where: limit value '$val' is not numeric"
+    }
+    return [list $op $val]
+}
+
+proc spec::load {{path ""}} {
+    variable rows; variable row; variable cond; variable condunit; variable file
+    variable units; variable rowcols; variable condcols
+    if {$path eq ""} {
+        variable default
+        set path $default
+        if {[info exists ::env(SPEC_FILE)] && $::env(SPEC_FILE) ne ""} { set path $::env(SPEC_FILE) }
+    }
+    if {![file readable $path]} { spec::fail "spec file '$path' not found or not readable" }
+    set file $path
+    set rows {}; array unset row; array unset cond; array unset condunit
+    set fh [open $path]; set lines [split [read $fh] \n]; close $fh
+    set mode none; set n 0
+    foreach line $lines {
+        incr n
+        set t [string trim $line]
+        if {![string match |* $t]} { set mode none; continue }
+        set c [spec::cells $t]
+        if {[regexp {^-+$} [lindex $c 0]]} { continue }
+        if {$mode eq "none"} {
+            if {$c eq $rowcols} { set mode rows; continue }
+            if {$c eq $condcols} { set mode cond; continue }
+            spec::fail "$path:$n: table header '[join $c |]' is neither the figures nor the conditions header"
+        }
+        if {$mode eq "rows"} {
+            set name [lindex $c 0]
+            set where "$path:$n (row '$name')"
+            if {[llength $c] != [llength $rowcols]} {
+                spec::fail "$where: has [llength $c] columns, expected [llength $rowcols] ([join $rowcols {, }])"
+            }
+            if {![regexp {^[a-z][a-z0-9_]*$} $name]} { spec::fail "$where: bad row name" }
+            if {$name in $rows} { spec::fail "$where: duplicate row name" }
+            foreach k $rowcols v $c { set rec($k) $v }
+            foreach k {figure unit condition bench} {
+                if {$rec($k) eq ""} { spec::fail "$where: column '$k' is empty" }
+            }
+            if {![info exists units($rec(unit))]} {
+                spec::fail "$where: unknown unit '$rec(unit)' (known: [lsort [array names units]])"
+            }
+            lassign [spec::parse_limit $rec(brief) "$where brief"] bop bval
+            lassign [spec::parse_limit $rec(limit) "$where limit"] lop lval
+            if {($bop ne $lop || $bval != $lval) && $rec(reason) eq ""} {
+                spec::fail "$where: limit differs from the brief's figure but the reason column is empty"
+            }
+            if {$bop eq $lop && $bval == $lval && $rec(reason) ne ""} {
+                spec::fail "$where: reason given but the limit equals the brief's figure"
+            }
+            lappend rows $name
+            foreach k $rowcols { set row($name,$k) $rec($k) }
+            set row($name,op) $lop
+            set row($name,value) $lval
+            set row($name,si) [expr {$lval * $units($rec(unit))}]
+            set row($name,brief_op) $bop
+            set row($name,brief_value) $bval
+        } else {
+            lassign $c name value unit meaning
+            set where "$path:$n (condition '$name')"
+            if {[llength $c] != 4} { spec::fail "$where: has [llength $c] columns, expected 4" }
+            if {![string is double -strict $value]} { spec::fail "$where: value '$value' is not numeric" }
+            if {![info exists units($unit)]} { spec::fail "$where: unknown unit '$unit'" }
+            set cond($name) [expr {$value * $units($unit)}]
+            set condunit($name) $unit
+        }
+    }
+    if {[llength $rows] == 0} { spec::fail "$path: no figures table found" }
+    return $rows
+}
+
+proc spec::get {name field} {
+    variable row
+    if {![info exists row($name,$field)]} { spec::fail "spec row '$name' field '$field' does not exist" }
+    return $row($name,$field)
+}
+
+proc spec::cond {name} {
+    variable cond
+    if {![info exists cond($name)]} { spec::fail "spec condition '$name' does not exist" }
+    return $cond($name)
+}
+
+# Hold a measured value (SI units) against a row. Returns {PASS|FAIL margin_in_row_units}.
+proc spec::judge {name si} {
+    variable row; variable units
+    set f $units($row($name,unit))
+    set v [expr {double($si) / $f}]
+    set lim $row($name,value)
+    switch -- $row($name,op) {
+        >= { set ok [expr {$v >= $lim}]; set m [expr {$v - $lim}] }
+        >  { set ok [expr {$v >  $lim}]; set m [expr {$v - $lim}] }
+        <= { set ok [expr {$v <= $lim}]; set m [expr {$lim - $v}] }
+        <  { set ok [expr {$v <  $lim}]; set m [expr {$lim - $v}] }
+    }
+    return [list [expr {$ok ? "PASS" : "FAIL"}] $m $v]
+}
