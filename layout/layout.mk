@@ -14,6 +14,8 @@
 #   ringcheck-test   ring/shield check passes on test_diffpair and fails on the
 #                    noring / brokenring / noshield / floatshield variants
 #   lef-test         Magic LEF of test_diffpair
+#   lib-test         DRC (Magic + KLayout) of the other lib.tcl devices
+#                    (hv pmos with guard, nmos nf=1/3, rppd, cmim)
 #   techcheck-test   the three tech fixes: npn13G2/L/V and rppd extraction and
 #                    EXTBlock output (fails on the stock kit tech)
 #   layout-all       all of the above
@@ -47,9 +49,9 @@ LAY_SCH    := $(LAY_SRC)/test_diffpair_lvs.spice
 LAY_LIBSRC := $(LAY_SRC)/lib.tcl $(LAY_SRC)/test_diffpair.tcl
 
 .PHONY: layout-tech layout-hbt layout-test drc-test lvs-test pex-test \
-        ringcheck-test lef-test techcheck-test layout-all layout-clean
+        ringcheck-test lef-test lib-test techcheck-test layout-all layout-clean
 
-layout-all: layout-test drc-test lvs-test pex-test ringcheck-test lef-test techcheck-test
+layout-all: layout-test drc-test lvs-test pex-test ringcheck-test lef-test lib-test techcheck-test
 
 # The shell here exports PDK=sky130A: the top Makefile must set PDK (and
 # PDK_ROOT) itself.  Every rule below starts from the tech rule, which refuses
@@ -84,13 +86,14 @@ $(foreach v,$(LAY_VARIANTS),$(eval $(call LAY_VARIANT_RULE,$(v))))
 layout-test: $(LAY_OUT)/base/$(LAY_CELL).gds
 
 # ------------------------------------------------------------------ DRC
-# KLayout DRC, every rule except density/fill (a finished tile only).
-# Count the markers in the result databases: 0 required.
+# KLayout DRC, every rule except density/fill (a finished tile only), with the
+# optional antenna table switched on as well.  Count the markers in the result
+# databases (the log's summary line does not cover every table): 0 required.
 # $(1) variant, $(2) "clean" or "fail"
 define LAY_KDRC
 	rm -rf $(LAY_OUT)/$(1)/drc
 	cd $(LAY_OUT)/$(1) && $(LAY_DRC) --path=$(LAY_CELL).gds --topcell=$(LAY_CELL) \
-	    --no_density --run_dir=drc > drc.log 2>&1 || true
+	    --no_density --antenna --run_dir=drc > drc.log 2>&1 || true
 	@ls $(LAY_OUT)/$(1)/drc/*.lyrdb > /dev/null 2>&1 || { tail -20 $(LAY_OUT)/$(1)/drc.log; echo "DRC $(1): no result database"; false; }
 	@n=$$(cat $(LAY_OUT)/$(1)/drc/*.lyrdb | grep -c "<item>"); \
 	  cats=$$(cat $(LAY_OUT)/$(1)/drc/*.lyrdb | grep -A2 "<item>" | grep "<category>" | sort | uniq -c | tr -s ' ' | tr '\n' ';'); \
@@ -207,6 +210,19 @@ lef-test: $(LAY_OUT)/base/$(LAY_CELL).lef
 	@for p in INP INN OUTP OUTN VCC VSS EN VBIAS; do grep -q "PIN $$p$$" $< || { echo "LEF: pin $$p missing"; exit 1; }; done
 	@grep -E "^  (SIZE|ORIGIN)" $<
 	@echo "lef-test: PASS (8 pins)"
+
+# ------------------------------------------------------------------ lib smoke test
+$(LAY_OUT)/libzoo/libzoo.gds: $(LAY_RC) $(LAY_SRC)/lib.tcl $(LAY_SRC)/test_libzoo.tcl
+	rm -rf $(LAY_OUT)/libzoo && mkdir -p $(LAY_OUT)/libzoo
+	cd $(LAY_OUT)/libzoo && $(LAY_MAGIC) $(LAY_SRC)/test_libzoo.tcl > magic.log 2>&1 || (cat magic.log; false)
+	@grep "^TEST_LIBZOO" $(LAY_OUT)/libzoo/magic.log
+	@grep -q "^TEST_LIBZOO magic_drc=0$$" $(LAY_OUT)/libzoo/magic.log
+lib-test: $(LAY_OUT)/libzoo/libzoo.gds
+	rm -rf $(LAY_OUT)/libzoo/drc
+	cd $(LAY_OUT)/libzoo && $(LAY_DRC) --path=libzoo.gds --topcell=libzoo --no_density --antenna --run_dir=drc > drc.log 2>&1 || true
+	@ls $(LAY_OUT)/libzoo/drc/*.lyrdb > /dev/null
+	@n=$$(cat $(LAY_OUT)/libzoo/drc/*.lyrdb | grep -c "<item>"); echo "KLAYOUT-DRC libzoo: $$n marker(s)"; test $$n -eq 0
+	@echo "lib-test: PASS"
 
 # ------------------------------------------------------------------ tech fixes
 techcheck-test: $(LAY_RC)

@@ -140,10 +140,18 @@ proc tg::gen {device name x y args} {
 }
 
 # position of a terminal label inside instance `inst`: the label point for a
-# point label (findlabel returns a one-grid box), else the label box centre
-proc tg::term {inst label} {
+# point label (findlabel returns a one-grid box), else the label box centre.
+# findlabel only prints a message when the label does not exist, so the box
+# is first parked on a sentinel: a missing label is an error (or "" with
+# `optional` 1), never a silently wrong position.
+proc tg::term {inst label {optional 0}} {
+    box values -9999 -9999 -9998 -9998
     findlabel $inst/$label
     lassign [box values] x1 y1 x2 y2
+    if {$x1 == -9999 && $y1 == -9999} {
+        if {$optional} {return ""}
+        error "tg::term: no label $label in instance $inst"
+    }
     if {($x2 - $x1) <= 0.0051 && ($y2 - $y1) <= 0.0051} {return [list $x1 $y1]}
     return [list [expr {($x1+$x2)/2.0}] [expr {($y1+$y2)/2.0}]]
 }
@@ -152,7 +160,9 @@ proc tg::term {inst label} {
 # sg13_hv_nmos / sg13_hv_pmos with nf fingers, centred on cx,cy.
 # Returns dict: D (M2 bar above), S (M2 bar below), G (M1 strip above the
 # fingers, between the drain bar level and the diffusion), cols (x of the
-# S/D columns), bbox.
+# S/D columns), and B (body label point) when the generator drew a guard ring.
+# Extra generator parameters go in args (e.g. `guard 1`: the pmos needs an
+# n-tap within the latch-up distance, rule LU.a).
 proc tg::mos {type name cx cy w l nf args} {
     if {$type ni {sg13_hv_nmos sg13_hv_pmos}} {error "tg::mos: type $type"}
     set gp [list w $w l $l nf $nf viagate 0 conn_gates 1]
@@ -201,7 +211,12 @@ proc tg::mos {type name cx cy w l nf args} {
     # gate: M1 strip over the top gate contacts, across all fingers
     set g [list [lindex $cols 0] [expr {$cy+$hw+0.14}] [lindex $cols end] [expr {$cy+$hw+0.30}]]
     tg::rect m1 {*}$g
-    return [dict create D $dbar S $sbar G $g cols $cols cx $cx cy $cy w $w l $l nf $nf]
+    # body tie of the generator's own guard ring (args `guard 1`), if any: the
+    # caller must route it (to VSS for nmos, to the supply for pmos)
+    set res [dict create D $dbar S $sbar G $g cols $cols cx $cx cy $cy w $w l $l nf $nf]
+    set b [tg::term $name B 1]
+    if {$b ne ""} {dict set res B $b}
+    return $res
 }
 
 proc tg::nmos {name cx cy w l nf args} { return [tg::mos sg13_hv_nmos $name $cx $cy $w $l $nf {*}$args] }
