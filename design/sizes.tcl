@@ -48,14 +48,14 @@ foreach {name val w dev} {
     rf      350     1e-6    rppd
     rd      1240    1e-6    rppd
     rr      6200    0.5e-6  rppd
-    ra      7600    0.5e-6  rppd
-    re      14000   0.5e-6  rhigh
+    ra      7800    0.5e-6  rppd
+    re      10000   0.5e-6  rhigh
     rs      5000    0.5e-6  rppd
-    rref    40000   0.5e-6  rppd
+    rref    47000   0.5e-6  rppd
     ri      2000    0.5e-6  rppd
-    rsd     100000  0.5e-6  rppd
+    rsd     60000   0.5e-6  rppd
     rlp     50000   0.5e-6  rppd
-    rvt     53120   0.5e-6  rppd
+    rvt     47060   0.5e-6  rppd
     rvb     50000   0.5e-6  rppd
     rk      2300    0.5e-6  rppd
 } {
@@ -67,7 +67,7 @@ foreach {name val w dev} {
 # ---------------------------------------------------------------- capacitors (cap_cmim, square)
 # name  value(F)
 foreach {name val} {
-    cint  3.3e-12
+    cint  5e-12
     clp   1e-12
     cos   1e-12
 } {
@@ -127,3 +127,28 @@ foreach k [array names ::sz *_target] {
 
 # the control reference is the rppd divider rvt/rvb from VDD (ratiometric to the supply)
 set ::sz(vref_ctrl) [expr {$::sz(vdd) * $::sz(rvb) / ($::sz(rvt) + $::sz(rvb))}]
+
+# ---------------------------------------------------------------- mirror ratios (units of i_ref = 50 uA)
+# NMOS mirror unit mn (w x l), PMOS unit mp. m = number of parallel units.
+::sz::set_ \
+    m_tas   20 \
+    m_tis   20 \
+    m_ef    4  \
+    m_ps    2  \
+    m_t     1  \
+    m_inj   8  \
+    m_v2    14 \
+    m_b     2  \
+    m_y     1
+# error-amplifier tail (i_ea) and one-shot charging current, as fractions of a unit by width/length
+::sz::set_ \
+    mtea_w  8e-6   mtea_l 1e-6 \
+    mos_w   2e-6   mos_l  2.5e-6 \
+    mx_w    10e-6  mx_l   1e-6
+# logic and switches (hv MOS)
+::sz::set_ \
+    lgn_w 1e-6  lgn_l 0.45e-6 \
+    lgp_w 2e-6  lgp_l 0.45e-6 \
+    swr_w 10e-6 swr_l 0.5e-6 \
+    sws_w 1e-6  sws_l 0.5e-6 \
+    swf_w 4e-6  swf_l 0.5e-6

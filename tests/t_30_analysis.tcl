@@ -79,7 +79,7 @@ test schematics_match_generators {
     exec tclsh [file join $::root xschem gen all.tcl] $tmp
     set bad {}
     foreach f [glob -directory $tmp *.sch *.sym] {
-        set g [file join $::root xschem [file tail $f]]
+        set g [file join $::root [expr {[string match tb_* [file tail $f]] ? "bench" : "xschem"}] [file tail $f]]
         if {![file exists $g]} { lappend bad "[file tail $f] (not committed)"; continue }
         set a [open $f]; set b [open $g]
         if {[read $a] ne [read $b]} { lappend bad [file tail $f] }

@@ -54,6 +54,7 @@ proc xsch::fmt {v} {
 proc xsch::dev {sym attrs conn} {
     variable lines; variable x; variable y; variable col
     set px [expr {$col * 200}]; set py [expr {$y}]
+    set attrs [string map [list \{ \\\{ \} \\\}] $attrs]
     lappend lines "C {$sym} [fmt $px] [fmt $py] 0 0 {$attrs}"
     set sp [xsch::sym_pins $sym]
     dict for {pin net} $conn {
@@ -81,6 +82,7 @@ proc xsch::text {t} {
 
 proc xsch::code {name value} {
     variable lines
+    set value [string map [list \{ \\\{ \} \\\}] $value]
     lappend lines "C {code_shown.sym} -700 0 0 0 {name=$name only_toplevel=false value=\"$value\"}"
 }
 

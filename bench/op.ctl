@@ -1,0 +1,25 @@
+* op.ctl -- operating points: EN high at VCTRL min and max, EN low. Prints the supply current and every node
+* (the runner computes each npn13G2's VCE and VBC from the nodes of the netlist).
+.control
+set noaskquit
+op
+let idd = -i(vdd)
+echo "RES idd_on_max $&idd"
+echo "BEGIN_NODES on_max"
+print all
+echo "END_NODES"
+alter vctrl dc = $&vctrl_min
+op
+let idd = -i(vdd)
+echo "RES idd_on_min $&idd"
+echo "BEGIN_NODES on_min"
+print all
+echo "END_NODES"
+alter ven dc = 0
+op
+let idd = -i(vdd)
+echo "RES idd_off $&idd"
+echo "BEGIN_NODES off"
+print all
+echo "END_NODES"
+.endc

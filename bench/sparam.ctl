@@ -1,0 +1,15 @@
+* sparam.ctl -- input reflection S11 (100 ohm differential port) from 1 MHz to 1 GHz at min and max gain.
+.control
+set noaskquit
+alter vctrl dc = $&vctrl_max
+sp dec 10 1e6 1e9
+let s11 = db(S_1_1)
+let m = maximum(s11)
+meas sp smax max s11
+echo "RES s11_maxgain $&smax"
+alter vctrl dc = $&vctrl_min
+sp dec 10 1e6 1e9
+let s11 = db(S_1_1)
+meas sp smax max s11
+echo "RES s11_mingain $&smax"
+.endc

@@ -1,0 +1,50 @@
+# lin: curvature-linearized gain control. VCTRL -> hv NMOS V-to-I (MC1/MC2, rhigh degeneration RE) -> dV across
+# RA -> exponential current Ix = I0r exp(-dV/VT) of QE against the diode QR -> replica diodes: D1 carries Ix, D23
+# (with RR) carries the complement I0r - Ix (the curvature correction), which sets V1 - V2 so that the HCS splits its
+# DC current exactly as Ix/I0r. The P stack (RS and two diodes) sets the common level P, which also biases the inputs.
+xsch::begin
+foreach {p d} {vctrl in nb in pb in enb in v1 out v2 out P out ps1 out VDD inout VSS inout} { xsch::pin $p $d }
+global sz
+set mn [list [xsch::sz mn_w] [xsch::sz mn_l]]
+set mp [list [xsch::sz mp_w] [xsch::sz mp_l]]
+# control reference: rppd divider, switched off by EN
+xsch::dev sg13g2_pr/rppd.sym [xsch::res RVT rvt] {P VDD M vref}
+xsch::dev sg13g2_pr/rppd.sym [xsch::res RVB rvb] {P vref M vrb}
+xsch::dev sg13g2_pr/sg13_hv_nmos.sym [xsch::mos MSV nmos [xsch::sz sws_w] [xsch::sz sws_l]] {D vrb G en S VSS B VSS}
+xsch::dev sg13g2_pr/sg13_hv_nmos.sym [xsch::mos MEN nmos [xsch::sz lgn_w] [xsch::sz lgn_l]] {D en G enb S VSS B VSS}
+xsch::dev sg13g2_pr/sg13_hv_pmos.sym [xsch::mos MEP pmos [xsch::sz lgp_w] [xsch::sz lgp_l]] {D en G enb S VDD B VDD}
+# V-to-I
+xsch::dev sg13g2_pr/sg13_hv_nmos.sym [xsch::mos MC1 nmos [xsch::sz mc_w] [xsch::sz mc_l]] {D ne G vref S mc1s B VSS}
+xsch::dev sg13g2_pr/sg13_hv_nmos.sym [xsch::mos MC2 nmos [xsch::sz mc_w] [xsch::sz mc_l]] {D B G vctrl S mc2s B VSS}
+xsch::dev sg13g2_pr/rhigh.sym [xsch::res RE1 re] {P mc1s M ct}
+xsch::dev sg13g2_pr/rhigh.sym [xsch::res RE2 re] {P mc2s M ct}
+xsch::dev sg13g2_pr/sg13_hv_nmos.sym [xsch::mos MCT nmos {*}$mn [xsch::sz m_t]] {D ct G nb S VSS B VSS}
+xsch::dev sg13g2_pr/rppd.sym [xsch::res RA ra] {P B M ne}
+# exponential generator
+xsch::dev sg13g2_pr/sg13_hv_pmos.sym [xsch::mos MPB pmos {*}$mp [xsch::sz m_b]] {D B G pb S VDD B VDD}
+xsch::dev sg13g2_pr/npn13G2.sym [xsch::npn QR] {C B B B E K S VSS}
+xsch::dev sg13g2_pr/npn13G2.sym [xsch::npn QE] {C xd B ne E K S VSS}
+xsch::dev sg13g2_pr/rppd.sym [xsch::res RK rk] {P K M k1}
+xsch::dev sg13g2_pr/npn13G2.sym [xsch::npn QK1] {C k1 B k1 E k2 S VSS}
+xsch::dev sg13g2_pr/npn13G2.sym [xsch::npn QK2] {C k2 B k2 E VSS S VSS}
+# Ix mirrors: to D1, and to the NMOS that subtracts Ix from the V2 node
+# (with EN low the header MHX opens and MXO pulls xd low, so that QE does not sit at 2.5 V VCE while disabled)
+xsch::dev sg13g2_pr/sg13_hv_pmos.sym [xsch::mos MHX pmos [xsch::sz swr_w] [xsch::sz swr_l]] {D vddx G enb S VDD B VDD}
+xsch::dev sg13g2_pr/sg13_hv_nmos.sym [xsch::mos MXO nmos [xsch::sz sws_w] [xsch::sz sws_l]] {D xd G enb S VSS B VSS}
+xsch::dev sg13g2_pr/sg13_hv_pmos.sym [xsch::mos MPXD pmos [xsch::sz mpx_w] [xsch::sz mpx_l]] {D xd G xd S vddx B VDD}
+xsch::dev sg13g2_pr/sg13_hv_pmos.sym [xsch::mos MPX1 pmos [xsch::sz mpx_w] [xsch::sz mpx_l]] {D v1 G xd S vddx B VDD}
+xsch::dev sg13g2_pr/sg13_hv_pmos.sym [xsch::mos MPX3 pmos [xsch::sz mpx_w] [xsch::sz mpx_l]] {D nx G xd S vddx B VDD}
+xsch::dev sg13g2_pr/sg13_hv_nmos.sym [xsch::mos MNXD nmos [xsch::sz mx_w] [xsch::sz mx_l]] {D nx G nx S VSS B VSS}
+xsch::dev sg13g2_pr/sg13_hv_nmos.sym [xsch::mos MNX2 nmos [xsch::sz mx_w] [xsch::sz mx_l]] {D v2 G nx S VSS B VSS}
+xsch::dev sg13g2_pr/sg13_hv_pmos.sym [xsch::mos MPY pmos {*}$mp [xsch::sz m_y]] {D v2 G pb S VDD B VDD}
+# replica diodes
+xsch::dev sg13g2_pr/npn13G2.sym [xsch::npn QD1] {C v1 B v1 E P S VSS}
+xsch::dev sg13g2_pr/npn13G2.sym [xsch::npn QD23] {C v2 B v2 E d23 S VSS}
+xsch::dev sg13g2_pr/rppd.sym [xsch::res RR rr] {P d23 M P}
+# P stack
+xsch::dev sg13g2_pr/rppd.sym [xsch::res RS rs] {P VDD M ps0}
+xsch::dev sg13g2_pr/npn13G2.sym [xsch::npn QPS1] {C ps0 B ps0 E ps1 S VSS}
+xsch::dev sg13g2_pr/npn13G2.sym [xsch::npn QPS2] {C ps1 B ps1 E P S VSS}
+xsch::dev sg13g2_pr/sg13_hv_nmos.sym [xsch::mos MPS nmos {*}$mn [xsch::sz m_ps]] {D P G nb S VSS B VSS}
+xsch::write [file join $::xdir lin.sch] "Gain control: V-to-I, exponential generator, curvature-corrected replica, P stack (sizes: design/sizes.tcl)"
+xsch::write_sym [file join $::xdir lin.sym]

@@ -18,58 +18,58 @@ Cherry-Hooper TIS (eqs. (1)-(4), (7)):
 
 Gain versus control (eqs. (5), (6), (8)-(11) with Q2/Q3 degeneration Rd = 1239 ohm; exponential control law):
     VCTRL   dV21/mV    Ix/uA       G_I  G_I(eq11)      Av/dB    BW/GHz  fVN/GHz
-    1.200    585.82    0.001   0.00036    0.00000     -38.89      2.04     3.98
-    1.250    575.10    0.002   0.00054    0.00000     -35.36      2.04     3.98
-    1.300    564.37    0.003   0.00081    0.00000     -31.82      2.04     3.98
-    1.350    553.64    0.005   0.00121    0.00000     -28.29      2.04     3.98
-    1.400    542.91    0.007   0.00182    0.00000     -24.76      2.04     3.99
-    1.450    532.16    0.011   0.00274    0.00000     -21.23      2.04     3.99
-    1.500    521.41    0.016   0.00411    0.00000     -17.71      2.04     3.99
-    1.550    510.63    0.024   0.00616    0.00000     -14.19      2.04     4.00
-    1.600    499.83    0.037   0.00922    0.00000     -10.68      2.04     4.01
-    1.650    488.98    0.055   0.01380    0.00000      -7.18      2.04     4.03
-    1.700    478.08    0.083   0.02059    0.00000      -3.70      2.04     4.06
-    1.750    467.08    0.124   0.03062    0.00000      -0.26      2.04     4.10
-    1.800    455.94    0.187   0.04532    0.00000       3.15      2.04     4.17
-    1.850    444.59    0.281   0.06659    0.00000       6.49      2.04     4.26
-    1.900    432.92    0.422   0.09685    0.00000       9.75      2.09     4.40
-    1.950    420.77    0.634   0.13884    0.00000      12.87      2.09     4.61
-    2.000    407.91    0.953   0.19513    0.00000      15.83      2.14     4.94
-    2.050    393.96    1.431   0.26725    0.00000      18.56      2.19     5.42
-    2.100    378.39    2.150   0.35441    0.00000      21.01      2.19     6.14
-    2.150    360.37    3.231   0.45263    0.00000      23.14      2.24     7.23
-    2.200    338.65    4.854   0.55496    0.00000      24.91      2.29     8.86
-    2.250    311.34    7.294   0.65326    0.00001      26.33      2.34    11.32
-    2.300    275.54   10.959   0.74069    0.00002      27.42      2.34    15.01
-    2.350    226.67   16.465   0.81353    0.00016      28.23      2.40    20.54
-    2.400    157.19   24.739   0.87178    0.00229      28.83      2.40    28.82
+    1.200    647.05    0.000   0.00004    0.00000     -59.08      2.04     3.98
+    1.250    632.85    0.000   0.00006    0.00000     -54.40      2.04     3.98
+    1.300    618.65    0.000   0.00010    0.00000     -49.71      2.04     3.98
+    1.350    604.45    0.001   0.00018    0.00000     -45.03      2.04     3.98
+    1.400    590.24    0.001   0.00030    0.00000     -40.35      2.04     3.98
+    1.450    576.04    0.002   0.00052    0.00000     -35.67      2.04     3.98
+    1.500    561.83    0.004   0.00089    0.00000     -30.98      2.04     3.98
+    1.550    547.61    0.006   0.00153    0.00000     -26.31      2.04     3.98
+    1.600    533.38    0.010   0.00261    0.00000     -21.63      2.04     3.99
+    1.650    519.14    0.018   0.00447    0.00000     -16.96      2.04     4.00
+    1.700    504.85    0.030   0.00765    0.00000     -12.31      2.04     4.01
+    1.750    490.51    0.052   0.01304    0.00000      -7.67      2.04     4.03
+    1.800    476.06    0.089   0.02216    0.00000      -3.06      2.04     4.07
+    1.850    461.43    0.153   0.03741    0.00000       1.48      2.04     4.13
+    1.900    446.49    0.262   0.06251    0.00000       5.94      2.04     4.24
+    1.950    431.03    0.450   0.10265    0.00000      10.25      2.09     4.43
+    2.000    414.66    0.772   0.16412    0.00000      14.33      2.09     4.75
+    2.050    396.75    1.323   0.25216    0.00000      18.06      2.14     5.31
+    2.100    376.16    2.269   0.36690    0.00000      21.31      2.24     6.26
+    2.150    351.00    3.892   0.49937    0.00000      23.99      2.29     7.89
+    2.200    317.91    6.673   0.63252    0.00000      26.05      2.34    10.70
+    2.250    271.07   11.443   0.74915    0.00003      27.51      2.34    15.50
+    2.300    199.87   19.622   0.84028    0.00044      28.51      2.40    23.71
+    2.350     82.40   33.647   0.90888    0.03970      29.19      2.40    37.60
+    2.400   -648.66   50.000   1.00000    1.00000      30.02      2.40    50.79
 
 Gain range, linear-in-dB error (best 35 dB window), lowest bandwidth:
-   -40 C: max  28.86 dB  min  -57.32 dB  range  86.18 dB   lin. error  0.01 dB (VCTRL 1.200..1.650)
-    27 C: max  28.83 dB  min  -38.89 dB  range  67.72 dB   lin. error  0.05 dB (VCTRL 1.200..1.700)
-   125 C: max  28.34 dB  min  -24.38 dB  range  52.72 dB   lin. error  0.41 dB (VCTRL 1.200..1.800)
+   -40 C: max  30.50 dB  min  -81.65 dB  range 112.15 dB   lin. error  0.00 dB (VCTRL 1.200..1.550)
+    27 C: max  30.02 dB  min  -59.08 dB  range  89.11 dB   lin. error  0.01 dB (VCTRL 1.200..1.600)
+   125 C: max  28.34 dB  min  -40.61 dB  range  68.95 dB   lin. error  0.06 dB (VCTRL 1.200..1.650)
   lowest 3-dB bandwidth over the sweep at 27 C: 2.04 GHz
   HCS mismatch floor (sigma of the residual current gain): 1.48e-04 = -76.6 dB (undegenerated cell: 2.50e-02 = -32.0 dB)
-   -40 C: linear-in-dB error with a 2.4-sigma HCS residual of either sign: 0.67 dB
-    27 C: linear-in-dB error with a 2.4-sigma HCS residual of either sign: 0.28 dB
-   125 C: linear-in-dB error with a 2.4-sigma HCS residual of either sign: 0.72 dB
+   -40 C: linear-in-dB error with a 2.4-sigma HCS residual of either sign: 0.73 dB
+    27 C: linear-in-dB error with a 2.4-sigma HCS residual of either sign: 0.68 dB
+   125 C: linear-in-dB error with a 2.4-sigma HCS residual of either sign: 0.30 dB
 
-Input-referred noise at max gain (differential, at the pins): 2.07 nV/rtHz
+Input-referred noise at max gain (differential, at the pins): 2.00 nV/rtHz
   TAS pair (shot, rb)       1.66 nV/rtHz
   termination 100 ohm       0.64 nV/rtHz
-  Rf + EF                   0.66 nV/rtHz
-  PMOS sources at v2        0.73 nV/rtHz
-  offset injection          0.26 nV/rtHz
-  TIS pair                  0.27 nV/rtHz
+  Rf + EF                   0.58 nV/rtHz
+  PMOS sources at v2        0.64 nV/rtHz
+  offset injection          0.22 nV/rtHz
+  TIS pair                  0.24 nV/rtHz
 
 Input match: termination 99.9 ohm differential (rppd, typical) -> S11 = -66.2 dB at low frequency
 
 Offset loop (injection at the TIS inputs, integrating error amplifier):
-  Ginj = 0.288 mS  gm_ea = 9.45 uS (fast-settle: 172.65 uS)  Cint = 3.30 pF  LPF pole 1.59 MHz
-  high-pass corner = unity loop gain = 302 kHz;  DC loop gain 53;  tau 528 ns, fast-settle tau 28.9 ns; EA slew 12.1 V/us
-  open-loop output offset sigma 94 mV; wake-up estimate: slew 2 V in 165 ns + settle 282 mV -> 10 mV in 96 ns = 0.26 us (fast-settle window >= that)
+  Ginj = 0.288 mS  gm_ea = 15.20 uS (fast-settle: 172.65 uS)  Cint = 5.00 pF  LPF pole 1.59 MHz
+  high-pass corner = unity loop gain = 320 kHz;  DC loop gain 66;  tau 497 ns, fast-settle tau 43.8 ns; EA slew 8.0 V/us
+  open-loop output offset sigma 94 mV; wake-up estimate: slew 2 V in 250 ns + settle 282 mV -> 10 mV in 146 ns = 0.40 us (fast-settle window >= that)
 
-Area estimate: 56 HBT units, caps 3533 um^2, resistors 967 um^2, MOS 3180 um^2 -> x3 routing = 0.0298 mm^2
+Area estimate: 56 HBT units, caps 4667 um^2, resistors 852 um^2, MOS 3180 um^2 -> x3 routing = 0.0328 mm^2
 
 Current budget, EN high (worst over VCTRL): 3.37 mA
   TAS tail                                    1000.0 uA
@@ -82,7 +82,7 @@ Current budget, EN high (worst over VCTRL): 3.37 mA
   linearizer: QE mirror legs (3 x Ix, max)     150.0 uA
   bias stack P (Is + I0r)                      100.0 uA
   bias reference + PMOS leg                    100.0 uA
-  control reference divider                     32.0 uA
+  control reference divider                     34.0 uA
 
 Bias stack and HBT voltages (VCE must stay < 1.5 V; VBC is forward bias, + means forward):
                                 -40 C: VCE   VBC      27 C: VCE   VBC     125 C: VCE   VBC  
