@@ -241,3 +241,80 @@ techcheck-test: $(LAY_RC)
 
 layout-clean:
 	rm -rf $(LAY_BUILD)/tech $(LAY_BUILD)/hbt $(LAY_OUT)
+
+# ================================================================== gain core
+# Blocks of vga_core (xschem/gen/<block>.tcl), each drawn by layout/<block>.tcl
+# through run_block.tcl.  Per block:
+#   layout-<b>  GDS + Magic DRC = 0      $(LAY_OUT)/<b>/<b>.gds
+#   drc-<b>     KLayout DRC (no density, with antenna) = 0 markers
+#   lvs-<b>     KLayout LVS deep vs xschem's LVS netlist (fixed by xs2lvs.tcl)
+#   ring-<b>    guard ring / control-line shield check
+# Wall times go to $(LAY_OUT)/<b>/times.txt and are printed.
+CORE_BLOCKS  := hcs tas tis bias lin osloop
+LAY_SIZES    := $(abspath design/sizes.tcl)
+LAY_XS       := $(abspath xschem)
+LAY_BLKSRC   := $(LAY_SRC)/lib.tcl $(LAY_SRC)/route.tcl $(LAY_SRC)/blk.tcl $(LAY_SRC)/run_block.tcl $(LAY_SIZES)
+# control nets of each block (shielded, checked by ring-<b>)
+LAY_CTRL_hcs    := v1 v2
+LAY_CTRL_tas    :=
+LAY_CTRL_tis    :=
+LAY_CTRL_bias   := en
+LAY_CTRL_lin    := vctrl v1 v2
+LAY_CTRL_osloop :=
+# where the block pins leave (the side facing the core's routing channel)
+LAY_PINSIDE_hcs    := bottom
+LAY_PINSIDE_tas    := bottom
+LAY_PINSIDE_tis    := bottom
+LAY_PINSIDE_lin    := bottom
+LAY_PINSIDE_bias   := top
+LAY_PINSIDE_osloop := top
+
+# $(1): label, $(2): command.  Runs the command and appends "label seconds"
+LAY_TIMED = t0=$$(date +%s.%N); $(2); st=$$?; t1=$$(date +%s.%N); \
+	printf "%-22s %6.1f s\n" "$(1)" $$(echo "$$t1 - $$t0" | bc) | tee -a $(LAY_OUT)/times.txt; test $$st -eq 0
+
+# xschem LVS netlist of a block (or of vga_core): raw, as xschem writes it
+$(LAY_OUT)/ref/%_xs.spice: $(LAY_XS)/%.sch $(wildcard $(LAY_XS)/*.sch $(LAY_XS)/*.sym) $(LAY_SIZES)
+	mkdir -p $(LAY_OUT)/ref/xs_$*
+	cd $(LAY_XS) && $(LAY_ENV) xschem -n -s -q -x --rcfile xschemrc \
+	    --tcl "set top_is_subckt 1; set lvs_netlist 1" -o $(LAY_OUT)/ref/xs_$* $*.sch > $(LAY_OUT)/ref/xs_$*.log 2>&1
+	cp $(LAY_OUT)/ref/xs_$*/$*.spice $@
+
+define LAY_BLOCK_RULES
+$(LAY_OUT)/$(1)/$(1).gds: $(LAY_RC) $(LAY_HBT) $(LAY_BLKSRC) $(LAY_SRC)/$(1).tcl
+	rm -rf $(LAY_OUT)/$(1) && mkdir -p $(LAY_OUT)/$(1)
+	@cd $(LAY_OUT)/$(1) && $$(call LAY_TIMED,layout-$(1),TG_BLOCK=$(1) TG_PINSIDE=$(LAY_PINSIDE_$(1)) TG_HBT_GDS=$(LAY_HBT) \
+	    $(LAY_MAGIC) $(LAY_SRC)/run_block.tcl > magic.log 2>&1)
+	@grep -q "^BLOCK-DONE $(1) magic_drc=0$$$$" $(LAY_OUT)/$(1)/magic.log || \
+	    { grep "BLOCK\|MAGIC-DRC\|rror" $(LAY_OUT)/$(1)/magic.log | head -30; echo "layout-$(1): FAILED"; false; }
+	@grep "^BLOCK $(1)" $(LAY_OUT)/$(1)/magic.log
+layout-$(1): $(LAY_OUT)/$(1)/$(1).gds
+
+$(LAY_OUT)/$(1)/$(1)_ref.spice: $(LAY_OUT)/ref/$(1)_xs.spice $(LAY_OUT)/$(1)/$(1).gds $(LAY_SRC)/xs2lvs.tcl
+	$(TCLSH) $(LAY_SRC)/xs2lvs.tcl $$< $$@ $(LAY_OUT)/$(1)/$(1).dummies
+
+drc-$(1): $(LAY_OUT)/$(1)/$(1).gds
+	rm -rf $(LAY_OUT)/$(1)/drc
+	@cd $(LAY_OUT)/$(1) && $$(call LAY_TIMED,drc-$(1),$(LAY_DRC) --path=$(1).gds --topcell=$(1) \
+	    --no_density --antenna --run_dir=drc > drc.log 2>&1 || true)
+	@ls $(LAY_OUT)/$(1)/drc/*.lyrdb > /dev/null 2>&1 || { tail -20 $(LAY_OUT)/$(1)/drc.log; echo "drc-$(1): no result database"; false; }
+	@n=$$$$(cat $(LAY_OUT)/$(1)/drc/*.lyrdb | grep -c "<item>"); \
+	  cats=$$$$(cat $(LAY_OUT)/$(1)/drc/*.lyrdb | grep -A2 "<item>" | grep "<category>" | sort | uniq -c | tr -s ' ' | tr '\n' ';'); \
+	  echo "KLAYOUT-DRC $(1): $$$$n marker(s) $$$$cats"; test $$$$n -eq 0
+
+lvs-$(1): $(LAY_OUT)/$(1)/$(1).gds $(LAY_OUT)/$(1)/$(1)_ref.spice
+	rm -rf $(LAY_OUT)/$(1)/lvs
+	@cd $(LAY_OUT)/$(1) && $$(call LAY_TIMED,lvs-$(1),$(LAY_LVS) --layout=$(1).gds --netlist=$(1)_ref.spice \
+	    --topcell=$(1) --run_mode=deep --run_dir=lvs > lvs.log 2>&1 || true)
+	@grep -q "Congratulations! Netlists match" $(LAY_OUT)/$(1)/lvs.log && echo "KLAYOUT-LVS $(1): match" || \
+	    { grep -i "error" $(LAY_OUT)/$(1)/lvs.log | tail -5; echo "KLAYOUT-LVS $(1): MISMATCH"; false; }
+
+ring-$(1): $(LAY_OUT)/$(1)/$(1).gds
+	@cd $(LAY_OUT)/$(1) && TG_CELL=$(1) TG_RING_NET=VSS TG_CONTROL_NETS="$(LAY_CTRL_$(1))" \
+	    $(LAY_MAGIC) $(LAY_SRC)/check_ring_shield.tcl > ringcheck.log 2>&1; st=$$$$?; \
+	  grep "^RINGCHECK" $(LAY_OUT)/$(1)/ringcheck.log | sed 's/^/[$(1)] /'; test $$$$st -eq 0
+
+block-$(1): layout-$(1) drc-$(1) lvs-$(1) ring-$(1)
+.PHONY: layout-$(1) drc-$(1) lvs-$(1) ring-$(1) block-$(1)
+endef
+$(foreach b,$(CORE_BLOCKS),$(eval $(call LAY_BLOCK_RULES,$(b))))

@@ -1,0 +1,252 @@
+# blk.tcl -- device access helpers and block framework on top of lib.tcl and
+# route.tcl (namespace blk::).  Every helper registers the terminals of the
+# device with the router (rt::term) so that block scripts only describe WHAT
+# is connected, never how.
+#
+# Sizes: block scripts read design/sizes.tcl (array ::sz); nothing is retyped.
+
+namespace eval blk {
+    variable dummies 0      ;# dummy HBTs drawn in the current block
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+}
+
+# source design/sizes.tcl once (defines ::sz)
+proc blk::sizes {} {
+    variable root
+    if {![info exists ::sz(n_q1)]} { source [file join $root design sizes.tcl] }
+}
+# metres (sizes.tcl) -> microns on the 5 nm grid
+proc blk::um {v} { return [tg::snap [expr {$v * 1e6}]] }
+
+# ---------------------------------------------------------------- HBT unit
+# Terminal access of a unit npn13G2 placed by tg::hbt_row / blk::hbt at cx,cy:
+#   C: Metal1 widened from the collector bar up to cy+1.7, access at cy+1.5
+#   B: Metal1 widened from the base bar down to cy-1.7, access at cy-1.5
+#   E: the emitter Metal2 pad, access at cy
+# Straps may extend the access sideways to +-2.4 um (free pSD margin).
+proc blk::hbt {name cx cy} {
+    tg::place hbt_n1 $name $cx $cy
+    set d [tg::hbt_terms $cx $cy]
+    dict set d name $name
+    return $d
+}
+proc blk::hbt_c {d net chan} {
+    set cx [dict get $d cx]; set cy [dict get $d cy]
+    tg::rect m1 [expr {$cx-0.925}] [expr {$cy+1.01}] [expr {$cx+0.925}] [expr {$cy+1.7}]
+    rt::term $net m1 [expr {$cy+1.5}] [expr {$cx-2.4}] [expr {$cx+2.4}] $chan \
+        xpref [expr {$cx+0.5}] strap [list [expr {$cx-0.925}] [expr {$cx+0.925}] 0.4]
+}
+proc blk::hbt_b {d net chan} {
+    set cx [dict get $d cx]; set cy [dict get $d cy]
+    tg::rect m1 [expr {$cx-0.975}] [expr {$cy-1.7}] [expr {$cx+0.975}] [expr {$cy-1.02}]
+    rt::term $net m1 [expr {$cy-1.5}] [expr {$cx-2.4}] [expr {$cx+2.4}] $chan \
+        xpref [expr {$cx+0.5}] strap [list [expr {$cx-0.975}] [expr {$cx+0.975}] 0.4]
+}
+proc blk::hbt_e {d net chan} {
+    set cx [dict get $d cx]; set cy [dict get $d cy]
+    rt::term $net m2 $cy [expr {$cx-2.4}] [expr {$cx+2.4}] $chan \
+        xpref [expr {$cx-0.5}] strap [list [expr {$cx-0.925}] [expr {$cx+0.925}] 0.4]
+}
+# dummy: C, B, E shorted in Metal1 (tg::hbt_tie_dummy); returns nothing, the
+# caller connects it (blk::hbt_b $d VSS chan, or a row strap)
+proc blk::hbt_dummy {d} {
+    variable dummies
+    incr dummies
+    tg::hbt_tie_dummy $d
+    set cx [dict get $d cx]; set cy [dict get $d cy]
+    tg::rect m1 [expr {$cx-0.975}] [expr {$cy-1.7}] [expr {$cx+0.975}] [expr {$cy-1.02}]
+}
+# strap the B level of dummies in a row (all dummies, adjacent) into one
+# Metal1 line at cy-1.5 from xa to xb; registers `n` VSS accesses on it
+proc blk::dummy_row_strap {xa xb cy chan xs} {
+    tg::rect m1 $xa [expr {$cy-1.7}] $xb [expr {$cy-1.3}]
+    foreach x $xs {
+        rt::term VSS m1 [expr {$cy-1.5}] [expr {$x-1.0}] [expr {$x+1.0}] $chan xpref $x
+    }
+}
+
+# Common-centroid 2-D arrangement.  counts: dict role -> number of units
+# (each even).  Returns a list of rows (each a list of roles), `ncol` per row,
+# point-symmetric about the array centre: cell (r,c) and (R-1-r, C-1-c) hold
+# the same role, so every role's centroid is the array centre.
+proc blk::cc_array {counts ncol} {
+    set total 0
+    dict for {r n} $counts {
+        if {$n % 2} {error "blk::cc_array: role $r count $n is odd"}
+        incr total $n
+    }
+    if {$total % $ncol} {error "blk::cc_array: $total units do not fill rows of $ncol"}
+    set nrow [expr {$total / $ncol}]
+    # half sequence: proportional interleave (largest remaining share first)
+    set half [dict create]
+    dict for {r n} $counts {dict set half $r [expr {$n/2}]}
+    set seq {}
+    set used [dict create]
+    dict for {r n} $half {dict set used $r 0}
+    set nh [expr {$total/2}]
+    for {set k 0} {$k < $nh} {incr k} {
+        set best ""; set bv -1e9
+        dict for {r n} $half {
+            if {[dict get $used $r] >= $n} continue
+            # deficit of role r at step k
+            set v [expr {double($n) * ($k+1) / $nh - [dict get $used $r]}]
+            if {$v > $bv + 1e-9} {set bv $v; set best $r}
+        }
+        lappend seq $best
+        dict incr used $best
+    }
+    # fill cells in serpentine order, first half from seq, second by reflection
+    set grid [dict create]
+    set k 0
+    for {set r 0} {$r < $nrow} {incr r} {
+        for {set i 0} {$i < $ncol} {incr i} {
+            set c [expr {($r % 2) ? ($ncol-1-$i) : $i}]
+            if {$k < $nh} {
+                dict set grid $r,$c [lindex $seq $k]
+                dict set grid [expr {$nrow-1-$r}],[expr {$ncol-1-$c}] [lindex $seq $k]
+            }
+            incr k
+        }
+    }
+    set rows {}
+    for {set r 0} {$r < $nrow} {incr r} {
+        set row {}
+        for {set c 0} {$c < $ncol} {incr c} {lappend row [dict get $grid $r,$c]}
+        lappend rows $row
+    }
+    blk::check_centroid $rows
+    return $rows
+}
+proc blk::check_centroid {rows} {
+    set nrow [llength $rows]; set ncol [llength [lindex $rows 0]]
+    set cx [expr {($ncol-1)/2.0}]; set cy [expr {($nrow-1)/2.0}]
+    set sx [dict create]; set sy [dict create]; set n [dict create]
+    set r 0
+    foreach row $rows {
+        set c 0
+        foreach role $row {
+            dict incr n $role
+            dict set sx $role [expr {([dict exists $sx $role] ? [dict get $sx $role] : 0) + $c}]
+            dict set sy $role [expr {([dict exists $sy $role] ? [dict get $sy $role] : 0) + $r}]
+            incr c
+        }
+        incr r
+    }
+    dict for {role k} $n {
+        set gx [expr {[dict get $sx $role]/double($k)}]
+        set gy [expr {[dict get $sy $role]/double($k)}]
+        if {abs($gx-$cx) > 1e-9 || abs($gy-$cy) > 1e-9} {
+            error "blk: role $role not common-centroid ($gx,$gy) vs ($cx,$cy)"
+        }
+    }
+}
+
+# ---------------------------------------------------------------- MOS
+# hv MOS with nf fingers centred on cx,cy (tg::mos), its gate brought up in
+# Metal1 to an access bar above the drain bar.  slot {x1 x2}: the horizontal
+# room of this device; terminal straps may extend into it.
+# conn: dict D S G -> {net chan}.  Returns the tg::mos dict plus `yg`, `top`,
+# `bot` (y extent including the gate bar).
+proc blk::mos {type name cx cy w l nf slot conn} {
+    set d [tg::mos $type $name $cx $cy $w $l $nf]
+    lassign $slot sx1 sx2
+    lassign [dict get $d G] gx1 gy1 gx2 gy2
+    lassign [dict get $d D] dx1 dy1 dx2 dy2
+    lassign [dict get $d S] qx1 qy1 qx2 qy2
+    set yg [tg::snap [expr {$dy2 + 0.5}]]
+    # gate stub (Metal1) from the gate strip up to the access bar
+    set gm [expr {($gx1+$gx2)/2.0}]
+    tg::rect m1 [expr {$gm-0.15}] $gy1 [expr {$gm+0.15}] [expr {$yg+0.15}]
+    tg::rect m1 $gx1 [expr {$yg-0.15}] $gx2 [expr {$yg+0.15}]
+    dict for {t nc} $conn {
+        lassign $nc net chan
+        set ncol 1
+        if {[llength $nc] > 2} {set ncol [lindex $nc 2]}
+        switch $t {
+            D { rt::term $net m2 [expr {($dy1+$dy2)/2.0}] $sx1 $sx2 $chan \
+                    xpref [expr {($dx1+$dx2)/2.0}] strap [list $dx1 $dx2 0.4] ncol $ncol }
+            S { rt::term $net m2 [expr {($qy1+$qy2)/2.0}] $sx1 $sx2 $chan \
+                    xpref [expr {($qx1+$qx2)/2.0}] strap [list $qx1 $qx2 0.4] ncol $ncol }
+            G { rt::term $net m1 $yg $sx1 $sx2 $chan \
+                    xpref $gx2 strap [list $gx1 $gx2 0.3] }
+            default { error "blk::mos: terminal $t" }
+        }
+    }
+    dict set d yg $yg
+    dict set d top [expr {$yg + 0.35}]
+    dict set d bot $qy1
+    return $d
+}
+
+# width of a MOS as drawn by the generator (outer S/D columns +- 0.3)
+proc blk::mos_width {l nf} {
+    # finger pitch of the hv generators: l + 0.38 (contact column 0.38 incl. spacing)
+    return [expr {$nf * ($l + 0.38) + 0.8}]
+}
+
+# n-tap strip (hv, inside NWell) from x1 to x2 centred on y, with a contact
+# band along its whole length (latch-up rules LU.c/LU.d) and Metal1 on top.
+proc blk::ntap {x1 x2 y {h 0.6}} {
+    set y1 [expr {$y - $h/2.0}]; set y2 [expr {$y + $h/2.0}]
+    tg::rect hvnsd $x1 $y1 $x2 $y2
+    tg::rect hvnsc [expr {$x1+0.15}] [expr {$y1+0.15}] [expr {$x2-0.15}] [expr {$y2-0.15}]
+    tg::rect m1 [expr {$x1+0.1}] [expr {$y1+0.1}] [expr {$x2-0.1}] [expr {$y2-0.1}]
+}
+
+# ---------------------------------------------------------------- rppd
+# Vertical rppd drawn directly (not by the kit generator, which centres the
+# device on its origin and so rounds an odd number of 5 nm grid steps: l=4.525
+# came out 4.53 um and failed LVS).  Same geometry as the generator: body
+# (ppolyres) w x l from snap(cy-l/2); each head: 0.2 um poly, a 0.16 um poly
+# contact bar inset 0.07 um, 0.07 um poly beyond it; Metal1 pad enclosing the
+# contact bar by >= 0.1 um (see tg::rppd).  pSD/SalBlock/EXTBlock come from
+# the tech's GDS output rules for ppolyres, as for the generator cell.
+# Returns dict top/bot {x y} (contact bar centres) and pads.
+proc blk::rppd_draw {cx cy w l {type ppolyres}} {
+    set hw [expr {$w/2.0}]
+    set yb [tg::snap [expr {$cy - $l/2.0}]]
+    set yt [tg::snap [expr {$yb + $l}]]
+    tg::rect $type [expr {$cx-$hw}] $yb [expr {$cx+$hw}] $yt
+    set res [dict create]
+    set pads {}
+    foreach hd {top bot} s {1 -1} y0 [list $yt $yb] {
+        set ya [expr {$y0 + $s*0.43}]
+        tg::rect poly [expr {$cx-$hw}] $y0 [expr {$cx+$hw}] $ya
+        set c1 [expr {$y0 + $s*0.2}]; set c2 [expr {$y0 + $s*0.36}]
+        tg::rect polycont [expr {$cx-$hw+0.07}] $c1 [expr {$cx+$hw-0.07}] $c2
+        set yc [expr {($c1+$c2)/2.0}]
+        lappend pads [tg::rect m1 [expr {$cx-$hw-0.05}] [expr {$yc-0.2}] [expr {$cx+$hw+0.05}] [expr {$yc+0.2}]]
+        dict set res $hd [list $cx $yc]
+    }
+    dict set res pads $pads
+    return $res
+}
+
+# vertical rppd centred on cx,cy; top head -> tnet, bottom head -> bnet
+proc blk::rppd {name cx cy w l tnet tchan bnet bchan {reach 1.5} {type ppolyres}} {
+    set d [blk::rppd_draw $cx $cy $w $l $type]
+    foreach hd {top bot} net [list $tnet $bnet] chan [list $tchan $bchan] pad [dict get $d pads] {
+        lassign [dict get $d $hd] x y
+        lassign $pad px1 py1 px2 py2
+        rt::term $net m1 $y [expr {$cx-$reach}] [expr {$cx+$reach}] $chan \
+            xpref $cx strap [list $px1 $px2 0.4]
+    }
+    return $d
+}
+# y half-extent of an rppd of length l (pSD/EXTBlock), for placement
+proc blk::rppd_half {l} { return [expr {$l/2.0 + 0.7}] }
+
+# ---------------------------------------------------------------- finish
+# guard ring around x1..x2, y1..y2 (outer), Magic DRC, GDS, dummy count file
+proc blk::finish {cell ring} {
+    variable dummies
+    tg::guard_ring {*}$ring 0.6 VSS
+    select top cell
+    set nerr [tg::drc_report]
+    lassign $ring x1 y1 x2 y2
+    set area [expr {($x2-$x1)*($y2-$y1)}]
+    puts [format "BLOCK %s magic_drc=%d size=%.2fx%.2f area_um2=%.1f dummies=%d" \
+              $cell $nerr [expr {$x2-$x1}] [expr {$y2-$y1}] $area $dummies]
+    set fh [open ${cell}.dummies w]; puts $fh "$cell $dummies"; close $fh
+    return $nerr
+}

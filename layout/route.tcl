@@ -1,0 +1,362 @@
+# route.tcl -- channel router for the thistle-gain blocks (Magic Tcl, namespace rt::).
+#
+# Layer plan (every block and the core use it):
+#   Metal1/Metal2  device level: terminal bars, straps, via pads
+#   Metal3         vertical COLUMNS: one per terminal access point, from the
+#                  terminal (via stack up/down to Metal3) to its net's track
+#   Metal4         horizontal TRACKS: one per net per channel
+#   Metal5         vertical TRUNKS at the left side of the block: join the
+#                  tracks of a net that lives in more than one channel
+#   TopMetal1      free (MIM top plates)
+# Nothing in the device level uses Metal3 or above (HBTs: M1/M2, MOS: M1/M2,
+# rppd: M1), so columns may cross devices; the router only has to keep columns
+# of different nets apart where their y-ranges overlap.
+#
+# Control nets (`rt::shield net`) are shielded by grounded metal on the same
+# layer: their tracks get a VSS track on both sides, their columns two VSS
+# columns (0.4 um gaps), their trunks two VSS trunks.  VSS tracks are tied to
+# the guard ring (stack Metal4..Metal1 onto its left band); shield columns and
+# trunks are tied to the VSS tracks they cross.
+#
+# Use (block script):
+#   rt::reset
+#   rt::shield v1 v2                       ;# control nets
+#   rt::width VSS 0.6 ...                  ;# track width per net (default 0.3)
+#   set ytop [rt::channel c0 $ybot {nets...}]  ;# allocates tracks (VSS added)
+#   rt::term net layer y x1 x2 chan ?key val ...?   ;# terminal access point
+#   rt::edgepin net y_edge chan ?x1 x2?    ;# block pin: Metal3 column to the edge
+#   rt::sidepin net side chan              ;# block pin: track extended to the side
+#   rt::route $xtrunk0 $ring               ;# draws everything
+# Coordinates in um.  Everything is snapped to the 5 nm grid by tg::rect.
+
+namespace eval rt {
+    variable terms {}
+    variable chans [dict create]
+    variable shielded {}
+    variable widths [dict create]
+    variable colw 0.3         ;# column width (Metal3)
+    variable padh 0.2         ;# half size of a via pad (0.4 um pads)
+    variable colsep 0.75      ;# min centre distance of two columns of different nets
+    variable shoff 0.7        ;# shield column offset from the control column centre
+    variable trackgap 0.45    ;# gap between tracks (edge to edge)
+    variable pins {}
+    variable sidepins {}
+    variable columns {}       ;# drawn columns: {x y1 y2 halfwidth net}
+    variable block {}         ;# blockages for columns: {x1 y1 x2 y2}
+    variable ringnet VSS
+}
+
+proc rt::reset {} {
+    variable terms {}; variable chans [dict create]; variable shielded {}
+    variable widths [dict create]; variable pins {}; variable sidepins {}
+    variable columns {}; variable block {}
+}
+proc rt::shield {args} { variable shielded; lappend shielded {*}$args }
+proc rt::width {args} { variable widths; foreach {n w} $args {dict set widths $n $w} }
+proc rt::w {net} { variable widths; if {[dict exists $widths $net]} {return [dict get $widths $net]}; return 0.3 }
+proc rt::blockage {x1 y1 x2 y2} { variable block; lappend block [list $x1 $y1 $x2 $y2] }
+
+# track order of a channel (bottom up): plain nets, VSS, then each shielded
+# net between VSS tracks
+proc rt::track_list {nets} {
+    variable shielded; variable ringnet
+    set plain {}; set sh {}
+    foreach n $nets {
+        if {$n eq $ringnet} continue
+        if {$n in $shielded} {lappend sh $n} else {lappend plain $n}
+    }
+    # plain nets first, then VSS and each shielded net followed by VSS
+    set out $plain
+    lappend out $ringnet
+    foreach n $sh { lappend out $n $ringnet }
+    return $out
+}
+
+# height a channel will take for these nets
+proc rt::chan_height {nets} {
+    variable trackgap
+    set h $trackgap
+    foreach n [rt::track_list $nets] { set h [expr {$h + max([rt::w $n],0.4) + $trackgap}] }
+    return $h
+}
+
+# allocate the tracks of channel `name` from ybot up; returns ytop
+proc rt::channel {name ybot nets} {
+    variable chans; variable trackgap
+    set y [expr {$ybot + $trackgap}]
+    set tracks {}
+    set i 0
+    foreach n [rt::track_list $nets] {
+        set h [expr {max([rt::w $n],0.4)}]
+        lappend tracks [list $n [tg::snap [expr {$y + $h/2.0}]] $i]
+        set y [expr {$y + $h + $trackgap}]
+        incr i
+    }
+    dict set chans $name [dict create ybot $ybot ytop $y tracks $tracks]
+    return $y
+}
+
+# y of the (first) track of `net` in channel `chan`
+proc rt::track_y {chan net} {
+    variable chans
+    foreach t [dict get $chans $chan tracks] {
+        if {[lindex $t 0] eq $net} {return [lindex $t 1]}
+    }
+    error "rt: net $net has no track in channel $chan"
+}
+
+# the VSS track next to the shielded track of `net` on the side of y
+proc rt::flank_y {chan net y} {
+    variable chans; variable ringnet
+    set tr [dict get $chans $chan tracks]
+    set i 0
+    foreach t $tr {
+        if {[lindex $t 0] eq $net} break
+        incr i
+    }
+    set yt [lindex $tr $i 1]
+    if {$y > $yt} {set j [expr {$i+1}]} else {set j [expr {$i-1}]}
+    set f [lindex $tr $j]
+    if {[lindex $f 0] ne $ringnet} {error "rt: no flank track for $net in $chan"}
+    return [lindex $f 1]
+}
+
+# Terminal access point.
+#   net, layer (m1..m6) of the terminal shape, y of the via stack,
+#   x1..x2: where the column may be placed, chan: channel to go to.
+# options: xpref (preferred x), ncol (parallel columns, default 1),
+#   strap {x1 x2 h}: the terminal shape spans x1..x2 at y on `layer` with
+#   height h; a column outside that span gets a strap on `layer` to it.
+proc rt::term {net layer y x1 x2 chan args} {
+    variable terms
+    set d [dict create net $net layer $layer y $y x1 $x1 x2 $x2 chan $chan \
+               xpref [expr {($x1+$x2)/2.0}] ncol 1 strap {} kind term]
+    foreach {k v} $args {dict set d $k $v}
+    lappend terms $d
+}
+
+# block pin on Metal3 at the block edge y_edge (top or bottom of the block)
+proc rt::edgepin {net yedge chan x1 x2 args} {
+    variable terms
+    set d [dict create net $net layer m3 y $yedge x1 $x1 x2 $x2 chan $chan \
+               xpref [expr {($x1+$x2)/2.0}] ncol 1 strap {} kind pin]
+    foreach {k v} $args {dict set d $k $v}
+    lappend terms $d
+}
+
+# block pin on Metal4: the net's track in `chan` extended to the block side
+proc rt::sidepin {net side chan} {
+    variable sidepins
+    lappend sidepins [list $net $side $chan]
+}
+
+# is a column at x over y1..y2 with half-envelope hw free?
+proc rt::col_free {x y1 y2 hw net} {
+    variable columns; variable colsep; variable block
+    foreach c $columns {
+        lassign $c cx cy1 cy2 chw cnet
+        if {$cnet eq $net && ![rt::is_shielded $net] && abs($x - $cx) < 0.001} {
+            # same net, same x: the columns merge
+            continue
+        }
+        if {$y2 + 0.5 < $cy1 || $y1 - 0.5 > $cy2} continue
+        set need [expr {$hw + $chw + $colsep - 0.3}]
+        if {abs($x - $cx) < $need} {return 0}
+    }
+    foreach b $block {
+        lassign $b bx1 by1 bx2 by2
+        if {$y2 < $by1 || $y1 > $by2} continue
+        if {$x + $hw + 0.3 > $bx1 && $x - $hw - 0.3 < $bx2} {return 0}
+    }
+    return 1
+}
+proc rt::is_shielded {net} { variable shielded; expr {$net in $shielded} }
+
+# draw the via stack from layer `from` to Metal3 at x,y
+proc rt::stack_to_m3 {x y from} {
+    switch $from {
+        m1 { tg::stack $x $y m1 m3 }
+        m2 { tg::stack $x $y m2 m3 }
+        m3 { tg::rect m3 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}] }
+        m4 { tg::stack $x $y m3 m4 }
+        m5 { tg::stack $x $y m3 m5 }
+        m6 { tg::stack $x $y m3 m6 }
+        default { error "rt: layer $from" }
+    }
+}
+
+# route everything.  xl: x of the block's left inner edge where trunks start
+# (trunks are placed from xl to the right, 0.8 um pitch); ringx: x of the
+# centre of the left guard-ring band (VSS tracks are tied there); xr: right
+# limit for side pins.
+proc rt::route {xl ringx xr} {
+    variable terms; variable chans; variable columns; variable shielded
+    variable colw; variable shoff; variable sidepins; variable ringnet
+    # ---- columns: narrowest ranges first
+    set order [lsort -command {apply {{a b} {
+        set wa [expr {[dict get $a x2]-[dict get $a x1]}]
+        set wb [expr {[dict get $b x2]-[dict get $b x1]}]
+        if {$wa < $wb} {return -1} elseif {$wa > $wb} {return 1} else {return 0}}}} $terms]
+    set xs [dict create]   ;# chan,net -> list of column x
+    foreach t $order {
+        dict with t {}
+        set yt [rt::track_y $chan $net]
+        set y1 [expr {min($y,$yt)}]; set y2 [expr {max($y,$yt)}]
+        set sh [rt::is_shielded $net]
+        set hw [expr {$sh ? $shoff + $colw/2.0 : $colw/2.0 + 0.05}]
+        set placed 0
+        for {set k 0} {$k < $ncol} {incr k} {
+            # candidates: from xpref outward on a 0.05 grid
+            set found ""
+            set n [expr {int(ceil(($x2 - $x1) / 0.05))}]
+            for {set i 0} {$i <= 2*$n} {incr i} {
+                set off [expr {(($i+1)/2) * 0.05 * (($i % 2) ? 1 : -1)}]
+                set x [tg::snap [expr {$xpref + $off}]]
+                if {$x < $x1 - 1e-6 || $x > $x2 + 1e-6} continue
+                if {[rt::col_free $x $y1 $y2 $hw $net]} {set found $x; break}
+            }
+            if {$found eq ""} {
+                error "rt: no free column for $net ($kind at y=$y, x $x1..$x2, chan $chan)"
+            }
+            set x $found
+            lappend columns [list $x $y1 $y2 $hw $net]
+            dict lappend xs "$chan,$net" $x
+            # draw: stack at the terminal, column, via3 on the track
+            if {$kind eq "pin"} {
+                tg::vwire m3 $x $y1 $y2 $colw
+                # label just inside the guard ring band (never over other nets' metal)
+                set py [expr {$y < $yt ? $y + 0.7 : $y - 1.2}]
+                tg::pin $net m3 [expr {$x-$colw/2.0}] $py [expr {$x+$colw/2.0}] [expr {$py+0.5}]
+            } else {
+                rt::stack_to_m3 $x $y $layer
+                tg::vwire m3 $x $y1 $y2 $colw
+                if {[llength $strap]} {
+                    lassign $strap sx1 sx2 sh_
+                    if {$x < $sx1 || $x > $sx2} {
+                        tg::rect $layer [expr {min($x-0.2,$sx1)}] [expr {$y-$sh_/2.0}] \
+                                        [expr {max($x+0.2,$sx2)}] [expr {$y+$sh_/2.0}]
+                    }
+                }
+            }
+            tg::via via3 $x $yt
+            if {$sh} {
+                set yf [rt::flank_y $chan $net $y]
+                foreach s {-1 1} {
+                    set sx [expr {$x + $s*$shoff}]
+                    tg::vwire m3 $sx $y1 $y2 $colw
+                    tg::via via3 $sx $yf
+                }
+            }
+            # next parallel column: prefer just right of this one
+            set xpref [expr {$x + 1.0}]
+        }
+    }
+    # ---- trunks: nets with tracks in more than one channel
+    set netchans [dict create]
+    dict for {c cd} $chans {
+        foreach tr [dict get $cd tracks] {
+            set n [lindex $tr 0]
+            if {$n eq $ringnet} continue
+            if {![dict exists $netchans $n] || $c ni [dict get $netchans $n]} {dict lappend netchans $n $c}
+        }
+    }
+    set xt [expr {$xl + 0.5}]
+    set trunkx [dict create]
+    set flanks {}
+    foreach n [lsort [dict keys $netchans]] {
+        if {[llength [dict get $netchans $n]] < 2} continue
+        set ys {}
+        foreach c [dict get $netchans $n] {lappend ys [rt::track_y $c $n]}
+        set ya [tg::snap [expr {[tcl::mathfunc::min {*}$ys]}]]
+        set yb [tg::snap [expr {[tcl::mathfunc::max {*}$ys]}]]
+        if {[rt::is_shielded $n]} {
+            lappend flanks [list $xt $ya $yb]
+            set xt [expr {$xt + 0.7}]
+        }
+        dict set trunkx $n $xt
+        tg::vwire m5 $xt [expr {$ya-0.25}] [expr {$yb+0.25}] 0.4
+        foreach y $ys { tg::via via4 $xt $y }
+        if {[rt::is_shielded $n]} {
+            set xt [expr {$xt + 0.7}]
+            lappend flanks [list $xt $ya $yb]
+        }
+        set xt [expr {$xt + 0.8}]
+    }
+    # shield trunks: the flank spans the trunk and reaches the VSS tracks
+    # beyond both of its ends
+    foreach f [lsort -unique $flanks] {
+        lassign $f fx ya yb
+        set vs {}
+        dict for {c cd} $chans {
+            foreach tr [dict get $cd tracks] {
+                if {[lindex $tr 0] eq $ringnet} {lappend vs [lindex $tr 1]}
+            }
+        }
+        set lo ""; set hi ""
+        foreach v $vs {
+            if {$v <= $ya - 0.3 && ($lo eq "" || $v > $lo)} {set lo $v}
+            if {$v >= $yb + 0.3 && ($hi eq "" || $v < $hi)} {set hi $v}
+        }
+        if {$lo eq ""} {set lo [expr {$ya - 0.6}]}
+        if {$hi eq ""} {set hi [expr {$yb + 0.6}]}
+        tg::vwire m5 $fx [expr {$lo-0.25}] [expr {$hi+0.25}] 0.4
+        foreach v $vs { if {$v >= $lo - 1e-6 && $v <= $hi + 1e-6} { tg::via via4 $fx $v } }
+    }
+    variable trunk_right $xt
+    # ---- tracks
+    set sidemap [dict create]
+    foreach sp $sidepins { lassign $sp n side c; dict set sidemap "$c,$n" $side }
+    dict for {c cd} $chans {
+        set maxr -1e9; set minl 1e9
+        set spans {}
+        foreach tr [dict get $cd tracks] {
+            lassign $tr n y i
+            if {$n eq $ringnet} continue
+            set xx {}
+            if {[dict exists $xs "$c,$n"]} {lappend xx {*}[dict get $xs "$c,$n"]}
+            if {[dict exists $trunkx $n]} {lappend xx [dict get $trunkx $n]}
+            if {[dict exists $sidemap "$c,$n"]} {
+                lappend xx [expr {[dict get $sidemap "$c,$n"] eq "left" ? $ringx : $xr}]
+            }
+            if {[llength $xx] == 0} {error "rt: net $n has a track in $c but nothing on it"}
+            set a [expr {[tcl::mathfunc::min {*}$xx] - 0.3}]
+            set b [expr {[tcl::mathfunc::max {*}$xx] + 0.3}]
+            if {[llength $xx] == 1} {set b [expr {$a + 0.6}]}
+            tg::hwire m4 $a $b $y [rt::w $n]
+            if {[dict exists $sidemap "$c,$n"]} {
+                set side [dict get $sidemap "$c,$n"]
+                set px [expr {$side eq "left" ? $a : $b - 0.6}]
+                set hh [expr {[rt::w $n]/2.0}]
+                tg::pin $n m4 $px [expr {$y-$hh}] [expr {$px+0.6}] [expr {$y+$hh}]
+            }
+            set maxr [expr {max($maxr,$b)}]
+            set minl [expr {min($minl,$a)}]
+        }
+        # VSS tracks: from the ring to the right end of the channel, tied to the ring
+        if {[dict exists $xs "$c,$ringnet"]} {
+            set maxr [expr {max($maxr, [tcl::mathfunc::max {*}[dict get $xs "$c,$ringnet"]] + 0.3)}]
+        }
+        foreach tr [dict get $cd tracks] {
+            lassign $tr n y i
+            if {$n ne $ringnet} continue
+            tg::hwire m4 [expr {$ringx-0.3}] [expr {max($maxr,$ringx+2.0)}] $y [rt::w $n]
+            tg::stack $ringx $y m1 m4
+        }
+    }
+}
+
+# x right of the last trunk (after rt::route); or the width the trunks of the
+# given channel net lists will need (before routing)
+proc rt::trunk_width {netlists} {
+    variable shielded; variable ringnet
+    set cnt [dict create]
+    foreach nl $netlists {
+        foreach n [lsort -unique $nl] { if {$n ne $ringnet} {dict incr cnt $n} }
+    }
+    set w 0.5
+    dict for {n k} $cnt {
+        if {$k < 2} continue
+        set w [expr {$w + 0.8 + ([rt::is_shielded $n] ? 1.4 : 0)}]
+    }
+    return $w
+}

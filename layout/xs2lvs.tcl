@@ -1,0 +1,79 @@
+#!/usr/bin/env tclsh
+# xs2lvs.tcl -- make xschem's LVS netlist (lvs_netlist 1, top_is_subckt 1)
+# readable by the kit's KLayout LVS deck.
+#
+#   tclsh layout/xs2lvs.tcl in.spice out.spice ?dummies-file ...?
+#
+# Fixes:
+#   * continuation lines ("+ ...") joined;
+#   * rppd/rhigh value `expr_eng( <arithmetic> )` (the symbol's formula, which
+#     xschem leaves unevaluated) replaced by its number;
+#   * `m=@Nx` (npn symbol multiplier left unexpanded by some xschem versions)
+#     replaced by m=1: every HBT of the project is a unit (Nx=1) instance and
+#     the generators emit one card per unit; any other @ token is an error;
+#   * dummy HBTs: each dummies file holds lines "<cell> <n>"; n unit npn13G2
+#     with every terminal on VSS are added to subcircuit <cell> (the layout
+#     draws them at the array ends; KLayout combines them into one device).
+# Device sizes (le/we of the dummies) come from design/sizes.tcl.
+
+if {$argc < 2} {puts stderr "usage: tclsh xs2lvs.tcl in out ?dummies ...?"; exit 2}
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root design sizes.tcl]
+lassign $argv fin fout
+set dum [dict create]
+foreach f [lrange $argv 2 end] {
+    set fh [open $f]; foreach l [split [read $fh] \n] {
+        if {[llength $l] == 2} {dict set dum [lindex $l 0] [lindex $l 1]}
+    }; close $fh
+}
+
+set fh [open $fin]; set lines [split [read $fh] \n]; close $fh
+set joined {}
+foreach l $lines {
+    if {[string match "+*" $l] && [llength $joined]} {
+        lset joined end "[lindex $joined end] [string range $l 1 end]"
+    } else {
+        lappend joined $l
+    }
+}
+
+# replace every expr_eng( ... ) (balanced parentheses) by its value
+proc fix_expr {l} {
+    while {[set i [string first "expr_eng(" $l]] >= 0} {
+        set j [expr {$i + 8}]
+        set depth 0
+        set n [string length $l]
+        for {set k $j} {$k < $n} {incr k} {
+            set ch [string index $l $k]
+            if {$ch eq "("} {incr depth} elseif {$ch eq ")"} {incr depth -1; if {$depth == 0} break}
+        }
+        if {$depth != 0} {error "unbalanced expr_eng in: $l"}
+        set e [string range $l [expr {$j+1}] [expr {$k-1}]]
+        set v [expr $e]
+        set l "[string range $l 0 [expr {$i-1}]][format %.6g $v][string range $l [expr {$k+1}] end]"
+    }
+    return $l
+}
+
+set le [format %.4gn [expr {$::sz(hbt_le)*1e9}]]
+set we [format %.4gn [expr {$::sz(hbt_we)*1e9}]]
+set out {}
+set cur ""
+foreach l $joined {
+    if {[regexp -nocase {^\.subckt\s+(\S+)} $l -> c]} {set cur $c}
+    if {[regexp -nocase {^\.ends} $l] && [dict exists $dum $cur]} {
+        for {set i 0} {$i < [dict get $dum $cur]} {incr i} {
+            lappend out "QDUMMY$i VSS VSS VSS VSS npn13G2 le=$le we=$we m=1"
+        }
+        dict unset dum $cur
+    }
+    set l [fix_expr $l]
+    if {[regexp {^[Qq]} $l]} { regsub {\ym=@Nx\y} $l {m=1} l }
+    if {![string match "*@*" $l] || [string match "\**" $l]} {
+        lappend out $l
+    } else {
+        error "xs2lvs: unresolved attribute in: $l"
+    }
+}
+if {[dict size $dum]} {error "xs2lvs: no subcircuit for dummies of [dict keys $dum]"}
+set fh [open $fout w]; puts $fh [join $out \n]; close $fh
