@@ -1,0 +1,196 @@
+#!/usr/bin/env tclsh
+# cace_post.tcl -- figures of one CACE run from the ROW/RES lines that the project's control scripts (bench/*.ctl)
+# print, computed as scripts/spec_check.tcl computes them (linear-in-dB error: analysis/model.tcl model::linwin).
+# Called by cace/scripts/thistle_post.py (CACE's script hook) once per condition set.
+#
+#   tclsh scripts/cace_post.tcl BENCH RUNDIR ?RUNDIR...? ?name=value ...?
+#     RUNDIR   a CACE run folder (holds ngspice_stdout.out and the run's netlist); several for collated MC runs
+#     name=value  the run's CACE conditions (vctrl_points is used to check that every setting gave a number)
+# Output, one line per result, values in SI units: `RESULT name v1 ?v2 ...?`. A missing or non-numeric figure is
+# an error (exit 1, the reason on stderr), never a number that could pass.
+set root [file dirname [file dirname [file normalize [info script]]]]
+foreach f {env flat} { source [file join $root scripts lib $f.tcl] }
+source [file join $root analysis model.tcl]
+
+proc die {msg} { puts stderr "cace_post: $msg"; exit 1 }
+set ::lines {}
+proc out {name args} { puts "RESULT $name [join $args { }]"; lappend ::lines "RESULT $name [join $args { }]" }
+proc num {x} { string is double -strict $x }
+proc readf {f} { set fh [open $f]; set t [read $fh]; close $fh; return $t }
+
+# RES name value lines -> dict
+proc res {txt} {
+    set d [dict create]
+    foreach line [split $txt \n] { if {[regexp {^RES (\S+) (\S+)} $line -> k v]} { dict set d $k $v } }
+    return $d
+}
+proc need {d k bench} {
+    if {![dict exists $d $k] || ![num [dict get $d $k]]} { die "bench $bench: no number for $k" }
+    return [dict get $d $k]
+}
+
+# node voltages printed between BEGIN_NODES tag / END_NODES (as scripts/spec_check.tcl fig::nodes)
+proc nodes {txt tag} {
+    set d [dict create]; set in 0
+    foreach line [split $txt \n] {
+        if {[string match "BEGIN_NODES $tag*" $line]} { set in 1; continue }
+        if {!$in} continue
+        if {[string match "END_NODES*" $line]} break
+        if {[regexp {^\s*(\S+)\s*=\s*(\S+)} $line -> k v]} { dict set d [string tolower $k] $v }
+    }
+    return $d
+}
+proc hbt_extremes {nd leaves} {
+    set vce 0; set vbc -9
+    foreach lf $leaves {
+        lassign $lf path n
+        foreach x {c b e} t $n {
+            if {$t eq "0"} { set v$x 0.0 } elseif {[dict exists $nd $t]} { set v$x [dict get $nd $t] } else { die "node voltage missing for $path ($t)" }
+        }
+        set vce [expr {max($vce, $vc - $ve)}]
+        set vbc [expr {max($vbc, $vb - $vc)}]
+    }
+    return [list $vce $vbc]
+}
+
+# the npn13G2 of the run's netlist: the run netlist (top-level xdut) plus the DUT netlist it includes
+proc leaves {dir} {
+    set net [lindex [glob -nocomplain -directory $dir cace_*.spice] 0]
+    if {$net eq ""} { die "no netlist in $dir" }
+    set t [readf $net]
+    set all $t
+    foreach line [split $t \n] {
+        if {[regexp -nocase {^\.include\s+(\S+\.spice)\s*$} $line -> f] && [file exists $f]} { append all \n [readf $f] }
+    }
+    set tmp [file join $dir flat_all.spice]
+    set fh [open $tmp w]; puts $fh $all; close $fh
+    set l [flat::leaves [flat::parse $tmp] npn13g2]
+    file delete $tmp
+    if {[llength $l] < 40} { die "found only [llength $l] npn13G2 in the netlist of $dir" }
+    return $l
+}
+
+set bench [lindex $argv 0]
+set dirs {}; set cond [dict create]
+foreach a [lrange $argv 1 end] {
+    if {[regexp {^([A-Za-z_]+)=(.*)$} $a -> k v]} { dict set cond $k $v } else { lappend dirs [file normalize $a] }
+}
+if {$bench eq "" || [llength $dirs] == 0} { die "usage: cace_post.tcl BENCH RUNDIR ?RUNDIR...? ?name=value ...?" }
+# ngspice's output of one run folder. Like bench::run (scripts/lib/bench.tcl), a run that did not converge or whose
+# ROW/RES lines carry nan is run once more with the npn13G2 self-heating network off (selft=0 on every instance of
+# the DUT netlist, a copy in the run folder); its result carries the note "self-heating off" on stderr.
+set fails {{Unable to find definition of model} {Timestep too small} {no convergence} {simulation\(s\) aborted}
+           {Could not find include file} {Error on line} {source stepping failed}}
+proc failed {out err} {
+    foreach pat $::fails { if {[regexp -line -- $pat "$out\n$err"]} { return 1 } }
+    regexp -line {^(ROW|RES) .*\mnan\M} $out
+}
+proc run_nosh {d} {
+    set net [lindex [glob -nocomplain -directory $d cace_*.spice] 0]
+    set t [readf $net]
+    if {![regexp -line -nocase {^\.include\s+(\S+/netlist/\S+\.spice)\s*$} $t -> dut]} { die "no DUT .include in $net" }
+    set dt [readf $dut]
+    regsub -all -line {^(X\S+ .* npn13G2 Nx=\S+)} $dt {\1 selft=0} dt
+    set fh [open [file join $d dut_nosh.spice] w]; puts -nonewline $fh $dt; close $fh
+    set t [string map [list $dut [file join $d dut_nosh.spice]] $t]
+    set fh [open [file join $d deck_nosh.spice] w]; puts -nonewline $fh $t; close $fh
+    set here [pwd]; cd $d
+    catch {exec timeout 3000 ngspice -b deck_nosh.spice > deck_nosh.log 2> deck_nosh.err}
+    cd $here
+    return [list [readf [file join $d deck_nosh.log]] [readf [file join $d deck_nosh.err]]]
+}
+set txt ""
+foreach d $dirs {
+    set f [file join $d ngspice_stdout.out]
+    if {![file exists $f]} { die "bench $bench: $f missing (ngspice printed nothing)" }
+    set o [readf $f]
+    set ef [file join $d ngspice_stderr.out]
+    set e [expr {[file exists $ef] ? [readf $ef] : ""}]
+    if {[failed $o $e]} {
+        lassign [run_nosh $d] o e
+        if {[failed $o $e]} {
+            foreach pat $fails { if {[regexp -line -- "^.*$pat.*\$" "$o\n$e" line]} { die "bench $bench at [file tail $d]: ngspice: [string trim $line] (self-heating on and off)" } }
+            die "bench $bench at [file tail $d]: nan in the results (self-heating on and off)"
+        }
+        puts stderr "cace_post: bench $bench at [file tail $d]: self-heating off (did not converge with it)"
+        set ::nosh 1
+    }
+    append txt $o \n
+}
+
+switch -- $bench {
+    ac_vctrl {
+        set g {}; set vcl {}; set gl {}; set bwl {}; set nan 0
+        foreach row [env::rows $txt ROW] {
+            lassign $row vc gd bw
+            if {![num $vc] || ![num $gd]} { die "bench ac_vctrl: bad row '$row'" }
+            lappend g [list $vc $gd]
+            if {[num $bw]} { lappend vcl $vc; lappend gl $gd; lappend bwl $bw } else { incr nan }
+        }
+        set want [expr {[dict exists $cond vctrl_points] ? int([dict get $cond vctrl_points]) : 21}]
+        if {[llength $g] < $want} { die "bench ac_vctrl: [llength $g] settings, expected $want" }
+        if {$nan} { die "bench ac_vctrl: $nan settings without a -3 dB point below 10 GHz" }
+        set gs [lmap p $g {lindex $p 1}]
+        out gain_range [expr {[tcl::mathfunc::max {*}$gs] - [tcl::mathfunc::min {*}$gs]}]
+        lassign [model::linwin $g 35.0] e lo hi
+        if {$e > 1e8} { die "bench ac_vctrl: no 35 dB window in the gain curve" }
+        out lin_err $e
+        out bw_min [tcl::mathfunc::min {*}$bwl]
+        out vctrl {*}$vcl
+        out gain {*}$gl
+        out bw {*}$bwl
+    }
+    noise {
+        set en 0; set fl {}; set el {}
+        foreach row [env::rows $txt ROW] {
+            lassign $row f e
+            if {![num $f] || ![num $e]} { die "bench noise: bad row '$row'" }
+            lappend fl $f; lappend el $e
+            if {$f >= 10e6 && $f <= 1e9} { set en [expr {max($en,$e)}] }
+        }
+        if {$en == 0} { die "bench noise: no points between 10 MHz and 1 GHz" }
+        out noise_in $en
+        out freq {*}$fl
+        out en {*}$el
+    }
+    sparam {
+        set r [res $txt]
+        set a [need $r s11_maxgain sparam]; set b [need $r s11_mingain sparam]
+        out s11 [expr {max($a,$b)}]
+        out s11_maxgain $a
+        out s11_mingain $b
+    }
+    op {
+        set r [res $txt]
+        set a [need $r idd_on_max op]; set b [need $r idd_on_min op]; set c [need $r idd_off op]
+        out i_on [expr {max($a,$b)}]
+        out i_off $c
+        set lv [leaves [lindex $dirs 0]]
+        set vce 0; set vbc -9
+        foreach tag {on_max on_min off} {
+            set nd [nodes $txt $tag]
+            if {[dict size $nd] == 0} { die "bench op: no node voltages ($tag)" }
+            lassign [hbt_extremes $nd $lv] x y
+            set vce [expr {max($vce,$x)}]
+            if {$tag ne "off"} { set vbc [expr {max($vbc,$y)}] }
+        }
+        out vce_max $vce
+        out vbc_max $vbc
+        out idd_on_max $a
+        out idd_on_min $b
+    }
+    ac_hpf {
+        set r [res $txt]
+        out f_hpf [need $r fhp ac_hpf]
+        out gmid [need $r gmid ac_hpf]
+    }
+    default { die "no post-processing for bench '$bench' yet (placeholder: add it here when bench/$bench.ctl exists)" }
+}
+
+# keep the figures beside the run for the datasheet writer (scripts/cace_run.tcl): conditions, then results
+set fh [open [file join [lindex $dirs end] cace_post.out] w]
+dict for {k v} $cond { puts $fh "COND $k $v" }
+puts $fh "COND bench $bench"
+if {[info exists ::nosh]} { puts $fh "NOTE self-heating off" }
+puts $fh [join $::lines \n]
+close $fh
