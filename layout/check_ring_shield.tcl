@@ -23,7 +23,7 @@
 #          TG_SHIELD_MAXGAP (default 1 um) of the run's edge, along the whole
 #          run.  A control net without any such run -> FAIL (the check could
 #          not see the line).
-# Parameters (environment): TG_CELL, TG_RING_NET (VSS), TG_CONTROL_NETS (EN),
+# Parameters (environment): TG_CELL, TG_RING_NET (VSS), TG_CONTROL_NETS (EN; none),
 # TG_SHIELD_MINLEN (2.0), TG_SHIELD_MAXGAP (1.0), TG_CHECK_DIR (ringcheck).
 
 namespace eval rc {
@@ -262,6 +262,8 @@ if {[llength [info commands ::magic::*]] || [llength [info commands magic::tech]
     set cell   [rc::env TG_CELL test_diffpair]
     set ringn  [rc::env TG_RING_NET VSS]
     set ctrls  [rc::env TG_CONTROL_NETS EN]
+    # a block without control lines: TG_CONTROL_NETS=none (ring check only)
+    if {$ctrls eq "none"} {set ctrls {}}
     set dir    [file normalize [rc::env TG_CHECK_DIR ringcheck]]
     set minlen [rc::env TG_SHIELD_MINLEN 2.0]
     set maxgap [rc::env TG_SHIELD_MAXGAP 1.0]

@@ -310,7 +310,7 @@ lvs-$(1): $(LAY_OUT)/$(1)/$(1).gds $(LAY_OUT)/$(1)/$(1)_ref.spice
 	    { grep -i "error" $(LAY_OUT)/$(1)/lvs.log | tail -5; echo "KLAYOUT-LVS $(1): MISMATCH"; false; }
 
 ring-$(1): $(LAY_OUT)/$(1)/$(1).gds
-	@cd $(LAY_OUT)/$(1) && TG_CELL=$(1) TG_RING_NET=VSS TG_CONTROL_NETS="$(LAY_CTRL_$(1))" \
+	@cd $(LAY_OUT)/$(1) && TG_CELL=$(1) TG_RING_NET=VSS TG_CONTROL_NETS="$(or $(LAY_CTRL_$(1)),none)" \
 	    $(LAY_MAGIC) $(LAY_SRC)/check_ring_shield.tcl > ringcheck.log 2>&1; st=$$$$?; \
 	  grep "^RINGCHECK" $(LAY_OUT)/$(1)/ringcheck.log | sed 's/^/[$(1)] /'; test $$$$st -eq 0
 

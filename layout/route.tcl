@@ -226,7 +226,9 @@ proc rt::route {xl ringx xr} {
                 tg::vwire m3 $x $y1 $y2 $colw
                 # label just inside the guard ring band (never over other nets' metal)
                 set py [expr {$y < $yt ? $y + 0.7 : $y - 1.2}]
-                tg::pin $net m3 [expr {$x-$colw/2.0}] $py [expr {$x+$colw/2.0}] [expr {$py+0.5}]
+                if {$k == 0} {
+                    tg::pin $net m3 [expr {$x-$colw/2.0}] $py [expr {$x+$colw/2.0}] [expr {$py+0.5}]
+                }
             } else {
                 rt::stack_to_m3 $x $y $layer
                 tg::vwire m3 $x $y1 $y2 $colw

@@ -1,0 +1,94 @@
+# tis.tcl -- layout of the Cherry-Hooper TIS (xschem/gen/tis.tcl), cell `tis`.
+#
+# Pins: v2p v2n outp outn es efp efn VDD VSS (VSS = guard ring).
+# Per side s (P/N): QSs n_tis units C out_s B v2s E es; R2s r2: taps -- out_s;
+# R1s r1: VDD -- taps; QFs one unit C VDD B taps E efs; RFs rf: efs -- v2s.
+# One HBT row, R0: D QFP [QSP/QSN common centroid] QFN D (the followers
+# mirrored about the row centre, dummies at the ends); resistors in one row,
+# mirrored: RFP R1P R2P | R2N R1N RFN.  Bottom up: pin channel, resistor row,
+# base channel, HBT row, collector/emitter channel.  Every size from ::sz.
+
+proc build_tis {{pinside bottom}} {
+    blk::sizes
+    global sz
+    load tis -force
+    select top cell
+    catch {delete}
+    rt::reset
+    rt::width VDD 0.6 es 0.6
+    set blk::dummies 0
+    set n $sz(n_tis)
+    set pair [lindex [blk::cc_array [dict create a $n b $n] [expr {2*$n}]] 0]
+    set row [list FP {*}$pair FN]
+    # role -> {name C B E}
+    set role {
+        a  {QSP outp v2p es}   b  {QSN outn v2n es}
+        FP {QFP VDD tapp efp}  FN {QFN VDD tapn efn}
+    }
+    set px 7.1; set ring 0.6
+    set pins {v2p v2n outp outn es efp efn VDD}
+    set chP [list VSS {*}$pins]
+    set ch0 [list VSS v2p v2n tapp tapn outp outn efp efn]
+    set ch1 [list VSS outp outn es VDD efp efn]
+    set trw [rt::trunk_width [list $chP $ch0 $ch1]]
+    set xl [expr {$ring + 0.3}]
+    set x0 [expr {$xl + $trw + 1.0 + 3.35}]
+    set ncolt [expr {[llength $row] + 2}]
+    set xlast [expr {$x0 + ($ncolt-1)*$px}]
+    set xc [expr {($x0 + $xlast)/2.0}]
+    set xr [expr {$xlast + 3.35 + 1.0 + $ring}]
+
+    # resistors: name width length top-net bottom-net (top -> ch0, bottom -> chP)
+    set res [list \
+        RFP rf  v2p  efp \
+        R1P r1  tapp VDD \
+        R2P r2  tapp outp \
+        R2N r2  tapn outn \
+        R1N r1  tapn VDD \
+        RFN rf  v2n  efn ]
+    set rhmax 0
+    foreach {nm key tn bn} $res {
+        set rhmax [expr {max($rhmax, [blk::rppd_half [blk::um $sz(${key}_l)]])}]
+    }
+    set y [rt::channel chP [expr {$ring + 0.6}] $chP]
+    set yres [expr {$y + 0.6 + $rhmax}]
+    set y [rt::channel ch0 [expr {$yres + $rhmax + 0.6}] $ch0]
+    set cy [expr {max($y + 2.0, $yres + $rhmax + 0.6 + 3.33)}]
+    set y [rt::channel ch1 [expr {$cy + 2.0}] $ch1]
+    set ytop [expr {max($y + 1.0, $cy + 3.78 + 1.0) + $ring}]
+
+    set rpx 3.6
+    set k 0
+    foreach {nm key tn bn} $res {
+        set x [expr {$xc + ($k - 2.5)*$rpx}]
+        blk::rppd $nm $x $yres [blk::um $sz(${key}_w)] [blk::um $sz(${key}_l)] $tn ch0 $bn chP 1.2
+        incr k
+    }
+
+    foreach c [list 0 [expr {$ncolt-1}]] {
+        set d [blk::hbt QD$c [expr {$x0 + $c*$px}] $cy]
+        blk::hbt_dummy $d
+        set ddx [dict get $d cx]
+        rt::term VSS m1 [expr {$cy-1.5}] [expr {$ddx-1.5}] [expr {$ddx+1.5}] ch0 \
+            xpref $ddx strap [list [expr {$ddx-0.975}] [expr {$ddx+0.975}] 0.4]
+    }
+    set c 1
+    foreach x $row {
+        lassign [dict get $role $x] grp cn bn en
+        set d [blk::hbt ${grp}_c$c [expr {$x0 + $c*$px}] $cy]
+        blk::hbt_c $d $cn ch1
+        blk::hbt_e $d $en ch1
+        blk::hbt_b $d $bn ch0
+        incr c
+    }
+
+    if {$pinside ne "bottom"} {error "tis: only pinside bottom is implemented"}
+    set k 0
+    foreach p $pins {
+        rt::edgepin $p 0 chP [expr {$x0 - 2}] [expr {$xlast + 2}] xpref [expr {$x0 + $k*5.0}] \
+            ncol [expr {$p in {es VDD} ? 2 : 1}]
+        incr k
+    }
+    rt::route $xl [expr {$ring/2.0}] $xr
+    return [list 0 0 $xr $ytop]
+}
