@@ -8,6 +8,7 @@
 namespace eval blk {
     variable dummies 0      ;# dummy HBTs drawn in the current block
     variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable ring_y 0.3     ;# centre of the bottom guard-ring band
 }
 
 # source design/sizes.tcl once (defines ::sz)
@@ -156,26 +157,71 @@ proc blk::mos {type name cx cy w l nf slot conn} {
     set yg [tg::snap [expr {$dy2 + 0.5}]]
     # gate stub (Metal1) from the gate strip up to the access bar
     set gm [expr {($gx1+$gx2)/2.0}]
-    tg::rect m1 [expr {$gm-0.15}] $gy1 [expr {$gm+0.15}] [expr {$yg+0.15}]
-    tg::rect m1 $gx1 [expr {$yg-0.15}] $gx2 [expr {$yg+0.15}]
+    tg::rect m1 [expr {$gm-0.15}] $gy1 [expr {$gm+0.15}] [expr {$yg+0.2}]
+    # access bar as tall as a via pad (no Metal1 notches next to the pad)
+    tg::rect m1 $gx1 [expr {$yg-0.2}] $gx2 [expr {$yg+0.2}]
     dict for {t nc} $conn {
         lassign $nc net chan
         set ncol 1
         if {[llength $nc] > 2} {set ncol [lindex $nc 2]}
+        if {$chan eq "ring"} {
+            # source straight down to the guard ring band (Metal2 straps, via1)
+            if {$t ne "S"} {error "blk::mos: only S may go to the ring"}
+            blk::strap_down [dict get $d S] $ncol
+            continue
+        }
         switch $t {
             D { rt::term $net m2 [expr {($dy1+$dy2)/2.0}] $sx1 $sx2 $chan \
                     xpref [expr {($dx1+$dx2)/2.0}] strap [list $dx1 $dx2 0.4] ncol $ncol }
             S { rt::term $net m2 [expr {($qy1+$qy2)/2.0}] $sx1 $sx2 $chan \
                     xpref [expr {($qx1+$qx2)/2.0}] strap [list $qx1 $qx2 0.4] ncol $ncol }
             G { rt::term $net m1 $yg $sx1 $sx2 $chan \
-                    xpref $gx2 strap [list $gx1 $gx2 0.3] }
+                    xpref $gx2 strap [list $gx1 $gx2 0.4] }
             default { error "blk::mos: terminal $t" }
         }
     }
     dict set d yg $yg
-    dict set d top [expr {$yg + 0.35}]
+    dict set d top [expr {$yg + 0.4}]
     dict set d bot $qy1
     return $d
+}
+
+# Metal2 straps from a bar {x1 y1 x2 y2} down to the guard-ring band centre
+# blk::ring_y (via1 onto the ring's Metal1): n straps spread over the bar
+proc blk::strap_down {bar n} {
+    variable ring_y
+    lassign $bar x1 y1 x2 y2
+    for {set i 0} {$i < $n} {incr i} {
+        set x [expr {$n == 1 ? ($x1+$x2)/2.0 : $x1 + 0.3 + $i*($x2-$x1-0.6)/($n-1)}]
+        tg::vwire m2 $x $ring_y $y2 0.4
+        tg::via via1 $x $ring_y
+    }
+}
+
+# A row of MOS devices, left to right from x0, all with their source bar
+# bottom at ybot.  devs: list of {name w l nf conn} (conn as blk::mos), gap:
+# free room between devices (their slots share it).  Returns dict: devs
+# (name -> mos dict), xend, ytop (highest gate bar), ybot.
+proc blk::mos_row {type x0 ybot gap devs} {
+    set x $x0
+    set out [dict create]
+    set ytop $ybot
+    foreach dv $devs {
+        lassign $dv name w l nf conn
+        set wd [blk::mos_width $l $nf]
+        set cx [expr {$x + $wd/2.0}]
+        set cy [expr {$ybot + $w/2.0 + 0.63}]
+        set slot [list [expr {$x - $gap/2.0 + 0.2}] [expr {$x + $wd + $gap/2.0 - 0.2}]]
+        set d [blk::mos $type $name $cx $cy $w $l $nf $slot $conn]
+        dict set d slot $slot
+        dict set out devs $name $d
+        set ytop [expr {max($ytop, [dict get $d top])}]
+        set x [expr {$x + $wd + $gap}]
+    }
+    dict set out xend [expr {$x - $gap}]
+    dict set out ytop $ytop
+    dict set out ybot $ybot
+    return $out
 }
 
 # width of a MOS as drawn by the generator (outer S/D columns +- 0.3)
@@ -220,6 +266,41 @@ proc blk::rppd_draw {cx cy w l {type ppolyres}} {
     }
     dict set res pads $pads
     return $res
+}
+
+# Horizontal rppd (body along x) from x = xl, centred on y = cy: the same
+# geometry as blk::rppd_draw turned by 90 degrees.  Returns dict left/right
+# {x y} (contact bar centres) and pads.
+proc blk::rppd_draw_h {xl cy w l {type ppolyres}} {
+    set hw [expr {$w/2.0}]
+    set xa [tg::snap $xl]
+    set xb [tg::snap [expr {$xa + $l}]]
+    tg::rect $type $xa [expr {$cy-$hw}] $xb [expr {$cy+$hw}]
+    set res [dict create]
+    set pads {}
+    foreach hd {left right} s {-1 1} x0 [list $xa $xb] {
+        tg::rect poly $x0 [expr {$cy-$hw}] [expr {$x0 + $s*0.43}] [expr {$cy+$hw}]
+        set c1 [expr {$x0 + $s*0.2}]; set c2 [expr {$x0 + $s*0.36}]
+        tg::rect polycont $c1 [expr {$cy-$hw+0.07}] $c2 [expr {$cy+$hw-0.07}]
+        set xc [expr {($c1+$c2)/2.0}]
+        lappend pads [tg::rect m1 [expr {$xc-0.2}] [expr {$cy-$hw-0.05}] [expr {$xc+0.2}] [expr {$cy+$hw+0.05}]]
+        dict set res $hd [list $xc $cy]
+    }
+    dict set res pads $pads
+    return $res
+}
+# horizontal rppd from xl at cy; left head -> lnet, right head -> rnet.
+# Access columns may sit up to `reach` outward of each head (Metal1 strap).
+proc blk::rppd_h {xl cy w l lnet lchan rnet rchan {reach 2.5} {type ppolyres}} {
+    set d [blk::rppd_draw_h $xl $cy $w $l $type]
+    foreach hd {left right} net [list $lnet $rnet] chan [list $lchan $rchan] pad [dict get $d pads] s {-1 1} {
+        lassign [dict get $d $hd] x y
+        lassign $pad px1 py1 px2 py2
+        set a [expr {$s < 0 ? $x - $reach : $x}]
+        set b [expr {$s < 0 ? $x : $x + $reach}]
+        rt::term $net m1 $y $a $b $chan xpref $x strap [list $px1 $px2 0.4]
+    }
+    return $d
 }
 
 # vertical rppd centred on cx,cy; top head -> tnet, bottom head -> bnet
