@@ -22,7 +22,10 @@
 #          ring net (ground) on the SAME layer on BOTH sides, within
 #          TG_SHIELD_MAXGAP (default 1 um) of the run's edge, along the whole
 #          run.  A control net without any such run -> FAIL (the check could
-#          not see the line).
+#          not see the line).  Not checked (counted and reported): runs lying
+#          within 0.7 um of a MOS transistor's active area along their whole
+#          length, i.e. the transistor's own source/drain metal (a control net
+#          driven by a MOS drain has its drain columns and drain bar there).
 # Parameters (environment): TG_CELL, TG_RING_NET (VSS), TG_CONTROL_NETS (EN; none),
 # TG_SHIELD_MINLEN (2.0), TG_SHIELD_MAXGAP (1.0), TG_CHECK_DIR (ringcheck).
 
@@ -165,6 +168,22 @@ proc rc::runs {rects} {
     return $out
 }
 
+# is the run (direction dir, across w1..w2, along a..b) inside the union of
+# rectangles `rects` grown by g?  (every point of the run covered)
+proc rc::inside_union {dir w1 w2 a b rects g} {
+    set cov {}
+    foreach r $rects {
+        lassign $r x1 y1 x2 y2
+        set x1 [expr {$x1-$g}]; set y1 [expr {$y1-$g}]; set x2 [expr {$x2+$g}]; set y2 [expr {$y2+$g}]
+        if {$dir eq "h"} {
+            if {$y1 <= $w1 && $y2 >= $w2} {lappend cov [list $x1 $x2]}
+        } else {
+            if {$x1 <= $w1 && $x2 >= $w2} {lappend cov [list $y1 $y2]}
+        }
+    }
+    return [expr {[rc::uncovered $a $b $cov] < 1e-6}]
+}
+
 # covered length of [a,b] by the union of intervals
 proc rc::uncovered {a b ivs} {
     set ivs [lsort -real -index 0 $ivs]
@@ -181,9 +200,10 @@ proc rc::uncovered {a b ivs} {
 }
 
 # ---- SHIELD: returns list {ok message}
-proc rc::check_shield {ctrl ground name minlen maxgap} {
+proc rc::check_shield {ctrl ground name minlen maxgap {mosact {}}} {
     variable layer_types
     set nruns 0
+    set nexempt 0
     set msgs {}
     set ok 1
     foreach {layer types} $layer_types {
@@ -196,6 +216,13 @@ proc rc::check_shield {ctrl ground name minlen maxgap} {
             set len [expr {$b - $a}]
             set wid [expr {$w2 - $w1}]
             if {$len < $minlen || $len < 3*$wid} continue
+            # transistor terminal metal (S/D columns over the contacts and the
+            # bars joining them, within 0.7 um of the device's active area)
+            # is part of the device, not a line: counted, not checked
+            if {[llength $mosact] && [rc::inside_union $dir $w1 $w2 $a $b $mosact 0.7]} {
+                incr nexempt
+                continue
+            }
             incr nruns
             foreach side {lo hi} {
                 set cov {}
@@ -221,8 +248,9 @@ proc rc::check_shield {ctrl ground name minlen maxgap} {
             }
         }
     }
-    if {!$nruns} {return [list 0 "control net $name: no run >= $minlen um on Metal2..TopMetal1 found"]}
-    if {$ok} {return [list 1 "control net $name: $nruns run(s), grounded shields on both sides"]}
+    set ex [expr {$nexempt ? ", $nexempt transistor-terminal run(s) inside MOS devices not checked" : ""}]
+    if {!$nruns} {return [list 0 "control net $name: no run >= $minlen um on Metal2..TopMetal1 found$ex"]}
+    if {$ok} {return [list 1 "control net $name: $nruns run(s), grounded shields on both sides$ex"]}
     return [list 0 [join $msgs "; "]]
 }
 
@@ -233,6 +261,8 @@ proc rc::analyse {dir ringnet ctrls minlen maxgap} {
     if {[file exists [file join $dir net_$ringnet.mag]]} {
         set gnd [rc::readmag [file join $dir net_$ringnet.mag]]
     }
+    # MOS active areas (diffusion, contacts, channels) of the flattened cell
+    set mosact [rc::rects_of $flat {hvndiff hvpdiff hvndiffc hvpdiffc hvnmos hvpmos ndiff pdiff ndiffc pdiffc nmos pmos}]
     lassign [rc::check_ring $flat $gnd] ok msg
     puts "RINGCHECK ring [expr {$ok ? "PASS" : "FAIL"}]: $msg"
     if {!$ok} {incr fails}
@@ -242,7 +272,7 @@ proc rc::analyse {dir ringnet ctrls minlen maxgap} {
             puts "RINGCHECK shield FAIL: control net $c not found (no label)"
             incr fails; continue
         }
-        lassign [rc::check_shield [rc::readmag $f] $gnd $c $minlen $maxgap] ok msg
+        lassign [rc::check_shield [rc::readmag $f] $gnd $c $minlen $maxgap $mosact] ok msg
         puts "RINGCHECK shield [expr {$ok ? "PASS" : "FAIL"}]: $msg"
         if {!$ok} {incr fails}
     }

@@ -253,7 +253,8 @@ layout-clean:
 CORE_BLOCKS  := hcs tas tis bias lin osloop
 LAY_SIZES    := $(abspath design/sizes.tcl)
 LAY_XS       := $(abspath xschem)
-LAY_BLKSRC   := $(LAY_SRC)/lib.tcl $(LAY_SRC)/route.tcl $(LAY_SRC)/blk.tcl $(LAY_SRC)/run_block.tcl $(LAY_SIZES)
+LAY_BLKSRC   := $(LAY_SRC)/lib.tcl $(LAY_SRC)/route.tcl $(LAY_SRC)/blk.tcl $(LAY_SRC)/auto.tcl \
+                $(LAY_SRC)/run_block.tcl $(LAY_SIZES)
 # control nets of each block (shielded, checked by ring-<b>)
 LAY_CTRL_hcs    := v1 v2
 LAY_CTRL_tas    :=
@@ -281,7 +282,7 @@ $(LAY_OUT)/ref/%_xs.spice: $(LAY_XS)/%.sch $(wildcard $(LAY_XS)/*.sch $(LAY_XS)/
 	cp $(LAY_OUT)/ref/xs_$*/$*.spice $@
 
 define LAY_BLOCK_RULES
-$(LAY_OUT)/$(1)/$(1).gds: $(LAY_RC) $(LAY_HBT) $(LAY_BLKSRC) $(LAY_SRC)/$(1).tcl
+$(LAY_OUT)/$(1)/$(1).gds: $(LAY_RC) $(LAY_HBT) $(LAY_BLKSRC) $(LAY_SRC)/$(1).tcl $(abspath xschem/gen/$(1).tcl)
 	rm -rf $(LAY_OUT)/$(1) && mkdir -p $(LAY_OUT)/$(1)
 	@cd $(LAY_OUT)/$(1) && $$(call LAY_TIMED,layout-$(1),TG_BLOCK=$(1) TG_PINSIDE=$(LAY_PINSIDE_$(1)) TG_HBT_GDS=$(LAY_HBT) \
 	    $(LAY_MAGIC) $(LAY_SRC)/run_block.tcl > magic.log 2>&1)

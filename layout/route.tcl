@@ -38,7 +38,7 @@ namespace eval rt {
     variable padh 0.2         ;# half size of a via pad (0.4 um pads)
     variable colsep 0.75      ;# min centre distance of two columns of different nets
     variable shoff 0.7        ;# shield column offset from the control column centre
-    variable trackgap 0.45    ;# gap between tracks (edge to edge)
+    variable trackgap 0.3     ;# gap between tracks (edge to edge; via pads 0.4)
     variable pins {}
     variable sidepins {}
     variable columns {}       ;# drawn columns: {x y1 y2 halfwidth net}
@@ -56,27 +56,38 @@ proc rt::width {args} { variable widths; foreach {n w} $args {dict set widths $n
 proc rt::w {net} { variable widths; if {[dict exists $widths $net]} {return [dict get $widths $net]}; return 0.3 }
 proc rt::blockage {x1 y1 x2 y2} { variable block; lappend block [list $x1 $y1 $x2 $y2] }
 
-# track order of a channel (bottom up): plain nets, VSS, then each shielded
-# net between VSS tracks
+# track order of a channel (bottom up): the nets in the given order, every
+# shielded net between two VSS tracks (adjacent shielded nets share one)
 proc rt::track_list {nets} {
     variable shielded; variable ringnet
-    set plain {}; set sh {}
+    set out {}
     foreach n $nets {
-        if {$n eq $ringnet} continue
-        if {$n in $shielded} {lappend sh $n} else {lappend plain $n}
+        if {$n eq $ringnet} {
+            if {[lindex $out end] ne $ringnet} {lappend out $ringnet}
+        } elseif {$n in $shielded} {
+            if {[lindex $out end] ne $ringnet} {lappend out $ringnet}
+            lappend out $n $ringnet
+        } else {
+            lappend out $n
+        }
     }
-    # plain nets first, then VSS and each shielded net followed by VSS
-    set out $plain
-    lappend out $ringnet
-    foreach n $sh { lappend out $n $ringnet }
+    if {$ringnet ni $out} {lappend out $ringnet}
     return $out
 }
 
-# height a channel will take for these nets
+# height a channel will take for these nets (an upper bound: every shielded
+# net with two VSS tracks of its own, whatever the order, and VSS at both
+# edges)
 proc rt::chan_height {nets} {
-    variable trackgap
+    variable trackgap; variable shielded; variable ringnet
     set h $trackgap
-    foreach n [rt::track_list $nets] { set h [expr {$h + max([rt::w $n],0.4) + $trackgap}] }
+    set tl {}
+    foreach n $nets {
+        if {$n eq $ringnet} continue
+        if {$n in $shielded} {lappend tl $ringnet $n $ringnet} else {lappend tl $n}
+    }
+    lappend tl $ringnet $ringnet
+    foreach n $tl { set h [expr {$h + max([rt::w $n],0.4) + $trackgap}] }
     return $h
 }
 
@@ -96,12 +107,39 @@ proc rt::channel {name ybot nets} {
     return $y
 }
 
-# y of the (first) track of `net` in channel `chan`
-proc rt::track_y {chan net} {
-    variable chans
-    foreach t [dict get $chans $chan tracks] {
-        if {[lindex $t 0] eq $net} {return [lindex $t 1]}
+# order nets for a channel from the terminals registered so far: nets whose
+# terminals lie below the channel first, those above it last (short columns)
+proc rt::order_nets {nets ymid} {
+    variable terms
+    set score [dict create]
+    foreach n $nets {dict set score $n [list 0 0]}
+    foreach t $terms {
+        set n [dict get $t net]
+        if {![dict exists $score $n]} continue
+        lassign [dict get $score $n] s c
+        dict set score $n [list [expr {$s + ([dict get $t y] > $ymid ? 1 : -1)}] [expr {$c+1}]]
     }
+    set l {}
+    foreach n $nets {
+        lassign [dict get $score $n] s c
+        lappend l [list $n [expr {$c ? double($s)/$c : 0.0}]]
+    }
+    set out {}
+    foreach p [lsort -real -index 1 $l] {lappend out [lindex $p 0]}
+    return $out
+}
+
+# y of the track of `net` in channel `chan`; for the ring net (several VSS
+# tracks) the one nearest to `y`
+proc rt::track_y {chan net {y {}}} {
+    variable chans; variable ringnet
+    set best ""
+    foreach t [dict get $chans $chan tracks] {
+        if {[lindex $t 0] ne $net} continue
+        if {$net ne $ringnet || $y eq ""} {return [lindex $t 1]}
+        if {$best eq "" || abs([lindex $t 1] - $y) < abs($best - $y)} {set best [lindex $t 1]}
+    }
+    if {$best ne ""} {return $best}
     error "rt: net $net has no track in channel $chan"
 }
 
@@ -193,14 +231,18 @@ proc rt::route {xl ringx xr} {
     variable terms; variable chans; variable columns; variable shielded
     variable colw; variable shoff; variable sidepins; variable ringnet
     # ---- columns: narrowest ranges first
+    # block pins last (widest ranges), then the least slack first (range
+    # minus the shield envelope)
     set order [lsort -command {apply {{a b} {
-        set wa [expr {[dict get $a x2]-[dict get $a x1]}]
-        set wb [expr {[dict get $b x2]-[dict get $b x1]}]
+        set pa [expr {[dict get $a kind] eq "pin"}]; set pb [expr {[dict get $b kind] eq "pin"}]
+        if {$pa != $pb} {return [expr {$pa ? 1 : -1}]}
+        set wa [expr {[dict get $a x2]-[dict get $a x1] - ([rt::is_shielded [dict get $a net]] ? 1.4 : 0)}]
+        set wb [expr {[dict get $b x2]-[dict get $b x1] - ([rt::is_shielded [dict get $b net]] ? 1.4 : 0)}]
         if {$wa < $wb} {return -1} elseif {$wa > $wb} {return 1} else {return 0}}}} $terms]
     set xs [dict create]   ;# chan,net -> list of column x
     foreach t $order {
         dict with t {}
-        set yt [rt::track_y $chan $net]
+        set yt [rt::track_y $chan $net $y]
         set y1 [expr {min($y,$yt)}]; set y2 [expr {max($y,$yt)}]
         set sh [rt::is_shielded $net]
         set hw [expr {$sh ? $shoff + $colw/2.0 : $colw/2.0 + 0.05}]
@@ -216,7 +258,12 @@ proc rt::route {xl ringx xr} {
                 if {[rt::col_free $x $y1 $y2 $hw $net]} {set found $x; break}
             }
             if {$found eq ""} {
-                error "rt: no free column for $net ($kind at y=$y, x $x1..$x2, chan $chan)"
+                set near {}
+                foreach c $columns {
+                    lassign $c cx cy1 cy2 chw cnet
+                    if {$cx > $x1 - 2 && $cx < $x2 + 2} {lappend near "$cnet@$cx\[$cy1,$cy2\]"}
+                }
+                error "rt: no free column for $net ($kind at y=$y, x $x1..$x2, chan $chan, track y=$yt); near: $near"
             }
             set x $found
             lappend columns [list $x $y1 $y2 $hw $net]

@@ -8,7 +8,7 @@
 # draws the guard ring, runs Magic DRC and writes <block>.mag/.gds and
 # <block>.dummies (number of dummy HBTs, added to the LVS reference netlist).
 set here [file dirname [file normalize [info script]]]
-foreach f {lib.tcl route.tcl blk.tcl} { source [file join $here $f] }
+foreach f {lib.tcl route.tcl blk.tcl auto.tcl} { source [file join $here $f] }
 set block $env(TG_BLOCK)
 set pinside bottom
 if {[info exists env(TG_PINSIDE)]} {set pinside $env(TG_PINSIDE)}

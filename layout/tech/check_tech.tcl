@@ -9,6 +9,7 @@
 #   fix 1: every HBT extracts with its emitter on the emitter label (not a
 #          floating node) and as the right model (npn13g2 / npn13g2l / npn13g2v),
 #   fix 2: le/we come out as drawn (le = emitter length),
+#   fix 3c: an rhigh written to GDS carries nSD (7/0), an rppd does not.
 #   fix 3: an rppd written to GDS by Magic carries EXTBlock (111/0) that
 #          encloses its GatPoly by >= 0.18 um (rule Rppd.d).
 # With THISTLE_STOCK_TECH=1 (kit tech) it must FAIL: layout.mk checks both.
@@ -46,6 +47,8 @@ box values 0 0 0 0; getcell hbt_v child 0 0 parent 20 -4
 lab 23.87 -0.4 E3; lab 23.87 1.425 C3; lab 23.87 -2.225 B3
 box values 30 0 30 0
 magic::gencell sg13g2::rppd RX w 0.5 l 5.0 vias 0 guard 0
+box values 40 0 40 0
+magic::gencell sg13g2::rhigh RH w 0.5 l 2.0 vias 0 guard 0
 select top cell
 flatten techcheck_flat
 load techcheck_flat
@@ -140,5 +143,12 @@ if {![llength $ext]} {
     }
     report [expr {$ok && [llength $poly]}] "rppd: EXTBlock [llength $ext] shape(s), encloses the resistor GatPoly by >= 0.18 um"
 }
+# ---- fix 3c: nSD (7/0) over the rhigh (x > 35 um) and not over the rppd
+set nsd [gds_boxes techcheck.gds 7 0]
+set onr 0; set onp 0
+foreach b $nsd {
+    if {[lindex $b 0] > 35000} {incr onr} elseif {[lindex $b 2] > 25000} {incr onp}
+}
+report [expr {$onr > 0 && $onp == 0}] "rhigh: nSD shapes over rhigh $onr (want > 0), over rppd $onp (want 0)"
 puts "TECHCHECK [expr {$fails ? "FAIL" : "PASS"}] ($fails failure(s))"
 exit [expr {$fails ? 1 : 0}]

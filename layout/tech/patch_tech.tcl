@@ -45,6 +45,11 @@
 #     rppd/rhigh, res_npoly for rsil), let PSD use res_ppoly (unchanged
 #     result) and EXTBLOCK use both (then grown 180 nm as in the kit, which
 #     gives the 0.18 um GatPoly enclosure of rule Rppd.d).
+#     The same defect hit rhigh: its nSD (GDS 7/0, `bloat-all xres poly`
+#     after the PSD rule) came out empty, so KLayout LVS extracted every
+#     rhigh as rppd (rhigh = PolyRes & pSD & nSD & SalBlock).  The resistor
+#     poly is therefore split into res_ppoly (rppd), res_xpoly (rhigh) and
+#     res_npoly (rsil): PSD uses the first two, nSD res_xpoly, EXTBLOCK all.
 
 if {$argc != 2} {
     puts stderr "usage: tclsh patch_tech.tcl <kit magic dir> <out dir>"
@@ -96,12 +101,16 @@ patch $extract "space/w error w1=we l1=le" "space/w error w1=le l1=we" 6 \
 # ---- fix 3: EXTBLOCK for rppd/rsil/rhigh ----
 patch $cifout \
     " layer PSD\n\t# PSD covers rppd and righ resistors\n\tbloat-all pres,xres poly\n" \
-    " # thistle-gain patch: resistor poly computed once (a 2nd bloat-all over\n # the same tiles yields nothing in Magic 8.3.629)\n templayer res_ppoly\n\tbloat-all pres,xres poly\n\n templayer res_npoly\n\tbloat-all nres poly\n\n layer PSD\n\t# PSD covers rppd and righ resistors\n\tor res_ppoly\n" \
+    " # thistle-gain patch: resistor poly computed once (a 2nd bloat-all over\n # the same tiles yields nothing in Magic 8.3.629)\n templayer res_ppoly\n\tbloat-all pres poly\n\n templayer res_xpoly\n\tbloat-all xres poly\n\n templayer res_npoly\n\tbloat-all nres poly\n\n layer PSD\n\t# PSD covers rppd and righ resistors\n\tor res_ppoly,res_xpoly\n" \
     1 "fix 3a: resistor poly templayers, PSD uses res_ppoly"
 patch $cifout \
     " layer EXTBLOCK\n\tbloat-all pres,xres,nres (*poly)/a\n" \
-    " layer EXTBLOCK\n\tor res_ppoly,res_npoly\n" \
+    " layer EXTBLOCK\n\tor res_ppoly,res_xpoly,res_npoly\n" \
     1 "fix 3b: EXTBLOCK emitted for rppd/rsil/rhigh"
+patch $cifout \
+    " layer NSD\n\tbloat-all xres poly\n" \
+    " layer NSD\n\tor res_xpoly\n" \
+    1 "fix 3c: nSD emitted for rhigh"
 
 # our startup script, loading the patched tech from this directory
 set here [file dirname [file normalize [info script]]]
