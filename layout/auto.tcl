@@ -80,34 +80,34 @@ proc blk::parse_gen {block} {
 # kit generator stops at 30 um and centres on its origin).  Access: top plate
 # (c0) through a TopMetal1 strap to a via stack right of the cap; bottom plate
 # (c1) through a Metal5 tab to a stack right of the cap, lower down.  Returns
-# dict: bbox (incl. stacks), top {x y}, bot {x y} stack centres.
-proc blk::cmim {x1 y1 w l} {
+# dict: bbox (incl. stacks), top {x y}, bot {x y} stack centres.  so: extra
+# x offset of both stacks (caps stacked in a column keep their columns apart).
+proc blk::cmim {x1 y1 w l {so 0.0}} {
     set x2 [tg::snap [expr {$x1 + $w}]]; set y2 [tg::snap [expr {$y1 + $l}]]
     tg::rect m5 [expr {$x1-0.6}] [expr {$y1-0.6}] [expr {$x2+0.6}] [expr {$y2+0.6}]
     tg::rect mimcap $x1 $y1 $x2 $y2
     tg::rect mimcapcontact [expr {$x1+0.2}] [expr {$y1+0.2}] [expr {$x2-0.2}] [expr {$y2-0.2}]
     # top plate: TopMetal1 strap (2 um) from the contact area to a stack
     set yt [expr {$y2 - 2.0}]
-    set xt [expr {$x2 + 0.6 + 2.2}]
+    set xt [expr {$x2 + 0.6 + 2.2 + $so}]
     tg::rect m6 [expr {$x2 - 3.0}] [expr {$yt-1.0}] [expr {$xt+0.9}] [expr {$yt+1.0}]
     tg::stack $xt $yt m5 m6
     # bottom plate: Metal5 tab (1.1 um) to a stack
     set yb [expr {$y1 + 1.5}]
-    set xb [expr {$x2 + 0.6 + 1.2}]
+    set xb [expr {$x2 + 0.6 + 1.2 + $so}]
     tg::rect m5 [expr {$x2}] [expr {$yb-0.55}] [expr {$xb+0.55}] [expr {$yb+0.55}]
     return [dict create top [list $xt $yt] bot [list $xb $yb] \
                 bbox [list [expr {$x1-0.6}] [expr {$y1-0.6}] [expr {$xt+0.9}] [expr {$y2+0.6}]]]
 }
 
 # ---------------------------------------------------------------- MOS fingers
-# nf and finger width for a schematic MOS (w, m): m > 1 -> m fingers of w;
-# m = 1 -> the smallest nf with w/nf <= 20 um on the 5 nm grid
-proc blk::fingers {w m} {
-    if {$m > 1} {return [list $m $w]}
-    for {set nf 1} {$nf <= 16} {incr nf} {
-        set wf [expr {$w / $nf}]
-        if {$wf > 20.0 + 1e-9} continue
-        if {abs($wf/0.005 - round($wf/0.005)) < 1e-6} {return [list $nf [tg::snap $wf]]}
+# nf and finger width for a schematic MOS (w, m): m units of w, each split
+# into the fewest fingers of <= wmax um (on the 5 nm grid); same total W
+proc blk::fingers {w m {wmax 20.0}} {
+    for {set k 1} {$k <= 16} {incr k} {
+        set wf [expr {$w / $k}]
+        if {$wf > $wmax + 1e-9} continue
+        if {abs($wf/0.005 - round($wf/0.005)) < 1e-6} {return [list [expr {$m * $k}] [tg::snap $wf]]}
     }
     error "blk::fingers: no finger split for w=$w"
 }
@@ -138,9 +138,9 @@ proc blk::sym_row {counts} {
 # One routing channel across the block; every terminal goes to it (so there
 # are no trunks and every net has exactly one track):
 #   pinside top (pins leave at the top edge, through the MOS band):
-#     ring | caps | long resistors (horizontal) | short resistors (vertical)
-#          | HBT rows | CHANNEL | MOS band: NMOS row + PMOS row (in NWell
-#          between n-tap strips) side by side | ring
+#     ring | caps | long resistors (horizontal) | HBT rows | short
+#          resistors (vertical) | CHANNEL | MOS band: NMOS row + PMOS row (in
+#          NWell between n-tap strips) side by side or stacked | ring
 #   pinside bottom: the same read from the top down (MOS band at the bottom).
 # Terms of the far side cross the nearer rows on Metal3 (the router keeps
 # them apart).  opts: ctrl {nets}, grid {rows of HBT group names, nearest
@@ -153,7 +153,7 @@ proc blk::auto {block pinside opts} {
     catch {delete}
     rt::reset
     set blk::dummies 0
-    set ctrl {}; set grid {}; set wide {}; set ncolp {}; set rlong 20.0
+    set ctrl {}; set grid {}; set wide {}; set ncolp {}; set rlong 20.0; set mossplit 0; set wfmax 10.0
     dict with opts {}
     rt::shield {*}$ctrl
     rt::width {*}$wide
@@ -175,7 +175,7 @@ proc blk::auto {block pinside opts} {
             }
             nmos - pmos {
                 set w [blk::um [dict get $a w]]; set l [blk::um [dict get $a l]]
-                lassign [blk::fingers $w [dict get $a m]] nf wf
+                lassign [blk::fingers $w [dict get $a m] $wfmax] nf wf
                 set rec [list [dict get $d name] $wf $l $nf [dict get $c D] [dict get $c G] [dict get $c S] [dict get $c B]]
                 if {[dict get $d kind] eq "nmos"} {
                     if {[dict get $c B] ne "VSS"} {error "blk::auto: nmos [dict get $d name] body not VSS"}
@@ -235,8 +235,23 @@ proc blk::auto {block pinside opts} {
     set xs0 [expr {$x0 + ([llength $rlongl] ? 4.0 + 0.8*[llength $rlongl] : 0.0)}]
     set wrs 0; foreach r $rshort {set wrs [expr {$wrs + max(3.5, [lindex $r 2] + 2.5)}]}
     set wrl 0; foreach r $rlongl {set wrl [expr {max($wrl, [lindex $r 3] + 8.0)}]}
-    set wcap 0; foreach c $caps {set wcap [expr {$wcap + [lindex $c 1] + 9.0}]}
-    set wcore [expr {max($wn + $wp + 2.0, $xs0 - $x0 + max($wh, $wrs), $wrl, $wcap, 20.0)}]
+    # caps: columns (see the far-side plan below); width estimate
+    set wcap 0
+    if {[llength $caps]} {
+        set cs [lsort -real -decreasing -index 2 $caps]
+        set hc [expr {[lindex $cs 0 2] + 1.2}]
+        set cur {}; set hcur 0; set wc 0
+        foreach c $cs {
+            set h [expr {[lindex $c 2] + 1.2 + 1.0}]
+            if {[llength $cur] && $hcur + $h > $hc + 1.0 + 1e-6} {
+                set wcap [expr {$wcap + $wc + 5.2 + 2.0*[llength $cur]}]; set cur {}; set hcur 0; set wc 0
+            }
+            lappend cur $c; set hcur [expr {$hcur + $h}]; set wc [expr {max($wc, [lindex $c 1])}]
+        }
+        set wcap [expr {$wcap + $wc + 5.2 + 2.0*[llength $cur]}]
+    }
+    set wmb [expr {$mossplit ? max($wn, $wp) : $wn + $wp + 2.0}]
+    set wcore [expr {max($wmb, $xs0 - $x0 + max($wh, $wrs), $wrl, $wcap, 20.0)}]
     set xr [expr {$x0 + $wcore + 1.5 + $ring}]
     puts "AUTO $block widths: nmos $wn pmos $wp hbt $wh rshort $wrs rlong $wrl cap $wcap -> $wcore"
 
@@ -245,29 +260,58 @@ proc blk::auto {block pinside opts} {
     # records, then placed on the proper side of the channel.
     # channel height
     set hch [rt::chan_height $nets]
-    # MOS band height (from its channel-side edge)
-    set hm 0
-    foreach r [concat $nmos $pmos] {lassign $r n w l nf; set hm [expr {max($hm, $w + 0.63 + 1.1 + 0.4 + 0.63)}]}
-    set hmb [expr {$hm + 2*1.6 + 1.0}]
+    # MOS band: rows {type devs u height xa xb}, u from the channel
+    proc ::blk::_rowh {devs} {
+        set hm 0
+        foreach r $devs {lassign $r n w l nf; set hm [expr {max($hm, $w + 0.63 + 1.1 + 0.4 + 0.63)}]}
+        return [expr {$hm + 2.1 + 2.1 + 0.6}]
+    }
+    set mrows {}
+    set xa0 [expr {$x0 - 0.5}]; set xb0 [expr {$xr - $ring - 1.0}]
+    if {$mossplit} {
+        set u 0.3
+        foreach t {n p} set [list $nmos $pmos] {
+            if {![llength $set]} continue
+            set h [::blk::_rowh $set]
+            lappend mrows [list $t $set $u $h $xa0 $xb0]
+            set u [expr {$u + $h + 1.0}]
+        }
+        set hmb $u
+    } else {
+        set h [::blk::_rowh [concat $nmos $pmos]]
+        set xm [expr {$xa0 + ($xb0 - $xa0) * $wn / max(1e-9, $wn + $wp)}]
+        if {[llength $nmos]} {lappend mrows [list n $nmos 0.3 $h $xa0 [expr {[llength $pmos] ? $xm - 1.5 : $xb0}]]}
+        if {[llength $pmos]} {lappend mrows [list p $pmos 0.3 $h [expr {[llength $nmos] ? $xm + 1.5 : $xa0}] $xb0]}
+        set hmb [expr {$h + 1.0}]
+    }
+    if {![llength $mrows]} {set hmb 0.6}
     # far side rows: list of {kind u0 u1}
     set far {}
     set u 0.6
-    foreach r $grows { lappend far [list hbt $r $u]; set u [expr {$u + 7.45}] }
     if {[llength $rshort]} {
         set hmax 0
         foreach r $rshort {set hmax [expr {max($hmax, [blk::rppd_half [lindex $r 3]])}]}
         lappend far [list rshort $hmax [expr {$u + 0.3}]]
-        set u [expr {$u + 0.3 + 2*$hmax + 0.3}]
+        set u [expr {$u + 0.3 + 2*$hmax + 0.6}]
     }
+    foreach r $grows { lappend far [list hbt $r $u]; set u [expr {$u + 7.45}] }
     if {[llength $rlongl]} {
         lappend far [list rlong {} [expr {$u + 0.6}]]
         foreach r $rlongl {set u [expr {$u + [lindex $r 2] + 1.2}]}
         set u [expr {$u + 1.2}]
     }
     if {[llength $caps]} {
-        set hcap 0
-        foreach c $caps {set hcap [expr {max($hcap, [lindex $c 2] + 1.2)}]}
-        lappend far [list cap $hcap [expr {$u + 1.0}]]
+        # cap columns: tallest first; smaller caps stacked while they fit
+        set cs [lsort -real -decreasing -index 2 $caps]
+        set hcap [expr {[lindex $cs 0 2] + 1.2}]
+        set ccols {}; set cur {}; set hcur 0
+        foreach c $cs {
+            set h [expr {[lindex $c 2] + 1.2 + 1.0}]
+            if {[llength $cur] && $hcur + $h > $hcap + 1.0 + 1e-6} {lappend ccols $cur; set cur {}; set hcur 0}
+            lappend cur $c; set hcur [expr {$hcur + $h}]
+        }
+        lappend ccols $cur
+        lappend far [list cap [list $hcap $ccols] [expr {$u + 1.0}]]
         set u [expr {$u + $hcap + 2.0}]
     }
     set hfar $u
@@ -288,56 +332,44 @@ proc blk::auto {block pinside opts} {
         if {$top} {return [expr {$ych - $u - $h}]} else {return [expr {$ych2 + $u}]}
     }
 
-    # ---- MOS band: NMOS row, then PMOS row, side by side
-    if {[llength $nmos] || [llength $pmos]} {
-        foreach set [list $nmos $pmos] type {sg13_hv_nmos sg13_hv_pmos} {
-            if {![llength $set]} continue
-            set devs {}
-            foreach r $set {
-                lassign $r n w l nf dn gn sn
-                set nc [expr {$nf >= 6 ? 2 : 1}]
-                lappend devs [list $n $w $l $nf [dict create D [list $dn ch $nc] G [list $gn ch] S [list $sn ch $nc]]]
-            }
-            set xstart [expr {$type eq "sg13_hv_nmos" ? $x0 : $x0 + $wn + 2.0}]
-            if {$type eq "sg13_hv_pmos" && [llength $nmos]} {set xstart [expr {$xstart + 2.0}]}
-            # devices sit 1.6 um (n-tap strip) + 0.5 inside the band
-            set yb [expr {$top ? $ymos + 2.1 : $ymos + 2.1}]
-            if {!$top} {
-                # channel above: align the devices' tops under the channel
-                set yb [expr {$ych - 0.5 - 1.6 - $hm + 0.0}]
-            }
-            # spread the devices over the band (NMOS and PMOS share it in
-            # proportion to their widths)
-            set wsum 0
-            foreach r $set {lassign $r n w l nf; set wsum [expr {$wsum + [blk::mos_width $l $nf]}]}
-            set share [expr {($wcore - 4.0) * ($type eq "sg13_hv_nmos" ? $wn : $wp) / ($wn + $wp)}]
-            if {$type eq "sg13_hv_pmos"} {set xstart [expr {$xr - $ring - 1.5 - $share}]}
-            set g2 [expr {max($gap, ($share - $wsum) / double([llength $set]))}]
-            set row [blk::mos_row $type [expr {$xstart + ($g2-$gap)/2.0}] $yb $g2 $devs]
-            if {$type eq "sg13_hv_nmos"} {
-                # p-tap strip on the channel side of the NMOS row (LU.b)
-                set px1 [expr {[lindex [dict get [lindex [dict values [dict get $row devs]] 0] slot] 0] + 0.5}]
-                set px2 [expr {[dict get $row xend] + 0.5}]
-                set yt [expr {$top ? $yb - 1.0 : [dict get $row ytop] + 0.75}]
-                blk::ptap $px1 $px2 $yt
-                foreach f {0.1 0.5 0.9} {
-                    set xx [expr {$px1 + $f*($px2-$px1)}]
-                    rt::term VSS m1 $yt [expr {$xx-2}] [expr {$xx+2}] ch xpref $xx
-                }
-            }
-            if {$type eq "sg13_hv_pmos"} {
-                set ytb [expr {$yb - 1.0}]
-                set ytt [expr {[dict get $row ytop] + 0.75}]
-                set px1 [expr {$xstart - 1.0}]; set px2 [expr {[dict get $row xend] + 1.0}]
-                blk::ntap $px1 $px2 $ytb
-                blk::ntap $px1 $px2 $ytt
-                tg::rect nwell [expr {$px1 - 0.9}] [expr {$ytb - 1.2}] [expr {$px2 + 0.9}] [expr {$ytt + 1.2}]
-                set ys [expr {$top ? $ytb : $ytt}]
-                foreach f {0.1 0.5 0.9} {
-                    set xx [expr {$px1 + $f*($px2-$px1)}]
-                    rt::term VDD m1 $ys [expr {$xx-2}] [expr {$xx+2}] ch xpref $xx
-                }
-            }
+    # ---- MOS band: rows of devices facing the channel
+    foreach mr $mrows {
+        lassign $mr rtype rdevs ru rh xa xb
+        set set $rdevs
+        if {![llength $set]} continue
+        set devs {}
+        foreach r $set {
+            lassign $r n w l nf dn gn sn
+            set nc [expr {$nf >= 6 ? 2 : 1}]
+            lappend devs [list $n $w $l $nf [dict create D [list $dn ch $nc] G [list $gn ch] S [list $sn ch $nc]]]
+        }
+        # row box (lower y): u measured from the channel on the MOS side
+        set ylo [expr {$top ? $ych2 + $ru : $ych - $ru - $rh}]
+        set yb [expr {$ylo + 2.1}]
+        # spread the devices over the row's x range
+        set wsum 0
+        foreach r $set {lassign $r n w l nf; set wsum [expr {$wsum + [blk::mos_width $l $nf]}]}
+        set g2 [expr {max($gap, ($xb - $xa - $wsum) / double([llength $set]))}]
+        set type [expr {$rtype eq "n" ? "sg13_hv_nmos" : "sg13_hv_pmos"}]
+        set row [blk::mos_row $type [expr {$xa + $g2/2.0}] $yb $g2 $devs]
+        set ytb [expr {$yb - 1.0}]
+        set ytt [expr {[dict get $row ytop] + 0.75}]
+        # tap strip(s): the channel side always; PMOS also the far side
+        set ynear [expr {$top ? $ytb : $ytt}]
+        set yfar [expr {$top ? $ytt : $ytb}]
+        set px1 [expr {$xa + 0.3}]; set px2 [expr {[dict get $row xend] + 1.0}]
+        if {$rtype eq "n"} {
+            blk::ptap $px1 $px2 $ynear
+            set tnet VSS
+        } else {
+            blk::ntap $px1 $px2 $ynear
+            blk::ntap $px1 $px2 $yfar
+            tg::rect nwell [expr {$px1 - 0.9}] [expr {$ytb - 1.2}] [expr {$px2 + 0.9}] [expr {$ytt + 1.2}]
+            set tnet VDD
+        }
+        foreach f {0.1 0.5 0.9} {
+            set xx [expr {$px1 + $f*($px2-$px1)}]
+            rt::term $tnet m1 $ynear [expr {$xx-2}] [expr {$xx+2}] ch xpref $xx
         }
     }
 
@@ -396,20 +428,29 @@ proc blk::auto {block pinside opts} {
                 }
             }
             cap {
-                set hcap $arg
+                lassign $arg hcap ccols
                 set x $x0
-                foreach c $caps {
-                    lassign $c n w l c0 c1
-                    # caps flush with the channel-side edge of their band
-                    set yy [expr {$top ? [::blk::_fy $top $ych $ych2 $u $hcap] + $hcap - 0.6 - $l : [::blk::_fy $top $ych $ych2 $u $hcap] + 0.6}]
-                    set cd [blk::cmim [expr {$x + 0.6}] $yy $w $l]
-                    lassign [dict get $cd bbox] bx1 by1 bx2 by2
-                    rt::blockage $bx1 $by1 [expr {$x + $w + 1.2}] $by2
-                    foreach t {top bot} net [list $c0 $c1] {
-                        lassign [dict get $cd $t] sx sy
-                        rt::term $net [expr {$t eq "top" ? "m6" : "m5"}] $sy $sx $sx ch xpref $sx
+                foreach col $ccols {
+                    set wcol 0
+                    foreach c $col {set wcol [expr {max($wcol, [lindex $c 1])}]}
+                    set k 0
+                    set uu 0.0
+                    foreach c $col {
+                        lassign $c n w l c0 c1
+                        # nearest the channel first; each cap's stacks further right
+                        set so [expr {$wcol - $w + 2.0*$k}]
+                        set yy [expr {$top ? [::blk::_fy $top $ych $ych2 $u $hcap] + $hcap - 0.6 - $uu - $l : [::blk::_fy $top $ych $ych2 $u $hcap] + 0.6 + $uu}]
+                        set cd [blk::cmim [expr {$x + 0.6}] $yy $w $l $so]
+                        lassign [dict get $cd bbox] bx1 by1 bx2 by2
+                        rt::blockage $bx1 $by1 [expr {$x + $w + 1.2}] $by2
+                        foreach t {top bot} net [list $c0 $c1] {
+                            lassign [dict get $cd $t] sx sy
+                            rt::term $net [expr {$t eq "top" ? "m6" : "m5"}] $sy $sx $sx ch xpref $sx
+                        }
+                        set uu [expr {$uu + $l + 2.2}]
+                        incr k
                     }
-                    set x [expr {$bx2 + 3.5}]
+                    set x [expr {$x + $wcol + 1.2 + 4.0 + 2.0*[llength $col]}]
                 }
             }
         }

@@ -3,16 +3,20 @@
 # change: devices, connections and sizes are re-read on every build).
 # Block-specific choices only:
 #   * control nets vctrl, v1, v2 shielded;
-#   * one HBT row (common centroid in 1-D): the PTAT unit QPA in the middle
-#     of the 8 QPB units; QR/QE, QD1/QD23, QK1/QK2, QPS1/QPS2 mirrored about
-#     that centre; dummies at the row ends (added by blk::auto).
+#   * HBT grid, two rows of 9 (nearest the channel first): the 8 QPB units
+#     4 + 4 symmetric about the column of the PTAT unit QPA (x centroid
+#     exact, y offset half a row pitch); QR/QE, QD1/QD23, QK1/QK2, QPS1/QPS2
+#     mirrored about that column; dummies at the row ends (blk::auto);
+#   * NMOS and PMOS in two rows.
 proc build_lin {{pinside bottom}} {
     return [blk::auto lin $pinside {
         ctrl {vctrl v1 v2}
         wide {VDD 0.6}
         ncol {VDD 2}
+        mossplit 1
         grid {
-            {QPS1 QK1 QD1 QR QPB QPB QPB QPB QPA QPB QPB QPB QPB QE QD23 QK2 QPS2 QPG}
+            {QPS1 QD1 QPB QPB QPG QPB QPB QD23 QPS2}
+            {QK1  QR  QPB QPB QPA QPB QPB QE   QK2}
         }
     }]
 }

@@ -87,7 +87,7 @@ proc rt::chan_height {nets} {
         if {$n in $shielded} {lappend tl $ringnet $n $ringnet} else {lappend tl $n}
     }
     lappend tl $ringnet $ringnet
-    foreach n $tl { set h [expr {$h + max([rt::w $n],0.4) + $trackgap}] }
+    foreach n $tl { set h [expr {$h + max([rt::w $n],0.3) + $trackgap}] }
     return $h
 }
 
@@ -98,7 +98,7 @@ proc rt::channel {name ybot nets} {
     set tracks {}
     set i 0
     foreach n [rt::track_list $nets] {
-        set h [expr {max([rt::w $n],0.4)}]
+        set h [expr {max([rt::w $n],0.3)}]
         lappend tracks [list $n [tg::snap [expr {$y + $h/2.0}]] $i]
         set y [expr {$y + $h + $trackgap}]
         incr i
@@ -193,11 +193,11 @@ proc rt::col_free {x y1 y2 hw net} {
     variable columns; variable colsep; variable block
     foreach c $columns {
         lassign $c cx cy1 cy2 chw cnet
-        if {$cnet eq $net && ![rt::is_shielded $net] && abs($x - $cx) < 0.001} {
+        if {$cnet eq $net && abs($x - $cx) < 0.001} {
             # same net, same x: the columns merge
             continue
         }
-        if {$y2 + 0.5 < $cy1 || $y1 - 0.5 > $cy2} continue
+        if {$y2 + 0.65 < $cy1 || $y1 - 0.65 > $cy2} continue
         set need [expr {$hw + $chw + $colsep - 0.3}]
         if {abs($x - $cx) < $need} {return 0}
     }
@@ -250,8 +250,14 @@ proc rt::route {xl ringx xr} {
         for {set k 0} {$k < $ncol} {incr k} {
             # candidates: from xpref outward on a 0.05 grid
             set found ""
+            # first: the x of a column of the same net (columns merge)
+            foreach c $columns {
+                lassign $c cx cy1 cy2 chw cnet
+                if {$cnet ne $net || $cx < $x1 - 1e-6 || $cx > $x2 + 1e-6} continue
+                if {[rt::col_free $cx $y1 $y2 $hw $net]} {set found $cx; break}
+            }
             set n [expr {int(ceil(($x2 - $x1) / 0.05))}]
-            for {set i 0} {$i <= 2*$n} {incr i} {
+            for {set i 0} {$i <= 2*$n && $found eq ""} {incr i} {
                 set off [expr {(($i+1)/2) * 0.05 * (($i % 2) ? 1 : -1)}]
                 set x [tg::snap [expr {$xpref + $off}]]
                 if {$x < $x1 - 1e-6 || $x > $x2 + 1e-6} continue
