@@ -85,7 +85,7 @@ proc failed {out err} {
     foreach pat $::fails { if {[regexp -line -- $pat "$out\n$err"]} { return 1 } }
     regexp -line {^(ROW|RES) .*\mnan\M} $out
 }
-proc run_nosh {d} {
+proc write_nosh {d} {
     set net [lindex [glob -nocomplain -directory $d cace_*.spice] 0]
     set t [readf $net]
     if {![regexp -line -nocase {^\.include\s+(\S+/netlist/\S+\.spice)\s*$} $t -> dut]} { die "no DUT .include in $net" }
@@ -94,18 +94,47 @@ proc run_nosh {d} {
     set fh [open [file join $d dut_nosh.spice] w]; puts -nonewline $fh $dt; close $fh
     set t [string map [list $dut [file join $d dut_nosh.spice]] $t]
     set fh [open [file join $d deck_nosh.spice] w]; puts -nonewline $fh $t; close $fh
-    set here [pwd]; cd $d
-    catch {exec timeout 3000 ngspice -b deck_nosh.spice > deck_nosh.log 2> deck_nosh.err}
-    cd $here
+}
+proc run_nosh {d} {
+    if {![file exists [file join $d deck_nosh.log]]} {
+        write_nosh $d
+        set here [pwd]; cd $d
+        catch {exec timeout 3000 ngspice -b deck_nosh.spice > deck_nosh.log 2> deck_nosh.err}
+        cd $here
+    }
     return [list [readf [file join $d deck_nosh.log]] [readf [file join $d deck_nosh.err]]]
+}
+proc outputs {d} {
+    set o [readf [file join $d ngspice_stdout.out]]
+    set ef [file join $d ngspice_stderr.out]
+    return [list $o [expr {[file exists $ef] ? [readf $ef] : ""}]]
+}
+# --retry PARAMDIR: before the figures of a parameter are read (the hook calls it once per parameter), rerun every
+# failed run folder of it without self-heating, in parallel (CACE calls the hook for one condition set at a time)
+if {[lindex $argv 0] eq "--retry"} {
+    set pd [file normalize [lindex $argv 1]]
+    set todo {}
+    foreach f [split [string trim [exec find $pd -name ngspice_stdout.out]] \n] {
+        if {$f eq ""} continue
+        set d [file dirname $f]
+        if {[file exists [file join $d deck_nosh.log]]} continue
+        lassign [outputs $d] o e
+        if {[failed $o $e]} { write_nosh $d; lappend todo $d }
+    }
+    if {[llength $todo]} {
+        set n [expr {[info exists ::env(CACE_JOBS)] && $::env(CACE_JOBS) ne "" ? $::env(CACE_JOBS) : [exec nproc]}]
+        set list [file join $pd retry_list.txt]
+        set fh [open $list w]; puts $fh [join $todo \n]; close $fh
+        catch {exec xargs -a $list -P $n -I@ sh -c "cd @ && timeout 3000 ngspice -b deck_nosh.spice > deck_nosh.log 2> deck_nosh.err" 2>@1}
+    }
+    puts "RETRIED [llength $todo]"
+    exit 0
 }
 set txt ""
 foreach d $dirs {
     set f [file join $d ngspice_stdout.out]
     if {![file exists $f]} { die "bench $bench: $f missing (ngspice printed nothing)" }
-    set o [readf $f]
-    set ef [file join $d ngspice_stderr.out]
-    set e [expr {[file exists $ef] ? [readf $ef] : ""}]
+    lassign [outputs $d] o e
     if {[failed $o $e]} {
         lassign [run_nosh $d] o e
         if {[failed $o $e]} {

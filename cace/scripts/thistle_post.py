@@ -17,7 +17,17 @@ def postprocess(results, conditions):
     else:
         dirs = [simpath]
     root = os.environ.get("CACE_ROOT", os.getcwd())
-    args = ["tclsh", os.path.join(root, "scripts", "cace_post.tcl"), bench] + dirs
+    post = os.path.join(root, "scripts", "cace_post.tcl")
+    # once per parameter: rerun the failed runs without self-heating, all at once (see scripts/cace_post.tcl)
+    param_dir = os.path.dirname(os.path.dirname(simpath)) if "iterations" in conditions else os.path.dirname(simpath)
+    marker = os.path.join(param_dir, "retry.done")
+    if not os.path.exists(marker):
+        p = subprocess.run(["tclsh", post, "--retry", param_dir], capture_output=True, text=True)
+        if p.returncode != 0:
+            raise RuntimeError(f"scripts/cace_post.tcl --retry {param_dir}: {p.stderr.strip()}")
+        with open(marker, "w") as f:
+            f.write(p.stdout)
+    args = ["tclsh", post, bench] + dirs
     args += [f"{k}={v}" for k, v in conditions.items() if isinstance(v, (str, int, float)) and " " not in str(v)]
     p = subprocess.run(args, capture_output=True, text=True)
     if p.returncode != 0:
