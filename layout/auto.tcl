@@ -58,7 +58,11 @@ proc blk::parse_gen {block} {
             rppd.sym         {set kind rppd}
             rhigh.sym        {set kind rhigh}
             cap_cmim.sym     {set kind cap}
-            default          {error "blk::parse_gen: unsupported device $sym ($name)"}
+            default {
+                # a block of ours (xschem/<block>.sym): a subcircuit instance
+                if {[file dirname $sym] ne "."} {error "blk::parse_gen: unsupported device $sym ($name)"}
+                set kind sub
+            }
         }
         # bus names: Q[7:0] -> 8 units
         set units [list $name]
@@ -68,7 +72,8 @@ proc blk::parse_gen {block} {
         } else {
             set base $name
         }
-        lappend devs [dict create name $name base $base units $units kind $kind attrs $a conn $conn]
+        lappend devs [dict create name $name base $base units $units kind $kind attrs $a conn $conn \
+                          block [file rootname [file tail $sym]]]
     }
     set pins {}
     foreach {p dir} $gen_pins {lappend pins $p}

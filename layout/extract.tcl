@@ -38,7 +38,7 @@ switch $mode {
     }
     rc {
         # promote labels to ports on the (never saved) loaded cell, then flatten
-        foreach p $pexports {
+        foreach p [expr {[string index $pexports 0] eq "@" ? {} : $pexports}] {
             select top cell
             findlabel $p
             port make
@@ -47,6 +47,24 @@ switch $mode {
         flatten ${cell}_flat
         load ${cell}_flat
         select top cell
+        # TG_PEX_PORTS=@file: the net labels listed in the file (one per
+        # line, flattened names such as xhcs.e2p) become ports of the flat
+        # copy: every routed net is then anchored on its track for extresist.
+        # The extra ports are hidden again by a wrapper (pex_wrap.tcl).
+        if {[string index $pexports 0] eq "@"} {
+            set fh [open [string range $pexports 1 end]]
+            set names [split [string trim [read $fh]] \n]
+            close $fh
+            set i [expr {[port last] + 1}]
+            foreach p $names {
+                select top cell
+                box values -9999 -9999 -9998 -9998
+                findlabel $p
+                if {[lindex [box values] 0] == -9999} {puts "extract.tcl: no label $p"; continue}
+                if {[catch {port make $i}]} continue
+                incr i
+            }
+        }
         extract all
         ext2sim labels on
         ext2sim

@@ -319,3 +319,81 @@ block-$(1): layout-$(1) drc-$(1) lvs-$(1) ring-$(1)
 .PHONY: layout-$(1) drc-$(1) lvs-$(1) ring-$(1) block-$(1)
 endef
 $(foreach b,$(CORE_BLOCKS),$(eval $(call LAY_BLOCK_RULES,$(b))))
+
+# ================================================================== vga_core
+# Targets asked for by the project (all under $(LAY_OUT)/core):
+#   layout     every block + the assembled core, Magic DRC = 0, bounding-box
+#              area printed (um2 and mm2; the limit is 0.05 mm2)
+#   drc        KLayout DRC of the core (no density, with antenna) = 0 markers
+#   lvs        KLayout LVS (deep) of the core vs xschem's vga_core netlist
+#   pex        Magic C-only (hierarchical) and R+C (flattened, extresist)
+#              netlists, wrapped as drop-in `.subckt vga_core` with xschem's
+#              pin order: vga_core_pex_c.spice, vga_core_pex_rc.spice
+#   ringcheck  core guard ring closed, vctrl/en/v1/v2 shielded
+#   lef        Magic LEF abstract vga_core.lef
+#   blocks     block-<b> for every block (per-block DRC/LVS/ring)
+CORE_DIR  := $(LAY_OUT)/core
+CORE_GDS  := $(CORE_DIR)/vga_core.gds
+CORE_SRC  := $(LAY_BLKSRC) $(LAY_SRC)/run_core.tcl $(LAY_SRC)/vga_core.tcl \
+             $(foreach b,$(CORE_BLOCKS),$(LAY_SRC)/$(b).tcl) $(wildcard $(abspath xschem/gen)/*.tcl)
+CORE_CTRL := vctrl en v1 v2
+
+.PHONY: layout drc lvs pex ringcheck lef blocks
+blocks: $(foreach b,$(CORE_BLOCKS),block-$(b))
+
+$(CORE_GDS): $(LAY_RC) $(LAY_HBT) $(CORE_SRC)
+	rm -rf $(CORE_DIR) && mkdir -p $(CORE_DIR)
+	@cd $(CORE_DIR) && $(call LAY_TIMED,layout,TG_HBT_GDS=$(LAY_HBT) $(LAY_MAGIC) $(LAY_SRC)/run_core.tcl > magic.log 2>&1)
+	@grep -q "^CORE-DONE magic_drc=0$$" $(CORE_DIR)/magic.log || \
+	    { grep "CORE\|MAGIC-DRC\|rror" $(CORE_DIR)/magic.log | head -30; echo "layout: FAILED"; false; }
+	@grep "^CORE-BLOCK\|^CORE-AREA" $(CORE_DIR)/magic.log
+layout: $(CORE_GDS)
+	@grep "^CORE-AREA" $(CORE_DIR)/magic.log
+
+drc: $(CORE_GDS)
+	rm -rf $(CORE_DIR)/drc
+	@cd $(CORE_DIR) && $(call LAY_TIMED,drc,$(LAY_DRC) --path=vga_core.gds --topcell=vga_core \
+	    --no_density --antenna --run_dir=drc > drc.log 2>&1 || true)
+	@ls $(CORE_DIR)/drc/*.lyrdb > /dev/null 2>&1 || { tail -20 $(CORE_DIR)/drc.log; echo "drc: no result database"; false; }
+	@n=$$(cat $(CORE_DIR)/drc/*.lyrdb | grep -c "<item>"); \
+	  cats=$$(cat $(CORE_DIR)/drc/*.lyrdb | grep -A2 "<item>" | grep "<category>" | sort | uniq -c | tr -s ' ' | tr '\n' ';'); \
+	  echo "KLAYOUT-DRC vga_core: $$n marker(s) $$cats"; test $$n -eq 0
+
+$(CORE_DIR)/vga_core_ref.spice: $(LAY_OUT)/ref/vga_core_xs.spice $(CORE_GDS) $(LAY_SRC)/xs2lvs.tcl
+	$(TCLSH) $(LAY_SRC)/xs2lvs.tcl $< $@ $(CORE_DIR)/vga_core.dummies
+
+lvs: $(CORE_GDS) $(CORE_DIR)/vga_core_ref.spice
+	rm -rf $(CORE_DIR)/lvs
+	@cd $(CORE_DIR) && $(call LAY_TIMED,lvs,$(LAY_LVS) --layout=vga_core.gds --netlist=vga_core_ref.spice \
+	    --topcell=vga_core --run_mode=deep --run_dir=lvs > lvs.log 2>&1 || true)
+	@grep -q "Congratulations! Netlists match" $(CORE_DIR)/lvs.log && echo "KLAYOUT-LVS vga_core: match (hierarchical: 6 blocks + top)" || \
+	    { grep -i "error" $(CORE_DIR)/lvs.log | tail -5; echo "KLAYOUT-LVS vga_core: MISMATCH"; false; }
+
+# C-only: hierarchical.  R+C: flattened; extresist fails on nets anchored on
+# an HBT emitter (README pitfall 7), so pass 1 lists the failing nets and
+# pass 2 anchors exactly those on port labels (their tracks); pass 2 must be
+# clean (check_extlog.tcl).
+pex: $(CORE_GDS) $(LAY_OUT)/ref/vga_core_xs.spice $(LAY_SRC)/extract.tcl $(LAY_SRC)/pex_wrap.tcl
+	@cd $(CORE_DIR) && $(call LAY_TIMED,pex-c,TG_CELL=vga_core TG_MODE=c $(LAY_MAGIC) $(LAY_SRC)/extract.tcl > ext_c.log 2>&1)
+	$(TCLSH) $(LAY_SRC)/check_extlog.tcl $(CORE_DIR)/ext_c.log $(CORE_DIR)/vga_core.ext
+	$(TCLSH) $(LAY_SRC)/pex_wrap.tcl c $(CORE_DIR)/vga_core_c.spice $(LAY_OUT)/ref/vga_core_xs.spice $(CORE_DIR)/vga_core_pex_c.spice
+	@cd $(CORE_DIR) && $(call LAY_TIMED,pex-rc,TG_CELL=vga_core TG_MODE=rc $(LAY_MAGIC) $(LAY_SRC)/extract.tcl > ext_rc_pass1.log 2>&1; \
+	    $(TCLSH) $(LAY_SRC)/check_extlog.tcl ext_rc_pass1.log vga_core_flat.ext | grep -o "Error in extracting node [^ ]*" | \
+	      sed 's/.* //' | sort -u > rc_anchor.txt; \
+	    TG_CELL=vga_core TG_MODE=rc TG_PEX_PORTS=@rc_anchor.txt $(LAY_MAGIC) $(LAY_SRC)/extract.tcl > ext_rc.log 2>&1)
+	@echo "pex: R+C nets anchored on port labels: $$(tr '\n' ' ' < $(CORE_DIR)/rc_anchor.txt)"
+	$(TCLSH) $(LAY_SRC)/check_extlog.tcl $(CORE_DIR)/ext_rc.log $(CORE_DIR)/vga_core_flat.ext
+	$(TCLSH) $(LAY_SRC)/pex_wrap.tcl rc $(CORE_DIR)/vga_core_rc.spice $(LAY_OUT)/ref/vga_core_xs.spice $(CORE_DIR)/vga_core_pex_rc.spice
+	@echo "pex: $$(grep -c '^R' $(CORE_DIR)/vga_core_pex_rc.spice) R, $$(grep -c '^C' $(CORE_DIR)/vga_core_pex_rc.spice) C in R+C; $$(grep -c '^C' $(CORE_DIR)/vga_core_pex_c.spice) C in C-only"
+
+ringcheck: $(CORE_GDS)
+	@cd $(CORE_DIR) && TG_CELL=vga_core TG_RING_NET=VSS TG_CONTROL_NETS="$(CORE_CTRL)" \
+	    $(LAY_MAGIC) $(LAY_SRC)/check_ring_shield.tcl > ringcheck.log 2>&1; st=$$?; \
+	  grep "^RINGCHECK" $(CORE_DIR)/ringcheck.log | sed 's/^/[vga_core] /'; test $$st -eq 0
+
+lef: $(CORE_GDS)
+	@cd $(CORE_DIR) && TG_CELL=vga_core TG_MODE=lef $(LAY_MAGIC) $(LAY_SRC)/extract.tcl > ext_lef.log 2>&1
+	@grep -q "EXTRACT_DONE" $(CORE_DIR)/ext_lef.log
+	@for p in inp inn vctrl en outp outn VDD VSS; do grep -q "PIN $$p$$" $(CORE_DIR)/vga_core.lef || { echo "LEF: pin $$p missing"; exit 1; }; done
+	@grep -E "^  (SIZE|ORIGIN)" $(CORE_DIR)/vga_core.lef
+	@echo "lef: $(CORE_DIR)/vga_core.lef (8 pins)"

@@ -239,7 +239,8 @@ proc rt::route {xl ringx xr} {
         set wa [expr {[dict get $a x2]-[dict get $a x1] - ([rt::is_shielded [dict get $a net]] ? 1.4 : 0)}]
         set wb [expr {[dict get $b x2]-[dict get $b x1] - ([rt::is_shielded [dict get $b net]] ? 1.4 : 0)}]
         if {$wa < $wb} {return -1} elseif {$wa > $wb} {return 1} else {return 0}}}} $terms]
-    set xs [dict create]   ;# chan,net -> list of column x
+    variable xs_ [dict create]
+    variable jogsegs {}
     foreach t $order {
         dict with t {}
         set yt [rt::track_y $chan $net $y]
@@ -263,6 +264,11 @@ proc rt::route {xl ringx xr} {
                 if {$x < $x1 - 1e-6 || $x > $x2 + 1e-6} continue
                 if {[rt::col_free $x $y1 $y2 $hw $net]} {set found $x; break}
             }
+            if {$found eq "" && [dict exists $t jog] && !$sh} {
+                # dogleg: stub on Metal3 from the terminal into the jog zone,
+                # Metal2 jog to a free x, column from there
+                if {[rt::jog $t $yt]} { set xpref [expr {$xpref + 1.0}]; continue }
+            }
             if {$found eq ""} {
                 set near {}
                 foreach c $columns {
@@ -273,7 +279,7 @@ proc rt::route {xl ringx xr} {
             }
             set x $found
             lappend columns [list $x $y1 $y2 $hw $net]
-            dict lappend xs "$chan,$net" $x
+            dict lappend xs_ "$chan,$net" $x
             # draw: stack at the terminal, column, via3 on the track
             if {$kind eq "pin"} {
                 tg::vwire m3 $x $y1 $y2 $colw
@@ -360,6 +366,7 @@ proc rt::route {xl ringx xr} {
     variable trunk_right $xt
     # ---- tracks
     set sidemap [dict create]
+    set labelled [dict create]
     foreach sp $sidepins { lassign $sp n side c; dict set sidemap "$c,$n" $side }
     dict for {c cd} $chans {
         set maxr -1e9; set minl 1e9
@@ -368,19 +375,28 @@ proc rt::route {xl ringx xr} {
             lassign $tr n y i
             if {$n eq $ringnet} continue
             set xx {}
-            if {[dict exists $xs "$c,$n"]} {lappend xx {*}[dict get $xs "$c,$n"]}
+            if {[dict exists $xs_ "$c,$n"]} {lappend xx {*}[dict get $xs_ "$c,$n"]}
             if {[dict exists $trunkx $n]} {lappend xx [dict get $trunkx $n]}
             if {[dict exists $sidemap "$c,$n"]} {
-                lappend xx [expr {[dict get $sidemap "$c,$n"] eq "left" ? $ringx : $xr}]
+                lappend xx [expr {[dict get $sidemap "$c,$n"] eq "left" ? $ringx : $xr - 0.3}]
             }
             if {[llength $xx] == 0} {error "rt: net $n has a track in $c but nothing on it"}
             set a [expr {[tcl::mathfunc::min {*}$xx] - 0.3}]
             set b [expr {[tcl::mathfunc::max {*}$xx] + 0.3}]
             if {[llength $xx] == 1} {set b [expr {$a + 0.6}]}
             tg::hwire m4 $a $b $y [rt::w $n]
+            # every net named on its track (Magic's R+C extraction anchors
+            # nets on labels; see extract.tcl)
+            if {![dict exists $labelled $n]} {
+                # on the first column's via (never over the guard ring)
+                set lx [expr {[dict exists $xs_ "$c,$n"] ? [tcl::mathfunc::min {*}[dict get $xs_ "$c,$n"]] : $a + 0.3}]
+                tg::netlabel $n m4 $lx $y
+                dict set labelled $n 1
+            }
             if {[dict exists $sidemap "$c,$n"]} {
                 set side [dict get $sidemap "$c,$n"]
-                set px [expr {$side eq "left" ? $a : $b - 0.6}]
+                # pin 0.7 um inside the block edge: never over the guard ring
+                set px [expr {$side eq "left" ? $a + 0.7 : $b - 1.3}]
                 set hh [expr {[rt::w $n]/2.0}]
                 tg::pin $n m4 $px [expr {$y-$hh}] [expr {$px+0.6}] [expr {$y+$hh}]
             }
@@ -388,8 +404,8 @@ proc rt::route {xl ringx xr} {
             set minl [expr {min($minl,$a)}]
         }
         # VSS tracks: from the ring to the right end of the channel, tied to the ring
-        if {[dict exists $xs "$c,$ringnet"]} {
-            set maxr [expr {max($maxr, [tcl::mathfunc::max {*}[dict get $xs "$c,$ringnet"]] + 0.3)}]
+        if {[dict exists $xs_ "$c,$ringnet"]} {
+            set maxr [expr {max($maxr, [tcl::mathfunc::max {*}[dict get $xs_ "$c,$ringnet"]] + 0.3)}]
         }
         foreach tr [dict get $cd tracks] {
             lassign $tr n y i
@@ -398,6 +414,52 @@ proc rt::route {xl ringx xr} {
             tg::stack $ringx $y m1 m4
         }
     }
+}
+
+# Dogleg for a fixed-x terminal (option jog {ya yb xa xb}): levels in the
+# zone ya..yb (0.7 um pitch, from the terminal side), new column x in xa..xb.
+# Returns 1 when drawn.
+proc rt::jog {t yt} {
+    variable columns; variable jogsegs; variable colw
+    dict with t {}
+    lassign $jog ya yb xa xb
+    set up [expr {$yt > $y}]
+    set nl [expr {int(floor((abs($yb - $ya) - 0.4) / 0.7)) + 1}]
+    for {set l 0} {$l < $nl} {incr l} {
+        set ym [tg::snap [expr {$up ? min($ya,$yb) + 0.3 + 0.7*$l : max($ya,$yb) - 0.3 - 0.7*$l}]]
+        # stub x (the terminal's own x) from y to ym must be free
+        set s1 [expr {min($y,$ym)}]; set s2 [expr {max($y,$ym)}]
+        if {![rt::col_free $x1 $s1 $s2 0.2 $net]} continue
+        set c1 [expr {min($ym,$yt)}]; set c2 [expr {max($ym,$yt)}]
+        set n [expr {int(ceil(($xb - $xa) / 0.05))}]
+        for {set i 0} {$i <= 2*$n} {incr i} {
+            set off [expr {(($i+1)/2) * 0.05 * (($i % 2) ? 1 : -1)}]
+            set x [tg::snap [expr {$x1 + $off}]]
+            if {$x < $xa || $x > $xb || abs($x - $x1) < 0.8} continue
+            if {![rt::col_free $x $c1 $c2 0.2 $net]} continue
+            # Metal2 segment free on this level?
+            set a [expr {min($x,$x1) - 0.2}]; set b [expr {max($x,$x1) + 0.2}]
+            set ok 1
+            foreach sg $jogsegs {
+                lassign $sg sy sa sb
+                if {abs($sy - $ym) < 0.65 && $a < $sb + 0.25 && $b > $sa - 0.25} {set ok 0; break}
+            }
+            if {!$ok} continue
+            # draw
+            rt::stack_to_m3 $x1 $y $layer
+            tg::vwire m3 $x1 $s1 $s2 $colw
+            tg::via via2 $x1 $ym
+            tg::hwire m2 $a $b $ym 0.4
+            tg::via via2 $x $ym
+            tg::vwire m3 $x $c1 $c2 $colw
+            tg::via via3 $x $yt
+            lappend columns [list $x1 $s1 $s2 0.2 $net] [list $x $c1 $c2 0.2 $net]
+            lappend jogsegs [list $ym $a $b]
+            dict lappend rt::xs_ "$chan,$net" $x
+            return 1
+        }
+    }
+    return 0
 }
 
 # x right of the last trunk (after rt::route); or the width the trunks of the

@@ -1,0 +1,60 @@
+# run_core.tcl -- build every block and the gain core in one Magic session,
+# in the current directory (cells, vga_core.gds, vga_core.dummies).
+#
+#   cd $BUILD/layout/core && PDK_ROOT=/opt/pdk PDK=ihp-sg13g2 \
+#   TG_HBT_GDS=$BUILD/hbt/hbt_n1.gds \
+#   magic -dnull -noconsole -rcfile $BUILD/tech/ihp-sg13g2.magicrc <repo>/layout/run_core.tcl
+#
+# The blocks are built exactly as by run_block.tcl (same scripts, pin side as
+# the core floorplan needs), each with its guard ring; then vga_core.tcl
+# places and routes them.  Magic DRC of the whole core is reported.
+set here [file dirname [file normalize [info script]]]
+foreach f {lib.tcl route.tcl blk.tcl auto.tcl vga_core.tcl} { source [file join $here $f] }
+tg::load_hbt $env(TG_HBT_GDS) hbt_n1
+set ::core_blocks [dict create]
+set ::pexnets [dict create]
+set fh [open vga_core.dummies w]
+set blocks [concat [dict get $core::bands bottom] [dict get $core::bands top]]
+foreach b $blocks {
+    source [file join $here $b.tcl]
+    if {[catch {set ring [build_$b [core::pinside $b]]} err]} {
+        puts "CORE-ERROR block $b: $err"
+        puts $::errorInfo
+        quit -noprompt
+    }
+    load $b
+    tg::guard_ring {*}$ring 0.6 VSS
+    # net labels of the block (flattened names) for the R+C extraction
+    dict for {c cd} $rt::chans {
+        foreach tr [dict get $cd tracks] {
+            set n [lindex $tr 0]
+            if {$n ne "VSS"} {dict set ::pexnets "x$b.$n" 1}
+        }
+    }
+    dict set ::core_blocks $b $ring
+    puts $fh "$b $blk::dummies"
+    puts [format "CORE-BLOCK %s %.2fx%.2f dummies=%d" $b [lindex $ring 2] [lindex $ring 3] $blk::dummies]
+}
+close $fh
+if {[catch {set ring [build_vga_core]} err]} {
+    puts "CORE-ERROR vga_core: $err"
+    puts $::errorInfo
+    quit -noprompt
+}
+dict for {c cd} $rt::chans {
+    foreach tr [dict get $cd tracks] {
+        set n [lindex $tr 0]
+        if {$n ni {VSS inp inn vctrl en outp outn VDD}} {dict set ::pexnets $n 1}
+    }
+}
+set fh [open vga_core.pexports w]; puts $fh [join [dict keys $::pexnets] \n]; close $fh
+load vga_core
+select top cell
+set nerr [tg::drc_report]
+lassign $ring x1 y1 x2 y2
+set w [expr {$x2-$x1}]; set h [expr {$y2-$y1}]
+puts [format "CORE-AREA vga_core %.2f x %.2f um = %.1f um2 = %.5f mm2 (limit 0.05 mm2)" $w $h [expr {$w*$h}] [expr {$w*$h*1e-6}]]
+writeall force
+gds write vga_core.gds
+puts "CORE-DONE magic_drc=$nerr"
+quit -noprompt
