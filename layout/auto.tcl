@@ -233,7 +233,7 @@ proc blk::auto {block pinside opts} {
     set xl [expr {$ring + 0.3}]
     set x0 [expr {$xl + 1.5}]
     set gap 3.0
-    set px 7.1
+    set px $blk::hbt_px
     set wn 0; foreach r $nmos {lassign $r n w l nf; set wn [expr {$wn + [blk::mos_width $l $nf] + $gap}]}
     set wp 0; foreach r $pmos {lassign $r n w l nf; set wp [expr {$wp + [blk::mos_width $l $nf] + $gap}]}
     set wh 0; foreach r $grows {set wh [expr {max($wh, ([llength $r]+2)*$px)}]}
@@ -299,7 +299,7 @@ proc blk::auto {block pinside opts} {
         lappend far [list rshort $hmax [expr {$u + 0.3}]]
         set u [expr {$u + 0.3 + 2*$hmax + 0.6}]
     }
-    foreach r $grows { lappend far [list hbt $r $u]; set u [expr {$u + 7.45}] }
+    foreach r $grows { lappend far [list hbt $r $u]; set u [expr {$u + $blk::hbt_py}] }
     if {[llength $rlongl]} {
         lappend far [list rlong {} [expr {$u + 0.6}]]
         foreach r $rlongl {set u [expr {$u + [lindex $r 2] + 1.2}]}

@@ -9,6 +9,12 @@ namespace eval blk {
     variable dummies 0      ;# dummy HBTs drawn in the current block
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable ring_y 0.3     ;# centre of the bottom guard-ring band
+    # unit npn13G2 array pitch: the PCell's pSD (x -3.35..3.35, y -3.33..3.78)
+    # of neighbours abut and merge (KLayout DRC clean; 0.3 um apart would
+    # violate pSD.b, see README)
+    variable hbt_px 6.7
+    variable hbt_py 7.11
+    variable hbt_reach 3.0
 }
 
 # source design/sizes.tcl once (defines ::sz)
@@ -24,7 +30,8 @@ proc blk::um {v} { return [tg::snap [expr {$v * 1e6}]] }
 #   C: Metal1 widened from the collector bar up to cy+1.7, access at cy+1.5
 #   B: Metal1 widened from the base bar down to cy-1.7, access at cy-1.5
 #   E: the emitter Metal2 pad, access at cy
-# Straps may extend the access sideways to +-3.2 um (free pSD margin; 0.3 um to the neighbour's strap).
+# Straps may extend the access sideways to +-hbt_reach (free pSD margin;
+# 0.3 um to the neighbour's strap at the hbt_px pitch).
 proc blk::hbt {name cx cy} {
     tg::place hbt_n1 $name $cx $cy
     set d [tg::hbt_terms $cx $cy]
@@ -34,18 +41,18 @@ proc blk::hbt {name cx cy} {
 proc blk::hbt_c {d net chan} {
     set cx [dict get $d cx]; set cy [dict get $d cy]
     tg::rect m1 [expr {$cx-0.925}] [expr {$cy+1.01}] [expr {$cx+0.925}] [expr {$cy+1.7}]
-    rt::term $net m1 [expr {$cy+1.5}] [expr {$cx-3.2}] [expr {$cx+3.2}] $chan \
+    rt::term $net m1 [expr {$cy+1.5}] [expr {$cx-$blk::hbt_reach}] [expr {$cx+$blk::hbt_reach}] $chan \
         xpref [expr {$cx+0.5}] strap [list [expr {$cx-0.925}] [expr {$cx+0.925}] 0.4]
 }
 proc blk::hbt_b {d net chan} {
     set cx [dict get $d cx]; set cy [dict get $d cy]
     tg::rect m1 [expr {$cx-0.975}] [expr {$cy-1.7}] [expr {$cx+0.975}] [expr {$cy-1.02}]
-    rt::term $net m1 [expr {$cy-1.5}] [expr {$cx-3.2}] [expr {$cx+3.2}] $chan \
+    rt::term $net m1 [expr {$cy-1.5}] [expr {$cx-$blk::hbt_reach}] [expr {$cx+$blk::hbt_reach}] $chan \
         xpref [expr {$cx+0.5}] strap [list [expr {$cx-0.975}] [expr {$cx+0.975}] 0.4]
 }
 proc blk::hbt_e {d net chan} {
     set cx [dict get $d cx]; set cy [dict get $d cy]
-    rt::term $net m2 $cy [expr {$cx-3.2}] [expr {$cx+3.2}] $chan \
+    rt::term $net m2 $cy [expr {$cx-$blk::hbt_reach}] [expr {$cx+$blk::hbt_reach}] $chan \
         xpref [expr {$cx-0.5}] strap [list [expr {$cx-0.925}] [expr {$cx+0.925}] 0.4]
 }
 # dummy: C, B, E shorted in Metal1 (tg::hbt_tie_dummy); returns nothing, the

@@ -44,8 +44,8 @@ proc build_hcs {{pinside bottom}} {
     foreach r $rows {puts "  [join $r { }]"}
 
     # ---- geometry
-    set px 7.1                      ;# HBT pitch (pSD.b, see lib)
-    set pymin 7.45                  ;# min row pitch (pSD -3.33..3.78, pSD.b 0.31)
+    set px $blk::hbt_px             ;# HBT pitch (pSD of neighbours abut)
+    set pymin $blk::hbt_py          ;# min row pitch (pSD -3.33..3.78 abut)
     set ring 0.6
     # channel net lists (bottom to top)
     set enets {}

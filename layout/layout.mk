@@ -370,17 +370,21 @@ lvs: $(CORE_GDS) $(CORE_DIR)/vga_core_ref.spice
 	    { grep -i "error" $(CORE_DIR)/lvs.log | tail -5; echo "KLAYOUT-LVS vga_core: MISMATCH"; false; }
 
 # C-only: hierarchical.  R+C: flattened; extresist fails on nets anchored on
-# an HBT emitter (README pitfall 7), so pass 1 lists the failing nets and
-# pass 2 anchors exactly those on port labels (their tracks); pass 2 must be
-# clean (check_extlog.tcl).
+# an HBT emitter (README pitfall 7): each pass adds the nets it failed on to
+# the list anchored on port labels (their tracks), until a pass is clean (at
+# most 5; the last pass must pass check_extlog.tcl).
 pex: $(CORE_GDS) $(LAY_OUT)/ref/vga_core_xs.spice $(LAY_SRC)/extract.tcl $(LAY_SRC)/pex_wrap.tcl
 	@cd $(CORE_DIR) && $(call LAY_TIMED,pex-c,TG_CELL=vga_core TG_MODE=c $(LAY_MAGIC) $(LAY_SRC)/extract.tcl > ext_c.log 2>&1)
 	$(TCLSH) $(LAY_SRC)/check_extlog.tcl $(CORE_DIR)/ext_c.log $(CORE_DIR)/vga_core.ext
 	$(TCLSH) $(LAY_SRC)/pex_wrap.tcl c $(CORE_DIR)/vga_core_c.spice $(LAY_OUT)/ref/vga_core_xs.spice $(CORE_DIR)/vga_core_pex_c.spice
-	@cd $(CORE_DIR) && $(call LAY_TIMED,pex-rc,TG_CELL=vga_core TG_MODE=rc $(LAY_MAGIC) $(LAY_SRC)/extract.tcl > ext_rc_pass1.log 2>&1; \
-	    $(TCLSH) $(LAY_SRC)/check_extlog.tcl ext_rc_pass1.log vga_core_flat.ext | grep -o "Error in extracting node [^ ]*" | \
-	      sed 's/.* //' | sort -u > rc_anchor.txt; \
-	    TG_CELL=vga_core TG_MODE=rc TG_PEX_PORTS=@rc_anchor.txt $(LAY_MAGIC) $(LAY_SRC)/extract.tcl > ext_rc.log 2>&1)
+	@cd $(CORE_DIR) && $(call LAY_TIMED,pex-rc,: > rc_anchor.txt; \
+	    for pass in 1 2 3 4 5; do \
+	      TG_CELL=vga_core TG_MODE=rc TG_PEX_PORTS=@rc_anchor.txt $(LAY_MAGIC) $(LAY_SRC)/extract.tcl > ext_rc.log 2>&1; \
+	      $(TCLSH) $(LAY_SRC)/check_extlog.tcl ext_rc.log vga_core_flat.ext | grep -o "Error in extracting node [^ ]*" | \
+	        sed 's/.* //' > rc_new.txt; \
+	      test -s rc_new.txt || break; \
+	      cat rc_new.txt >> rc_anchor.txt; sort -u -o rc_anchor.txt rc_anchor.txt; \
+	    done)
 	@echo "pex: R+C nets anchored on port labels: $$(tr '\n' ' ' < $(CORE_DIR)/rc_anchor.txt)"
 	$(TCLSH) $(LAY_SRC)/check_extlog.tcl $(CORE_DIR)/ext_rc.log $(CORE_DIR)/vga_core_flat.ext
 	$(TCLSH) $(LAY_SRC)/pex_wrap.tcl rc $(CORE_DIR)/vga_core_rc.spice $(LAY_OUT)/ref/vga_core_xs.spice $(CORE_DIR)/vga_core_pex_rc.spice

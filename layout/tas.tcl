@@ -24,7 +24,7 @@ proc build_tas {{pinside bottom}} {
     set row [lindex $rows 0]
     set role {a {QTP cp inp} b {QTN cn inn}}
 
-    set px 7.1; set ring 0.6
+    set px $blk::hbt_px; set ring 0.6
     set pins {inp inn vcm cp cn et}
     set chP [list VSS {*}$pins]
     set ch0 [list VSS inp inn]

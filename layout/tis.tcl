@@ -25,7 +25,7 @@ proc build_tis {{pinside bottom}} {
         a  {QSP outp v2p es}   b  {QSN outn v2n es}
         FP {QFP VDD tapp efp}  FN {QFN VDD tapn efn}
     }
-    set px 7.1; set ring 0.6
+    set px $blk::hbt_px; set ring 0.6
     set pins {v2p v2n outp outn es efp efn VDD}
     set chP [list VSS {*}$pins]
     set ch0 [list VSS v2p v2n tapp tapn outp outn efp efn]
