@@ -1,10 +1,126 @@
 # layout/ — layout flow for the thistle-gain VGA core (IHP SG13G2)
 
-Layout infrastructure, proved on a small test cell (`test_diffpair`) so that the
-full gain core can be drawn quickly once the schematic is frozen.  Layouts are
-Magic Tcl scripts; KLayout Python is used only to place the npn13G2 PCell.
-Everything generated goes to `$(BUILD)` (default `build/`, git-ignored):
-no GDS, `.ext`, extracted netlists or DRC/LVS databases are committed.
+Layouts are Magic Tcl scripts; KLayout Python is used only to place the
+npn13G2 PCell (`hbt_pcell.py`).  Everything generated goes to `$(BUILD)`
+(default `build/`, git-ignored): no GDS, `.ext`, extracted netlists or DRC/LVS
+databases are committed.  Every size comes from `design/sizes.tcl` (`::sz`);
+lin and osloop (and the core's instance list) are read from their xschem
+generators at every build.
+
+## The gain core (vga_core)
+
+    make -f Makefile -f layout/layout.mk blocks        # per block: layout, KLayout DRC, LVS, ring/shield
+    make -f Makefile -f layout/layout.mk layout drc lvs pex ringcheck lef
+
+(The top Makefile does not include `layout/layout.mk` yet; it sets `PDK` and
+`PDK_ROOT`, which every rule needs — the login shell exports `PDK=sky130A`.)
+
+| target | what it does | output (under `build/layout/`) |
+|---|---|---|
+| `layout-<b>` `drc-<b>` `lvs-<b>` `ring-<b>` `block-<b>` | one block `<b>` = `hcs tas tis bias lin osloop`: Magic build + Magic DRC 0; KLayout DRC (no density, antenna on) 0 markers; KLayout LVS deep vs xschem's LVS netlist; guard ring / shield check | `<b>/<b>.gds` |
+| `blocks` | `block-<b>` for all six | |
+| `layout` | all blocks + assembly in one Magic session, Magic DRC 0, bounding box printed in um2 and mm2 | `core/vga_core.gds` |
+| `drc` | KLayout DRC of the core (full deck minus density/fill, antenna on) | `core/drc/` |
+| `lvs` | KLayout LVS deep, hierarchical (6 blocks + top), device parameters | `core/lvs/` |
+| `pex` | Magic C-only (hierarchical) and R+C (flat, extresist) netlists, each a drop-in `.subckt vga_core inp inn vctrl en outp outn VDD VSS` | `core/vga_core_pex_c.spice`, `core/vga_core_pex_rc.spice` |
+| `ringcheck` | core guard ring closed around every device; vctrl, en, v1, v2 shielded by grounded metal | |
+| `lef` | Magic LEF abstract, 8 pins | `core/vga_core.lef` |
+
+### Results (this machine, clean build, `make -j4 blocks` then the core targets)
+
+| block | size (um) | area (um2) | Magic DRC | KLayout DRC | KLayout LVS | ring / shields | DRC / LVS time |
+|---|---|---|---|---|---|---|---|
+| hcs    | 81.8 x 80.8  | 6 612  | 0 | 0 | match | pass (v1, v2) | 38 s / 9 s |
+| tas    | 48.2 x 19.8  |   954  | 0 | 0 | match | pass | 30 s / 9 s |
+| tis    | 64.0 x 30.1  | 1 926  | 0 | 0 | match | pass | 30 s / 9 s |
+| bias   | 124.1 x 57.4 | 7 121  | 0 | 0 | match | pass (en) | 47 s / 10 s |
+| lin    | 114.5 x 97.5 | 11 164 | 0 | 0 | match | pass (vctrl, v1, v2) | 50 s / 13 s |
+| osloop | 129.0 x 113.2 | 14 604 | 0 | 0 | match | pass | 50 s / 10 s |
+| **vga_core** | **321.0 x 249.3** | **80 032 = 0.0800 mm2** | 0 | 0 | match (hier.) | pass (vctrl, en, v1, v2) | 49 s / 6 s |
+
+Wall times: `make -j4 blocks` 84 s (each Magic block build 0.7–1.6 s); core
+`layout` 4.8 s, `drc` 49 s, `lvs` 5.7 s, `pex` 5.2 s (C 1.9 s, R+C 3.3 s),
+whole core sequence 67 s.  **The core is 0.080 mm2, over the 0.05 mm2 limit**
+(see open points).
+
+PEX sanity check (ngspice op, typ corners, VDD 3.3 V, en 3.3 V, vctrl 1.5 V,
+inputs open; by hand, not a make rule): schematic I(VDD) 3.409 mA,
+V(outp/outn) 2.678/2.672 V; C-only 3.410 mA, 2.678/2.672 V; R+C 3.439 mA,
+2.578/2.574 V (see open points).
+
+### How the blocks are drawn
+
+* `route.tcl` — channel router (namespace `rt::`).  Metal1/2 device level,
+  Metal3 vertical columns (one per terminal access point), Metal4 horizontal
+  tracks (one per net per channel), Metal5 trunks joining a net's tracks in
+  several channels.  Columns of different nets are kept apart where their
+  y-ranges overlap; same-net columns share an x.  Control nets (`rt::shield`)
+  get VSS tracks beside their tracks, VSS columns (0.4 um gaps) beside their
+  columns and VSS trunks beside their trunks.  VSS tracks are tied to the
+  guard ring.  Block pins leave as Metal3 columns at the block edge facing the
+  core's channel; fixed-x terminals that collide get a Metal2 dogleg (core).
+  Every routed net is labelled on its track.
+* `blk.tcl` — device access (unit HBT C/B/E access with straps, MOS with the
+  gate brought above the drain bar, rppd drawn directly, n/p tap strips),
+  `blk::cc_array` (point-symmetric common-centroid 2-D arrangement, checked),
+  `blk::mos_row`.
+* `hcs.tcl` (hand): 32 units (n_q1/n_q2/n_q3 per side) in a 4 x 8
+  point-symmetric array, both sides' Q1/Q2/Q3 interleaved; one dummy at each
+  row end and a full dummy row above and below (28 dummies); RD resistors in
+  one row, mirrored RD2P RD3N RD3P RD2N; C/E to the channel above each row,
+  B to the one below.
+* `tas.tcl`, `tis.tcl` (hand): one HBT row each, common centroid (ABBA),
+  followers mirrored, end dummies; resistors mirrored about the row centre.
+* `bias.tcl` (hand): NMOS row (sources strapped onto the ring), PMOS row in
+  one NWell between n-tap strips, RREF horizontal; m > 1 drawn as nf = m
+  fingers of the unit width (KLayout LVS adds the finger widths and compares
+  with m x w: checked).
+* `auto.tcl` + `lin.tcl`, `osloop.tcl`: built from the generators
+  (`blk::parse_gen` sources `xschem/gen/<b>.tcl` with recording `xsch::`
+  procs).  One channel per block; MOS rows (fingers of <= 10 um, p-tap and
+  n-tap strips), HBT rows, short resistors vertical, long (> 20 um)
+  horizontal, MIM caps drawn directly (the kit generator stops at 30 um),
+  smaller caps stacked.  lin's HBT grid (2 x 9, QPA in the middle of the QPB
+  units, pairs mirrored) is the only block-specific data: a new HBT name in the
+  generator stops the build with a clear message.
+* `vga_core.tcl`, `run_core.tcl`: builds the six blocks in one session and
+  places them in two bands around one channel (bottom: bias, osloop with pins
+  up; top: tas, hcs, tis, lin with pins down); instance connections from the
+  vga_core generator; core pins on Metal4 at the core's left (inp inn vctrl en)
+  and right (outp outn VDD) edges, VSS = core guard ring; pin order forced to
+  xschem's (`port index`).
+* `xs2lvs.tcl`: xschem LVS netlist -> KLayout: joins `+` lines, evaluates the
+  rppd/rhigh `expr_eng(...)` value, `m=@Nx` -> `m=1` (every HBT is a unit),
+  adds the dummy HBTs (C=B=E=S=VSS; count written by the layout,
+  `<b>.dummies`) to each subcircuit.
+* `pex_wrap.tcl`: C netlist header put in xschem's order; R+C flat subcircuit
+  renamed `vga_core_rcflat` and wrapped in `.subckt vga_core` (the extra
+  anchor ports stay internal).
+
+### Pitfalls found while drawing the core
+
+13. **Kit rppd generator rounds l**: it centres the device on its origin, so an
+    odd number of 5 nm steps (l = 4.525 um) came out 4.53 um and LVS failed
+    (KLayout compares l exactly).  rppd/rhigh are drawn directly
+    (`blk::rppd_draw`, same geometry).
+14. **rhigh had no nSD** in Magic's GDS (same `bloat-all` defect as pitfall 2):
+    KLayout extracted every rhigh as rppd.  Tech fix 3c (`patch_tech.tcl`):
+    separate resistor-poly templayers for rppd/rhigh/rsil; `techcheck-test`
+    now checks nSD on rhigh and not on rppd (fails on the stock tech).
+15. Dummy HBTs must be in the LVS reference (KLayout does not drop devices
+    with all terminals shorted): `xs2lvs.tcl` adds them.
+16. LU.b (N+ active within 20 um of a p-tap) fired for NMOS far from the
+    ring: p-tap strips along every NMOS row of the auto blocks.
+17. The npn13G2 PCell pSD of neighbours may abut (6.7 x 7.11 um pitch, DRC
+    clean); 0.3 um apart violates pSD.b.
+18. Labels over the guard ring made the ring check pick the ring net
+    (`select net`): pin labels are placed 0.7 um inside the edge.
+19. extresist on the whole core: nets anchored on HBT emitters still fail
+    (pitfall 7); promoting *all* labels to ports crashed Magic.  `make pex`
+    iterates: each pass anchors the nets the previous pass failed on (21 nets
+    in the end), the last pass is clean.
+
+## Test-cell infrastructure
 
 ## Quick start
 
@@ -91,6 +207,12 @@ All with `PDK_ROOT=/opt/pdk PDK=ihp-sg13g2`; `RC=build/tech/ihp-sg13g2.magicrc`.
 | `check_ring_shield.tcl` | ring/shield layout check (below). |
 | `test_libzoo.tcl` | DRC smoke test of the remaining device procs. |
 | `layout.mk` | make rules. |
+| `route.tcl`, `blk.tcl`, `auto.tcl` | channel router, device access and block helpers, netlist-driven block builder (see "How the blocks are drawn") |
+| `hcs.tcl` `tas.tcl` `tis.tcl` `bias.tcl` `lin.tcl` `osloop.tcl` | the blocks (`build_<b> pinside`) |
+| `run_block.tcl` | builds one block (`TG_BLOCK`, `TG_PINSIDE`), ring, Magic DRC, GDS, `<b>.dummies` |
+| `vga_core.tcl`, `run_core.tcl` | core assembly; builds blocks + core in one session, prints the area |
+| `xs2lvs.tcl` | xschem LVS netlist fix-up for KLayout (values, `m=@Nx`, dummies) |
+| `pex_wrap.tcl` | drop-in `vga_core` wrappers for the extracted netlists |
 
 ### lib.tcl procedures
 
@@ -137,7 +259,10 @@ and then, in plain Tcl:
   have ring-net metal on the same layer on both sides within 1 µm over its whole
   length.  Removed or ungrounded shield → FAIL; a control net with no such run
   → FAIL (the check does not pass by not seeing the line).
-  Parameters: `TG_RING_NET`, `TG_CONTROL_NETS`, `TG_SHIELD_MINLEN`, `TG_SHIELD_MAXGAP`.
+  Parameters: `TG_RING_NET`, `TG_CONTROL_NETS` (`none`: ring only), `TG_SHIELD_MINLEN`, `TG_SHIELD_MAXGAP`.
+* Runs lying within 0.7 um of a MOS active area over their whole length (a
+  transistor's own drain columns and drain bar, when a control net is a MOS
+  drain) are counted and reported, not checked.
 
 ## Pitfalls found (and what the flow does about them)
 
@@ -190,3 +315,31 @@ and then, in plain Tcl:
 * The LVS schematic is hand-written; once xschem writes the LVS netlist
   (`lvs_netlist 1`), check its rppd value / `m=@Nx` issues noted in flow-notes.
 * Density/fill is not checked (finished tile only, as agreed).
+
+## Open points (gain core)
+
+* **Area: 0.0800 mm2 against the 0.05 mm2 limit.**  The blocks alone are
+  42.4k um2 (osloop 14.6k, of which MIM 4.7k; lin 11.2k; bias 7.1k; hcs 6.6k);
+  the two-band floorplan wastes ~30k um2 (blocks of very different heights,
+  tas/tis short and wide).  What would close it, roughly in order of gain:
+  a floorplan with two more channels (bias and tis stacked under one channel,
+  tas over hcs under another) which needs bias narrower (two NMOS rows) and
+  pins on either side for hcs/tas/tis; denser auto blocks (several MOS rows
+  beside the caps failed on column congestion in one channel); dropping hcs's
+  full dummy rows (-1.3k um2); folding the long rppd (RREF, RVT/RVB, RLP,
+  RSD) into series segments, which changes R by one extra head resistance
+  (~0.3 %) and needs the designer's consent.
+* **R+C DC shift**: the R+C netlist gives 100 mV lower output common mode and
+  +0.9 % supply current than the schematic and the C-only netlist (which agree
+  to 0.1 mV); supply drops in the R+C netlist are <= 18 mV (VDD) and <= 4 mV
+  (VSS), so the cause is elsewhere (bias nb +9 mV, P -42 mV): not yet found;
+  suspect the extresist artefacts (pitfalls 7, 19) before trusting R+C numbers.
+* The ring check does not look at control-net metal inside MOS devices (lin's
+  MPX1 drain = v1, MNX2/MPY drains = v2: their drain columns and bars); those
+  runs are counted and reported, every routing run is checked.
+* Electromigration not checked: tails (et, es ~1 mA) use two 0.3 um Metal3
+  columns / single vias per terminal; supply tracks 0.6–1.0 um.
+* No dummy poly beside the matched resistors (RD, R1/R2, RLP/RSD).
+* lin and osloop follow their generators; lin's HBT grid names
+  (QPS1 QD1 QPB QPG QD23 QPS2 / QK1 QR QPA QE QK2) must be updated in
+  `lin.tcl` if the generator renames or adds HBTs.
