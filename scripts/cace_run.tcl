@@ -144,6 +144,13 @@ env::main {
     if {[llength $skipped]} { lappend args -sp {*}$skipped }
     if {$jobs ne ""} { lappend args -j $jobs }
     if {$set eq "full"} { lappend args --no-plot }
+    # CACE runs `ngspice` from PATH without a time limit; bound every run as bench::run does (timeout 3000 s)
+    set real [lindex [auto_execok ngspice] 0]
+    if {$real eq ""} { env::die "ngspice not found on PATH" }
+    set bin [env::build cace bin]
+    writef [file join $bin ngspice] "#!/bin/sh\n# written by scripts/cace_run.tcl: CACE's ngspice runs, bounded like bench::run\nexec timeout 3000 $real \"\$@\"\n"
+    file attributes [file join $bin ngspice] -permissions 0755
+    set ::env(PATH) "$bin:$::env(PATH)"
     set t0 [clock milliseconds]
     set log [file join [env::build cace] cace_$set.log]
     puts "cace $cacever: [file tail $yaml], live: [join $live { }]; placeholders skipped: [join $skipped { }] (log: $log)"
