@@ -116,6 +116,9 @@ proc datasheet {set rundir wall ncs cacever} {
     return [file join docs $name.md]
 }
 
+# sourced as a library (tests): procs only
+if {[info exists ::cace_run_lib]} return
+
 env::main {
     env::kit
     spec::load
