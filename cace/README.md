@@ -78,7 +78,7 @@ NaN at 125 C, and then ngspice works through gmin stepping, source stepping and 
 before it fails. The project's own runner takes the same path (200-700 s per deck at the CI corners under load)
 and then reruns without self-heating; this flow does the same, in parallel, once per parameter. With a third of
 the 1620 runs at 125 C, expect about 13 h on this machine. Starting 125 C runs with self-heating off would cut
-that to about 1.5 h; that is a policy of `scripts/lib/bench.tcl`, which this flow follows, not changes.
+that to roughly 2-3 h (an estimate from the -40/27 C run times); that is a policy of `scripts/lib/bench.tcl`, which this flow follows, not changes.
 
 Notes: CACE writes its own Markdown documentation only when every parameter passes; the driver writes
 `docs/vga_core_datasheet*.md` itself from the run's results, passing or not. CACE copies the kit's `.spiceinit`
