@@ -286,7 +286,12 @@ proc cacegen::block {bench} {
     set lines [split [string trimright $inc \n] \n]
     set out {}
     lappend out "* CACE: bench.inc of scripts/lib/bench.tcl for $bench, corner and conditions as CACE fields (scripts/cace_gen.tcl)"
-    lappend out ".include @DUT_path@"
+    if {[cacegen::selft0]} {
+        lappend out "* DUT netlist captured by CACE: @DUT_path@; included as a copy with selft=0 on every npn13G2, as bench::prepare does"
+        lappend out ".include @root@/[cacegen::selft0_rel]"
+    } else {
+        lappend out ".include @DUT_path@"
+    }
     foreach l [lrange $lines 1 end] {
         set l [regsub {^(\.lib cornerHBT\.lib )hbt_typ} $l {\1@corner_hbt@}]
         set l [regsub {^(\.lib cornerMOShv\.lib )mos_tt} $l {\1@corner_mos@}]
@@ -299,6 +304,20 @@ proc cacegen::block {bench} {
     if {$kind eq "mc"} { lappend out ".options seed=@iterations@" }
     lappend out ".control" "echo \"1\" > @simpath@/@filename@_@N@.data" ".endc"
     return [join $out \n]
+}
+
+# The project's runner (bench::prepare) may run every npn13G2 with its self-heating network off (selft=0 on each
+# instance; THISTLE_SELFHEAT=1 keeps it on). The CACE flow follows it: the templates then include a copy of the DUT
+# netlist with selft=0, written by scripts/cace_run.tcl from the same xschem capture that CACE makes, and
+# scripts/cace_post.tcl checks that copy against CACE's own capture in every run.
+proc cacegen::selft0 {} {
+    if {[info exists ::env(THISTLE_SELFHEAT)] && $::env(THISTLE_SELFHEAT)} { return 0 }
+    string match {*selft=0*} [info body bench::prepare]
+}
+proc cacegen::selft0_rel {} { return build/cace/netlist/schematic/vga_core_selft0.spice }
+proc cacegen::selft0_text {t} {
+    regsub -all -line {^(X\S+ .* npn13G2 Nx=\S+)$} $t {\1 selft=0} t
+    return $t
 }
 
 proc cacegen::xs_escape {s} { string map {\\ \\\\ \{ \\\{ \} \\\} \" \\\"} $s }
@@ -390,7 +409,7 @@ proc cacegen::check {} {
         if {$kind eq "mc"} { lappend corner mc }
         set cs [dict create vctrl_min [spec::cond vctrl_min] vctrl_max [spec::cond vctrl_max] npts [expr {int([spec::cond vctrl_points])}] f_mid 20e6]
         set ref [lrange [split [string trimright [bench::inc $b $corner [bench::params {}] $cs] \n] \n] 1 end]
-        set mine [lsearch -all -inline -regexp -not [lrange [split $blk \n] 2 end] {^\.(control|endc|options seed)|^echo }]
+        set mine [lsearch -all -inline -regexp -not [lrange [split $blk \n] 1 end] {^\*|^\.include .*/netlist/|^\.(control|endc|options seed)|^echo }]
         # numbers may be written differently (2.5e-13 vs 2.5e-13, 20e6 vs 20000000.0): compare values as numbers
         set ok [expr {[llength $ref] == [llength $mine]}]
         if {$ok} {

@@ -104,6 +104,21 @@ proc run_nosh {d} {
     }
     return [list [readf [file join $d deck_nosh.log]] [readf [file join $d deck_nosh.err]]]
 }
+# a run whose deck already includes the selft=0 copy of the DUT (scripts/cace_gen.tcl cacegen::selft0) is not
+# rerun; the copy must be CACE's own capture with selft=0 added, nothing else
+proc selft0_deck {d} {
+    set net [lindex [glob -nocomplain -directory $d cace_*.spice] 0]
+    set t [readf $net]
+    if {![regexp -line {^\.include\s+(\S+/vga_core_selft0\.spice)\s*$} $t -> copy]} { return 0 }
+    if {![regexp -line {^\* DUT netlist captured by CACE: (\S+);} $t -> dut]} { die "$net: no CACE DUT path beside the selft=0 copy" }
+    set a [readf $dut]
+    regsub -all -line {^(X\S+ .* npn13G2 Nx=\S+)$} $a {\1 selft=0} a
+    set b [readf $copy]
+    # xschem writes the file name into its header comment: compare the circuit lines only
+    set a [lsearch -all -inline -not [split $a \n] {\*\**}]; set b [lsearch -all -inline -not [split $b \n] {\*\**}]
+    if {$a ne $b} { die "$copy is not CACE's capture $dut with selft=0 (stale copy? rerun scripts/cace_run.tcl)" }
+    return 1
+}
 proc outputs {d} {
     set o [readf [file join $d ngspice_stdout.out]]
     set ef [file join $d ngspice_stderr.out]
@@ -119,7 +134,7 @@ if {[lindex $argv 0] eq "--retry"} {
         set d [file dirname $f]
         if {[file exists [file join $d deck_nosh.log]]} continue
         lassign [outputs $d] o e
-        if {[failed $o $e]} { write_nosh $d; lappend todo $d }
+        if {[failed $o $e] && ![selft0_deck $d]} { write_nosh $d; lappend todo $d }
     }
     if {[llength $todo]} {
         set n [expr {[info exists ::env(CACE_JOBS)] && $::env(CACE_JOBS) ne "" ? $::env(CACE_JOBS) : [exec nproc]}]
@@ -135,7 +150,12 @@ foreach d $dirs {
     set f [file join $d ngspice_stdout.out]
     if {![file exists $f]} { die "bench $bench: $f missing (ngspice printed nothing)" }
     lassign [outputs $d] o e
-    if {[failed $o $e]} {
+    if {[selft0_deck $d]} {
+        if {[failed $o $e]} {
+            foreach pat $fails { if {[regexp -line -- "^.*$pat.*\$" "$o\n$e" line]} { die "bench $bench at [file tail $d]: ngspice: [string trim $line]" } }
+            die "bench $bench at [file tail $d]: nan in the results"
+        }
+    } elseif {[failed $o $e]} {
         lassign [run_nosh $d] o e
         if {[failed $o $e]} {
             foreach pat $fails { if {[regexp -line -- "^.*$pat.*\$" "$o\n$e" line]} { die "bench $bench at [file tail $d]: ngspice: [string trim $line] (self-heating on and off)" } }

@@ -65,6 +65,7 @@ proc datasheet {set rundir wall ncs cacever} {
     lappend L "* corners: $cs"
     lappend L "* conditions: VDD [spec::cond vdd] V, VCTRL [spec::cond vctrl_min]..[spec::cond vctrl_max] V in [expr {int([spec::cond vctrl_points])}] settings, source 2 x [spec::cond rsrc] ohm, load [format %g [expr {[spec::cond cload]/1e-15}]] fF per side"
     lappend L "* wall time of the CACE run: $wall s"
+    if {[cacegen::selft0]} { lappend L "* every npn13G2 runs with its self-heating network off (selft=0), as the project's runner (bench::prepare) does" }
     if {$sh} { lappend L "* $sh run(s) converged only with the npn13G2 self-heating network off (as the project's runner does)" }
     lappend L "" "## Figures against the specification" ""
     lappend L "| row | figure | brief | limit | value | margin | CACE | worst condition |"
@@ -139,6 +140,17 @@ env::main {
     set e [cacegen::check]
     if {[llength $e]} { env::die "cace consistency: [join $e {; }]" }
     set yaml [cacegen::write_yaml $set]
+    if {[cacegen::selft0]} {
+        # the DUT netlist with selft=0 (see cacegen::selft0): the same xschem capture CACE makes (xschem/xschemrc,
+        # top_is_subckt), then every npn13G2 instance gets selft=0; cace_post.tcl compares it with CACE's capture
+        set nd [env::build cace netlist schematic]
+        set here [pwd]; cd [file join $root xschem]
+        set rc [catch {exec xschem -n -s -r -x -q --tcl "set top_is_subckt 1" -o $nd -N vga_core_capture.spice vga_core.sch 2>@1} msg]
+        cd $here
+        set cap [file join $nd vga_core_capture.spice]
+        if {$rc || ![file exists $cap]} { env::die "xschem could not capture xschem/vga_core.sch: [string range $msg 0 200]" }
+        writef [file join $root [cacegen::selft0_rel]] [cacegen::selft0_text [readf $cap]]
+    }
     cacegen::write_templates
     set skipped [cacegen::skipped]
     set live [lmap p [cacegen::param_names] {expr {$p in $skipped ? [continue] : $p}}]
