@@ -409,7 +409,7 @@ proc cacegen::check {} {
         if {$kind eq "mc"} { lappend corner mc }
         set cs [dict create vctrl_min [spec::cond vctrl_min] vctrl_max [spec::cond vctrl_max] npts [expr {int([spec::cond vctrl_points])}] f_mid 20e6]
         set ref [lrange [split [string trimright [bench::inc $b $corner [bench::params {}] $cs] \n] \n] 1 end]
-        set mine [lsearch -all -inline -regexp -not [lrange [split $blk \n] 1 end] {^\*|^\.include .*/netlist/|^\.(control|endc|options seed)|^echo }]
+        set mine [lsearch -all -inline -regexp -not [lrange [split $blk \n] 1 end] {^\*|^\.include (@DUT_path@|.*/netlist/)|^\.(control|endc|options seed)|^echo }]
         # numbers may be written differently (2.5e-13 vs 2.5e-13, 20e6 vs 20000000.0): compare values as numbers
         set ok [expr {[llength $ref] == [llength $mine]}]
         if {$ok} {
