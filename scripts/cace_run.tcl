@@ -163,7 +163,7 @@ env::main {
     set real [lindex [auto_execok ngspice] 0]
     if {$real eq ""} { env::die "ngspice not found on PATH" }
     set bin [env::build cace bin]
-    writef [file join $bin ngspice] "#!/bin/sh\n# written by scripts/cace_run.tcl: CACE's ngspice runs, bounded like bench::run\nexec timeout 3000 $real \"\$@\"\n"
+    writef [file join $bin ngspice] "#!/bin/sh\n# written by scripts/cace_run.tcl: CACE's ngspice runs, bounded like bench::run\nexec timeout --foreground 3000 $real \"\$@\"\n"
     file attributes [file join $bin ngspice] -permissions 0755
     set ::env(PATH) "$bin:$::env(PATH)"
     set t0 [clock milliseconds]

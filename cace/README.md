@@ -78,7 +78,14 @@ NaN at 125 C, and then ngspice works through gmin stepping, source stepping and 
 before it fails. The project's own runner takes the same path (200-700 s per deck at the CI corners under load)
 and then reruns without self-heating; this flow does the same, in parallel, once per parameter. With a third of
 the 1620 runs at 125 C, expect about 13 h on this machine. Starting 125 C runs with self-heating off would cut
-that to roughly 2-3 h (an estimate from the -40/27 C run times); that is a policy of `scripts/lib/bench.tcl`, which this flow follows, not changes.
+that to roughly 2-3 h (an estimate from the -40/27 C run times); that is a policy of `scripts/lib/bench.tcl`,
+which this flow follows, not changes. The flow follows it automatically: when `bench::prepare` puts selft=0 on
+every npn13G2 (and THISTLE_SELFHEAT is not 1), the templates include a selft=0 copy of CACE's own DUT capture
+(`build/cace/netlist/schematic/vga_core_selft0.spice`), which `scripts/cace_post.tcl` checks against the capture
+in every run, and nothing is rerun. A second full run, on an unfinished design state with that policy, was
+stopped after 10 min: there single sparam runs at -40 C took over 8 min on the loaded machine, so the all-corner
+wall time still has to be measured on a quiet machine with a settled design (`time make datasheet-full`).
+Every CACE ngspice run is bounded by `timeout --foreground 3000` (same process group, so stopping make stops it).
 
 Notes: CACE writes its own Markdown documentation only when every parameter passes; the driver writes
 `docs/vga_core_datasheet*.md` itself from the run's results, passing or not. CACE copies the kit's `.spiceinit`
