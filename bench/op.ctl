@@ -8,6 +8,12 @@ echo "RES idd_on_max $&idd"
 echo "BEGIN_NODES on_max"
 print all
 echo "END_NODES"
+let vmid = (vctrl_min + vctrl_max) / 2
+alter vctrl dc = $&vmid
+op
+echo "BEGIN_NODES on_mid"
+print all
+echo "END_NODES"
 alter vctrl dc = $&vctrl_min
 op
 let idd = -i(vdd)

@@ -37,9 +37,9 @@ proc ::sz::set_ {args} { foreach {k v} $args { set ::sz($k) $v } }
     hbt_we 0.07e-6
 
 # ---------------------------------------------------------------- resistors: value, width, kit device
-# rppd everywhere but the control pair's degeneration (re): rhigh there, whose negative temperature coefficient
-# against the rppd R_a makes the control step dV = R_a*I_c nearly proportional to absolute temperature, so that
-# the dB-per-volt slope (dV/VT) holds within about +-7 % from -40 to 125 C (docs/milestone-1.md).
+# rppd everywhere. (The control pair's degeneration was rhigh at milestone 1, for its temperature coefficient;
+# the PTAT tail current of the control pair now makes the control range dV_max/VT independent of corner and
+# temperature, and the kit's rhigh model ran ngspice's operating point into NaN at the fast-cold corner.)
 # name  value(ohm) width(m) device
 foreach {name val w dev} {
     rterm   50      4e-6    rppd
@@ -48,16 +48,17 @@ foreach {name val w dev} {
     rf      350     1e-6    rppd
     rd      1240    1e-6    rppd
     rr      6200    0.5e-6  rppd
-    ra      7800    0.5e-6  rppd
-    re      10000   0.5e-6  rhigh
+    ra      4650    0.5e-6  rppd
+    rp      1075    1e-6    rppd
+    re      4000    0.5e-6  rppd
     rs      5000    0.5e-6  rppd
     rref    47000   0.5e-6  rppd
     ri      2000    0.5e-6  rppd
     rsd     60000   0.5e-6  rppd
     rlp     50000   0.5e-6  rppd
-    rvt     47060   0.5e-6  rppd
+    rvt     41670   0.5e-6  rppd
     rvb     50000   0.5e-6  rppd
-    rk      2300    0.5e-6  rppd
+    rk      2700    0.5e-6  rppd
 } {
     set ::sz(${name}_target) $val
     set ::sz(${name}_w) $w
@@ -121,8 +122,9 @@ foreach k [array names ::sz *_target] {
     mni_w  10e-6  mni_l  1e-6
 ::sz::set_ \
     mea_w  20e-6  mea_l  2e-6 \
-    mc_w   20e-6  mc_l   1e-6 \
+    mc_w   40e-6  mc_l   1e-6 \
     mpx_w  60e-6  mpx_l  1e-6 \
+    mqc_w  40e-6  mqc_l  1e-6 \
     mpe_w  10e-6  mpe_l  4e-6
 
 # the control reference is the rppd divider rvt/rvb from VDD (ratiometric to the supply)
@@ -151,4 +153,5 @@ set ::sz(vref_ctrl) [expr {$::sz(vdd) * $::sz(rvb) / ($::sz(rvt) + $::sz(rvb))}]
     lgp_w 2e-6  lgp_l 0.45e-6 \
     swr_w 10e-6 swr_l 0.5e-6 \
     sws_w 1e-6  sws_l 0.5e-6 \
-    swf_w 4e-6  swf_l 0.5e-6
+    swf_w 4e-6  swf_l 0.5e-6 \
+    stp_w 0.5e-6 stp_l 20e-6

@@ -91,7 +91,7 @@ proc run_corners {corners short} {
                 }
                 if {[info exists R(idd_on_max)] && [info exists R(idd_on_min)]} { chk::add i_on [expr {max($R(idd_on_max),$R(idd_on_min))}] $cn }
                 if {[info exists R(idd_off)]} { chk::add i_off $R(idd_off) $cn }
-                foreach tag {on_max on_min off} {
+                foreach tag {on_max on_mid on_min off} {
                     set nd [fig::nodes $out $tag]
                     if {[dict size $nd] == 0} { chk::err vce_max "bench op at $cn: no node voltages ($tag)"; continue }
                     lassign [fig::hbt_extremes $nd $leaves] vce vcen vbc vbcn
@@ -104,9 +104,9 @@ proc run_corners {corners short} {
                 set g {}; set bwmin 1e99; set nan 0
                 foreach row [env::rows $out ROW] {
                     lassign $row vc gd bw
-                    if {![string is double -strict $gd]} { continue }
+                    if {![env::num $gd]} { continue }
                     lappend g [list $vc $gd]
-                    if {[string is double -strict $bw]} { set bwmin [expr {min($bwmin,$bw)}] } else { incr nan }
+                    if {[env::num $bw] && $bw > 0} { set bwmin [expr {min($bwmin,$bw)}] } else { incr nan }
                 }
                 if {[llength $g] < 21} { chk::err gain_range "bench ac_vctrl at $cn: [llength $g] settings (< 21)"; continue }
                 set gs [lmap p $g {lindex $p 1}]
@@ -120,6 +120,7 @@ proc run_corners {corners short} {
                 set en 0
                 foreach row [env::rows $out ROW] {
                     lassign $row f e
+                    if {![env::num $f] || ![env::num $e]} continue
                     if {$f >= 10e6 && $f <= 1e9} { set en [expr {max($en,$e)}] }
                 }
                 if {$en == 0} { chk::err noise_in "bench noise at $cn: no points" } else { chk::add noise_in $en $cn }
@@ -132,7 +133,7 @@ proc run_corners {corners short} {
             }
             ac_hpf {
                 foreach line [split $out \n] { if {[regexp {^RES (\S+) (\S+)} $line -> k x]} { set R($k) $x } }
-                if {![info exists R(fhp)] || ![string is double -strict $R(fhp)]} { chk::err f_hpf "bench ac_hpf at $cn: no corner" } else { chk::add f_hpf $R(fhp) $cn }
+                if {![info exists R(fhp)] || ![env::num $R(fhp)]} { chk::err f_hpf "bench ac_hpf at $cn: no corner" } else { chk::add f_hpf $R(fhp) $cn }
                 array unset R
             }
         }

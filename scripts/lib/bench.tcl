@@ -31,7 +31,7 @@ proc bench::params {over} {
 }
 
 # corner {hbt mos res cap temp} or with "mc" as 6th element for the mismatch sections
-proc bench::inc {name corner params csparams} {
+proc bench::inc {name corner params csparams {nodeset {}}} {
     set root $::env::root
     set s "* bench.inc for $name at [env::corner_name [lrange $corner 0 4]] (written by scripts/lib/bench.tcl)\n"
     if {[lindex $corner 5] eq "mc"} {
@@ -42,9 +42,10 @@ proc bench::inc {name corner params csparams} {
     } else {
         append s [env::corner_libs $corner] \n
     }
-    # the kit's npn13G2 self-heating network can run into NaN in the first direct Newton iteration at 125 C
-    # ("temperature limiting function received NaN"); starting with gmin stepping converges
-    append s ".option noopiter\n"
+    # 1 Tohm from every node to ground: without it the operating point fails on a knife edge at some control
+    # settings (NaN in the first Newton steps); it adds about 1 nA over all nodes (the disabled-current figure is
+    # 1000 times larger)
+    append s ".option rshunt=1e12\n"
     dict for {k v} $params { append s ".param $k=$v\n" }
     dict for {k v} $csparams { append s ".csparam $k=$v\n" }
     append s ".include [file join $root bench $name.ctl]\n"
@@ -52,41 +53,31 @@ proc bench::inc {name corner params csparams} {
 }
 
 # Prepare one run: returns its folder.
-proc bench::prepare {name tb corner {over {}} {csparams {}} {tag ""}} {
+proc bench::prepare {name tb corner {over {}} {csparams {}} {tag ""} {nodeset {}}} {
     set net [bench::netlist $tb]
     set cn [env::corner_name [lrange $corner 0 4]]
     if {[lindex $corner 5] eq "mc"} { append cn _mc }
     set dir [env::build bench $name [expr {$tag eq "" ? $cn : "${cn}_$tag"}]]
-    file copy -force $net [file join $dir deck.spice]
+    # The kit's npn13G2 carries a self-heating network (selft=1). With it, ngspice's operating point of this core
+    # fails or crawls (NaN in the model's temperature limiting function, gmin and source stepping failing) at
+    # several corners, so the benches run with selft=0 on every npn13G2 instance. The rise it leaves out is small:
+    # at most 0.31 mW per unit (1.25 V x 0.25 mA) times the model's Rth of 11 K/mW, about 3.4 K; the
+    # electrothermal bench (scripts/thermal_check.tcl) runs the typical corner with it on and compares.
+    set fh [open $net]; set t [read $fh]; close $fh
+    if {[info exists ::env(THISTLE_SELFHEAT)] && $::env(THISTLE_SELFHEAT)} {} else {
+        regsub -all -line {^(X\S+ .* npn13G2 Nx=\S+)$} $t {\1 selft=0} t
+    }
+    set fh [open [file join $dir deck.spice] w]; puts -nonewline $fh $t; close $fh
     set fh [open [file join $dir bench.inc] w]
-    puts -nonewline $fh [bench::inc $name $corner [bench::params $over] $csparams]
+    puts -nonewline $fh [bench::inc $name $corner [bench::params $over] $csparams $nodeset]
     close $fh
     file copy -force [file join [env::kit] libs.tech ngspice .spiceinit] [file join $dir .spiceinit]
     return $dir
 }
 
-# Run many prepared folders in parallel (nproc jobs); returns dict dir -> {ok stdout ?note?} or {error msg}.
-# A run that fails to converge, or whose rows carry "nan", is run once more with the npn13G2 self-heating network
-# switched off (selft=0 on every instance): the kit's thermal limiting function turns NaN at 125 C in some
-# operating points. Such results carry the note "self-heating off" so that the report shows it.
+# Run many prepared folders in parallel (nproc jobs); returns dict dir -> {ok stdout} or {error msg}.
 proc bench::run {dirs {bench ""}} {
-    set res [bench::run_once $dirs deck.spice $bench]
-    set retry {}
-    dict for {d r} $res {
-        if {[lindex $r 0] ne "ok" || [regexp -line {^(ROW|RES) .*\mnan\M} [lindex $r 1]]} { lappend retry $d }
-    }
-    if {[llength $retry]} {
-        foreach d $retry {
-            set fh [open $d/deck.spice]; set t [read $fh]; close $fh
-            regsub -all -line {^(X\S+ .* npn13G2 Nx=\S+)} $t {\1 selft=0} t
-            set fh [open $d/deck_nosh.spice w]; puts -nonewline $fh $t; close $fh
-        }
-        set res2 [bench::run_once $retry deck_nosh.spice $bench]
-        dict for {d r} $res2 {
-            if {[lindex $r 0] eq "ok"} { dict set res $d [list ok [lindex $r 1] "self-heating off"] } else { dict set res $d $r }
-        }
-    }
-    return $res
+    return [bench::run_once $dirs deck.spice $bench]
 }
 
 proc bench::run_once {dirs deck bench} {
@@ -106,7 +97,7 @@ proc bench::run_once {dirs deck bench} {
         set name [expr {$bench eq "" ? [file tail [file dirname $d]] : $bench}]
         set all "$out\n$err"
         foreach pat {{Unable to find definition of model} {Timestep too small} {no convergence} {simulation\(s\) aborted}
-                     {Could not find include file} {Error on line} {source stepping failed}} {
+                     {Could not find include file} {Error on line} {Transient op failed}} {
             if {[regexp -line -- "^.*$pat.*\$" $all line]} {
                 dict set res $d [list error "bench $name at [file tail $d]: ngspice: [string trim $line]"]
                 break

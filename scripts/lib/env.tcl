@@ -138,3 +138,6 @@ proc env::rows {out tag} {
     }
     return $r
 }
+
+# a finite number as ngspice prints it (rejects nan, inf and text)
+proc env::num {x} { expr {[regexp {^[-+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$} $x] ? 1 : 0} }

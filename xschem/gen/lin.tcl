@@ -16,17 +16,35 @@ xsch::dev sg13g2_pr/sg13_hv_pmos.sym [xsch::mos MEP pmos [xsch::sz lgp_w] [xsch:
 # V-to-I
 xsch::dev sg13g2_pr/sg13_hv_nmos.sym [xsch::mos MC1 nmos [xsch::sz mc_w] [xsch::sz mc_l]] {D ne G vref S mc1s B VSS}
 xsch::dev sg13g2_pr/sg13_hv_nmos.sym [xsch::mos MC2 nmos [xsch::sz mc_w] [xsch::sz mc_l]] {D B G vctrl S mc2s B VSS}
-xsch::dev sg13g2_pr/rhigh.sym [xsch::res RE1 re] {P mc1s M ct}
-xsch::dev sg13g2_pr/rhigh.sym [xsch::res RE2 re] {P mc2s M ct}
-xsch::dev sg13g2_pr/sg13_hv_nmos.sym [xsch::mos MCT nmos {*}$mn [xsch::sz m_t]] {D ct G nb S VSS B VSS}
+xsch::dev sg13g2_pr/rppd.sym [xsch::res RE1 re] {P mc1s M ct}
+xsch::dev sg13g2_pr/rppd.sym [xsch::res RE2 re] {P mc2s M ct}
+xsch::dev sg13g2_pr/sg13_hv_nmos.sym [xsch::mos MCT nmos {*}$mn 1] {D ct G ptt S VSS B VSS}
+# PTAT tail current I_t = VT ln(8) / RP (rppd, like RA): the control range dV_max/VT = (RA/RP) ln 8 is then the same
+# at every corner and temperature. QPA (1 unit) and QPB (8 units, RP) forced to equal currents by the PMOS mirror;
+# the cascode MCB (gate at 2 VBE) keeps QPB's VCE low; the weak PMOS MSU (a few uA, on while EN is high) keeps the
+# zero-current state from being a solution: it lifts ptc to 2 VBE, which turns QPB and the cascode on.
+xsch::dev sg13g2_pr/npn13G2.sym [xsch::npn QPG] {C ptc B ptc E ptn S VSS}
+xsch::dev sg13g2_pr/npn13G2.sym [xsch::npn QPA] {C ptn B ptn E VSS S VSS}
+xsch::dev sg13g2_pr/npn13G2.sym [xsch::npn QPB\[7:0\]] {C ptb B ptn E pte S VSS}
+xsch::dev sg13g2_pr/rppd.sym [xsch::res RP rp] {P pte M VSS}
+xsch::dev sg13g2_pr/sg13_hv_nmos.sym [xsch::mos MCB nmos [xsch::sz mqc_w] [xsch::sz mqc_l]] {D ptg G ptc S ptb B VSS}
+xsch::dev sg13g2_pr/sg13_hv_pmos.sym [xsch::mos MPTB pmos {*}$mp 1] {D ptg G ptg S VDD B VDD}
+xsch::dev sg13g2_pr/sg13_hv_pmos.sym [xsch::mos MPTA pmos {*}$mp 1] {D ptc G ptg S VDD B VDD}
+xsch::dev sg13g2_pr/sg13_hv_pmos.sym [xsch::mos MPTO pmos {*}$mp 1] {D ptt G ptg S VDD B VDD}
+xsch::dev sg13g2_pr/sg13_hv_nmos.sym [xsch::mos MNT nmos {*}$mn 1] {D ptt G ptt S VSS B VSS}
+xsch::dev sg13g2_pr/sg13_hv_pmos.sym [xsch::mos MPUT pmos [xsch::sz sws_w] [xsch::sz sws_l]] {D ptg G en S VDD B VDD}
+xsch::dev sg13g2_pr/sg13_hv_pmos.sym [xsch::mos MSU pmos [xsch::sz stp_w] [xsch::sz stp_l]] {D ptc G enb S VDD B VDD}
 xsch::dev sg13g2_pr/rppd.sym [xsch::res RA ra] {P B M ne}
 # exponential generator
-xsch::dev sg13g2_pr/sg13_hv_pmos.sym [xsch::mos MPB pmos {*}$mp [xsch::sz m_b]] {D B G pb S VDD B VDD}
+# QE's collector sits under the cascode MQC, whose gate bg is one NMOS VGS (MDG) above B: QE's VCE is then about
+# VBE plus a VGS difference at every corner and temperature, instead of the distance from a PMOS diode to K.
+xsch::dev sg13g2_pr/sg13_hv_pmos.sym [xsch::mos MPB pmos {*}$mp [xsch::sz m_b]] {D bg G pb S VDD B VDD}
+xsch::dev sg13g2_pr/sg13_hv_nmos.sym [xsch::mos MDG nmos {*}$mn 1] {D bg G bg S B B VSS}
 xsch::dev sg13g2_pr/npn13G2.sym [xsch::npn QR] {C B B B E K S VSS}
-xsch::dev sg13g2_pr/npn13G2.sym [xsch::npn QE] {C xd B ne E K S VSS}
+xsch::dev sg13g2_pr/npn13G2.sym [xsch::npn QE] {C qc B ne E K S VSS}
+xsch::dev sg13g2_pr/sg13_hv_nmos.sym [xsch::mos MQC nmos [xsch::sz mqc_w] [xsch::sz mqc_l]] {D xd G bg S qc B VSS}
 xsch::dev sg13g2_pr/rppd.sym [xsch::res RK rk] {P K M k1}
-xsch::dev sg13g2_pr/npn13G2.sym [xsch::npn QK1] {C k1 B k1 E k2 S VSS}
-xsch::dev sg13g2_pr/npn13G2.sym [xsch::npn QK2] {C k2 B k2 E VSS S VSS}
+xsch::dev sg13g2_pr/npn13G2.sym [xsch::npn QK1] {C k1 B k1 E VSS S VSS}
 # Ix mirrors: to D1, and to the NMOS that subtracts Ix from the V2 node
 # (with EN low the header MHX opens and MXO pulls xd low, so that QE does not sit at 2.5 V VCE while disabled)
 xsch::dev sg13g2_pr/sg13_hv_pmos.sym [xsch::mos MHX pmos [xsch::sz swr_w] [xsch::sz swr_l]] {D vddx G enb S VDD B VDD}

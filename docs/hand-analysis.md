@@ -18,41 +18,41 @@ Cherry-Hooper TIS (eqs. (1)-(4), (7)):
 
 Gain versus control (eqs. (5), (6), (8)-(11) with Q2/Q3 degeneration Rd = 1239 ohm; exponential control law):
     VCTRL   dV21/mV    Ix/uA       G_I  G_I(eq11)      Av/dB    BW/GHz  fVN/GHz
-    1.200    647.05    0.000   0.00004    0.00000     -59.08      2.04     3.98
-    1.250    632.85    0.000   0.00006    0.00000     -54.40      2.04     3.98
-    1.300    618.65    0.000   0.00010    0.00000     -49.71      2.04     3.98
-    1.350    604.45    0.001   0.00018    0.00000     -45.03      2.04     3.98
-    1.400    590.24    0.001   0.00030    0.00000     -40.35      2.04     3.98
-    1.450    576.04    0.002   0.00052    0.00000     -35.67      2.04     3.98
-    1.500    561.83    0.004   0.00089    0.00000     -30.98      2.04     3.98
-    1.550    547.61    0.006   0.00153    0.00000     -26.31      2.04     3.98
-    1.600    533.38    0.010   0.00261    0.00000     -21.63      2.04     3.99
-    1.650    519.14    0.018   0.00447    0.00000     -16.96      2.04     4.00
-    1.700    504.85    0.030   0.00765    0.00000     -12.31      2.04     4.01
-    1.750    490.51    0.052   0.01304    0.00000      -7.67      2.04     4.03
-    1.800    476.06    0.089   0.02216    0.00000      -3.06      2.04     4.07
-    1.850    461.43    0.153   0.03741    0.00000       1.48      2.04     4.13
-    1.900    446.49    0.262   0.06251    0.00000       5.94      2.04     4.24
-    1.950    431.03    0.450   0.10265    0.00000      10.25      2.09     4.43
-    2.000    414.66    0.772   0.16412    0.00000      14.33      2.09     4.75
-    2.050    396.75    1.323   0.25216    0.00000      18.06      2.14     5.31
-    2.100    376.16    2.269   0.36690    0.00000      21.31      2.24     6.26
-    2.150    351.00    3.892   0.49937    0.00000      23.99      2.29     7.89
-    2.200    317.91    6.673   0.63252    0.00000      26.05      2.34    10.70
-    2.250    271.07   11.443   0.74915    0.00003      27.51      2.34    15.50
-    2.300    199.87   19.622   0.84028    0.00044      28.51      2.40    23.71
-    2.350     82.40   33.647   0.90888    0.03970      29.19      2.40    37.60
+    1.200    542.43    0.007   0.00186    0.00000     -24.60      2.04     3.99
+    1.250    542.43    0.007   0.00186    0.00000     -24.60      2.04     3.99
+    1.300    542.43    0.007   0.00186    0.00000     -24.60      2.04     3.99
+    1.350    542.43    0.007   0.00186    0.00000     -24.60      2.04     3.99
+    1.400    542.43    0.007   0.00186    0.00000     -24.60      2.04     3.99
+    1.450    542.43    0.007   0.00186    0.00000     -24.60      2.04     3.99
+    1.500    526.74    0.013   0.00336    0.00000     -19.45      2.04     3.99
+    1.550    509.90    0.025   0.00633    0.00000     -13.95      2.04     4.00
+    1.600    492.98    0.047   0.01190    0.00000      -8.47      2.04     4.03
+    1.650    475.93    0.090   0.02226    0.00000      -3.02      2.04     4.07
+    1.700    458.62    0.170   0.04128    0.00000       2.34      2.04     4.15
+    1.750    440.84    0.321   0.07530    0.00000       7.56      2.04     4.30
+    1.800    422.15    0.606   0.13350    0.00000      12.53      2.09     4.59
+    1.850    401.75    1.146   0.22582    0.00000      17.10      2.14     5.13
+    1.900    378.10    2.165   0.35602    0.00000      21.05      2.19     6.16
+    1.950    348.30    4.094   0.51214    0.00000      24.21      2.29     8.10
+    2.000    306.75    7.739   0.66678    0.00001      26.50      2.34    11.77
+    2.050    242.57   14.629   0.79395    0.00008      28.02      2.40    18.70
+    2.100    132.94   27.655   0.88564    0.00583      28.97      2.40    31.71
+    2.150   -648.66   50.000   1.00000    1.00000      30.02      2.40    50.79
+    2.200   -648.66   50.000   1.00000    1.00000      30.02      2.40    50.79
+    2.250   -648.66   50.000   1.00000    1.00000      30.02      2.40    50.79
+    2.300   -648.66   50.000   1.00000    1.00000      30.02      2.40    50.79
+    2.350   -648.66   50.000   1.00000    1.00000      30.02      2.40    50.79
     2.400   -648.66   50.000   1.00000    1.00000      30.02      2.40    50.79
 
 Gain range, linear-in-dB error (best 35 dB window), lowest bandwidth:
-   -40 C: max  30.50 dB  min  -81.65 dB  range 112.15 dB   lin. error  0.00 dB (VCTRL 1.200..1.550)
-    27 C: max  30.02 dB  min  -59.08 dB  range  89.11 dB   lin. error  0.01 dB (VCTRL 1.200..1.600)
-   125 C: max  28.34 dB  min  -40.61 dB  range  68.95 dB   lin. error  0.06 dB (VCTRL 1.200..1.650)
+   -40 C: max  31.39 dB  min  -42.54 dB  range  73.93 dB   lin. error  0.05 dB (VCTRL 1.500..1.750)
+    27 C: max  30.02 dB  min  -24.60 dB  range  54.63 dB   lin. error  0.31 dB (VCTRL 1.450..1.800)
+   125 C: max  28.34 dB  min  -10.59 dB  range  38.93 dB   lin. error  2.35 dB (VCTRL 1.350..2.000)
   lowest 3-dB bandwidth over the sweep at 27 C: 2.04 GHz
   HCS mismatch floor (sigma of the residual current gain): 1.48e-04 = -76.6 dB (undegenerated cell: 2.50e-02 = -32.0 dB)
-   -40 C: linear-in-dB error with a 2.4-sigma HCS residual of either sign: 0.73 dB
-    27 C: linear-in-dB error with a 2.4-sigma HCS residual of either sign: 0.68 dB
-   125 C: linear-in-dB error with a 2.4-sigma HCS residual of either sign: 0.30 dB
+   -40 C: linear-in-dB error with a 2.4-sigma HCS residual of either sign: 0.71 dB
+    27 C: linear-in-dB error with a 2.4-sigma HCS residual of either sign: 0.63 dB
+   125 C: linear-in-dB error with a 2.4-sigma HCS residual of either sign: 2.41 dB
 
 Input-referred noise at max gain (differential, at the pins): 2.00 nV/rtHz
   TAS pair (shot, rb)       1.66 nV/rtHz
@@ -69,9 +69,9 @@ Offset loop (injection at the TIS inputs, integrating error amplifier):
   high-pass corner = unity loop gain = 320 kHz;  DC loop gain 66;  tau 497 ns, fast-settle tau 43.8 ns; EA slew 8.0 V/us
   open-loop output offset sigma 94 mV; wake-up estimate: slew 2 V in 250 ns + settle 282 mV -> 10 mV in 146 ns = 0.40 us (fast-settle window >= that)
 
-Area estimate: 56 HBT units, caps 4667 um^2, resistors 852 um^2, MOS 3180 um^2 -> x3 routing = 0.0328 mm^2
+Area estimate: 56 HBT units, caps 4667 um^2, resistors 846 um^2, MOS 3180 um^2 -> x3 routing = 0.0328 mm^2
 
-Current budget, EN high (worst over VCTRL): 3.37 mA
+Current budget, EN high (worst over VCTRL): 3.38 mA
   TAS tail                                    1000.0 uA
   TIS tail                                    1000.0 uA
   emitter-follower sinks (2)                   400.0 uA
@@ -82,7 +82,7 @@ Current budget, EN high (worst over VCTRL): 3.37 mA
   linearizer: QE mirror legs (3 x Ix, max)     150.0 uA
   bias stack P (Is + I0r)                      100.0 uA
   bias reference + PMOS leg                    100.0 uA
-  control reference divider                     34.0 uA
+  control reference divider                     36.0 uA
 
 Bias stack and HBT voltages (VCE must stay < 1.5 V; VBC is forward bias, + means forward):
                                 -40 C: VCE   VBC      27 C: VCE   VBC     125 C: VCE   VBC  
@@ -95,7 +95,7 @@ Bias stack and HBT voltages (VCE must stay < 1.5 V; VBC is forward bias, + means
   stack diodes (P)             0.838  0.000        0.770  0.000        0.663  0.000     
   linearizer QR (diode)        0.838  0.000        0.770  0.000        0.663  0.000     
   linearizer K diodes (2)      0.846  0.000        0.781  0.000        0.677  0.000     
-  linearizer QE                0.837  0.311        1.076  0.070        1.471 -0.325     
+  linearizer QE                0.808  0.340        1.046  0.100        1.440 -0.295     
   node vtap    3.201   3.200   3.198
   node v2      2.330   2.389   2.481
   node out     2.704   2.700   2.689
@@ -103,6 +103,6 @@ Bias stack and HBT voltages (VCE must stay < 1.5 V; VBC is forward bias, + means
   node VNmax   1.371   1.503   1.711
   node VNmin   1.371   1.503   1.711
   node etas    0.499   0.690   0.992
-  node K       1.864   1.735   1.531
-  node B       2.702   2.505   2.194
+  node K       1.893   1.765   1.561
+  node B       2.731   2.535   2.224
 ```
