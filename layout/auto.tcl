@@ -24,6 +24,7 @@
 namespace eval blk {
     variable gen_devs {}
     variable gen_pins {}
+    variable series {}
 }
 
 # ---------------------------------------------------------------- generator
@@ -139,17 +140,113 @@ proc blk::sym_row {counts} {
     return [concat $rr $mid [lreverse $rr]]
 }
 
+# ---------------------------------------------------------------- folded rppd
+# Series segments for a resistor of w x l (um) with no segment longer than
+# lmax: n equal segments of ls, ls chosen (5 nm grid) so that n segments
+# (each with its own two heads, kit formula) give the schematic value of the
+# single w x l device within 0.1 %.  Returns {n ls}.
+# The count is made even where the segments stay >= 0.5 um: both ends of
+# the resistor are then on the channel side (no column over the row).
+proc blk::rsegs {kind w l lmax} {
+    set n [expr {int(ceil($l / $lmax - 1e-9))}]
+    if {$n % 2} {incr n}
+    set r [::sz::res_r $kind [expr {$w*1e-6}] [expr {$l*1e-6}]]
+    if {[catch {set ls [blk::um [::sz::res_l $kind [expr {$r / $n}] [expr {$w*1e-6}]]]}]} {
+        if {$l > $lmax + 1e-9} {error "blk::rsegs: cannot fold $w x $l"}
+        return [list 1 $l]
+    }
+    set rn [expr {$n * [::sz::res_r $kind [expr {$w*1e-6}] [expr {$ls*1e-6}]]}]
+    if {abs($rn - $r) / $r > 1e-3} {
+        error "blk::rsegs: $n x $ls um gives [format %.2f $rn] ohm for [format %.2f $r] ohm (> 0.1 %)"
+    }
+    return [list $n $ls]
+}
+
+# Folded resistor: segments (w x ls, vertical, centred on cy) at the x
+# positions xs; heads joined in series, serpentine (segment i to i+1 at the
+# far head for even i, at the near head for odd i).  near: the head facing
+# the channel (bot|top).  P end: segment 0's near head; M end: the last
+# segment's near head (even count) or far head (odd).  reach {left right}
+# per segment: where the end columns may go.  The series split is recorded
+# in blk::series (written to <cell>.series for the LVS reference).
+proc blk::rfold {name kind xs cy w ls near pnet mnet chan reach} {
+    variable series
+    set type [expr {$kind eq "rhigh" ? "xpolyres" : "ppolyres"}]
+    set far [expr {$near eq "bot" ? "top" : "bot"}]
+    set n [llength $xs]
+    set segs {}
+    foreach x $xs {lappend segs [blk::rppd_draw $x $cy $w $ls $type]}
+    # pads: index 0 = top, 1 = bot (blk::rppd_draw order)
+    set pi [dict create top 0 bot 1]
+    for {set i 0} {$i < $n-1} {incr i} {
+        set hd [expr {$i % 2 == 0 ? $far : $near}]
+        set a [lindex [dict get [lindex $segs $i] pads] [dict get $pi $hd]]
+        set b [lindex [dict get [lindex $segs [expr {$i+1}]] pads] [dict get $pi $hd]]
+        tg::rect m1 [lindex $a 0] [lindex $a 1] [lindex $b 2] [lindex $b 3]
+    }
+    set mhd [expr {$n % 2 == 0 ? $near : $far}]
+    foreach net [list $pnet $mnet] k [list 0 [expr {$n-1}]] hd [list $near $mhd] {
+        set sg [lindex $segs $k]
+        lassign [dict get $sg $hd] x y
+        lassign [lindex [dict get $sg pads] [dict get $pi $hd]] px1 py1 px2 py2
+        lassign [lindex $reach $k] rl rr
+        rt::term $net m1 $y [expr {$x - $rl}] [expr {$x + $rr}] $chan xpref $x strap [list $px1 $px2 0.4]
+    }
+    if {$n > 1} {lappend series [list $name $n $ls]}
+}
+
+# ---------------------------------------------------------------- MIM cap
+# cap_cmim s x s with its lower-left MIM corner at x1,y1.  Top plate (c0):
+# TopMetal1 strap at y = ys to a via stack right of the cap (column to the
+# channel).  Bottom plate (c1, Metal5): to VSS straight onto the guard ring
+# band at y = yring (Metal5 tab, via4 + stack to Metal1) when c1 is VSS,
+# else a Metal5 tab at y = yb to a stack right of the cap.  Returns dict
+# bbox (plate incl. stacks).
+proc blk::cmim2 {x1 y1 s c0 c1 ys yb yring chan} {
+    set x2 [tg::snap [expr {$x1 + $s}]]; set y2 [tg::snap [expr {$y1 + $s}]]
+    tg::rect m5 [expr {$x1-0.6}] [expr {$y1-0.6}] [expr {$x2+0.6}] [expr {$y2+0.6}]
+    tg::rect mimcap $x1 $y1 $x2 $y2
+    tg::rect mimcapcontact [expr {$x1+0.2}] [expr {$y1+0.2}] [expr {$x2-0.2}] [expr {$y2-0.2}]
+    set xt [expr {$x2 + 0.6 + 2.2}]
+    tg::rect m6 [expr {$x2 - 3.0}] [expr {$ys-1.0}] [expr {$xt+0.9}] [expr {$ys+1.0}]
+    tg::stack $xt $ys m3 m6
+    rt::term $c0 m3 $ys $xt $xt $chan xpref $xt
+    set xb [expr {$x2 + 0.6 + 1.2}]
+    if {$c1 eq "VSS"} {
+        set xv [expr {($x1 + $x2)/2.0}]
+        tg::rect m5 [expr {$xv-1.0}] [expr {min($yring,$y1)-0.2}] [expr {$xv+1.0}] [expr {max($yring+0.2,$y2)}]
+        foreach dx {-0.5 0.5} {
+            tg::stack [expr {$xv+$dx}] $yring m1 m4
+            tg::via via4 [expr {$xv+$dx}] $yring
+        }
+        # no column through the stacks (pins cross the ring band)
+        rt::blockage [expr {$xv-0.95}] [expr {$yring-0.5}] [expr {$xv+0.95}] [expr {$yring+0.5}]
+    } else {
+        tg::rect m5 $x2 [expr {$yb-0.55}] [expr {$xb+0.55}] [expr {$yb+0.55}]
+        tg::stack $xb $yb m3 m5
+        rt::term $c1 m3 $yb $xb $xb $chan xpref $xb
+    }
+    return [dict create bbox [list [expr {$x1-0.6}] [expr {$y1-0.6}] [expr {$xt+0.9}] [expr {$y2+0.6}]]]
+}
+
 # ---------------------------------------------------------------- the builder
-# One routing channel across the block; every terminal goes to it (so there
-# are no trunks and every net has exactly one track):
-#   pinside top (pins leave at the top edge, through the MOS band):
-#     ring | caps | long resistors (horizontal) | HBT rows | short
-#          resistors (vertical) | CHANNEL | MOS band: NMOS row + PMOS row (in
-#          NWell between n-tap strips) side by side or stacked | ring
-#   pinside bottom: the same read from the top down (MOS band at the bottom).
-# Terms of the far side cross the nearer rows on Metal3 (the router keeps
-# them apart).  opts: ctrl {nets}, grid {rows of HBT group names, nearest
-# the channel first}, wide {net w}, ncol {net n}, rlong (um, 20).
+# One routing channel across the block; every terminal goes to it.
+#   pinside bottom (pins leave at the bottom edge), bottom up:
+#     ring | MOS band: rows of NMOS / PMOS (row 0 next to the channel),
+#     packed left to right up to the block width, wrapped into further rows
+#     | CHANNEL | far side: shelves (nearest first) of the resistor row (every
+#     resistor vertical, long ones folded into series segments of <= lseg)
+#     and the HBT grid, side by side when they fit the width | ring
+#   pinside top: the mirror image.
+# Caps (cap_cmim): columns given by opts `caps` (left to right, each column
+# listed from the far edge towards the channel).  A cap whose bottom plate is
+# VSS may lie over devices and routing (its grounded Metal5 plate shields
+# them); any other cap is kept over free substrate at the far side (the far
+# shelves stay left of its column).
+# Terms of far rows cross nearer rows on Metal3 (the router keeps them
+# apart).  opts: ctrl {nets}, grid {rows of HBT group names, nearest the
+# channel first}, wide {net w}, ncol {net n}, width (um, inner; default: what
+# the widest element needs), lseg (um, 20), gap (MOS, 2.0), wfmax (10).
 proc blk::auto {block pinside opts} {
     global sz
     set g [blk::parse_gen $block]
@@ -158,7 +255,9 @@ proc blk::auto {block pinside opts} {
     catch {delete}
     rt::reset
     set blk::dummies 0
-    set ctrl {}; set grid {}; set wide {}; set ncolp {}; set rlong 20.0; set mossplit 0; set wfmax 10.0
+    set blk::series {}
+    set ctrl {}; set grid {}; set wide {}; set ncolp {}; set lseg 20.0; set wfmax 10.0
+    set width 0; set gap 2.0; set caps {}; set rpitch 1.3; set rgap 1.2; set mosrows {}
     dict with opts {}
     rt::shield {*}$ctrl
     rt::width {*}$wide
@@ -167,7 +266,7 @@ proc blk::auto {block pinside opts} {
 
     # ---- classify
     set hbts [dict create]
-    set nmos {}; set pmos {}; set rshort {}; set rlongl {}; set caps {}
+    set nmos {}; set pmos {}; set res {}; set capd [dict create]
     set allnets {}
     foreach d [dict get $g devs] {
         set a [dict get $d attrs]; set c [dict get $d conn]
@@ -192,19 +291,31 @@ proc blk::auto {block pinside opts} {
             }
             rppd - rhigh {
                 if {[dict get $a m] != 1} {error "blk::auto: resistor [dict get $d name] m != 1"}
-                set rec [list [dict get $d name] [dict get $d kind] [blk::um [dict get $a w]] [blk::um [dict get $a l]] \
-                             [dict get $c P] [dict get $c M]]
-                if {[lindex $rec 3] > $rlong} {lappend rlongl $rec} else {lappend rshort $rec}
+                set w [blk::um [dict get $a w]]; set l [blk::um [dict get $a l]]
+                lassign [blk::rsegs [dict get $d kind] $w $l $lseg] nseg ls
+                lappend res [list [dict get $d name] [dict get $d kind] $w $ls $nseg [dict get $c P] [dict get $c M]]
             }
             cap {
-                lappend caps [list [dict get $d name] [blk::um [dict get $a w]] [blk::um [dict get $a l]] \
-                                  [dict get $c c0] [dict get $c c1]]
+                dict set capd [dict get $d name] [list [blk::um [dict get $a w]] [blk::um [dict get $a l]] \
+                                                     [dict get $c c0] [dict get $c c1]]
             }
         }
     }
     set pins [lsearch -all -inline -not [dict get $g pins] VSS]
     set nets [lsort -unique [concat $allnets $pins VSS]]
     if {[llength $pmos]} {lappend nets VDD; set nets [lsort -unique $nets]}
+    # cap columns (default: one column per cap)
+    if {![llength $caps]} {foreach n [dict keys $capd] {lappend caps [list $n]}}
+    set ncap 0
+    foreach col $caps {
+        foreach n $col {
+            if {![dict exists $capd $n]} {error "blk::auto: caps names $n, not in the netlist"}
+            lassign [dict get $capd $n] cw cl
+            if {abs($cw - $cl) > 1e-6} {error "blk::auto: cap $n not square"}
+            incr ncap
+        }
+    }
+    if {$ncap != [dict size $capd]} {error "blk::auto: caps option lists $ncap of [dict size $capd] caps"}
 
     # ---- HBT grid (nearest row first); default: one symmetric row
     set grows {}
@@ -229,98 +340,173 @@ proc blk::auto {block pinside opts} {
         }
     }
 
-    # ---- x layout
+    # ---- widths
+    set px $blk::hbt_px
+    set wg 0; foreach r $grows {set wg [expr {max($wg, ([llength $r]+2)*$px)}]}
+    set hg [expr {[llength $grows] * $blk::hbt_py}]
+    # resistor row: segment x offsets (centre distance (wa+wb)/2 + rpitch)
+    set rxs {}; set x 0.0; set prevw ""; set pextra 0.0
+    set rhmax 0
+    foreach r $res {
+        lassign $r n k w ls nseg
+        set xs {}
+        set extra [expr {$nseg % 2 ? 1.2 : 0.0}]
+        for {set i 0} {$i < $nseg} {incr i} {
+            if {$prevw ne ""} {set x [expr {$x + ($prevw + $w)/2.0 + $rpitch + ($i == 0 ? $extra + $pextra + $rgap : 0)}]} else {set x [expr {$w/2.0 + 0.6 + $extra}]}
+            lappend xs $x
+            set prevw $w
+        }
+        set pextra $extra
+        lappend rxs $xs
+        set rhmax [expr {max($rhmax, [blk::rppd_half $ls])}]
+    }
+    set wr [expr {[llength $res] ? $x + $prevw/2.0 + 0.6 : 0}]
+    set hr [expr {[llength $res] ? 2*$rhmax + 0.6 : 0}]
+    # MOS: device widths
+    # (width incl. the extra room for shielded columns: 1.6 um per shielded terminal)
+    set mw [dict create]
+    set mx [dict create]
+    foreach r [concat $nmos $pmos] {
+        lassign $r n w l nf dn gn sn
+        set ex 0.0
+        foreach t [list $dn $gn $sn] {if {$t in $ctrl} {set ex [expr {$ex + 1.6}]}}
+        dict set mx $n $ex
+        dict set mw $n [expr {[blk::mos_width $l $nf] + $ex}]
+    }
+    set wmax 20.0
+    dict for {n v} $mw {set wmax [expr {max($wmax, $v + $gap)}]}
+    # cap columns: widths (plate + stacks) and far-side room for non-VSS caps
+    set capw {}
+    foreach col $caps {
+        set cw 0
+        foreach n $col {set cw [expr {max($cw, [lindex [dict get $capd $n] 0])}]}
+        lappend capw [expr {$cw + 0.6 + 2.2 + 0.9 + 1.0}]
+    }
+    set wcaps [expr {[llength $capw] ? [tcl::mathfunc::max 0 {*}$capw] : 0}]
+    set wcapsum 0; foreach v $capw {set wcapsum [expr {$wcapsum + $v}]}
+    set W [expr {max($width, $wmax, $wg, $wr, $wcapsum, 20.0)}]
+    if {$width == 0} {set W [expr {max($W, $wg + $wr + 3.0 > 120 ? max($wg,$wr) : $wg + $wr + 3.0)}]}
     set xl [expr {$ring + 0.3}]
     set x0 [expr {$xl + 1.5}]
-    set gap 3.0
-    set px $blk::hbt_px
-    set wn 0; foreach r $nmos {lassign $r n w l nf; set wn [expr {$wn + [blk::mos_width $l $nf] + $gap}]}
-    set wp 0; foreach r $pmos {lassign $r n w l nf; set wp [expr {$wp + [blk::mos_width $l $nf] + $gap}]}
-    set wh 0; foreach r $grows {set wh [expr {max($wh, ([llength $r]+2)*$px)}]}
-    set xs0 [expr {$x0 + ([llength $rlongl] ? 4.0 + 0.8*[llength $rlongl] : 0.0)}]
-    set wrs 0; foreach r $rshort {set wrs [expr {$wrs + max(3.5, [lindex $r 2] + 2.5)}]}
-    set wrl 0; foreach r $rlongl {set wrl [expr {max($wrl, [lindex $r 3] + 8.0)}]}
-    # caps: columns (see the far-side plan below); width estimate
-    set wcap 0
-    if {[llength $caps]} {
-        set cs [lsort -real -decreasing -index 2 $caps]
-        set hc [expr {[lindex $cs 0 2] + 1.2}]
-        set cur {}; set hcur 0; set wc 0
-        foreach c $cs {
-            set h [expr {[lindex $c 2] + 1.2 + 1.0}]
-            if {[llength $cur] && $hcur + $h > $hc + 1.0 + 1e-6} {
-                set wcap [expr {$wcap + $wc + 5.2 + 2.0*[llength $cur]}]; set cur {}; set hcur 0; set wc 0
-            }
-            lappend cur $c; set hcur [expr {$hcur + $h}]; set wc [expr {max($wc, [lindex $c 1])}]
+    set xr [expr {$x0 + $W + 1.5 + $ring}]
+    # free width shared between the cap columns (the last one at the right edge)
+    set capsp [expr {[llength $caps] > 1 ? ($W - $wcapsum) / double([llength $caps] - 1) : 0.0}]
+    # x range of caps that must stay over free substrate (far shelves left of it)
+    set xfree [expr {$x0 + $W}]
+    set xc $x0
+    foreach col $caps cw $capw {
+        foreach n $col {
+            if {[lindex [dict get $capd $n] 3] ne "VSS"} {set xfree [expr {min($xfree, $xc - 1.0)}]}
         }
-        set wcap [expr {$wcap + $wc + 5.2 + 2.0*[llength $cur]}]
+        set xc [expr {$xc + $cw + $capsp}]
     }
-    set wmb [expr {$mossplit ? max($wn, $wp) : $wn + $wp + 2.0}]
-    set wcore [expr {max($wmb, $xs0 - $x0 + max($wh, $wrs), $wrl, $wcap, 20.0)}]
-    set xr [expr {$x0 + $wcore + 1.5 + $ring}]
-    puts "AUTO $block widths: nmos $wn pmos $wp hbt $wh rshort $wrs rlong $wrl cap $wcap -> $wcore"
+    set Wfar [expr {$xfree - $x0}]
 
-    # ---- vertical extents (in u: distance from the channel, >= 0)
-    # far side (HBT, resistors, caps) is built first into a list of row
-    # records, then placed on the proper side of the channel.
-    # channel height
-    set hch [rt::chan_height $nets]
-    # MOS band: rows {type devs u height xa xb}, u from the channel
-    proc ::blk::_rowh {devs} {
-        set hm 0
-        foreach r $devs {lassign $r n w l nf; set hm [expr {max($hm, $w + 0.63 + 1.1 + 0.4 + 0.63)}]}
-        return [expr {$hm + 2.1 + 2.1 + 0.6}]
+    # ---- far shelves: {kind x u height}
+    set shelves {}
+    set u 0.6
+    set items {}
+    if {[llength $grows]} {lappend items [list hbt $wg $hg]}
+    if {[llength $res]} {lappend items [list res $wr $hr]}
+    if {[llength $items] == 2 && $wr + $wg + 3.0 <= $Wfar + 1e-6} {
+        # side by side: HBT grid left, resistors right
+        set hs [expr {max($hr, $hg)}]
+        lappend shelves [list hbt $x0 [expr {$u + ($hs - $hg)/2.0}]]
+        lappend shelves [list res [expr {$x0 + $wg + 3.0}] [expr {$u + ($hs - $hr)/2.0}]]
+        set u [expr {$u + $hs + 0.6}]
+    } else {
+        foreach it $items {
+            lassign $it k iw ih
+            if {$iw > $Wfar + 1e-6} {error "blk::auto: $k row ($iw um) wider than the far side ($Wfar um)"}
+            lappend shelves [list $k $x0 $u]
+            set u [expr {$u + $ih + 0.6}]
+        }
     }
+    set hfar $u
+    # non-VSS caps at the far edge must not reach the channel
+    foreach col $caps {
+        set hc 0.6
+        foreach n $col {
+            set s [lindex [dict get $capd $n] 0]
+            set hc [expr {$hc + $s + 1.2 + 1.0}]
+            if {[lindex [dict get $capd $n] 3] ne "VSS"} {set hfar [expr {max($hfar, $hc + 1.0)}]}
+        }
+    }
+    set hch [rt::chan_height $nets ch]
+    # caps reaching past the channel have their top-plate stack in the MOS
+    # band, right of the cap: the MOS rows stay left of it
+    set Wmos $W
+    set xc $x0
+    foreach col $caps cw $capw {
+        set uu 0.6
+        foreach n $col {
+            set s [lindex [dict get $capd $n] 0]
+            if {$uu + 0.6 + 1.5 > $hfar} {
+                set Wmos [expr {min($Wmos, $xc + 0.6 + $s + 0.6 + 2.2 - 1.6 - $x0)}]
+            }
+            set uu [expr {$uu + $s + 1.2 + 1.0}]
+        }
+        set xc [expr {$xc + $cw + $capsp}]
+    }
+    # ---- MOS rows: shelves of one type, packed left to right
     set mrows {}
-    set xa0 [expr {$x0 - 0.5}]; set xb0 [expr {$xr - $ring - 1.0}]
-    if {$mossplit} {
+    if {[dict size $mw]} {
+        set wn 0; foreach r $nmos {set wn [expr {$wn + [dict get $mw [lindex $r 0]] + $gap}]}
+        set wp 0; foreach r $pmos {set wp [expr {$wp + [dict get $mw [lindex $r 0]] + $gap}]}
+        set groups {}
+        if {[llength $mosrows]} {
+            # explicit rows: lists of device names, nearest the channel first
+            set byname [dict create]
+            foreach r $nmos {dict set byname [lindex $r 0] [list n $r]}
+            foreach r $pmos {dict set byname [lindex $r 0] [list p $r]}
+            foreach rr $mosrows {
+                set t ""; set l {}
+                foreach n $rr {
+                    lassign [dict get $byname $n] tt rec
+                    if {$t ne "" && $tt ne $t} {error "blk::auto: mosrows mixes nmos and pmos: $rr"}
+                    set t $tt; lappend l $rec; dict unset byname $n
+                }
+                lappend groups [list $t $l]
+            }
+            if {[dict size $byname]} {error "blk::auto: mosrows misses [dict keys $byname]"}
+        } elseif {[llength $nmos] && [llength $pmos] && $wn + $wp + 3.0 <= $Wmos + 1e-6} {
+            # one row: NMOS left, PMOS right (own NWell)
+            lappend groups [list np [concat $nmos $pmos]]
+        } else {
+            # pinside bottom: PMOS rows next to the channel, NMOS rows next
+            # to the guard ring (their VSS sources strap onto it)
+            set tord [expr {$top ? {n p} : {p n}}]
+            foreach t $tord {
+                set set [expr {$t eq "n" ? $nmos : $pmos}]
+                set cur {}; set wc 0
+                foreach r $set {
+                    set dw [expr {[dict get $mw [lindex $r 0]] + $gap}]
+                    if {[llength $cur] && $wc + $dw > $Wmos + 1e-6} {lappend groups [list $t $cur]; set cur {}; set wc 0}
+                    lappend cur $r; set wc [expr {$wc + $dw}]
+                }
+                if {[llength $cur]} {lappend groups [list $t $cur]}
+            }
+        }
+        puts [format "AUTO %s mos widths: nmos %.1f pmos %.1f (W %.1f)" $block $wn $wp $W]
         set u 0.3
-        foreach t {n p} set [list $nmos $pmos] {
-            if {![llength $set]} continue
+        foreach gr $groups {
+            lassign $gr t set
             set h [::blk::_rowh $set]
-            lappend mrows [list $t $set $u $h $xa0 $xb0]
+            lappend mrows [list $t $set $u $h]
             set u [expr {$u + $h + 1.0}]
         }
         set hmb $u
     } else {
-        set h [::blk::_rowh [concat $nmos $pmos]]
-        set xm [expr {$xa0 + ($xb0 - $xa0) * $wn / max(1e-9, $wn + $wp)}]
-        if {[llength $nmos]} {lappend mrows [list n $nmos 0.3 $h $xa0 [expr {[llength $pmos] ? $xm - 1.5 : $xb0}]]}
-        if {[llength $pmos]} {lappend mrows [list p $pmos 0.3 $h [expr {[llength $nmos] ? $xm + 1.5 : $xa0}] $xb0]}
-        set hmb [expr {$h + 1.0}]
+        set hmb 0.6
     }
-    if {![llength $mrows]} {set hmb 0.6}
-    # far side rows: list of {kind u0 u1}
-    set far {}
-    set u 0.6
-    if {[llength $rshort]} {
-        set hmax 0
-        foreach r $rshort {set hmax [expr {max($hmax, [blk::rppd_half [lindex $r 3]])}]}
-        lappend far [list rshort $hmax [expr {$u + 0.3}]]
-        set u [expr {$u + 0.3 + 2*$hmax + 0.6}]
+
+    # total height; VSS caps (over everything) may need more
+    set hin [expr {$hmb + $hch + $hfar}]
+    foreach col $caps {
+        set hc 0.6
+        foreach n $col {set hc [expr {$hc + [lindex [dict get $capd $n] 0] + 1.2 + 1.0}]}
+        if {$hc > $hin} {set hfar [expr {$hfar + $hc - $hin}]; set hin $hc}
     }
-    foreach r $grows { lappend far [list hbt $r $u]; set u [expr {$u + $blk::hbt_py}] }
-    if {[llength $rlongl]} {
-        lappend far [list rlong {} [expr {$u + 0.6}]]
-        foreach r $rlongl {set u [expr {$u + [lindex $r 2] + 1.2}]}
-        set u [expr {$u + 1.2}]
-    }
-    if {[llength $caps]} {
-        # cap columns: tallest first; smaller caps stacked while they fit
-        set cs [lsort -real -decreasing -index 2 $caps]
-        set hcap [expr {[lindex $cs 0 2] + 1.2}]
-        set ccols {}; set cur {}; set hcur 0
-        foreach c $cs {
-            set h [expr {[lindex $c 2] + 1.2 + 1.0}]
-            if {[llength $cur] && $hcur + $h > $hcap + 1.0 + 1e-6} {lappend ccols $cur; set cur {}; set hcur 0}
-            lappend cur $c; set hcur [expr {$hcur + $h}]
-        }
-        lappend ccols $cur
-        lappend far [list cap [list $hcap $ccols] [expr {$u + 1.0}]]
-        set u [expr {$u + $hcap + 2.0}]
-    }
-    set hfar $u
-    # absolute y: pinside top -> far side below the channel
     if {$top} {
         set ych [expr {$ring + 0.6 + $hfar}]
         set ymos [expr {$ych + $hch}]
@@ -331,140 +517,163 @@ proc blk::auto {block pinside opts} {
         set ytop [expr {$ych + $hch + $hfar + 0.6 + $ring}]
     }
     set ych2 [expr {$ych + $hch}]
-    # map a far-side distance u (from the channel) and an object height to
-    # its lower y
-    proc ::blk::_fy {top ych ych2 u h} {
-        if {$top} {return [expr {$ych - $u - $h}]} else {return [expr {$ych2 + $u}]}
-    }
+    puts [format "AUTO %s W=%.1f: mos rows %d (%.1f um), channel %.1f, far %.1f (hbt %.1fx%.1f, res %.1fx%.1f), caps %.1f" \
+              $block $W [llength $mrows] $hmb $hch $hfar $wg $hg $wr $hr $wcapsum]
 
-    # ---- MOS band: rows of devices facing the channel
+    # ---- MOS band
+    set nmr [llength $mrows]
+    set mi 0
     foreach mr $mrows {
-        lassign $mr rtype rdevs ru rh xa xb
-        set set $rdevs
-        if {![llength $set]} continue
+        lassign $mr rtype set ru rh
+        # the row next to the bottom guard ring (pinside bottom)
+        set ringrow [expr {!$top && [incr mi] == $nmr}]
         set devs {}
+        set wsum 0
         foreach r $set {
             lassign $r n w l nf dn gn sn
             set nc [expr {$nf >= 6 ? 2 : 1}]
-            lappend devs [list $n $w $l $nf [dict create D [list $dn ch $nc] G [list $gn ch] S [list $sn ch $nc]]]
+            set sc [list $sn ch $nc]
+            if {$ringrow && $rtype eq "n" && $sn eq "VSS"} {set sc [list VSS ring [expr {max(1, $nf/2)}]]}
+            lappend devs [list $n $w $l $nf [dict create D [list $dn ch $nc] G [list $gn ch] S $sc] [dict get $mx $n]]
+            set wsum [expr {$wsum + [dict get $mw $n]}]
         }
-        # row box (lower y): u measured from the channel on the MOS side
         set ylo [expr {$top ? $ych2 + $ru : $ych - $ru - $rh}]
         set yb [expr {$ylo + 2.1}]
-        # spread the devices over the row's x range
-        set wsum 0
-        foreach r $set {lassign $r n w l nf; set wsum [expr {$wsum + [blk::mos_width $l $nf]}]}
-        set g2 [expr {max($gap, ($xb - $xa - $wsum) / double([llength $set]))}]
-        set type [expr {$rtype eq "n" ? "sg13_hv_nmos" : "sg13_hv_pmos"}]
-        set row [blk::mos_row $type [expr {$xa + $g2/2.0}] $yb $g2 $devs]
-        set ytb [expr {$yb - 1.0}]
-        set ytt [expr {[dict get $row ytop] + 0.75}]
-        # tap strip(s): the channel side always; PMOS also the far side
-        set ynear [expr {$top ? $ytb : $ytt}]
-        set yfar [expr {$top ? $ytt : $ytb}]
-        set px1 [expr {$xa + 0.3}]; set px2 [expr {[dict get $row xend] + 1.0}]
-        if {$rtype eq "n"} {
-            blk::ptap $px1 $px2 $ynear
-            set tnet VSS
+        # spread the leftover width (up to 3 gaps per device) for the columns
+        set nsep [expr {$rtype eq "np" ? 2.5 : 0.0}]
+        set g2 [expr {min(3.0*$gap, max($gap, ($Wmos - $wsum - $nsep) / double([llength $set])))}]
+        # segments of one type: {type devs}
+        set segs {}
+        if {$rtype eq "np"} {
+            set dn {}; set dp {}
+            foreach dv $devs { if {[lsearch -exact -index 0 $nmos [lindex $dv 0]] >= 0} {lappend dn $dv} else {lappend dp $dv} }
+            set segs [list [list n $dn] [list p $dp]]
         } else {
-            blk::ntap $px1 $px2 $ynear
-            blk::ntap $px1 $px2 $yfar
-            tg::rect nwell [expr {$px1 - 0.9}] [expr {$ytb - 1.2}] [expr {$px2 + 0.9}] [expr {$ytt + 1.2}]
-            set tnet VDD
+            set segs [list [list $rtype $devs]]
         }
-        foreach f {0.1 0.5 0.9} {
-            set xx [expr {$px1 + $f*($px2-$px1)}]
-            rt::term $tnet m1 $ynear [expr {$xx-2}] [expr {$xx+2}] ch xpref $xx
+        set xs [expr {$x0 + $g2/2.0}]
+        foreach sg $segs {
+            lassign $sg st sdevs
+            set type [expr {$st eq "n" ? "sg13_hv_nmos" : "sg13_hv_pmos"}]
+            if {$st eq "p" && $rtype eq "np"} {set xs [expr {$xs + $nsep}]}
+            set row [blk::mos_row $type $xs $yb $g2 $sdevs]
+            set ytb [expr {$yb - 1.0}]
+            set ytt [expr {[dict get $row ytop] + 0.75}]
+            set ynear [expr {$top ? $ytb : $ytt}]
+            set yfar [expr {$top ? $ytt : $ytb}]
+            set px1 [expr {$xs - $g2/2.0 - 0.2}]; set px2 [expr {[dict get $row xend] + 1.0}]
+            if {$st eq "n"} {
+                blk::ptap $px1 $px2 $ynear
+                set tnet VSS
+            } else {
+                blk::ntap $px1 $px2 $ynear
+                blk::ntap $px1 $px2 $yfar
+                tg::rect nwell [expr {$px1 - 0.9}] [expr {$ytb - 1.2}] [expr {$px2 + 0.9}] [expr {$ytt + 1.2}]
+                set tnet VDD
+            }
+            set nt [expr {max(2, int(($px2-$px1)/25.0) + 1)}]
+            for {set i 0} {$i < $nt} {incr i} {
+                set xx [expr {$px1 + 1.0 + $i*($px2-$px1-2.0)/($nt-1)}]
+                rt::term $tnet m1 $ynear [expr {$px1+0.5}] [expr {$px2-0.5}] ch xpref $xx
+            }
+            set xs [expr {[dict get $row xend] + $g2}]
         }
     }
 
     # ---- far side
-    foreach fr $far {
-        lassign $fr kind arg u
+    foreach sh $shelves {
+        lassign $sh kind sx u
         switch $kind {
             hbt {
-                set r $arg
-                set cy [expr {[::blk::_fy $top $ych $ych2 $u 7.11] + 3.33}]
-                set ncolt [expr {[llength $r] + 2}]
                 set k [dict create]
-                for {set c 0} {$c < $ncolt} {incr c} {
-                    set cx [expr {$xs0 + 3.35 + $c*$px}]
-                    set b [expr {$c == 0 || $c == $ncolt-1 ? "D" : [lindex $r [expr {$c-1}]]}]
-                    if {$b eq "D"} {
-                        set d [blk::hbt QD_[tg::snap $cy]_$c $cx $cy]
-                        blk::hbt_dummy $d
-                        rt::term VSS m1 [expr {$cy-1.5}] [expr {$cx-2.4}] [expr {$cx+2.4}] ch \
-                            xpref $cx strap [list [expr {$cx-0.975}] [expr {$cx+0.975}] 0.4]
-                        continue
-                    }
-                    set idx [expr {[dict exists $k $b] ? [dict get $k $b] : 0}]
-                    lassign [lindex [dict get $hbts $b] $idx] un cn bn en
-                    dict set k $b [expr {$idx+1}]
-                    set d [blk::hbt [string map {[ _ ] _} $un] $cx $cy]
-                    blk::hbt_c $d $cn ch
-                    blk::hbt_e $d $en ch
-                    blk::hbt_b $d $bn ch
-                }
-            }
-            rshort {
-                set hmax $arg
-                set cy [expr {[::blk::_fy $top $ych $ych2 $u [expr {2*$hmax}]] + $hmax}]
-                set x [expr {$xs0 + 1.5}]
-                # spread over the width
-                set spread [expr {max(1.0, ($xr - $ring - 2.0 - $x) / $wrs)}]
-                foreach r $rshort {
-                    lassign $r n k w l p m
-                    set type [expr {$k eq "rhigh" ? "xpolyres" : "ppolyres"}]
-                    set pitch [expr {max(3.5, $w + 2.5) * $spread}]
-                    set x [expr {$x + $pitch/2.0}]
-                    blk::rppd $n $x $cy $w $l $p ch $m ch [expr {min(3.0, $pitch/2.0 - 0.55)}] $type
-                    set x [expr {$x + $pitch/2.0}]
-                }
-            }
-            rlong {
-                set uu $u
-                foreach r $rlongl {
-                    lassign $r n k w l p m
-                    set type [expr {$k eq "rhigh" ? "xpolyres" : "ppolyres"}]
-                    set cy [expr {[::blk::_fy $top $ych $ych2 $uu $w] + $w/2.0}]
-                    blk::rppd_h [expr {$x0 + 3.5 + 0.8*[llength $rlongl]}] $cy $w $l $p ch $m ch \
-                        [expr {3.0 + 0.8*[llength $rlongl]}] $type
-                    set uu [expr {$uu + $w + 1.2}]
-                }
-            }
-            cap {
-                lassign $arg hcap ccols
-                set x $x0
-                foreach col $ccols {
-                    set wcol 0
-                    foreach c $col {set wcol [expr {max($wcol, [lindex $c 1])}]}
-                    set k 0
-                    set uu 0.0
-                    foreach c $col {
-                        lassign $c n w l c0 c1
-                        # nearest the channel first; each cap's stacks further right
-                        set so [expr {$wcol - $w + 2.0*$k}]
-                        set yy [expr {$top ? [::blk::_fy $top $ych $ych2 $u $hcap] + $hcap - 0.6 - $uu - $l : [::blk::_fy $top $ych $ych2 $u $hcap] + 0.6 + $uu}]
-                        set cd [blk::cmim [expr {$x + 0.6}] $yy $w $l $so]
-                        lassign [dict get $cd bbox] bx1 by1 bx2 by2
-                        rt::blockage $bx1 $by1 [expr {$x + $w + 1.2}] $by2
-                        foreach t {top bot} net [list $c0 $c1] {
-                            lassign [dict get $cd $t] sx sy
-                            rt::term $net [expr {$t eq "top" ? "m6" : "m5"}] $sy $sx $sx ch xpref $sx
+                set ri 0
+                set units {}
+                foreach r $grows {
+                    set uu [expr {$u + $ri*$blk::hbt_py}]
+                    set cy [expr {[::blk::_fy $top $ych $ych2 $uu 7.11] + 3.33}]
+                    set ncolt [expr {[llength $r] + 2}]
+                    for {set c 0} {$c < $ncolt} {incr c} {
+                        set cx [expr {$sx + 3.35 + $c*$px}]
+                        set b [expr {$c == 0 || $c == $ncolt-1 ? "D" : [lindex $r [expr {$c-1}]]}]
+                        if {$b eq "D"} {
+                            set d [blk::hbt QD_[tg::snap $cy]_$c $cx $cy]
+                            blk::hbt_dummy $d
+                            set yy [expr {$top ? $cy+1.5 : $cy-1.5}]
+                            if {$top} {tg::rect m1 [expr {$cx-0.925}] [expr {$cy+1.01}] [expr {$cx+0.925}] [expr {$cy+1.7}]}
+                            rt::term VSS m1 $yy [expr {$cx-2.4}] [expr {$cx+2.4}] ch \
+                                xpref $cx strap [list [expr {$cx-0.975}] [expr {$cx+0.975}] 0.4]
+                            continue
                         }
-                        set uu [expr {$uu + $l + 2.2}]
-                        incr k
+                        set idx [expr {[dict exists $k $b] ? [dict get $k $b] : 0}]
+                        lassign [lindex [dict get $hbts $b] $idx] un cn bn en
+                        dict set k $b [expr {$idx+1}]
+                        set d [blk::hbt [string map {[ _ ] _} $un] $cx $cy]
+                        lappend units [list $cx $cy $cn $bn $en]
                     }
-                    set x [expr {$x + $wcol + 1.2 + 4.0 + 2.0*[llength $col]}]
+                    blk::hbt_row_terms $units ch
+                    set units {}
+                    incr ri
+                }
+            }
+            res {
+                set cy [expr {[::blk::_fy $top $ych $ych2 $u [expr {2*$rhmax}]] + $rhmax}]
+                set near [expr {$top ? "top" : "bot"}]
+                # all segment centres, for the reach of the end columns
+                set all {}
+                foreach xs $rxs {foreach x $xs {lappend all [expr {$sx + $x}]}}
+                set i 0
+                foreach r $res xs $rxs {
+                    lassign $r n k w ls nseg pn mn
+                    set ax {}; set reach {}
+                    foreach x $xs {
+                        set ax [expr {$sx + $x}]
+                        set j [lsearch -real -exact $all $ax]
+                        set dl [expr {$j > 0 ? $ax - [lindex $all [expr {$j-1}]] : 2.0}]
+                        set dr [expr {$j < [llength $all]-1 ? [lindex $all [expr {$j+1}]] - $ax : 2.0}]
+                        lappend reach [list [expr {max(0.0, $dl/2.0 - 0.55)}] [expr {max(0.0, $dr/2.0 - 0.55)}]]
+                    }
+                    set axs {}
+                    foreach x $xs {lappend axs [expr {$sx + $x}]}
+                    blk::rfold $n $k $axs $cy $w $ls $near $pn $mn ch $reach
+                    incr i
                 }
             }
         }
     }
-    # ---- the channel: tracks ordered by where each net's terminals are
-    set ymid [expr {($ych + $ych2)/2.0}]
-    # VSS tracks at both edges of the channel (terminals use the nearest)
-    set ord [rt::order_nets [lsearch -all -inline -not $nets VSS] $ymid]
-    rt::channel ch $ych [list VSS {*}$ord VSS]
+    # ---- caps
+    set xc $x0
+    foreach col $caps cw $capw {
+        set uu 0.6
+        set ci 0
+        foreach n $col {
+            # VSS bottom plates: onto the far ring band (first cap of the
+            # column) or the pin-side one (last cap of a column of two)
+            set farring [expr {$ci == 0}]
+            if {!$farring && $ci != [llength $col]-1} {error "blk::auto: cap $n in the middle of a column"}
+            set yring [expr {$top == $farring ? $ring/2.0 : $ytop - $ring/2.0}]
+            incr ci
+            lassign [dict get $capd $n] s - c0 c1
+            # distance from the far inner edge
+            set y1 [expr {$top ? $ring + 0.6 + $uu + 0.6 : $ytop - $ring - 0.6 - $uu - 0.6 - $s}]
+            set y2 [expr {$y1 + $s}]
+            # top-plate stack: inside the cap's y range, outside the channel
+            # stacks on the far side of the channel when the cap starts
+            # there, else just beyond the channel (the MOS rows keep clear)
+            if {$uu + 0.6 + 1.5 <= $hfar} {
+                set ys [expr {$top ? min($y2 - 1.5, $ych - 1.5) : max($y1 + 1.5, $ych2 + 1.5)}]
+                set yb [expr {$top ? $ys - 2.5 : $ys + 2.5}]
+            } else {
+                set ys [expr {$top ? max($y1 + 1.5, $ych2 + 1.5) : min($y2 - 1.5, $ych - 1.5)}]
+                set yb [expr {$top ? $ys + 2.5 : $ys - 2.5}]
+            }
+            if {$yb < $y1 + 0.6 || $yb > $y2 - 0.6} {error "blk::auto: cap $n: no room for its stacks"}
+            blk::cmim2 [expr {$xc + 0.6}] $y1 $s $c0 $c1 $ys $yb $yring ch
+            set uu [expr {$uu + $s + 1.2 + 1.0}]
+        }
+        set xc [expr {$xc + $cw + $capsp}]
+    }
+    # ---- the channel
+    rt::channel ch $ych [list VSS {*}[lsearch -all -inline -not $nets VSS] VSS]
     if {[dict get $rt::chans ch ytop] > $ych2 + 1e-6} {error "blk::auto: channel taller than planned"}
     # ---- pins: through the MOS band to its outer edge
     set yedge [expr {$top ? $ytop : 0}]
@@ -478,4 +687,15 @@ proc blk::auto {block pinside opts} {
     }
     rt::route $xl [expr {$ring/2.0}] $xr
     return [list 0 0 $xr $ytop]
+}
+
+# MOS row height (devices, gate bar, source/drain bars, tap strips)
+proc blk::_rowh {devs} {
+    set hm 0
+    foreach r $devs {lassign $r n w l nf; set hm [expr {max($hm, $w + 0.63 + 1.1 + 0.4 + 0.63)}]}
+    return [expr {$hm + 2.1 + 2.1 + 0.6}]
+}
+# lower y of an object of height h at distance u from the channel, far side
+proc blk::_fy {top ych ych2 u h} {
+    if {$top} {return [expr {$ych - $u - $h}]} else {return [expr {$ych2 + $u}]}
 }

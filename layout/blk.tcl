@@ -55,6 +55,51 @@ proc blk::hbt_e {d net chan} {
     rt::term $net m2 $cy [expr {$cx-$blk::hbt_reach}] [expr {$cx+$blk::hbt_reach}] $chan \
         xpref [expr {$cx-0.5}] strap [list [expr {$cx-0.925}] [expr {$cx+0.925}] 0.4]
 }
+# Terminals of a row of unit HBTs (units: {cx cy cnet bnet enet}, left to
+# right, adjacent at the array pitch): neighbours with the same net on a
+# terminal share one strap across them (C and B: Metal1 at cy+-1.5, E:
+# Metal2 at cy) and one access range (fewer columns over the rows).
+proc blk::hbt_row_terms {units chan} {
+    variable hbt_reach
+    foreach t {C B E} k {2 3 4} {
+        set i 0
+        set n [llength $units]
+        while {$i < $n} {
+            set net [lindex $units $i $k]
+            set j $i
+            while {$j+1 < $n && [lindex $units [expr {$j+1}] $k] eq $net &&
+                   abs([lindex $units [expr {$j+1}] 0] - [lindex $units $j 0] - $blk::hbt_px) < 0.01} {incr j}
+            set xa [lindex $units $i 0]; set xb [lindex $units $j 0]; set cy [lindex $units $i 1]
+            switch $t {
+                C {
+                    foreach u [lrange $units $i $j] {
+                        set cx [lindex $u 0]
+                        tg::rect m1 [expr {$cx-0.925}] [expr {$cy+1.01}] [expr {$cx+0.925}] [expr {$cy+1.7}]
+                    }
+                    if {$j > $i} {tg::rect m1 [expr {$xa-0.925}] [expr {$cy+1.3}] [expr {$xb+0.925}] [expr {$cy+1.7}]}
+                    rt::term $net m1 [expr {$cy+1.5}] [expr {$xa-$hbt_reach}] [expr {$xb+$hbt_reach}] $chan \
+                        xpref [expr {($xa+$xb)/2.0+0.5}] strap [list [expr {$xa-0.925}] [expr {$xb+0.925}] 0.4]
+                }
+                B {
+                    foreach u [lrange $units $i $j] {
+                        set cx [lindex $u 0]
+                        tg::rect m1 [expr {$cx-0.975}] [expr {$cy-1.7}] [expr {$cx+0.975}] [expr {$cy-1.02}]
+                    }
+                    if {$j > $i} {tg::rect m1 [expr {$xa-0.975}] [expr {$cy-1.7}] [expr {$xb+0.975}] [expr {$cy-1.3}]}
+                    rt::term $net m1 [expr {$cy-1.5}] [expr {$xa-$hbt_reach}] [expr {$xb+$hbt_reach}] $chan \
+                        xpref [expr {($xa+$xb)/2.0+0.5}] strap [list [expr {$xa-0.975}] [expr {$xb+0.975}] 0.4]
+                }
+                E {
+                    if {$j > $i} {tg::rect m2 [expr {$xa-0.925}] [expr {$cy-0.2}] [expr {$xb+0.925}] [expr {$cy+0.2}]}
+                    rt::term $net m2 $cy [expr {$xa-$hbt_reach}] [expr {$xb+$hbt_reach}] $chan \
+                        xpref [expr {($xa+$xb)/2.0-0.5}] strap [list [expr {$xa-0.925}] [expr {$xb+0.925}] 0.4]
+                }
+            }
+            set i [expr {$j+1}]
+        }
+    }
+}
+
 # dummy: C, B, E shorted in Metal1 (tg::hbt_tie_dummy); returns nothing, the
 # caller connects it (blk::hbt_b $d VSS chan, or a row strap)
 proc blk::hbt_dummy {d} {
@@ -214,16 +259,19 @@ proc blk::mos_row {type x0 ybot gap devs} {
     set out [dict create]
     set ytop $ybot
     foreach dv $devs {
-        lassign $dv name w l nf conn
+        lassign $dv name w l nf conn extra
+        if {$extra eq ""} {set extra 0.0}
         set wd [blk::mos_width $l $nf]
+        # extra room (e.g. for shielded columns): half on each side
+        set x [expr {$x + $extra/2.0}]
         set cx [expr {$x + $wd/2.0}]
         set cy [expr {$ybot + $w/2.0 + 0.63}]
-        set slot [list [expr {$x - $gap/2.0 + 0.2}] [expr {$x + $wd + $gap/2.0 - 0.2}]]
+        set slot [list [expr {$x - $gap/2.0 - $extra/2.0 + 0.2}] [expr {$x + $wd + $gap/2.0 + $extra/2.0 - 0.2}]]
         set d [blk::mos $type $name $cx $cy $w $l $nf $slot $conn]
         dict set d slot $slot
         dict set out devs $name $d
         set ytop [expr {max($ytop, [dict get $d top])}]
-        set x [expr {$x + $wd + $gap}]
+        set x [expr {$x + $wd + $gap + $extra/2.0}]
     }
     dict set out xend [expr {$x - $gap}]
     dict set out ytop $ytop
@@ -333,6 +381,35 @@ proc blk::rppd {name cx cy w l tnet tchan bnet bchan {reach 1.5} {type ppolyres}
 # y half-extent of an rppd of length l (pSD/EXTBlock), for placement
 proc blk::rppd_half {l} { return [expr {$l/2.0 + 0.7}] }
 
+# ---------------------------------------------------------------- two passes
+# build a cell twice: the first pass finds the packed height of every
+# channel (rt::need), the second reserves exactly that (rt::plan).  Returns
+# the second pass's result.
+proc blk::build2 {cell script} {
+    set rt::cell_ $cell
+    foreach k [dict keys $rt::plan "$cell,*"] {dict unset rt::plan $k}
+    set blk::series {}
+    uplevel #0 $script
+    # empty the cell (paint, labels, subcell uses) for the second pass
+    load $cell
+    box values -5000 -5000 5000 5000
+    select area
+    delete
+    erase labels
+    dict for {k v} $rt::need {if {[string match "$cell,*" $k]} {dict set rt::plan $k $v}}
+    set blk::series {}
+    return [uplevel #0 $script]
+}
+
+# resistors drawn as series segments (blk::rfold): lines
+# "<cell> <resistor> <segments> <segment l um>" for the LVS reference
+proc blk::write_series {cell file {mode w}} {
+    variable series
+    set fh [open $file $mode]
+    foreach s $series {puts $fh "$cell [join $s { }]"}
+    close $fh
+}
+
 # ---------------------------------------------------------------- finish
 # guard ring around x1..x2, y1..y2 (outer), Magic DRC, GDS, dummy count file
 proc blk::finish {cell ring} {
@@ -345,5 +422,7 @@ proc blk::finish {cell ring} {
     puts [format "BLOCK %s magic_drc=%d size=%.2fx%.2f area_um2=%.1f dummies=%d" \
               $cell $nerr [expr {$x2-$x1}] [expr {$y2-$y1}] $area $dummies]
     set fh [open ${cell}.dummies w]; puts $fh "$cell $dummies"; close $fh
+    blk::write_series $cell ${cell}.series
+
     return $nerr
 }

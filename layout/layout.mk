@@ -292,7 +292,7 @@ $(LAY_OUT)/$(1)/$(1).gds: $(LAY_RC) $(LAY_HBT) $(LAY_BLKSRC) $(LAY_SRC)/$(1).tcl
 layout-$(1): $(LAY_OUT)/$(1)/$(1).gds
 
 $(LAY_OUT)/$(1)/$(1)_ref.spice: $(LAY_OUT)/ref/$(1)_xs.spice $(LAY_OUT)/$(1)/$(1).gds $(LAY_SRC)/xs2lvs.tcl
-	$(TCLSH) $(LAY_SRC)/xs2lvs.tcl $$< $$@ $(LAY_OUT)/$(1)/$(1).dummies
+	$(TCLSH) $(LAY_SRC)/xs2lvs.tcl $$< $$@ $(LAY_OUT)/$(1)/$(1).dummies $(LAY_OUT)/$(1)/$(1).series
 
 drc-$(1): $(LAY_OUT)/$(1)/$(1).gds
 	rm -rf $(LAY_OUT)/$(1)/drc
@@ -360,7 +360,7 @@ drc: $(CORE_GDS)
 	  echo "KLAYOUT-DRC vga_core: $$n marker(s) $$cats"; test $$n -eq 0
 
 $(CORE_DIR)/vga_core_ref.spice: $(LAY_OUT)/ref/vga_core_xs.spice $(CORE_GDS) $(LAY_SRC)/xs2lvs.tcl
-	$(TCLSH) $(LAY_SRC)/xs2lvs.tcl $< $@ $(CORE_DIR)/vga_core.dummies
+	$(TCLSH) $(LAY_SRC)/xs2lvs.tcl $< $@ $(CORE_DIR)/vga_core.dummies $(CORE_DIR)/vga_core.series
 
 lvs: $(CORE_GDS) $(CORE_DIR)/vga_core_ref.spice
 	rm -rf $(CORE_DIR)/lvs

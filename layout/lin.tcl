@@ -3,20 +3,23 @@
 # change: devices, connections and sizes are re-read on every build).
 # Block-specific choices only:
 #   * control nets vctrl, v1, v2 shielded;
-#   * HBT grid, two rows of 9 (nearest the channel first): the 8 QPB units
-#     4 + 4 symmetric about the column of the PTAT unit QPA (x centroid
-#     exact, y offset half a row pitch); QR/QE, QD1/QD23, QK1/QK2, QPS1/QPS2
-#     mirrored about that column; dummies at the row ends (blk::auto);
-#   * NMOS and PMOS in two rows.
+#   * HBT grid, two rows (nearest the channel first): the 8 QPB units 4 + 4
+#     symmetric about the column of the PTAT unit QPA (x centroid exact, y
+#     offset half a row pitch); QR/QE, QD1/QD23, QPS1/QPS2 mirrored about that
+#     column; QPG above QPA, QK1 at the end of the second row; dummies at the
+#     row ends (blk::auto);
+#   * long resistors folded (blk::rfold), MOS rows packed to the block width.
 proc build_lin {{pinside bottom}} {
     return [blk::auto lin $pinside {
         ctrl {vctrl v1 v2}
         wide {VDD 0.6}
         ncol {VDD 2}
-        mossplit 1
+        lseg 12.5
+        gap 1.5
+        width 150
         grid {
-            {QPS1 QD1 QPB QPB QPG QPB QPB QD23 QPS2}
-            {QK1  QR  QPB QPB QPA QPB QPB QE   QK2}
+            {QD1 QPS1 QPB QPB QPG QPB QPB QPS2 QD23}
+            {QK1  QR  QPB QPB QPA QPB QPB QE}
         }
     }]
 }

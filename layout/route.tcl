@@ -51,10 +51,23 @@ proc rt::reset {} {
     variable widths [dict create]; variable pins {}; variable sidepins {}
     variable columns {}; variable block {}
 }
+# Channel heights: rt::channel reserves the height planned by an earlier
+# pass of the same cell (rt::plan, "cell,chan" -> height) or, without a plan,
+# the upper bound (rt::chan_height).  rt::route packs the tracks (nets whose
+# x-ranges do not overlap share a level, left-edge greedy) and records the
+# packed height in rt::need; blk::build2 builds a cell twice, the second time
+# with plan = need.
+namespace eval rt {
+    variable plan [dict create]
+    variable need [dict create]
+    variable cell_ {}
+    variable pack 1
+}
 proc rt::shield {args} { variable shielded; lappend shielded {*}$args }
 proc rt::width {args} { variable widths; foreach {n w} $args {dict set widths $n $w} }
 proc rt::w {net} { variable widths; if {[dict exists $widths $net]} {return [dict get $widths $net]}; return 0.3 }
-proc rt::blockage {x1 y1 x2 y2} { variable block; lappend block [list $x1 $y1 $x2 $y2] }
+# region no column may cross (except columns of `net`, when given)
+proc rt::blockage {x1 y1 x2 y2 {net {}}} { variable block; lappend block [list $x1 $y1 $x2 $y2 $net] }
 
 # track order of a channel (bottom up): the nets in the given order, every
 # shielded net between two VSS tracks (adjacent shielded nets share one)
@@ -78,8 +91,9 @@ proc rt::track_list {nets} {
 # height a channel will take for these nets (an upper bound: every shielded
 # net with two VSS tracks of its own, whatever the order, and VSS at both
 # edges)
-proc rt::chan_height {nets} {
+proc rt::chan_height {nets {name {}}} {
     variable trackgap; variable shielded; variable ringnet
+    if {$name ne "" && [rt::planned $name] ne ""} {return [rt::planned $name]}
     set h $trackgap
     set tl {}
     foreach n $nets {
@@ -91,20 +105,130 @@ proc rt::chan_height {nets} {
     return $h
 }
 
-# allocate the tracks of channel `name` from ybot up; returns ytop
+# reserve channel `name` from ybot up for these nets; returns ytop.  The
+# tracks are assigned by rt::route (rt::assign) once every terminal is known;
+# the height is the planned one (an earlier pass) or the upper bound.
 proc rt::channel {name ybot nets} {
-    variable chans; variable trackgap
-    set y [expr {$ybot + $trackgap}]
-    set tracks {}
-    set i 0
-    foreach n [rt::track_list $nets] {
-        set h [expr {max([rt::w $n],0.3)}]
-        lappend tracks [list $n [tg::snap [expr {$y + $h/2.0}]] $i]
-        set y [expr {$y + $h + $trackgap}]
-        incr i
-    }
-    dict set chans $name [dict create ybot $ybot ytop $y tracks $tracks]
+    variable chans; variable plan; variable cell_
+    set h [rt::chan_height $nets $name]
+    set y [expr {$ybot + $h}]
+    dict set chans $name [dict create ybot $ybot ytop $y nets $nets tracks {}]
     return $y
+}
+
+# planned height of channel `name` of the current cell, else the bound
+proc rt::planned {name} {
+    variable plan; variable cell_
+    if {[dict exists $plan "$cell_,$name"]} {return [dict get $plan "$cell_,$name"]}
+    return ""
+}
+
+# x-interval a net may occupy in channel c: its terminals' column ranges
+# (and dogleg ranges), the trunk zone at the left, side pins to the edge
+proc rt::net_span {c n xl ringx xr multi} {
+    variable terms; variable sidepins
+    set a 1e9; set b -1e9
+    foreach t $terms {
+        if {[dict get $t net] ne $n || [dict get $t chan] ne $c} continue
+        set a [expr {min($a, [dict get $t x1])}]
+        set b [expr {max($b, [dict get $t x2])}]
+        if {[dict exists $t jog]} {
+            lassign [dict get $t jog] ya yb ja jb
+            set a [expr {min($a, $ja)}]; set b [expr {max($b, $jb)}]
+        }
+    }
+    if {$multi} {set a [expr {min($a, $ringx)}]; set b [expr {max($b, $xl + 2.0)}]}
+    foreach sp $sidepins {
+        lassign $sp sn side sc
+        if {$sn ne $n || $sc ne $c} continue
+        if {$side eq "left"} {set a [expr {min($a, $ringx)}]} else {set b [expr {max($b, $xr)}]}
+    }
+    if {$a > $b} {return ""}
+    return [list $a $b]
+}
+
+# assign the tracks of every channel (bottom up):
+#   VSS | shielded nets terminating mostly below: VSS s VSS s VSS ... |
+#   packed levels of the other nets (order_nets order, each net on the
+#   lowest level where its x-interval keeps 1.2 um from the others) |
+#   shielded nets terminating mostly above | VSS
+proc rt::assign {xl ringx xr} {
+    variable chans; variable trackgap; variable shielded; variable ringnet
+    variable need; variable cell_; variable pack
+    # nets living in more than one channel (trunks)
+    set cnt [dict create]
+    dict for {c cd} $chans {
+        foreach n [lsort -unique [dict get $cd nets]] {if {$n ne $ringnet} {dict incr cnt $n}}
+    }
+    dict for {c cd} $chans {
+        set ybot [dict get $cd ybot]
+        set nets {}
+        foreach n [dict get $cd nets] {if {$n ne $ringnet && $n ni $nets} {lappend nets $n}}
+        set ymid [expr {($ybot + [dict get $cd ytop])/2.0}]
+        set sc [dict create]
+        foreach p [rt::order_scores $nets $ymid $c] {dict set sc [lindex $p 0] [lindex $p 1]}
+        set lo {}; set hi {}; set rest {}
+        foreach n $nets {
+            if {$n in $shielded} {
+                if {[dict get $sc $n] > 0} {lappend hi $n} else {lappend lo $n}
+            } else {lappend rest $n}
+        }
+        set rest [lsort -command [list apply {{sc a b} {
+            set x [dict get $sc $a]; set y [dict get $sc $b]
+            expr {$x < $y ? -1 : ($x > $y ? 1 : 0)}}} $sc] $rest]
+        # VSS terminals below / above the channel middle
+        set vlo 0; set vhi 0
+        foreach t $rt::terms {
+            if {[dict get $t net] ne $ringnet || [dict get $t chan] ne $c} continue
+            if {[dict get $t y] > $ymid} {set vhi 1} else {set vlo 1}
+        }
+        # levels: list of {nets}; VSS at the bottom edge when needed
+        set levels {}
+        if {$vlo || [llength $lo] || !$vhi} {lappend levels $ringnet}
+        foreach n $lo {lappend levels [list $n] $ringnet}
+        set packed {}
+        set spans {}
+        foreach n $rest {
+            set sp [rt::net_span $c $n $xl $ringx $xr [expr {[dict get $cnt $n] > 1}]]
+            if {$sp eq ""} {set sp [list $xl $xr]}
+            lassign $sp a b
+            set placed 0
+            if {$pack} {
+                for {set i 0} {$i < [llength $packed]} {incr i} {
+                    set ok 1
+                    foreach m [lindex $packed $i] {
+                        lassign [dict get $spans $m] ma mb
+                        if {$a < $mb + 1.2 && $b > $ma - 1.2} {set ok 0; break}
+                    }
+                    if {$ok} {lset packed $i [concat [lindex $packed $i] [list $n]]; set placed 1; break}
+                }
+            }
+            if {!$placed} {lappend packed [list $n]}
+            dict set spans $n $sp
+        }
+        foreach l $packed {lappend levels $l}
+        if {[llength $hi]} {
+            if {[lindex $levels end] ne $ringnet} {lappend levels $ringnet}
+            foreach n $hi {lappend levels [list $n] $ringnet}
+        }
+        if {$vhi && [lindex $levels end] ne $ringnet} {lappend levels $ringnet}
+        set y [expr {$ybot + $trackgap}]
+        set tracks {}
+        set i 0
+        foreach l $levels {
+            set h 0.3
+            foreach n $l {set h [expr {max($h, [rt::w $n])}]}
+            set yy [tg::snap [expr {$y + $h/2.0}]]
+            foreach n $l {lappend tracks [list $n $yy $i]}
+            set y [expr {$y + $h + $trackgap}]
+            incr i
+        }
+        dict set need "$cell_,$c" [tg::snap [expr {$y - $ybot + 0.001}]]
+        if {$y > [dict get $cd ytop] + 1e-6} {
+            error "rt: channel $c needs [expr {$y - $ybot}] um, reserved [expr {[dict get $cd ytop] - $ybot}]"
+        }
+        dict set chans $c tracks $tracks
+    }
 }
 
 # order nets for a channel from the terminals registered so far: nets whose
@@ -127,6 +251,26 @@ proc rt::order_nets {nets ymid} {
     set out {}
     foreach p [lsort -real -index 1 $l] {lappend out [lindex $p 0]}
     return $out
+}
+
+# {net score} with score = mean side of the net's terminals in channel c
+# (-1 all below ymid .. +1 all above)
+proc rt::order_scores {nets ymid c} {
+    variable terms
+    set score [dict create]
+    foreach n $nets {dict set score $n [list 0 0]}
+    foreach t $terms {
+        set n [dict get $t net]
+        if {![dict exists $score $n] || [dict get $t chan] ne $c} continue
+        lassign [dict get $score $n] s k
+        dict set score $n [list [expr {$s + ([dict get $t y] > $ymid ? 1 : -1)}] [expr {$k+1}]]
+    }
+    set l {}
+    foreach n $nets {
+        lassign [dict get $score $n] s k
+        lappend l [list $n [expr {$k ? double($s)/$k : 0.0}]]
+    }
+    return $l
 }
 
 # y of the track of `net` in channel `chan`; for the ring net (several VSS
@@ -202,7 +346,8 @@ proc rt::col_free {x y1 y2 hw net} {
         if {abs($x - $cx) < $need} {return 0}
     }
     foreach b $block {
-        lassign $b bx1 by1 bx2 by2
+        lassign $b bx1 by1 bx2 by2 bnet
+        if {$bnet ne "" && $bnet eq $net} continue
         if {$y2 < $by1 || $y1 > $by2} continue
         if {$x + $hw + 0.3 > $bx1 && $x - $hw - 0.3 < $bx2} {return 0}
     }
@@ -230,6 +375,7 @@ proc rt::stack_to_m3 {x y from} {
 proc rt::route {xl ringx xr} {
     variable terms; variable chans; variable columns; variable shielded
     variable colw; variable shoff; variable sidepins; variable ringnet
+    rt::assign $xl $ringx $xr
     # ---- columns: narrowest ranges first
     # block pins last (widest ranges), then the least slack first (range
     # minus the shield envelope)

@@ -15,7 +15,7 @@ if {[info exists env(TG_PINSIDE)]} {set pinside $env(TG_PINSIDE)}
 source [file join $here $block.tcl]
 tg::load_hbt $env(TG_HBT_GDS) hbt_n1
 
-if {[catch {set ring [build_$block $pinside]} err]} {
+if {[catch {set ring [blk::build2 $block [list build_$block $pinside]]} err]} {
     puts "BLOCK-ERROR $block: $err"
     puts $::errorInfo
     quit -noprompt

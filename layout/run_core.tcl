@@ -14,10 +14,11 @@ tg::load_hbt $env(TG_HBT_GDS) hbt_n1
 set ::core_blocks [dict create]
 set ::pexnets [dict create]
 set fh [open vga_core.dummies w]
+close [open vga_core.series w]
 set blocks [concat [dict get $core::bands bottom] [dict get $core::bands top]]
 foreach b $blocks {
     source [file join $here $b.tcl]
-    if {[catch {set ring [build_$b [core::pinside $b]]} err]} {
+    if {[catch {set ring [blk::build2 $b [list build_$b [core::pinside $b]]]} err]} {
         puts "CORE-ERROR block $b: $err"
         puts $::errorInfo
         quit -noprompt
@@ -33,10 +34,11 @@ foreach b $blocks {
     }
     dict set ::core_blocks $b $ring
     puts $fh "$b $blk::dummies"
+    blk::write_series $b vga_core.series a
     puts [format "CORE-BLOCK %s %.2fx%.2f dummies=%d" $b [lindex $ring 2] [lindex $ring 3] $blk::dummies]
 }
 close $fh
-if {[catch {set ring [build_vga_core]} err]} {
+if {[catch {set ring [blk::build2 vga_core build_vga_core]} err]} {
     puts "CORE-ERROR vga_core: $err"
     puts $::errorInfo
     quit -noprompt

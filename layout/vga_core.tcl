@@ -54,7 +54,7 @@ proc build_vga_core {} {
     set nets {}
     foreach {inst blk conn} $conns { dict for {p n} $conn {lappend nets $n} }
     set nets [lsort -unique [concat $nets $pins]]
-    set hch [rt::chan_height $nets]
+    set hch [rt::chan_height $nets ch]
     # ---- x extents of the bands
     set xl [expr {$ring + 0.3}]
     set x0 [expr {$xl + 2.5}]

@@ -11,6 +11,11 @@
 #   * `m=@Nx` (npn symbol multiplier left unexpanded by some xschem versions)
 #     replaced by m=1: every HBT of the project is a unit (Nx=1) instance and
 #     the generators emit one card per unit; any other @ token is an error;
+#   * series resistors: files with lines "<cell> <res> <n> <l_um>" (written
+#     by the layout, blk::rfold): resistor <res> of subcircuit <cell> is drawn
+#     as n equal rppd segments of l_um in series (same total value within
+#     0.1 %, design/sizes.tcl formula); its card is replaced by n cards
+#     <res>_s1.._sn of that length, joined by internal nodes <res>_n1...;
 #   * dummy HBTs: each dummies file holds lines "<cell> <n>"; n unit npn13G2
 #     with every terminal on VSS are added to subcircuit <cell> (the layout
 #     draws them at the array ends; KLayout combines them into one device).
@@ -21,9 +26,11 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root design sizes.tcl]
 lassign $argv fin fout
 set dum [dict create]
+set ser [dict create]
 foreach f [lrange $argv 2 end] {
     set fh [open $f]; foreach l [split [read $fh] \n] {
         if {[llength $l] == 2} {dict set dum [lindex $l 0] [lindex $l 1]}
+        if {[llength $l] == 4} {dict set ser [lindex $l 0],[lindex $l 1] [lrange $l 2 3]}
     }; close $fh
 }
 
@@ -69,6 +76,21 @@ foreach l $joined {
     }
     set l [fix_expr $l]
     if {[regexp {^[Qq]} $l]} { regsub {\ym=@Nx\y} $l {m=1} l }
+    if {[regexp {^[Rr](\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(.*)$} $l -> rn p m val rest] && [dict exists $ser $cur,$rn]} {
+        lassign [dict get $ser $cur,$rn] n ls
+        regexp {\$\[(\w+)\]} $rest -> kind
+        if {![regexp {\yw=(\S+)} $rest -> w]} {error "xs2lvs: no w in: $l"}
+        set rv [::sz::res_r $kind $w [expr {$ls*1e-6}]]
+        set nodes [list $p]
+        for {set i 1} {$i < $n} {incr i} {lappend nodes "${rn}_n$i"}
+        lappend nodes $m
+        for {set i 0} {$i < $n} {incr i} {
+            set r2 [regsub {\yl=\S+} $rest "l=[format %.3f $ls]e-6"]
+            lappend out "R${rn}_s[expr {$i+1}] [lindex $nodes $i] [lindex $nodes [expr {$i+1}]] [format %.6g $rv] $r2"
+        }
+        dict unset ser $cur,$rn
+        continue
+    }
     if {![string match "*@*" $l] || [string match "\**" $l]} {
         lappend out $l
     } else {
@@ -76,4 +98,5 @@ foreach l $joined {
     }
 }
 if {[dict size $dum]} {error "xs2lvs: no subcircuit for dummies of [dict keys $dum]"}
+if {[dict size $ser]} {error "xs2lvs: series resistors not found: [dict keys $ser]"}
 set fh [open $fout w]; puts $fh [join $out \n]; close $fh
