@@ -246,7 +246,9 @@ proc blk::cmim2 {x1 y1 s c0 c1 ys yb yring chan} {
 # Terms of far rows cross nearer rows on Metal3 (the router keeps them
 # apart).  opts: ctrl {nets}, grid {rows of HBT group names, nearest the
 # channel first}, wide {net w}, ncol {net n}, width (um, inner; default: what
-# the widest element needs), lseg (um, 20), gap (MOS, 2.0), wfmax (10).
+# the widest element needs), lseg (um, 20), gap (MOS, 2.0), wfmax (finger
+# width limit, 10), wfmaxp (the same for PMOS), resrow (resistors in the
+# NMOS row), mosrows (explicit rows of device names), caps (columns).
 proc blk::auto {block pinside opts} {
     global sz
     set g [blk::parse_gen $block]
@@ -257,8 +259,10 @@ proc blk::auto {block pinside opts} {
     set blk::dummies 0
     set blk::series {}
     set ctrl {}; set grid {}; set wide {}; set ncolp {}; set lseg 20.0; set wfmax 10.0
-    set width 0; set gap 2.0; set caps {}; set rpitch 1.3; set rgap 1.2; set mosrows {}
+    set width 0; set gap 2.0; set caps {}; set rpitch 1.3; set rgap 1.2; set mosrows {}; set resrow 0
+    set wfmaxp ""
     dict with opts {}
+    if {$wfmaxp eq ""} {set wfmaxp $wfmax}
     rt::shield {*}$ctrl
     rt::width {*}$wide
     set ring 0.6
@@ -279,7 +283,7 @@ proc blk::auto {block pinside opts} {
             }
             nmos - pmos {
                 set w [blk::um [dict get $a w]]; set l [blk::um [dict get $a l]]
-                lassign [blk::fingers $w [dict get $a m] $wfmax] nf wf
+                lassign [blk::fingers $w [dict get $a m] [expr {[dict get $d kind] eq "pmos" ? $wfmaxp : $wfmax}]] nf wf
                 set rec [list [dict get $d name] $wf $l $nf [dict get $c D] [dict get $c G] [dict get $c S] [dict get $c B]]
                 if {[dict get $d kind] eq "nmos"} {
                     if {[dict get $c B] ne "VSS"} {error "blk::auto: nmos [dict get $d name] body not VSS"}
@@ -340,6 +344,22 @@ proc blk::auto {block pinside opts} {
         }
     }
 
+    # resrow 1: every resistor folded to the NMOS finger height and drawn at
+    # the end of the (first) NMOS row instead of in a far-side shelf
+    set rrow {}
+    set wrrow 0.0
+    if {$resrow && [llength $res]} {
+        set hmax 0; foreach r $nmos {set hmax [expr {max($hmax, [lindex $r 1])}]}
+        foreach r $res {
+            lassign $r n k w ls nseg pn mn
+            set ll [expr {$ls * $nseg}]
+            if {$nseg > 1} {set ll [blk::um [::sz::res_l $k [expr {[::sz::res_r $k [expr {$w*1e-6}] [expr {$ls*1e-6}]] * $nseg}] [expr {$w*1e-6}]]]}
+            lassign [blk::rsegs $k $w $ll [expr {$hmax - 2.0}]] nseg2 ls2
+            lappend rrow [list $n $k $w $ls2 $nseg2 $pn $mn]
+            set wrrow [expr {$wrrow + $nseg2 * ($w + $rpitch) + $rgap}]
+        }
+        set res {}
+    }
     # ---- widths
     set px $blk::hbt_px
     set wg 0; foreach r $grows {set wg [expr {max($wg, ([llength $r]+2)*$px)}]}
@@ -384,6 +404,12 @@ proc blk::auto {block pinside opts} {
     }
     set wcaps [expr {[llength $capw] ? [tcl::mathfunc::max 0 {*}$capw] : 0}]
     set wcapsum 0; foreach v $capw {set wcapsum [expr {$wcapsum + $v}]}
+    # width "fit": one MOS row (NMOS and PMOS side by side) and one far shelf
+    if {$width eq "fit"} {
+        set wn 0; foreach r $nmos {set wn [expr {$wn + [dict get $mw [lindex $r 0]] + $gap}]}
+        set wp 0; foreach r $pmos {set wp [expr {$wp + [dict get $mw [lindex $r 0]] + $gap}]}
+        set width [expr {max($wn + $wp + 3.0 + 2.0, ([llength $grows] && [llength $res]) ? $wg + $wr + 3.0 : 0)}]
+    }
     set W [expr {max($width, $wmax, $wg, $wr, $wcapsum, 20.0)}]
     if {$width == 0} {set W [expr {max($W, $wg + $wr + 3.0 > 120 ? max($wg,$wr) : $wg + $wr + 3.0)}]}
     set xl [expr {$ring + 0.3}]
@@ -451,7 +477,7 @@ proc blk::auto {block pinside opts} {
     # ---- MOS rows: shelves of one type, packed left to right
     set mrows {}
     if {[dict size $mw]} {
-        set wn 0; foreach r $nmos {set wn [expr {$wn + [dict get $mw [lindex $r 0]] + $gap}]}
+        set wn $wrrow; foreach r $nmos {set wn [expr {$wn + [dict get $mw [lindex $r 0]] + $gap}]}
         set wp 0; foreach r $pmos {set wp [expr {$wp + [dict get $mw [lindex $r 0]] + $gap}]}
         set groups {}
         if {[llength $mosrows]} {
@@ -460,13 +486,16 @@ proc blk::auto {block pinside opts} {
             foreach r $nmos {dict set byname [lindex $r 0] [list n $r]}
             foreach r $pmos {dict set byname [lindex $r 0] [list p $r]}
             foreach rr $mosrows {
-                set t ""; set l {}
+                # a row may hold both types: NMOS left, PMOS right (own NWell)
+                set ln {}; set lp {}
                 foreach n $rr {
+                    if {![dict exists $byname $n]} {error "blk::auto: mosrows: $n unknown or listed twice"}
                     lassign [dict get $byname $n] tt rec
-                    if {$t ne "" && $tt ne $t} {error "blk::auto: mosrows mixes nmos and pmos: $rr"}
-                    set t $tt; lappend l $rec; dict unset byname $n
+                    if {$tt eq "n"} {lappend ln $rec} else {lappend lp $rec}
+                    dict unset byname $n
                 }
-                lappend groups [list $t $l]
+                set t [expr {[llength $ln] && [llength $lp] ? "np" : ([llength $ln] ? "n" : "p")}]
+                lappend groups [list $t [concat $ln $lp]]
             }
             if {[dict size $byname]} {error "blk::auto: mosrows misses [dict keys $byname]"}
         } elseif {[llength $nmos] && [llength $pmos] && $wn + $wp + 3.0 <= $Wmos + 1e-6} {
@@ -475,10 +504,10 @@ proc blk::auto {block pinside opts} {
         } else {
             # pinside bottom: PMOS rows next to the channel, NMOS rows next
             # to the guard ring (their VSS sources strap onto it)
-            set tord [expr {$top ? {n p} : {p n}}]
+            set tord {p n}
             foreach t $tord {
                 set set [expr {$t eq "n" ? $nmos : $pmos}]
-                set cur {}; set wc 0
+                set cur {}; set wc [expr {$t eq "n" ? $wrrow : 0}]
                 foreach r $set {
                     set dw [expr {[dict get $mw [lindex $r 0]] + $gap}]
                     if {[llength $cur] && $wc + $dw > $Wmos + 1e-6} {lappend groups [list $t $cur]; set cur {}; set wc 0}
@@ -525,23 +554,35 @@ proc blk::auto {block pinside opts} {
     set mi 0
     foreach mr $mrows {
         lassign $mr rtype set ru rh
-        # the row next to the bottom guard ring (pinside bottom)
-        set ringrow [expr {!$top && [incr mi] == $nmr}]
+        # the row next to the guard ring
+        set ringrow [expr {[incr mi] == $nmr}]
         set devs {}
         set wsum 0
         foreach r $set {
             lassign $r n w l nf dn gn sn
             set nc [expr {$nf >= 6 ? 2 : 1}]
             set sc [list $sn ch $nc]
-            if {$ringrow && $rtype eq "n" && $sn eq "VSS"} {set sc [list VSS ring [expr {max(1, $nf/2)}]]}
-            lappend devs [list $n $w $l $nf [dict create D [list $dn ch $nc] G [list $gn ch] S $sc] [dict get $mx $n]]
+            set dc [list $dn ch $nc]
+            if {$ringrow && $rtype eq "n" && $sn eq "VSS"} {
+                if {$top} {
+                    # source and drain swapped (symmetric device): the
+                    # drain bar above carries VSS up to the top ring
+                    set sc [list $dn ch $nc]
+                    set dc [list VSS [list ringup [expr {$ytop - $ring/2.0}]] [expr {max(1, $nf/2)}]]
+                } else {
+                    set sc [list VSS ring [expr {max(1, $nf/2)}]]
+                }
+            }
+            lappend devs [list $n $w $l $nf [dict create D $dc G [list $gn ch] S $sc] [dict get $mx $n]]
             set wsum [expr {$wsum + [dict get $mw $n]}]
         }
         set ylo [expr {$top ? $ych2 + $ru : $ych - $ru - $rh}]
         set yb [expr {$ylo + 2.1}]
+        if {[llength $rrow] && [lsearch -exact {n np} $rtype] >= 0} {set wsum [expr {$wsum + $wrrow}]}
         # spread the leftover width (up to 3 gaps per device) for the columns
         set nsep [expr {$rtype eq "np" ? 2.5 : 0.0}]
-        set g2 [expr {min(3.0*$gap, max($gap, ($Wmos - $wsum - $nsep) / double([llength $set])))}]
+        set nwm [expr {[string match *p* $rtype] ? 2.0 : 0.0}]
+        set g2 [expr {min(3.0*$gap, max($gap, ($Wmos - $wsum - $nsep - $nwm) / double([llength $set])))}]
         # segments of one type: {type devs}
         set segs {}
         if {$rtype eq "np"} {
@@ -557,6 +598,26 @@ proc blk::auto {block pinside opts} {
             set type [expr {$st eq "n" ? "sg13_hv_nmos" : "sg13_hv_pmos"}]
             if {$st eq "p" && $rtype eq "np"} {set xs [expr {$xs + $nsep}]}
             set row [blk::mos_row $type $xs $yb $g2 $sdevs]
+            if {$st eq "n" && [llength $rrow]} {
+                # the resistors, right of the NMOS devices, centred on the fingers
+                set hw 0; foreach dv $sdevs {set hw [expr {max($hw, [lindex $dv 1])}]}
+                set cyr [expr {$yb + $hw/2.0 + 0.63}]
+                set xx [expr {[dict get $row xend] + $g2}]
+                set near [expr {$top ? "bot" : "top"}]
+                foreach r $rrow {
+                    lassign $r n k w ls nseg pn mn
+                    set axs {}; set reach {}
+                    for {set i 0} {$i < $nseg} {incr i} {
+                        lappend axs [expr {$xx + $w/2.0 + $i*($w + $rpitch)}]
+                        lappend reach [list [expr {max(0.0,($i == 0 ? $rgap + $rpitch : $rpitch)/2.0 + $w/2.0 - 0.55)}] \
+                                            [expr {max(0.0,($i == $nseg-1 ? $rgap + $rpitch : $rpitch)/2.0 + $w/2.0 - 0.55)}]]
+                    }
+                    blk::rfold $n $k $axs $cyr $w $ls $near $pn $mn ch $reach
+                    set xx [expr {$xx + $nseg*($w + $rpitch) + $rgap}]
+                }
+                dict set row xend [expr {$xx - $rgap}]
+                set rrow {}
+            }
             set ytb [expr {$yb - 1.0}]
             set ytt [expr {[dict get $row ytop] + 0.75}]
             set ynear [expr {$top ? $ytb : $ytt}]

@@ -118,36 +118,50 @@ proc blk::dummy_row_strap {xa xb cy chan xs} {
     }
 }
 
-# Common-centroid 2-D arrangement.  counts: dict role -> number of units
-# (each even).  Returns a list of rows (each a list of roles), `ncol` per row,
+# Common-centroid 2-D arrangement.  counts: dict role -> number of units.
+# Returns a list of rows (each a list of roles), `ncol` per row,
 # point-symmetric about the array centre: cell (r,c) and (R-1-r, C-1-c) hold
-# the same role, so every role's centroid is the array centre.
-proc blk::cc_array {counts ncol} {
+# the same role, so every role's centroid is the array centre.  A role with
+# an odd count (possible only with a partner, `partners` dict role ->
+# role, e.g. the P and N halves of a differential group) has its last unit
+# point-mirrored by one unit of its partner: the pair's centroids are then
+# mirror images about the centre (differential arrangement).
+proc blk::cc_array {counts ncol {partners {}}} {
     set total 0
-    dict for {r n} $counts {
-        if {$n % 2} {error "blk::cc_array: role $r count $n is odd"}
-        incr total $n
-    }
+    dict for {r n} $counts {incr total $n}
     if {$total % $ncol} {error "blk::cc_array: $total units do not fill rows of $ncol"}
+    if {$total % 2} {error "blk::cc_array: $total units (odd)"}
     set nrow [expr {$total / $ncol}]
-    # half sequence: proportional interleave (largest remaining share first)
+    # half sequence items {first mirror}: proportional interleave
     set half [dict create]
-    dict for {r n} $counts {dict set half $r [expr {$n/2}]}
+    set cross {}
+    dict for {r n} $counts {
+        dict set half $r [expr {$n/2}]
+        if {$n % 2} {
+            if {![dict exists $partners $r]} {error "blk::cc_array: role $r count $n is odd and has no partner"}
+            set p [dict get $partners $r]
+            if {[dict get $counts $p] % 2 == 0} {error "blk::cc_array: role $r odd, partner $p even"}
+            if {[lsearch -exact $cross [list $p $r]] < 0} {lappend cross [list $r $p]}
+        }
+    }
     set seq {}
     set used [dict create]
     dict for {r n} $half {dict set used $r 0}
-    set nh [expr {$total/2}]
+    set nh 0; dict for {r n} $half {incr nh $n}
     for {set k 0} {$k < $nh} {incr k} {
         set best ""; set bv -1e9
         dict for {r n} $half {
             if {[dict get $used $r] >= $n} continue
-            # deficit of role r at step k
             set v [expr {double($n) * ($k+1) / $nh - [dict get $used $r]}]
             if {$v > $bv + 1e-9} {set bv $v; set best $r}
         }
-        lappend seq $best
+        lappend seq [list $best $best]
         dict incr used $best
     }
+    # cross pairs in the middle of the sequence (nearest the centre)
+    set mid [expr {[llength $seq] / 2}]
+    set seq [concat [lrange $seq 0 [expr {$mid-1}]] $cross [lrange $seq $mid end]]
+    set nh [llength $seq]
     # fill cells in serpentine order, first half from seq, second by reflection
     set grid [dict create]
     set k 0
@@ -155,8 +169,9 @@ proc blk::cc_array {counts ncol} {
         for {set i 0} {$i < $ncol} {incr i} {
             set c [expr {($r % 2) ? ($ncol-1-$i) : $i}]
             if {$k < $nh} {
-                dict set grid $r,$c [lindex $seq $k]
-                dict set grid [expr {$nrow-1-$r}],[expr {$ncol-1-$c}] [lindex $seq $k]
+                lassign [lindex $seq $k] ra rb
+                dict set grid $r,$c $ra
+                dict set grid [expr {$nrow-1-$r}],[expr {$ncol-1-$c}] $rb
             }
             incr k
         }
@@ -167,10 +182,12 @@ proc blk::cc_array {counts ncol} {
         for {set c 0} {$c < $ncol} {incr c} {lappend row [dict get $grid $r,$c]}
         lappend rows $row
     }
-    blk::check_centroid $rows
+    blk::check_centroid $rows $partners
     return $rows
 }
-proc blk::check_centroid {rows} {
+# every role's centroid at the array centre, or (roles with a partner) the
+# two centroids mirrored about it
+proc blk::check_centroid {rows {partners {}}} {
     set nrow [llength $rows]; set ncol [llength [lindex $rows 0]]
     set cx [expr {($ncol-1)/2.0}]; set cy [expr {($nrow-1)/2.0}]
     set sx [dict create]; set sy [dict create]; set n [dict create]
@@ -188,9 +205,14 @@ proc blk::check_centroid {rows} {
     dict for {role k} $n {
         set gx [expr {[dict get $sx $role]/double($k)}]
         set gy [expr {[dict get $sy $role]/double($k)}]
-        if {abs($gx-$cx) > 1e-9 || abs($gy-$cy) > 1e-9} {
-            error "blk: role $role not common-centroid ($gx,$gy) vs ($cx,$cy)"
+        if {abs($gx-$cx) < 1e-9 && abs($gy-$cy) < 1e-9} continue
+        if {[dict exists $partners $role]} {
+            set p [dict get $partners $role]
+            set px [expr {[dict get $sx $p]/double([dict get $n $p])}]
+            set py [expr {[dict get $sy $p]/double([dict get $n $p])}]
+            if {abs($gx+$px-2*$cx) < 1e-9 && abs($gy+$py-2*$cy) < 1e-9} continue
         }
+        error "blk: role $role not common-centroid ($gx,$gy) vs ($cx,$cy)"
     }
 }
 
@@ -220,6 +242,20 @@ proc blk::mos {type name cx cy w l nf slot conn} {
             # source straight down to the guard ring band (Metal2 straps, via1)
             if {$t ne "S"} {error "blk::mos: only S may go to the ring"}
             blk::strap_down [dict get $d S] $ncol
+            continue
+        }
+        if {[lindex $chan 0] eq "ringup"} {
+            # drain bar straight up to the guard ring band centred on y
+            if {$t ne "D"} {error "blk::mos: only D may go up to the ring"}
+            lassign [dict get $d D] x1 y1 x2 y2
+            set yr [lindex $chan 1]
+            for {set i 0} {$i < $ncol} {incr i} {
+                set x [expr {$ncol == 1 ? ($x1+$x2)/2.0 : $x1 + 0.3 + $i*($x2-$x1-0.6)/($ncol-1)}]
+                tg::vwire m2 $x $y1 $yr 0.4
+                tg::via via1 $x $yr
+                # no terminal stack (its Metal2 pad) on the strap
+                rt::blockage [expr {$x-0.45}] $y1 [expr {$x+0.45}] $yr
+            }
             continue
         }
         switch $t {

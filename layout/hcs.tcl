@@ -7,8 +7,9 @@
 #   Q3s n_q3 units  C out_!s  B v2 E e3s   RD3s: e3s -- in_s
 # All units are separate Nx=1 npn13G2, R0.  The 2*(n_q1+n_q2+n_q3) units form
 # one point-symmetric (common-centroid) array of both sides' groups
-# interleaved (blk::cc_array), one dummy at each row end and a full dummy row
-# above and below.  RD resistors in one row under the array, mirrored:
+# interleaved (blk::cc_array), one dummy at each row end (no full dummy rows:
+# every row of the point-symmetric array holds the same mix of groups, so the
+# top and bottom rows' edge effect is common to all groups).  RD resistors in one row under the array, mirrored:
 # RD2P RD3N RD3P RD2N (P/N pairs symmetric about the array axis).
 # Routing (route.tcl): C and E of a row go to the channel above it, B to the
 # channel below; v1/v2 are shielded.  Block pins leave at the bottom edge
@@ -38,7 +39,7 @@ proc build_hcs {{pinside bottom}} {
     set total [expr {2*($nq1+$nq2+$nq3)}]
     set ncol 8
     foreach c {8 6 10 4 12 2} { if {$total % $c == 0} {set ncol $c; break} }
-    set rows [blk::cc_array $counts $ncol]
+    set rows [blk::cc_array $counts $ncol {a b b a c e e c d f f d}]
     set nrow [llength $rows]
     puts "HCS array ($nrow x $ncol):"
     foreach r $rows {puts "  [join $r { }]"}
@@ -56,7 +57,7 @@ proc build_hcs {{pinside bottom}} {
     }
     set pins {inp inn v1 v2 outp outn}
     set chR [list VSS {*}$pins]                  ;# resistor bottoms + pins
-    set ch0 [list VSS v1 v2 e2p e3p e2n e3n]     ;# res tops, row-1 bases, dummy row
+    set ch0 [list VSS v1 v2 e2p e3p e2n e3n]     ;# res tops, row-1 bases
     set chk {}
     for {set i 0} {$i < $nrow} {incr i} {
         set n [list VSS outp outn {*}[lindex $enets $i]]
@@ -79,20 +80,17 @@ proc build_hcs {{pinside bottom}} {
     set rh [blk::rppd_half $rl]
     set yres [expr {$y + 0.6 + $rh}]
     set y [expr {$yres + $rh}]
-    # bottom dummy row: pSD -3.33 below its centre
-    set yd0 [expr {$y + 0.6 + 3.33}]
-    set y0 [rt::channel ch0 [expr {$yd0 + 2.0}] $ch0]
+    set y0 [rt::channel ch0 [expr {$y + 0.6}] $ch0]
     set ys {}
     set ycur $y0
-    set prev $yd0
+    set prev -1e9
     for {set i 0} {$i < $nrow} {incr i} {
         set cy [expr {max($ycur + 2.0, $prev + $pymin)}]
         lappend ys $cy
         set ycur [rt::channel c$i [expr {$cy + 2.0}] [lindex $chk $i]]
         set prev $cy
     }
-    set yd1 [expr {max($ycur + 2.0, $prev + $pymin)}]
-    set ytop [expr {$yd1 + 3.78 + 1.0 + $ring}]
+    set ytop [expr {$ycur + 0.6 + $ring}]
 
     # ---- resistors: RD2P RD3N RD3P RD2N, mirrored about xc
     set rpx 3.0
@@ -104,32 +102,6 @@ proc build_hcs {{pinside bottom}} {
     }
 
     # ---- HBTs
-    # dummy rows (bottom: strap at B level, to ch0 via its C level; top: B to c_last)
-    foreach yd [list $yd0 $yd1] which {bot top} {
-        set ds {}
-        for {set c 0} {$c < $ncolt} {incr c} {
-            set d [blk::hbt QD${which}$c [expr {$x0 + $c*$px}] $yd]
-            blk::hbt_dummy $d
-            lappend ds $d
-        }
-        if {$which eq "bot"} {
-            # bottom dummy row: C level strapped, to ch0 above
-            tg::rect m1 [expr {$x0-0.925}] [expr {$yd+1.3}] [expr {$xlast+0.925}] [expr {$yd+1.7}]
-            foreach c {0 3 6 9} {
-                if {$c >= $ncolt} continue
-                set xx [expr {$x0 + $c*$px}]
-                rt::term VSS m1 [expr {$yd+1.5}] [expr {$xx-1.0}] [expr {$xx+1.0}] ch0 xpref $xx
-            }
-            # C bars of the dummies joined to the strap
-            foreach d $ds {
-                set cx [dict get $d cx]
-                tg::rect m1 [expr {$cx-0.925}] [expr {$yd+1.01}] [expr {$cx+0.925}] [expr {$yd+1.7}]
-            }
-        } else {
-            blk::dummy_row_strap [expr {$x0-0.975}] [expr {$xlast+0.975}] $yd c[expr {$nrow-1}] \
-                [list $x0 [expr {$x0+3*$px}] [expr {$x0+6*$px}] [expr {$x0+9*$px}]]
-        }
-    }
     # active rows
     set i 0
     foreach r $rows cy $ys {

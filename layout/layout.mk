@@ -254,7 +254,7 @@ CORE_BLOCKS  := hcs tas tis bias lin osloop
 LAY_SIZES    := $(abspath design/sizes.tcl)
 LAY_XS       := $(abspath xschem)
 LAY_BLKSRC   := $(LAY_SRC)/lib.tcl $(LAY_SRC)/route.tcl $(LAY_SRC)/blk.tcl $(LAY_SRC)/auto.tcl \
-                $(LAY_SRC)/run_block.tcl $(LAY_SIZES)
+                $(LAY_SRC)/run_block.tcl $(LAY_SRC)/vga_core.tcl $(LAY_SIZES)
 # control nets of each block (shielded, checked by ring-<b>)
 LAY_CTRL_hcs    := v1 v2
 LAY_CTRL_tas    :=
@@ -262,13 +262,8 @@ LAY_CTRL_tis    :=
 LAY_CTRL_bias   := en
 LAY_CTRL_lin    := vctrl v1 v2
 LAY_CTRL_osloop :=
-# where the block pins leave (the side facing the core's routing channel)
-LAY_PINSIDE_hcs    := bottom
-LAY_PINSIDE_tas    := bottom
-LAY_PINSIDE_tis    := bottom
-LAY_PINSIDE_lin    := bottom
-LAY_PINSIDE_bias   := top
-LAY_PINSIDE_osloop := top
+# where the block pins leave: the side facing the core's channel, from the
+# floorplan in vga_core.tcl (core::pinside)
 
 # $(1): label, $(2): command.  Runs the command and appends "label seconds"
 LAY_TIMED = t0=$$(date +%s.%N); $(2); st=$$?; t1=$$(date +%s.%N); \
@@ -284,7 +279,7 @@ $(LAY_OUT)/ref/%_xs.spice: $(LAY_XS)/%.sch $(wildcard $(LAY_XS)/*.sch $(LAY_XS)/
 define LAY_BLOCK_RULES
 $(LAY_OUT)/$(1)/$(1).gds: $(LAY_RC) $(LAY_HBT) $(LAY_BLKSRC) $(LAY_SRC)/$(1).tcl $(abspath xschem/gen/$(1).tcl)
 	rm -rf $(LAY_OUT)/$(1) && mkdir -p $(LAY_OUT)/$(1)
-	@cd $(LAY_OUT)/$(1) && $$(call LAY_TIMED,layout-$(1),TG_BLOCK=$(1) TG_PINSIDE=$(LAY_PINSIDE_$(1)) TG_HBT_GDS=$(LAY_HBT) \
+	@cd $(LAY_OUT)/$(1) && $$(call LAY_TIMED,layout-$(1),TG_BLOCK=$(1) TG_HBT_GDS=$(LAY_HBT) \
 	    $(LAY_MAGIC) $(LAY_SRC)/run_block.tcl > magic.log 2>&1)
 	@grep -q "^BLOCK-DONE $(1) magic_drc=0$$$$" $(LAY_OUT)/$(1)/magic.log || \
 	    { grep "BLOCK\|MAGIC-DRC\|rror" $(LAY_OUT)/$(1)/magic.log | head -30; echo "layout-$(1): FAILED"; false; }

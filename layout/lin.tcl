@@ -16,7 +16,7 @@ proc build_lin {{pinside bottom}} {
         ncol {VDD 2}
         lseg 12.5
         gap 1.5
-        width 150
+        width fit
         grid {
             {QD1 QPS1 QPB QPB QPG QPB QPB QPS2 QD23}
             {QK1  QR  QPB QPB QPA QPB QPB QE}

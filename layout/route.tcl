@@ -343,7 +343,7 @@ proc rt::col_free {x y1 y2 hw net} {
         }
         if {$y2 + 0.65 < $cy1 || $y1 - 0.65 > $cy2} continue
         set need [expr {$hw + $chw + $colsep - 0.3}]
-        if {abs($x - $cx) < $need} {return 0}
+        if {abs($x - $cx) < $need - 1e-6} {return 0}
     }
     foreach b $block {
         lassign $b bx1 by1 bx2 by2 bnet
@@ -387,6 +387,11 @@ proc rt::route {xl ringx xr} {
         if {$wa < $wb} {return -1} elseif {$wa > $wb} {return 1} else {return 0}}}} $terms]
     variable xs_ [dict create]
     variable jogsegs {}
+    # fixed-x terminals (block pins in the core): doglegs keep clear of them
+    variable fixed {}
+    foreach t $terms {
+        if {abs([dict get $t x2] - [dict get $t x1]) < 1e-6} {lappend fixed [list [dict get $t x1] [dict get $t net]]}
+    }
     foreach t $order {
         dict with t {}
         set yt [rt::track_y $chan $net $y]
@@ -582,6 +587,12 @@ proc rt::jog {t yt} {
             set off [expr {(($i+1)/2) * 0.05 * (($i % 2) ? 1 : -1)}]
             set x [tg::snap [expr {$x1 + $off}]]
             if {$x < $xa || $x > $xb || abs($x - $x1) < 0.8} continue
+            set clash 0
+            foreach f $rt::fixed {
+                lassign $f fx fn
+                if {$fn ne $net && abs($fx - $x) < 0.9} {set clash 1; break}
+            }
+            if {$clash} continue
             if {![rt::col_free $x $c1 $c2 0.2 $net]} continue
             # Metal2 segment free on this level?
             set a [expr {min($x,$x1) - 0.2}]; set b [expr {max($x,$x1) + 0.2}]

@@ -8,9 +8,10 @@
 # draws the guard ring, runs Magic DRC and writes <block>.mag/.gds and
 # <block>.dummies (number of dummy HBTs, added to the LVS reference netlist).
 set here [file dirname [file normalize [info script]]]
-foreach f {lib.tcl route.tcl blk.tcl auto.tcl} { source [file join $here $f] }
+foreach f {lib.tcl route.tcl blk.tcl auto.tcl vga_core.tcl} { source [file join $here $f] }
 set block $env(TG_BLOCK)
-set pinside bottom
+# pin side: as the core floorplan places the block (vga_core.tcl)
+set pinside [core::pinside $block]
 if {[info exists env(TG_PINSIDE)]} {set pinside $env(TG_PINSIDE)}
 source [file join $here $block.tcl]
 tg::load_hbt $env(TG_HBT_GDS) hbt_n1

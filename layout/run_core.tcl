@@ -15,7 +15,7 @@ set ::core_blocks [dict create]
 set ::pexnets [dict create]
 set fh [open vga_core.dummies w]
 close [open vga_core.series w]
-set blocks [concat [dict get $core::bands bottom] [dict get $core::bands top]]
+set blocks [core::blocks]
 foreach b $blocks {
     source [file join $here $b.tcl]
     if {[catch {set ring [blk::build2 $b [list build_$b [core::pinside $b]]]} err]} {

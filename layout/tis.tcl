@@ -6,7 +6,8 @@
 # One HBT row, R0: D QFP [QSP/QSN common centroid] QFN D (the followers
 # mirrored about the row centre, dummies at the ends); resistors in one row,
 # mirrored: RFP R1P R2P | R2N R1N RFN.  Bottom up: pin channel, resistor row,
-# base channel, HBT row, collector/emitter channel.  Every size from ::sz.
+# base channel, HBT row, collector/emitter channel.  Pins on the bottom edge
+# right of x = 50 um (the core stacks tis on tas).  Every size from ::sz.
 
 proc build_tis {{pinside bottom}} {
     blk::sizes
@@ -83,9 +84,12 @@ proc build_tis {{pinside bottom}} {
     }
 
     if {$pinside ne "bottom"} {error "tis: only pinside bottom is implemented"}
+    # pins only right of x = 50 um: the core stacks tis on tas (48.2 um
+    # wide); their columns drop past tas into the core channel
+    set xpin 50.0
     set k 0
     foreach p $pins {
-        rt::edgepin $p 0 chP [expr {$x0 - 2}] [expr {$xlast + 2}] xpref [expr {$x0 + $k*5.0}] \
+        rt::edgepin $p 0 chP $xpin [expr {$xlast + 2}] xpref [expr {$xpin + 0.5 + $k*($xlast + 1.5 - $xpin)/[llength $pins]}] \
             ncol [expr {$p in {es VDD} ? 2 : 1}]
         incr k
     }

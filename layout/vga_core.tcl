@@ -4,7 +4,7 @@
 #
 # Floorplan: one horizontal routing channel across the core; the blocks of
 # the bottom band have their pins on their top edge, those of the top band on
-# their bottom edge (pinside, see layout.mk / run_core.tcl).  Each block pin is
+# their bottom edge (pinside, see layout.mk / run_core.tcl); blocks abut.  Each block pin is
 # continued by a Metal3 column to its net's Metal4 track (route.tcl); block
 # guard rings are tied to the channel's VSS tracks from their channel-side
 # band.  Control nets (vctrl, en, v1, v2) are shielded by the router (VSS
@@ -17,17 +17,30 @@
 # (blk::parse_gen), so a new block pin or net there is picked up.
 
 namespace eval core {
+    # Floorplan: two bands of blocks around one horizontal channel.  A band
+    # is a list of slots, left to right, abutting (their guard rings touch);
+    # a slot is a block or a stack {lower upper}: the lower block faces the
+    # channel, the upper one sits on it and its pins (on the part of its
+    # channel-side edge beyond the lower block, see tis.tcl) drop past the
+    # lower block into the channel.
     variable bands {
-        bottom {bias osloop}
-        top    {tas hcs tis lin}
+        bottom {osloop lin}
+        top    {hcs {tas tis} bias}
     }
-    variable gap 2.0          ;# between neighbouring blocks
-    variable jogzone 3.5      ;# dogleg zone between each band and the channel
+    variable jogzone 2.5      ;# dogleg zone between each band and the channel
+    variable sgap 0.0         ;# between the blocks of a stack
 }
 
+# blocks in build order
+proc core::blocks {} {
+    variable bands
+    set out {}
+    foreach side {bottom top} { foreach sl [dict get $bands $side] { lappend out {*}$sl } }
+    return $out
+}
 proc core::pinside {block} {
     variable bands
-    if {$block in [dict get $bands bottom]} {return top}
+    foreach sl [dict get $bands bottom] { if {$block in $sl} {return top} }
     return bottom
 }
 
@@ -42,12 +55,18 @@ proc build_vga_core {} {
     rt::shield vctrl en v1 v2
     rt::width VDD 1.0 VSS 1.0
     set ring 0.6
-    set gap $core::gap
+    set jz $core::jogzone
     # block sizes (cell bounding boxes of the built blocks = their rings)
     set size [dict create]
-    foreach b [concat [dict get $bands bottom] [dict get $bands top]] {
+    foreach b [core::blocks] {
         set bb [dict get $::core_blocks $b]
         dict set size $b [list [lindex $bb 2] [lindex $bb 3]]
+    }
+    # slot sizes: width of the widest block, height of the stack
+    proc ::core::slotsize {sl size} {
+        set w 0; set h 0
+        foreach b $sl {lassign [dict get $size $b] bw bh; set w [expr {max($w,$bw)}]; set h [expr {$h + $bh}]}
+        return [list $w [expr {$h + ([llength $sl]-1)*$core::sgap}]]
     }
     # ---- channel nets: every net of the instance connections + core pins
     set conns [core::instances]
@@ -57,38 +76,61 @@ proc build_vga_core {} {
     set hch [rt::chan_height $nets ch]
     # ---- x extents of the bands
     set xl [expr {$ring + 0.3}]
-    set x0 [expr {$xl + 2.5}]
-    set wb 0
+    set x0 [expr {$ring + 1.0}]
+    set wb 0; set hb [dict create bottom 0 top 0]
     foreach side {bottom top} {
         set w 0
-        foreach b [dict get $bands $side] {set w [expr {$w + [lindex [dict get $size $b] 0] + $gap}]}
-        set wb [expr {max($wb, $w - $gap)}]
+        foreach sl [dict get $bands $side] {
+            lassign [::core::slotsize $sl $size] sw sh
+            set w [expr {$w + $sw}]
+            dict set hb $side [expr {max([dict get $hb $side], $sh)}]
+        }
+        set wb [expr {max($wb, $w)}]
     }
-    set xr [expr {$x0 + $wb + 2.5 + $ring}]
-    # ---- heights
-    set hbot 0; set htop 0
-    foreach b [dict get $bands bottom] {set hbot [expr {max($hbot, [lindex [dict get $size $b] 1])}]}
-    foreach b [dict get $bands top]    {set htop [expr {max($htop, [lindex [dict get $size $b] 1])}]}
+    set xr [expr {$x0 + $wb + 1.0 + $ring}]
     set ybot [expr {$ring + 1.0}]
-    set ych [expr {$ybot + $hbot + $core::jogzone}]
+    set ych [expr {$ybot + [dict get $hb bottom] + $jz}]
     set ych2 [expr {$ych + $hch}]
-    set ytopb [expr {$ych2 + $core::jogzone}]
-    set ytop [expr {$ytopb + $htop + 1.0 + $ring}]
-    # ---- place: bottom band aligned to the channel (top edges), top band
-    # aligned to it (bottom edges); spread evenly over the core width
+    set ytopb [expr {$ych2 + $jz}]
+    set ytop [expr {$ytopb + [dict get $hb top] + 1.0 + $ring}]
+    puts [format "CORE-PLAN bands: bottom %.1f x %.1f, top %.1f x %.1f, channel %.1f" \
+              $wb [dict get $hb bottom] $wb [dict get $hb top] $hch]
+    # ---- place: slots abutting from x0 (bottom band against the channel
+    # from below, top band from above)
     set place [dict create]
     foreach side {bottom top} {
-        set bl [dict get $bands $side]
-        set w 0
-        foreach b $bl {set w [expr {$w + [lindex [dict get $size $b] 0]}]}
-        set g2 [expr {[llength $bl] > 1 ? ($wb - $w) / double([llength $bl] - 1) : 0}]
         set x $x0
+        foreach sl [dict get $bands $side] {
+            lassign [::core::slotsize $sl $size] sw sh
+            set yc [expr {$side eq "bottom" ? $ych - $jz : $ytopb}]
+            foreach b $sl {
+                lassign [dict get $size $b] bw bh
+                set y [expr {$side eq "bottom" ? $yc - $bh : $yc}]
+                tg::place $b x$b [tg::snap $x] [tg::snap $y]
+                dict set place $b [list [tg::snap $x] [tg::snap $y] $bw $bh]
+                set yc [expr {$side eq "bottom" ? $y - $core::sgap : $y + $bh + $core::sgap}]
+            }
+            set x [expr {$x + $sw}]
+        }
+    }
+    # ---- abutting guard rings: their Metal1 bands (0.1 um inside each cell
+    # edge) joined over the shared edge
+    set bl [dict keys $place]
+    foreach a $bl {
+        lassign [dict get $place $a] ax ay aw ah
         foreach b $bl {
-            lassign [dict get $size $b] bw bh
-            set y [expr {$side eq "bottom" ? $ych - $core::jogzone - $bh : $ytopb}]
-            tg::place $b x$b [tg::snap $x] [tg::snap $y]
-            dict set place $b [list [tg::snap $x] [tg::snap $y] $bw $bh]
-            set x [expr {$x + $bw + $g2}]
+            if {$a eq $b} continue
+            lassign [dict get $place $b] bx by bw bh
+            # b right of a, sharing the vertical edge
+            if {abs($ax + $aw - $bx) < 0.01} {
+                set y1 [expr {max($ay, $by)}]; set y2 [expr {min($ay + $ah, $by + $bh)}]
+                if {$y2 > $y1 + 0.6} {tg::rect m1 [expr {$bx - 0.45}] [expr {$y1 + 0.1}] [expr {$bx + 0.45}] [expr {$y2 - 0.1}]}
+            }
+            # b on top of a, sharing the horizontal edge
+            if {abs($ay + $ah - $by) < 0.01} {
+                set x1 [expr {max($ax, $bx)}]; set x2 [expr {min($ax + $aw, $bx + $bw)}]
+                if {$x2 > $x1 + 0.6} {tg::rect m1 [expr {$x1 + 0.1}] [expr {$by - 0.45}] [expr {$x2 - 0.1}] [expr {$by + 0.45}]}
+            }
         }
     }
     # ---- terminals: block pins (Metal3 at the channel-side edge) and the
@@ -97,20 +139,32 @@ proc build_vga_core {} {
         lassign [dict get $place $b] bx by bw bh
         set side [core::pinside $b]
         set ye [expr {$side eq "top" ? $by + $bh : $by}]
+        # the jog zone between the band and the channel
+        set jzr [expr {$side eq "top" ? [list [expr {$ych - $jz}] $ych] : [list $ych2 [expr {$ych2 + $jz}]]}]
         dict for {p n} $conn {
             if {$p eq "VSS"} continue
             set t [tg::term x$b $p]
             set px [lindex $t 0]
-            # fixed x (the block's column); if taken, a dogleg in the zone
-            # between the block edge and the channel
-            set jz [expr {$side eq "top" ? [list $ye [expr {$ye + $core::jogzone}]] : [list [expr {$ye - $core::jogzone}] $ye]}]
-            rt::term $n m3 $ye $px $px ch xpref $px jog [list {*}$jz [expr {$px - 12}] [expr {$px + 12}]]
+            if {$side eq "top" && abs($ye - ($ych - $jz)) > 0.01 || $side eq "bottom" && abs($ye - $ytopb) > 0.01} {
+                # upper block of a stack: the column passes the lower block
+                foreach o [dict keys $place] {
+                    if {$o eq $b} continue
+                    lassign [dict get $place $o] ox oy ow oh
+                    if {$px > $ox - 0.6 && $px < $ox + $ow + 0.6 && (($side eq "bottom" && $oy < $ye && $oy + $oh > $ytopb) || ($side eq "top" && $oy + $oh > $ye && $oy < $ych - $jz))} {
+                        error "vga_core: pin $p of $b at x=$px would cross block $o"
+                    }
+                }
+            }
+            rt::term $n m3 $ye $px $px ch xpref $px jog [list {*}$jzr [expr {$px - 12}] [expr {$px + 12}]]
         }
-        # ring band (Metal1) -> VSS: two ties near the block's ends
-        set yr [expr {$side eq "top" ? $by + $bh - 0.3 : $by + 0.3}]
-        foreach f {0.2 0.8} {
-            set xx [expr {$bx + $f*$bw}]
-            rt::term VSS m1 $yr [expr {$xx - 0.25*$bw}] [expr {$xx + 0.25*$bw}] ch xpref $xx
+        # ring band (Metal1) -> VSS: ties near the block's ends (the lower
+        # block of a stack only: the upper one touches it)
+        if {($side eq "top" && abs($ye - ($ych - $jz)) < 0.01) || ($side eq "bottom" && abs($ye - $ytopb) < 0.01)} {
+            set yr [expr {$side eq "top" ? $by + $bh - 0.3 : $by + 0.3}]
+            foreach f {0.2 0.8} {
+                set xx [expr {$bx + $f*$bw}]
+                rt::term VSS m1 $yr [expr {$xx - 0.25*$bw}] [expr {$xx + 0.25*$bw}] ch xpref $xx
+            }
         }
     }
     # ---- core pins on the channel tracks: inputs left, outputs right
@@ -119,9 +173,7 @@ proc build_vga_core {} {
         set side [expr {$p in {outp outn VDD} ? "right" : "left"}]
         rt::sidepin $p $side ch
     }
-    set ymid [expr {($ych + $ych2)/2.0}]
-    set ord [rt::order_nets [lsearch -all -inline -not $nets VSS] $ymid]
-    rt::channel ch $ych [list VSS {*}$ord VSS]
+    rt::channel ch $ych [list VSS {*}[lsearch -all -inline -not $nets VSS] VSS]
     if {[dict get $rt::chans ch ytop] > $ych2 + 1e-6} {error "vga_core: channel taller than planned"}
     rt::route $xl [expr {$ring/2.0}] $xr
     # ---- labels on the tracks of internal control nets (checks find them)
