@@ -16,7 +16,7 @@ proc build_bias {{pinside bottom}} {
         resrow 1
         wfmaxp 20
         gap 1.5
-        width 105
+        width 110
         mosrows {
             {MIN MPD MNR MNP MEA MIP MSR MPU MPR MV2P MV2N}
             {MEFP MTAS MINJ MTIS MEFN}

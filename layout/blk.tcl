@@ -15,6 +15,7 @@ namespace eval blk {
     variable hbt_px 6.7
     variable hbt_py 7.11
     variable hbt_reach 3.0
+    variable ringvias {}    ;# x of via1s onto the bottom ring band (blk::strap_down)
 }
 
 # source design/sizes.tcl once (defines ::sz)
@@ -276,13 +277,16 @@ proc blk::mos {type name cx cy w l nf slot conn} {
 
 # Metal2 straps from a bar {x1 y1 x2 y2} down to the guard-ring band centre
 # blk::ring_y (via1 onto the ring's Metal1): n straps spread over the bar
+# (x of each via1 kept in blk::ringvias: the core keeps its ring ties clear)
 proc blk::strap_down {bar n} {
     variable ring_y
+    variable ringvias
     lassign $bar x1 y1 x2 y2
     for {set i 0} {$i < $n} {incr i} {
         set x [expr {$n == 1 ? ($x1+$x2)/2.0 : $x1 + 0.3 + $i*($x2-$x1-0.6)/($n-1)}]
         tg::vwire m2 $x $ring_y $y2 0.4
         tg::via via1 $x $ring_y
+        lappend ringvias $x
     }
 }
 
@@ -404,13 +408,18 @@ proc blk::rppd_h {xl cy w l lnet lchan rnet rchan {reach 2.5} {type ppolyres}} {
 }
 
 # vertical rppd centred on cx,cy; top head -> tnet, bottom head -> bnet
-proc blk::rppd {name cx cy w l tnet tchan bnet bchan {reach 1.5} {type ppolyres}} {
+# ncols {top bottom}: parallel columns (via stacks) per head, for heads that
+# carry DC current (each via cut is ~9 ohm); a net "-" registers no terminal
+# (the caller joins that head otherwise)
+proc blk::rppd {name cx cy w l tnet tchan bnet bchan {reach 1.5} {type ppolyres} {ncols {1 1}}} {
     set d [blk::rppd_draw $cx $cy $w $l $type]
-    foreach hd {top bot} net [list $tnet $bnet] chan [list $tchan $bchan] pad [dict get $d pads] {
+    foreach hd {top bot} net [list $tnet $bnet] chan [list $tchan $bchan] pad [dict get $d pads] nc $ncols {
+        if {$net eq "-"} continue
         lassign [dict get $d $hd] x y
         lassign $pad px1 py1 px2 py2
+        set xp [expr {$nc > 1 ? $cx - 0.375*($nc-1) : $cx}]
         rt::term $net m1 $y [expr {$cx-$reach}] [expr {$cx+$reach}] $chan \
-            xpref $cx strap [list $px1 $px2 0.4]
+            xpref $xp strap [list $px1 $px2 0.4] ncol $nc
     }
     return $d
 }
@@ -425,6 +434,7 @@ proc blk::build2 {cell script} {
     set rt::cell_ $cell
     foreach k [dict keys $rt::plan "$cell,*"] {dict unset rt::plan $k}
     set blk::series {}
+    set blk::ringvias {}
     uplevel #0 $script
     # empty the cell (paint, labels, subcell uses) for the second pass
     load $cell
@@ -434,6 +444,7 @@ proc blk::build2 {cell script} {
     erase labels
     dict for {k v} $rt::need {if {[string match "$cell,*" $k]} {dict set rt::plan $k $v}}
     set blk::series {}
+    set blk::ringvias {}
     return [uplevel #0 $script]
 }
 

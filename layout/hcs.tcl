@@ -97,7 +97,7 @@ proc build_hcs {{pinside bottom}} {
     set k 0
     foreach {nm tnet bnet} {RD2P e2p inp RD3N e3n inn RD3P e3p inp RD2N e2n inn} {
         set x [expr {$xc + ($k - 1.5)*$rpx}]
-        blk::rppd $nm $x $yres $rw $rl $tnet ch0 $bnet chR 1.0
+        blk::rppd $nm $x $yres $rw $rl $tnet ch0 $bnet chR 1.0 ppolyres {2 2}
         incr k
     }
 

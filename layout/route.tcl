@@ -373,7 +373,7 @@ proc rt::stack_to_m3 {x y from} {
 # centre of the left guard-ring band (VSS tracks are tied there); xr: right
 # limit for side pins.
 proc rt::route {xl ringx xr} {
-    variable terms; variable chans; variable columns; variable shielded
+    variable terms; variable chans; variable columns; variable shielded; variable colsep
     variable colw; variable shoff; variable sidepins; variable ringnet
     rt::assign $xl $ringx $xr
     # ---- columns: narrowest ranges first
@@ -399,11 +399,14 @@ proc rt::route {xl ringx xr} {
         set sh [rt::is_shielded $net]
         set hw [expr {$sh ? $shoff + $colw/2.0 : $colw/2.0 + 0.05}]
         set placed 0
+        set used {}
         for {set k 0} {$k < $ncol} {incr k} {
             # candidates: from xpref outward on a 0.05 grid
             set found ""
-            # first: the x of a column of the same net (columns merge)
-            foreach c $columns {
+            # first: the x of a column of the same net (columns merge) --
+            # not for the further parallel columns of this terminal, and
+            # never an x this terminal already uses
+            foreach c [expr {$k == 0 ? $columns : {}}] {
                 lassign $c cx cy1 cy2 chw cnet
                 if {$cnet ne $net || $cx < $x1 - 1e-6 || $cx > $x2 + 1e-6} continue
                 if {[rt::col_free $cx $y1 $y2 $hw $net]} {set found $cx; break}
@@ -413,6 +416,9 @@ proc rt::route {xl ringx xr} {
                 set off [expr {(($i+1)/2) * 0.05 * (($i % 2) ? 1 : -1)}]
                 set x [tg::snap [expr {$xpref + $off}]]
                 if {$x < $x1 - 1e-6 || $x > $x2 + 1e-6} continue
+                set near 0
+                foreach ux $used { if {abs($ux - $x) < $colsep - 1e-6} {set near 1} }
+                if {$near} continue
                 if {[rt::col_free $x $y1 $y2 $hw $net]} {set found $x; break}
             }
             if {$found eq "" && [dict exists $t jog] && !$sh} {
@@ -429,6 +435,7 @@ proc rt::route {xl ringx xr} {
                 error "rt: no free column for $net ($kind at y=$y, x $x1..$x2, chan $chan, track y=$yt); near: $near"
             }
             set x $found
+            lappend used $x
             lappend columns [list $x $y1 $y2 $hw $net]
             dict lappend xs_ "$chan,$net" $x
             # draw: stack at the terminal, column, via3 on the track
@@ -538,7 +545,13 @@ proc rt::route {xl ringx xr} {
             tg::hwire m4 $a $b $y [rt::w $n]
             # every net named on its track (Magic's R+C extraction anchors
             # nets on labels; see extract.tcl)
-            if {![dict exists $labelled $n]} {
+            # (not for nets with a pin in this cell: the pin names the net,
+            # a second label of the same name elsewhere would merge two
+            # distant points into one node of the R+C netlist)
+            set haspin 0
+            foreach sp $sidepins {if {[lindex $sp 0] eq $n} {set haspin 1}}
+            foreach t $terms {if {[dict get $t kind] eq "pin" && [dict get $t net] eq $n} {set haspin 1; break}}
+            if {!$haspin && ![dict exists $labelled $n]} {
                 # on the first column's via (never over the guard ring)
                 set lx [expr {[dict exists $xs_ "$c,$n"] ? [tcl::mathfunc::min {*}[dict get $xs_ "$c,$n"]] : $a + 0.3}]
                 tg::netlabel $n m4 $lx $y

@@ -12,6 +12,7 @@ set here [file dirname [file normalize [info script]]]
 foreach f {lib.tcl route.tcl blk.tcl auto.tcl vga_core.tcl} { source [file join $here $f] }
 tg::load_hbt $env(TG_HBT_GDS) hbt_n1
 set ::core_blocks [dict create]
+set ::core_ringvias [dict create]
 set ::pexnets [dict create]
 set fh [open vga_core.dummies w]
 close [open vga_core.series w]
@@ -33,6 +34,7 @@ foreach b $blocks {
         }
     }
     dict set ::core_blocks $b $ring
+    dict set ::core_ringvias $b $blk::ringvias
     puts $fh "$b $blk::dummies"
     blk::write_series $b vga_core.series a
     puts [format "CORE-BLOCK %s %.2fx%.2f dummies=%d" $b [lindex $ring 2] [lindex $ring 3] $blk::dummies]

@@ -47,8 +47,8 @@ proc build_tas {{pinside bottom}} {
 
     # resistors: top head = input (to the bases' channel), bottom = vcm
     set dx [expr {$rw/2.0 + 2.5}]
-    blk::rppd RTP [expr {$xc - $dx}] $yres $rw $rl inp ch0 vcm chP 1.5
-    blk::rppd RTN [expr {$xc + $dx}] $yres $rw $rl inn ch0 vcm chP 1.5
+    blk::rppd RTP [expr {$xc - $dx}] $yres $rw $rl inp ch0 vcm chP 1.8 ppolyres {3 3}
+    blk::rppd RTN [expr {$xc + $dx}] $yres $rw $rl inn ch0 vcm chP 1.8 ppolyres {3 3}
 
     # HBT row
     foreach c [list 0 [expr {$ncolt-1}]] {

@@ -16,7 +16,7 @@ proc build_tis {{pinside bottom}} {
     select top cell
     catch {delete}
     rt::reset
-    rt::width VDD 0.6 es 0.6
+    rt::width VDD 1.0 es 0.6 outp 0.6 outn 0.6
     set blk::dummies 0
     set n $sz(n_tis)
     set pair [lindex [blk::cc_array [dict create a $n b $n] [expr {2*$n}]] 0]
@@ -58,12 +58,27 @@ proc build_tis {{pinside bottom}} {
     set y [rt::channel ch1 [expr {$cy + 2.0}] $ch1]
     set ytop [expr {max($y + 1.0, $cy + 3.78 + 1.0) + $ring}]
 
+    # resistors top-aligned; R1s and R2s tops (the tap, ~1 mA) joined in
+    # Metal1 (no via stack in the load path); heads carrying the load or
+    # feedback current get parallel via stacks (each cut ~9 ohm)
     set rpx 3.6
     set k 0
+    set ytop_h [expr {$yres + $rhmax - 0.7}]
+    set tops [dict create]
     foreach {nm key tn bn} $res {
         set x [expr {$xc + ($k - 2.5)*$rpx}]
-        blk::rppd $nm $x $yres [blk::um $sz(${key}_w)] [blk::um $sz(${key}_l)] $tn ch0 $bn chP 1.2
+        set rw [blk::um $sz(${key}_w)]; set rl [blk::um $sz(${key}_l)]
+        set nc [expr {$rw >= 2.0 ? 3 : ($rw >= 1.0 ? 2 : 1)}]
+        # the tap: only R1s registers it (the QF base current)
+        set tterm [expr {[string match R2* $nm] ? "-" : $tn}]
+        set ntop [expr {[string match RF* $nm] ? $nc : 1}]
+        set d [blk::rppd $nm $x [expr {$ytop_h - $rl/2.0}] $rw $rl $tterm ch0 $bn chP 1.2 ppolyres [list $ntop $nc]]
+        dict set tops $nm [lindex [dict get $d pads] 0]
         incr k
+    }
+    foreach s {P N} {
+        set a [dict get $tops R1$s]; set b [dict get $tops R2$s]
+        tg::rect m1 [expr {min([lindex $a 0],[lindex $b 0])}] [lindex $a 1] [expr {max([lindex $a 2],[lindex $b 2])}] [lindex $a 3]
     }
 
     foreach c [list 0 [expr {$ncolt-1}]] {
@@ -86,11 +101,11 @@ proc build_tis {{pinside bottom}} {
     if {$pinside ne "bottom"} {error "tis: only pinside bottom is implemented"}
     # pins only right of x = 50 um: the core stacks tis on tas (48.2 um
     # wide); their columns drop past tas into the core channel
-    set xpin 50.0
+    set xpin 49.4
     set k 0
     foreach p $pins {
-        rt::edgepin $p 0 chP $xpin [expr {$xlast + 2}] xpref [expr {$xpin + 0.5 + $k*($xlast + 1.5 - $xpin)/[llength $pins]}] \
-            ncol [expr {$p in {es VDD} ? 2 : 1}]
+        rt::edgepin $p 0 chP $xpin [expr {$xr - 1.4}] xpref [expr {$xpin + 0.5 + $k*($xlast + 1.5 - $xpin)/[llength $pins]}] \
+            ncol [expr {$p eq "VDD" ? 3 : ($p eq "es" ? 2 : 1)}]
         incr k
     }
     rt::route $xl [expr {$ring/2.0}] $xr

@@ -53,7 +53,7 @@ proc build_vga_core {} {
     catch {delete}
     rt::reset
     rt::shield vctrl en v1 v2
-    rt::width VDD 1.0 VSS 1.0
+    rt::width VDD 2.0 VSS 1.0
     set ring 0.6
     set jz $core::jogzone
     # block sizes (cell bounding boxes of the built blocks = their rings)
@@ -156,6 +156,12 @@ proc build_vga_core {} {
                 }
             }
             rt::term $n m3 $ye $px $px ch xpref $px jog [list {*}$jzr [expr {$px - 12}] [expr {$px + 12}]]
+        }
+        # no tie column on the block's own via1s onto its bottom ring band
+        if {$side eq "bottom" && [dict exists $::core_ringvias $b]} {
+            foreach vx [dict get $::core_ringvias $b] {
+                rt::blockage [expr {$bx + $vx - 0.65}] [expr {$by + 0.1}] [expr {$bx + $vx + 0.65}] [expr {$by + 0.8}]
+            }
         }
         # ring band (Metal1) -> VSS: ties near the block's ends (the lower
         # block of a stack only: the upper one touches it)

@@ -4,7 +4,7 @@
 #   tclsh layout/tech/patch_tech.tcl <kit magic dir> <out dir>
 #   e.g. tclsh layout/tech/patch_tech.tcl $PDK_ROOT/ihp-sg13g2/libs.tech/magic build/tech
 #
-# The kit is never edited.  All *.tech files are copied to <out dir>, three
+# The kit is never edited.  All *.tech files are copied to <out dir>, four
 # defects are fixed in the copy, and our magicrc (layout/tech/magicrc) is
 # copied beside them, so `magic -rcfile <out dir>/ihp-sg13g2.magicrc` loads
 # the patched tech together with the kit's own device generators.
@@ -50,6 +50,14 @@
 #     rhigh as rppd (rhigh = PolyRes & pSD & nSD & SalBlock).  The resistor
 #     poly is therefore split into res_ppoly (rppd), res_xpoly (rhigh) and
 #     res_npoly (rsil): PSD uses the first two, nSD res_xpoly, EXTBLOCK all.
+#
+#  4. R+C extraction double-counted the rppd head resistance: the kit model
+#     (r3_cmc, rc = rzspec/w = 35e-6/w per end) contains each head's contact
+#     and end resistance, and extresist added `contact pc` 15 ohm per cut
+#     at each head ContBar again: ~30 ohm per end at every width, ~60 ohm per
+#     resistor (TIS R1 200 ohm +30 %, its output 60 mV low).  The poly
+#     contact resistance is set to 0 in every variant; the only other poly
+#     contacts are MOS gate contacts, which carry no DC current.
 
 if {$argc != 2} {
     puts stderr "usage: tclsh patch_tech.tcl <kit magic dir> <out dir>"
@@ -111,6 +119,17 @@ patch $cifout \
     " layer NSD\n\tbloat-all xres poly\n" \
     " layer NSD\n\tor res_xpoly\n" \
     1 "fix 3c: nSD emitted for rhigh"
+
+# ---- fix 4: no poly-contact resistance in R+C extraction ----
+# The rppd model already contains each head's contact/end resistance (r3_cmc
+# rc = 35e-6/w per end); Magic's extresist added `contact pc` (15 ohm per
+# cut) at every head again: ~30 ohm per end, ~60 ohm per resistor (R+C
+# outputs 60 mV low, see README).  Poly contacts elsewhere carry no DC
+# current (MOS gates).
+foreach {v} {15000 20000 8000} {
+    patch $extract " contact pc            $v\n" " contact pc            1\n" 1 \
+        "fix 4: contact pc $v -> 1 mohm (rppd heads counted by the model)"
+}
 
 # our startup script, loading the patched tech from this directory
 set here [file dirname [file normalize [info script]]]
