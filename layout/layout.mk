@@ -396,3 +396,14 @@ lef: $(CORE_GDS)
 	@for p in inp inn vctrl en outp outn VDD VSS; do grep -q "PIN $$p$$" $(CORE_DIR)/vga_core.lef || { echo "LEF: pin $$p missing"; exit 1; }; done
 	@grep -E "^  (SIZE|ORIGIN)" $(CORE_DIR)/vga_core.lef
 	@echo "lef: $(CORE_DIR)/vga_core.lef (8 pins)"
+
+# ------------------------------------------------------------------ picture
+# PNG of the core layout for docs/ (the one generated file that is committed):
+# klayout -zz with the kit's layer colours, fill/marker layers hidden.
+LAY_PNG   ?= docs/vga_core_layout.png
+LAY_PNG_W ?= 1400
+.PHONY: layout-png
+layout-png: $(CORE_GDS) $(LAY_SRC)/layout_png.py
+	$(LAY_ENV) $(KLAYOUT) -zz -r $(LAY_SRC)/layout_png.py -rd gds=$(CORE_GDS) -rd cell=vga_core \
+	    -rd lyp=$(KIT)/klayout/tech/sg13g2.lyp -rd w=$(LAY_PNG_W) -rd out=$(abspath $(LAY_PNG))
+	@s=$$(stat -c %s $(LAY_PNG)); echo "layout-png: $(LAY_PNG) $$s bytes"; test $$s -lt 307200
