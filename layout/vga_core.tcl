@@ -27,7 +27,7 @@ namespace eval core {
         bottom {osloop lin}
         top    {hcs {tas tis} bias}
     }
-    variable jogzone 2.5      ;# dogleg zone between each band and the channel
+    variable jogzone 1.5      ;# dogleg zone between each band and the channel
     variable sgap 0.0         ;# between the blocks of a stack
 }
 
@@ -76,7 +76,8 @@ proc build_vga_core {} {
     set hch [rt::chan_height $nets ch]
     # ---- x extents of the bands
     set xl [expr {$ring + 0.3}]
-    set x0 [expr {$ring + 1.0}]
+    # blocks abut the core guard ring (their own rings touch it)
+    set x0 $ring
     set wb 0; set hb [dict create bottom 0 top 0]
     foreach side {bottom top} {
         set w 0
@@ -87,12 +88,12 @@ proc build_vga_core {} {
         }
         set wb [expr {max($wb, $w)}]
     }
-    set xr [expr {$x0 + $wb + 1.0 + $ring}]
-    set ybot [expr {$ring + 1.0}]
+    set xr [expr {$x0 + $wb + $ring}]
+    set ybot $ring
     set ych [expr {$ybot + [dict get $hb bottom] + $jz}]
     set ych2 [expr {$ych + $hch}]
     set ytopb [expr {$ych2 + $jz}]
-    set ytop [expr {$ytopb + [dict get $hb top] + 1.0 + $ring}]
+    set ytop [expr {$ytopb + [dict get $hb top] + $ring}]
     puts [format "CORE-PLAN bands: bottom %.1f x %.1f, top %.1f x %.1f, channel %.1f" \
               $wb [dict get $hb bottom] $wb [dict get $hb top] $hch]
     # ---- place: slots abutting from x0 (bottom band against the channel
@@ -132,6 +133,20 @@ proc build_vga_core {} {
                 if {$x2 > $x1 + 0.6} {tg::rect m1 [expr {$x1 + 0.1}] [expr {$by - 0.45}] [expr {$x2 - 0.1}] [expr {$by + 0.45}]}
             }
         }
+    }
+    # block rings touching the core ring: Metal1 joined over the edge
+    foreach b $bl {
+        lassign [dict get $place $b] bx by bw bh
+        if {abs($bx - $ring) < 0.01} {tg::rect m1 [expr {$ring - 0.15}] [expr {$by + 0.1}] [expr {$ring + 0.15}] [expr {$by + $bh - 0.1}]}
+        set gr [expr {$xr - $ring - ($bx + $bw)}]
+        if {$gr > -0.01 && $gr < 2.0} {
+            # touching, or too close for the tap spacing: the gap is filled
+            # with tap (p+ diffusion under Metal1), the two rings become one
+            if {$gr > 0.01} {tg::rect psd [expr {$bx + $bw - 0.3}] $by [expr {$xr - $ring + 0.3}] [expr {$by + $bh}]}
+            tg::rect m1 [expr {$bx + $bw - 0.15}] [expr {$by + 0.1}] [expr {$xr - $ring + 0.15}] [expr {$by + $bh - 0.1}]
+        }
+        if {abs($by - $ring) < 0.01} {tg::rect m1 [expr {$bx + 0.1}] [expr {$ring - 0.15}] [expr {$bx + $bw - 0.1}] [expr {$ring + 0.15}]}
+        if {abs($by + $bh - ($ytop - $ring)) < 0.01} {tg::rect m1 [expr {$bx + 0.1}] [expr {$ytop - $ring - 0.15}] [expr {$bx + $bw - 0.1}] [expr {$ytop - $ring + 0.15}]}
     }
     # ---- terminals: block pins (Metal3 at the channel-side edge) and the
     # block rings (VSS, from the ring band facing the channel)
