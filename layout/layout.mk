@@ -407,3 +407,18 @@ layout-png: $(CORE_GDS) $(LAY_SRC)/layout_png.py
 	$(LAY_ENV) $(KLAYOUT) -zz -r $(LAY_SRC)/layout_png.py -rd gds=$(CORE_GDS) -rd cell=vga_core \
 	    -rd lyp=$(KIT)/klayout/tech/sg13g2.lyp -rd w=$(LAY_PNG_W) -rd out=$(abspath $(LAY_PNG))
 	@s=$$(stat -c %s $(LAY_PNG)); echo "layout-png: $(LAY_PNG) $$s bytes"; test $$s -lt 307200
+
+# ------------------------------------------------------------------ PEX op check
+# DC operating point of the schematic, C-only and R+C netlists (by hand
+# before; README "R+C finding").  The schematic netlist is xschem's
+# simulation netlist of vga_core.
+.PHONY: pex-op
+pex-op:
+	rm -rf $(CORE_DIR)/op && mkdir -p $(CORE_DIR)/op/sch
+	cd $(LAY_XS) && $(LAY_ENV) xschem -n -s -q -x --rcfile xschemrc --tcl "set top_is_subckt 1" \
+	    -o $(CORE_DIR)/op/sch vga_core.sch > $(CORE_DIR)/op/xschem.log 2>&1
+	cp $(KIT)/ngspice/.spiceinit $(CORE_DIR)/op/
+	@cd $(CORE_DIR)/op && for t in sch c rc; do \
+	  case $$t in sch) n=sch/vga_core.spice;; c) n=../vga_core_pex_c.spice;; rc) n=../vga_core_pex_rc.spice;; esac; \
+	  $(TCLSH) $(LAY_SRC)/pex_op.tcl $$n $$t $$t.cir && $(LAY_ENV) $(NGSPICE) -b $$t.cir > $$t.log 2>&1; \
+	  grep "^PEXOP" $$t.log || { tail -5 $$t.log; exit 1; }; done
