@@ -411,6 +411,9 @@ proc blk::auto {block pinside opts} {
         set width [expr {max($wn + $wp + 3.0 + 2.0, ([llength $grows] && [llength $res]) ? $wg + $wr + 3.0 : 0)}]
     }
     set W [expr {max($width, $wmax, $wg, $wr, $wcapsum, 20.0)}]
+    # extra width after a routing failure (blk::build2)
+    set blk::auto_used 1
+    if {[dict exists $blk::wbump $block]} {set W [expr {$W + [dict get $blk::wbump $block]}]}
     if {$width == 0} {set W [expr {max($W, $wg + $wr + 3.0 > 120 ? max($wg,$wr) : $wg + $wr + 3.0)}]}
     set xl [expr {$ring + 0.3}]
     set x0 [expr {$xl + 1.5}]

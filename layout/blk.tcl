@@ -16,6 +16,8 @@ namespace eval blk {
     variable hbt_py 7.11
     variable hbt_reach 3.0
     variable ringvias {}    ;# x of via1s onto the bottom ring band (blk::strap_down)
+    variable wbump [dict create]  ;# extra width per cell after routing failures
+    variable auto_used 0
 }
 
 # source design/sizes.tcl once (defines ::sz)
@@ -431,17 +433,36 @@ proc blk::rppd_half {l} { return [expr {$l/2.0 + 0.7}] }
 # channel (rt::need), the second reserves exactly that (rt::plan).  Returns
 # the second pass's result.
 proc blk::build2 {cell script} {
-    set rt::cell_ $cell
-    foreach k [dict keys $rt::plan "$cell,*"] {dict unset rt::plan $k}
-    set blk::series {}
-    set blk::ringvias {}
-    uplevel #0 $script
-    # empty the cell (paint, labels, subcell uses) for the second pass
+    variable wbump
+    # a routing failure of a netlist-driven block (blk::auto) is retried
+    # with the block 4 um wider, up to 6 times (the generators change)
+    dict set wbump $cell 0.0
+    for {set try 0} {1} {incr try} {
+        if {![catch {blk::build2_ $cell $script} res opts]} {return $res}
+        if {!$blk::auto_used || $try >= 6 || ![string match "rt: no free column*" $res]} {
+            return -options $opts $res
+        }
+        puts "BLOCK-RETRY $cell: $res"
+        dict set wbump $cell [expr {[dict get $wbump $cell] + 4.0}]
+        blk::clear $cell
+    }
+}
+proc blk::clear {cell} {
     load $cell
     box values -5000 -5000 5000 5000
     select area
     delete
     erase labels
+}
+proc blk::build2_ {cell script} {
+    set rt::cell_ $cell
+    set blk::auto_used 0
+    foreach k [dict keys $rt::plan "$cell,*"] {dict unset rt::plan $k}
+    set blk::series {}
+    set blk::ringvias {}
+    uplevel #0 $script
+    # empty the cell (paint, labels, subcell uses) for the second pass
+    blk::clear $cell
     dict for {k v} $rt::need {if {[string match "$cell,*" $k]} {dict set rt::plan $k $v}}
     set blk::series {}
     set blk::ringvias {}
