@@ -28,9 +28,9 @@ proc ::sz::set_ {args} { foreach {k v} $args { set ::sz($k) $v } }
 # Separate unit instances average the kit's per-instance area mismatch (10 % sigma): see docs/milestone-1.md.
 ::sz::set_ \
     n_tas  2  \
-    n_q1   8  \
-    n_q2   4  \
-    n_q3   4  \
+    n_q1   2  \
+    n_q2   1  \
+    n_q3   1  \
     n_tis  2  \
     n_ef   1  \
     hbt_le 0.9e-6 \
@@ -123,8 +123,10 @@ foreach k [array names ::sz *_target] {
 ::sz::set_ \
     mea_w  20e-6  mea_l  2e-6 \
     mc_w   40e-6  mc_l   1e-6 \
-    mpx_w  60e-6  mpx_l  1e-6 \
-    mqc_w  40e-6  mqc_l  1e-6 \
+    mpx_w  5e-6   mpx_l  0.5e-6 \
+    mqc_w  10e-6  mqc_l  1e-6 \
+    mdg_w  4e-6   mdg_l  1e-6 \
+    mcb_w  40e-6  mcb_l  1e-6 \
     mpe_w  10e-6  mpe_l  4e-6
 
 # the control reference is the rppd divider rvt/rvb from VDD (ratiometric to the supply)
@@ -146,7 +148,7 @@ set ::sz(vref_ctrl) [expr {$::sz(vdd) * $::sz(rvb) / ($::sz(rvt) + $::sz(rvb))}]
 ::sz::set_ \
     mtea_w  8e-6   mtea_l 1e-6 \
     mos_w   2e-6   mos_l  2.5e-6 \
-    mx_w    10e-6  mx_l   1e-6
+    mx_w    2e-6   mx_l   2e-6
 # logic and switches (hv MOS)
 ::sz::set_ \
     lgn_w 1e-6  lgn_l 0.45e-6 \

@@ -5,7 +5,7 @@
 # Prints per row: brief figure, our limit, measured worst, its corner, margin, PASS/FAIL; rows whose bench does not
 # exist yet print "not measured". A bench that does not converge is a FAIL with its name.
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach f {env spec bench flat} { source [file join $root scripts lib $f.tcl] }
+foreach f {env spec bench flat measure} { source [file join $root scripts lib $f.tcl] }
 source [file join $root design sizes.tcl]
 source [file join $root analysis model.tcl]
 
@@ -58,21 +58,28 @@ proc run_corners {corners short} {
     set npts [expr {int([spec::cond vctrl_points])}]
     set cs [dict create vctrl_min [spec::cond vctrl_min] vctrl_max [spec::cond vctrl_max] npts $npts f_mid 20e6]
     set jobs {}
+    set ten 0.5e-6
     foreach c $corners {
         foreach {b tb} {op core ac_vctrl core noise core sparam sp ac_hpf core} {
             lappend jobs [list $b $c [bench::prepare $b $tb $c {} $cs]]
         }
+        foreach {tag vc vin} [list max [spec::cond vctrl_max] [spec::cond vin_wake] min [spec::cond vctrl_min] [spec::cond vin_wake_min]] {
+            set over [dict create t_en $ten vin_wake [expr {$vin/2.0}]]
+            set cs2 [dict merge $cs [dict create vctrl_w $vc t_stop [expr {$ten + 3.5e-6}]]]
+            lappend jobs [list tran_wake $c [bench::prepare tran_wake wake $c $over $cs2 $tag] $tag]
+        }
     }
     set res [bench::run [lmap j $jobs {lindex $j 2}]]
     set leaves [flat::leaves [flat::parse [bench::netlist core]] npn13g2]
-    if {[llength $leaves] < 40} { env::die "found only [llength $leaves] npn13G2 in the netlist" }
+    if {[llength $leaves] < 30} { env::die "found only [llength $leaves] npn13G2 in the netlist" }
     foreach j $jobs {
-        lassign $j b c dir
+        lassign $j b c dir tag
         set cn [env::corner_name $c]
+        if {$tag ne ""} { append cn " [expr {$tag eq "max" ? "max gain" : "min gain"}]" }
         lassign [dict get $res $dir] st out note
         if {$note ne ""} { set cn "$cn ($note)" }
         if {$st ne "ok"} {
-            foreach r [dict get {op {i_on i_off vce_max vbc_max} ac_vctrl {gain_range lin_err bw_min} noise noise_in sparam s11 ac_hpf f_hpf} $b] {
+            foreach r [dict get {op {i_on i_off vce_max vbc_max} ac_vctrl {gain_range lin_err bw_min} noise noise_in sparam s11 ac_hpf f_hpf tran_wake {t_gain t_offset}} $b] {
                 chk::err $r $out
             }
             continue
@@ -130,6 +137,12 @@ proc run_corners {corners short} {
                 if {![info exists R(s11_maxgain)] || ![info exists R(s11_mingain)]} { chk::err s11 "bench sparam at $cn: no S11" } else {
                     chk::add s11 [expr {max($R(s11_maxgain),$R(s11_mingain))}] $cn }
                 array unset R
+            }
+            tran_wake {
+                if {[catch {measure::wake [file join $dir wake.txt] $ten [spec::cond f_wake]} m]} { chk::err t_gain "bench tran_wake at $cn: $m"; chk::err t_offset "bench tran_wake at $cn: $m"; continue }
+                lassign $m tg to af of
+                chk::add t_gain $tg "$cn (final amplitude [format %.3g $af] V)"
+                chk::add t_offset $to "$cn (final offset [format %.2g $of] V)"
             }
             ac_hpf {
                 foreach line [split $out \n] { if {[regexp {^RES (\S+) (\S+)} $line -> k x]} { set R($k) $x } }

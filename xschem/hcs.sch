@@ -11,7 +11,7 @@ C {ipin.sym} -300 240 0 0 {name=p7 lab=v2}
 C {opin.sym} -300 320 0 0 {name=p9 lab=outp}
 C {opin.sym} -300 400 0 0 {name=p11 lab=outn}
 C {iopin.sym} -300 480 0 0 {name=p13 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1P[7:0]
+C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1P[1:0]
 model=npn13G2
 spiceprefix=X
 Nx=1}
@@ -19,7 +19,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=outp}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=v1}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=inp}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 200 0 0 0 {name=Q2P[3:0]
+C {sg13g2_pr/npn13G2.sym} 200 0 0 0 {name=Q2P[0:0]
 model=npn13G2
 spiceprefix=X
 Nx=1}
@@ -37,7 +37,7 @@ b=0
 m=1}
 C {lab_pin.sym} 400 -30 0 1 {name=l9 lab=e2p}
 C {lab_pin.sym} 400 30 0 1 {name=l10 lab=inp}
-C {sg13g2_pr/npn13G2.sym} 600 0 0 0 {name=Q3P[3:0]
+C {sg13g2_pr/npn13G2.sym} 600 0 0 0 {name=Q3P[0:0]
 model=npn13G2
 spiceprefix=X
 Nx=1}
@@ -55,7 +55,7 @@ b=0
 m=1}
 C {lab_pin.sym} 800 -30 0 1 {name=l15 lab=e3p}
 C {lab_pin.sym} 800 30 0 1 {name=l16 lab=inp}
-C {sg13g2_pr/npn13G2.sym} 1000 0 0 0 {name=Q1N[7:0]
+C {sg13g2_pr/npn13G2.sym} 1000 0 0 0 {name=Q1N[1:0]
 model=npn13G2
 spiceprefix=X
 Nx=1}
@@ -63,7 +63,7 @@ C {lab_pin.sym} 1020 -30 0 1 {name=l17 lab=outn}
 C {lab_pin.sym} 980 0 0 0 {name=l18 lab=v1}
 C {lab_pin.sym} 1020 30 0 1 {name=l19 lab=inn}
 C {lab_pin.sym} 1020 0 0 1 {name=l20 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1200 0 0 0 {name=Q2N[3:0]
+C {sg13g2_pr/npn13G2.sym} 1200 0 0 0 {name=Q2N[0:0]
 model=npn13G2
 spiceprefix=X
 Nx=1}
@@ -81,7 +81,7 @@ b=0
 m=1}
 C {lab_pin.sym} 1400 -30 0 1 {name=l25 lab=e2n}
 C {lab_pin.sym} 1400 30 0 1 {name=l26 lab=inn}
-C {sg13g2_pr/npn13G2.sym} 0 160 0 0 {name=Q3N[3:0]
+C {sg13g2_pr/npn13G2.sym} 0 160 0 0 {name=Q3N[0:0]
 model=npn13G2
 spiceprefix=X
 Nx=1}

@@ -6,16 +6,15 @@ S {}
 E {}
 C {ipin.sym} -300 0 0 0 {name=p1 lab=outp}
 C {ipin.sym} -300 80 0 0 {name=p3 lab=outn}
-C {ipin.sym} -300 160 0 0 {name=p5 lab=vrefi}
-C {ipin.sym} -300 240 0 0 {name=p7 lab=nb}
-C {ipin.sym} -300 320 0 0 {name=p9 lab=pb}
-C {ipin.sym} -300 400 0 0 {name=p11 lab=enb}
-C {iopin.sym} -300 480 0 0 {name=p13 lab=v2p}
-C {iopin.sym} -300 560 0 0 {name=p15 lab=v2n}
-C {iopin.sym} -300 640 0 0 {name=p17 lab=it}
-C {iopin.sym} -300 720 0 0 {name=p19 lab=eat}
-C {iopin.sym} -300 800 0 0 {name=p21 lab=VDD}
-C {iopin.sym} -300 880 0 0 {name=p23 lab=VSS}
+C {ipin.sym} -300 160 0 0 {name=p5 lab=nb}
+C {ipin.sym} -300 240 0 0 {name=p7 lab=pb}
+C {ipin.sym} -300 320 0 0 {name=p9 lab=enb}
+C {iopin.sym} -300 400 0 0 {name=p11 lab=v2p}
+C {iopin.sym} -300 480 0 0 {name=p13 lab=v2n}
+C {iopin.sym} -300 560 0 0 {name=p15 lab=it}
+C {iopin.sym} -300 640 0 0 {name=p17 lab=eat}
+C {iopin.sym} -300 720 0 0 {name=p19 lab=VDD}
+C {iopin.sym} -300 800 0 0 {name=p21 lab=VSS}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RLPP
 w=tcleval($::sz(rlp_w))
 l=tcleval($::sz(rlp_l))
@@ -168,7 +167,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X}
 C {lab_pin.sym} 1220 130 0 1 {name=l45 lab=v2p}
-C {lab_pin.sym} 1180 160 0 0 {name=l46 lab=vrefi}
+C {lab_pin.sym} 1180 160 0 0 {name=l46 lab=eaa}
 C {lab_pin.sym} 1220 190 0 1 {name=l47 lab=is2}
 C {lab_pin.sym} 1220 160 0 1 {name=l48 lab=VSS}
 C {sg13g2_pr/rppd.sym} 1400 160 0 0 {name=RI1

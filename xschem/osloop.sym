@@ -17,18 +17,15 @@ T {outp} -95 4 0 0 0.2 0.2 {}
 B 5 -122.5 27.5 -117.5 32.5 {name=outn dir=in}
 L 7 -120 30 -100 30 {}
 T {outn} -95 24 0 0 0.2 0.2 {}
-B 5 -122.5 47.5 -117.5 52.5 {name=vrefi dir=in}
+B 5 -122.5 47.5 -117.5 52.5 {name=nb dir=in}
 L 7 -120 50 -100 50 {}
-T {vrefi} -95 44 0 0 0.2 0.2 {}
-B 5 -122.5 67.5 -117.5 72.5 {name=nb dir=in}
+T {nb} -95 44 0 0 0.2 0.2 {}
+B 5 -122.5 67.5 -117.5 72.5 {name=pb dir=in}
 L 7 -120 70 -100 70 {}
-T {nb} -95 64 0 0 0.2 0.2 {}
-B 5 -122.5 87.5 -117.5 92.5 {name=pb dir=in}
+T {pb} -95 64 0 0 0.2 0.2 {}
+B 5 -122.5 87.5 -117.5 92.5 {name=enb dir=in}
 L 7 -120 90 -100 90 {}
-T {pb} -95 84 0 0 0.2 0.2 {}
-B 5 -122.5 107.5 -117.5 112.5 {name=enb dir=in}
-L 7 -120 110 -100 110 {}
-T {enb} -95 104 0 0 0.2 0.2 {}
+T {enb} -95 84 0 0 0.2 0.2 {}
 B 5 117.5 7.5 122.5 12.5 {name=v2p dir=inout}
 L 7 100 10 120 10 {}
 T {v2p} 95 4 0 1 0.2 0.2 {}

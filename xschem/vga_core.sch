@@ -67,14 +67,13 @@ C {lab_pin.sym} 920 250 0 1 {name=l47 lab=VSS}
 C {osloop.sym} 1000 0 0 0 {name=xos}
 C {lab_pin.sym} 880 10 0 0 {name=l48 lab=outp}
 C {lab_pin.sym} 880 30 0 0 {name=l49 lab=outn}
-C {lab_pin.sym} 880 50 0 0 {name=l50 lab=ps1}
-C {lab_pin.sym} 880 70 0 0 {name=l51 lab=nb}
-C {lab_pin.sym} 880 90 0 0 {name=l52 lab=pb}
-C {lab_pin.sym} 880 110 0 0 {name=l53 lab=enb}
-C {lab_pin.sym} 1120 10 0 1 {name=l54 lab=v2p}
-C {lab_pin.sym} 1120 30 0 1 {name=l55 lab=v2n}
-C {lab_pin.sym} 1120 50 0 1 {name=l56 lab=it}
-C {lab_pin.sym} 1120 70 0 1 {name=l57 lab=eat}
-C {lab_pin.sym} 1120 90 0 1 {name=l58 lab=VDD}
-C {lab_pin.sym} 1120 110 0 1 {name=l59 lab=VSS}
+C {lab_pin.sym} 880 50 0 0 {name=l50 lab=nb}
+C {lab_pin.sym} 880 70 0 0 {name=l51 lab=pb}
+C {lab_pin.sym} 880 90 0 0 {name=l52 lab=enb}
+C {lab_pin.sym} 1120 10 0 1 {name=l53 lab=v2p}
+C {lab_pin.sym} 1120 30 0 1 {name=l54 lab=v2n}
+C {lab_pin.sym} 1120 50 0 1 {name=l55 lab=it}
+C {lab_pin.sym} 1120 70 0 1 {name=l56 lab=eat}
+C {lab_pin.sym} 1120 90 0 1 {name=l57 lab=VDD}
+C {lab_pin.sym} 1120 110 0 1 {name=l58 lab=VSS}
 T {vga_core: Cherry-Hooper + HCS linear-in-dB VGA core, 3.3 V (sizes: design/sizes.tcl)} -300 -260 0 0 0.3 0.3 {}

@@ -27,7 +27,7 @@ xsch::dev sg13g2_pr/npn13G2.sym [xsch::npn QPG] {C ptc B ptc E ptn S VSS}
 xsch::dev sg13g2_pr/npn13G2.sym [xsch::npn QPA] {C ptn B ptn E VSS S VSS}
 xsch::dev sg13g2_pr/npn13G2.sym [xsch::npn QPB\[7:0\]] {C ptb B ptn E pte S VSS}
 xsch::dev sg13g2_pr/rppd.sym [xsch::res RP rp] {P pte M VSS}
-xsch::dev sg13g2_pr/sg13_hv_nmos.sym [xsch::mos MCB nmos [xsch::sz mqc_w] [xsch::sz mqc_l]] {D ptg G ptc S ptb B VSS}
+xsch::dev sg13g2_pr/sg13_hv_nmos.sym [xsch::mos MCB nmos [xsch::sz mcb_w] [xsch::sz mcb_l]] {D ptg G ptc S ptb B VSS}
 xsch::dev sg13g2_pr/sg13_hv_pmos.sym [xsch::mos MPTB pmos {*}$mp 1] {D ptg G ptg S VDD B VDD}
 xsch::dev sg13g2_pr/sg13_hv_pmos.sym [xsch::mos MPTA pmos {*}$mp 1] {D ptc G ptg S VDD B VDD}
 xsch::dev sg13g2_pr/sg13_hv_pmos.sym [xsch::mos MPTO pmos {*}$mp 1] {D ptt G ptg S VDD B VDD}
@@ -36,17 +36,19 @@ xsch::dev sg13g2_pr/sg13_hv_pmos.sym [xsch::mos MPUT pmos [xsch::sz sws_w] [xsch
 xsch::dev sg13g2_pr/sg13_hv_pmos.sym [xsch::mos MSU pmos [xsch::sz stp_w] [xsch::sz stp_l]] {D ptc G enb S VDD B VDD}
 xsch::dev sg13g2_pr/rppd.sym [xsch::res RA ra] {P B M ne}
 # exponential generator
-# QE's collector sits under the cascode MQC, whose gate bg is one NMOS VGS (MDG) above B: QE's VCE is then about
-# VBE plus a VGS difference at every corner and temperature, instead of the distance from a PMOS diode to K.
-xsch::dev sg13g2_pr/sg13_hv_pmos.sym [xsch::mos MPB pmos {*}$mp [xsch::sz m_b]] {D bg G pb S VDD B VDD}
-xsch::dev sg13g2_pr/sg13_hv_nmos.sym [xsch::mos MDG nmos {*}$mn 1] {D bg G bg S B B VSS}
+# QE's collector sits under the cascode MQC, whose gate bg is one small-current NMOS VGS (MDG, fed ~2 uA by MPG)
+# above B: QE's VCE is VBE plus the difference of two VGS, about -0.25..+0.15 V over the whole gain range.
+xsch::dev sg13g2_pr/sg13_hv_pmos.sym [xsch::mos MPB pmos {*}$mp [xsch::sz m_b]] {D B G pb S VDD B VDD}
+xsch::dev sg13g2_pr/sg13_hv_pmos.sym [xsch::mos MPG pmos [xsch::sz mos_w] [xsch::sz mos_l]] {D bg G pb S VDD B VDD}
+xsch::dev sg13g2_pr/sg13_hv_nmos.sym [xsch::mos MDG nmos [xsch::sz mdg_w] [xsch::sz mdg_l]] {D bg G bg S B B VSS}
 xsch::dev sg13g2_pr/npn13G2.sym [xsch::npn QR] {C B B B E K S VSS}
 xsch::dev sg13g2_pr/npn13G2.sym [xsch::npn QE] {C qc B ne E K S VSS}
 xsch::dev sg13g2_pr/sg13_hv_nmos.sym [xsch::mos MQC nmos [xsch::sz mqc_w] [xsch::sz mqc_l]] {D xd G bg S qc B VSS}
 xsch::dev sg13g2_pr/rppd.sym [xsch::res RK rk] {P K M k1}
 xsch::dev sg13g2_pr/npn13G2.sym [xsch::npn QK1] {C k1 B k1 E VSS S VSS}
 # Ix mirrors: to D1, and to the NMOS that subtracts Ix from the V2 node
-# (with EN low the header MHX opens and MXO pulls xd low, so that QE does not sit at 2.5 V VCE while disabled)
+# (with EN low the header MHX opens and MXO pulls the mirror gate xd low: at wake-up the mirror starts fully on and
+# charges v1 and xd quickly from below, then settles onto I_x; small mirror devices keep the nA-level tail short)
 xsch::dev sg13g2_pr/sg13_hv_pmos.sym [xsch::mos MHX pmos [xsch::sz swr_w] [xsch::sz swr_l]] {D vddx G enb S VDD B VDD}
 xsch::dev sg13g2_pr/sg13_hv_nmos.sym [xsch::mos MXO nmos [xsch::sz sws_w] [xsch::sz sws_l]] {D xd G enb S VSS B VSS}
 xsch::dev sg13g2_pr/sg13_hv_pmos.sym [xsch::mos MPXD pmos [xsch::sz mpx_w] [xsch::sz mpx_l]] {D xd G xd S vddx B VDD}

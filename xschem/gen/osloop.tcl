@@ -3,7 +3,7 @@
 # the correction current from the TIS inputs. Fast-settle: a one-shot started by EN (COS charged by a small PMOS
 # current, reset while EN is low) closes MFS (shorts the degeneration) and MFL (bypass the low-pass) for its window.
 xsch::begin
-foreach {p d} {outp in outn in vrefi in nb in pb in enb in v2p inout v2n inout it inout eat inout VDD inout VSS inout} { xsch::pin $p $d }
+foreach {p d} {outp in outn in nb in pb in enb in v2p inout v2n inout it inout eat inout VDD inout VSS inout} { xsch::pin $p $d }
 global sz
 set mp [list [xsch::sz mp_w] [xsch::sz mp_l]]
 # low-pass and its bypass switches (PMOS: the outputs sit near 2.7 V)
@@ -23,7 +23,9 @@ xsch::dev sg13g2_pr/sg13_hv_pmos.sym [xsch::mos MPE2 pmos [xsch::sz mpe_w] [xsch
 xsch::dev sg13g2_pr/cap_cmim.sym [xsch::cap CINT cint] {c0 vint c1 VSS}
 # injection pair
 xsch::dev sg13g2_pr/sg13_hv_nmos.sym [xsch::mos MIJ1 nmos [xsch::sz mni_w] [xsch::sz mni_l]] {D v2n G vint S is1 B VSS}
-xsch::dev sg13g2_pr/sg13_hv_nmos.sym [xsch::mos MIJ2 nmos [xsch::sz mni_w] [xsch::sz mni_l]] {D v2p G vrefi S is2 B VSS}
+# the reference side of the injection pair sits at the error amplifier's own mirror node eaa: the loop settles
+# where the amplifier's output equals that node, i.e. at zero input difference (no systematic offset)
+xsch::dev sg13g2_pr/sg13_hv_nmos.sym [xsch::mos MIJ2 nmos [xsch::sz mni_w] [xsch::sz mni_l]] {D v2p G eaa S is2 B VSS}
 xsch::dev sg13g2_pr/rppd.sym [xsch::res RI1 ri] {P is1 M it}
 xsch::dev sg13g2_pr/rppd.sym [xsch::res RI2 ri] {P is2 M it}
 # one-shot: COS charged by MOSC from pb, reset by MRS while EN is low; fsb = NAND(en, osb), fs = not fsb

@@ -5,7 +5,7 @@ Hand analysis of vga_core at 27 C, typical models (device data from the kit by n
 ====================================================================================================
 Device characterisation (npn13G2 Nx=1 unit; kit models):
   tas  Ic=  249.7 uA  VBE=0.819 V  gm=  8.61 mS (ext   6.90)  rpi=  87009 ohm  rb= 64.2 ohm  Cpi= 4.57 fF  Cmu= 1.28 fF  fT=  234 GHz
-  q1   Ic=   62.4 uA  VBE=0.777 V  gm=  2.30 mS (ext   2.16)  rpi= 353536 ohm  rb= 69.3 ohm  Cpi= 3.19 fF  Cmu= 1.24 fF  fT=   83 GHz
+  q1   Ic=  249.7 uA  VBE=0.819 V  gm=  8.60 mS (ext   6.89)  rpi=  86915 ohm  rb= 64.3 ohm  Cpi= 4.57 fF  Cmu= 1.24 fF  fT=  236 GHz
   tis  Ic=  249.7 uA  VBE=0.818 V  gm=  8.58 mS (ext   6.88)  rpi=  86787 ohm  rb= 64.3 ohm  Cpi= 4.56 fF  Cmu= 1.20 fF  fT=  237 GHz
   ef   Ic=  199.7 uA  VBE=0.811 V  gm=  7.00 mS (ext   5.82)  rpi= 109742 ohm  rb= 65.5 ohm  Cpi= 4.22 fF  Cmu= 1.24 fF  fT=  204 GHz
   dio  Ic=   49.9 uA  VBE=0.770 V  gm=  1.85 mS (ext   1.76)  rpi= 439965 ohm  rb= 69.6 ohm  Cpi= 3.08 fF  Cmu= 1.27 fF  fT=   68 GHz
@@ -13,46 +13,46 @@ Device characterisation (npn13G2 Nx=1 unit; kit models):
 
 Cherry-Hooper TIS (eqs. (1)-(4), (7)):
   gm2 = 13.76 mS   Rf(+EF) = 522 ohm   R1 = 200  R2 = 1000   loop gain gm2*R1 = 2.76
-  C2 = 76.9 fF   CL = 257.7 fF   w0/2pi = 2.77 GHz   Q = 0.618
-  Zt(0) = 2297 ohm   Zin(0) = 139.0 ohm   Zout(0) = 319.7 ohm (eq. 7), rising to R1+R2 = 1201 ohm above 22.19 GHz
+  C2 = 45.1 fF   CL = 257.7 fF   w0/2pi = 3.61 GHz   Q = 0.497
+  Zt(0) = 2297 ohm   Zin(0) = 139.0 ohm   Zout(0) = 319.7 ohm (eq. 7), rising to R1+R2 = 1201 ohm above 37.80 GHz
 
 Gain versus control (eqs. (5), (6), (8)-(11) with Q2/Q3 degeneration Rd = 1239 ohm; exponential control law):
     VCTRL   dV21/mV    Ix/uA       G_I  G_I(eq11)      Av/dB    BW/GHz  fVN/GHz
-    1.200    542.43    0.007   0.00186    0.00000     -24.60      2.04     3.99
-    1.250    542.43    0.007   0.00186    0.00000     -24.60      2.04     3.99
-    1.300    542.43    0.007   0.00186    0.00000     -24.60      2.04     3.99
-    1.350    542.43    0.007   0.00186    0.00000     -24.60      2.04     3.99
-    1.400    542.43    0.007   0.00186    0.00000     -24.60      2.04     3.99
-    1.450    542.43    0.007   0.00186    0.00000     -24.60      2.04     3.99
-    1.500    526.74    0.013   0.00336    0.00000     -19.45      2.04     3.99
-    1.550    509.90    0.025   0.00633    0.00000     -13.95      2.04     4.00
-    1.600    492.98    0.047   0.01190    0.00000      -8.47      2.04     4.03
-    1.650    475.93    0.090   0.02226    0.00000      -3.02      2.04     4.07
-    1.700    458.62    0.170   0.04128    0.00000       2.34      2.04     4.15
-    1.750    440.84    0.321   0.07530    0.00000       7.56      2.04     4.30
-    1.800    422.15    0.606   0.13350    0.00000      12.53      2.09     4.59
-    1.850    401.75    1.146   0.22582    0.00000      17.10      2.14     5.13
-    1.900    378.10    2.165   0.35602    0.00000      21.05      2.19     6.16
-    1.950    348.30    4.094   0.51214    0.00000      24.21      2.29     8.10
-    2.000    306.75    7.739   0.66678    0.00001      26.50      2.34    11.77
-    2.050    242.57   14.629   0.79395    0.00008      28.02      2.40    18.70
-    2.100    132.94   27.655   0.88564    0.00583      28.97      2.40    31.71
-    2.150   -648.66   50.000   1.00000    1.00000      30.02      2.40    50.79
-    2.200   -648.66   50.000   1.00000    1.00000      30.02      2.40    50.79
-    2.250   -648.66   50.000   1.00000    1.00000      30.02      2.40    50.79
-    2.300   -648.66   50.000   1.00000    1.00000      30.02      2.40    50.79
-    2.350   -648.66   50.000   1.00000    1.00000      30.02      2.40    50.79
-    2.400   -648.66   50.000   1.00000    1.00000      30.02      2.40    50.79
+    1.200    542.43    0.007   0.00186    0.00000     -24.60      2.19     8.52
+    1.250    542.43    0.007   0.00186    0.00000     -24.60      2.19     8.52
+    1.300    542.43    0.007   0.00186    0.00000     -24.60      2.19     8.52
+    1.350    542.43    0.007   0.00186    0.00000     -24.60      2.19     8.52
+    1.400    542.43    0.007   0.00186    0.00000     -24.60      2.19     8.52
+    1.450    542.43    0.007   0.00186    0.00000     -24.60      2.19     8.52
+    1.500    526.74    0.013   0.00336    0.00000     -19.45      2.19     8.54
+    1.550    509.90    0.025   0.00633    0.00000     -13.95      2.19     8.56
+    1.600    492.98    0.047   0.01190    0.00000      -8.47      2.19     8.61
+    1.650    475.93    0.090   0.02226    0.00000      -3.02      2.19     8.70
+    1.700    458.62    0.170   0.04128    0.00000       2.34      2.19     8.87
+    1.750    440.84    0.321   0.07530    0.00000       7.56      2.24     9.19
+    1.800    422.15    0.606   0.13350    0.00000      12.53      2.24     9.81
+    1.850    401.75    1.146   0.22582    0.00000      17.10      2.24    10.97
+    1.900    378.10    2.165   0.35602    0.00000      21.05      2.29    13.16
+    1.950    348.30    4.094   0.51214    0.00000      24.21      2.29    17.32
+    2.000    306.75    7.739   0.66678    0.00001      26.50      2.29    25.17
+    2.050    242.57   14.629   0.79395    0.00008      28.02      2.34    39.99
+    2.100    132.94   27.655   0.88564    0.00583      28.97      2.34    67.81
+    2.150   -648.66   50.000   1.00000    1.00000      30.02      2.34   108.62
+    2.200   -648.66   50.000   1.00000    1.00000      30.02      2.34   108.62
+    2.250   -648.66   50.000   1.00000    1.00000      30.02      2.34   108.62
+    2.300   -648.66   50.000   1.00000    1.00000      30.02      2.34   108.62
+    2.350   -648.66   50.000   1.00000    1.00000      30.02      2.34   108.62
+    2.400   -648.66   50.000   1.00000    1.00000      30.02      2.34   108.62
 
 Gain range, linear-in-dB error (best 35 dB window), lowest bandwidth:
    -40 C: max  31.39 dB  min  -42.54 dB  range  73.93 dB   lin. error  0.05 dB (VCTRL 1.500..1.750)
     27 C: max  30.02 dB  min  -24.60 dB  range  54.63 dB   lin. error  0.31 dB (VCTRL 1.450..1.800)
    125 C: max  28.34 dB  min  -10.59 dB  range  38.93 dB   lin. error  2.35 dB (VCTRL 1.350..2.000)
-  lowest 3-dB bandwidth over the sweep at 27 C: 2.04 GHz
-  HCS mismatch floor (sigma of the residual current gain): 1.48e-04 = -76.6 dB (undegenerated cell: 2.50e-02 = -32.0 dB)
-   -40 C: linear-in-dB error with a 2.4-sigma HCS residual of either sign: 0.71 dB
-    27 C: linear-in-dB error with a 2.4-sigma HCS residual of either sign: 0.63 dB
-   125 C: linear-in-dB error with a 2.4-sigma HCS residual of either sign: 2.41 dB
+  lowest 3-dB bandwidth over the sweep at 27 C: 2.19 GHz
+  HCS mismatch floor (sigma of the residual current gain): 2.97e-04 = -70.6 dB (undegenerated cell: 5.00e-02 = -26.0 dB)
+   -40 C: linear-in-dB error with a 2.4-sigma HCS residual of either sign: 0.86 dB
+    27 C: linear-in-dB error with a 2.4-sigma HCS residual of either sign: 1.06 dB
+   125 C: linear-in-dB error with a 2.4-sigma HCS residual of either sign: 3.12 dB
 
 Input-referred noise at max gain (differential, at the pins): 2.00 nV/rtHz
   TAS pair (shot, rb)       1.66 nV/rtHz
@@ -69,7 +69,7 @@ Offset loop (injection at the TIS inputs, integrating error amplifier):
   high-pass corner = unity loop gain = 320 kHz;  DC loop gain 66;  tau 497 ns, fast-settle tau 43.8 ns; EA slew 8.0 V/us
   open-loop output offset sigma 94 mV; wake-up estimate: slew 2 V in 250 ns + settle 282 mV -> 10 mV in 146 ns = 0.40 us (fast-settle window >= that)
 
-Area estimate: 56 HBT units, caps 4667 um^2, resistors 846 um^2, MOS 3180 um^2 -> x3 routing = 0.0328 mm^2
+Area estimate: 32 HBT units, caps 4667 um^2, resistors 846 um^2, MOS 3180 um^2 -> x3 routing = 0.0299 mm^2
 
 Current budget, EN high (worst over VCTRL): 3.38 mA
   TAS tail                                    1000.0 uA
@@ -86,22 +86,22 @@ Current budget, EN high (worst over VCTRL): 3.38 mA
 
 Bias stack and HBT voltages (VCE must stay < 1.5 V; VBC is forward bias, + means forward):
                                 -40 C: VCE   VBC      27 C: VCE   VBC     125 C: VCE   VBC  
-  TAS (input pair)             0.872  0.005        0.813  0.006        0.719  0.008     
-  HCS Q1 (max gain)            0.959 -0.116        0.886 -0.109        0.770 -0.099     
-  HCS Q2/Q3 (min gain)         0.651  0.191        0.576  0.201        0.455  0.217     
+  TAS (input pair)             0.838  0.038        0.771  0.048        0.664  0.063     
+  HCS Q1 (max gain)            0.993 -0.116        0.928 -0.109        0.825 -0.099     
+  HCS Q2/Q3 (min gain)         0.685  0.191        0.618  0.201        0.510  0.217     
   TIS pair                     1.250 -0.374        1.129 -0.311        0.934 -0.208     
   emitter follower             0.970 -0.099        0.911 -0.100        0.819 -0.102     
   replica diodes D1, D23       0.838  0.000        0.770  0.000        0.663  0.000     
   stack diodes (P)             0.838  0.000        0.770  0.000        0.663  0.000     
   linearizer QR (diode)        0.838  0.000        0.770  0.000        0.663  0.000     
   linearizer K diodes (2)      0.846  0.000        0.781  0.000        0.677  0.000     
-  linearizer QE                0.808  0.340        1.046  0.100        1.440 -0.295     
+  linearizer QE                0.788  0.611        1.003  0.404        1.361  0.067     
   node vtap    3.201   3.200   3.198
   node v2      2.330   2.389   2.481
   node out     2.704   2.700   2.689
   node P       1.376   1.509   1.719
-  node VNmax   1.371   1.503   1.711
-  node VNmin   1.371   1.503   1.711
+  node VNmax   1.338   1.461   1.656
+  node VNmin   1.338   1.461   1.656
   node etas    0.499   0.690   0.992
   node K       1.893   1.765   1.561
   node B       2.731   2.535   2.224

@@ -49,7 +49,8 @@ our limit so that the row parses, and the report marks it "ours").
 | temp_min | -40 | C | lowest junction temperature |
 | temp_typ | 27 | C | typical temperature |
 | temp_max | 125 | C | highest junction temperature |
-| vin_wake | 2 | mV | differential sine amplitude at the input in the wake-up bench (peak) |
+| vin_wake | 2 | mV | differential sine amplitude at the input in the wake-up bench at maximum gain (peak) |
+| vin_wake_min | 20 | mV | the same at minimum gain, so that the output sine stays well above the simulator's resolution |
 | f_wake | 20 | MHz | frequency of that sine |
 | mc_samples_ci | 30 | 1 | Monte Carlo samples in CI (fixed seeds 1..30) |
 | mc_samples_long | 200 | 1 | Monte Carlo samples in `make mc-long` |
