@@ -9,93 +9,189 @@ generators at every build.
 
 ## The gain core (vga_core)
 
-    make -f Makefile -f layout/layout.mk blocks        # per block: layout, KLayout DRC, LVS, ring/shield
-    make -f Makefile -f layout/layout.mk layout drc lvs pex ringcheck lef
+    make -f Makefile -f layout/layout.mk -j4 blocks    # per block: layout, KLayout DRC, LVS, ring/shield
+    make -f Makefile -f layout/layout.mk layout drc lvs pex ringcheck lef layout-png pex-op
 
 (The top Makefile does not include `layout/layout.mk` yet; it sets `PDK` and
 `PDK_ROOT`, which every rule needs — the login shell exports `PDK=sky130A`.)
 
 | target | what it does | output (under `build/layout/`) |
 |---|---|---|
-| `layout-<b>` `drc-<b>` `lvs-<b>` `ring-<b>` `block-<b>` | one block `<b>` = `hcs tas tis bias lin osloop`: Magic build + Magic DRC 0; KLayout DRC (no density, antenna on) 0 markers; KLayout LVS deep vs xschem's LVS netlist; guard ring / shield check | `<b>/<b>.gds` |
+| `layout-<b>` `drc-<b>` `lvs-<b>` `ring-<b>` `block-<b>` | one block `<b>` = `hcs tas tis bias lin osloop`: Magic build (two passes, see below) + Magic DRC 0; KLayout DRC (no density, antenna on) 0 markers; KLayout LVS deep vs xschem's LVS netlist (with device parameters); guard ring / shield check. The pin side comes from the core floorplan (`core::pinside`) | `<b>/<b>.gds` |
 | `blocks` | `block-<b>` for all six | |
 | `layout` | all blocks + assembly in one Magic session, Magic DRC 0, bounding box printed in um2 and mm2 | `core/vga_core.gds` |
 | `drc` | KLayout DRC of the core (full deck minus density/fill, antenna on) | `core/drc/` |
 | `lvs` | KLayout LVS deep, hierarchical (6 blocks + top), device parameters | `core/lvs/` |
 | `pex` | Magic C-only (hierarchical) and R+C (flat, extresist) netlists, each a drop-in `.subckt vga_core inp inn vctrl en outp outn VDD VSS` | `core/vga_core_pex_c.spice`, `core/vga_core_pex_rc.spice` |
+| `pex-op` | ngspice DC operating point (typ, 27 C, VDD 3.3, EN 3.3, VCTRL 1.5 V, inputs open) of xschem's simulation netlist, the C-only and the R+C netlist: one `PEXOP` line each | `core/op/` |
 | `ringcheck` | core guard ring closed around every device; vctrl, en, v1, v2 shielded by grounded metal | |
 | `lef` | Magic LEF abstract, 8 pins | `core/vga_core.lef` |
+| `layout-png` | picture of the core (klayout -zz, kit layer colours) — the one generated file that is committed | `docs/vga_core_layout.png` (175 kB) |
 
-### Results (this machine, clean build, `make -j4 blocks` then the core targets)
+### Results
 
-| block | size (um) | area (um2) | Magic DRC | KLayout DRC | KLayout LVS | ring / shields | DRC / LVS time |
+Design sources as found in the working tree on 2026-12-16 04:30 (commit
+`5bd2d61` plus the designer's uncommitted edits of `design/sizes.tcl` and
+`xschem/gen/{lin,osloop,vga_core}.tcl`: n_q1/n_q2/n_q3 = 2/1/1, MPX 5/0.5,
+MQC 10, MDG, MCB, MPG, osloop without vrefi).  Clean build, this machine:
+
+| block | size (um) | area (um2) | Magic DRC | KLayout DRC | KLayout LVS | ring / shields | layout / DRC / LVS time |
 |---|---|---|---|---|---|---|---|
-| hcs    | 81.8 x 80.8  | 6 612  | 0 | 0 | match | pass (v1, v2) | 38 s / 9 s |
-| tas    | 48.2 x 19.8  |   954  | 0 | 0 | match | pass | 30 s / 9 s |
-| tis    | 64.0 x 30.1  | 1 926  | 0 | 0 | match | pass | 30 s / 9 s |
-| bias   | 124.1 x 57.4 | 7 121  | 0 | 0 | match | pass (en) | 47 s / 10 s |
-| lin    | 114.5 x 97.5 | 11 164 | 0 | 0 | match | pass (vctrl, v1, v2) | 50 s / 13 s |
-| osloop | 129.0 x 113.2 | 14 604 | 0 | 0 | match | pass | 50 s / 10 s |
-| **vga_core** | **321.0 x 249.3** | **80 032 = 0.0800 mm2** | 0 | 0 | match (hier.) | pass (vctrl, en, v1, v2) | 49 s / 6 s |
+| hcs    | 81.8 x 30.6  | 2 505 | 0 | 0 | match | pass (v1, v2) | 0.7 / 22 / 5 s |
+| tas    | 48.2 x 19.8  |   954 | 0 | 0 | match | pass | 0.7 / 21 / 5 s |
+| tis    | 64.0 x 31.5  | 2 016 | 0 | 0 | match | pass | 0.8 / 21 / 6 s |
+| bias   | 114.5 x 62.0 | 7 101 | 0 | 0 | match | pass (en) | 1.7 / 33 / 6 s |
+| lin    | 160.9 x 58.3 | 9 380 | 0 | 0 | match | pass (vctrl, v1, v2) | 3.1 / 31 / 7 s |
+| osloop | 102.5 x 65.9 | 6 753 | 0 | 0 | match | pass | 1.5 / 27 / 5 s |
+| **vga_core** | **264.6 x 153.9** | **40 728 = 0.0407 mm2** | 0 | 0 | match (hier.) | pass (vctrl, en, v1, v2) | 6.3 / 35 / 5 s |
 
-Wall times: `make -j4 blocks` 84 s (each Magic block build 0.7–1.6 s); core
-`layout` 4.8 s, `drc` 49 s, `lvs` 5.7 s, `pex` 5.2 s (C 1.9 s, R+C 3.3 s),
-whole core sequence 67 s.  **The core is 0.080 mm2, over the 0.05 mm2 limit**
-(see open points).
+The committed design state (`5bd2d61`: n_q1/n_q2/n_q3 = 8/4/4, MPX 60 um, built
+in a separate worktree) gives **0.0441 mm2** (275.8 x 160.0 um; hcs 81.8 x 66.9,
+lin 172.1 x 58.3), all blocks and the core DRC 0 / LVS match / ring pass.
 
-PEX sanity check (ngspice op, typ corners, VDD 3.3 V, en 3.3 V, vctrl 1.5 V,
-inputs open; by hand, not a make rule): schematic I(VDD) 3.409 mA,
-V(outp/outn) 2.678/2.672 V; C-only 3.410 mA, 2.678/2.672 V; R+C 3.439 mA,
-2.578/2.574 V (see open points).
+Wall times (clean, this machine): `make -j4 blocks` 54 s (Magic builds
+0.7–3.1 s per block, both passes; KLayout DRC 21–33 s, LVS 5–7 s); core
+`layout` 6.3 s, `drc` 35 s, `lvs` 5.4 s, `pex` 3.2 s (C 1.6 s, R+C 1.6 s),
+`ringcheck` 0.7 s, `lef` 0.4 s, `layout-png` 1.7 s, `pex-op` 3.6 s; the whole
+core sequence about 60 s.  `layout-all` (test cell suite) 97 s.
+
+Folded resistors (series segments of equal length, value of the segments
+within 0.1 % of the schematic's single device, kit formula; `xs2lvs.tcl`
+splits the reference card the same way, see below):
+
+| block | resistor | w (um) | schematic l (um) | segments x l (um) | value error |
+|---|---|---|---|---|---|
+| osloop | RLPP, RLPN | 0.5 | 97.035 | 6 x 15.945 | -0.003 % |
+| osloop | RSD1, RSD2 | 0.5 | 116.495 | 8 x 14.325 | +0.010 % |
+| osloop | RI1, RI2 | 0.5 | 3.620 | 2 x 1.675 | +0.063 % |
+| lin | RVT | 0.5 | 80.825 | 8 x 9.865 | +0.003 % |
+| lin | RVB | 0.5 | 97.035 | 8 x 11.890 | -0.008 % |
+| lin | RE1, RE2 | 0.5 | 7.510 | 2 x 3.620 | +0.032 % |
+| lin | RP | 1.0 | 3.890 | 2 x 1.810 | +0.020 % |
+| lin | RA / RK / RR / RS | 0.5 | 8.775 / 4.980 / 11.795 / 9.460 | 2 x 4.250 / 2.355 / 5.760 / 4.595 | -0.028 / +0.047 / -0.021 / +0.025 % |
+| bias | RREF | 0.5 | 91.195 | 12 x 7.350 | +0.002 % |
+
+(counts are even so that both ends face the routing channel; hcs RD, tas RT,
+tis R1/R2/RF are single devices).
+
+### The R+C finding
+
+`make pex-op` (same design state):
+
+| netlist | I(VDD) | V(outp) / V(outn) |
+|---|---|---|
+| schematic (xschem) | 3.3757 mA | 2.6749 / 2.6749 V |
+| C-only | 3.3752 mA | 2.6751 / 2.6751 V |
+| R+C, this layout before the fixes below | 3.3213 mA | 2.6147 / 2.6147 V |
+| R+C now | 3.3467 mA | 2.6435 / 2.6431 V |
+
+Connectivity is right: with every resistor of the R+C netlist scaled by 1e-3
+it gives 2.6752 V, the C-only value.  The shift is the resistance of the
+wiring, mostly via cuts: Magic's kit extraction values are 9 ohm per
+Via1..Via4 cut, 15 ohm per poly contact, and every router terminal was one
+single-cut stack Metal1..Metal3 plus one Via3 on the track (about 30 ohm).
+Found and fixed:
+
+1. **The router's parallel columns were silently merged into one** (`ncol` >
+   1 reused the x of the terminal's own first column): every "two-column"
+   supply/tail terminal was one stack.  Fixed; parallel columns are real now.
+2. **TIS load path**: the tap node R1–R2 (1 mA) went through two via stacks
+   and a track (about 60 ohm in a 200 + 1000 ohm load): −29 mV at the
+   output.  R1s/R2s are now top-aligned and their tops joined in Metal1;
+   R1 (VDD end), R2, RF heads get 2–3 parallel stacks; TAS RT (50 ohm
+   termination: each single stack added 30 ohm to it!) and HCS RD 3 and 2.
+3. **Same-name labels merged distant points**: the router labelled every
+   track, and a net with a pin (VDD) then had two labels "VDD" 180 um apart,
+   which the R+C netlist made one node (hid the supply track resistance).
+   Nets with a pin get no track label now.
+4. **rppd heads counted twice** (tech fix 4, `patch_tech.tcl`): the kit model
+   (r3_cmc `rc = 35e-6/w` per end) contains the head contact; extresist
+   added `contact pc` again.  Small here (about 2 ohm per end), but wrong.
+
+What remains (−31 mV, −0.9 % current), measured by zeroing the resistance of
+one net group at a time:
+
+* **VDD, 18 mV — physical.**  23 ohm from the core VDD pin (right edge) to
+  the TIS R1 heads: the 2 um Metal4 core track (about 5 ohm), the TIS pin
+  columns (0.3 um Metal3, about 20 um long) and its VDD track, and three
+  parallel single-cut stacks.  Lower would need thick-metal (TopMetal1)
+  supply straps and multi-cut vias — an open point.
+* **outp/outn, 14 mV — an extraction artefact (pitfall 7).**  Magic cannot
+  attach npn13G2 terminals to the resistor network ("Missing terminal
+  connection"); it ties them to the net's label node.  For outp that is the
+  core pin, 27 ohm of wiring away from R2, so R2's current (1 mA, which
+  physically flows inside the TIS to the QS collectors) is forced through
+  the route to the pin and back.  The same artefact leaves out every HBT's
+  own terminal stack resistance (optimistic).  An attempt to reattach the
+  HBT terminals to the nearest node of their net by coordinates
+  (`.res.ext` rnodes) was not reliable (nets whose HBT branches extresist
+  had pruned) and is not in the flow.
 
 ### How the blocks are drawn
 
 * `route.tcl` — channel router (namespace `rt::`).  Metal1/2 device level,
-  Metal3 vertical columns (one per terminal access point), Metal4 horizontal
-  tracks (one per net per channel), Metal5 trunks joining a net's tracks in
-  several channels.  Columns of different nets are kept apart where their
-  y-ranges overlap; same-net columns share an x.  Control nets (`rt::shield`)
-  get VSS tracks beside their tracks, VSS columns (0.4 um gaps) beside their
-  columns and VSS trunks beside their trunks.  VSS tracks are tied to the
-  guard ring.  Block pins leave as Metal3 columns at the block edge facing the
-  core's channel; fixed-x terminals that collide get a Metal2 dogleg (core).
-  Every routed net is labelled on its track.
-* `blk.tcl` — device access (unit HBT C/B/E access with straps, MOS with the
-  gate brought above the drain bar, rppd drawn directly, n/p tap strips),
-  `blk::cc_array` (point-symmetric common-centroid 2-D arrangement, checked),
-  `blk::mos_row`.
-* `hcs.tcl` (hand): 32 units (n_q1/n_q2/n_q3 per side) in a 4 x 8
-  point-symmetric array, both sides' Q1/Q2/Q3 interleaved; one dummy at each
-  row end and a full dummy row above and below (28 dummies); RD resistors in
-  one row, mirrored RD2P RD3N RD3P RD2N; C/E to the channel above each row,
-  B to the one below.
-* `tas.tcl`, `tis.tcl` (hand): one HBT row each, common centroid (ABBA),
-  followers mirrored, end dummies; resistors mirrored about the row centre.
-* `bias.tcl` (hand): NMOS row (sources strapped onto the ring), PMOS row in
-  one NWell between n-tap strips, RREF horizontal; m > 1 drawn as nf = m
-  fingers of the unit width (KLayout LVS adds the finger widths and compares
-  with m x w: checked).
-* `auto.tcl` + `lin.tcl`, `osloop.tcl`: built from the generators
+  Metal3 vertical columns (one per terminal access point, `ncol` parallel
+  columns for current-carrying terminals), Metal4 horizontal tracks, Metal5
+  trunks joining a net's tracks in several channels.  **Tracks are packed**:
+  `rt::assign` (called by `rt::route`) puts nets whose x-ranges (their
+  terminals' column ranges, trunk zone, side pins) keep 1.2 um apart on one
+  level (left-edge greedy, in the order of the side their terminals lie);
+  shielded nets keep their own level between VSS levels; VSS edge levels only
+  where VSS terminals need them.  The packed height is known only after the
+  terminals are registered, so every cell is **built twice**
+  (`blk::build2`): the first pass records the packed heights (`rt::need`),
+  the second reserves exactly them (`rt::plan`).  Control nets (`rt::shield`)
+  get VSS tracks/columns/trunks beside theirs.  `rt::blockage` keeps columns
+  out of regions (optionally except one net).  Fixed-x terminals (block pins
+  in the core) that collide get a Metal2 dogleg; doglegs keep clear of other
+  fixed-x terminals.  Nets are labelled on their track unless they have a pin.
+* `blk.tcl` — device access (unit HBT C/B/E access with straps;
+  `blk::hbt_row_terms` joins neighbouring units with the same net into one
+  strap and one access), MOS with the gate brought above the drain bar and
+  optional per-device extra room, `blk::cc_array` (point-symmetric
+  common-centroid 2-D arrangement; a role with an odd count is mirrored by
+  its partner: P/N halves of a differential group), rppd drawn directly,
+  tap strips, `blk::build2` (two passes; a netlist-driven block whose routing
+  fails is retried 4 um wider, up to 6 times).
+* `auto.tcl` (`blk::auto`) — builds a block from its xschem generator
   (`blk::parse_gen` sources `xschem/gen/<b>.tcl` with recording `xsch::`
-  procs).  One channel per block; MOS rows (fingers of <= 10 um, p-tap and
-  n-tap strips), HBT rows, short resistors vertical, long (> 20 um)
-  horizontal, MIM caps drawn directly (the kit generator stops at 30 um),
-  smaller caps stacked.  lin's HBT grid (2 x 9, QPA in the middle of the QPB
-  units, pairs mirrored) is the only block-specific data: a new HBT name in the
-  generator stops the build with a clear message.
-* `vga_core.tcl`, `run_core.tcl`: builds the six blocks in one session and
-  places them in two bands around one channel (bottom: bias, osloop with pins
-  up; top: tas, hcs, tis, lin with pins down); instance connections from the
-  vga_core generator; core pins on Metal4 at the core's left (inp inn vctrl en)
-  and right (outp outn VDD) edges, VSS = core guard ring; pin order forced to
-  xschem's (`port index`).
-* `xs2lvs.tcl`: xschem LVS netlist -> KLayout: joins `+` lines, evaluates the
-  rppd/rhigh `expr_eng(...)` value, `m=@Nx` -> `m=1` (every HBT is a unit),
-  adds the dummy HBTs (C=B=E=S=VSS; count written by the layout,
-  `<b>.dummies`) to each subcircuit.
+  procs): one channel; MOS band on the pin side (NMOS/PMOS rows packed left
+  to right to the block width, wrapped; `mosrows` gives explicit rows, mixed
+  NMOS+PMOS rows allowed; the row next to the guard ring has its VSS-source
+  NMOS strapped onto the ring — drain and source swapped for the top ring);
+  far side: HBT grid and resistor row side by side when they fit, every
+  resistor vertical and folded into an even number of equal series segments
+  (`blk::rsegs`, `blk::rfold`; `resrow` puts them into the NMOS row instead);
+  MIM caps in columns (`caps`): a cap whose bottom plate is VSS lies over
+  devices and routing (its grounded Metal5 plate shields them, the plate goes
+  straight onto the ring), any other cap over free substrate at the far
+  edge.  `width fit` = one MOS row and one far shelf.
+* `hcs.tcl`, `tas.tcl`, `tis.tcl` (hand): HBT rows, common centroid, dummies
+  at the row ends (hcs: no full dummy rows any more — every row of the
+  point-symmetric array holds the same mix of groups); tis pins only right of
+  x = 49.4 um (it sits on tas in the core).
+* `bias.tcl`, `lin.tcl`, `osloop.tcl`: `blk::auto` with block options
+  (bias: two explicit rows, PMOS fingers of one 20 um unit, RREF in the NMOS
+  row; lin: HBT grid with QPA in the middle of the 8 QPB units, QR/QE,
+  QD1/QD23, QPS1/QPS2 mirrored, `width fit`; osloop: CINT and COS over the
+  devices, CLP at the far edge, width 98).
+* `vga_core.tcl`, `run_core.tcl`: two bands around one channel, slots
+  abutting (guard rings touching, Metal1 joined) and abutting the core ring:
+  bottom (pins up) osloop, lin; top (pins down) hcs, the stack {tas tis}
+  (tis sits on tas, its pins drop past tas into the channel), bias.
+  Instance connections from the vga_core generator; core pins on Metal4 at
+  the core's left (inp inn vctrl en) and right (outp outn VDD) edges, VSS =
+  core guard ring; pin order forced to xschem's (`port index`).
+* `xs2lvs.tcl`: xschem LVS netlist -> KLayout: joins `+` lines, evaluates
+  the rppd `expr_eng(...)` value, `m=@Nx` -> `m=1`, adds the dummy HBTs
+  (`<b>.dummies`) and **splits folded resistors into their series segments**
+  (`<b>.series`, lines `<cell> <res> <n> <l_um>` written by the layout):
+  `R<name>_s1..sn` with internal nodes `<name>_n1...`.  KLayout combines the
+  series segments on both sides.
 * `pex_wrap.tcl`: C netlist header put in xschem's order; R+C flat subcircuit
   renamed `vga_core_rcflat` and wrapped in `.subckt vga_core` (the extra
-  anchor ports stay internal).
+  anchor ports stay internal).  `pex_op.tcl`: the `pex-op` deck.
+* `layout_png.py`: the `layout-png` picture (KLayout Python, draws nothing).
 
 ### Pitfalls found while drawing the core
 
@@ -119,6 +215,21 @@ V(outp/outn) 2.678/2.672 V; C-only 3.410 mA, 2.678/2.672 V; R+C 3.439 mA,
     (pitfall 7); promoting *all* labels to ports crashed Magic.  `make pex`
     iterates: each pass anchors the nets the previous pass failed on (21 nets
     in the end), the last pass is clean.
+20. `select top cell; delete` does not empty a cell: a second build of the
+    same cell in one session painted over the first.  `blk::clear` selects
+    the whole area and deletes it (and the labels).
+21. Column spacing compared in floating point: two columns exactly `colsep`
+    apart were "not free" in the core (pin x from label centres).  1e-6
+    tolerance.
+22. A Metal2 strap of an NMOS drain to the top ring crossed the gate access
+    bar level; a gate column's via stack landed on it (gate shorted to VSS,
+    LVS).  The straps are `rt::blockage`s.  Likewise the core ring ties keep
+    clear of a block's via1s onto its bottom ring band (`blk::ringvias`).
+23. Two blocks' guard rings abutting leave their Metal1 bands 0.2 um apart
+    (M1.e for wide metal): the core joins them with Metal1; a gap of less
+    than 2 um to the core ring is filled with tap.
+24. See "The R+C finding" (router merged parallel columns; labels of the
+    same name merged distant points; rppd heads counted twice).
 
 ## Test-cell infrastructure
 
@@ -141,7 +252,7 @@ refuse).  Until the include is in place:
 | `ringcheck-test` | ring/shield check passes on the cell, fails on `noring`, `brokenring`, `noshield`, `floatshield` | 4.5 s |
 | `lef-test`       | Magic LEF of the cell, 8 pins                                                    | 0.4 s |
 | `lib-test`       | DRC (Magic + KLayout, with antenna) of the lib procs not in the test cell: hv pmos nf=2/nf=1 with guard, hv nmos nf=3/nf=1, rppd, cmim | 20 s |
-| `techcheck-test` | the three tech fixes work (npn13G2/L/V, rppd EXTBlock) AND the check fails on the stock kit tech | 10 s |
+| `techcheck-test` | tech fixes 1–3 work (npn13G2/L/V, rppd EXTBlock, rhigh nSD) AND the check fails on the stock kit tech (fix 4 is a value edit, not tested here) | 10 s |
 | `layout-all`     | all of the above                                                                 | ≈ 90 s |
 | `layout-clean`   | removes `build/tech build/hbt build/layout`                                      |      |
 
@@ -193,7 +304,7 @@ All with `PDK_ROOT=/opt/pdk PDK=ihp-sg13g2`; `RC=build/tech/ihp-sg13g2.magicrc`.
 
 | file | what it does |
 |---|---|
-| `tech/patch_tech.tcl` | copies the kit's Magic `*.tech` to `build/tech/` and applies the three fixes (each edit must match the kit text exactly, else it stops). Comments say why. |
+| `tech/patch_tech.tcl` | copies the kit's Magic `*.tech` to `build/tech/` and applies the four fixes (each edit must match the kit text exactly, else it stops). Comments say why. |
 | `tech/magicrc` | startup file for batch Magic: patched tech from its own directory, kit device generators; `THISTLE_STOCK_TECH=1` loads the stock tech instead (used to prove the fixes matter). |
 | `tech/check_tech.tcl` | regression test of the fixes: extracts npn13G2/L/V placed from SG13_dev and an rppd, checks terminals, model, le/we, and EXTBlock in Magic's GDS (own small GDS reader). |
 | `hbt_pcell.py` | the only KLayout Python: one npn13G2 (Nx/le/we as strings) from SG13_dev, placed R0, flattened into a cell that is not named npn13G2 (`hbt_n1`), GDS under build/. `dev=` only for the tech test. |
@@ -209,10 +320,12 @@ All with `PDK_ROOT=/opt/pdk PDK=ihp-sg13g2`; `RC=build/tech/ihp-sg13g2.magicrc`.
 | `layout.mk` | make rules. |
 | `route.tcl`, `blk.tcl`, `auto.tcl` | channel router, device access and block helpers, netlist-driven block builder (see "How the blocks are drawn") |
 | `hcs.tcl` `tas.tcl` `tis.tcl` `bias.tcl` `lin.tcl` `osloop.tcl` | the blocks (`build_<b> pinside`) |
-| `run_block.tcl` | builds one block (`TG_BLOCK`, `TG_PINSIDE`), ring, Magic DRC, GDS, `<b>.dummies` |
+| `run_block.tcl` | builds one block (`TG_BLOCK`; pin side from the core floorplan, `TG_PINSIDE` overrides), ring, Magic DRC, GDS, `<b>.dummies`, `<b>.series` |
 | `vga_core.tcl`, `run_core.tcl` | core assembly; builds blocks + core in one session, prints the area |
-| `xs2lvs.tcl` | xschem LVS netlist fix-up for KLayout (values, `m=@Nx`, dummies) |
+| `xs2lvs.tcl` | xschem LVS netlist fix-up for KLayout (values, `m=@Nx`, dummies, series segments) |
 | `pex_wrap.tcl` | drop-in `vga_core` wrappers for the extracted netlists |
+| `pex_op.tcl` | DC operating-point deck for `pex-op` |
+| `layout_png.py` | KLayout picture for `layout-png` |
 
 ### lib.tcl procedures
 
@@ -318,28 +431,29 @@ and then, in plain Tcl:
 
 ## Open points (gain core)
 
-* **Area: 0.0800 mm2 against the 0.05 mm2 limit.**  The blocks alone are
-  42.4k um2 (osloop 14.6k, of which MIM 4.7k; lin 11.2k; bias 7.1k; hcs 6.6k);
-  the two-band floorplan wastes ~30k um2 (blocks of very different heights,
-  tas/tis short and wide).  What would close it, roughly in order of gain:
-  a floorplan with two more channels (bias and tis stacked under one channel,
-  tas over hcs under another) which needs bias narrower (two NMOS rows) and
-  pins on either side for hcs/tas/tis; denser auto blocks (several MOS rows
-  beside the caps failed on column congestion in one channel); dropping hcs's
-  full dummy rows (-1.3k um2); folding the long rppd (RREF, RVT/RVB, RLP,
-  RSD) into series segments, which changes R by one extra head resistance
-  (~0.3 %) and needs the designer's consent.
-* **R+C DC shift**: the R+C netlist gives 100 mV lower output common mode and
-  +0.9 % supply current than the schematic and the C-only netlist (which agree
-  to 0.1 mV); supply drops in the R+C netlist are <= 18 mV (VDD) and <= 4 mV
-  (VSS), so the cause is elsewhere (bias nb +9 mV, P -42 mV): not yet found;
-  suspect the extresist artefacts (pitfalls 7, 19) before trusting R+C numbers.
+* **Supply and via resistance** (see "The R+C finding"): single-cut via
+  stacks (9 ohm per cut in Magic's kit values) at every terminal except the
+  ones given parallel columns; supplies on 0.3 um Metal3 columns and 0.6–2 um
+  Metal4 tracks.  The TIS supply path is 23 ohm (18 mV of output common
+  mode).  Thick-metal supply straps and multi-cut vias would lower it.
+* **HBT terminals in the R+C netlist** (pitfall 7): tied to the net's label
+  node; the outp/outn error is 14 mV; the HBTs' own stack resistance is
+  missing (optimistic).  Not solved.
+* Electromigration not checked: tails (et, es 2 mA) use two parallel columns
+  per terminal now; supply tracks 0.6–2 um.
+* The design sources change while the layout is built: the flow re-reads
+  them, but a few block choices are numbers (osloop width 98, bias width 110
+  and its `mosrows` device names, lin's HBT grid names, tis pin range 49.4 um
+  = tas width + ring).  A new device in bias or a new HBT in lin stops the
+  build with a clear message; routing failures of auto blocks are retried
+  wider (the core grows).
+* RVT and RVB (lin's control reference divider) are folded with different
+  segment lengths (9.865 / 11.890 um, 8 segments each): their ratio carries
+  the head-resistance tolerance of 16 heads; interleaving equal segments
+  would match better.
+* hcs has no full dummy rows any more (end dummies kept); if the designer
+  wants them back: one row above and below, +1.3k um2 at 4 x 8.
 * The ring check does not look at control-net metal inside MOS devices (lin's
-  MPX1 drain = v1, MNX2/MPY drains = v2: their drain columns and bars); those
-  runs are counted and reported, every routing run is checked.
-* Electromigration not checked: tails (et, es ~1 mA) use two 0.3 um Metal3
-  columns / single vias per terminal; supply tracks 0.6–1.0 um.
+  MPX1 drain = v1, MNX2/MPY drains = v2); those runs are counted and
+  reported, every routing run is checked.
 * No dummy poly beside the matched resistors (RD, R1/R2, RLP/RSD).
-* lin and osloop follow their generators; lin's HBT grid names
-  (QPS1 QD1 QPB QPG QD23 QPS2 / QK1 QR QPA QE QK2) must be updated in
-  `lin.tcl` if the generator renames or adds HBTs.
