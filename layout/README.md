@@ -30,10 +30,8 @@ generators at every build.
 
 ### Results
 
-Design sources as found in the working tree on 2026-12-16 04:30 (commit
-`5bd2d61` plus the designer's uncommitted edits of `design/sizes.tcl` and
-`xschem/gen/{lin,osloop,vga_core}.tcl`: n_q1/n_q2/n_q3 = 2/1/1, MPX 5/0.5,
-MQC 10, MDG, MCB, MPG, osloop without vrefi).  Clean build, this machine:
+Design sources of commit `100c040` (n_q1/n_q2/n_q3 = 2/1/1, MPX 5/0.5, MQC
+10, MDG, MCB, MPG, osloop without vrefi).  Clean build, this machine:
 
 | block | size (um) | area (um2) | Magic DRC | KLayout DRC | KLayout LVS | ring / shields | layout / DRC / LVS time |
 |---|---|---|---|---|---|---|---|
@@ -45,7 +43,7 @@ MQC 10, MDG, MCB, MPG, osloop without vrefi).  Clean build, this machine:
 | osloop | 102.5 x 65.9 | 6 753 | 0 | 0 | match | pass | 1.5 / 27 / 5 s |
 | **vga_core** | **264.6 x 153.9** | **40 728 = 0.0407 mm2** | 0 | 0 | match (hier.) | pass (vctrl, en, v1, v2) | 6.3 / 35 / 5 s |
 
-The committed design state (`5bd2d61`: n_q1/n_q2/n_q3 = 8/4/4, MPX 60 um, built
+The previous design state (`5bd2d61`: n_q1/n_q2/n_q3 = 8/4/4, MPX 60 um, built
 in a separate worktree) gives **0.0441 mm2** (275.8 x 160.0 um; hcs 81.8 x 66.9,
 lin 172.1 x 58.3), all blocks and the core DRC 0 / LVS match / ring pass.
 
