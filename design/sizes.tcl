@@ -19,7 +19,7 @@ proc ::sz::set_ {args} { foreach {k v} $args { set ::sz($k) $v } }
     i_tis      1.0e-3   \
     i_ef       0.2e-3   \
     i_inj      0.4e-3   \
-    i_ea       40e-6    \
+    i_ea       1e-6     \
     i_0r       50e-6    \
     i_t        50e-6    \
     i_ps       50e-6
@@ -54,7 +54,6 @@ foreach {name val w dev} {
     rs      5000    0.5e-6  rppd
     rref    47000   0.5e-6  rppd
     ri      2000    0.5e-6  rppd
-    rsd     60000   0.5e-6  rppd
     rlp     50000   0.5e-6  rppd
     rvt     41670   0.5e-6  rppd
     rvb     50000   0.5e-6  rppd
@@ -68,7 +67,7 @@ foreach {name val w dev} {
 # ---------------------------------------------------------------- capacitors (cap_cmim, square)
 # name  value(F)
 foreach {name val} {
-    cint  5e-12
+    cint  6e-12
     clp   1e-12
     cos   1e-12
 } {
@@ -119,7 +118,7 @@ foreach k [array names ::sz *_target] {
     mn_w   10e-6  mn_l   1e-6 \
     mp_w   20e-6  mp_l   1e-6 \
     mpv_m  10 \
-    mni_w  10e-6  mni_l  1e-6
+    mni_w  40e-6  mni_l  1e-6
 ::sz::set_ \
     mea_w  20e-6  mea_l  2e-6 \
     mc_w   40e-6  mc_l   1e-6 \
@@ -127,7 +126,7 @@ foreach k [array names ::sz *_target] {
     mqc_w  10e-6  mqc_l  1e-6 \
     mdg_w  4e-6   mdg_l  1e-6 \
     mcb_w  40e-6  mcb_l  1e-6 \
-    mpe_w  10e-6  mpe_l  4e-6
+    mpe_w  20e-6  mpe_l  2e-6
 
 # the control reference is the rppd divider rvt/rvb from VDD (ratiometric to the supply)
 set ::sz(vref_ctrl) [expr {$::sz(vdd) * $::sz(rvb) / ($::sz(rvt) + $::sz(rvb))}]
@@ -146,7 +145,8 @@ set ::sz(vref_ctrl) [expr {$::sz(vdd) * $::sz(rvb) / ($::sz(rvt) + $::sz(rvb))}]
     m_y     1
 # error-amplifier tail (i_ea) and one-shot charging current, as fractions of a unit by width/length
 ::sz::set_ \
-    mtea_w  8e-6   mtea_l 1e-6 \
+    mtea_w  1e-6   mtea_l 5e-6 \
+    meb_w   4e-6   meb_l  1e-6 \
     mos_w   2e-6   mos_l  2.5e-6 \
     mx_w    2e-6   mx_l   2e-6
 # logic and switches (hv MOS)
@@ -157,3 +157,6 @@ set ::sz(vref_ctrl) [expr {$::sz(vdd) * $::sz(rvb) / ($::sz(rvt) + $::sz(rvb))}]
     sws_w 1e-6  sws_l 0.5e-6 \
     swf_w 4e-6  swf_l 0.5e-6 \
     stp_w 0.5e-6 stp_l 20e-6
+
+# fast-settle tail of the error amplifier (MEB, on during the one-shot window): a mirror of the NMOS unit
+set ::sz(i_eb) [expr {$::sz(i_ref) * ($::sz(meb_w)/$::sz(meb_l)) / ($::sz(mn_w)/$::sz(mn_l))}]

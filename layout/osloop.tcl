@@ -11,6 +11,6 @@ proc build_osloop {{pinside top}} {
         caps {{CINT} {CLP COS}}
         lseg 18
         gap 1.5
-        width 98
+        width 100
     }]
 }

@@ -1,23 +1,25 @@
-# osloop: DC-offset loop. The outputs are sensed through the rppd/cap_cmim low-pass (RLP, CLP), an hv NMOS
-# error amplifier with rppd source degeneration (RSD) integrates on CINT, and an hv NMOS injection pair (RI) pulls
-# the correction current from the TIS inputs. Fast-settle: a one-shot started by EN (COS charged by a small PMOS
-# current, reset while EN is low) closes MFS (shorts the degeneration) and MFL (bypass the low-pass) for its window.
+# osloop: DC-offset loop. The outputs are sensed through the rppd/cap_cmim low-pass (RLP, CLP), an error
+# amplifier (weak-inversion hv NMOS pair on a 1 uA tail, no degeneration) integrates on CINT, and an hv NMOS
+# injection pair (RI) pulls the correction current from the TIS inputs. Fast-settle: a one-shot started by EN (COS charged by a small PMOS
+# current, reset while EN is low) closes MFT (adds tail current to the error amplifier) and MFL (bypasses the
+# low-pass) for its window.
 xsch::begin
 foreach {p d} {outp in outn in nb in pb in enb in v2p inout v2n inout it inout eat inout VDD inout VSS inout} { xsch::pin $p $d }
 global sz
 set mp [list [xsch::sz mp_w] [xsch::sz mp_l]]
-# low-pass and its bypass switches (PMOS: the outputs sit near 2.7 V)
+# low-pass and its bypass switches (PMOS: the outputs sit near 2.7 V), closed during the fast-settle window
 xsch::dev sg13g2_pr/rppd.sym [xsch::res RLPP rlp] {P outp M sp}
 xsch::dev sg13g2_pr/rppd.sym [xsch::res RLPN rlp] {P outn M sn}
 xsch::dev sg13g2_pr/cap_cmim.sym [xsch::cap CLP clp] {c0 sp c1 sn}
 xsch::dev sg13g2_pr/sg13_hv_pmos.sym [xsch::mos MFLP pmos [xsch::sz swf_w] [xsch::sz swf_l]] {D sp G fsb S outp B VDD}
 xsch::dev sg13g2_pr/sg13_hv_pmos.sym [xsch::mos MFLN pmos [xsch::sz swf_w] [xsch::sz swf_l]] {D sn G fsb S outn B VDD}
-# error amplifier
-xsch::dev sg13g2_pr/sg13_hv_nmos.sym [xsch::mos MEA1 nmos [xsch::sz mea_w] [xsch::sz mea_l]] {D eaa G sp S eas1 B VSS}
-xsch::dev sg13g2_pr/sg13_hv_nmos.sym [xsch::mos MEA2 nmos [xsch::sz mea_w] [xsch::sz mea_l]] {D vint G sn S eas2 B VSS}
-xsch::dev sg13g2_pr/rppd.sym [xsch::res RSD1 rsd] {P eas1 M eat}
-xsch::dev sg13g2_pr/rppd.sym [xsch::res RSD2 rsd] {P eas2 M eat}
-xsch::dev sg13g2_pr/sg13_hv_nmos.sym [xsch::mos MFS nmos [xsch::sz swf_w] [xsch::sz swf_l]] {D eas1 G fs S eas2 B VSS}
+# error amplifier: weak-inversion hv NMOS pair on a 1 uA tail (eat, from the bias block), so that its
+# transconductance is small without source degeneration (whose resistor and load mismatch would appear as input
+# offset); during the fast-settle window MFT adds the tail MEB (about 20 uA)
+xsch::dev sg13g2_pr/sg13_hv_nmos.sym [xsch::mos MEA1 nmos [xsch::sz mea_w] [xsch::sz mea_l]] {D eaa G sp S eat B VSS}
+xsch::dev sg13g2_pr/sg13_hv_nmos.sym [xsch::mos MEA2 nmos [xsch::sz mea_w] [xsch::sz mea_l]] {D vint G sn S eat B VSS}
+xsch::dev sg13g2_pr/sg13_hv_nmos.sym [xsch::mos MFT nmos [xsch::sz swf_w] [xsch::sz swf_l]] {D eat G fs S ebt B VSS}
+xsch::dev sg13g2_pr/sg13_hv_nmos.sym [xsch::mos MEB nmos [xsch::sz meb_w] [xsch::sz meb_l]] {D ebt G nb S VSS B VSS}
 xsch::dev sg13g2_pr/sg13_hv_pmos.sym [xsch::mos MPE1 pmos [xsch::sz mpe_w] [xsch::sz mpe_l]] {D eaa G eaa S VDD B VDD}
 xsch::dev sg13g2_pr/sg13_hv_pmos.sym [xsch::mos MPE2 pmos [xsch::sz mpe_w] [xsch::sz mpe_l]] {D vint G eaa S VDD B VDD}
 xsch::dev sg13g2_pr/cap_cmim.sym [xsch::cap CINT cint] {c0 vint c1 VSS}

@@ -14,7 +14,7 @@ Device characterisation (npn13G2 Nx=1 unit; kit models):
 Cherry-Hooper TIS (eqs. (1)-(4), (7)):
   gm2 = 13.76 mS   Rf(+EF) = 522 ohm   R1 = 200  R2 = 1000   loop gain gm2*R1 = 2.76
   C2 = 45.1 fF   CL = 257.7 fF   w0/2pi = 3.61 GHz   Q = 0.497
-  Zt(0) = 2297 ohm   Zin(0) = 139.0 ohm   Zout(0) = 319.7 ohm (eq. 7), rising to R1+R2 = 1201 ohm above 37.80 GHz
+  Zt(0) = 2297 ohm   Zin(0) = 139.0 ohm   Zout(0) = 319.7 ohm (eq. 7), rising to R1+R2 = 1201 ohm above 37.84 GHz
 
 Gain versus control (eqs. (5), (6), (8)-(11) with Q2/Q3 degeneration Rd = 1239 ohm; exponential control law):
     VCTRL   dV21/mV    Ix/uA       G_I  G_I(eq11)      Av/dB    BW/GHz  fVN/GHz
@@ -59,24 +59,24 @@ Input-referred noise at max gain (differential, at the pins): 2.01 nV/rtHz
   termination 100 ohm       0.64 nV/rtHz
   Rf + EF                   0.59 nV/rtHz
   PMOS sources at v2        0.65 nV/rtHz
-  offset injection          0.23 nV/rtHz
+  offset injection          0.25 nV/rtHz
   TIS pair                  0.24 nV/rtHz
 
 Input match: termination 99.9 ohm differential (rppd, typical) -> S11 = -66.2 dB at low frequency
 
 Offset loop (injection at the TIS inputs, integrating error amplifier):
-  Ginj = 0.288 mS  gm_ea = 15.20 uS (fast-settle: 172.65 uS)  Cint = 5.00 pF  LPF pole 1.59 MHz
-  high-pass corner = unity loop gain = 320 kHz;  DC loop gain 66;  tau 497 ns, fast-settle tau 43.8 ns; EA slew 8.0 V/us
-  open-loop output offset sigma 94 mV; wake-up estimate: slew 2 V in 250 ns + settle 282 mV -> 10 mV in 146 ns = 0.40 us (fast-settle window >= that)
+  Ginj = 0.357 mS  gm_ea = 12.19 uS (fast-settle: 114.97 uS)  Cint = 6.00 pF  LPF pole 1.59 MHz
+  high-pass corner = unity loop gain = 265 kHz;  DC loop gain 226;  tau 600 ns, fast-settle tau 63.6 ns; EA slew 3.5 V/us
+  open-loop output offset sigma 94 mV; wake-up estimate: slew 2 V in 571 ns + settle 282 mV -> 10 mV in 212 ns = 0.78 us (fast-settle window >= that)
 
-Area estimate: 32 HBT units, caps 4667 um^2, resistors 846 um^2, MOS 3180 um^2 -> x3 routing = 0.0299 mm^2
+Area estimate: 32 HBT units, caps 5333 um^2, resistors 671 um^2, MOS 3180 um^2 -> x3 routing = 0.0314 mm^2
 
-Current budget, EN high (worst over VCTRL): 3.38 mA
+Current budget, EN high (worst over VCTRL): 3.34 mA
   TAS tail                                    1000.0 uA
   TIS tail                                    1000.0 uA
   emitter-follower sinks (2)                   400.0 uA
   offset injection tail                        400.0 uA
-  error amplifier tail                          40.0 uA
+  error amplifier tail                           1.0 uA
   linearizer: B node source (I0r + It)         100.0 uA
   linearizer: V2 node source (I0r)              50.0 uA
   linearizer: QE mirror legs (3 x Ix, max)     150.0 uA
