@@ -13,6 +13,7 @@ source [file join $root analysis model.tcl]
 # highest VT, so the least bandwidth and gain range, the highest VCE of the linearizer. Fast-cold: fast devices,
 # low resistance at -40 C: the highest currents and VBE, the most forward-biased collectors.
 set CORNERS(typ) {{hbt_typ mos_tt res_typ cap_typ 27}}
+set CORNERS(slowhot) {{hbt_wcs mos_ss res_wcs cap_wcs 125}}
 set CORNERS(ci)  {{hbt_typ mos_tt res_typ cap_typ 27} {hbt_wcs mos_ss res_wcs cap_wcs 125} {hbt_bcs mos_ff res_bcs cap_bcs -40}}
 proc all_corners {} {
     set l {}
@@ -54,15 +55,19 @@ proc fig::hbt_extremes {nodes leaves} {
     return [list $vce $vcen $vbc $vbcn]
 }
 
+set BENCHES {op ac_vctrl noise sparam ac_hpf tran_wake}
 proc run_corners {corners short} {
     set npts [expr {int([spec::cond vctrl_points])}]
+    if {[info exists ::NPTS]} { set npts $::NPTS }
     set cs [dict create vctrl_min [spec::cond vctrl_min] vctrl_max [spec::cond vctrl_max] npts $npts f_mid 20e6]
     set jobs {}
     set ten 0.5e-6
     foreach c $corners {
         foreach {b tb} {op core ac_vctrl core noise core sparam sp ac_hpf core} {
+            if {$b ni $::BENCHES} continue
             lappend jobs [list $b $c [bench::prepare $b $tb $c {} $cs]]
         }
+        if {"tran_wake" ni $::BENCHES} continue
         foreach {tag vc vin} [list max [spec::cond vctrl_max] [spec::cond vin_wake] min [spec::cond vctrl_min] [spec::cond vin_wake_min]] {
             set over [dict create t_en $ten vin_wake [expr {$vin/2.0}]]
             set cs2 [dict merge $cs [dict create vctrl_w $vc t_stop [expr {$ten + 3.5e-6}]]]
@@ -70,7 +75,10 @@ proc run_corners {corners short} {
         }
     }
     set res [bench::run [lmap j $jobs {lindex $j 2}]]
-    set leaves [flat::leaves [flat::parse [bench::netlist core]] npn13g2]
+    # the HBTs of the netlist simulated: the schematic's, or those of the DUT netlist put in its place
+    set src [bench::netlist core]
+    if {$bench::dut ne ""} { foreach j $jobs { if {[lindex $j 0] eq "op"} { set src [file join [lindex $j 2] deck.spice]; break } } }
+    set leaves [flat::leaves [flat::parse $src] npn13g2]
     if {[llength $leaves] < 30} { env::die "found only [llength $leaves] npn13G2 in the netlist" }
     foreach j $jobs {
         lassign $j b c dir tag
@@ -79,7 +87,7 @@ proc run_corners {corners short} {
         lassign [dict get $res $dir] st out note
         if {$note ne ""} { set cn "$cn ($note)" }
         if {$st ne "ok"} {
-            foreach r [dict get {op {i_on i_off vce_max vbc_max} ac_vctrl {gain_range lin_err bw_min} noise noise_in sparam s11 ac_hpf f_hpf tran_wake {t_gain t_offset}} $b] {
+            foreach r [dict get {op {i_on i_off vce_max vbc_max} ac_vctrl {gain_range g_max lin_err bw_min} noise noise_in sparam s11 ac_hpf f_hpf tran_wake {t_gain t_offset}} $b] {
                 chk::err $r $out
             }
             continue
@@ -115,9 +123,10 @@ proc run_corners {corners short} {
                     lappend g [list $vc $gd]
                     if {[env::num $bw] && $bw > 0} { set bwmin [expr {min($bwmin,$bw)}] } else { incr nan }
                 }
-                if {[llength $g] < 21} { chk::err gain_range "bench ac_vctrl at $cn: [llength $g] settings (< 21)"; continue }
+                if {[llength $g] < min(21,$npts)} { chk::err gain_range "bench ac_vctrl at $cn: [llength $g] of $npts settings"; continue }
                 set gs [lmap p $g {lindex $p 1}]
                 chk::add gain_range [expr {[tcl::mathfunc::max {*}$gs] - [tcl::mathfunc::min {*}$gs]}] $cn
+                chk::add g_max [tcl::mathfunc::max {*}$gs] $cn
                 lassign [model::linwin $g 35.0] e lo hi
                 if {$e > 1e8} { chk::err lin_err "bench ac_vctrl at $cn: no 35 dB window" } else { chk::add lin_err $e "$cn (VCTRL $lo..$hi)" }
                 if {$nan} { chk::err bw_min "bench ac_vctrl at $cn: $nan settings without a -3 dB point below 10 GHz" } else { chk::add bw_min $bwmin $cn }
@@ -149,6 +158,85 @@ proc run_corners {corners short} {
                 if {![info exists R(fhp)] || ![env::num $R(fhp)]} { chk::err f_hpf "bench ac_hpf at $cn: no corner" } else { chk::add f_hpf $R(fhp) $cn }
                 array unset R
             }
+        }
+    }
+}
+
+# ---------------------------------------------------------------- Monte Carlo (mismatch), typical corner, 27 C
+# Seeds 1..n in chunks, one ngspice process per chunk. Figures per sample; the spec rows take the worst sample.
+proc run_mc {n wake_n} {
+    set c {hbt_typ mos_tt res_typ cap_typ 27 mc}
+    set npts [expr {int([spec::cond vctrl_points])}]
+    if {[info exists ::MC_NPTS]} { set npts $::MC_NPTS }
+    set jobsn [expr {[info exists ::env(BENCH_JOBS)] ? $::env(BENCH_JOBS) : [exec nproc]}]
+    set chunks [expr {min($n, 2*$jobsn)}]
+    set dirs {}
+    for {set k 0} {$k < $chunks} {incr k} {
+        set s0 [expr {1 + $k*$n/$chunks}]; set s1 [expr {($k+1)*$n/$chunks}]
+        if {$s1 < $s0} continue
+        set cs [dict create vctrl_min [spec::cond vctrl_min] vctrl_max [spec::cond vctrl_max] npts $npts f_mid 20e6 seed0 $s0 seed1 $s1]
+        lappend dirs [bench::prepare mc core $c {} $cs "s$s0"]
+    }
+    set wdirs {}
+    set ten 0.5e-6
+    if {$wake_n > 0} {
+        set wchunks [expr {min($wake_n, 2*$jobsn)}]
+        for {set k 0} {$k < $wchunks} {incr k} {
+            set s0 [expr {1 + $k*$wake_n/$wchunks}]; set s1 [expr {($k+1)*$wake_n/$wchunks}]
+            if {$s1 < $s0} continue
+            set cs [dict create vctrl_w [spec::cond vctrl_max] t_stop [expr {$ten + 3.0e-6}] seed0 $s0 seed1 $s1]
+            lappend wdirs [bench::prepare mc_wake wake $c [dict create t_en $ten vin_wake [expr {[spec::cond vin_wake]/2.0}]] $cs "s$s0"]
+        }
+    }
+    set res [bench::run [concat $dirs $wdirs]]
+    set vos {}; set seeds {}
+    array set curve {}
+    foreach d $dirs {
+        lassign [dict get $res $d] st out
+        if {$st ne "ok"} { foreach r {vos_out gain_range lin_err bw_min} { chk::err $r "MC: $out" }; return }
+        foreach line [split $out \n] {
+            if {[regexp {^MCOS (\S+) (\S+)} $line -> sd v] && [env::num $v]} { lappend vos [list [expr {int($sd)}] $v] }
+            if {[regexp {^MCROW (\S+) (\S+) (\S+) (\S+)} $line -> sd vc g bw]} { lappend curve([expr {int($sd)}]) [list $vc $g $bw] }
+        }
+    }
+    if {[llength $vos] != $n} { chk::err vos_out "MC: [llength $vos] of $n samples produced an offset"; return }
+    # mismatch must be active: the samples must differ
+    set distinct [llength [lsort -unique -real [lmap p $vos {format %.6g [lindex $p 1]}]]]
+    set ::MC(distinct) $distinct
+    if {$distinct < $n/2} { chk::err vos_out "MC: only $distinct distinct offsets in $n samples: mismatch not active" }
+    set sum 0; set sq 0; set vmax 0; set smax ""
+    foreach p $vos { lassign $p sd v; set sum [expr {$sum+$v}]; set sq [expr {$sq+$v*$v}]; if {abs($v) > $vmax} { set vmax [expr {abs($v)}]; set smax $sd } }
+    set mean [expr {$sum/$n}]; set sig [expr {sqrt(max(0,$sq/$n - $mean*$mean))}]
+    set ::MC(vos) [list $mean $sig $vmax $smax]
+    chk::add vos_out $vmax "MC $n samples, seed $smax (mean [format %.2f [expr {$mean*1e3}]] mV, sigma [format %.2f [expr {$sig*1e3}]] mV, mean+3sigma [format %.2f [expr {(abs($mean)+3*$sig)*1e3}]] mV)"
+    set mid {}
+    foreach sd [lsort -integer [array names curve]] {
+        set g {}; set bwmin 1e99; set nan 0
+        foreach r $curve($sd) { lassign $r vc gd bw; if {![env::num $gd]} continue; lappend g [list $vc $gd]; if {[env::num $bw] && $bw > 0} { set bwmin [expr {min($bwmin,$bw)}] } else { incr nan } }
+        if {[llength $g] < min(21,$npts)} { chk::err gain_range "MC seed $sd: [llength $g] of $npts settings"; continue }
+        set gs [lmap p $g {lindex $p 1}]
+        chk::add gain_range [expr {[tcl::mathfunc::max {*}$gs] - [tcl::mathfunc::min {*}$gs]}] "MC seed $sd"
+        chk::add g_max [tcl::mathfunc::max {*}$gs] "MC seed $sd"
+        lassign [model::linwin $g 35.0] e lo hi
+        if {$e > 1e8} { chk::err lin_err "MC seed $sd: no 35 dB window" } else { chk::add lin_err $e "MC seed $sd (VCTRL $lo..$hi)" }
+        if {$nan} { chk::err bw_min "MC seed $sd: $nan settings without a -3 dB point" } else { chk::add bw_min $bwmin "MC seed $sd" }
+        lappend mid [lindex $g [expr {[llength $g]/2}] 1]
+        lappend ::MC(samples) [list $sd [expr {[tcl::mathfunc::max {*}$gs] - [tcl::mathfunc::min {*}$gs]}] $e $bwmin]
+    }
+    if {[llength $mid] > 1} {
+        set m [expr {[tcl::mathfunc::max {*}$mid] - [tcl::mathfunc::min {*}$mid]}]
+        set ::MC(midspread) $m
+    }
+    foreach d $wdirs {
+        lassign [dict get $res $d] st out
+        if {$st ne "ok"} { chk::err t_gain "MC wake: $out"; chk::err t_offset "MC wake: $out"; continue }
+        foreach f [glob -nocomplain -directory $d wake_*.txt] {
+            regexp {wake_([0-9.]+)\.txt} $f -> sd
+            if {[catch {measure::wake $f $ten [spec::cond f_wake]} m]} { chk::err t_gain "MC wake seed $sd: $m"; continue }
+            lassign $m tg to af of
+            chk::add t_gain $tg "MC seed [expr {int($sd)}] max gain"
+            chk::add t_offset $to "MC seed [expr {int($sd)}] max gain (final offset [format %.2g $of] V)"
+            lappend ::MC(wake) [list $sd $tg $to]
         }
     }
 }
@@ -195,23 +283,70 @@ proc report {corners fname} {
 env::main {
     env::kit
     spec::load
-    set mode ci; set write 0
+    set mode ci; set write 0; set mcn 0; set mcw 0
     for {set i 0} {$i < [llength $argv]} {incr i} {
         switch -- [lindex $argv $i] {
             --corners { set mode [lindex $argv [incr i]] }
             --report { set write 1 }
+            --benches { set ::BENCHES [lindex $argv [incr i]]
+                foreach b $::BENCHES { if {$b ni {op ac_vctrl noise sparam ac_hpf tran_wake}} { env::die "unknown bench '$b' (op ac_vctrl noise sparam ac_hpf tran_wake)" } } }
+            --mc-npts { set ::MC_NPTS [lindex $argv [incr i]]; if {![string is integer -strict $::MC_NPTS] || ($::MC_NPTS != 0 && $::MC_NPTS < 5)} { env::die "--mc-npts needs 0 (offset only) or an integer >= 5" } }
+            --npts { set ::NPTS [lindex $argv [incr i]]; if {![string is integer -strict $::NPTS] || $::NPTS < 5} { env::die "--npts needs an integer >= 5" } }
+            --dut { set d [lindex $argv [incr i]]
+                switch -- $d {
+                    sch {}
+                    c  { set bench::dut [file join $::env::root build layout core vga_core_pex_c.spice]; set bench::tag pex_c }
+                    rc { set bench::dut [file join $::env::root build layout core vga_core_pex_rc.spice]; set bench::tag pex_rc }
+                    default { set bench::dut [file normalize $d]; set bench::tag dut_[file rootname [file tail $d]] }
+                }
+                if {$bench::dut ne "" && ![file readable $bench::dut]} { env::die "DUT netlist $bench::dut not found (make pex first)" } }
+            --area { set areafile [lindex $argv [incr i]] }
+            --mc { set mcn [lindex $argv [incr i]]; if {![string is integer -strict $mcn] || $mcn < 2} { env::die "--mc needs a sample count >= 2" } }
+            --mc-wake { set mcw [lindex $argv [incr i]]; if {![string is integer -strict $mcw] || $mcw < 0} { env::die "--mc-wake needs a sample count" } }
             default { env::die "unknown option '[lindex $argv $i]'" }
         }
     }
-    if {$mode eq "all"} { set corners [all_corners] } elseif {[info exists CORNERS($mode)]} { set corners $CORNERS($mode) } else {
-        env::die "unknown corner set '$mode' (ci, typ, all)" }
+    if {$mode eq "all"} { set corners [all_corners] } elseif {$mode eq "none"} { set corners {} } elseif {[info exists CORNERS($mode)]} { set corners $CORNERS($mode) } else {
+        env::die "unknown corner set '$mode' (ci, typ, slowhot, all, none)" }
     set t0 [clock seconds]
-    run_corners $corners 0
+    if {$mode ne "none"} { run_corners $corners 0 }
+    if {$mcn > 0} { run_mc $mcn $mcw }
+    # core area from the layout's bounding box (Magic's log of the core build: "CORE-AREA ... mm2=X")
+    if {[info exists areafile]} {
+        if {![file readable $areafile]} { chk::err area "layout log $areafile not found" } else {
+            set fh [open $areafile]; set t [read $fh]; close $fh
+            if {[regexp -line {^CORE-AREA .* = ([0-9.]+) mm2} $t -> a]} {
+                chk::add area [expr {$a*1e-6}] "layout bounding box"
+            } else { chk::err area "no CORE-AREA line in $areafile" }
+        }
+    }
     lassign [report $corners ""] txt nfail
     puts $txt
+    if {[info exists ::MC(vos)]} {
+        lassign $::MC(vos) mean sig vmax smax
+        puts [format "Monte Carlo: %d samples, %d distinct offsets; offset mean %.2f mV sigma %.2f mV max|Vos| %.2f mV (seed %s), mean+3sigma %.2f mV" \
+            $mcn $::MC(distinct) [expr {$mean*1e3}] [expr {$sig*1e3}] [expr {$vmax*1e3}] $smax [expr {(abs($mean)+3*$sig)*1e3}]]
+        if {[info exists ::MC(midspread)]} { puts [format "Monte Carlo: gain spread at mid control (max - min over samples): %.2f dB" $::MC(midspread)] }
+        # yield per row over the samples
+        set ok_r 0; set ok_l 0; set ok_b 0; set ns 0
+        foreach smp $::MC(samples) { lassign $smp sd r e b; incr ns; if {[lindex [spec::judge gain_range $r] 0] eq "PASS"} {incr ok_r}; if {[lindex [spec::judge lin_err $e] 0] eq "PASS"} {incr ok_l}; if {[lindex [spec::judge bw_min $b] 0] eq "PASS"} {incr ok_b} }
+        puts "Monte Carlo yield: gain_range $ok_r/$ns, lin_err $ok_l/$ns, bw_min $ok_b/$ns"
+    }
     puts "wall time [expr {[clock seconds]-$t0}] s"
+    # machine-readable rows: row status value(SI) corner
+    set tg [expr {$bench::tag eq "" ? "sch" : $bench::tag}]
+    set fh [open [file join [env::build spec] rows_$tg.tsv] w]
+    array set errs {}
+    foreach e $::chk::errors { lappend errs([lindex $e 0]) [lindex $e 1] }
+    foreach row $::spec::rows {
+        if {[info exists errs($row)]} { puts $fh "$row\tFAIL\t\t[lindex $errs($row) 0]"; continue }
+        if {![info exists ::chk::meas($row)]} { puts $fh "$row\tNOTMEASURED\t\t"; continue }
+        lassign [worst $row] v c m st
+        puts $fh "$row\t$st\t$v\t$c"
+    }
+    close $fh
     # gain curves for the plot and the hand-analysis comparison
-    set fh [open [file join [env::build spec] curves.tsv] w]
+    set fh [open [file join [env::build spec] curves_[expr {$bench::tag eq "" ? "sch" : $bench::tag}].tsv] w]
     foreach cn [lsort [array names ::CURVES]] { foreach p $::CURVES($cn) { puts $fh "$cn\t[join $p \t]" } }
     close $fh
     if {$write} {

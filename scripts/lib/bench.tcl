@@ -3,6 +3,29 @@
 namespace eval bench {
     variable netcache
     array set netcache {}
+    # dut: "" simulates xschem's schematic netlist of the core; a file path puts that netlist (a drop-in
+    # `.subckt vga_core` such as the Magic extraction, layout/pex_wrap.tcl) in its place: every subcircuit the
+    # file defines is removed from the bench netlist and the file is included instead.
+    variable dut ""
+    # tag: a name for this DUT; run folders go to build/bench/<tag>/... when it is set
+    variable tag ""
+}
+
+# Put the netlist `file` in place of the schematic's subcircuits of the same names.
+proc bench::swap_dut {text file} {
+    if {![file readable $file]} { env::die "DUT netlist $file not found (run the layout and extraction first)" }
+    set fh [open $file]; set d [read $fh]; close $fh
+    set names {}
+    foreach {- n} [regexp -all -inline -line -nocase {^\.subckt\s+(\S+)} $d] { lappend names [string tolower $n] }
+    if {"vga_core" ni $names} { env::die "DUT netlist $file defines no .subckt vga_core" }
+    set out {}; set skip 0
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> n] && [string tolower $n] in $names} { set skip 1; continue }
+        if {$skip} { if {[regexp -nocase {^\.ends} $line]} { set skip 0 }; continue }
+        if {[regexp -nocase {^\.end\s*$} $line]} { lappend out ".include $file" }
+        lappend out $line
+    }
+    return [join $out \n]
 }
 
 proc bench::netlist {tb} {
@@ -10,7 +33,8 @@ proc bench::netlist {tb} {
     if {[info exists netcache($tb)]} { return $netcache($tb) }
     set root $::env::root
     env::kit
-    set out [env::build net tb]
+    # one folder per process: runs in parallel (faults, views, CACE) must not read a netlist another one writes
+    set out [env::build net tb.[pid]]
     set sch [file join $root bench tb_$tb.sch]
     if {![file exists $sch]} { env::die "test bench $sch not found" }
     set here [pwd]; cd [file join $root bench]
@@ -45,7 +69,11 @@ proc bench::inc {name corner params csparams {nodeset {}}} {
     # 1 Tohm from every node to ground: without it the operating point fails on a knife edge at some control
     # settings (NaN in the first Newton steps); it adds about 1 nA over all nodes (the disabled-current figure is
     # 1000 times larger)
-    append s ".option rshunt=1e12\n"
+    # gmin 1e-10 S (ngspice's default is 1e-12) across every junction: the offset loop's logic has nodes held
+    # only by sub-threshold currents at -40 C (the NAND stack's middle node, the error amplifier's fast-settle
+    # tail), on which Newton's direct iteration and gmin stepping fail at the fast-cold corners. 1e-10 S changes
+    # the mid-band gain by < 0.2 dB at minimum gain and < 0.01 dB at maximum gain (checked at typical, 27 C).
+    append s ".option rshunt=1e12 gmin=1e-10\n"
     dict for {k v} $params { append s ".param $k=$v\n" }
     dict for {k v} $csparams { append s ".csparam $k=$v\n" }
     append s ".include [file join $root bench $name.ctl]\n"
@@ -57,15 +85,23 @@ proc bench::prepare {name tb corner {over {}} {csparams {}} {tag ""} {nodeset {}
     set net [bench::netlist $tb]
     set cn [env::corner_name [lrange $corner 0 4]]
     if {[lindex $corner 5] eq "mc"} { append cn _mc }
-    set dir [env::build bench $name [expr {$tag eq "" ? $cn : "${cn}_$tag"}]]
+    set dir [env::build bench {*}[expr {$bench::tag eq "" ? {} : [list $bench::tag]}] $name [expr {$tag eq "" ? $cn : "${cn}_$tag"}]]
     # The kit's npn13G2 carries a self-heating network (selft=1). With it, ngspice's operating point of this core
     # fails or crawls (NaN in the model's temperature limiting function, gmin and source stepping failing) at
     # several corners, so the benches run with selft=0 on every npn13G2 instance. The rise it leaves out is small:
     # at most 0.31 mW per unit (1.25 V x 0.25 mA) times the model's Rth of 11 K/mW, about 3.4 K; the
     # electrothermal bench (scripts/thermal_check.tcl) runs the typical corner with it on and compares.
     set fh [open $net]; set t [read $fh]; close $fh
+    if {$bench::dut ne ""} { set bench::dut [file normalize $bench::dut]; set t [bench::swap_dut $t $bench::dut] }
     if {[info exists ::env(THISTLE_SELFHEAT)] && $::env(THISTLE_SELFHEAT)} {} else {
         regsub -all -line {^(X\S+ .* npn13G2 Nx=\S+)$} $t {\1 selft=0} t
+        if {$bench::dut ne ""} {
+            # the extracted HBTs (`npn13g2 we=... le=...`) live in the included file: copy it beside the deck
+            set fh [open $bench::dut]; set d [read $fh]; close $fh
+            regsub -all -line -nocase {^(X\S+ .* npn13g2 .*)$} $d {\1 selft=0} d
+            set fh [open [file join $dir dut.spice] w]; puts -nonewline $fh $d; close $fh
+            set t [string map [list ".include $bench::dut" ".include [file join $dir dut.spice]"] $t]
+        }
     }
     set fh [open [file join $dir deck.spice] w]; puts -nonewline $fh $t; close $fh
     set fh [open [file join $dir bench.inc] w]
@@ -86,7 +122,8 @@ proc bench::run_once {dirs deck bench} {
     set list [env::build tmp]/jobs.[pid].txt
     set fh [open $list w]; puts $fh [join $dirs \n]; close $fh
     set log [file rootname $deck]
-    catch {exec xargs -a $list -P $n -I@ sh -c "cd @ && timeout 3000 ngspice -b $deck > $log.log 2> $log.err; echo \$? > $log.rc" 2>@1}
+    # one thread per ngspice process (its default is two): the parallelism is the jobs'
+    catch {exec env OMP_NUM_THREADS=1 xargs -a $list -P $n -I@ sh -c "cd @ && timeout 3000 ngspice -b $deck > $log.log 2> $log.err; echo \$? > $log.rc" 2>@1}
     file delete $list
     set res [dict create]
     foreach d $dirs {

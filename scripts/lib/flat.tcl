@@ -7,7 +7,7 @@ namespace eval flat {
 proc flat::parse {file} {
     variable subckts
     array unset subckts
-    set fh [open $file]; set txt [read $fh]; close $fh
+    set txt [flat::read_inc $file]
     # join continuation lines
     regsub -all {\n\+} $txt { } txt
     set cur ""
@@ -55,4 +55,19 @@ proc flat::gname {n prefix map} {
     if {$n eq "0" || $n eq "gnd"} { return 0 }
     if {[dict exists $map $n]} { return [dict get $map $n] }
     return "$prefix$n"
+}
+
+# text of a netlist with its .include files in place (paths relative to the including file; unreadable ones skipped)
+proc flat::read_inc {file {depth 0}} {
+    set fh [open $file]; set txt [read $fh]; close $fh
+    if {$depth > 4} { return $txt }
+    set out {}
+    foreach line [split $txt \n] {
+        if {[regexp -nocase {^\s*\.include\s+"?([^"\s]+)"?} $line -> f]} {
+            if {[file pathtype $f] ne "absolute"} { set f [file join [file dirname $file] $f] }
+            if {[file readable $f] && [string match *.spice $f]} { lappend out [flat::read_inc $f [expr {$depth+1}]]; continue }
+        }
+        lappend out $line
+    }
+    return [join $out \n]
 }
