@@ -372,7 +372,7 @@ pex: $(CORE_GDS) $(LAY_OUT)/ref/vga_core_xs.spice $(LAY_SRC)/extract.tcl $(LAY_S
 	@cd $(CORE_DIR) && $(call LAY_TIMED,pex-c,TG_CELL=vga_core TG_MODE=c $(LAY_MAGIC) $(LAY_SRC)/extract.tcl > ext_c.log 2>&1)
 	$(TCLSH) $(LAY_SRC)/check_extlog.tcl $(CORE_DIR)/ext_c.log $(CORE_DIR)/vga_core.ext
 	$(TCLSH) $(LAY_SRC)/pex_wrap.tcl c $(CORE_DIR)/vga_core_c.spice $(LAY_OUT)/ref/vga_core_xs.spice $(CORE_DIR)/vga_core_pex_c.spice
-	@cd $(CORE_DIR) && $(call LAY_TIMED,pex-rc,: > rc_anchor.txt; \
+	@cd $(CORE_DIR) && $(call LAY_TIMED,pex-rc,echo P > rc_anchor.txt; \
 	    for pass in 1 2 3 4 5; do \
 	      TG_CELL=vga_core TG_MODE=rc TG_PEX_PORTS=@rc_anchor.txt $(LAY_MAGIC) $(LAY_SRC)/extract.tcl > ext_rc.log 2>&1; \
 	      $(TCLSH) $(LAY_SRC)/check_extlog.tcl ext_rc.log vga_core_flat.ext | grep -o "Error in extracting node [^ ]*" | \

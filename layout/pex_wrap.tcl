@@ -56,7 +56,8 @@ if {$mode eq "rc"} {
     lappend out "" "* drop-in wrapper: xschem's port order, the extresist anchor ports internal"
     lappend out ".subckt vga_core $ref"
     set conn {}
-    foreach p $flatports { lappend conn [expr {$p in $ref ? $p : "int_[string map {. _ / _} $p]"}] }
+    # the input common-mode node P (the termination's centre tap, which the benches read as xdut.P) keeps its name
+    foreach p $flatports { lappend conn [expr {$p in $ref || $p eq "P" ? $p : "int_[string map {. _ / _} $p]"}] }
     lappend out "Xrcflat $conn vga_core_rcflat"
     lappend out ".ends vga_core"
 }
