@@ -1,0 +1,579 @@
+#!/usr/bin/env tclsh
+# faults.tcl -- planted faults (issue 7), run by `make faults` (and by `make check` through tests/t_70_faults.tcl).
+#
+# Every case works on its own copy of the project's files under build/faults/<case>/src (tracked and untracked,
+# not ignored: `git ls-files -co --exclude-standard`); the source tree is never written.  A fault mutates its copy
+# (a value appended to design/sizes.tcl, one line of a layout Tcl script or of a schematic, or a GDS edit by
+# KLayout), then runs the project's own check in that copy (make targets of layout/layout.mk, or
+# scripts/spec_check.tcl) and is "caught" only if that check fails FOR THE STATED REASON (see the judges below; a
+# check that crashes or fails for another reason counts as not caught).  The unmutated design (case "clean") goes
+# through the same checks in the same run and must pass them.  One table line per fault; exit 1 unless every fault
+# is caught and the clean design passes.
+#
+# Usage: tclsh scripts/faults.tcl ?-only f1,f3,...? ?-jobs N?
+#   -jobs: concurrent jobs (default $FAULT_JOBS, else 2).  Each spec job runs one ngspice process.
+# Needs PDK_ROOT (default /opt/pdk) and PDK=ihp-sg13g2 (the Makefile exports both).
+set root [file dirname [file dirname [file normalize [info script]]]]
+set F [file join $root build faults]
+set T0 [clock milliseconds]
+
+set jobs [expr {[info exists env(FAULT_JOBS)] ? $env(FAULT_JOBS) : 2}]
+set only {}
+for {set i 0} {$i < [llength $argv]} {incr i} {
+    switch -- [lindex $argv $i] {
+        -only { set only [split [lindex $argv [incr i]] ,] }
+        -jobs { set jobs [lindex $argv [incr i]] }
+        default { puts stderr "usage: tclsh scripts/faults.tcl ?-only f1,f2,...? ?-jobs N?"; exit 2 }
+    }
+}
+if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} { set env(PDK_ROOT) /opt/pdk }
+if {![info exists env(PDK)] || $env(PDK) ne "ihp-sg13g2"} {
+    puts stderr "error: PDK is '[expr {[info exists env(PDK)] ? $env(PDK) : {(unset)}}]'; run through make (PDK=ihp-sg13g2)"
+    exit 2
+}
+if {![file isdirectory [file join $env(PDK_ROOT) ihp-sg13g2]]} { puts stderr "error: kit not found: $env(PDK_ROOT)/ihp-sg13g2"; exit 2 }
+# the child makes are independent builds: no jobserver or flags of a calling make
+foreach v {MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES GNUMAKEFLAGS} { unset -nocomplain env($v) }
+if {![info exists env(BENCH_JOBS)]} { set env(BENCH_JOBS) 1 }
+
+# ------------------------------------------------------------------ the faults
+# name  check  what (one line)
+set FAULTS {
+    f1_cint_tenth   {spec f_hpf}       "offset-loop integrator cap_cmim CINT cut to a tenth (sizes.tcl)"
+    f2_rf_half      {spec g_max}  "TIS feedback resistor RF halved (sizes.tcl: w doubled, l for half the value)"
+    f3_en_gate_open {LVS}              "enable gate of MIN (EN inverter) left unconnected in the layout (layout/blk.tcl)"
+    f4_hbt_spacing  {KLayout DRC}      "one npn13G2 unit of the HCS array moved 2 um onto its neighbour (GDS)"
+    f5_sch_missized {LVS property}     "input termination rppd RTP/RTN w 3 um in the schematic only (layout 4 um) (tas.sch)"
+    f6_short_vctrl  {LVS}              "vctrl pin track shorted to its Metal4 neighbour (GDS)"
+    f7_open_outp    {LVS}              "outp pin track cut (0.6 um gap in Metal4) (GDS)"
+    f8_ring_removed {ring check}       "guard-ring p+ tap and contacts removed (Metal1 bus kept) (layout/lib.tcl)"
+}
+set SPEC_NPTS 13   ;# short VCTRL sweep: enough for the 35 dB linearity window, so the clean bench passes whole
+
+# ------------------------------------------------------------------ helpers
+proc readf {f} { if {![file readable $f]} { return "" }; set h [open $f]; set t [read $h]; close $h; return $t }
+proc writef {f t} { file mkdir [file dirname $f]; set h [open $f w]; puts -nonewline $h $t; close $h }
+
+# copy the project's files (not build/, not ignored files) to $dst
+proc copy_src {dst} {
+    global root
+    file delete -force $dst
+    file mkdir $dst
+    if {[catch {exec git -C $root ls-files -co --exclude-standard} files]} {
+        # no git: the folders the checks need
+        set files {}
+        foreach d {Makefile analysis bench cace design layout scripts spec xschem tests} {
+            if {[file isfile [file join $root $d]]} { lappend files $d; continue }
+            foreach f [exec find [file join $root $d] -type f] { lappend files [string range $f [string length $root/] end] }
+        }
+    }
+    foreach f [split $files \n] {
+        set f [string trim $f]
+        if {$f eq "" || [string match build/* $f] || ![file isfile [file join $root $f]]} continue
+        file mkdir [file join $dst [file dirname $f]]
+        file copy -force [file join $root $f] [file join $dst $f]
+    }
+}
+
+# replace exactly one occurrence of `old` by `new` in file f (else the fault cannot be planted)
+proc mutate {f old new} {
+    set t [readf $f]
+    set n 0; set i -1
+    while {[set i [string first $old $t [expr {$i + 1}]]] >= 0} { incr n; set at $i }
+    if {$n != 1} { error "mutation of [file tail $f]: the text to change occurs $n times (expected 1)" }
+    writef $f [string replace $t $at [expr {$at + [string length $old] - 1}] $new]
+}
+proc append_to {f text} { writef $f "[readf $f]$text" }
+
+# ------------------------------------------------------------------ GDS edits (KLayout, run by klayout -zz -r)
+set GDS_EDIT {
+# planted-fault GDS edits for scripts/faults.tcl; -rd: mode (short|open|move), gds, out, net, blk, dx
+import klayout.db as db
+ly = db.Layout(); ly.read(gds)
+top = ly.top_cell()
+dbu = ly.dbu
+M4 = ly.find_layer(50, 0); M4L = ly.find_layer(50, 25)
+def fail(msg):
+    print("FAULT-ERROR " + msg); raise SystemExit(1)
+def label(name):
+    for s in top.shapes(M4L).each():
+        if s.is_text() and s.text_string == name:
+            return s.text.trans.disp
+    fail("no Metal4 label %s in %s" % (name, top.name))
+def pinpoly(flat, p):
+    probe = db.Region(db.Box(p.x - 1, p.y - 1, p.x + 1, p.y + 1))
+    for q in flat.each():
+        if not (db.Region(q) & probe).is_empty(): return q
+    fail("no Metal4 under the label")
+if mode in ("short", "open"):
+    p = label(net)
+    flat = db.Region(top.begin_shapes_rec(M4)); flat.merge()
+    q = pinpoly(flat, p); bb = q.bbox()
+    inward = 1 if p.x < top.bbox().center().x else -1
+if mode == "short":
+    # a 0.4 um Metal4 bridge, 1.5 um inside the pin, from the pin track to the nearest Metal4 above or below it
+    x = p.x + inward * int(round(1.5 / dbu)); w = int(round(0.2 / dbu))
+    col = db.Region(db.Box(x - w, top.bbox().bottom, x + w, top.bbox().top))
+    best = None
+    for r in flat.each():
+        if r == q: continue
+        cut = col & db.Region(r)
+        if cut.is_empty(): continue
+        lb = cut.bbox()
+        if lb.width() < 2 * w: continue
+        if lb.bottom >= bb.top: d = lb.bottom - bb.top
+        elif lb.top <= bb.bottom: d = bb.bottom - lb.top
+        else: continue
+        if best is None or d < best[0]: best = (d, lb)
+    if best is None: fail("no Metal4 neighbour of the %s pin track" % net)
+    d, lb = best
+    e = int(round(0.1 / dbu))
+    box = db.Box(x - w, bb.top - e, x + w, lb.bottom + e) if lb.bottom >= bb.top else db.Box(x - w, lb.top - e, x + w, bb.bottom + e)
+    top.shapes(M4).insert(box)
+    print("FAULT-EDIT short: Metal4 bridge %s joins the %s pin track to the Metal4 %.2f um away" % (box.to_dtype(dbu), net, d * dbu))
+elif mode == "open":
+    # a 0.6 um gap across the pin track, dx um inside the pin label
+    x = p.x + inward * int(round(float(dx) / dbu))
+    cut = db.Region(db.Box(x - int(round(0.3 / dbu)), bb.bottom - 10, x + int(round(0.3 / dbu)), bb.top + 10))
+    n = 0
+    for s in list(top.shapes(M4).each()):
+        if not (s.is_box() or s.is_polygon() or s.is_path()): continue
+        r = db.Region(s.polygon)
+        if (r & cut).is_empty(): continue
+        rest = r - cut
+        top.shapes(M4).erase(s); n += 1
+        for pp in rest.each(): top.shapes(M4).insert(pp)
+    if n == 0: fail("the %s pin track is not drawn in the top cell" % net)
+    flat2 = db.Region(top.begin_shapes_rec(M4)); flat2.merge()
+    if not (flat2 & cut & db.Region(bb)).is_empty(): fail("Metal4 of a sub cell crosses the cut")
+    print("FAULT-EDIT open: %d Metal4 shape(s) of the %s pin track cut by a 0.6 um gap at x=%.2f um" % (n, net, x * dbu))
+elif mode == "move":
+    c = ly.cell(blk)
+    if c is None: fail("no cell %s" % blk)
+    ins = [i for i in c.each_inst() if i.cell.name == "hbt_n1"]
+    ins.sort(key=lambda i: (i.dtrans.disp.y, i.dtrans.disp.x))
+    pick = None
+    for a, b in zip(ins, ins[1:]):
+        if abs(a.dtrans.disp.y - b.dtrans.disp.y) < 1e-3 and abs(a.dbbox().right - b.dbbox().left) < 1e-3:
+            pick = (a, b); break
+    if pick is None: fail("no two abutting npn13G2 units in %s" % blk)
+    a, b = pick
+    x0 = b.dtrans.disp.x
+    b.transform(db.DTrans(-float(dx), 0))
+    bb = b.dbbox()
+    print("FAULT-EDIT move: %s unit at x=%.3f moved %.2f um onto its neighbour: emitter windows %.2f -> %.2f um apart"
+          % (blk, x0, float(dx), x0 - a.dtrans.disp.x, b.dtrans.disp.x - a.dtrans.disp.x))
+    print("FAULT-REGION %s %.3f %.3f %.3f %.3f" % (blk, bb.left, bb.bottom, bb.right, bb.top))
+else:
+    fail("unknown mode " + mode)
+ly.write(out)
+print("FAULT-WROTE " + out)
+}
+
+# ------------------------------------------------------------------ jobs
+# A job is a bash script in its case folder: steps run in order, each with its own log and exit status
+# (<case>/<step>.log, <case>/<step>.rc); a step marked `prep` that fails stops the job.
+array set JOB {}      ;# name -> {deps case steps}
+set JOBORDER {}
+proc job {name case deps steps} { global JOB JOBORDER; set JOB($name) [list $deps $case $steps]; lappend JOBORDER $name }
+
+proc write_job {name} {
+    global JOB F env
+    lassign $JOB($name) deps case steps
+    set d [file join $F $case]
+    set s "#!/bin/bash\n# job $name (written by scripts/faults.tcl)\nexport PDK_ROOT='$env(PDK_ROOT)' PDK=ihp-sg13g2\n"
+    # own temp folder: the kit's PCell library writes fixed names in $TMPDIR (/tmp/<module>_pre.py), so two
+    # KLayout processes loading it at once (HBT cell builds in two copies) break each other
+    append s "export TMPDIR='$d/tmp'; mkdir -p \"\$TMPDIR\"\n"
+    append s "cd '$d/src' || exit 1\n"
+    foreach st $steps {
+        lassign $st sname kind cmd
+        append s "t0=\$(date +%s.%N)\n( $cmd ) > '$d/$sname.log' 2>&1; st=\$?\n"
+        append s "echo \"\$st \$(echo \"\$(date +%s.%N) - \$t0\" | bc)\" > '$d/$sname.rc'\n"
+        if {$kind eq "prep"} { append s "if \[ \$st -ne 0 \]; then echo \$st > '$d/$name.done'; exit \$st; fi\n" }
+    }
+    append s "echo 0 > '$d/$name.done'\n"
+    writef [file join $d $name.sh] $s
+}
+
+proc run_jobs {n} {
+    global JOB JOBORDER F
+    set todo $JOBORDER; set running {}; set done {}
+    while {[llength $todo] || [llength $running]} {
+        foreach j $running {
+            lassign $JOB($j) deps case
+            if {[file exists [file join $F $case $j.done]]} {
+                set running [lsearch -all -inline -not -exact $running $j]; lappend done $j
+            }
+        }
+        foreach j $todo {
+            if {[llength $running] >= $n} break
+            lassign $JOB($j) deps case
+            set ok 1
+            foreach dp $deps { if {$dp ni $done} { set ok 0 } }
+            if {!$ok} continue
+            # a job whose prerequisite failed still runs: its own steps find the missing inputs and fail visibly
+            write_job $j
+            exec bash [file join $F $case $j.sh] > [file join $F $case $j.out] 2>@1 &
+            lappend running $j
+            set todo [lsearch -all -inline -not -exact $todo $j]
+        }
+        after 300
+    }
+}
+
+proc rc_of {case step} {
+    global F
+    set t [string trim [readf [file join $F $case $step.rc]]]
+    if {$t eq ""} { return [list 99 0] }
+    return $t
+}
+proc log_of {case step} { global F; readf [file join $F $case $step.log] }
+
+# ------------------------------------------------------------------ set-up of the cases
+file delete -force $F
+file mkdir $F
+writef [file join $F edit_gds.py] $GDS_EDIT
+set EDIT [file join $F edit_gds.py]
+set GDS_REL build/layout/core/vga_core.gds
+set SPEC "tclsh scripts/spec_check.tcl --corners typ"
+# the gain rows are held at the slow-hot corner, where their worst case lies (lowest maximum gain)
+set SPECH "tclsh scripts/spec_check.tcl --corners slowhot"
+set KL "klayout -zz -r $EDIT"
+
+proc want {f} { global only; expr {$only eq {} || $f in $only || [lindex [split $f _] 0] in $only} }
+
+# the clean copy: core layout built once; every GDS fault starts from this GDS
+copy_src [file join $F clean src]
+set CLEAN [file join $F clean src]
+job clean.layout clean {} {
+    {layout prep {make layout}}
+    {ref prep {make -o $PWD/build/layout/core/vga_core.gds $PWD/build/layout/core/vga_core_ref.spice}}
+}
+job clean.drc clean {clean.layout} {{drc check {make -o $PWD/build/layout/core/vga_core.gds drc}}}
+job clean.lvs clean {clean.layout} {{lvs check {make -o $PWD/build/layout/core/vga_core.gds lvs}}}
+job clean.ring clean {clean.layout} {{ring check {make -o $PWD/build/layout/core/vga_core.gds ringcheck}}}
+job clean.spec clean {} [list \
+    [list hpf check "$SPEC --benches ac_hpf; st=\$?; cp build/spec/rows_sch.tsv ../rows_ac_hpf.tsv; exit \$st"] \
+    [list vctrl check "$SPECH --benches ac_vctrl --npts $SPEC_NPTS; st=\$?; cp build/spec/rows_sch.tsv ../rows_ac_vctrl.tsv; exit \$st"]]
+
+# a GDS-fault copy takes the clean build (tech, HBT cell, core layout, LVS reference), copied after the sources so
+# that make sees nothing to rebuild; -o keeps make from rebuilding the (edited) GDS in any case
+set TAKE_CLEAN "mkdir -p build/layout/core && cd '$CLEAN/build/layout' && cp core/vga_core.gds core/vga_core.dummies core/vga_core.series core/vga_core_ref.spice \$OLDPWD/build/layout/core/ && cp -r ref \$OLDPWD/build/layout/ && cd \$OLDPWD"
+set MO "-o \$PWD/$GDS_REL"
+
+set cases {}
+foreach {f check what} $FAULTS {
+    if {![want $f]} continue
+    lappend cases $f
+    set src [file join $F $f src]
+    copy_src $src
+    if {[catch {
+        switch $f {
+            f1_cint_tenth {
+                append_to [file join $src design sizes.tcl] "\n# planted fault f1 (scripts/faults.tcl): CINT cut to a tenth\nset ::sz(cint_target) \[expr {\$::sz(cint_target)/10.0}\]\nset ::sz(cint_side) \[::sz::cmim_side \$::sz(cint_target)\]\nset ::sz(cint) \$::sz(cint_target)\n"
+                job $f.spec $f {} [list [list spec check "$SPEC --benches ac_hpf; st=\$?; cp build/spec/rows_sch.tsv ../rows_ac_hpf.tsv; exit \$st"]]
+            }
+            f2_rf_half {
+                # rppd of half the value at the same width would be shorter than 0.5 um: width doubled, l for R/2
+                append_to [file join $src design sizes.tcl] "\n# planted fault f2 (scripts/faults.tcl): RF halved\nset ::sz(rf_w) \[expr {2.0*\$::sz(rf_w)}\]\nset ::sz(rf_l) \[::sz::res_l \$::sz(rf_dev) \[expr {\$::sz(rf)/2.0}\] \$::sz(rf_w)\]\nset ::sz(rf) \[::sz::res_r \$::sz(rf_dev) \$::sz(rf_w) \$::sz(rf_l)\]\n"
+                job $f.spec $f {} [list [list spec check "$SPECH --benches ac_vctrl --npts $SPEC_NPTS; st=\$?; cp build/spec/rows_sch.tsv ../rows_ac_vctrl.tsv; exit \$st"]]
+            }
+            f3_en_gate_open {
+                mutate [file join $src layout blk.tcl] \
+                    "            G \{ rt::term \$net m1 \$yg \$sx1 \$sx2 \$chan \\\n" \
+                    "            G \{ if \{\$name eq \"MIN\" && \$net eq \"en\"\} continue ;# planted fault f3: enable gate opened\n                rt::term \$net m1 \$yg \$sx1 \$sx2 \$chan \\\n"
+                job $f.lvs $f {} {{layout prep {make layout}} {lvs check {make -o $PWD/build/layout/core/vga_core.gds lvs}}}
+            }
+            f4_hbt_spacing {
+                job $f.drc $f {clean.layout} [list [list take prep $TAKE_CLEAN] \
+                    [list edit prep "$KL -rd mode=move -rd blk=hcs -rd dx=2.0 -rd gds=$GDS_REL -rd out=edited.gds && mv edited.gds $GDS_REL"] \
+                    [list drc check "make $MO drc"]]
+            }
+            f5_sch_missized {
+                set sch [file join $src xschem tas.sch]
+                set t [readf $sch]
+                foreach r {RTP RTN} {
+                    set re "(name=$r\nw=)tcleval\\(\\\$::sz\\(rterm_w\\)\\)\n"
+                    if {[regsub -- $re $t "\\13e-6\n" t] != 1} { error "tas.sch: no w=tcleval(\$::sz(rterm_w)) line after name=$r" }
+                }
+                writef $sch $t
+                # the LVS reference is rebuilt from the edited schematic (xschem), the layout is the clean one
+                job $f.lvs $f {clean.layout} [list [list take prep "$TAKE_CLEAN && rm -rf build/layout/ref build/layout/core/vga_core_ref.spice"] [list lvs check "make $MO lvs"]]
+            }
+            f6_short_vctrl {
+                job $f.lvs $f {clean.layout} [list [list take prep $TAKE_CLEAN] \
+                    [list edit prep "$KL -rd mode=short -rd net=vctrl -rd gds=$GDS_REL -rd out=edited.gds && mv edited.gds $GDS_REL"] \
+                    [list lvs check "make $MO lvs"]]
+            }
+            f7_open_outp {
+                job $f.lvs $f {clean.layout} [list [list take prep $TAKE_CLEAN] \
+                    [list edit prep "$KL -rd mode=open -rd net=outp -rd dx=3.0 -rd gds=$GDS_REL -rd out=edited.gds && mv edited.gds $GDS_REL"] \
+                    [list lvs check "make $MO lvs"]]
+            }
+            f8_ring_removed {
+                set lib [file join $src layout lib.tcl]
+                mutate $lib "        tg::rect psd \$a \$b \$c \$d\n" "        # planted fault f8: guard-ring p+ tap removed\n"
+                mutate $lib "        tg::rect psc \$ca \$cb \$cc \$cd\n" "        # planted fault f8: guard-ring contacts removed\n"
+                job $f.ring $f {} {{layout prep {make layout}} {ring check {make -o $PWD/build/layout/core/vga_core.gds ringcheck}}}
+            }
+        }
+    } err]} {
+        set PLANT_ERR($f) $err
+    }
+}
+# long jobs first (the two KLayout DRC runs), layout rebuilds while the clean core is built
+set order {clean.layout f3_en_gate_open.lvs clean.drc f4_hbt_spacing.drc f8_ring_removed.ring clean.lvs clean.ring
+           f5_sch_missized.lvs f6_short_vctrl.lvs f7_open_outp.lvs clean.spec f1_cint_tenth.spec f2_rf_half.spec}
+set JOBORDER [concat [lmap j $order {expr {$j in $JOBORDER ? $j : [continue]}}] [lmap j $JOBORDER {expr {$j ni $order ? $j : [continue]}}]]
+puts "faults: [llength $cases] fault(s) + clean design, $jobs job(s) at a time, under [file join build faults]"
+flush stdout
+run_jobs $jobs
+
+# ------------------------------------------------------------------ judges
+proc tsv_row {f row} {
+    foreach l [split [readf $f] \n] {
+        set c [split $l \t]
+        if {[lindex $c 0] eq $row} { return [lrange $c 1 end] }
+    }
+    return {}
+}
+proc fmt_si {v unit} {
+    switch $unit { MHz { format "%.3g MHz" [expr {$v/1e6}] } dB { format "%.2f dB" $v } default { format %.4g $v } }
+}
+# the limit of a spec row from spec/ (the project's reader)
+namespace eval ::env {}
+source [file join $root scripts lib env.tcl]
+source [file join $root scripts lib spec.tcl]
+spec::load
+proc limit {row} {
+    set u [spec::get $row unit]
+    list [spec::get $row op] [expr {[spec::get $row value] * $::spec::units($u)}] $u
+}
+
+# the extracted layout netlist: circuits -> list of joined device/instance lines
+proc ext_netlist {case} {
+    global F
+    set t [readf [file join $F $case src build layout core lvs vga_core_extracted.cir]]
+    regsub -all {\n\+} $t { } t
+    set d [dict create]; set cur ""
+    foreach l [split $t \n] {
+        if {[regexp {^\.SUBCKT (\S+) (.*)$} $l -> cur ports]} { dict set d $cur [list "PORTS $ports"]; continue }
+        if {[string match .ENDS* $l]} { set cur ""; continue }
+        if {$cur ne ""} { dict lappend d $cur $l }
+    }
+    return $d
+}
+proc lvs_state {case step} {
+    # match | mismatch | crash (no comparison result); the KLayout log, not make's summary
+    set log [readf [file join $::F $case src build layout core lvs.log]]
+    if {[string match "*Congratulations! Netlists match*" $log]} { return match }
+    if {[string match "*Netlists don't match*" $log] && [file exists [file join $::F $case src build layout core lvs vga_core_extracted.cir]]} { return mismatch }
+    return crash
+}
+proc lvs_crashmsg {case step} {
+    set log "[log_of $case $step]\n[readf [file join $::F $case src build layout core lvs.log]]"
+    set m [lindex [regexp -all -inline -line {^.*(?:rror|FAIL|No rule).*$} $log] end]
+    string range [string trim $m] 0 150
+}
+# MOS devices whose gate is net $net, per circuit of the extracted netlist: dict circuit -> count
+proc gates_on {d net} {
+    set r [dict create]
+    dict for {c ls} $d {
+        dict set r $c 0
+        foreach l $ls { if {[regexp {^M\S* \S+ (\S+) } $l -> g] && $g eq $net} { dict incr r $c } }
+    }
+    return $r
+}
+proc top_x_lines {d} { lmap l [dict get $d vga_core] { expr {[string match X* $l] ? $l : [continue]} } }
+
+# DRC markers: list of {category cell {x1 y1 x2 y2}}
+proc drc_markers {case} {
+    global F
+    set out {}
+    foreach f [glob -nocomplain [file join $F $case src build layout core drc *.lyrdb]] {
+        set t [readf $f]
+        foreach {- body} [regexp -all -inline {<item>(.*?)</item>} $t] {
+            regexp {<category>'?([^<']*)'?</category>} $body -> cat
+            regexp {<cell>([^<]*)</cell>} $body -> cell
+            set xs {}; set ys {}
+            if {[regexp {<value>[^:]*: ?([^<]*)</value>} $body -> geo]} {
+                foreach {- x y} [regexp -all -inline {(-?[0-9.]+),(-?[0-9.]+)} $geo] { lappend xs $x; lappend ys $y }
+            }
+            set bb [expr {[llength $xs] ? [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]] : {}}]
+            lappend out [list $cat $cell $bb]
+        }
+    }
+    return $out
+}
+proc cat_summary {ms} {
+    array set n {}
+    foreach m $ms { incr n([lindex $m 0]) }
+    join [lmap c [lsort [array names n]] {format "%s x%d" $c $n($c)}] ", "
+}
+proc ok_step {case step} { expr {[lindex [rc_of $case $step] 0] == 0} }
+proc secs {case step} { lindex [rc_of $case $step] 1 }
+
+# ---- the clean design
+set clean_ok 1; set clean_msg {}
+if {![ok_step clean layout]} {
+    set clean_ok 0; lappend clean_msg "core layout FAILED ([string trim [lindex [split [log_of clean layout] \n] end-1]])"
+} else {
+    regexp -line {^CORE-AREA .* = ([0-9.]+) mm2} [log_of clean layout] -> area
+    lappend clean_msg "layout Magic DRC 0[expr {[info exists area] ? ", $area mm2" : ""}]"
+}
+set cm [drc_markers clean]
+if {[ok_step clean drc] && [llength $cm] == 0} { lappend clean_msg "KLayout DRC 0 markers" } else {
+    set clean_ok 0; lappend clean_msg "KLayout DRC FAILED ([llength $cm] markers: [cat_summary $cm])" }
+if {[lvs_state clean lvs] eq "match" && [ok_step clean lvs]} { lappend clean_msg "LVS match" } else {
+    set clean_ok 0; lappend clean_msg "LVS FAILED ([lvs_state clean lvs])" }
+if {[ok_step clean ring] && [string match "*RINGCHECK PASS*" [log_of clean ring]]} { lappend clean_msg "ring/shield PASS" } else {
+    set clean_ok 0; lappend clean_msg "ring/shield FAILED" }
+foreach {step bench rows} {hpf ac_hpf f_hpf vctrl ac_vctrl {gain_range g_max lin_err bw_min}} {
+    set f [file join $F clean rows_$bench.tsv]
+    set parts {}
+    foreach row $rows {
+        lassign [tsv_row $f $row] st v
+        lassign [limit $row] op lim u
+        if {$row in {f_hpf gain_range g_max}} { lappend parts "$row [expr {[string is double -strict $v] ? [fmt_si $v $u] : "?"}] $st" } elseif {$st ne "PASS"} { lappend parts "$row $st" }
+        if {$st ne "PASS"} { set clean_ok 0 }
+    }
+    if {![ok_step clean $step]} { set clean_ok 0; lappend parts "spec_check exit [lindex [rc_of clean $step] 0]" }
+    lappend clean_msg [join $parts ", "]
+}
+set clean_hpf [lindex [tsv_row [file join $F clean rows_ac_hpf.tsv] f_hpf] 1]
+set clean_gr  [lindex [tsv_row [file join $F clean rows_ac_vctrl.tsv] g_max] 1]
+set cleannet [ext_netlist clean]
+
+# a value of design/sizes.tcl as a case's copy computes it
+proc sz_of {case key} {
+    set i [interp create]
+    set v ?
+    catch { $i eval [list source [file join $::F $case src design sizes.tcl]]; set v [$i eval [list set ::sz($key)]] }
+    interp delete $i
+    return $v
+}
+proc sz_change {case key unit scale} {
+    set a [sz_of clean $key]; set b [sz_of $case $key]
+    if {![string is double -strict $a] || ![string is double -strict $b]} { return "$key ?" }
+    format "%s %.4g -> %.4g %s" [string toupper $key] [expr {$a*$scale}] [expr {$b*$scale}] $unit
+}
+
+# ---- each fault: {caught message}
+proc judge {f} {
+    global F PLANT_ERR clean_hpf clean_gr cleannet
+    if {[info exists PLANT_ERR($f)]} { return [list no "fault not planted: $PLANT_ERR($f)"] }
+    switch $f {
+        f1_cint_tenth {
+            lassign [tsv_row [file join $F $f rows_ac_hpf.tsv] f_hpf] st v c
+            lassign [limit f_hpf] op lim u
+            set was [expr {[string is double -strict $clean_hpf] ? " (clean [fmt_si $clean_hpf $u]; [sz_change $f cint pF 1e12])" : ""}]
+            if {$st eq "FAIL" && [string is double -strict $v] && $v > $lim} { return [list yes "f_hpf FAIL [fmt_si $v $u] > [fmt_si $lim $u]$was"] }
+            if {$st eq "FAIL"} { return [list no "f_hpf FAIL without a number: $c"] }
+            return [list no "f_hpf $st [expr {[string is double -strict $v] ? [fmt_si $v $u] : {}}]$was"]
+        }
+        f2_rf_half {
+            # The gain range (max - min) is a ratio: a halved RF scales every setting alike and leaves it as it
+            # was, so the fault is caught by the gain rows together: g_max must fail (the gain range is printed).
+            lassign [tsv_row [file join $F $f rows_ac_vctrl.tsv] g_max] st v c
+            lassign [tsv_row [file join $F $f rows_ac_vctrl.tsv] gain_range] grst grv
+            lassign [limit g_max] op lim u
+            set was [expr {[string is double -strict $clean_gr] ? " (clean [fmt_si $clean_gr $u]; [sz_change $f rf ohm 1])" : ""}]
+            set gr [expr {[string is double -strict $grv] ? "; gain_range $grst [fmt_si $grv dB]" : ""}]
+            if {$st eq "FAIL" && [string is double -strict $v] && $v < $lim} { return [list yes "g_max FAIL [fmt_si $v $u] < [fmt_si $lim $u]$was$gr"] }
+            if {$st eq "FAIL"} { return [list no "g_max FAIL without a number: $c"] }
+            return [list no "g_max $st [expr {[string is double -strict $v] ? [fmt_si $v $u] : {}}]$was$gr"]
+        }
+        f3_en_gate_open {
+            if {![ok_step $f layout]} { return [list no "layout build failed: [string trim [lindex [split [log_of $f layout] \n] end-1]]"] }
+            set s [lvs_state $f lvs]
+            if {$s ne "mismatch"} { return [list no "LVS $s [lvs_crashmsg $f lvs]"] }
+            set g0 [gates_on $cleannet en]; set g1 [gates_on [ext_netlist $f] en]
+            set diff {}; set t0 0; set t1 0
+            dict for {c n} $g0 {
+                set m [expr {[dict exists $g1 $c] ? [dict get $g1 $c] : 0}]
+                incr t0 $n; incr t1 $m
+                if {$m != $n} { lappend diff "$c $n -> $m" }
+            }
+            if {$t1 == $t0 - 1 && [llength $diff] == 1} { return [list yes "LVS mismatch; MOS gates on en in [lindex $diff 0] (one enable gate floating)"] }
+            return [list no "LVS mismatch but MOS gates on en: [expr {$diff eq {} ? "unchanged" : [join $diff ,]}] (not the opened gate)"]
+        }
+        f4_hbt_spacing {
+            if {![ok_step $f edit]} { return [list no "GDS edit failed: [string trim [log_of $f edit]]"] }
+            if {![regexp -line {^FAULT-REGION (\S+) (\S+) (\S+) (\S+) (\S+)} [log_of $f edit] -> blk x1 y1 x2 y2]} { return [list no "GDS edit reported no region"] }
+            regexp -line {emitter windows (.*)$} [log_of $f edit] -> ew
+            set ms [drc_markers $f]
+            if {![llength $ms]} { return [list no "KLayout DRC: 0 markers ([string trim [lindex [split [log_of $f drc] \n] end]])"] }
+            set hit {}
+            foreach m $ms {
+                lassign $m cat cell bb
+                if {![regexp {^(pSD\.|npn|Em|TRANS)} $cat] || $cell ne $blk || [llength $bb] != 4} continue
+                lassign $bb a b c d
+                if {$c >= $x1 - 0.5 && $a <= $x2 + 0.5 && $d >= $y1 - 0.5 && $b <= $y2 + 0.5} { lappend hit $m }
+            }
+            if {[llength $hit]} { return [list yes "KLayout DRC [llength $ms] marker(s): [cat_summary $ms]; [cat_summary $hit] at the moved unit (emitters $ew)"] }
+            return [list no "KLayout DRC [llength $ms] marker(s) but none in a pSD/npn category at the moved unit: [cat_summary $ms]"]
+        }
+        f5_sch_missized {
+            set s [lvs_state $f lvs]
+            if {$s ne "mismatch"} { return [list no "LVS $s [lvs_crashmsg $f lvs]"] }
+            # lvsdb cross-reference: device pairs matched by topology but with different parameters have status W
+            set db [readf [file join $F $f src build layout core lvs vga_core.lvsdb]]
+            set i [string first "\nZ(" $db]
+            set xr [string range $db $i end]
+            set nw 0; set circ {}; set cur ""
+            foreach l [split $xr \n] {
+                if {[regexp {^ X\((\S+) (\S+) (\S+)} $l -> a b st]} { set cur $a; continue }
+                if {[regexp {^\s+D\((\S*) (\S*) W} $l]} { incr nw; if {$cur ni $circ} { lappend circ $cur } }
+            }
+            if {$nw > 0} { return [list yes "LVS mismatch on a property: $nw device pair(s) matched with different parameters in [join $circ ,]"] }
+            return [list no "LVS mismatch without a parameter difference (topology)"]
+        }
+        f6_short_vctrl {
+            if {![ok_step $f edit]} { return [list no "GDS edit failed: [string trim [log_of $f edit]]"] }
+            set s [lvs_state $f lvs]
+            if {$s ne "mismatch"} { return [list no "LVS $s [lvs_crashmsg $f lvs]"] }
+            set ports [lindex [dict get [ext_netlist $f] vga_core] 0]
+            foreach p [lrange $ports 1 end] {
+                if {[string match *|* $p] && "vctrl" in [split $p |]} { return [list yes "LVS mismatch; layout net '$p' (vctrl shorted)"] }
+            }
+            return [list no "LVS mismatch but vctrl not merged with another net"]
+        }
+        f7_open_outp {
+            if {![ok_step $f edit]} { return [list no "GDS edit failed: [string trim [log_of $f edit]]"] }
+            set s [lvs_state $f lvs]
+            if {$s ne "mismatch"} { return [list no "LVS $s [lvs_crashmsg $f lvs]"] }
+            set used0 [llength [lsearch -all [join [top_x_lines $cleannet]] outp]]
+            set used1 [llength [lsearch -all [join [top_x_lines [ext_netlist $f]]] outp]]
+            if {$used0 > 0 && $used1 == 0} { return [list yes "LVS mismatch; pin outp reaches $used1 of $used0 block pins (cut off)"] }
+            return [list no "LVS mismatch but outp still reaches $used1 of $used0 block pins"]
+        }
+        f8_ring_removed {
+            if {![ok_step $f layout]} { return [list no "layout build failed: [string trim [lindex [split [log_of $f layout] \n] end-1]]"] }
+            set log [log_of $f ring]
+            if {[ok_step $f ring]} { return [list no "ring check PASS"] }
+            if {[regexp -line {RINGCHECK ring FAIL: (.*)$} $log -> m]} {
+                set sh [regexp -all {RINGCHECK shield FAIL} $log]
+                regsub {, first at .*$} $m {} m
+                return [list yes "ring check FAIL: $m[expr {$sh ? " (+$sh shield failures)" : "; shields still PASS"}]"]
+            }
+            return [list no "ring check failed, not on the ring: [string range [string trim $log] 0 120]"]
+        }
+    }
+}
+
+set rows {}; set ncaught 0
+foreach {f check what} $FAULTS {
+    if {$f ni $cases} continue
+    lassign [judge $f] c msg
+    if {$c eq "yes"} { incr ncaught }
+    lappend rows [list $f $check $c $msg]
+}
+puts ""
+puts [format "%-16s %-16s %-7s %s" fault check caught "figure / message"]
+foreach r $rows { lassign $r f check c msg; puts [format "%-16s %-16s %-7s %s" $f $check $c $msg] }
+puts [format "%-16s %-16s %-7s %s" clean "all above" [expr {$clean_ok ? "pass" : "FAIL"}] [join $clean_msg "; "]]
+set dt [expr {([clock milliseconds] - $T0) / 1000.0}]
+puts "faults: $ncaught of [llength $rows] caught; clean design [expr {$clean_ok ? "passes" : "FAILS"}]; wall time [format %.0f $dt] s ($jobs jobs)"
+puts "(what each fault changes: scripts/faults.tcl FAULTS, docs/faults.md; logs under build/faults/<case>/)"
+exit [expr {($ncaught == [llength $rows] && $clean_ok) ? 0 : 1}]

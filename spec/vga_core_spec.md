@@ -17,6 +17,7 @@ Limits were confirmed at milestone 1 from the hand analysis (`docs/milestone-1.m
 | name | figure | brief | limit | unit | condition | bench | reason |
 |------|--------|-------|-------|------|-----------|-------|--------|
 | gain_range | gain range, max minus min gain over the VCTRL range | >= 40 | >= 40 | dB | every corner; every sample of the 30-sample MC | ac_vctrl | |
+| g_max | maximum gain, mid-band (20 MHz), highest over the VCTRL range | >= 25 | >= 25 | dB | every corner; every sample of the 30-sample MC | ac_vctrl | |
 | lin_err | linear-in-dB error, max abs deviation from a least-squares line | <= 1 | <= 1 | dB | best 35 dB window of the VCTRL sweep; every corner and MC sample | ac_vctrl | |
 | bw_min | 3-dB bandwidth, lowest over all gain settings | >= 1 | >= 1 | GHz | every VCTRL setting (>= 21), every corner | ac_vctrl | |
 | noise_in | input-referred noise density at the input pins | <= 4 | <= 4 | nV/rtHz | max gain; max over 10 MHz to 1 GHz; source resistors noiseless, termination noisy | noise | |
@@ -31,8 +32,13 @@ Limits were confirmed at milestone 1 from the hand analysis (`docs/milestone-1.m
 | vce_max | collector-emitter voltage, highest of every npn13G2 | < 1.5 | < 1.5 | V | operating point, EN high and low, VCTRL extremes, every corner | op | |
 | vbc_max | base-collector forward bias, highest of every npn13G2 (forward-active check) | <= 0.4 | <= 0.4 | V | operating point, EN high, VCTRL extremes, every corner | op | |
 
-The last row is ours, not the brief's (issue 3 asks that every HBT stays forward-active; the brief column repeats
-our limit so that the row parses, and the report marks it "ours").
+Two rows are ours, not the brief's; their brief column repeats our limit so that the row parses:
+* `vbc_max`: issue 3 asks that every HBT stays forward-active.
+* `g_max` (added 2026-12-16, after milestone 1; no brief limit was changed): the gain range is a ratio, so a fault
+  that scales the gain at every setting (the brief's planted fault "TIS feedback resistor halved": -3.3 dB
+  everywhere) leaves it untouched. The receiver's level plan rests on the core's maximum gain: the hand analysis
+  predicts 29.9 dB at 27 C and 27.95 dB at 125 C (`docs/hand-analysis.md`); 25 dB leaves about 3 dB for the
+  slow-hot corner and mismatch below the lowest prediction.
 
 ## Test conditions
 

@@ -1,0 +1,41 @@
+# Planted faults (issue 7)
+
+`make faults` (`scripts/faults.mk` → `scripts/faults.tcl`; run by `make check` through `tests/t_70_faults.tcl`).
+Every case is a copy of the project's files (`git ls-files -co --exclude-standard`) under
+`build/faults/<case>/src`; the fault is planted in the copy only and the project's own check runs there (the
+`layout/layout.mk` targets with `-o <gds>` so that make never redraws an edited GDS, or `scripts/spec_check.tcl
+--corners typ` with one bench). The unmutated copy `clean` goes through every check in the same run and must
+pass. The core is drawn once (`clean`); the GDS faults start from that GDS; f3 and f8 change a layout script and
+redraw the core in their copy (Magic, about 10 s). One table line per fault; the run fails unless every fault is
+caught **for the stated reason** (a crash or a failure of another kind counts as not caught).
+
+| fault | what is planted | check | caught only if |
+|---|---|---|---|
+| f1_cint_tenth | CINT (`cint`, osloop integrator cap_cmim) to a tenth: lines appended to the copy's `design/sizes.tcl` | `spec_check --benches ac_hpf` | row f_hpf FAIL with a number above the limit (1 MHz) |
+| f2_rf_half | TIS feedback rppd RF to half its value (width doubled, length for R/2: at 1 um width half the value would be shorter than 0.5 um) | `spec_check --benches ac_vctrl --npts 13` | row gain_range FAIL with a number below 40 dB |
+| f3_en_gate_open | gate of MIN (EN inverter NMOS, bias) not registered with the router: one line of the copy's `layout/blk.tcl`; core redrawn | `make lvs` | "Netlists don't match" and, in the extracted netlist, exactly one MOS gate fewer on `en` (bias 3 → 2) |
+| f4_hbt_spacing | in the core GDS, the second npn13G2 unit of the HCS array moved 2 um onto its abutting neighbour (emitter windows 6.7 → 4.7 um) | `make drc` | a marker of a pSD/npn category inside the moved unit (pSD.b: the neighbour's pSD ring 0.2 um from the unit's TRANS opening) |
+| f5_sch_missized | the input termination RTP/RTN drawn w=4 um, the copy's `xschem/tas.sch` says w=3 um (schematic only; LVS reference re-netlisted) | `make lvs` | mismatch with device pairs matched by topology but different parameters (status W in the lvsdb cross reference) |
+| f6_short_vctrl | in the core GDS, a 0.4 um Metal4 bridge from the vctrl pin track to the nearest Metal4 (its VSS shield) | `make lvs` | mismatch and a layout net `VSS\|vctrl` |
+| f7_open_outp | in the core GDS, a 0.6 um gap across the outp pin track, 3 um inside the pin | `make lvs` | mismatch and the outp pin reaching no block pin any more |
+| f8_ring_removed | p+ tap and contacts of every guard ring dropped (`tg::guard_ring` in the copy's `layout/lib.tcl`; the Metal1 bus stays, Magic DRC still 0) | `make ringcheck` | `RINGCHECK ring FAIL` (the shields still pass) |
+
+Notes
+
+* **f2 is not caught** and cannot be by the gain_range row: halving RF lowers the gain by the same 3.3 dB at every
+  VCTRL setting (typ: −29.42 → −32.72 dB at 1.2 V, +30.60 → +27.30 dB at 2.4 V), and max minus min stays at
+  60.02 dB. The spec table has no row for the absolute gain, so no row fails. The run therefore ends "7 of 8
+  caught" and exits 1 until the fault or the spec is changed (not done here: the spec limits are fixed).
+* f1: the corner rises from 0.626 to 1.24 MHz, not tenfold; it fails the 1 MHz limit by 24 %. A retuned offset loop
+  with a much lower clean corner could let a tenth of CINT pass.
+* There is no emitter-to-emitter rule in the kit deck. Abutting units whose pSD rings overlap are clean up to
+  about 1.8 um of overlap. The rule that fires is pSD.b, the same rule as the test cell's `tightpitch` fault.
+* The input HBT's emitter length cannot be the f5 device: the kit's npn13G2 symbol writes `le=900e-9`
+  into the LVS netlist whatever the instance says (`lvs_format`), and npn13G2 allows only le = 0.9 um
+  (npn13G2.a). So the LVS reference never shows an HBT le change.
+* The kit's PCell library writes fixed names into `$TMPDIR` (`/tmp/<module>_pre.py`). Two KLayout processes
+  that load it at once (two HBT cell builds) break each other. Each fault job has its own `TMPDIR`.
+
+Wall time (this machine, FAULT_JOBS=2, 8 faults + clean): 116–175 s. It is set by the two KLayout DRC runs of the
+core (clean and f4, about 60 s each when they run together). Logs: `build/faults/<case>/<step>.log`; the KLayout
+logs and databases are under `build/faults/<case>/src/build/layout/core/`.
