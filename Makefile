@@ -13,9 +13,9 @@ PYTHON     ?= python3
 VENV       := .venv
 CACE_VER   := 2.13.0
 
-.PHONY: all analysis hcs-check schematics check kit venv clean
+.PHONY: all analysis hcs-check schematics check kit venv clean spec-typ report corners mc-long
 
-all: kit analysis hcs-check
+all: kit analysis hcs-check spec-typ datasheet
 
 # Fail early, in one line, when the kit is not where PDK_ROOT says.
 kit:
@@ -31,6 +31,21 @@ hcs-check: kit
 schematics: kit
 	$(TCLSH) xschem/gen/all.tcl
 
+# Benches against spec/ (scripts/spec_check.tcl). spec-typ: the typical corner (the main job); report: the CI
+# corners with the 30-sample Monte Carlo, written to docs/spec-report.md; corners: the 405-combination cross
+# product (hbt x mos x res x cap x -40/27/125 C); mc-long: the long Monte Carlo (spec/: mc_samples_long).
+spec-typ: kit
+	$(TCLSH) scripts/spec_check.tcl --corners typ
+
+report: kit
+	$(TCLSH) scripts/spec_check.tcl --corners ci --mc ci --mc-wake 4 --area $(BUILD)/layout/core/magic.log --report
+
+corners: kit
+	$(TCLSH) scripts/spec_check.tcl --corners all
+
+mc-long: kit
+	$(TCLSH) scripts/spec_check.tcl --corners none --mc long --mc-wake 20
+
 check: kit
 	$(TCLSH) tests/run.tcl
 
@@ -43,3 +58,9 @@ $(VENV)/.done:
 
 clean:
 	rm -rf $(BUILD)
+
+# Sign-off steps and hand-over, one fragment each (targets listed in README.md).
+include layout/layout.mk
+include cace/cace.mk
+-include scripts/faults.mk
+-include views/views.mk

@@ -1,0 +1,177 @@
+# Hand-over views (views/README.md): the symbol, the LEF against the layout and the symbol, the Verilog-A model
+# against the R+C extraction on the same AC bench. Needs the layout and extraction (`make pex`, run here when the
+# extracted netlist is missing) and OpenVAF; `make views-check` runs only these tests.
+foreach f {bench measure} { source [file join $root scripts lib $f.tcl] }
+source [file join $root views views_lib.tcl]
+
+namespace eval views_t {}
+# pins of an xschem symbol: list of name dir
+proc views_t::sympins {file} {
+    set fh [open $file]; set t [read $fh]; close $fh
+    set l {}
+    foreach {- n d} [regexp -all -inline {\{name=(\S+) dir=(\S+)\}} $t] { lappend l $n $d }
+    return $l
+}
+# LEF reader: dict with size {w h}, pins {name {dir use {{layer x0 y0 x1 y1} ...}}}, obs {layers}
+proc views_t::lef {file} {
+    set fh [open $file]; set t [read $fh]; close $fh
+    set d [dict create macro "" size {} pins {} obs {}]
+    set pin ""; set layer ""; set inobs 0
+    foreach line [split $t \n] {
+        set w [regexp -all -inline {[^\s;]+} $line]
+        switch -- [lindex $w 0] {
+            MACRO { dict set d macro [lindex $w 1] }
+            SIZE { dict set d size [list [lindex $w 1] [lindex $w 3]] }
+            PIN { set pin [lindex $w 1]; dict set d pins $pin [list "" "" {}] }
+            DIRECTION { if {$pin ne ""} { dict set d pins $pin [lreplace [dict get $d pins $pin] 0 0 [lindex $w 1]] } }
+            USE { if {$pin ne ""} { dict set d pins $pin [lreplace [dict get $d pins $pin] 1 1 [lindex $w 1]] } }
+            LAYER { set layer [lindex $w 1]; if {$inobs} { dict set d obs [lsort -unique [concat [dict get $d obs] $layer]] } }
+            RECT {
+                if {$pin ne "" && !$inobs} {
+                    set p [dict get $d pins $pin]
+                    dict set d pins $pin [lreplace $p 2 2 [concat [lindex $p 2] [list [list $layer {*}[lrange $w 1 4]]]]]
+                }
+            }
+            OBS { set inobs 1; set pin "" }
+            END { if {[lindex $w 1] eq $pin} { set pin "" } }
+        }
+    }
+    return $d
+}
+# the extraction the comparison runs on; `make pex` when it is missing
+proc views_t::need_pex {} {
+    if {![file readable $vw::rc]} {
+        if {[catch {exec make -C $::root -s pex 2>@1} msg]} { error "make pex failed: [lindex [split $msg \n] end]" }
+    }
+    return $vw::rc
+}
+
+test views_symbol {
+    set sym [file join $::root xschem vga_core.sym]
+    set got [views_t::sympins $sym]
+    set want {inp in inn in vctrl in en in outp out outn out VDD inout VSS inout}
+    # the generator's symbol (scratch folder) is the committed one
+    set g [file join [env::build views gen_t] ]
+    catch {exec tclsh [file join $::root xschem gen all.tcl] $g 2>@1}
+    set same [expr {[file exists $g/vga_core.sym] && [views_t::sympins $g/vga_core.sym] eq $got}]
+    # every bench instantiates the core through this symbol
+    set nb 0; set bad {}
+    foreach sch [glob -nocomplain [file join $::root bench tb_*.sch]] {
+        set fh [open $sch]; set t [read $fh]; close $fh
+        if {[regexp {C \{vga_core\.sym\}} $t]} { incr nb } else { lappend bad [file tail $sch] }
+    }
+    list [expr {$got eq $want && $same && $bad eq {} && $nb > 0}] \
+        "[expr {[llength $got]/2}] pins ([join [lmap {n d} $got {set _ $n:$d}] { }]); generator [expr {$same ? "agrees" : "DIFFERS"}]; used by $nb benches[expr {$bad eq {} ? "" : ", not by $bad"}]"
+}
+
+test views_lef {
+    set lf [file join $::root views vga_core.lef]
+    if {![file readable $lf]} { return [list 0 "views/vga_core.lef missing (make views)"] }
+    set L [views_t::lef $lf]
+    set errs {}
+    # size vs the layout's bounding box (Magic's log of the core build)
+    set log [file join $::root build layout core magic.log]
+    if {![file readable $log]} { views_t::need_pex }
+    set fh [open $log]; set t [read $fh]; close $fh
+    if {![regexp -line {^CORE-AREA vga_core ([0-9.]+) x ([0-9.]+) um} $t -> bw bh]} { return [list 0 "no CORE-AREA line in $log"] }
+    lassign [dict get $L size] lw lh
+    if {[dict get $L macro] ne "vga_core"} { lappend errs "macro '[dict get $L macro]'" }
+    if {$lw eq "" || abs($lw-$bw) > 0.005 || abs($lh-$bh) > 0.005} { lappend errs "SIZE $lw x $lh vs layout $bw x $bh" }
+    # pins vs the symbol: names, direction, use; geometry on metal, inside the macro, reaching its edge
+    set sym [views_t::sympins [file join $::root xschem vga_core.sym]]
+    set want [lsort [lmap {n d} $sym {set n}]]
+    set have [lsort [dict keys [dict get $L pins]]]
+    if {$want ne $have} { lappend errs "pins $have vs symbol $want" }
+    foreach {n d} $sym {
+        if {![dict exists $L pins $n]} continue
+        lassign [dict get $L pins $n] dir use rects
+        set wd [dict get {in INPUT out OUTPUT inout INOUT} $d]
+        set wu [expr {$n eq "VDD" ? "POWER" : ($n eq "VSS" ? "GROUND" : "SIGNAL")}]
+        if {$dir ne $wd} { lappend errs "$n DIRECTION $dir (symbol $d)" }
+        if {$use ne $wu} { lappend errs "$n USE $use (want $wu)" }
+        if {![llength $rects]} { lappend errs "$n has no port shape"; continue }
+        set edge 0
+        foreach r $rects {
+            lassign $r ly x0 y0 x1 y1
+            if {![regexp {^(Metal[1-5]|TopMetal[12])$} $ly]} { lappend errs "$n on $ly" }
+            if {$x0 < -1e-6 || $y0 < -1e-6 || $x1 > $lw+1e-6 || $y1 > $lh+1e-6} { lappend errs "$n outside the macro" }
+            if {$x0 < 0.5 || $y0 < 0.5 || $x1 > $lw-0.5 || $y1 > $lh-0.5} { set edge 1 }
+        }
+        if {!$edge} { lappend errs "$n does not reach the macro edge" }
+        set lay($n) [lsort -unique [lmap r $rects {lindex $r 0}]]
+    }
+    foreach m {Metal1 Metal2 Metal3 Metal4} { if {$m ni [dict get $L obs]} { lappend errs "no $m obstruction" } }
+    # the committed copy is the one Magic writes from the current layout (when `make views` has run)
+    set fresh [file join $::root build views vga_core.lef]
+    set note ""
+    if {[file readable $fresh]} {
+        set a [read [set f [open $fresh]]][close $f]; set b [read [set f [open $lf]]][close $f]
+        if {$a ne $b} { lappend errs "views/vga_core.lef differs from Magic's build/views/vga_core.lef (make views)" } else { set note "; = Magic's current LEF" }
+    }
+    list [expr {$errs eq {}}] [expr {$errs eq {} ?
+        "SIZE $lw x $lh um = layout bbox; [llength $have] pins = symbol (dir/use), [join [lmap n $have {set _ "$n:[join $lay($n) +]"}] { }]; OBS [join [dict get $L obs] +]$note" :
+        [join $errs {; }]}]
+}
+
+test views_model_vs_extraction {
+    spec::load
+    set rc [views_t::need_pex]
+    vw::osdi
+    set npts [expr {int([spec::cond vctrl_points])}]
+    set cs [dict create vctrl_min [spec::cond vctrl_min] vctrl_max [spec::cond vctrl_max] npts $npts f_mid 20e6]
+    set t0 [clock seconds]
+    set de [vw::prepare $rc views_test ac_vctrl core {} $cs ""]
+    set dm [vw::prepare model views_test_model ac_vctrl core {} $cs ""]
+    set r [with_env [list BENCH_JOBS [expr {[info exists ::env(BENCH_JOBS)] ? $::env(BENCH_JOBS) : 2}]] { bench::run [list $de $dm] }]
+    foreach {k d} [list extraction $de model $dm] {
+        lassign [dict get $r $d] st out
+        if {$st ne "ok"} { return [list 0 "$k: $out"] }
+        set rows($k) [vw::ac_rows $out]
+    }
+    set n [llength $rows(extraction)]
+    if {$n < 21 || [llength $rows(model)] != $n} { return [list 0 "settings: extraction $n, model [llength $rows(model)] (need >= 21 each)"] }
+    set worst 0; set wvc ""; set bwd 0; set bvc ""; set bwe ""; set bwm ""
+    foreach a $rows(extraction) b $rows(model) {
+        lassign $a vc ge be; lassign $b vm gm bm
+        if {abs($vc-$vm) > 1e-9} { return [list 0 "VCTRL grids differ ($vc, $vm)"] }
+        set d [expr {$gm-$ge}]
+        if {abs($d) > abs($worst)} { set worst $d; set wvc $vc }
+        if {[env::num $be] && [env::num $bm] && abs($bm/$be-1) >= abs($bwd)} { set bwd [expr {$bm/$be-1}]; set bvc $vc; set bwe $be; set bwm $bm }
+    }
+    set bemin [tcl::mathfunc::min {*}[lmap a $rows(extraction) {expr {[env::num [lindex $a 2]] ? [lindex $a 2] : [continue]}}]]
+    set bmmin [tcl::mathfunc::min {*}[lmap a $rows(model) {expr {[env::num [lindex $a 2]] ? [lindex $a 2] : [continue]}}]]
+    set info [vw::fitinfo]
+    set md5 [vw::fingerprint $rc]
+    set fitted [expr {[dict exists $info fitted_to] && [lindex [dict get $info fitted_to] 2] eq $md5 ? "fitted to these devices" : "fitted to another device list (design changed: make views-fit)"}]
+    list [expr {abs($worst) <= 1.0}] [format "worst gain difference %.3f dB (VCTRL %s V) over %d settings, limit 1 dB; bandwidth difference max %+.1f %% (VCTRL %s V: model %.3g, extraction %.3g GHz), lowest bw model %.3g vs extraction %.3g GHz; %s; %d s" \
+        [expr {abs($worst)}] $wvc $n [expr {100*$bwd}] $bvc [expr {$bwm/1e9}] [expr {$bwe/1e9}] [expr {$bmmin/1e9}] [expr {$bemin/1e9}] $fitted [expr {[clock seconds]-$t0}]]
+}
+
+# The model's own figures on the noise, high-pass and wake-up benches against the extraction's values recorded by
+# the fit (views/vga_core_model.spice, "*!" lines): model only, about 2 s.
+test views_model_figures {
+    spec::load
+    vw::osdi
+    set info [vw::fitinfo]
+    foreach k {ref_noise_fmid ref_fhp ref_tgain ref_idd_on} { if {![dict exists $info $k]} { return [list 0 "model file has no $k (make views-fit)"] } }
+    set cs [dict create vctrl_min [spec::cond vctrl_min] vctrl_max [spec::cond vctrl_max] npts 5 f_mid 20e6]
+    set ten 0.5e-6
+    set J [dict create]
+    dict set J noise [vw::prepare model views_test_model noise core {} $cs max]
+    dict set J hpf [vw::prepare model views_test_model ac_hpf core {} $cs ""]
+    dict set J op [vw::prepare model views_test_model op core {} $cs ""]
+    dict set J wake [vw::prepare model views_test_model tran_wake wake [dict create t_en $ten vin_wake [expr {[spec::cond vin_wake]/2.0}]] \
+        [dict merge $cs [dict create vctrl_w [spec::cond vctrl_max] t_stop [expr {$ten + 3.5e-6}]]] max]
+    set r [bench::run [dict values $J]]
+    set O [dict create]
+    dict for {k d} $J { lassign [dict get $r $d] st out; if {$st ne "ok"} { return [list 0 "model $k: $out"] }; dict set O $k $out }
+    set en [vw::interp_log [env::rows [dict get $O noise] ROW] 20e6]
+    set fhp [dict get [vw::res [dict get $O hpf]] fhp]
+    set idd [dict get [vw::res [dict get $O op]] idd_on_max]
+    lassign [measure::wake [file join [dict get $J wake] wake.txt] $ten [spec::cond f_wake]] tg to
+    set rn [lindex [dict get $info ref_noise_fmid] 0]; set rf [lindex [dict get $info ref_fhp] 0]
+    set rt [lindex [dict get $info ref_tgain] 0]; set ri [lindex [dict get $info ref_idd_on] 0]
+    set ok [expr {abs($en/$rn-1) < 0.1 && abs($fhp/$rf-1) < 0.1 && abs($idd/$ri-1) < 0.05 && abs($tg-$rt) <= 0.3e-6}]
+    list $ok [format "model vs extraction (fit record): noise %.2f/%.2f nV/rtHz, f_hpf %.3g/%.3g kHz, I(VDD) %.3f/%.3f mA, t_gain %.2f/%.2f us" \
+        [expr {$en*1e9}] [expr {$rn*1e9}] [expr {$fhp/1e3}] [expr {$rf/1e3}] [expr {$idd*1e3}] [expr {$ri*1e3}] [expr {$tg*1e6}] [expr {$rt*1e6}]]
+}
