@@ -458,12 +458,14 @@ proc model::report {res C temps} {
         [expr {[dict get $lp ginj]*1e3}] [expr {[dict get $lp gea]*1e6}] [expr {[dict get $lp gea_fast]*1e6}] [expr {$sz(cint)*1e12}] [expr {[dict get $lp flp]/1e6}]]
     lappend out [format "  high-pass corner = unity loop gain = %.0f kHz;  DC loop gain %.0f;  tau %.0f ns, fast-settle tau %.1f ns; EA slew %.1f V/us" \
         [expr {[dict get $lp fu]/1e3}] [dict get $lp a0] [expr {[dict get $lp tau]*1e9}] [expr {[dict get $lp tau_fast]*1e9}] [expr {[dict get $lp slew]/1e6}]]
-    # wake-up: the integrator node starts discharged and slews to the injection pair's reference (~2 V), then the
+    # wake-up: with EN low the error amplifier carries no current and its PMOS load pulls the integrator node up to
+    # VDD; after EN rises it slews (fast-settle tail into CINT) down by the load's |Vgs| to the mirror node, then the
     # offset settles with the fast-settle time constant from a 3-sigma open-loop offset down to 10 mV
     set v0 [expr {3.0*[model::offset_sigma $C $t $tis]}]
-    set tw [expr {2.0/[dict get $lp slew] + [dict get $lp tau_fast]*log($v0/10e-3)}]
-    lappend out [format "  open-loop output offset sigma %.0f mV; wake-up estimate: slew 2 V in %.0f ns + settle %.0f mV -> 10 mV in %.0f ns = %.2f us (fast-settle window >= that)" \
-        [expr {$v0/3*1e3}] [expr {2.0/[dict get $lp slew]*1e9}] [expr {$v0*1e3}] [expr {[dict get $lp tau_fast]*log($v0/10e-3)*1e9}] [expr {$tw*1e6}]]
+    set dvs [model::c $C mpe $t vgs]
+    set tw [expr {$dvs/[dict get $lp slew] + [dict get $lp tau_fast]*log($v0/10e-3)}]
+    lappend out [format "  open-loop output offset sigma %.0f mV; wake-up estimate: slew %.2f V in %.0f ns + settle %.0f mV -> 10 mV in %.0f ns = %.2f us (fast-settle window >= that)" \
+        [expr {$v0/3*1e3}] $dvs [expr {$dvs/[dict get $lp slew]*1e9}] [expr {$v0*1e3}] [expr {[dict get $lp tau_fast]*log($v0/10e-3)*1e9}] [expr {$tw*1e6}]]
     lappend out ""
     # area estimate: drawn device area times a routing/guard-ring factor of 3; an npn13G2 Nx=1 unit with its
     # contacts and spacing taken as 40 um^2 (checked against the layout once it exists)

@@ -69,7 +69,7 @@ foreach {name val w dev} {
 foreach {name val} {
     cint  6e-12
     clp   1e-12
-    cos   1e-12
+    cos   1.6e-12
 } {
     set ::sz(${name}_target) $val
 }
@@ -146,7 +146,6 @@ set ::sz(vref_ctrl) [expr {$::sz(vdd) * $::sz(rvb) / ($::sz(rvt) + $::sz(rvb))}]
 # error-amplifier tail (i_ea) and one-shot charging current, as fractions of a unit by width/length
 ::sz::set_ \
     mtea_w  1e-6   mtea_l 5e-6 \
-    meb_w   4e-6   meb_l  1e-6 \
     mos_w   2e-6   mos_l  2.5e-6 \
     mx_w    2e-6   mx_l   2e-6
 # logic and switches (hv MOS)
@@ -158,5 +157,10 @@ set ::sz(vref_ctrl) [expr {$::sz(vdd) * $::sz(rvb) / ($::sz(rvt) + $::sz(rvb))}]
     swf_w 4e-6  swf_l 0.5e-6 \
     stp_w 0.5e-6 stp_l 20e-6
 
-# fast-settle tail of the error amplifier (MEB, on during the one-shot window): a mirror of the NMOS unit
-set ::sz(i_eb) [expr {$::sz(i_ref) * ($::sz(meb_w)/$::sz(meb_l)) / ($::sz(mn_w)/$::sz(mn_l))}]
+# fast-settle tail of the error amplifier (MEB, on during the one-shot window): mpf_m copies of the tail unit
+::sz::set_ mpf_m 4
+set ::sz(i_eb) [expr {$::sz(mpf_m) * $::sz(i_ea)}]
+# During the window the PMOS load gains mpf_m units in parallel (MPF1/MPF2 through PMOS switches), one unit per
+# i_ea of extra tail, so that the load's current density and its mirror node eaa do not move when the window
+# closes: the integrator then keeps the voltage it settled to (no slew after the window).
+

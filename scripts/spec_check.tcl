@@ -300,8 +300,11 @@ env::main {
                     default { set bench::dut [file normalize $d]; set bench::tag dut_[file rootname [file tail $d]] }
                 }
                 if {$bench::dut ne "" && ![file readable $bench::dut]} { env::die "DUT netlist $bench::dut not found (make pex first)" } }
+            --tag { set bench::tag [lindex $argv [incr i]] }
             --area { set areafile [lindex $argv [incr i]] }
-            --mc { set mcn [lindex $argv [incr i]]; if {![string is integer -strict $mcn] || $mcn < 2} { env::die "--mc needs a sample count >= 2" } }
+            --mc { set mcn [lindex $argv [incr i]]
+                if {$mcn eq "ci"} { set mcn [expr {int([spec::cond mc_samples_ci])}] } elseif {$mcn eq "long"} { set mcn [expr {int([spec::cond mc_samples_long])}] }
+                if {![string is integer -strict $mcn] || $mcn < 2} { env::die "--mc needs a sample count >= 2" } }
             --mc-wake { set mcw [lindex $argv [incr i]]; if {![string is integer -strict $mcw] || $mcw < 0} { env::die "--mc-wake needs a sample count" } }
             default { env::die "unknown option '[lindex $argv $i]'" }
         }

@@ -39,12 +39,42 @@ proc measure::wake {file t_en f {db_tol 0.5} {vos_tol 10e-3}} {
     }
     return [list $tg $to $af $of]
 }
-# mean and sine amplitude (sqrt(2) x RMS about the mean) of one window
+# Mean and sine amplitude of one window of exactly one period of the input sine: least-squares fit of
+# a + b*t + c*sin(wt) + d*cos(wt) on the window's uniform samples; amplitude sqrt(c^2 + d^2), mean a + b*t at the
+# window's centre. The ramp term keeps a settling offset (which t_offset measures) out of the sine's amplitude:
+# at minimum gain the output sine is a few hundred uV, and a drifting offset of a few mV per window would
+# otherwise read as gain.
 proc measure::win {v} {
-    set n [llength $v]; set s 0.0
-    foreach x $v { set s [expr {$s + $x}] }
-    set m [expr {$s/$n}]
-    set q 0.0
-    foreach x $v { set q [expr {$q + ($x-$m)**2}] }
-    return [list $m [expr {sqrt(2.0*$q/$n)}]]
+    set n [llength $v]
+    set pi 3.14159265358979
+    # basis on the window's own time axis: t in [-0.5, 0.5) periods
+    set rows {}
+    for {set i 0} {$i < $n} {incr i} {
+        set t [expr {($i + 0.5)/double($n) - 0.5}]
+        lappend rows [list 1.0 $t [expr {sin(2*$pi*$t)}] [expr {cos(2*$pi*$t)}]]
+    }
+    # normal equations A x = y
+    for {set j 0} {$j < 4} {incr j} { for {set k 0} {$k < 5} {incr k} { set M($j,$k) 0.0 } }
+    foreach r $rows x $v {
+        for {set j 0} {$j < 4} {incr j} {
+            set rj [lindex $r $j]
+            for {set k 0} {$k < 4} {incr k} { set M($j,$k) [expr {$M($j,$k) + $rj*[lindex $r $k]}] }
+            set M($j,4) [expr {$M($j,4) + $rj*$x}]
+        }
+    }
+    # Gauss-Jordan with partial pivoting
+    for {set c 0} {$c < 4} {incr c} {
+        set p $c
+        for {set r [expr {$c+1}]} {$r < 4} {incr r} { if {abs($M($r,$c)) > abs($M($p,$c))} { set p $r } }
+        if {$p != $c} { for {set k 0} {$k < 5} {incr k} { set tmp $M($c,$k); set M($c,$k) $M($p,$k); set M($p,$k) $tmp } }
+        set d $M($c,$c)
+        if {abs($d) < 1e-300} { error "measure::win: singular fit ($n samples)" }
+        for {set k 0} {$k < 5} {incr k} { set M($c,$k) [expr {$M($c,$k)/$d}] }
+        for {set r 0} {$r < 4} {incr r} {
+            if {$r == $c} continue
+            set f $M($r,$c)
+            for {set k 0} {$k < 5} {incr k} { set M($r,$k) [expr {$M($r,$k) - $f*$M($c,$k)}] }
+        }
+    }
+    return [list $M(0,4) [expr {hypot($M(2,4), $M(3,4))}]]
 }

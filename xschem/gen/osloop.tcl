@@ -15,13 +15,20 @@ xsch::dev sg13g2_pr/sg13_hv_pmos.sym [xsch::mos MFLP pmos [xsch::sz swf_w] [xsch
 xsch::dev sg13g2_pr/sg13_hv_pmos.sym [xsch::mos MFLN pmos [xsch::sz swf_w] [xsch::sz swf_l]] {D sn G fsb S outn B VDD}
 # error amplifier: weak-inversion hv NMOS pair on a 1 uA tail (eat, from the bias block), so that its
 # transconductance is small without source degeneration (whose resistor and load mismatch would appear as input
-# offset); during the fast-settle window MFT adds the tail MEB (about 20 uA)
+# offset); during the fast-settle window MFT adds the tail MEB (i_eb, 10 uA) and MSF1/2 the matching load MPF1/2
 xsch::dev sg13g2_pr/sg13_hv_nmos.sym [xsch::mos MEA1 nmos [xsch::sz mea_w] [xsch::sz mea_l]] {D eaa G sp S eat B VSS}
 xsch::dev sg13g2_pr/sg13_hv_nmos.sym [xsch::mos MEA2 nmos [xsch::sz mea_w] [xsch::sz mea_l]] {D vint G sn S eat B VSS}
 xsch::dev sg13g2_pr/sg13_hv_nmos.sym [xsch::mos MFT nmos [xsch::sz swf_w] [xsch::sz swf_l]] {D eat G fs S ebt B VSS}
-xsch::dev sg13g2_pr/sg13_hv_nmos.sym [xsch::mos MEB nmos [xsch::sz meb_w] [xsch::sz meb_l]] {D ebt G nb S VSS B VSS}
+# MEB: mpf_m copies of the tail unit MEA (bias block), so that the window's tail is an exact multiple of i_ea
+xsch::dev sg13g2_pr/sg13_hv_nmos.sym [xsch::mos MEB nmos [xsch::sz mtea_w] [xsch::sz mtea_l] [xsch::sz mpf_m]] {D ebt G nb S VSS B VSS}
 xsch::dev sg13g2_pr/sg13_hv_pmos.sym [xsch::mos MPE1 pmos [xsch::sz mpe_w] [xsch::sz mpe_l]] {D eaa G eaa S VDD B VDD}
 xsch::dev sg13g2_pr/sg13_hv_pmos.sym [xsch::mos MPE2 pmos [xsch::sz mpe_w] [xsch::sz mpe_l]] {D vint G eaa S VDD B VDD}
+# fast-settle load: mpf_m more load units switched in with the extra tail (same current density: eaa stays put)
+# (the switches sit at the drains: a switch in the source would take Vgs from the weak-inversion load)
+xsch::dev sg13g2_pr/sg13_hv_pmos.sym [xsch::mos MPF1 pmos [xsch::sz mpe_w] [xsch::sz mpe_l] [xsch::sz mpf_m]] {D pf1 G eaa S VDD B VDD}
+xsch::dev sg13g2_pr/sg13_hv_pmos.sym [xsch::mos MPF2 pmos [xsch::sz mpe_w] [xsch::sz mpe_l] [xsch::sz mpf_m]] {D pf2 G eaa S VDD B VDD}
+xsch::dev sg13g2_pr/sg13_hv_pmos.sym [xsch::mos MSF1 pmos [xsch::sz swf_w] [xsch::sz swf_l]] {D eaa G fsb S pf1 B VDD}
+xsch::dev sg13g2_pr/sg13_hv_pmos.sym [xsch::mos MSF2 pmos [xsch::sz swf_w] [xsch::sz swf_l]] {D vint G fsb S pf2 B VDD}
 xsch::dev sg13g2_pr/cap_cmim.sym [xsch::cap CINT cint] {c0 vint c1 VSS}
 # injection pair
 xsch::dev sg13g2_pr/sg13_hv_nmos.sym [xsch::mos MIJ1 nmos [xsch::sz mni_w] [xsch::sz mni_l]] {D v2n G vint S is1 B VSS}

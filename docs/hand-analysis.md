@@ -65,11 +65,11 @@ Input-referred noise at max gain (differential, at the pins): 2.01 nV/rtHz
 Input match: termination 99.9 ohm differential (rppd, typical) -> S11 = -66.2 dB at low frequency
 
 Offset loop (injection at the TIS inputs, integrating error amplifier):
-  Ginj = 0.357 mS  gm_ea = 12.19 uS (fast-settle: 114.97 uS)  Cint = 6.00 pF  LPF pole 1.59 MHz
-  high-pass corner = unity loop gain = 265 kHz;  DC loop gain 226;  tau 600 ns, fast-settle tau 63.6 ns; EA slew 3.5 V/us
-  open-loop output offset sigma 94 mV; wake-up estimate: slew 2 V in 571 ns + settle 282 mV -> 10 mV in 212 ns = 0.78 us (fast-settle window >= that)
+  Ginj = 0.357 mS  gm_ea = 12.19 uS (fast-settle: 43.54 uS)  Cint = 6.00 pF  LPF pole 1.59 MHz
+  high-pass corner = unity loop gain = 265 kHz;  DC loop gain 226;  tau 600 ns, fast-settle tau 167.9 ns; EA slew 0.8 V/us
+  open-loop output offset sigma 94 mV; wake-up estimate: slew 0.65 V in 780 ns + settle 282 mV -> 10 mV in 561 ns = 1.34 us (fast-settle window >= that)
 
-Area estimate: 32 HBT units, caps 5333 um^2, resistors 671 um^2, MOS 3180 um^2 -> x3 routing = 0.0314 mm^2
+Area estimate: 32 HBT units, caps 5733 um^2, resistors 671 um^2, MOS 3180 um^2 -> x3 routing = 0.0326 mm^2
 
 Current budget, EN high (worst over VCTRL): 3.34 mA
   TAS tail                                    1000.0 uA
