@@ -7,6 +7,7 @@
 #                                               also write build/cace/vga_core_<set>.yaml (run variants)
 #   tclsh scripts/cace_gen.tcl --templates      write build/cace/templates/cace_<bench>.sch from bench/tb_*.sch
 #   tclsh scripts/cace_gen.tcl --check          consistency test (no simulation): see cacegen::check
+#   tclsh scripts/cace_gen.tcl --stdout SET     print the yaml of a set, write nothing (tests: SPEC_FILE=... changes)
 #
 # Templates. CACE wants xschem .sch templates with CACE\{name\} fields. Each template is written at run time into
 # build/ (git-ignored) from bench/tb_<tb>.sch: the one element `.include bench.inc` is replaced by a code block
@@ -38,21 +39,38 @@ namespace eval cacegen {
         sparam    {s11_maxgain s11_mingain}
         op        {idd_on_max idd_on_min}
         ac_hpf    {gmid}
-        tran_wake {}
-        mc_offset {}
+        tran_wake {amp_final vos_final}
+        mc_offset {vos}
     }
-    # plots: bench -> {name {type x y}}
+    # plots: bench -> {name {type x y}} (a histogram has no y)
     variable plots {
-        ac_vctrl {gain_vs_vctrl {xyplot vctrl gain} bw_vs_vctrl {xyplot vctrl bw}}
-        noise    {noise_density {loglog freq en}}
+        ac_vctrl  {gain_vs_vctrl {xyplot vctrl gain} bw_vs_vctrl {xyplot vctrl bw}}
+        noise     {noise_density {loglog freq en}}
+        mc_offset {offset_histogram {histogram vos {}}}
     }
+    # Wake-up bench timing: EN rises at t_en, the transient ends t_span later. These are scripts/spec_check.tcl's
+    # values (`set ten 0.5e-6`, `t_stop [expr {$ten + 3.5e-6}]`); cacegen::check reads them back from that file, so
+    # a change there fails the consistency test instead of drifting.
+    variable wake_t_en 0.5e-6
+    variable wake_span 3.5e-6
+    # Monte Carlo samples per run set (seeds 1..N); typ and full take the spec's CI count (mc_samples_ci)
+    variable mc_short 3
     # spec units -> CACE units (CACE converts limits to SI; results are written in SI)
     variable units {dB dB GHz GHz MHz MHz nV/rtHz nV/√Hz mV mV V V mA mA uA µA us µs mm2 mm²}
     # CACE-only parameters (no spec row): the brief's acceptance "DRC and LVS clean"
     variable layout_params {
-        drc {tool klayout_drc result drc_errors display "KLayout DRC (kit deck, no density)"}
-        lvs {tool klayout_lvs result lvs_errors display "KLayout LVS (kit deck)"}
+        drc {tool klayout_drc result drc_errors display "KLayout DRC (kit deck ihp-sg13g2.drc, main tables)"}
+        lvs {tool klayout_lvs result lvs_errors display "KLayout LVS (kit deck sg13g2.lvs, deep)"}
     }
+    # Layout files (written by layout/layout.mk: `make layout lvs pex`), relative to the project root.
+    # CACE finds the GDS as <paths.layout>/vga_core.gds. Its klayout_lvs compares with <netlist>/schematic/vga_core.spice,
+    # the simulation capture, which KLayout's reader does not take (flow notes: it wants the CDL-like LVS format), and
+    # its `script` option fails in CACE 2.13 (NameError `scriptspath`), so the project's LVS reference netlist is given
+    # with `-rd schematic=...` after CACE's own (KLayout keeps the last). The kit's deck opens a relative netlist path
+    # from the layout's folder: the reference lies beside the GDS, so its bare file name is the path.
+    variable layout_dir build/layout/core
+    variable lvs_ref build/layout/core/vga_core_ref.spice
+    variable pex_rc build/layout/core/vga_core_pex_rc.spice
     # corner sets of the run variants; full = every section of the four libraries x three temperatures
     variable sets {typ short full}
 }
@@ -63,8 +81,9 @@ namespace eval cacegen {
 proc cacegen::live {bench} {
     variable root; variable benches
     if {![dict exists $benches $bench]} {
-        # layout figures: placeholders until the layout flow hands over a GDS and its netlists (fill in then)
-        return 0
+        # layout figures: live when the project has the core layout flow (layout/run_core.tcl, layout/layout.mk);
+        # the make targets build the GDS, the LVS reference and the extraction before CACE runs (cace/cace.mk)
+        return [expr {[file exists [file join $root layout run_core.tcl]] && [file exists [file join $root layout layout.mk]]}]
     }
     set tb [dict get $benches $bench tb]
     expr {[file exists [file join $root bench tb_$tb.sch]] && [file exists [file join $root bench $bench.ctl]]}
@@ -128,8 +147,14 @@ proc cacegen::conditions {set} {
     dict set c f_mid [list display "f mid" unit MHz values [list 20] description "mid-band frequency of the gain (as scripts/spec_check.tcl)"]
     dict set c cload [list display "C load" unit fF values [list [format %.6g [expr {[spec::cond cload]/1e-15}]]] description "output load per side"]
     dict set c rsrc [list display "R source" unit Ω values [list [spec::cond rsrc]] description "source resistance per side (100 ohm differential)"]
-    dict set c iterations [list display "MC iteration" unit "" values [list 1 [expr {int([spec::cond mc_samples_ci])}]] step 1 \
+    set nmc [expr {$set eq "short" ? $cacegen::mc_short : int([spec::cond mc_samples_ci])}]
+    dict set c iterations [list display "MC iteration" unit "" values [list 1 $nmc] step 1 \
         description "Monte Carlo sample = seed (fixed seeds 1..N)"]
+    # the short set (make check) wakes up at maximum gain only: the transient is the longest run of the short pass
+    dict set c wake_gain [list display "Wake-up gain setting" unit "" values [expr {$set eq "short" ? {1} : {0 1}}] \
+        description "0: minimum gain (VCTRL min, [format %g [expr {[spec::cond vin_wake_min]*1e3}]] mV input), 1: maximum gain (VCTRL max, [format %g [expr {[spec::cond vin_wake]*1e3}]] mV input)"]
+    dict set c t_en [list display "EN rising" unit µs values [list [format %g [expr {$cacegen::wake_t_en*1e6}]]] description "time of the EN step in the wake-up bench"]
+    dict set c t_stop [list display "Wake-up span" unit µs values [list [format %g [expr {($cacegen::wake_t_en+$cacegen::wake_span)*1e6}]]] description "end of the wake-up transient"]
     return $c
 }
 
@@ -154,9 +179,10 @@ proc cacegen::yaml {set} {
     lappend y "  netlist: build/cace/netlist"
     lappend y "  templates: build/cace/templates"
     lappend y "  scripts: cace/scripts"
-    lappend y "  runs: build/cace/runs"
-    # paths.layout (and magic/netlist sources) are added when the layout flow exists; with it CACE would
-    # simulate the extracted netlist by default ("best")
+    lappend y "  runs: build/cace/runs/$set"
+    # the layout (GDS only: no paths.magic, so CACE never regenerates it); scripts/cace_run.tcl selects the netlist
+    # source explicitly (-s schematic, -s rcx), never CACE's default
+    if {[cacegen::live layout]} { lappend y "  layout: $cacegen::layout_dir" }
     lappend y "pins:"
     foreach {p dir desc} {
         inp input "RF input, positive (100 ohm differential termination on chip)"
@@ -207,20 +233,28 @@ proc cacegen::yaml {set} {
         if {$p eq "area"} {
             lappend y "  area:"
             lappend y "    display: [cacegen::q {Core area (layout bounding box)}]"
-            lappend y "    description: [cacegen::q {PLACEHOLDER until the layout exists: magic bounding box of build/layout/vga_core.gds}]"
+            lappend y "    description: [cacegen::q "Magic bounding box of $cacegen::layout_dir/vga_core.gds (make layout)[expr {$placeholder ? { (PLACEHOLDER: no layout flow)} : {}}]"]"
             set rows area
         }
         if {[dict exists $layout_params $p]} {
             set lp [dict get $layout_params $p]
             lappend y "  $p:"
             lappend y "    display: [cacegen::q [dict get $lp display]]"
-            lappend y "    description: [cacegen::q {PLACEHOLDER until the layout exists; brief: the KLayout SG13G2 DRC and LVS decks are clean}]"
+            set what [expr {$p eq "drc" ? "$cacegen::layout_dir/vga_core.gds, no density deck" : "$cacegen::layout_dir/vga_core.gds against $cacegen::lvs_ref (make lvs)"}]
+            lappend y "    description: [cacegen::q "$what; brief: the KLayout SG13G2 DRC and LVS decks are clean[expr {$placeholder ? { (PLACEHOLDER: no layout flow)} : {}}]"]"
             lappend y "    spec:"
             lappend y "      [dict get $lp result]:"
             lappend y "        display: [cacegen::q "[string toupper $p] errors"]"
             lappend y "        maximum:"
             lappend y "          value: 0"
-            lappend y "    tool: [dict get $lp tool]"
+            lappend y "    tool:"
+            lappend y "      [dict get $lp tool]:"
+            if {$p eq "lvs"} {
+                if {[file dirname $cacegen::lvs_ref] ne $cacegen::layout_dir} { env::die "the LVS reference must lie beside the GDS" }
+                lappend y "        args: \[\"-rd\", \"schematic=[file tail $cacegen::lvs_ref]\", \"-rd\", \"run_mode=deep\"\]"
+            } else {
+                lappend y "        args: \[\"-rd\", \"run_mode=deep\"\]"
+            }
             continue
         }
         lappend y "    spec:"
@@ -253,7 +287,7 @@ proc cacegen::yaml {set} {
                 lappend y "      $pn:"
                 lappend y "        type: $type"
                 lappend y "        xaxis: $x"
-                lappend y "        yaxis: $yv"
+                if {$yv ne ""} { lappend y "        yaxis: $yv" }
                 lappend y "        grid: true"
             }
         }
@@ -267,6 +301,10 @@ proc cacegen::yaml {set} {
             lappend y "    variables:"
             lappend y "      freq: {display: Frequency, unit: Hz}"
             lappend y "      en: {display: Input noise density, unit: V/√Hz}"
+        }
+        if {$p eq "mc_offset"} {
+            lappend y "    variables:"
+            lappend y "      vos: {display: Output offset per sample, unit: V}"
         }
     }
     return "[join $y \n]\n"
@@ -282,13 +320,22 @@ proc cacegen::block {bench} {
     if {$kind eq "mc"} { lappend typ mc }
     set over [dict create vdd_v @vdd@ vctrl_v @vctrl_max@ cload @cload@ rsrc @rsrc@]
     set cs [dict create vctrl_min @vctrl_min@ vctrl_max @vctrl_max@ npts @vctrl_points@ f_mid @f_mid@]
+    if {$bench eq "tran_wake"} {
+        # as scripts/spec_check.tcl runs it, at two settings: wake_gain 1 is VCTRL max with vin_wake, 0 is VCTRL
+        # min with vin_wake_min (CACE[...] is an arithmetic expression CACE evaluates per condition set)
+        set vmin [spec::cond vin_wake_min]; set vmax [spec::cond vin_wake]
+        dict set over t_en @t_en@
+        dict set over vin_wake "CACE\[($vmin+@wake_gain@*($vmax-$vmin))/2.0\]"
+        dict set cs vctrl_w "CACE\[@vctrl_min@+@wake_gain@*(@vctrl_max@-@vctrl_min@)\]"
+        dict set cs t_stop @t_stop@
+    }
     set inc [bench::inc $bench $typ [bench::params $over] $cs]
     set lines [split [string trimright $inc \n] \n]
     set out {}
     lappend out "* CACE: bench.inc of scripts/lib/bench.tcl for $bench, corner and conditions as CACE fields (scripts/cace_gen.tcl)"
     if {[cacegen::selft0]} {
         lappend out "* DUT netlist captured by CACE: @DUT_path@; included as a copy with selft=0 on every npn13G2, as bench::prepare does"
-        lappend out ".include @root@/[cacegen::selft0_rel]"
+        lappend out ".include @root@/[cacegen::selft0_rel @netlist_source@]"
     } else {
         lappend out ".include @DUT_path@"
     }
@@ -314,10 +361,17 @@ proc cacegen::selft0 {} {
     if {[info exists ::env(THISTLE_SELFHEAT)] && $::env(THISTLE_SELFHEAT)} { return 0 }
     string match {*selft=0*} [info body bench::prepare]
 }
-proc cacegen::selft0_rel {} { return build/cace/netlist/schematic/vga_core_selft0.spice }
+proc cacegen::selft0_rel {{source schematic}} { return build/cace/netlist/$source/vga_core_selft0.spice }
+# selft=0 on every npn13G2 instance: the schematic's (`npn13G2 Nx=..`) and the extraction's (`npn13g2 we=.. le=..`),
+# as bench::prepare does for the schematic and for a DUT netlist (bench::dut)
 proc cacegen::selft0_text {t} {
     regsub -all -line {^(X\S+ .* npn13G2 Nx=\S+)$} $t {\1 selft=0} t
-    return $t
+    set out {}
+    foreach l [split $t \n] {
+        if {![string match {* selft=0} $l]} { regsub -nocase {^(X\S+ .* npn13g2 .*)$} $l {\1 selft=0} l }
+        lappend out $l
+    }
+    return [join $out \n]
 }
 
 proc cacegen::xs_escape {s} { string map {\\ \\\\ \{ \\\{ \} \\\} \" \\\"} $s }
@@ -366,10 +420,30 @@ proc cacegen::write_yaml {set} {
 # 1. cace/vga_core.yaml is what the generator writes from spec/ now (a changed limit without regenerating fails);
 # 2. every spec row is the spec of exactly one CACE parameter, with the same direction, value and unit;
 # 3. every live template is its test bench with only the bench.inc element replaced, and the code block, with
-#    the typical corner's values put in, is line for line what bench::inc writes for the project's own runner.
+#    the typical corner's values put in, is line for line what bench::inc writes for the project's own runner
+#    (tran_wake: at both gain settings, as scripts/spec_check.tcl runs it, with its timing read from that file).
+proc cacegen::spec_check_wake {} {
+    variable root
+    set fh [open [file join $root scripts spec_check.tcl]]; set t [read $fh]; close $fh
+    set i [string first "proc run_corners" $t]
+    if {$i < 0 || ![regexp {set ten ([-+0-9.eE]+)} [string range $t $i end] -> ten]
+        || ![regexp {t_stop \[expr \{\$ten \+ ([-+0-9.eE]+)\}\]} [string range $t $i end] -> span]} {
+        return {}
+    }
+    return [list $ten $span]
+}
+proc cacegen::same_num {a b} {
+    expr {[string is double -strict $a] && [string is double -strict $b] && abs($a-$b) <= 1e-12*max(abs($a),abs($b))}
+}
 proc cacegen::check {} {
-    variable root; variable benches; variable units
+    variable root; variable benches; variable units; variable wake_t_en; variable wake_span
     set errs {}
+    lassign [cacegen::spec_check_wake] ten span
+    if {$ten eq ""} {
+        lappend errs "scripts/spec_check.tcl: wake-up timing (set ten ..., t_stop \[expr {\$ten + ...}\]) not found in run_corners"
+    } elseif {![cacegen::same_num $ten $wake_t_en] || ![cacegen::same_num $span $wake_span]} {
+        lappend errs "wake-up timing: scripts/spec_check.tcl runs t_en $ten, span $span; cace_gen.tcl has $wake_t_en, $wake_span"
+    }
     # 1
     set fh [open [cacegen::yaml_path full]]; set have [read $fh]; close $fh
     if {$have ne [cacegen::yaml full]} { lappend errs "cace/vga_core.yaml differs from what scripts/cace_gen.tcl writes from spec/ (run it)" }
@@ -398,28 +472,47 @@ proc cacegen::check {} {
         set tpl [cacegen::template $b]
         set back [string map [list [cacegen::newvalue $b] {value=".include bench.inc"}] $tpl]
         if {$back ne $tbt} { lappend errs "template cace_$b.sch differs from bench/tb_$tb.sch outside the bench.inc element" }
-        # substitute the typical values into the block and compare with bench::inc
-        set blk [cacegen::block $b]
-        set sub [dict merge $typ [dict create vdd [spec::cond vdd] vctrl_min [spec::cond vctrl_min] vctrl_max [spec::cond vctrl_max] \
-            vctrl_points [expr {int([spec::cond vctrl_points])}] f_mid 20e6 cload [spec::cond cload] rsrc [spec::cond rsrc] root $root]]
-        set map {}; dict for {k v} $sub { lappend map @$k@ $v }
-        set blk [string map $map $blk]
-        set kind [dict get $benches $b kind]
-        set corner {hbt_typ mos_tt res_typ cap_typ 27}
-        if {$kind eq "mc"} { lappend corner mc }
-        set cs [dict create vctrl_min [spec::cond vctrl_min] vctrl_max [spec::cond vctrl_max] npts [expr {int([spec::cond vctrl_points])}] f_mid 20e6]
-        set ref [lrange [split [string trimright [bench::inc $b $corner [bench::params {}] $cs] \n] \n] 1 end]
-        set mine [lsearch -all -inline -regexp -not [lrange [split $blk \n] 1 end] {^\*|^\.include (@DUT_path@|.*/netlist/)|^\.(control|endc|options seed)|^echo }]
-        # numbers may be written differently (2.5e-13 vs 2.5e-13, 20e6 vs 20000000.0): compare values as numbers
-        set ok [expr {[llength $ref] == [llength $mine]}]
-        if {$ok} {
-            foreach x $ref y $mine {
-                if {$x eq $y} continue
-                if {[regexp {^(\.c?s?param \w+)=(\S+)$} $x -> kx vx] && [regexp {^(\.c?s?param \w+)=(\S+)$} $y -> ky vy]
-                    && $kx eq $ky && [string is double -strict $vx] && [string is double -strict $vy] && $vx == $vy} continue
-                set ok 0; lappend errs "template cace_$b.sch: '$y' where bench::inc writes '$x'"
+        # settings: {CACE values of the setting} {bench::params overrides} {csparams added} as spec_check.tcl runs them
+        if {$b eq "tran_wake"} {
+            set settings {}
+            foreach w {1 0} vc [list [spec::cond vctrl_max] [spec::cond vctrl_min]] vin [list [spec::cond vin_wake] [spec::cond vin_wake_min]] {
+                lappend settings [list [dict create wake_gain $w t_en $ten t_stop [expr {$ten + $span}]] \
+                    [dict create t_en $ten vin_wake [expr {$vin/2.0}]] [dict create vctrl_w $vc t_stop [expr {$ten + $span}]]]
             }
-        } else { lappend errs "template cace_$b.sch: [llength $mine] bench.inc lines, bench::inc writes [llength $ref]" }
+        } else {
+            set settings [list {{} {} {}}]
+        }
+        foreach st $settings {
+            lassign $st cval over cadd
+            # substitute the typical values into the block, evaluate CACE[...] expressions, compare with bench::inc
+            set blk [cacegen::block $b]
+            set sub [dict merge $typ [dict create vdd [spec::cond vdd] vctrl_min [spec::cond vctrl_min] vctrl_max [spec::cond vctrl_max] \
+                vctrl_points [expr {int([spec::cond vctrl_points])}] f_mid 20e6 cload [spec::cond cload] rsrc [spec::cond rsrc] root $root] $cval]
+            set map {}; dict for {k v} $sub { lappend map @$k@ $v }
+            set blk [string map $map $blk]
+            while {[regexp -indices {CACE\[([^\]]*)\]} $blk all ex]} {
+                set v [expr [string range $blk {*}$ex]]
+                set blk [string replace $blk {*}$all $v]
+            }
+            set kind [dict get $benches $b kind]
+            set corner {hbt_typ mos_tt res_typ cap_typ 27}
+            if {$kind eq "mc"} { lappend corner mc }
+            set cs [dict create vctrl_min [spec::cond vctrl_min] vctrl_max [spec::cond vctrl_max] npts [expr {int([spec::cond vctrl_points])}] f_mid 20e6]
+            set cs [dict merge $cs $cadd]
+            set ref [lrange [split [string trimright [bench::inc $b $corner [bench::params $over] $cs] \n] \n] 1 end]
+            set mine [lsearch -all -inline -regexp -not [lrange [split $blk \n] 1 end] {^\*|^\.include (@DUT_path@|.*/netlist/)|^\.(control|endc|options seed)|^echo }]
+            # numbers may be written differently (2.5e-13 vs 2.5e-13, 20e6 vs 20000000.0): compare values as numbers
+            set ok [expr {[llength $ref] == [llength $mine]}]
+            set tag [expr {[dict size $cval] ? " ([join [dict map {k v} $cval {string cat $v}] { }])" : ""}]
+            if {$ok} {
+                foreach x $ref y $mine {
+                    if {$x eq $y} continue
+                    if {[regexp {^(\.c?s?param \w+)=(\S+)$} $x -> kx vx] && [regexp {^(\.c?s?param \w+)=(\S+)$} $y -> ky vy]
+                        && $kx eq $ky && [cacegen::same_num $vx $vy]} continue
+                    set ok 0; lappend errs "template cace_$b.sch$tag: '$y' where bench::inc writes '$x'"
+                }
+            } else { lappend errs "template cace_$b.sch$tag: [llength $mine] bench.inc lines, bench::inc writes [llength $ref]" }
+        }
     }
     return $errs
 }
@@ -434,7 +527,10 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
                 --set { lappend sets [lindex $argv [incr i]] }
                 --templates { set tpl 1 }
                 --check { set chk 1 }
-                default { env::die "unknown option '[lindex $argv $i]' (--set typ|short|full, --templates, --check)" }
+                --stdout { set s [lindex $argv [incr i]]
+                    if {$s ni $cacegen::sets} { env::die "unknown corner set '$s' (typ, short, full)" }
+                    puts -nonewline [cacegen::yaml $s]; exit 0 }
+                default { env::die "unknown option '[lindex $argv $i]' (--set typ|short|full, --templates, --check, --stdout SET)" }
             }
         }
         foreach s $sets { if {$s ni $cacegen::sets} { env::die "unknown corner set '$s' (typ, short, full)" } }

@@ -9,8 +9,10 @@
 # Output, one line per result, values in SI units: `RESULT name v1 ?v2 ...?`. A missing or non-numeric figure is
 # an error (exit 1, the reason on stderr), never a number that could pass.
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach f {env flat} { source [file join $root scripts lib $f.tcl] }
+foreach f {env flat measure} { source [file join $root scripts lib $f.tcl] }
 source [file join $root analysis model.tcl]
+# the generator's procs (spec reader, selft=0 edit of a DUT netlist); its command line runs only when it is the script
+source [file join $root scripts cace_gen.tcl]
 
 proc die {msg} { puts stderr "cace_post: $msg"; exit 1 }
 set ::lines {}
@@ -66,7 +68,8 @@ proc leaves {dir} {
     set fh [open $tmp w]; puts $fh $all; close $fh
     set l [flat::leaves [flat::parse $tmp] npn13g2]
     file delete $tmp
-    if {[llength $l] < 40} { die "found only [llength $l] npn13G2 in the netlist of $dir" }
+    # the same floor as scripts/spec_check.tcl: a netlist without its HBTs cannot give VCE/VBC figures
+    if {[llength $l] < 30} { die "found only [llength $l] npn13G2 in the netlist of $dir" }
     return $l
 }
 
@@ -79,8 +82,10 @@ if {$bench eq "" || [llength $dirs] == 0} { die "usage: cace_post.tcl BENCH RUND
 # ngspice's output of one run folder. Like bench::run (scripts/lib/bench.tcl), a run that did not converge or whose
 # ROW/RES lines carry nan is run once more with the npn13G2 self-heating network off (selft=0 on every instance of
 # the DUT netlist, a copy in the run folder); its result carries the note "self-heating off" on stderr.
+# The patterns are bench::run's (scripts/lib/bench.tcl): a failed gmin or source stepping that ngspice then rescues
+# with its transient operating point ("Transient op finished successfully") is a converged run.
 set fails {{Unable to find definition of model} {Timestep too small} {no convergence} {simulation\(s\) aborted}
-           {Could not find include file} {Error on line} {source stepping failed}}
+           {Could not find include file} {Error on line} {Transient op failed}}
 proc failed {out err} {
     foreach pat $::fails { if {[regexp -line -- $pat "$out\n$err"]} { return 1 } }
     regexp -line {^(ROW|RES) .*\mnan\M} $out
@@ -111,8 +116,7 @@ proc selft0_deck {d} {
     set t [readf $net]
     if {![regexp -line {^\.include\s+(\S+/vga_core_selft0\.spice)\s*$} $t -> copy]} { return 0 }
     if {![regexp -line {^\* DUT netlist captured by CACE: (\S+);} $t -> dut]} { die "$net: no CACE DUT path beside the selft=0 copy" }
-    set a [readf $dut]
-    regsub -all -line {^(X\S+ .* npn13G2 Nx=\S+)$} $a {\1 selft=0} a
+    set a [cacegen::selft0_text [readf $dut]]
     set b [readf $copy]
     # xschem writes the file name into its header comment: compare the circuit lines only
     set a [lsearch -all -inline -not [split $a \n] {\*\**}]; set b [lsearch -all -inline -not [split $b \n] {\*\**}]
@@ -145,7 +149,7 @@ if {[lindex $argv 0] eq "--retry"} {
     puts "RETRIED [llength $todo]"
     exit 0
 }
-set txt ""
+set txt ""; set outs {}
 foreach d $dirs {
     set f [file join $d ngspice_stdout.out]
     if {![file exists $f]} { die "bench $bench: $f missing (ngspice printed nothing)" }
@@ -165,6 +169,7 @@ foreach d $dirs {
         set ::nosh 1
     }
     append txt $o \n
+    lappend outs $o
 }
 
 switch -- $bench {
@@ -181,6 +186,7 @@ switch -- $bench {
         if {$nan} { die "bench ac_vctrl: $nan settings without a -3 dB point below 10 GHz" }
         set gs [lmap p $g {lindex $p 1}]
         out gain_range [expr {[tcl::mathfunc::max {*}$gs] - [tcl::mathfunc::min {*}$gs]}]
+        out g_max [tcl::mathfunc::max {*}$gs]
         lassign [model::linwin $g 35.0] e lo hi
         if {$e > 1e8} { die "bench ac_vctrl: no 35 dB window in the gain curve" }
         out lin_err $e
@@ -232,6 +238,39 @@ switch -- $bench {
         set r [res $txt]
         out f_hpf [need $r fhp ac_hpf]
         out gmid [need $r gmid ac_hpf]
+    }
+    tran_wake {
+        # the project's measurement (scripts/lib/measure.tcl, as scripts/spec_check.tcl uses it) on the waveform the
+        # ctl wrote into the run folder; EN rises at the condition t_en, the input sine is the spec's f_wake
+        if {[llength $dirs] != 1} { die "bench tran_wake: one run folder expected" }
+        set f [file join [lindex $dirs 0] wake.txt]
+        if {![file exists $f]} { die "bench tran_wake: no wake.txt in [lindex $dirs 0]" }
+        if {![dict exists $cond t_en] || ![num [dict get $cond t_en]]} { die "bench tran_wake: no t_en condition" }
+        spec::load
+        if {[catch {measure::wake $f [dict get $cond t_en] [spec::cond f_wake]} m]} { die "bench tran_wake: $m" }
+        lassign $m tg to af of
+        foreach v $m { if {![num $v]} { die "bench tran_wake: non-numeric result '$m'" } }
+        out t_gain $tg
+        out t_offset $to
+        out amp_final $af
+        out vos_final $of
+    }
+    mc_offset {
+        # one folder per iteration (seed); every one must give a number, and the samples must differ (mismatch
+        # really active: the *_mismatch sections and `.options seed` did their work)
+        set v {}
+        foreach d $dirs o $outs {
+            set r [res $o]
+            if {![dict exists $r vos] || ![num [dict get $r vos]]} { die "bench mc_offset: no offset in [file tail $d]" }
+            lappend v [dict get $r vos]
+        }
+        set n [llength $v]
+        set want [expr {[dict exists $cond iterations] ? [llength [split [dict get $cond iterations] ,]] : 0}]
+        if {$want > 0 && $n != $want} { die "bench mc_offset: $n run folders for $want iterations" }
+        set distinct [llength [lsort -unique -real [lmap x $v {format %.6g $x}]]]
+        if {$n >= 2 && $distinct < max(2, $n/2)} { die "bench mc_offset: only $distinct distinct offsets in $n samples: mismatch not active" }
+        out vos_out [tcl::mathfunc::max {*}[lmap x $v {expr {abs($x)}}]]
+        out vos {*}$v
     }
     default { die "no post-processing for bench '$bench' yet (placeholder: add it here when bench/$bench.ctl exists)" }
 }

@@ -29,6 +29,8 @@ def postprocess(results, conditions):
             f.write(p.stdout)
     args = ["tclsh", post, bench] + dirs
     args += [f"{k}={v}" for k, v in conditions.items() if isinstance(v, (str, int, float)) and " " not in str(v)]
+    # a collated condition (Monte Carlo iterations) arrives as the list of its values
+    args += [f"{k}={','.join(map(str, v))}" for k, v in conditions.items() if isinstance(v, list)]
     p = subprocess.run(args, capture_output=True, text=True)
     if p.returncode != 0:
         raise RuntimeError(f"scripts/cace_post.tcl {bench} {simpath}: {p.stderr.strip()}")
