@@ -112,8 +112,38 @@ proc bench::prepare {name tb corner {over {}} {csparams {}} {tag ""} {nodeset {}
 }
 
 # Run many prepared folders in parallel (nproc jobs); returns dict dir -> {ok stdout} or {error msg}.
+# A run whose operating point does not converge (the offset loop's weak-inversion nodes put ngspice's Newton
+# iteration on a knife edge: the same circuit converges or not with the iteration limits) is run once more with
+# more DC iterations, then with gmin/source stepping in finer steps; the circuit is the same, and the run's
+# result carries a note naming the setting. A run that still fails stays an error.
+namespace eval bench {
+    variable retries {
+        {.option itl1=400 itl2=400}
+        {.option itl1=1000 itl2=1000 gminsteps=40 srcsteps=40}
+    }
+}
 proc bench::run {dirs {bench ""}} {
-    return [bench::run_once $dirs deck.spice $bench]
+    variable retries
+    set res [bench::run_once $dirs deck.spice $bench]
+    foreach opt $retries {
+        set again {}
+        dict for {d r} $res {
+            if {[lindex $r 0] eq "error" && [regexp {Timestep too small|no convergence|simulation\(s\) aborted|Transient op failed} [lindex $r 1]]} { lappend again $d }
+        }
+        if {![llength $again]} break
+        foreach d $again {
+            set fh [open [file join $d bench.inc]]; set t [read $fh]; close $fh
+            regsub -line {^\.include .*\.ctl$} $t "$opt\n&" t
+            set fh [open [file join $d retry.inc] w]; puts -nonewline $fh $t; close $fh
+            set fh [open [file join $d deck.spice]]; set t [read $fh]; close $fh
+            set fh [open [file join $d retry.spice] w]; puts -nonewline $fh [string map {".include bench.inc" ".include retry.inc"} $t]; close $fh
+        }
+        set r2 [bench::run_once $again retry.spice $bench]
+        dict for {d r} $r2 {
+            if {[lindex $r 0] eq "ok"} { dict set res $d [list ok [lindex $r 1] "rerun with [string range $opt 8 end]"] } else { dict set res $d $r }
+        }
+    }
+    return $res
 }
 
 proc bench::run_once {dirs deck bench} {

@@ -8,7 +8,7 @@ fast-settle switch, on one 3.3 V supply of the open IHP SG13G2 SiGe BiCMOS proce
 ## Two commands
 
 ```
-make          # the main job: hand analysis, HCS cell check (then: core characterisation and datasheet)
+make          # the main job: hand analysis, HCS cell check, the core at the typical corner, the CACE datasheet
 make check    # every test; ends with "N passed, N failed" and a non-zero exit on any failure
 ```
 
@@ -16,19 +16,48 @@ Both install what they need on first use (PyPI packages into the git-ignored `.v
 (default `/opt/pdk`) and `PDK=ihp-sg13g2` themselves. Everything generated goes to `build/` (git-ignored).
 A missing kit is one line: `error: kit not found: ...`.
 
-Other targets: `make analysis` (hand analysis only), `make hcs-check`, `make schematics` (rewrite the xschem
-files from their generators), `make clean`.
+`make check` (`tests/run.tcl`, one line per test) runs, in order: the spec table and bad-input checks, the hand
+analysis and the HCS cell check, the schematics against their generators, the layout sign-off (`t_40`: Magic
+build and DRC, KLayout DRC full deck minus density/fill, KLayout LVS with device parameters, guard ring and
+shields with failing variants, Magic C and R+C extraction), the schematic's specification check (`t_50`: every
+bench at the CI corners typical, slow-hot and fast-cold, the 30-sample seeded Monte Carlo, area from the
+layout; one test per spec row), the same on the R+C extraction (`t_55`), the short CACE pass (`t_60`), the
+planted faults (`t_70`) and the hand-over views (`t_80`).
 
-## Status
+Other targets:
 
-| milestone | what | state |
-|-----------|------|-------|
-| 1 | spec table, hand analysis, HCS cell check, limits confirmed (`docs/milestone-1.md`) | done |
-| 2 | core schematics, benches, corners, spec report | in progress |
-| 3 | offset loop, wake-up, Monte Carlo | open |
-| 4 | CACE datasheet | open |
-| 5 | layout, DRC, LVS, extraction | open (flow infrastructure under `layout/`) |
-| 6 | planted faults, hand-over views | open |
+| target | what |
+|--------|------|
+| `make analysis` / `make hcs-check` / `make schematics` | hand analysis; HCS cell vs hand analysis; rewrite xschem files from their generators |
+| `make spec-typ` / `make report` | benches at the typical corner; CI corners + 30-sample MC, writes `docs/spec-report.md` |
+| `make corners` | the 405-corner cross product (cornerHBT x cornerMOShv x cornerRES x cornerCAP x -40/27/125 C) |
+| `make mc-long` | the long Monte Carlo (200 samples, spec/: `mc_samples_long`), yield per row |
+| `make layout drc lvs ringcheck pex lef layout-png` | layout steps (`layout/README.md`) |
+| `make datasheet` / `make datasheet-full` / `make cace-short` | CACE (`cace/README.md`) |
+| `make faults` | planted faults (`docs/faults.md`) |
+| `make views` / `make views-fit` / `make views-check` | symbol, LEF, Verilog-A model (`views/README.md`) |
+| `make clean` | remove `build/` |
+
+`scripts/spec_check.tcl` options: `--corners typ|ci|slowhot|all|none`, `--benches "op ac_vctrl noise sparam
+ac_hpf tran_wake"`, `--npts N` (short VCTRL sweep), `--mc N|ci|long`, `--mc-npts N` (0: offset only),
+`--mc-wake N`, `--dut sch|c|rc|<netlist>` (run the benches on an extracted netlist in place of the schematic),
+`--tag NAME` (own run folder), `--area <magic log>`, `--report`.
+
+## Status (2026-12-16)
+
+| issue | what | state |
+|-------|------|-------|
+| 2 | spec table, hand analysis, HCS cell check, limits confirmed (`docs/milestone-1.md`) | done |
+| 3 | core schematics, benches, CI corners, spec check (`scripts/spec_check.tcl`) | done at the CI corners; `make corners` (405 corners) not yet run to the end |
+| 4 | offset loop, fast-settle wake-up, Monte Carlo | schematic meets every row at the CI corners and in MC |
+| 5 | CACE datasheet (`cace/`, `docs/vga_core_datasheet.md`) | every parameter live, schematic and R+C columns |
+| 6 | layout, DRC, LVS, ring/shield, extraction, post-layout check | DRC 0 / LVS match / ring pass; post-layout bandwidth and S11 open (see below) |
+| 7 | planted faults (`docs/faults.md`) | 8 of 8 caught |
+| 8 | LEF, Verilog-A model, symbol (`views/`) | done; model refit needed after each layout change (`make views-fit`) |
+
+Open: after R+C extraction the bandwidth (about 0.8 GHz at typical) and S11 (-8.3 dB: via-cut resistance in series
+with the 50 ohm termination) miss their rows; the schematic and the C-only extraction meet S11. `make check`
+reports these rows as FAIL, by design, until the layout is fixed.
 
 ## Layout of the repository
 
