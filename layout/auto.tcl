@@ -190,7 +190,10 @@ proc blk::rfold {name kind xs cy w ls near pnet mnet chan reach} {
         lassign [dict get $sg $hd] x y
         lassign [lindex [dict get $sg pads] [dict get $pi $hd]] px1 py1 px2 py2
         lassign [lindex $reach $k] rl rr
-        rt::term $net m1 $y [expr {$x - $rl}] [expr {$x + $rr}] $chan xpref $x strap [list $px1 $px2 0.4]
+        # a resistor's ground end: via arrays (a reference resistor such as
+        # lin's PTAT RP would see every ohm of its return path)
+        set cwo [expr {$net eq "VSS" && $px2 - $px1 >= 0.79 ? [list cw 0.8] : {}}]
+        rt::term $net m1 $y [expr {$x - $rl}] [expr {$x + $rr}] $chan xpref $x strap [list $px1 $px2 0.4] {*}$cwo
     }
     if {$n > 1} {lappend series [list $name $n $ls]}
 }
@@ -219,8 +222,10 @@ proc blk::cmim2 {x1 y1 s c0 c1 ys yb yring chan} {
             tg::stack [expr {$xv+$dx}] $yring m1 m4
             tg::via via4 [expr {$xv+$dx}] $yring
         }
-        # no column through the stacks (pins cross the ring band)
+        # no column through the stacks (pins cross the ring band); the core
+        # keeps its ring ties clear of them too (blk::ringvias)
         rt::blockage [expr {$xv-0.95}] [expr {$yring-0.5}] [expr {$xv+0.95}] [expr {$yring+0.5}]
+        foreach dx {-0.5 0.5} {lappend blk::ringvias [list [expr {$xv+$dx}] [expr {$yring < 1.0 ? "bot" : "top"}]]}
     } else {
         tg::rect m5 $x2 [expr {$yb-0.55}] [expr {$xb+0.55}] [expr {$yb+0.55}]
         tg::stack $xb $yb m3 m5
@@ -260,8 +265,10 @@ proc blk::auto {block pinside opts} {
     set blk::series {}
     set ctrl {}; set grid {}; set wide {}; set ncolp {}; set lseg 20.0; set wfmax 10.0
     set width 0; set gap 2.0; set caps {}; set rpitch 1.3; set rgap 1.2; set mosrows {}; set resrow 0
-    set wfmaxp ""
+    set wfmaxp ""; set pinx {}; set clear {}; set colw {}
     dict with opts {}
+    rt::clear {*}$clear
+    rt::colwidth {*}$colw
     if {$wfmaxp eq ""} {set wfmaxp $wfmax}
     rt::shield {*}$ctrl
     rt::width {*}$wide
@@ -742,12 +749,26 @@ proc blk::auto {block pinside opts} {
     # ---- pins: through the MOS band to its outer edge
     set yedge [expr {$top ? $ytop : 0}]
     set n [llength $pins]
-    set k 0
+    # pin slots evenly along the edge; `pinx {net frac ...}` puts the listed
+    # pins in the slot nearest frac (0 left .. 1 right; the core floorplan:
+    # signal pins face the block they connect to), the others fill the
+    # remaining slots in the generator's order
+    set slot [dict create]
+    set free {}
+    for {set k 0} {$k < $n} {incr k} {lappend free $k}
+    foreach {p f} $pinx {
+        if {$p ni $pins} {error "blk::auto: pinx names $p, not a pin of $block"}
+        set best ""
+        foreach k $free { if {$best eq "" || abs($k - $f*($n-1)) < abs($best - $f*($n-1))} {set best $k} }
+        dict set slot $p $best
+        set free [lsearch -all -inline -not $free $best]
+    }
+    foreach p $pins { if {![dict exists $slot $p]} { dict set slot $p [lindex $free 0]; set free [lrange $free 1 end] } }
     foreach p $pins {
+        set k [dict get $slot $p]
         set nc [expr {[dict exists $ncolp $p] ? [dict get $ncolp $p] : 1}]
         rt::edgepin $p $yedge ch $x0 [expr {$xr - 2.0}] \
             xpref [expr {$x0 + 2.0 + $k * ($xr - $x0 - 5.0) / max(1,$n)}] ncol $nc
-        incr k
     }
     rt::route $xl [expr {$ring/2.0}] $xr
     return [list 0 0 $xr $ytop]

@@ -7,7 +7,10 @@
 #     unit (mn_w): every mirror is made of identical fingers;
 #   * two MOS rows: next to the channel the logic/reference NMOS, RREF
 #     (folded) and every PMOS; next to the guard ring the NMOS current
-#     sinks (sources strapped onto the ring).
+#     sinks (sources strapped onto the ring);
+#   * the TIS-input sources MV2P/MV2N, the TIS sinks and their pins at the
+#     left end (the core puts bias right of the TIS): v2p/v2n, the nodes that
+#     set the TIS pole, stay short.
 proc build_bias {{pinside bottom}} {
     return [blk::auto bias $pinside {
         ctrl {en}
@@ -17,9 +20,10 @@ proc build_bias {{pinside bottom}} {
         wfmaxp 20
         gap 1.5
         width 110
+        pinx {v2p 0 v2n 0.08 efp 0.17 es 0.25 efn 0.33 et 0.42}
         mosrows {
-            {MIN MPD MNR MNP MEA MIP MSR MPU MPR MV2P MV2N}
-            {MEFP MTAS MINJ MTIS MEFN}
+            {MV2P MV2N MIN MPD MNR MNP MEA MIP MSR MPU MPR}
+            {MEFP MTIS MEFN MTAS MINJ}
         }
     }]
 }

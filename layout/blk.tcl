@@ -15,7 +15,7 @@ namespace eval blk {
     variable hbt_px 6.7
     variable hbt_py 7.11
     variable hbt_reach 3.0
-    variable ringvias {}    ;# x of via1s onto the bottom ring band (blk::strap_down)
+    variable ringvias {}    ;# {x band} of via stacks onto a ring band (band bot|top: blk::strap_down, ringup, VSS cap plates)
     variable wbump [dict create]  ;# extra width per cell after routing failures
     variable auto_used 0
 }
@@ -256,6 +256,7 @@ proc blk::mos {type name cx cy w l nf slot conn} {
                 set x [expr {$ncol == 1 ? ($x1+$x2)/2.0 : $x1 + 0.3 + $i*($x2-$x1-0.6)/($ncol-1)}]
                 tg::vwire m2 $x $y1 $yr 0.4
                 tg::via via1 $x $yr
+                lappend blk::ringvias [list $x top]
                 # no terminal stack (its Metal2 pad) on the strap
                 rt::blockage [expr {$x-0.45}] $y1 [expr {$x+0.45}] $yr
             }
@@ -288,7 +289,7 @@ proc blk::strap_down {bar n} {
         set x [expr {$n == 1 ? ($x1+$x2)/2.0 : $x1 + 0.3 + $i*($x2-$x1-0.6)/($n-1)}]
         tg::vwire m2 $x $ring_y $y2 0.4
         tg::via via1 $x $ring_y
-        lappend ringvias $x
+        lappend ringvias [list $x bot]
     }
 }
 

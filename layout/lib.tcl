@@ -83,6 +83,32 @@ proc tg::via {vtype cx cy {size {}}} {
     return [tg::rect $vtype [expr {$cx-$h}] [expr {$cy-$h}] [expr {$cx+$h}] [expr {$cy+$h}]]
 }
 
+# via array: contact area wx x wy centred on cx,cy (Magic cuts it into as
+# many cuts as fit: 0.3 x 0.7 gives 2, 0.7 x 0.7 gives 4), both metals padded
+# 0.05 um beyond it.  Each Via1..Via4 cut is 9 ohm in the kit's extraction
+# values: low-impedance signal and supply paths use arrays, not single cuts.
+proc tg::viarect {vtype cx cy wx wy} {
+    variable vias
+    variable metals
+    set i [lsearch $vias $vtype]
+    set hx [expr {$wx / 2.0}]; set hy [expr {$wy / 2.0}]
+    foreach m [lrange $metals $i [expr {$i+1}]] {
+        tg::rect $m [expr {$cx-$hx-0.05}] [expr {$cy-$hy-0.05}] [expr {$cx+$hx+0.05}] [expr {$cy+$hy+0.05}]
+    }
+    return [tg::rect $vtype [expr {$cx-$hx}] [expr {$cy-$hy}] [expr {$cx+$hx}] [expr {$cy+$hy}]]
+}
+# via-array stack from `from` to `to` (every level a wx x wy array)
+proc tg::stackrect {cx cy from to wx wy} {
+    variable metals
+    variable vias
+    set i1 [lsearch $metals $from]
+    set i2 [lsearch $metals $to]
+    if {$i1 < 0 || $i2 < 0 || $i1 >= $i2} {error "tg::stackrect: bad layers $from $to"}
+    for {set i $i1} {$i < $i2} {incr i} {
+        tg::viarect [lindex $vias $i] $cx $cy $wx $wy
+    }
+}
+
 # via stack between metal layers `from` and `to` (e.g. m1 m6) centred on cx,cy,
 # with a metal pad on every level (pads meet the min-area rules on their own)
 proc tg::stack {cx cy from to} {

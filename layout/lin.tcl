@@ -8,15 +8,23 @@
 #     offset half a row pitch); QR/QE, QD1/QD23, QPS1/QPS2 mirrored about that
 #     column; QPG above QPA, QK1 at the end of the second row; dummies at the
 #     row ends (blk::auto);
-#   * long resistors folded (blk::rfold), MOS rows packed to the block width.
+#   * long resistors folded (blk::rfold), MOS rows packed to the block width;
+#   * VSS tracks 0.8 um (via-array ties to the ring): the PTAT resistor RP
+#     (54 mV across 1.08 kohm; its ground end gets a via-array column, see
+#     blk::rfold) returns to VSS through them, and every ohm there is an
+#     error of the PTAT current that sets the control law;
+#   * pins: vctrl at the left end (the core input side), v1/v2 under the
+#     HCS control pins, P towards the TAS (the core puts lin at the left of
+#     the bottom band).
 proc build_lin {{pinside bottom}} {
     return [blk::auto lin $pinside {
         ctrl {vctrl v1 v2}
-        wide {VDD 0.6}
+        wide {VDD 0.6 VSS 0.8}
         ncol {VDD 2}
         lseg 12.5
         gap 1.5
         width fit
+        pinx {vctrl 0 v1 0.25 v2 0.37 P 0.62}
         grid {
             {QD1 QPS1 QPB QPB QPG QPB QPB QPS2 QD23}
             {QK1  QR  QPB QPB QPA QPB QPB QE}

@@ -44,9 +44,17 @@ namespace eval rt {
     variable columns {}       ;# drawn columns: {x y1 y2 halfwidth net}
     variable block {}         ;# blockages for columns: {x1 y1 x2 y2}
     variable ringnet VSS
+    variable pads [dict create]
+    variable colws [dict create]
+    variable tws [dict create]
+    variable anchors [dict create]
 }
 
 proc rt::reset {} {
+    variable anchors [dict create]
+    variable pads [dict create]
+    variable colws [dict create]
+    variable tws [dict create]
     variable terms {}; variable chans [dict create]; variable shielded {}
     variable widths [dict create]; variable pins {}; variable sidepins {}
     variable columns {}; variable block {}
@@ -66,6 +74,34 @@ namespace eval rt {
 proc rt::shield {args} { variable shielded; lappend shielded {*}$args }
 proc rt::width {args} { variable widths; foreach {n w} $args {dict set widths $n $w} }
 proc rt::w {net} { variable widths; if {[dict exists $widths $net]} {return [dict get $widths $net]}; return 0.3 }
+# Metal3 column width per net (default colw 0.3): a wider column gets via
+# arrays (terminal stack, column-to-track via3) instead of single cuts
+proc rt::colwidth {args} { variable colws; foreach {n w} $args {dict set colws $n $w} }
+proc rt::cw {net} {
+    variable colws; variable colw
+    if {[dict exists $colws $net]} {return [dict get $colws $net]}
+    return $colw
+}
+# shield column offset of a shielded net (wider columns: the shields move out)
+proc rt::shoff_of {net} {
+    variable shoff
+    return [expr {max($shoff, [rt::cw $net]/2.0 + 0.55)}]
+}
+# Where a net's label goes (x of the column nearest to it).  Magic's R+C
+# extraction (extresist) ties every npn13G2 terminal of a net to the node of
+# its label (README pitfall 7): the label belongs where the HBT terminals
+# whose wiring matters are (e.g. the TIS input transistors' bases, not the
+# far end of the net where HCS collectors, current sources, join it)
+proc rt::anchor {net x} { variable anchors; dict set anchors $net $x }
+# Metal5 trunk width per net (default 0.4, single via4 per track; wider:
+# via4 arrays)
+proc rt::trunkwidth {args} { variable tws; foreach {n w} $args {dict set tws $n $w} }
+proc rt::tw {net} { variable tws; if {[dict exists $tws $net]} {return [dict get $tws $net]}; return 0.4 }
+# extra clearance (um) on both sides of a net's tracks: sensitive signal nets
+# (high-impedance nodes that set a pole, and the two halves of a differential
+# pair) keep away from their neighbours' sidewalls
+proc rt::clear {args} { variable pads; foreach {n g} $args {dict set pads $n $g} }
+proc rt::pad {net} { variable pads; if {[dict exists $pads $net]} {return [dict get $pads $net]}; return 0.0 }
 # region no column may cross (except columns of `net`, when given)
 proc rt::blockage {x1 y1 x2 y2 {net {}}} { variable block; lappend block [list $x1 $y1 $x2 $y2 $net] }
 
@@ -101,7 +137,7 @@ proc rt::chan_height {nets {name {}}} {
         if {$n in $shielded} {lappend tl $ringnet $n $ringnet} else {lappend tl $n}
     }
     lappend tl $ringnet $ringnet
-    foreach n $tl { set h [expr {$h + max([rt::w $n],0.3) + $trackgap}] }
+    foreach n $tl { set h [expr {$h + max([rt::w $n],0.3) + 2*[rt::pad $n] + $trackgap}] }
     return $h
 }
 
@@ -217,7 +253,7 @@ proc rt::assign {xl ringx xr} {
         set i 0
         foreach l $levels {
             set h 0.3
-            foreach n $l {set h [expr {max($h, [rt::w $n])}]}
+            foreach n $l {set h [expr {max($h, [rt::w $n] + 2*[rt::pad $n])}]}
             set yy [tg::snap [expr {$y + $h/2.0}]]
             foreach n $l {lappend tracks [list $n $yy $i]}
             set y [expr {$y + $h + $trackgap}]
@@ -307,6 +343,8 @@ proc rt::flank_y {chan net y} {
 #   net, layer (m1..m6) of the terminal shape, y of the via stack,
 #   x1..x2: where the column may be placed, chan: channel to go to.
 # options: xpref (preferred x), ncol (parallel columns, default 1),
+#   nomerge 1 (do not take the x of an existing column of the net first),
+#   cw W (this terminal's column width, instead of the net's rt::colwidth),
 #   strap {x1 x2 h}: the terminal shape spans x1..x2 at y on `layer` with
 #   height h; a column outside that span gets a strap on `layer` to it.
 proc rt::term {net layer y x1 x2 chan args} {
@@ -356,7 +394,18 @@ proc rt::col_free {x y1 y2 hw net} {
 proc rt::is_shielded {net} { variable shielded; expr {$net in $shielded} }
 
 # draw the via stack from layer `from` to Metal3 at x,y
-proc rt::stack_to_m3 {x y from} {
+proc rt::stack_to_m3 {x y from {cw 0.3}} {
+    if {$cw > 0.31} {
+        # via arrays (cw - 0.1) x 0.3 on every level, pads cw x 0.4
+        set wx [expr {$cw - 0.1}]
+        switch $from {
+            m1 - m2 { tg::stackrect $x $y $from m3 $wx 0.3 }
+            m3 { tg::rect m3 [expr {$x-$cw/2.0}] [expr {$y-0.2}] [expr {$x+$cw/2.0}] [expr {$y+0.2}] }
+            m4 - m5 - m6 { tg::stackrect $x $y m3 $from $wx 0.3 }
+            default { error "rt: layer $from" }
+        }
+        return
+    }
     switch $from {
         m1 { tg::stack $x $y m1 m3 }
         m2 { tg::stack $x $y m2 m3 }
@@ -374,6 +423,7 @@ proc rt::stack_to_m3 {x y from} {
 # limit for side pins.
 proc rt::route {xl ringx xr} {
     variable terms; variable chans; variable columns; variable shielded; variable colsep
+    variable anchors
     variable colw; variable shoff; variable sidepins; variable ringnet
     rt::assign $xl $ringx $xr
     # ---- columns: narrowest ranges first
@@ -397,7 +447,8 @@ proc rt::route {xl ringx xr} {
         set yt [rt::track_y $chan $net $y]
         set y1 [expr {min($y,$yt)}]; set y2 [expr {max($y,$yt)}]
         set sh [rt::is_shielded $net]
-        set hw [expr {$sh ? $shoff + $colw/2.0 : $colw/2.0 + 0.05}]
+        set cw [expr {[dict exists $t cw] ? [dict get $t cw] : [rt::cw $net]}]
+        set hw [expr {$sh ? [rt::shoff_of $net] + $colw/2.0 : $cw/2.0 + 0.05}]
         set placed 0
         set used {}
         for {set k 0} {$k < $ncol} {incr k} {
@@ -406,7 +457,7 @@ proc rt::route {xl ringx xr} {
             # first: the x of a column of the same net (columns merge) --
             # not for the further parallel columns of this terminal, and
             # never an x this terminal already uses
-            foreach c [expr {$k == 0 ? $columns : {}}] {
+            foreach c [expr {$k == 0 && ![dict exists $t nomerge] ? $columns : {}}] {
                 lassign $c cx cy1 cy2 chw cnet
                 if {$cnet ne $net || $cx < $x1 - 1e-6 || $cx > $x2 + 1e-6} continue
                 if {[rt::col_free $cx $y1 $y2 $hw $net]} {set found $cx; break}
@@ -417,7 +468,7 @@ proc rt::route {xl ringx xr} {
                 set x [tg::snap [expr {$xpref + $off}]]
                 if {$x < $x1 - 1e-6 || $x > $x2 + 1e-6} continue
                 set near 0
-                foreach ux $used { if {abs($ux - $x) < $colsep - 1e-6} {set near 1} }
+                foreach ux $used { if {abs($ux - $x) < max($colsep, $cw + 0.3) - 1e-6} {set near 1} }
                 if {$near} continue
                 if {[rt::col_free $x $y1 $y2 $hw $net]} {set found $x; break}
             }
@@ -432,6 +483,11 @@ proc rt::route {xl ringx xr} {
                     lassign $c cx cy1 cy2 chw cnet
                     if {$cx > $x1 - 2 && $cx < $x2 + 2} {lappend near "$cnet@$cx\[$cy1,$cy2\]"}
                 }
+                variable block
+                foreach b $block {
+                    lassign $b bx1 by1 bx2 by2 bnet
+                    if {$bx2 > $x1 - 2 && $bx1 < $x2 + 2 && !($y2 < $by1 || $y1 > $by2)} {lappend near "blockage\[$bx1,$by1,$bx2,$by2\]"}
+                }
                 error "rt: no free column for $net ($kind at y=$y, x $x1..$x2, chan $chan, track y=$yt); near: $near"
             }
             set x $found
@@ -440,15 +496,15 @@ proc rt::route {xl ringx xr} {
             dict lappend xs_ "$chan,$net" $x
             # draw: stack at the terminal, column, via3 on the track
             if {$kind eq "pin"} {
-                tg::vwire m3 $x $y1 $y2 $colw
+                tg::vwire m3 $x $y1 $y2 $cw
                 # label just inside the guard ring band (never over other nets' metal)
                 set py [expr {$y < $yt ? $y + 0.7 : $y - 1.2}]
                 if {$k == 0} {
-                    tg::pin $net m3 [expr {$x-$colw/2.0}] $py [expr {$x+$colw/2.0}] [expr {$py+0.5}]
+                    tg::pin $net m3 [expr {$x-$cw/2.0}] $py [expr {$x+$cw/2.0}] [expr {$py+0.5}]
                 }
             } else {
-                rt::stack_to_m3 $x $y $layer
-                tg::vwire m3 $x $y1 $y2 $colw
+                rt::stack_to_m3 $x $y $layer $cw
+                tg::vwire m3 $x $y1 $y2 $cw
                 if {[llength $strap]} {
                     lassign $strap sx1 sx2 sh_
                     if {$x < $sx1 || $x > $sx2} {
@@ -457,13 +513,19 @@ proc rt::route {xl ringx xr} {
                     }
                 }
             }
-            tg::via via3 $x $yt
+            if {$cw > 0.31} {
+                tg::viarect via3 $x $yt [expr {$cw - 0.1}] [expr {max(0.3, [rt::w $net] - 0.1)}]
+            } else {
+                tg::via via3 $x $yt
+            }
             if {$sh} {
                 set yf [rt::flank_y $chan $net $y]
                 foreach s {-1 1} {
-                    set sx [expr {$x + $s*$shoff}]
+                    set sx [expr {$x + $s*[rt::shoff_of $net]}]
                     tg::vwire m3 $sx $y1 $y2 $colw
                     tg::via via3 $sx $yf
+                    # the VSS tracks reach this via (no M4 notch at their end)
+                    dict lappend xs_ "$chan,$ringnet" $sx
                 }
             }
             # next parallel column: prefer just right of this one
@@ -492,9 +554,14 @@ proc rt::route {xl ringx xr} {
             lappend flanks [list $xt $ya $yb]
             set xt [expr {$xt + 0.7}]
         }
+        set tw [rt::tw $n]
+        set xt [expr {$xt + ($tw - 0.4)/2.0}]
         dict set trunkx $n $xt
-        tg::vwire m5 $xt [expr {$ya-0.25}] [expr {$yb+0.25}] 0.4
-        foreach y $ys { tg::via via4 $xt $y }
+        tg::vwire m5 $xt [expr {$ya-0.25}] [expr {$yb+0.25}] $tw
+        foreach y $ys {
+            if {$tw > 0.41} { tg::viarect via4 $xt $y [expr {$tw - 0.1}] [expr {max(0.3, [rt::w $n] - 0.1)}] } else { tg::via via4 $xt $y }
+        }
+        set xt [expr {$xt + ($tw - 0.4)/2.0}]
         if {[rt::is_shielded $n]} {
             set xt [expr {$xt + 0.7}]
             lappend flanks [list $xt $ya $yb]
@@ -552,8 +619,13 @@ proc rt::route {xl ringx xr} {
             foreach sp $sidepins {if {[lindex $sp 0] eq $n} {set haspin 1}}
             foreach t $terms {if {[dict get $t kind] eq "pin" && [dict get $t net] eq $n} {set haspin 1; break}}
             if {!$haspin && ![dict exists $labelled $n]} {
-                # on the first column's via (never over the guard ring)
+                # on the first column's via (never over the guard ring), or
+                # on the column nearest the net's anchor x (rt::anchor)
                 set lx [expr {[dict exists $xs_ "$c,$n"] ? [tcl::mathfunc::min {*}[dict get $xs_ "$c,$n"]] : $a + 0.3}]
+                if {[dict exists $anchors $n] && [dict exists $xs_ "$c,$n"]} {
+                    set ax [dict get $anchors $n]
+                    foreach cx [dict get $xs_ "$c,$n"] { if {abs($cx - $ax) < abs($lx - $ax)} {set lx $cx} }
+                }
                 tg::netlabel $n m4 $lx $y
                 dict set labelled $n 1
             }
@@ -571,13 +643,23 @@ proc rt::route {xl ringx xr} {
         if {[dict exists $xs_ "$c,$ringnet"]} {
             set maxr [expr {max($maxr, [tcl::mathfunc::max {*}[dict get $xs_ "$c,$ringnet"]] + 0.3)}]
         }
+        # (both ends: the left and the right ring band, via arrays on
+        # tracks >= 0.6 um: a single-cut stack is 27 ohm in the kit's
+        # extraction values, the Metal1 ring 0.28 ohm/um)
+        # (the right tie 0.15 um inside the band centre: its pads keep 0.35
+        # um from the left tie of a block abutting on the right)
+        set xre [expr {$xr - 0.45}]
         foreach tr [dict get $cd tracks] {
             lassign $tr n y i
             if {$n ne $ringnet} continue
-            tg::hwire m4 [expr {$ringx-0.3}] [expr {max($maxr,$ringx+2.0)}] $y [rt::w $n]
-            tg::stack $ringx $y m1 m4
+            set w [rt::w $n]
+            tg::hwire m4 [expr {$ringx-0.3}] [expr {max($maxr,$ringx+2.0,$xre+0.2)}] $y $w
+            foreach tx [list $ringx $xre] {
+                if {$w >= 0.6} { tg::stackrect $tx $y m1 m4 0.3 [expr {$w - 0.1}] } else { tg::stack $tx $y m1 m4 }
+            }
         }
     }
+    if {[info exists ::env(TG_RTDUMP)]} {rt::dump}
 }
 
 # Dogleg for a fixed-x terminal (option jog {ya yb xa xb}): levels in the
@@ -643,7 +725,26 @@ proc rt::trunk_width {netlists} {
     set w 0.5
     dict for {n k} $cnt {
         if {$k < 2} continue
-        set w [expr {$w + 0.8 + ([rt::is_shielded $n] ? 1.4 : 0)}]
+        set w [expr {$w + 0.8 + ([rt::tw $n] - 0.4) + ([rt::is_shielded $n] ? 1.4 : 0)}]
     }
     return $w
+}
+
+# diagnostic (TG_RTDUMP=1): every track (cell, channel, net, y, width, x
+# range) and column (net, x, y range) of the routed cell, as RTDUMP lines
+proc rt::dump {} {
+    variable chans; variable columns; variable cell_; variable xs_
+    dict for {c cd} $chans {
+        foreach tr [dict get $cd tracks] {
+            lassign $tr n y i
+            set xx {}
+            if {[dict exists $xs_ "$c,$n"]} {set xx [dict get $xs_ "$c,$n"]}
+            set r [expr {[llength $xx] ? [format "%.1f..%.1f" [tcl::mathfunc::min {*}$xx] [tcl::mathfunc::max {*}$xx]] : "-"}]
+            puts [format "RTDUMP track %s %s %s y=%.2f w=%.2f lvl=%d cols=%d x=%s" $cell_ $c $n $y [rt::w $n] $i [llength $xx] $r]
+        }
+    }
+    foreach col $columns {
+        lassign $col x y1 y2 hw n
+        puts [format "RTDUMP col %s %s x=%.2f y=%.2f..%.2f" $cell_ $n $x $y1 $y2]
+    }
 }

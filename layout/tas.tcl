@@ -15,7 +15,13 @@ proc build_tas {{pinside bottom}} {
     select top cell
     catch {delete}
     rt::reset
-    rt::width et 0.6
+    rt::width et 0.6 inp 1.0 inn 1.0
+    # the input path pin -> termination carries the 50 ohm termination
+    # current: wide columns with via arrays (a single-cut stack is ~27 ohm)
+    rt::colwidth inp 1.0 inn 1.0 vcm 0.8
+    # the collectors (the HCS inputs) run the whole row: extra clearance
+    # from each other (a differential coupling counts twice) and from et
+    rt::clear cp 0.45 cn 0.45
     set blk::dummies 0
     set n $sz(n_tas)
     set rw [blk::um $sz(rterm_w)]; set rl [blk::um $sz(rterm_l)]
@@ -45,10 +51,20 @@ proc build_tas {{pinside bottom}} {
     set y [rt::channel ch1 [expr {$cy + 2.0}] $ch1]
     set ytop [expr {max($y + 1.0, $cy + 3.78 + 1.0) + $ring}]
 
-    # resistors: top head = input (to the bases' channel), bottom = vcm
-    set dx [expr {$rw/2.0 + 2.5}]
-    blk::rppd RTP [expr {$xc - $dx}] $yres $rw $rl inp ch0 vcm chP 1.8 ppolyres {3 3}
-    blk::rppd RTN [expr {$xc + $dx}] $yres $rw $rl inn ch0 vcm chP 1.8 ppolyres {3 3}
+    # resistors: bottom head = input, next to the pin channel (pin column ->
+    # chP track -> head: no trunk, no second channel in the termination
+    # path); top heads = vcm (the centre tap P), joined head to head by one
+    # Metal1 strap (the differential termination current never leaves it)
+    # with a single access, a column down between the two resistors to chP.
+    # The bases reach inp/inn through ch0 and the trunk.
+    set dx [expr {$rw/2.0 + 1.2}]
+    set dP [blk::rppd RTP [expr {$xc - $dx}] $yres $rw $rl - ch0 inp chP 1.8 ppolyres {1 2}]
+    set dN [blk::rppd RTN [expr {$xc + $dx}] $yres $rw $rl - ch0 inn chP 1.8 ppolyres {1 2}]
+    lassign [lindex [dict get $dP pads] 0] ax1 ay1 ax2 ay2
+    lassign [lindex [dict get $dN pads] 0] bx1 by1 bx2 by2
+    tg::rect m1 $ax1 $ay1 $bx2 $ay2
+    rt::term vcm m1 [expr {($ay1+$ay2)/2.0}] [expr {$xc - 1.0}] [expr {$xc + 1.0}] chP \
+        xpref $xc strap [list $ax1 $bx2 0.4]
 
     # HBT row
     foreach c [list 0 [expr {$ncolt-1}]] {
@@ -71,8 +87,10 @@ proc build_tas {{pinside bottom}} {
     if {$pinside ne "bottom"} {error "tas: only pinside bottom is implemented"}
     set k 0
     foreach p $pins {
-        rt::edgepin $p 0 chP [expr {$x0 - 2}] [expr {$xlast + 2}] xpref [expr {$x0 + $k*5.5}] \
-            ncol [expr {$p eq "et" ? 2 : 1}]
+        # pins evenly over the block (>= 6.7 um apart): the core shields
+        # inp/inn and cp/cn (their columns carry VSS shield columns)
+        rt::edgepin $p 0 chP [expr {$x0 - 2}] [expr {$xlast + 2}] xpref [expr {$x0 - 1.5 + $k*($xlast - $x0 + 3.0)/([llength $pins]-1)}] \
+            ncol [expr {$p eq "et" ? 2 : 1}] nomerge 1
         incr k
     }
     rt::route $xl [expr {$ring/2.0}] $xr

@@ -16,7 +16,9 @@ proc build_tis {{pinside bottom}} {
     select top cell
     catch {delete}
     rt::reset
-    rt::width VDD 1.0 es 0.6 outp 0.6 outn 0.6
+    rt::width VDD 1.0 es 0.6 outp 0.4 outn 0.4
+    # the input (v2) and output nodes set the TIS poles: extra clearance
+    rt::clear outp 0.5 outn 0.5 v2p 0.5 v2n 0.5
     set blk::dummies 0
     set n $sz(n_tis)
     set pair [lindex [blk::cc_array [dict create a $n b $n] [expr {2*$n}]] 0]
@@ -28,7 +30,13 @@ proc build_tis {{pinside bottom}} {
     }
     set px $blk::hbt_px; set ring 0.6
     set pins {v2p v2n outp outn es efp efn VDD}
-    set chP [list VSS {*}$pins]
+    # v2p/v2n and es pins go straight to the channel of their transistor
+    # terminals (QS bases with the RF heads in ch0, QS emitters in ch1): a
+    # pin column may cross the lower channels and the resistor row (Metal3
+    # over Metal1/Metal4): no trunk detour in the TIS input (the RF feedback
+    # resistor meets the QS bases in ch0)
+    set pinch [dict create v2p ch0 v2n ch0 es ch1]
+    set chP [list VSS {*}[lsearch -all -inline -not -regexp $pins {^(v2p|v2n|es)$}]]
     set ch0 [list VSS v2p v2n tapp tapn outp outn efp efn]
     set ch1 [list VSS outp outn es VDD efp efn]
     set trw [rt::trunk_width [list $chP $ch0 $ch1]]
@@ -104,7 +112,7 @@ proc build_tis {{pinside bottom}} {
     set xpin 49.4
     set k 0
     foreach p $pins {
-        rt::edgepin $p 0 chP $xpin [expr {$xr - 1.4}] xpref [expr {$xpin + 0.5 + $k*($xlast + 1.5 - $xpin)/[llength $pins]}] \
+        rt::edgepin $p 0 [expr {[dict exists $pinch $p] ? [dict get $pinch $p] : "chP"}] $xpin [expr {$xr - 1.4}] xpref [expr {$xpin + 0.5 + $k*($xlast + 1.5 - $xpin)/[llength $pins]}] \
             ncol [expr {$p eq "VDD" ? 3 : ($p eq "es" ? 2 : 1)}]
         incr k
     }

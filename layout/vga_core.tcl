@@ -24,7 +24,7 @@ namespace eval core {
     # channel-side edge beyond the lower block, see tis.tcl) drop past the
     # lower block into the channel.
     variable bands {
-        bottom {osloop lin}
+        bottom {lin osloop}
         top    {hcs {tas tis} bias}
     }
     variable jogzone 1.5      ;# dogleg zone between each band and the channel
@@ -53,7 +53,22 @@ proc build_vga_core {} {
     catch {delete}
     rt::reset
     rt::shield vctrl en v1 v2
-    rt::width VDD 2.0 VSS 1.0
+    rt::width VDD 2.0 VSS 0.8
+    # the TIS input and output nodes set the bandwidth: their tracks keep
+    # 0.6 um more clearance on each side (sidewall coupling, above all to
+    # the other half of the pair, which counts twice for a differential signal)
+    rt::clear outp 0.6 outn 0.6 v2p 0.6 v2n 0.6
+    # the input tracks carry the termination current (50 ohm): wide, with
+    # via arrays (S11); and they are shielded like the control nets (VSS
+    # tracks and columns beside them): an input coupling straight into the
+    # TIS input (v2p/v2n) bypasses the HCS, whose cancellation sets the
+    # minimum gain (1.9 fF inn-v2p gave +8 dB at 1 GHz at minimum gain)
+    rt::shield inp inn
+    # block rings to the channel's VSS tracks: via arrays (the ground of the
+    # linearizer's PTAT reference and of every mirror comes this way)
+    rt::colwidth VSS 0.8
+    rt::width inp 1.5 inn 1.5
+    rt::colwidth inp 1.0 inn 1.0
     set ring 0.6
     set jz $core::jogzone
     # block sizes (cell bounding boxes of the built blocks = their rings)
@@ -171,11 +186,20 @@ proc build_vga_core {} {
                 }
             }
             rt::term $n m3 $ye $px $px ch xpref $px jog [list {*}$jzr [expr {$px - 12}] [expr {$px + 12}]]
+            # the extraction's anchor of the TIS input nodes: at the TIS
+            # (its QS bases and RF heads), of cp/cn at the HCS (Q1 emitters,
+            # RD heads): see rt::anchor
+            if {($b eq "tis" && $n in {v2p v2n}) || ($b eq "hcs" && $n in {cp cn})} {rt::anchor $n $px}
         }
         # no tie column on the block's own via1s onto its bottom ring band
-        if {$side eq "bottom" && [dict exists $::core_ringvias $b]} {
-            foreach vx [dict get $::core_ringvias $b] {
-                rt::blockage [expr {$bx + $vx - 0.65}] [expr {$by + 0.1}] [expr {$bx + $vx + 0.65}] [expr {$by + 0.8}]
+        if {[dict exists $::core_ringvias $b]} {
+            foreach v [dict get $::core_ringvias $b] {
+                lassign $v vx band
+                if {$side eq "bottom" && $band eq "bot"} {
+                    rt::blockage [expr {$bx + $vx - 0.65}] [expr {$by + 0.1}] [expr {$bx + $vx + 0.65}] [expr {$by + 0.8}]
+                } elseif {$side eq "top" && $band eq "top"} {
+                    rt::blockage [expr {$bx + $vx - 0.65}] [expr {$by + $bh - 0.8}] [expr {$bx + $vx + 0.65}] [expr {$by + $bh - 0.1}]
+                }
             }
         }
         # ring band (Metal1) -> VSS: ties near the block's ends (the lower
@@ -199,7 +223,7 @@ proc build_vga_core {} {
     rt::route $xl [expr {$ring/2.0}] $xr
     # ---- labels on the tracks of internal control nets (checks find them)
     foreach n $rt::shielded {
-        if {$n in $pins} continue
+        if {$n in $pins || $n ni {vctrl en v1 v2}} continue
         set yt [rt::track_y ch $n]
         set xs [dict get $rt::xs_ "ch,$n"]
         tg::netlabel $n m4 [expr {[tcl::mathfunc::min {*}$xs]}] $yt

@@ -30,28 +30,23 @@ generators at every build.
 
 ### Results
 
-Design sources of commit `100c040` (n_q1/n_q2/n_q3 = 2/1/1, MPX 5/0.5, MQC
-10, MDG, MCB, MPG, osloop without vrefi).  Clean build, this machine:
+Design sources of commit `25aede9` (n_q1/n_q2/n_q3 = 2/1/1, osloop with
+the fast-settle load MPF/MSF, CINT 6 pF), layout after issue 6 (below).
+Clean build, this machine (8 cores shared with other benches, load 20-40):
 
 | block | size (um) | area (um2) | Magic DRC | KLayout DRC | KLayout LVS | ring / shields | layout / DRC / LVS time |
 |---|---|---|---|---|---|---|---|
-| hcs    | 81.8 x 30.6  | 2 505 | 0 | 0 | match | pass (v1, v2) | 0.7 / 22 / 5 s |
-| tas    | 48.2 x 19.8  |   954 | 0 | 0 | match | pass | 0.7 / 21 / 5 s |
-| tis    | 64.0 x 31.5  | 2 016 | 0 | 0 | match | pass | 0.8 / 21 / 6 s |
-| bias   | 114.5 x 62.0 | 7 101 | 0 | 0 | match | pass (en) | 1.7 / 33 / 6 s |
-| lin    | 160.9 x 58.3 | 9 380 | 0 | 0 | match | pass (vctrl, v1, v2) | 3.1 / 31 / 7 s |
-| osloop | 102.5 x 65.9 | 6 753 | 0 | 0 | match | pass | 1.5 / 27 / 5 s |
-| **vga_core** | **264.6 x 153.9** | **40 728 = 0.0407 mm2** | 0 | 0 | match (hier.) | pass (vctrl, en, v1, v2) | 6.3 / 35 / 5 s |
+| hcs    | 73.4 x 22.8  | 1 675 | 0 | 0 | match | pass (v1, v2) | 1.1 / 27 / 7 s |
+| tas    | 48.2 x 26.2  | 1 263 | 0 | 0 | match | pass | 1.0 / 27 / 6 s |
+| tis    | 61.6 x 33.0  | 2 033 | 0 | 0 | match | pass | 1.1 / 21 / 5 s |
+| bias   | 114.5 x 62.0 | 7 101 | 0 | 0 | match | pass (en) | 3.0 / 29 / 7 s |
+| lin    | 160.9 x 60.8 | 9 782 | 0 | 0 | match | pass (vctrl, v1, v2) | 5.5 / 39 / 7 s |
+| osloop | 113.8 x 83.2 | 9 473 | 0 | 0 | match | pass | 4.3 / 39 / 7 s |
+| **vga_core** | **276.0 x 178.9** | **49 356 = 0.0494 mm2** | 0 | 0 | match (hier.) | pass (vctrl, en, v1, v2) | 12.5 / 61 / 9 s |
 
-The previous design state (`5bd2d61`: n_q1/n_q2/n_q3 = 8/4/4, MPX 60 um, built
-in a separate worktree) gives **0.0441 mm2** (275.8 x 160.0 um; hcs 81.8 x 66.9,
-lin 172.1 x 58.3), all blocks and the core DRC 0 / LVS match / ring pass.
-
-Wall times (clean, this machine): `make -j4 blocks` 54 s (Magic builds
-0.7–3.1 s per block, both passes; KLayout DRC 21–33 s, LVS 5–7 s); core
-`layout` 6.3 s, `drc` 35 s, `lvs` 5.4 s, `pex` 3.2 s (C 1.6 s, R+C 1.6 s),
-`ringcheck` 0.7 s, `lef` 0.4 s, `layout-png` 1.7 s, `pex-op` 3.6 s; the whole
-core sequence about 60 s.  `layout-all` (test cell suite) 97 s.
+Wall times (clean, loaded machine): `make -j2 blocks` 123 s; core `layout`
+9-13 s, `drc` 45-61 s, `lvs` 9 s, `pex` 6-8 s (C 2.8 s, R+C 2.9-5.6 s),
+`ringcheck` 1 s: `make layout drc lvs ringcheck pex` 72-89 s.
 
 Folded resistors (series segments of equal length, value of the segments
 within 0.1 % of the schematic's single device, kit formula; `xs2lvs.tcl`
@@ -125,6 +120,150 @@ one net group at a time:
   (`.res.ext` rnodes) was not reliable (nets whose HBT branches extresist
   had pruned) and is not in the flow.
 
+### Issue 6: the extracted core against brief item 3
+
+Bandwidth, gain range, linearity and S11 of the extracted core, typical
+corner (`spec_check.tcl --corners typ --dut c|rc --benches "ac_vctrl
+sparam" --npts 7`).  "Before" = the layout at the start of the issue
+(`bf90769` layout, same design sources except the osloop fast-settle load);
+"after" = this layout.  "R+C, C corrected": the R+C netlist with Magic's
+double-counted capacitance removed (`pex_probe.tcl -cdedup`, see finding 1);
+it is a diagnostic, not what `make pex` writes.
+
+| netlist | bw min (GHz) | gain min..max (dB) | lin_err (dB) | S11 (dB) | bw slow-hot (GHz) |
+|---|---|---|---|---|---|
+| schematic | 1.89 | -29.6..+30.6 | 0.74 | -31 | 1.34 |
+| C-only, before | 1.18 | -29.6..+30.6 | 0.74 | -38.0 | 0.87 |
+| **C-only, after** | **1.55** | **-30.3..+30.5** | **0.74** | **-35.6** | **1.14** |
+| R+C, before | 0.80 | -18.4..+31.9 | 1.51 | -8.3 | - |
+| **R+C, after** | **1.25** | **-25.3..+31.4** | **1.49 (FAIL)** | **-20.2** | 0.93 |
+| R+C C corrected, before | 1.09 | -18.4..+31.9 | 1.51 | -8.3 | - |
+| R+C C corrected, after | 1.48 | -25.3..+31.4 | 1.49 | -20.2 | 1.09 |
+
+Minimum gain at 1 GHz (VCTRL 1.2 V, C-only): -4.4 dB before (the HF
+feedthrough undid the cancellation: +25 dB above the 20 MHz value), -25.8 dB
+after (schematic -29.8 dB).
+
+How the contributors were ranked (`layout/pex_probe.tcl`, decks under
+`build/`): the flat R+C netlist with the resistors of all nets or of one
+group shorted (`-rzero`, nodes merged), one group kept (`-rkeep`), the
+capacitors of one net or pair removed (`-czero`, `-cpair`), then the same
+benches.  Effective resistances from a net's anchor to each device terminal
+by nodal analysis of the R network.  Numbers below are from the "before"
+layout unless marked.
+
+**Finding 1 — extraction artefacts (not layout).**
+* Magic's `extresist` adds every coupling capacitor of a net once more as
+  capacitance to substrate and keeps the coupling capacitor (Magic issue
+  #550): in the R+C netlist each net's capacitance to VSS is exactly its
+  C-only ground capacitance plus its total coupling (v2p 44 + 148 fF, outp
+  19 + 111 fF, VDD 48 + 401 fF).  With the resistors shorted the R+C netlist
+  gave 0.84 GHz where the C-only (hierarchical, and a flat C-only extraction
+  of the same cell) give 1.16-1.18 GHz.  `pex_probe.tcl -cdedup` removes the
+  double count and reproduces the flat C-only netlist to 0.05 fF per net
+  and in bandwidth (1.16 GHz).  About 0.25-0.3 GHz of every R+C bandwidth
+  figure here is this artefact.  Not changed in the flow (it is a change of
+  the measurement; proposed: apply the correction in `make pex`, checked
+  against a flat C-only extraction of the same cell).
+* Pitfall 7 (HBT terminals tied to their net's label node) decides where an
+  HBT sits in the R network.  Before, v2p/v2n were labelled at the HCS end:
+  the TIS feedback resistor RF (350 ohm) appeared 63 ohm away from the QS
+  bases (+1.4 dB of maximum gain); lin's PTAT emitter QPA sits on the VSS
+  pin while its resistor RP was 92 ohm of wiring away.  `rt::anchor` now
+  puts the v2p/v2n labels at the TIS (and cp/cn at the HCS, e2/e3 at the
+  Q2/Q3 emitters), where the HBTs that matter are.
+* R+C operating points are fragile: with 300 resistors of 0.8 mOhm in the
+  netlist one VCTRL point of one build had no DC solution (NaN); shorting
+  resistors below 10 mOhm (`-rmin 0.01`) converged.  The bench's retry
+  (itl1/itl2 400) rescued the S11 run of the final netlist.
+
+**Finding 2 — capacitance, ranked** (C-only, worst VCTRL 1.8 V, 1.16 GHz;
+bandwidth with that net's capacitors removed):
+
+| net (total C before -> after, fF) | bw without it (GHz) | largest parts before |
+|---|---|---|
+| outp/outn (130/120 -> 44/47) | 1.39 (+0.23) | outp-outn 59 fF (counts twice), outp-v2n 38 fF: adjacent 0.3 um tracks across the core (tis -> osloop at the far left -> output pins at the right, 262 um) |
+| v2p/v2n (192/213 -> 99/98) | 1.31 (+0.15) | v2p-v2n 64 fF, VDD 30 fF and pb 14 fF (bias MV2P/MV2N: 14 x 20/1 um PMOS), tracks from the HCS to the far right end of bias (208 um) |
+| cp/cn (77/75 -> 43/42) | 1.22 (+0.06) | cp-cn 28 fF (tas collector tracks adjacent over the row), cn-et 11 fF |
+| VDD, es, et, inp/inn, efp/efn, taps, v1/v2 | 1.16-1.20 each | |
+| all parasitic C | 2.00 | |
+
+Removing outp/outn and v2p/v2n capacitance together restores 1.8-2.0 GHz:
+**the two TIS nodes set the bandwidth**; after the changes each of out, v2
+and cp is worth about +0.1 GHz (all parasitic C: 2.0 GHz, 1.48 with it).
+
+**Finding 3 — series resistance, ranked** (R+C, only this group's
+resistors kept, everything else shorted; all shorted: -30.2..+30.5 dB,
+S11 -37 dB; after the floorplan/pin changes):
+
+| group | effect alone | resistance before -> after |
+|---|---|---|
+| inp/inn (pin -> termination) | S11 -9.4 dB | 48 / 54 -> 10 / 10 ohm: 0.3 um core track 100 um long, via3/via4 trunk detour through tas, single-cut stacks (9 ohm per cut) |
+| P (termination centre tap) | S11 -20.4 dB | RTP.M / RTN.M 20 / 12 ohm from P (unequal) -> joined head to head by one Metal1 strap |
+| VSS | min gain -23.4 dB, +3.7 dB at mid gain, lin_err 1.51 | lin's PTAT resistor RP ground 92 -> 23 ohm (54 mV across 1.08 kohm: every ohm is 0.1 % of the PTAT current that sets the control law) |
+| HCS (cp/cn, e2/e3) | min gain -26.8 dB, +2.7 dB at mid gain | RD2P / RD3P bottoms 24.6 / 13.9 ohm from cp (unequal: cancellation spoiled) -> 7.3 / 7.3; e2/e3 13.9 -> 5.5 ohm (via arrays, direct Metal2 emitter straps) |
+| lin internal | min gain -28.3 dB | |
+| TIS (v2, out, tap, ef, tails) | max gain +1.6 dB, bw -6 % | RF +63 ohm (pitfall 7, see above) -> +30-35 ohm |
+
+**Finding 4 — minimum gain at high frequency.**  At minimum gain the HCS
+cancels the Q2/Q3 currents; any capacitance from an input-side node (inp,
+cp, e2/e3) to a TIS input (v2p/v2n) bypasses the cancellation unless it is
+the same to both.  Before: cp-v2p 9.6 fF against cp-v2n 8.5 fF, e2n-e3n 9.2
+fF, e2/e3 tracks beside the collectors (e2n-outn 2.1 fF, e3n-outp 0.1 fF)
+made -29.7 dB at 20 MHz into -4.4 dB at 1 GHz.  After: 0.13-0.5 fF each,
+-25.8 dB at 1 GHz.  The remaining cp/cn-v2 0.4-0.6 fF (removing them gives
+-29.7 dB at 1 GHz) is in the crossings of the channel.
+
+**What was changed** (all parametric, sizes from `design/sizes.tcl`):
+1. Floorplan: bottom band {lin osloop} (was {osloop lin}): the output
+   tracks run from the TIS (x 126) to the output pins (x 276) and no longer
+   to osloop at the far left (they were 262 um long); osloop's outp/outn
+   pins are at its left end.  Pins of auto blocks requested by `pinx`
+   (bias: v2p/v2n/ef/es/et at the TIS end, MV2P/MV2N and the TIS sinks first
+   in their rows; osloop, lin likewise) — a requested slot without a free
+   column moves: bias's and osloop's v2p/v2n pins land 60-85 um into the
+   blocks, the v2 tracks are still 150-160 um (x 71..232; before 57..246).
+   hcs signal pins at its right end (towards tas/tis); tis v2p/v2n pins
+   straight up to ch0 (QS bases, RF heads) and es to ch1 (no trunk detour).
+2. Router (`route.tcl`): `rt::clear net gap` (extra clearance of a net's
+   tracks: outp/outn/v2p/v2n in the core, tis, hcs; cp/cn in tas);
+   `rt::colwidth` / term option `cw` (wide Metal3 columns with via arrays:
+   `tg::viarect`, `tg::stackrect`, 2-4 cuts per level instead of one);
+   `rt::trunkwidth`; `rt::anchor` (label position); edge-pin option
+   `nomerge`; shielded wide columns; VSS tracks tied to the ring at both
+   ends with via arrays; the shield vias extend the VSS tracks (fixed an
+   M4 notch).
+3. tas: termination input heads next to the pin channel (pin -> chP track
+   -> RT head, 1.0 um columns, 1.0 um tracks, 2 x 2-cut stacks); RT centre
+   taps joined head to head (P); evenly spaced pins; cp/cn clearance.
+4. hcs: each side's RD2/RD3 side by side under their Q2/Q3 (centroid), bottom
+   heads joined by one strap with a symmetric 2-column access; Q2/Q3
+   emitters joined to their RD top heads by direct Metal2 straps (via1
+   arrays, labels at the emitter end); all row-0 terminals below the row
+   (inputs) in ch0, only the collectors in c0; output pins right of the
+   array (no input-side column beside them).  73.4 x 22.8 um (was 81.8 x 30.6).
+5. Core: inp/inn tracks 1.5 um, 1.0 um columns, shielded (VSS tracks and
+   columns beside them); VSS columns (block ring ties) 0.8 um with arrays;
+   VSS tracks 0.8 um.  lin: VSS tracks 0.8 um; resistor ground ends with
+   via-array columns (`blk::rfold`).
+6. Core ring ties keep clear of every ring via of a block on the channel
+   side (cap plate ties, ring-up drains), not only bottom-band ones.
+
+**What the circuit could add** (for the designer):
+* The TIS input node: 44 fF of the 99 fF on each of v2p/v2n is the bias
+  source MV2P/MV2N (14 x 20/1 um PMOS: drain-gate 14 fF to pb, drain to VDD
+  30 fF).  A cascode on MV2P/MV2N (or fewer, longer units) would take most
+  of it off the node that sets the TIS input pole; the remaining 55 fF is
+  wiring (HCS collectors -> TIS -> osloop injection -> bias).
+* The output node: 44-47 fF of wiring plus the 250 fF bench load.
+* The control law: the layout adds about 13 ohm (extracted; partly pitfall
+  7) in series with each RD (1.24 kohm) and 23 ohm to RP's ground (1.08
+  kohm); the gain curve moves by +1.5 to +3 dB at mid gain and lin_err
+  (R+C) is 1.49 dB.  Each group alone keeps lin_err near 1.1-1.3 dB; all
+  other wiring resistance together gives 0.58 dB.  Retuning RD (-1 %) and
+  RP (-2 %), or a control-law margin, would absorb it; the layout has no
+  cheap further reduction (the via arrays are at the pad sizes).
+
 ### How the blocks are drawn
 
 * `route.tcl` — channel router (namespace `rt::`).  Metal1/2 device level,
@@ -142,7 +281,14 @@ one net group at a time:
   get VSS tracks/columns/trunks beside theirs.  `rt::blockage` keeps columns
   out of regions (optionally except one net).  Fixed-x terminals (block pins
   in the core) that collide get a Metal2 dogleg; doglegs keep clear of other
-  fixed-x terminals.  Nets are labelled on their track unless they have a pin.
+  fixed-x terminals.  Nets are labelled on their track unless they have a pin
+  (`rt::anchor net x`: on the column nearest x).  Per net: `rt::width`
+  (track), `rt::clear` (extra clearance each side of its tracks),
+  `rt::colwidth` (column width: wider columns get via arrays at the terminal
+  and the track, `tg::viarect`/`tg::stackrect`), `rt::trunkwidth`; per
+  terminal `ncol`, `cw`, `nomerge` (pins: do not reuse a column x of the
+  net).  VSS tracks are tied to the ring at both ends (via arrays from 0.6 um).
+  `TG_RTDUMP=1` prints every track and column (`RTDUMP` lines).
 * `blk.tcl` — device access (unit HBT C/B/E access with straps;
   `blk::hbt_row_terms` joins neighbouring units with the same net into one
   strap and one access), MOS with the gate brought above the drain bar and
@@ -163,19 +309,24 @@ one net group at a time:
   MIM caps in columns (`caps`): a cap whose bottom plate is VSS lies over
   devices and routing (its grounded Metal5 plate shields them, the plate goes
   straight onto the ring), any other cap over free substrate at the far
-  edge.  `width fit` = one MOS row and one far shelf.
+  edge.  `width fit` = one MOS row and one far shelf.  Options `pinx {net
+  frac}` (pin slot along the edge), `clear`, `colw`.
 * `hcs.tcl`, `tas.tcl`, `tis.tcl` (hand): HBT rows, common centroid, dummies
   at the row ends (hcs: no full dummy rows any more — every row of the
   point-symmetric array holds the same mix of groups); tis pins only right of
-  x = 49.4 um (it sits on tas in the core).
+  x = 49.4 um (it sits on tas in the core).  See issue 6 for the hcs
+  (RD pairs, direct emitter straps, input side in ch0, outputs in c0), tas
+  (termination heads at the pin channel, centre-tap strap) and tis (v2/es
+  pins straight to their channel) structure.
 * `bias.tcl`, `lin.tcl`, `osloop.tcl`: `blk::auto` with block options
   (bias: two explicit rows, PMOS fingers of one 20 um unit, RREF in the NMOS
   row; lin: HBT grid with QPA in the middle of the 8 QPB units, QR/QE,
-  QD1/QD23, QPS1/QPS2 mirrored, `width fit`; osloop: CINT and COS over the
-  devices, CLP at the far edge, width 98).
+  QD1/QD23, QPS1/QPS2 mirrored, `width fit`, VSS tracks 0.8 um; osloop:
+  CINT and COS over the devices, CLP at the far edge, width 100; pins by
+  `pinx`).
 * `vga_core.tcl`, `run_core.tcl`: two bands around one channel, slots
   abutting (guard rings touching, Metal1 joined) and abutting the core ring:
-  bottom (pins up) osloop, lin; top (pins down) hcs, the stack {tas tis}
+  bottom (pins up) lin, osloop; top (pins down) hcs, the stack {tas tis}
   (tis sits on tas, its pins drop past tas into the channel), bias.
   Instance connections from the vga_core generator; core pins on Metal4 at
   the core's left (inp inn vctrl en) and right (outp outn VDD) edges, VSS =
@@ -190,6 +341,9 @@ one net group at a time:
   renamed `vga_core_rcflat` and wrapped in `.subckt vga_core` (the extra
   anchor ports stay internal).  `pex_op.tcl`: the `pex-op` deck.
 * `layout_png.py`: the `layout-png` picture (KLayout Python, draws nothing).
+* `pex_probe.tcl`: diagnostic copies of the flat R+C netlist (`-rzero`,
+  `-rkeep`, `-rmin`, `-czero`, `-cpair`, `-cscale`, `-cdedup`, `-sum`), used
+  with `spec_check.tcl --dut <copy>` to rank parasitics (issue 6).
 
 ### Pitfalls found while drawing the core
 
@@ -428,6 +582,21 @@ and then, in plain Tcl:
 * Density/fill is not checked (finished tile only, as agreed).
 
 ## Open points (gain core)
+
+* **Issue 6 residue**: R+C lin_err 1.49 dB (limit 1) at typical: HCS RD
+  branches +13 ohm and lin's RP ground 23 ohm (both partly pitfall 7) move
+  the control law; see "What the circuit could add".  R+C bandwidth is
+  understated by Magic's coupling double count (issue #550): 1.25 GHz
+  reported, 1.48 GHz corrected (1.09 GHz at slow-hot); the correction is a
+  flow decision (`pex_probe.tcl -cdedup` is the tested recipe).
+* Area 0.0494 mm2 of 0.05: the bottom band (lin 160.9 + osloop 113.8 um)
+  sets the width; a wider osloop or lin (routing retries) crosses the limit.
+* Minimum gain at 1 GHz -25.8 dB (20 MHz: -30.3 dB): cp/cn-v2 crossings in
+  the channel (0.4-0.6 fF).
+* v2p/v2n tracks still 150-160 um: bias's MV2P/MV2N and osloop's injection
+  drains sit 60-85 um into their blocks (their pins cannot get a free column
+  at the requested end); a dedicated column corridor at the block ends
+  would shorten them (each of v2 and out is worth ~0.1 GHz now).
 
 * **Supply and via resistance** (see "The R+C finding"): single-cut via
   stacks (9 ohm per cut in Magic's kit values) at every terminal except the
