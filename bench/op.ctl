@@ -22,6 +22,10 @@ echo "BEGIN_NODES on_min"
 print all
 echo "END_NODES"
 alter ven dc = 0
+* Disabled, every bias node is held only by leakage; ngspice's gmin of 1e-10 S across every junction (bench.inc,
+* for the fast-cold enabled points) is then comparable to the currents that set the nodes, and the operating
+* point fails or lands on a non-physical point (nodes above VDD). The disabled point runs with ngspice's default.
+option gmin=1e-12
 op
 let idd = -i(vdd)
 echo "RES idd_off $&idd"

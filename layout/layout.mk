@@ -382,7 +382,12 @@ pex: $(CORE_GDS) $(LAY_OUT)/ref/vga_core_xs.spice $(LAY_SRC)/extract.tcl $(LAY_S
 	    done)
 	@echo "pex: R+C nets anchored on port labels: $$(tr '\n' ' ' < $(CORE_DIR)/rc_anchor.txt)"
 	$(TCLSH) $(LAY_SRC)/check_extlog.tcl $(CORE_DIR)/ext_rc.log $(CORE_DIR)/vga_core_flat.ext
-	$(TCLSH) $(LAY_SRC)/pex_wrap.tcl rc $(CORE_DIR)/vga_core_rc.spice $(LAY_OUT)/ref/vga_core_xs.spice $(CORE_DIR)/vga_core_pex_rc.spice
+	$(TCLSH) $(LAY_SRC)/pex_wrap.tcl rc $(CORE_DIR)/vga_core_rc.spice $(LAY_OUT)/ref/vga_core_xs.spice $(CORE_DIR)/vga_core_pex_rc_raw.spice
+	@# Magic's extresist adds every coupling capacitor a second time as capacitance to substrate (Magic issue
+	@# #550, resis/ResReadExt.c "Coupling capacitors are added twice"); -cdedup takes each net's coupling total
+	@# off its capacitance to VSS again (with every R shorted it reproduces the flat C-only extraction exactly;
+	@# layout/README.md, issue 6). The raw netlist stays beside it.
+	$(TCLSH) $(LAY_SRC)/pex_probe.tcl $(CORE_DIR)/vga_core_pex_rc_raw.spice $(CORE_DIR)/vga_core_pex_rc.spice -cdedup
 	@echo "pex: $$(grep -c '^R' $(CORE_DIR)/vga_core_pex_rc.spice) R, $$(grep -c '^C' $(CORE_DIR)/vga_core_pex_rc.spice) C in R+C; $$(grep -c '^C' $(CORE_DIR)/vga_core_pex_c.spice) C in C-only"
 
 ringcheck: $(CORE_GDS)

@@ -42,6 +42,17 @@ proc fig::nodes {out tag} {
     }
     return $d
 }
+# node voltages (not branch currents) outside lo..hi: "name=value ..." of the first few, or ""
+proc fig::outside {nodes lo hi} {
+    set bad {}
+    dict for {k v} $nodes {
+        if {[string match *#branch $k]} continue
+        if {![string is double -strict $v]} { lappend bad "$k=$v"; continue }
+        if {$v < $lo || $v > $hi} { lappend bad "$k=[format %.3g $v]" }
+    }
+    if {[llength $bad] > 3} { set bad [concat [lrange $bad 0 2] "... ([llength $bad] nodes)"] }
+    return [join $bad " "]
+}
 proc fig::hbt_extremes {nodes leaves} {
     set vce 0; set vcen ""; set vbc -9; set vbcn ""
     foreach lf $leaves {
@@ -104,15 +115,25 @@ proc run_corners {corners short} {
                 foreach k {idd_on_max idd_on_min idd_off} {
                     if {![info exists R($k)] || ![string is double -strict $R($k)]} { chk::err i_on "bench op at $cn: no $k"; continue }
                 }
-                if {[info exists R(idd_on_max)] && [info exists R(idd_on_min)]} { chk::add i_on [expr {max($R(idd_on_max),$R(idd_on_min))}] $cn }
-                if {[info exists R(idd_off)]} { chk::add i_off $R(idd_off) $cn }
                 foreach tag {on_max on_mid on_min off} {
                     set nd [fig::nodes $out $tag]
                     if {[dict size $nd] == 0} { chk::err vce_max "bench op at $cn: no node voltages ($tag)"; continue }
+                    # a point ngspice calls converged can still be non-physical (a transient-op fallback that
+                    # ended on nodes above VDD): every node voltage must lie within the rails +-0.5 V
+                    set bad [fig::outside $nd -0.5 [expr {[spec::cond vdd] + 0.5}]]
+                    if {$bad ne ""} {
+                        set row [expr {$tag eq "off" ? "i_off" : "i_on"}]
+                        chk::err $row "bench op at $cn: non-physical operating point ($tag): $bad"
+                        chk::err vce_max "bench op at $cn: non-physical operating point ($tag): $bad"
+                        if {$tag eq "off"} { unset -nocomplain R(idd_off) } else { unset -nocomplain R(idd_on_max) R(idd_on_min) }
+                        continue
+                    }
                     lassign [fig::hbt_extremes $nd $leaves] vce vcen vbc vbcn
                     chk::add vce_max $vce "$cn $tag $vcen"
                     if {$tag ne "off"} { chk::add vbc_max $vbc "$cn $tag $vbcn" }
                 }
+                if {[info exists R(idd_on_max)] && [info exists R(idd_on_min)]} { chk::add i_on [expr {max($R(idd_on_max),$R(idd_on_min))}] $cn }
+                if {[info exists R(idd_off)]} { chk::add i_off $R(idd_off) $cn }
                 array unset R
             }
             ac_vctrl {
