@@ -96,11 +96,17 @@ proc fit_wake {file ten fw fhp} {
     set tail [lrange $env end-40 end]
     set af 0.0; set of 0.0
     foreach e $tail { set af [expr {$af + [lindex $e 2]/[llength $tail]}]; set of [expr {$of + [lindex $e 1]/[llength $tail]}] }
-    # the switch opening: the largest change of the mean over one period, after the first two periods
+    # the switch opening: the largest change of the mean over one period, once the offset at EN rising has decayed
+    # to 5 % of its peak (before that, its own decay is the largest change)
+    set pk0 0.0
+    foreach e $env { if {[lindex $e 0] >= $ten} { set pk0 [expr {max($pk0, abs([lindex $e 1]))}] } }
+    set tq ""
+    foreach e $env { if {[lindex $e 0] >= $ten + 2*$T && abs([lindex $e 1]) < 0.05*$pk0} { set tq [lindex $e 0]; break } }
+    if {$tq eq ""} { set tq [expr {$ten + 2*$T}] }
     set st 0.0; set tk ""
     for {set i 0} {$i + 10 < [llength $env]} {incr i} {
         lassign [lindex $env $i] ta ma; lassign [lindex $env $i+10] tb mb
-        if {$ta < $ten + 2*$T} continue
+        if {$ta < $tq} continue
         if {abs($mb-$ma) > abs($st)} { set st [expr {$mb-$ma}]; set tk [expr {($ta+$tb)/2.0}] }
     }
     set d [dict create ref_af $af ref_of $of]

@@ -3,27 +3,27 @@
 * WRITTEN BY scripts/va_fit.tcl (`make views-fit`): do not edit; refit when the design or layout changes.
 * Drop-in for `.subckt vga_core inp inn vctrl en outp outn VDD VSS` (xschem/vga_core.sym); P is the input
 * common-mode node, internal as in the schematic. Typical corner, 27 C, VDD 3.3 V.
-*! fitted_to vga_core_pex_rc.spice devices e68fd5016265776c5c90ad6850a05788/286
-*! design git fa5245b (design sources modified)
-*! date 2026-12-16 06:24 UTC
-*! ref_noise_fmid 2.27974e-09 V/rtHz (noise bench, max gain, 20 MHz)
-*! ref_noise_max 2.39333e-09 V/rtHz (max over 10 MHz..1 GHz)
-*! ref_fhp 707030 Hz (ac_hpf)
-*! ref_tgain 1.75e-06 s (tran_wake, max gain)
-*! ref_toffset 3.1e-06 s (tran_wake, max gain)
-*! ref_idd_on 0.00354813 A (op, VCTRL max)
+*! fitted_to vga_core_pex_rc.spice devices b43566f7e0aedd8e9e5aab855ad2dae0/307
+*! design git 524e7d0
+*! date 2026-12-16 10:27 UTC
+*! ref_noise_fmid 2.28774e-09 V/rtHz (noise bench, max gain, 20 MHz)
+*! ref_noise_max 2.31096e-09 V/rtHz (max over 10 MHz..1 GHz)
+*! ref_fhp 462903 Hz (ac_hpf)
+*! ref_tgain 1.35e-06 s (tran_wake, max gain)
+*! ref_toffset 1.4e-06 s (tran_wake, max gain)
+*! ref_idd_on 0.00354968 A (op, VCTRL max)
 .subckt vga_core inp inn vctrl en outp outn VDD VSS
 Nvga inp inn vctrl en outp outn VDD VSS P vga_core_fit
 .model vga_core_fit vga_core_va
-+ vmin=1.2 vmax=2.4 g0=-18.4164 g1=-18.3269 g2=-17.0055 g3=-11.8127
-+ g4=-3.97195 g5=4.90168 g6=13.94 g7=22.0077 g8=27.4452 g9=30.0028
-+ g10=31.0489 g11=31.9268 g12=31.9262 f0=1.54028e+09 f1=1.53153e+09 f2=1.38265e+09
-+ f3=9.6733e+08 f4=7.05439e+08 f5=6.13492e+08 f6=6.03808e+08 f7=6.16168e+08 f8=6.34939e+08
-+ f9=6.44925e+08 f10=6.47164e+08 f11=6.40209e+08 f12=6.40632e+08 q0=1.94178 q1=1.92616
-+ q2=1.92459 q3=1.64401 q4=1.17439 q5=1.20296 q6=1.22481 q7=1.21864
-+ q8=1.20033 q9=1.18761 q10=1.18506 q11=1.18974 q12=1.18924 rin=222.281
-+ cin=5.07497e-14 vicm=1.49064 rout=630.286 cside=0 vocm=2.64408 dvoff=1e-06
-+ fhp=707915 fhp_fs=1.51523e+07 tfs=9e-07 td_on=4.76024e-09 tau_on=2.2756e-09 vk0=-0.867265
-+ tau0=1.09748e-07 vk=0.270812 tau_k=6.67309e-07 en_in=1.93429e-09 en_out=4.76239e-08 ion_min=0.00336772
-+ ion_max=0.00354813 ioff=1.19928e-08 ven_th=1.65
++ vmin=1.2 vmax=2.4 g0=-25.3239 g1=-25.1609 g2=-23.1922 g3=-17.2075
++ g4=-8.96539 g5=0.203274 g6=9.68436 g7=18.704 g8=25.5286 g9=28.9811
++ g10=30.3217 g11=31.4285 g12=31.4265 f0=2.12429e+09 f1=2.11768e+09 f2=1.83612e+09
++ f3=1.48203e+09 f4=1.3686e+09 f5=1.35512e+09 f6=1.36523e+09 f7=1.39587e+09 f8=1.44886e+09
++ f9=1.48436e+09 f10=1.49433e+09 f11=1.49484e+09 f12=1.49731e+09 q0=0.910374 q1=0.903223
++ q2=0.9091 q3=0.925038 q4=0.951404 q5=0.958251 q6=0.957149 q7=0.951878
++ q8=0.941476 q9=0.93375 q10=0.931524 q11=0.931553 q12=0.931443 rin=121.375
++ cin=5.40061e-14 vicm=1.4908 rout=624.394 cside=0 vocm=2.64357 dvoff=0
++ fhp=463151 fhp_fs=463151 tfs=1.325e-06 td_on=0 tau_on=2.2756e-09 vk0=0.348419
++ tau0=1.96271e-07 vk=0.0570692 tau_k=3.81099e-08 en_in=1.94837e-09 en_out=4.4673e-08 ion_min=0.00337614
++ ion_max=0.00354968 ioff=4.06576e-09 ven_th=1.65
 .ends vga_core

@@ -41,7 +41,9 @@ proc vw::rc_with_p {{src ""}} {
     set lines {}; set n 0
     foreach l [split $t \n] {
         if {[regexp -nocase {^\.subckt\s+vga_core_rcflat\s} $l]} {
-            if {![regexp -nocase {\sP(\s|$)} $l]} { append l " P" }; incr n
+            # pex_wrap.tcl now keeps P a port of vga_core_rcflat, tied to the wrapper's P: nothing to add
+            if {[regexp {\sP(\s|$)} $l]} { return $src }
+            append l " P"; incr n
         } elseif {[regexp -nocase {^Xrcflat\s} $l]} {
             set w [split [string trim $l]]
             set l [join [concat [lrange $w 0 end-1] P [lindex $w end]]]; incr n

@@ -48,33 +48,35 @@ proc measure::win {v} {
     set n [llength $v]
     set pi 3.14159265358979
     # basis on the window's own time axis: t in [-0.5, 0.5) periods
+    set nb 5
     set rows {}
     for {set i 0} {$i < $n} {incr i} {
         set t [expr {($i + 0.5)/double($n) - 0.5}]
-        lappend rows [list 1.0 $t [expr {sin(2*$pi*$t)}] [expr {cos(2*$pi*$t)}]]
+        lappend rows [list 1.0 $t [expr {$t*$t - 1.0/12}] [expr {sin(2*$pi*$t)}] [expr {cos(2*$pi*$t)}]]
     }
     # normal equations A x = y
-    for {set j 0} {$j < 4} {incr j} { for {set k 0} {$k < 5} {incr k} { set M($j,$k) 0.0 } }
+    for {set j 0} {$j < $nb} {incr j} { for {set k 0} {$k <= $nb} {incr k} { set M($j,$k) 0.0 } }
     foreach r $rows x $v {
-        for {set j 0} {$j < 4} {incr j} {
+        for {set j 0} {$j < $nb} {incr j} {
             set rj [lindex $r $j]
-            for {set k 0} {$k < 4} {incr k} { set M($j,$k) [expr {$M($j,$k) + $rj*[lindex $r $k]}] }
-            set M($j,4) [expr {$M($j,4) + $rj*$x}]
+            for {set k 0} {$k < $nb} {incr k} { set M($j,$k) [expr {$M($j,$k) + $rj*[lindex $r $k]}] }
+            set M($j,$nb) [expr {$M($j,$nb) + $rj*$x}]
         }
     }
     # Gauss-Jordan with partial pivoting
-    for {set c 0} {$c < 4} {incr c} {
+    for {set c 0} {$c < $nb} {incr c} {
         set p $c
-        for {set r [expr {$c+1}]} {$r < 4} {incr r} { if {abs($M($r,$c)) > abs($M($p,$c))} { set p $r } }
-        if {$p != $c} { for {set k 0} {$k < 5} {incr k} { set tmp $M($c,$k); set M($c,$k) $M($p,$k); set M($p,$k) $tmp } }
+        for {set r [expr {$c+1}]} {$r < $nb} {incr r} { if {abs($M($r,$c)) > abs($M($p,$c))} { set p $r } }
+        if {$p != $c} { for {set k 0} {$k <= $nb} {incr k} { set tmp $M($c,$k); set M($c,$k) $M($p,$k); set M($p,$k) $tmp } }
         set d $M($c,$c)
         if {abs($d) < 1e-300} { error "measure::win: singular fit ($n samples)" }
-        for {set k 0} {$k < 5} {incr k} { set M($c,$k) [expr {$M($c,$k)/$d}] }
-        for {set r 0} {$r < 4} {incr r} {
+        for {set k 0} {$k <= $nb} {incr k} { set M($c,$k) [expr {$M($c,$k)/$d}] }
+        for {set r 0} {$r < $nb} {incr r} {
             if {$r == $c} continue
             set f $M($r,$c)
-            for {set k 0} {$k < 5} {incr k} { set M($r,$k) [expr {$M($r,$k) - $f*$M($c,$k)}] }
+            for {set k 0} {$k <= $nb} {incr k} { set M($r,$k) [expr {$M($r,$k) - $f*$M($c,$k)}] }
         }
     }
-    return [list $M(0,4) [expr {hypot($M(2,4), $M(3,4))}]]
+    # mean over the window: a (the t and centred t^2 terms average to zero)
+    return [list $M(0,$nb) [expr {hypot($M(3,$nb), $M(4,$nb))}]]
 }
