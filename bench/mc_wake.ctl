@@ -8,7 +8,7 @@ while s <= seed1
   setseed $&s
   reset
   alter vctrl dc = $&vctrl_w
-  tran 0.25n $&t_stop 0 0.25n
+  tran 0.5n $&t_stop 0 0.5n
   linearize v(outp) v(outn)
   let vod = v(outp) - v(outn)
   wrdata wake_$&s.txt vod

@@ -73,7 +73,12 @@ proc bench::inc {name corner params csparams {nodeset {}}} {
     # only by sub-threshold currents at -40 C (the NAND stack's middle node, the error amplifier's fast-settle
     # tail), on which Newton's direct iteration and gmin stepping fail at the fast-cold corners. 1e-10 S changes
     # the mid-band gain by < 0.2 dB at minimum gain and < 0.01 dB at maximum gain (checked at typical, 27 C).
-    append s ".option rshunt=1e12 gmin=1e-10\n"
+    set gmin [expr {[info exists ::env(THISTLE_GMIN)] ? $::env(THISTLE_GMIN) : 1e-10}]
+    # gminsteps=0: no gmin stepping, straight to source stepping when Newton's direct iteration fails (it does at
+    # nearly every operating point of this core). Dynamic gmin stepping failed at about 1 point in 4 at the
+    # fast-cold corner and then fell back to true gmin stepping and source stepping (minutes per point); source
+    # stepping converged at all 75 points of the AC sweep at the three CI corners, in about 900 iterations each.
+    append s ".option rshunt=1e12 gmin=$gmin gminsteps=0\n"
     dict for {k v} $params { append s ".param $k=$v\n" }
     dict for {k v} $csparams { append s ".csparam $k=$v\n" }
     append s ".include [file join $root bench $name.ctl]\n"
@@ -118,8 +123,8 @@ proc bench::prepare {name tb corner {over {}} {csparams {}} {tag ""} {nodeset {}
 # result carries a note naming the setting. A run that still fails stays an error.
 namespace eval bench {
     variable retries {
-        {.option itl1=400 itl2=400}
-        {.option itl1=1000 itl2=1000 gminsteps=40 srcsteps=40}
+        {.option gminsteps=10}
+        {.option itl1=400 itl2=400 gminsteps=10}
     }
 }
 proc bench::run {dirs {bench ""}} {
