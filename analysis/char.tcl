@@ -63,7 +63,7 @@ proc char::deck {temps} {
     append d "Vr3 r3 0 1\nXr3 r3 0 0 rhigh w=1e-6 l=10e-6 m=1 b=0\n"
     # cap_cmim 10 um x 10 um
     append d "Vcm cm 0 dc 0 ac 1\nXcm cm 0 cap_cmim w=10e-6 l=10e-6 m=1\n"
-    append d ".control\nset noaskquit\n"
+    append d ".control\nset noaskquit\nset num_threads=1\n"
     foreach t $temps {
         append d "option temp=$t\nop\n"
         foreach role $names {

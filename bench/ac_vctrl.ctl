@@ -2,6 +2,9 @@
 * vctrl_points settings from vctrl_min to vctrl_max. One line per setting: ROW vctrl gain_dB bw_Hz.
 .control
 set noaskquit
+* one thread: ngspice's OpenMP device evaluation defaults to 2 threads that spin-wait; with parallel runs on a
+* 2-core machine they starve each other (runs 10 to 50 times slower)
+set num_threads=1
 let k = 0
 while k < npts
   let vc = vctrl_min + (vctrl_max - vctrl_min) * k / (npts - 1)

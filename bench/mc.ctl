@@ -5,6 +5,9 @@
 * Loop vectors live in the const plot: they are made before any analysis and updated after `destroy all`.
 .control
 set noaskquit
+* one thread: ngspice's OpenMP device evaluation defaults to 2 threads that spin-wait; with parallel runs on a
+* 2-core machine they starve each other (runs 10 to 50 times slower)
+set num_threads=1
 let s = seed0
 let k = 0
 let vc = 0

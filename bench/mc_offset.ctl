@@ -5,6 +5,9 @@
 * every sample the same.) Prints: RES vos <V>.
 .control
 set noaskquit
+* one thread: ngspice's OpenMP device evaluation defaults to 2 threads that spin-wait; with parallel runs on a
+* 2-core machine they starve each other (runs 10 to 50 times slower)
+set num_threads=1
 alter vctrl dc = $&vctrl_max
 op
 let vos = v(outp) - v(outn)

@@ -2,6 +2,9 @@
 * tran_wake.ctl; the output is written to wake_<seed>.txt (seeds 1..9 only per chunk name; see the runner).
 .control
 set noaskquit
+* one thread: ngspice's OpenMP device evaluation defaults to 2 threads that spin-wait; with parallel runs on a
+* 2-core machine they starve each other (runs 10 to 50 times slower)
+set num_threads=1
 option reltol=1e-4 abstol=1e-12 vntol=1e-7
 let s = seed0
 while s <= seed1

@@ -3,6 +3,9 @@
 * The 50 ohm source resistors are noiseless (noisy=0 in the bench), the termination is not.
 .control
 set noaskquit
+* one thread: ngspice's OpenMP device evaluation defaults to 2 threads that spin-wait; with parallel runs on a
+* 2-core machine they starve each other (runs 10 to 50 times slower)
+set num_threads=1
 alter vctrl dc = $&vctrl_max
 ac dec 10 1e6 2e9
 let hpin = mag(v(outp,outn)/v(inp,inn))

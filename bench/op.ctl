@@ -2,6 +2,9 @@
 * (the runner computes each npn13G2's VCE and VBC from the nodes of the netlist).
 .control
 set noaskquit
+* one thread: ngspice's OpenMP device evaluation defaults to 2 threads that spin-wait; with parallel runs on a
+* 2-core machine they starve each other (runs 10 to 50 times slower)
+set num_threads=1
 op
 let idd = -i(vdd)
 echo "RES idd_on_max $&idd"

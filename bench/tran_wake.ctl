@@ -4,6 +4,9 @@
 * the settling of the sine's amplitude (gain within 0.5 dB of its final value) and of the output offset (< 10 mV).
 .control
 set noaskquit
+* one thread: ngspice's OpenMP device evaluation defaults to 2 threads that spin-wait; with parallel runs on a
+* 2-core machine they starve each other (runs 10 to 50 times slower)
+set num_threads=1
 option reltol=1e-4 abstol=1e-12 vntol=1e-7
 alter vctrl dc = $&vctrl_w
 tran 0.5n $&t_stop 0 0.5n

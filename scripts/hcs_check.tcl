@@ -30,7 +30,7 @@ env::main {
     append d "Iinp inp 0 dc $i0 ac 1\nIinn inn 0 dc $i0 ac 1 180\n"
     append d "Vv2 v2 0 dc 2.3\nVv1 v1 0 dc 2.3\n"
     append d "Voutp outp 0 dc 2.4\nVoutn outn 0 dc 2.4\n"
-    append d ".control\nset noaskquit\n"
+    append d ".control\nset noaskquit\nset num_threads=1\n"
     foreach dv $pts {
         append d "alter vv1 dc=[expr {2.3 - $dv}]\nop\nac lin 1 10e6 10e6\n"
         append d "let g = real((i(voutn) - i(voutp))/2)\nlet gq = imag((i(voutn) - i(voutp))/2)\n"

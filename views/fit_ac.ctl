@@ -5,6 +5,9 @@
 * Same bench (tb_core) and bench.inc as ac_vctrl; the first line of an included control file must be a comment.
 .control
 set noaskquit
+* one thread: ngspice's OpenMP device evaluation defaults to 2 threads that spin-wait; with parallel runs on a
+* 2-core machine they starve each other (runs 10 to 50 times slower)
+set num_threads=1
 let k = 0
 while k < nk
   let vc = vctrl_min + (vctrl_max - vctrl_min) * k / (nk - 1)

@@ -113,6 +113,8 @@ proc bench::prepare {name tb corner {over {}} {csparams {}} {tag ""} {nodeset {}
     puts -nonewline $fh [bench::inc $name $corner [bench::params $over] $csparams $nodeset]
     close $fh
     file copy -force [file join [env::kit] libs.tech ngspice .spiceinit] [file join $dir .spiceinit]
+    # one OpenMP thread per ngspice (see bench/*.ctl): the kit's .spiceinit leaves ngspice's default of 2
+    set fh [open [file join $dir .spiceinit] a]; puts $fh "set num_threads=1"; close $fh
     return $dir
 }
 
