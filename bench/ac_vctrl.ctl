@@ -1,23 +1,53 @@
 * ac_vctrl.ctl -- AC sweep over the control voltage: mid-band gain (at f_mid) and the upper 3-dB frequency at
 * vctrl_points settings from vctrl_min to vctrl_max. One line per setting: ROW vctrl gain_dB bw_Hz.
+* Per-point fallback: an operating point that gmin stepping cannot find (about 1 in 40 under mismatch) is run again
+* with source stepping (gminsteps=0), then with more DC iterations (gminsteps=1 is ngspice's default, dynamic gmin
+* stepping); SELFCHECK tells the runner that a failed first
+* attempt in stderr is handled here, and the runner requires every point's figures instead (a point that fails all
+* three prints nan and fails its row). FALLBACK lines name the points that needed it.
 .control
 set noaskquit
 * one thread: ngspice's OpenMP device evaluation defaults to 2 threads that spin-wait; with parallel runs on a
 * 2-core machine they starve each other (runs 10 to 50 times slower)
 set num_threads=1
+echo SELFCHECK
 let k = 0
+let ok = 0
+let try = 0
 while k < npts
   let vc = vctrl_min + (vctrl_max - vctrl_min) * k / (npts - 1)
   alter vctrl dc = $&vc
-  ac dec 20 1e6 10e9
-  let g = db(v(outp,outn)/v(inp,inn))
-  meas ac gmid find g at=$&f_mid
-  let gm3 = gmid - 3
-  meas ac bw when g=$&gm3 fall=last
-  if bw > 0
-    echo "ROW $&vc $&gmid $&bw"
+  let ok = 0
+  let try = 0
+  while ok < 81
+    if try = 1
+      option gminsteps=0
+      echo "FALLBACK $&vc source stepping"
+    end
+    if try = 2
+      option gminsteps=1 itl1=400 itl2=400
+      echo "FALLBACK $&vc itl1=400"
+    end
+    if try = 3
+      break
+    end
+    ac dec 20 1e6 10e9
+    let ok = length(frequency)
+    let try = try + 1
+  end
+  option gminsteps=1 itl1=100 itl2=50
+  if ok < 81
+    echo "ROW $&vc nan nan"
   else
-    echo "ROW $&vc $&gmid nan"
+    let g = db(v(outp,outn)/v(inp,inn))
+    meas ac gmid find g at=$&f_mid
+    let gm3 = gmid - 3
+    meas ac bw when g=$&gm3 fall=last
+    if bw > 0
+      echo "ROW $&vc $&gmid $&bw"
+    else
+      echo "ROW $&vc $&gmid nan"
+    end
   end
   destroy all
   let k = k + 1

@@ -3,35 +3,87 @@
 *   MCOS seed vos            output offset after the loop, maximum gain (operating point)
 *   MCROW seed vctrl g bw    the AC sweep over the control voltage (gain at f_mid, upper 3-dB frequency)
 * Loop vectors live in the const plot: they are made before any analysis and updated after `destroy all`.
+* Per-point fallback: an operating point that gmin stepping cannot find (about 1 in 40 under mismatch) is run again
+* with source stepping (gminsteps=0), then with more DC iterations (gminsteps=1 is ngspice's default, dynamic gmin
+* stepping); SELFCHECK tells the runner that a failed first
+* attempt in stderr is handled here, and the runner requires every point's figures instead (a point that fails all
+* three prints nan and fails its row). FALLBACK lines name the points that needed it.
 .control
 set noaskquit
 * one thread: ngspice's OpenMP device evaluation defaults to 2 threads that spin-wait; with parallel runs on a
 * 2-core machine they starve each other (runs 10 to 50 times slower)
 set num_threads=1
+echo SELFCHECK
 let s = seed0
 let k = 0
 let vc = 0
+let ok = 0
+let try = 0
 while s <= seed1
   setseed $&s
   reset
   alter vctrl dc = $&vctrl_max
-  op
-  let vos = v(outp) - v(outn)
-  echo "MCOS $&s $&vos"
+  let ok = 0
+  let try = 0
+  while ok < 1
+    if try = 1
+      option gminsteps=0
+      echo "FALLBACK $&s op source stepping"
+    end
+    if try = 2
+      option gminsteps=1 itl1=400 itl2=400
+      echo "FALLBACK $&s op itl1=400"
+    end
+    if try = 3
+      break
+    end
+    op
+    let ok = length(v(outp))
+    let try = try + 1
+  end
+  option gminsteps=1 itl1=100 itl2=50
+  if ok < 1
+    echo "MCOS $&s nan"
+  else
+    let vos = v(outp) - v(outn)
+    echo "MCOS $&s $&vos"
+  end
   destroy all
   let k = 0
   while k < npts
     let vc = vctrl_min + (vctrl_max - vctrl_min) * k / (npts - 1)
     alter vctrl dc = $&vc
-    ac dec 10 1e6 10e9
-    let g = db(v(outp,outn)/v(inp,inn))
-    meas ac gmid find g at=$&f_mid
-    let gm3 = gmid - 3
-    meas ac bw when g=$&gm3 fall=last
-    if bw > 0
-      echo "MCROW $&s $&vc $&gmid $&bw"
+    let ok = 0
+    let try = 0
+    while ok < 41
+      if try = 1
+        option gminsteps=0
+        echo "FALLBACK $&s $&vc source stepping"
+      end
+      if try = 2
+        option gminsteps=1 itl1=400 itl2=400
+        echo "FALLBACK $&s $&vc itl1=400"
+      end
+      if try = 3
+        break
+      end
+      ac dec 10 1e6 10e9
+      let ok = length(frequency)
+      let try = try + 1
+    end
+    option gminsteps=1 itl1=100 itl2=50
+    if ok < 41
+      echo "MCROW $&s $&vc nan nan"
     else
-      echo "MCROW $&s $&vc $&gmid nan"
+      let g = db(v(outp,outn)/v(inp,inn))
+      meas ac gmid find g at=$&f_mid
+      let gm3 = gmid - 3
+      meas ac bw when g=$&gm3 fall=last
+      if bw > 0
+        echo "MCROW $&s $&vc $&gmid $&bw"
+      else
+        echo "MCROW $&s $&vc $&gmid nan"
+      end
     end
     destroy all
     let k = k + 1

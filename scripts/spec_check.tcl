@@ -144,7 +144,11 @@ proc run_corners {corners short} {
                     lappend g [list $vc $gd]
                     if {[env::num $bw] && $bw > 0} { set bwmin [expr {min($bwmin,$bw)}] } else { incr nan }
                 }
-                if {[llength $g] < min(21,$npts)} { chk::err gain_range "bench ac_vctrl at $cn: [llength $g] of $npts settings"; continue }
+                if {[llength $g] != $npts} {
+                    set m "bench ac_vctrl at $cn: [llength $g] of $npts VCTRL settings gave a gain (operating point not found at the others)"
+                    foreach r {gain_range g_max lin_err bw_min} { chk::err $r $m }
+                    continue
+                }
                 set gs [lmap p $g {lindex $p 1}]
                 chk::add gain_range [expr {[tcl::mathfunc::max {*}$gs] - [tcl::mathfunc::min {*}$gs]}] $cn
                 chk::add g_max [tcl::mathfunc::max {*}$gs] $cn
@@ -220,6 +224,7 @@ proc run_mc {n wake_n} {
             if {[regexp {^MCROW (\S+) (\S+) (\S+) (\S+)} $line -> sd vc g bw]} { lappend curve([expr {int($sd)}]) [list $vc $g $bw] }
         }
     }
+    if {$npts > 0 && [llength [array names curve]] != $n} { foreach r {gain_range g_max lin_err bw_min} { chk::err $r "MC: [llength [array names curve]] of $n samples produced a gain curve" } }
     if {[llength $vos] != $n} { chk::err vos_out "MC: [llength $vos] of $n samples produced an offset"; return }
     # mismatch must be active: the samples must differ
     set distinct [llength [lsort -unique -real [lmap p $vos {format %.6g [lindex $p 1]}]]]
@@ -234,7 +239,10 @@ proc run_mc {n wake_n} {
     foreach sd [lsort -integer [array names curve]] {
         set g {}; set bwmin 1e99; set nan 0
         foreach r $curve($sd) { lassign $r vc gd bw; if {![env::num $gd]} continue; lappend g [list $vc $gd]; if {[env::num $bw] && $bw > 0} { set bwmin [expr {min($bwmin,$bw)}] } else { incr nan } }
-        if {[llength $g] < min(21,$npts)} { chk::err gain_range "MC seed $sd: [llength $g] of $npts settings"; continue }
+        if {[llength $g] != $npts} {
+            foreach r {gain_range g_max lin_err bw_min} { chk::err $r "MC seed $sd: [llength $g] of $npts VCTRL settings gave a gain (operating point not found at the others)" }
+            continue
+        }
         set gs [lmap p $g {lindex $p 1}]
         chk::add gain_range [expr {[tcl::mathfunc::max {*}$gs] - [tcl::mathfunc::min {*}$gs]}] "MC seed $sd"
         chk::add g_max [tcl::mathfunc::max {*}$gs] "MC seed $sd"

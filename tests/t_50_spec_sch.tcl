@@ -1,7 +1,6 @@
 # Specification check of the schematic: every bench (short form) at the CI corners (typical, slow-hot, fast-cold),
-# the seeded Monte Carlo (offset; gain range, linearity, bandwidth per sample; wake-up of two samples), and the
-# layout's area. CI short form (2 cores, 60 minutes for all of make check): 13 VCTRL settings at the corners and 7
-# per Monte Carlo sample (`make report`, `make mc-long` and the datasheet use the table's 25); scripts/spec_check.tcl holds each figure against spec/ and writes build/spec/rows_<tag>.tsv.
+# the 30-sample seeded Monte Carlo (offset; gain range, linearity, bandwidth per sample on the table's 25 VCTRL
+# settings; wake-up of four samples), and the layout's area; scripts/spec_check.tcl holds each figure against spec/ and writes build/spec/rows_<tag>.tsv.
 # One test per spec row, so that a failing row is named.
 
 # Run spec_check.tcl; remember its output and rows by tag.
@@ -39,7 +38,7 @@ proc spec_row_tests {tag label {skip {}}} {
 spec::load
 set ::mc_n [expr {int([spec::cond mc_samples_ci])}]
 test spec_sch_run {
-    set code [spec_run sch --corners ci --npts 13 --mc ci --mc-npts 7 --mc-wake 2 --area [file join $::root build layout core magic.log]]
+    set code [spec_run sch --corners ci --mc ci --mc-wake 4 --area [file join $::root build layout core magic.log]]
     set wall [lindex [regexp -line -inline {^wall time.*$} $::spec_out(sch)] 0]
     set mc [lindex [regexp -line -inline {^Monte Carlo: \d+ samples.*$} $::spec_out(sch)] 0]
     puts $::spec_out(sch)

@@ -1,12 +1,11 @@
 # Post-layout specification check: the same benches, corners and Monte Carlo as t_50, on the Magic R+C extraction
 # of the core (build/layout/core/vga_core_pex_rc.spice, made by t_40's `make pex`) in place of the schematic.
-# CI short form (2 cores, 60 minutes for all of make check): 13 VCTRL settings in the AC sweep (`make report` and the
-# datasheet use the table's 25); the extracted Monte Carlo holds the offset (operating point per sample); the
-# per-sample gain curves and wake-up under mismatch are held on the schematic (t_50).
+# The extracted Monte Carlo holds the offset (operating point per sample) and the wake-up of two samples; the
+# per-sample gain curves are held on the schematic (t_50).
 # Schematic and extracted figures are printed side by side.
 
 test spec_pex_rc_run {
-    set code [spec_run pex_rc --corners ci --npts 13 --dut rc --mc $::mc_n --mc-npts 0 --mc-wake 0 --area [file join $::root build layout core magic.log]]
+    set code [spec_run pex_rc --corners ci --dut rc --mc $::mc_n --mc-npts 0 --mc-wake 2 --area [file join $::root build layout core magic.log]]
     set wall [lindex [regexp -line -inline {^wall time.*$} $::spec_out(pex_rc)] 0]
     set mc [lindex [regexp -line -inline {^Monte Carlo: \d+ samples.*$} $::spec_out(pex_rc)] 0]
     puts $::spec_out(pex_rc)

@@ -74,11 +74,7 @@ proc bench::inc {name corner params csparams {nodeset {}}} {
     # tail), on which Newton's direct iteration and gmin stepping fail at the fast-cold corners. 1e-10 S changes
     # the mid-band gain by < 0.2 dB at minimum gain and < 0.01 dB at maximum gain (checked at typical, 27 C).
     set gmin [expr {[info exists ::env(THISTLE_GMIN)] ? $::env(THISTLE_GMIN) : 1e-10}]
-    # gminsteps=0: no gmin stepping, straight to source stepping when Newton's direct iteration fails (it does at
-    # nearly every operating point of this core). Dynamic gmin stepping failed at about 1 point in 4 at the
-    # fast-cold corner and then fell back to true gmin stepping and source stepping (minutes per point); source
-    # stepping converged at all 75 points of the AC sweep at the three CI corners, in about 900 iterations each.
-    append s ".option rshunt=1e12 gmin=$gmin gminsteps=0\n"
+    append s ".option rshunt=1e12 gmin=$gmin\n"
     dict for {k v} $params { append s ".param $k=$v\n" }
     dict for {k v} $csparams { append s ".csparam $k=$v\n" }
     append s ".include [file join $root bench $name.ctl]\n"
@@ -121,12 +117,13 @@ proc bench::prepare {name tb corner {over {}} {csparams {}} {tag ""} {nodeset {}
 # Run many prepared folders in parallel (nproc jobs); returns dict dir -> {ok stdout} or {error msg}.
 # A run whose operating point does not converge (the offset loop's weak-inversion nodes put ngspice's Newton
 # iteration on a knife edge: the same circuit converges or not with the iteration limits) is run once more with
-# more DC iterations, then with gmin/source stepping in finer steps; the circuit is the same, and the run's
+# source stepping in place of gmin stepping, then with more DC iterations (source stepping alone is not the
+# default: under Monte Carlo mismatch it failed on 1 operating point in 5 where gmin stepping converged); the circuit is the same, and the run's
 # result carries a note naming the setting. A run that still fails stays an error.
 namespace eval bench {
     variable retries {
-        {.option gminsteps=10}
-        {.option itl1=400 itl2=400 gminsteps=10}
+        {.option gminsteps=0}
+        {.option itl1=400 itl2=400}
     }
 }
 proc bench::run {dirs {bench ""}} {
@@ -170,8 +167,11 @@ proc bench::run_once {dirs deck bench} {
         set rc [expr {[file exists $d/$log.rc] ? [string trim [read [set f [open $d/$log.rc]]][close $f]] : 99}]
         set name [expr {$bench eq "" ? [file tail [file dirname $d]] : $bench}]
         set all "$out\n$err"
-        foreach pat {{Unable to find definition of model} {Timestep too small} {no convergence} {simulation\(s\) aborted}
-                     {Could not find include file} {Error on line} {Transient op failed}} {
+        # a control script that retries failed points itself (SELFCHECK) leaves its first attempts' convergence
+        # errors in stderr; its runner checks that every point has its figures instead
+        set pats {{Unable to find definition of model} {Could not find include file} {Error on line}}
+        if {![regexp -line {^SELFCHECK} $out]} { lappend pats {Timestep too small} {no convergence} {simulation\(s\) aborted} {Transient op failed} }
+        foreach pat $pats {
             if {[regexp -line -- "^.*$pat.*\$" $all line]} {
                 dict set res $d [list error "bench $name at [file tail $d]: ngspice: [string trim $line]"]
                 break
