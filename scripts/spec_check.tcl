@@ -168,7 +168,7 @@ proc run_corners {corners short} {
             }
             sparam {
                 foreach line [split $out \n] { if {[regexp {^RES (\S+) (\S+)} $line -> k x]} { set R($k) $x } }
-                if {![info exists R(s11_maxgain)] || ![info exists R(s11_mingain)]} { chk::err s11 "bench sparam at $cn: no S11" } else {
+                if {![info exists R(s11_maxgain)] || ![info exists R(s11_mingain)] || ![env::num $R(s11_maxgain)] || ![env::num $R(s11_mingain)]} { chk::err s11 "bench sparam at $cn: no S11 (operating point not found at min or max gain)" } else {
                     chk::add s11 [expr {max($R(s11_maxgain),$R(s11_mingain))}] $cn }
                 array unset R
             }

@@ -43,21 +43,56 @@ ac_hpf tran_wake"`, `--npts N` (short VCTRL sweep), `--mc N|ci|long`, `--mc-npts
 `--mc-wake N`, `--dut sch|c|rc|<netlist>` (run the benches on an extracted netlist in place of the schematic),
 `--tag NAME` (own run folder), `--area <magic log>`, `--report`.
 
-## Status (2026-12-16)
+## Status (2026-12-16, end of session)
 
 | issue | what | state |
 |-------|------|-------|
 | 2 | spec table, hand analysis, HCS cell check, limits confirmed (`docs/milestone-1.md`) | done |
-| 3 | core schematics, benches, CI corners, spec check (`scripts/spec_check.tcl`) | done at the CI corners; `make corners` (405 corners) not yet run to the end |
-| 4 | offset loop, fast-settle wake-up, Monte Carlo | schematic meets every row at the CI corners and in MC |
-| 5 | CACE datasheet (`cace/`, `docs/vga_core_datasheet.md`) | every parameter live, schematic and R+C columns |
-| 6 | layout, DRC, LVS, ring/shield, extraction, post-layout check | DRC 0 / LVS match / ring pass; post-layout bandwidth and S11 open (see below) |
+| 3 | core schematics, benches, CI corners, spec check (`scripts/spec_check.tcl`) | every row passes at the three CI corners (schematic); `make corners` (405 corners) not yet run to the end |
+| 4 | offset loop, fast-settle wake-up, Monte Carlo | offset, HPF corner, wake-up, disabled current pass at the corners and in MC; **the gain curve under mismatch fails** (below); `make mc-long` not run |
+| 5 | CACE datasheet (`cace/`, `docs/vga_core_datasheet.md`) | every parameter live, schematic and R+C columns; the committed datasheet is from an earlier run of the design and must be regenerated (`make datasheet`) |
+| 6 | layout, DRC, LVS, ring/shield, extraction, post-layout check | DRC 0 / LVS match / ring pass; R+C extraction meets every brief row at the CI corners (below) |
 | 7 | planted faults (`docs/faults.md`) | 8 of 8 caught |
-| 8 | LEF, Verilog-A model, symbol (`views/`) | done; model refit needed after each layout change (`make views-fit`) |
+| 8 | LEF, Verilog-A model, symbol (`views/`) | done; model refitted to the current extraction (gain within 0.31 dB, t_gain 1.35/1.35 us) |
 
-Open: after R+C extraction the bandwidth (about 0.8 GHz at typical) and S11 (-8.3 dB: via-cut resistance in series
-with the 50 ohm termination) miss their rows; the schematic and the C-only extraction meet S11. `make check`
-reports these rows as FAIL, by design, until the layout is fixed.
+**Open, and failing in `make check` on purpose:** the 30-sample Monte Carlo of the schematic (typical corner,
+25 VCTRL settings per sample) gives linear-in-dB error > 1 dB in 13 of 30 samples (worst 3.9 dB, seed 23),
+gain range 36.6 dB in one sample (seed 23), and two samples with a setting that has no -3 dB point. The minimum
+gain does not reach the nominal -29.7 dB under mismatch: it floors (seed 23: -7.1 dB from 1.2 to 1.45 V) or
+passes through a notch (seed 5: -54 dB at 1.6 V, the residual changing sign), and the gain at mid control spreads
+by 14 dB over the samples. Two trials on the schematic did not cure it (each 30 samples,
+`spec_check.tcl --corners typ --benches ac_vctrl --mc 30`): twice the HCS units (n_q1/q2/q3 = 4/2/2) left
+14/30 samples within 1 dB; four times wider RD (1 -> 4 um) gave 17/30 and gain range 30/30. The cancellation at
+minimum gain therefore rests on something else than the HCS transistors and their degeneration alone
+(the linearizer's control path is the next suspect: the mid-control spread is a shift of the whole curve). The
+hand analysis's 2.4-sigma HCS residual (0.96 dB) underestimated this. Earlier sessions never saw it: their MC
+runs skipped settings whose operating point failed and kept as few as 21 points; the benches now require every
+setting of every sample (`bench/mc.ctl` retries a failed point with source stepping, then more iterations).
+
+Measured this session (commands below are rerunnable; `make` sets `PDK_ROOT`/`PDK`):
+
+| row | limit | schematic, CI corners + MC | R+C extraction, CI corners |
+|-----|-------|-----------------------------|----------------------------|
+| gain_range | >= 40 dB | 55.0 (slow-hot); MC 36.6 FAIL | 52.1 (slow-hot) |
+| g_max | >= 25 dB | 26.4 (slow-hot) | 27.6 (slow-hot) |
+| lin_err | <= 1 dB | 0.69 (slow-hot); MC 3.9 FAIL | 0.72 (fast-cold) |
+| bw_min | >= 1 GHz | 1.35 (slow-hot); MC: 2 samples without a -3 dB point | 1.09 (slow-hot) |
+| noise_in | <= 4 nV/rtHz | 3.60 (slow-hot) | see `make check` t_55 |
+| s11 | <= -10 dB | -31.3 (fast-cold) | -18.8 (slow-hot) |
+| vos_out | <= 10 mV | 4.96 (30-sample MC, seed 28) | see t_55 |
+| f_hpf | <= 1 MHz | 0.58 (fast-cold) | see t_55 |
+| i_on / i_off | <= 8 mA / <= 1 uA | 4.01 mA / 0.007 uA | 3.98 mA / 0.010 uA |
+| t_gain / t_offset | <= 2 us | 1.7 / 1.7 us (slow-hot, min gain) | see t_55 |
+| vce_max / vbc_max | < 1.5 / <= 0.4 V | 1.18 / 0.31 V | 1.19 / 0.35 V |
+| area | <= 0.05 mm2 | 0.04936 mm2 (275.95 x 178.86 um) | |
+
+Schematic corners: `tclsh scripts/spec_check.tcl --corners ci` (59 s on 8 cores); MC: `... --corners ci --benches
+ac_vctrl --mc 30`; R+C: `make pex` then `... --corners ci --dut rc --benches "op ac_vctrl sparam"`.
+
+Simulator notes found this session (they changed run times, not figures): ngspice's OpenMP device evaluation
+defaults to two spin-waiting threads per process, which starved parallel runs on few cores (10-50 times slower);
+every control script now sets `num_threads=1`. Magic's extresist counts every coupling capacitor twice (issue
+#550); `make pex` takes the copy off again (`layout/pex_probe.tcl -cdedup`).
 
 ## Layout of the repository
 
