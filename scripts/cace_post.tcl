@@ -87,7 +87,11 @@ if {$bench eq "" || [llength $dirs] == 0} { die "usage: cace_post.tcl BENCH RUND
 set fails {{Unable to find definition of model} {Timestep too small} {no convergence} {simulation\(s\) aborted}
            {Could not find include file} {Error on line} {Transient op failed}}
 proc failed {out err} {
-    foreach pat $::fails { if {[regexp -line -- $pat "$out\n$err"]} { return 1 } }
+    # a control script that retries failed points itself (SELFCHECK, bench/*.ctl) leaves its first attempts'
+    # convergence errors in stderr; its figures decide (a point that failed every attempt prints nan)
+    set pats $::fails
+    if {[regexp -line {^SELFCHECK} $out]} { set pats {{Unable to find definition of model} {Could not find include file} {Error on line}} }
+    foreach pat $pats { if {[regexp -line -- $pat "$out\n$err"]} { return 1 } }
     regexp -line {^(ROW|RES) .*\mnan\M} $out
 }
 proc write_nosh {d} {

@@ -361,8 +361,8 @@ env::main {
         if {[info exists ::MC(midspread)]} { puts [format "Monte Carlo: gain spread at mid control (max - min over samples): %.2f dB" $::MC(midspread)] }
         # yield per row over the samples
         set ok_r 0; set ok_l 0; set ok_b 0; set ns 0
-        foreach smp $::MC(samples) { lassign $smp sd r e b; incr ns; if {[lindex [spec::judge gain_range $r] 0] eq "PASS"} {incr ok_r}; if {[lindex [spec::judge lin_err $e] 0] eq "PASS"} {incr ok_l}; if {[lindex [spec::judge bw_min $b] 0] eq "PASS"} {incr ok_b} }
-        puts "Monte Carlo yield: gain_range $ok_r/$ns, lin_err $ok_l/$ns, bw_min $ok_b/$ns"
+        foreach smp [expr {[info exists ::MC(samples)] ? $::MC(samples) : {}}] { lassign $smp sd r e b; incr ns; if {[lindex [spec::judge gain_range $r] 0] eq "PASS"} {incr ok_r}; if {[lindex [spec::judge lin_err $e] 0] eq "PASS"} {incr ok_l}; if {[lindex [spec::judge bw_min $b] 0] eq "PASS"} {incr ok_b} }
+        if {$ns} { puts "Monte Carlo yield: gain_range $ok_r/$ns, lin_err $ok_l/$ns, bw_min $ok_b/$ns" }
     }
     puts "wall time [expr {[clock seconds]-$t0}] s"
     # machine-readable rows: row status value(SI) corner
