@@ -50,8 +50,8 @@ ac_hpf tran_wake"`, `--npts N` (short VCTRL sweep), `--mc N|ci|long`, `--mc-npts
 | 2 | spec table, hand analysis, HCS cell check, limits confirmed (`docs/milestone-1.md`) | done |
 | 3 | core schematics, benches, CI corners, spec check (`scripts/spec_check.tcl`) | every row passes at the three CI corners (schematic); `make corners` (405 corners) not yet run to the end |
 | 4 | offset loop, fast-settle wake-up, Monte Carlo | offset, HPF corner, wake-up, disabled current pass at the corners and in MC; **the gain curve under mismatch fails** (below); `make mc-long` not run |
-| 5 | CACE datasheet (`cace/`, `docs/vga_core_datasheet.md`) | every parameter live, schematic and R+C columns; the committed datasheet is from an earlier run of the design and must be regenerated (`make datasheet`) |
-| 6 | layout, DRC, LVS, ring/shield, extraction, post-layout check | DRC 0 / LVS match / ring pass; R+C extraction meets every brief row at the CI corners (below) |
+| 5 | CACE datasheet (`cace/`, `docs/vga_core_datasheet.md`) | every parameter live, schematic and R+C columns; regenerated this session, every row passes at typical |
+| 6 | layout, DRC, LVS, ring/shield, extraction, post-layout check | DRC 0 / LVS match / ring pass; R+C extraction meets every row at the CI corners except t_gain at slow-hot (below) |
 | 7 | planted faults (`docs/faults.md`) | 8 of 8 caught |
 | 8 | LEF, Verilog-A model, symbol (`views/`) | done; model refitted to the current extraction (gain within 0.31 dB, t_gain 1.35/1.35 us) |
 
@@ -77,13 +77,19 @@ Measured this session (commands below are rerunnable; `make` sets `PDK_ROOT`/`PD
 | g_max | >= 25 dB | 26.4 (slow-hot) | 27.6 (slow-hot) |
 | lin_err | <= 1 dB | 0.69 (slow-hot); MC 3.9 FAIL | 0.72 (fast-cold) |
 | bw_min | >= 1 GHz | 1.35 (slow-hot); MC: 2 samples without a -3 dB point | 1.09 (slow-hot) |
-| noise_in | <= 4 nV/rtHz | 3.60 (slow-hot) | see `make check` t_55 |
+| noise_in | <= 4 nV/rtHz | 3.60 (slow-hot) | 3.53 (slow-hot) |
 | s11 | <= -10 dB | -31.3 (fast-cold) | -18.8 (slow-hot) |
-| vos_out | <= 10 mV | 4.96 (30-sample MC, seed 28) | see t_55 |
-| f_hpf | <= 1 MHz | 0.58 (fast-cold) | see t_55 |
+| vos_out | <= 10 mV | 4.96 (30-sample MC, seed 28) | 4.64 (30-sample MC, CI `make check` t_55 / datasheet) |
+| f_hpf | <= 1 MHz | 0.58 (fast-cold) | 0.60 (fast-cold) |
 | i_on / i_off | <= 8 mA / <= 1 uA | 4.01 mA / 0.007 uA | 3.98 mA / 0.010 uA |
-| t_gain / t_offset | <= 2 us | 1.7 / 1.7 us (slow-hot, min gain) | see t_55 |
+| t_gain / t_offset | <= 2 us | 1.7 / 1.7 us (slow-hot, min gain) | **2.6 us FAIL** (slow-hot, min gain) / 1.75 us |
 | vce_max / vbc_max | < 1.5 / <= 0.4 V | 1.18 / 0.31 V | 1.19 / 0.35 V |
+
+R+C: `tclsh scripts/spec_check.tcl --corners ci --dut rc --area build/layout/core/magic.log` (853 s on 6 cores).
+**Also failing:** the R+C wake-up at slow-hot, minimum gain: the gain settles within 0.5 dB only after 2.6 us
+(the run needed the retry with more DC iterations; not yet analysed: the extracted min-gain output is 0.36 mV, and
+the fast-settle switch's offset step at its opening falls in the measured windows).
+`make check` on 2 cores (`taskset -c 0,1`, `CI=true .ci/run`, other jobs on the other cores): 37.4 min.
 | area | <= 0.05 mm2 | 0.04936 mm2 (275.95 x 178.86 um) | |
 
 Schematic corners: `tclsh scripts/spec_check.tcl --corners ci` (59 s on 8 cores); MC: `... --corners ci --benches
