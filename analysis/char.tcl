@@ -20,6 +20,7 @@ proc char::hbt_roles {} {
         ef    [expr {$sz(i_ef) / $sz(n_ef)}]         1.0  \
         dio   $sz(i_0r)                               0.85 \
         dps   $sz(i_ps)                               0.85 \
+        qx    [expr {$i0 / $sz(n_qx)}]               0.9  \
         qoff  1e-6                                    1.0  ]
 }
 
@@ -49,7 +50,10 @@ proc char::deck {temps} {
                                      mea nmos $sz(mea_w) $sz(mea_l) [expr {$sz(i_ea)/2.0}] \
                                      meaf nmos $sz(mea_w) $sz(mea_l) [expr {($sz(i_ea)+$sz(i_eb))/2.0}] \
                                      mc  nmos $sz(mc_w)  $sz(mc_l)  [expr {$sz(i_t)/2.0}] \
-                                     mni nmos $sz(mni_w) $sz(mni_l) [expr {$sz(i_inj)/2.0}] ] {
+                                     mni nmos $sz(mni_w) $sz(mni_l) [expr {$sz(i_inj)/2.0}] \
+                                     mxd pmos $sz(mxr_w) $sz(mxr_l) [expr {($sz(i_tas)+$sz(i_ref))/$sz(mxd_m)}] \
+                                     mxdl pmos $sz(mxr_w) $sz(mxr_l) [expr {$sz(i_ref)/$sz(mxd_m)}] \
+                                     mxn nmos $sz(mxn_w) $sz(mxn_l) [expr {$sz(i_ref)/2.0/$sz(mxns_m)}] ] {
         if {$type eq "nmos"} {
             append d "I$role vdd3 g_$role dc $i\nX$role g_$role g_$role 0 0 sg13_hv_nmos w=$w l=$l ng=1 m=1\n"
         } else {
@@ -74,7 +78,7 @@ proc char::deck {temps} {
                 append d "let x = $q\[$p\]\necho \"CHAR $role $t $p \$&x\"\n"
             }
         }
-        foreach {role type} {mn nmos mp pmos mpv pmos mps pmos mpe pmos mxh pmos mxl pmos mea nmos meaf nmos mc nmos mni nmos} {
+        foreach {role type} {mn nmos mp pmos mpv pmos mps pmos mpe pmos mxh pmos mxl pmos mea nmos meaf nmos mc nmos mni nmos mxd pmos mxdl pmos mxn nmos} {
             set n "@n.x$role.nsg13_hv_$type"
             append d "let x = abs(v(g_$role) - [expr {$type eq "nmos" ? 0 : "v(vdd3)"}])\necho \"CHAR $role $t vgs \$&x\"\n"
             foreach p {gm gds cgg cdd} {

@@ -2,7 +2,9 @@
 * vctrl_points settings from vctrl_min to vctrl_max. One line per setting: ROW vctrl gain_dB bw_Hz.
 * Per-point fallback: an operating point that gmin stepping cannot find (about 1 in 40 under mismatch) is run again
 * with source stepping (gminsteps=0), then with more DC iterations (gminsteps=1 is ngspice's default, dynamic gmin
-* stepping); SELFCHECK tells the runner that a failed first
+* stepping). Each operating point is checked before the AC run: the source resistors sit behind DC-blocking
+* capacitors, so a point whose solution puts DC current through them is a stale Newton iterate that ngspice
+* returned after its stepping failed (seen under mismatch); it is rejected like a failed point, and so is a failure of the AC analysis's own operating point. SELFCHECK tells the runner that a failed first
 * attempt in stderr is handled here, and the runner requires every point's figures instead (a point that fails all
 * three prints nan and fails its row). FALLBACK lines name the points that needed it.
 .control
@@ -31,8 +33,25 @@ while k < npts
     if try = 3
       break
     end
-    ac dec 20 1e6 10e9
-    let ok = length(frequency)
+    op
+    let ok = length(v(outp))
+    if ok > 0
+*   KCL at the DC-blocked source resistors: no DC current may flow in them (a stale Newton iterate does)
+      let dcin = abs(v(spc) - v(inp)) + abs(v(snc) - v(inn))
+      if dcin > 1e-5
+        echo "FALLBACK $&vc false operating point (source resistors carry DC)"
+        let ok = 0
+      end
+    end
+    if ok > 0
+*   the AC analysis finds its operating point again: a failure there is retried like a failed op
+      ac dec 20 1e6 10e9
+      let ok = length(v(outp))
+      if ok < 81
+        echo "FALLBACK $&vc operating point of the AC analysis failed"
+        let ok = 0
+      end
+    end
     let try = try + 1
   end
   option gminsteps=1 itl1=100 itl2=50

@@ -7,7 +7,9 @@
 * with source stepping (gminsteps=0), then with more DC iterations (gminsteps=1 is ngspice's default, dynamic gmin
 * stepping); SELFCHECK tells the runner that a failed first
 * attempt in stderr is handled here, and the runner requires every point's figures instead (a point that fails all
-* three prints nan and fails its row). FALLBACK lines name the points that needed it.
+* three prints nan and fails its row). Every operating point is checked first: the source resistors sit behind
+* DC-blocking capacitors, so a solution with DC current in them is a stale Newton iterate that ngspice returned
+* after its stepping failed (seen: the whole core dead, gain -110 dB at mid control); it is rejected and retried, and so is a failure of the AC analysis's own operating point. FALLBACK lines name the points that needed it.
 .control
 set noaskquit
 * one thread: ngspice's OpenMP device evaluation defaults to 2 threads that spin-wait; with parallel runs on a
@@ -39,6 +41,13 @@ while s <= seed1
     end
     op
     let ok = length(v(outp))
+    if ok > 0
+      let dcin = abs(v(spc) - v(inp)) + abs(v(snc) - v(inn))
+      if dcin > 1e-5
+        echo "FALLBACK $&s op false operating point (source resistors carry DC)"
+        let ok = 0
+      end
+    end
     let try = try + 1
   end
   option gminsteps=1 itl1=100 itl2=50
@@ -67,8 +76,25 @@ while s <= seed1
       if try = 3
         break
       end
-      ac dec 10 1e6 10e9
-      let ok = length(frequency)
+      op
+      let ok = length(v(outp))
+      if ok > 0
+*   KCL at the DC-blocked source resistors: no DC current may flow in them (a stale Newton iterate does)
+        let dcin = abs(v(spc) - v(inp)) + abs(v(snc) - v(inn))
+        if dcin > 1e-5
+          echo "FALLBACK $&s $&vc false operating point (source resistors carry DC)"
+          let ok = 0
+        end
+      end
+      if ok > 0
+*   the AC analysis finds its operating point again: a failure there is retried like a failed op
+        ac dec 10 1e6 10e9
+        let ok = length(v(outp))
+        if ok < 41
+          echo "FALLBACK $&s $&vc operating point of the AC analysis failed"
+          let ok = 0
+        end
+      end
       let try = try + 1
     end
     option gminsteps=1 itl1=100 itl2=50

@@ -26,11 +26,16 @@ proc ::sz::set_ {args} { foreach {k v} $args { set ::sz($k) $v } }
 
 # ---------------------------------------------------------------- HBT unit counts (npn13G2, Nx=1 units)
 # Separate unit instances average the kit's per-instance area mismatch (10 % sigma): see docs/milestone-1.md.
+# HCS (2:1:1 per side): Q1 n_q1 units to the same-side output; Q2 and Q3 n_q2 = n_q3 units whose collectors meet
+# at the common-mode node x of both sides, returned to the two outputs in equal halves by the return mirror in the
+# bias block (PMOS diode MXD at x, MXO into the NMOS diode MXND, NMOS sinks MXNP/MXNN under the NPN cascodes
+# QXP/QXN of n_qx units whose collectors are the TIS inputs).
 ::sz::set_ \
     n_tas  2  \
     n_q1   2  \
     n_q2   1  \
     n_q3   1  \
+    n_qx   2  \
     n_tis  2  \
     n_ef   1  \
     hbt_le 0.9e-6 \
@@ -46,8 +51,8 @@ foreach {name val w dev} {
     r1      200     2e-6    rppd
     r2      1000    1e-6    rppd
     rf      350     1e-6    rppd
-    rd      1240    1e-6    rppd
-    rr      6200    0.5e-6  rppd
+    rx      400     2e-6    rppd
+    rxd     800     2e-6    rppd
     ra      4650    0.5e-6  rppd
     rp      1075    1e-6    rppd
     re      4000    0.5e-6  rppd
@@ -55,7 +60,7 @@ foreach {name val w dev} {
     rref    47000   0.5e-6  rppd
     ri      2000    0.5e-6  rppd
     rlp     50000   0.5e-6  rppd
-    rvt     41670   0.5e-6  rppd
+    rvt     53125   0.5e-6  rppd
     rvb     50000   0.5e-6  rppd
     rk      2700    0.5e-6  rppd
 } {
@@ -126,7 +131,15 @@ foreach k [array names ::sz *_target] {
     mqc_w  10e-6  mqc_l  1e-6 \
     mdg_w  4e-6   mdg_l  1e-6 \
     mcb_w  40e-6  mcb_l  1e-6 \
-    mpe_w  20e-6  mpe_l  2e-6
+    mpe_w  20e-6  mpe_l  2e-6 \
+    mxr_w  20e-6  mxr_l  0.5e-6 \
+    mpb_w  26e-6
+# HCS common-mode return: the PMOS diode MXD at x carries the unused current of both sides (up to i_tas), MXO
+# copies mxo_m/mxd_m of it into the NMOS diode MXND (mxnd_m units, source resistor rxd); each NMOS sink MXNP/MXNN
+# (mxns_m units, rx) returns half of x's current through its NPN cascode QXP/QXN (base at the P-stack node ps1, one
+# VBE above P: the cascode's VCE stays near VBE at every current, the TIS input sees one collector, not an NMOS drain)
+::sz::set_ mxd_m 8 mxo_m 2 mxnd_m 2 mxns_m 4 \
+    mxn_w  10e-6  mxn_l  0.5e-6
 
 # the control reference is the rppd divider rvt/rvb from VDD (ratiometric to the supply)
 set ::sz(vref_ctrl) [expr {$::sz(vdd) * $::sz(rvb) / ($::sz(rvt) + $::sz(rvb))}]
@@ -141,7 +154,7 @@ set ::sz(vref_ctrl) [expr {$::sz(vdd) * $::sz(rvb) / ($::sz(rvt) + $::sz(rvb))}]
     m_t     1  \
     m_inj   8  \
     m_v2    14 \
-    m_b     2  \
+    m_b     1  \
     m_y     1
 # error-amplifier tail (i_ea) and one-shot charging current, as fractions of a unit by width/length
 ::sz::set_ \

@@ -13,11 +13,13 @@ C {iopin.sym} -300 400 0 0 {name=p11 lab=v2p}
 C {iopin.sym} -300 480 0 0 {name=p13 lab=v2n}
 C {iopin.sym} -300 560 0 0 {name=p15 lab=it}
 C {iopin.sym} -300 640 0 0 {name=p17 lab=eat}
-C {opin.sym} -300 720 0 0 {name=p19 lab=nb}
-C {opin.sym} -300 800 0 0 {name=p21 lab=pb}
-C {opin.sym} -300 880 0 0 {name=p23 lab=enb}
-C {iopin.sym} -300 960 0 0 {name=p25 lab=VDD}
-C {iopin.sym} -300 1040 0 0 {name=p27 lab=VSS}
+C {iopin.sym} -300 720 0 0 {name=p19 lab=x}
+C {ipin.sym} -300 800 0 0 {name=p21 lab=ps1}
+C {opin.sym} -300 880 0 0 {name=p23 lab=nb}
+C {opin.sym} -300 960 0 0 {name=p25 lab=pb}
+C {opin.sym} -300 1040 0 0 {name=p27 lab=enb}
+C {iopin.sym} -300 1120 0 0 {name=p29 lab=VDD}
+C {iopin.sym} -300 1200 0 0 {name=p31 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MIP
 l=tcleval($::sz(lgp_l))
 w=tcleval($::sz(lgp_w))
@@ -204,4 +206,116 @@ C {lab_pin.sym} 20 350 0 1 {name=l63 lab=v2n}
 C {lab_pin.sym} -20 320 0 0 {name=l64 lab=pb}
 C {lab_pin.sym} 20 290 0 1 {name=l65 lab=VDD}
 C {lab_pin.sym} 20 320 0 1 {name=l66 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 320 0 0 {name=MXD
+l=tcleval($::sz(mxr_l))
+w=tcleval($::sz(mxr_w))
+ng=1
+m=tcleval($::sz(mxd_m))
+model=sg13_hv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 220 350 0 1 {name=l67 lab=x}
+C {lab_pin.sym} 180 320 0 0 {name=l68 lab=x}
+C {lab_pin.sym} 220 290 0 1 {name=l69 lab=VDD}
+C {lab_pin.sym} 220 320 0 1 {name=l70 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 320 0 0 {name=MXB
+l=tcleval($::sz(mn_l))
+w=tcleval($::sz(mn_w))
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 420 290 0 1 {name=l71 lab=x}
+C {lab_pin.sym} 380 320 0 0 {name=l72 lab=nb}
+C {lab_pin.sym} 420 350 0 1 {name=l73 lab=VSS}
+C {lab_pin.sym} 420 320 0 1 {name=l74 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 320 0 0 {name=MXO
+l=tcleval($::sz(mxr_l))
+w=tcleval($::sz(mxr_w))
+ng=1
+m=tcleval($::sz(mxo_m))
+model=sg13_hv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 620 350 0 1 {name=l75 lab=xm}
+C {lab_pin.sym} 580 320 0 0 {name=l76 lab=x}
+C {lab_pin.sym} 620 290 0 1 {name=l77 lab=VDD}
+C {lab_pin.sym} 620 320 0 1 {name=l78 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 320 0 0 {name=MXND
+l=tcleval($::sz(mxn_l))
+w=tcleval($::sz(mxn_w))
+ng=1
+m=tcleval($::sz(mxnd_m))
+model=sg13_hv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 820 290 0 1 {name=l79 lab=xm}
+C {lab_pin.sym} 780 320 0 0 {name=l80 lab=xm}
+C {lab_pin.sym} 820 350 0 1 {name=l81 lab=xsd}
+C {lab_pin.sym} 820 320 0 1 {name=l82 lab=VSS}
+C {sg13g2_pr/rppd.sym} 1000 320 0 0 {name=RXD
+w=tcleval($::sz(rxd_w))
+l=tcleval($::sz(rxd_l))
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 1000 290 0 1 {name=l83 lab=xsd}
+C {lab_pin.sym} 1000 350 0 1 {name=l84 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1200 320 0 0 {name=MXNP
+l=tcleval($::sz(mxn_l))
+w=tcleval($::sz(mxn_w))
+ng=1
+m=tcleval($::sz(mxns_m))
+model=sg13_hv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1220 290 0 1 {name=l85 lab=xcp}
+C {lab_pin.sym} 1180 320 0 0 {name=l86 lab=xm}
+C {lab_pin.sym} 1220 350 0 1 {name=l87 lab=xsp}
+C {lab_pin.sym} 1220 320 0 1 {name=l88 lab=VSS}
+C {sg13g2_pr/rppd.sym} 1400 320 0 0 {name=RXP
+w=tcleval($::sz(rx_w))
+l=tcleval($::sz(rx_l))
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 1400 290 0 1 {name=l89 lab=xsp}
+C {lab_pin.sym} 1400 350 0 1 {name=l90 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 480 0 0 {name=MXNN
+l=tcleval($::sz(mxn_l))
+w=tcleval($::sz(mxn_w))
+ng=1
+m=tcleval($::sz(mxns_m))
+model=sg13_hv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 20 450 0 1 {name=l91 lab=xcn}
+C {lab_pin.sym} -20 480 0 0 {name=l92 lab=xm}
+C {lab_pin.sym} 20 510 0 1 {name=l93 lab=xsn}
+C {lab_pin.sym} 20 480 0 1 {name=l94 lab=VSS}
+C {sg13g2_pr/rppd.sym} 200 480 0 0 {name=RXN
+w=tcleval($::sz(rx_w))
+l=tcleval($::sz(rx_l))
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+C {lab_pin.sym} 200 450 0 1 {name=l95 lab=xsn}
+C {lab_pin.sym} 200 510 0 1 {name=l96 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 400 480 0 0 {name=QXP[1:0]
+model=npn13G2
+spiceprefix=X
+Nx=1}
+C {lab_pin.sym} 420 450 0 1 {name=l97 lab=v2p}
+C {lab_pin.sym} 380 480 0 0 {name=l98 lab=ps1}
+C {lab_pin.sym} 420 510 0 1 {name=l99 lab=xcp}
+C {lab_pin.sym} 420 480 0 1 {name=l100 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 600 480 0 0 {name=QXN[1:0]
+model=npn13G2
+spiceprefix=X
+Nx=1}
+C {lab_pin.sym} 620 450 0 1 {name=l101 lab=v2n}
+C {lab_pin.sym} 580 480 0 0 {name=l102 lab=ps1}
+C {lab_pin.sym} 620 510 0 1 {name=l103 lab=xcn}
+C {lab_pin.sym} 620 480 0 1 {name=l104 lab=VSS}
 T {Bias and enable: reference, mirrors, TIS-input sources, EN logic (sizes: design/sizes.tcl)} -300 -260 0 0 0.3 0.3 {}

@@ -10,7 +10,8 @@ C {ipin.sym} -300 160 0 0 {name=p5 lab=v1}
 C {ipin.sym} -300 240 0 0 {name=p7 lab=v2}
 C {opin.sym} -300 320 0 0 {name=p9 lab=outp}
 C {opin.sym} -300 400 0 0 {name=p11 lab=outn}
-C {iopin.sym} -300 480 0 0 {name=p13 lab=VSS}
+C {opin.sym} -300 480 0 0 {name=p13 lab=x}
+C {iopin.sym} -300 560 0 0 {name=p15 lab=VSS}
 C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1P[1:0]
 model=npn13G2
 spiceprefix=X
@@ -23,80 +24,40 @@ C {sg13g2_pr/npn13G2.sym} 200 0 0 0 {name=Q2P[0:0]
 model=npn13G2
 spiceprefix=X
 Nx=1}
-C {lab_pin.sym} 220 -30 0 1 {name=l5 lab=outp}
+C {lab_pin.sym} 220 -30 0 1 {name=l5 lab=x}
 C {lab_pin.sym} 180 0 0 0 {name=l6 lab=v2}
-C {lab_pin.sym} 220 30 0 1 {name=l7 lab=e2p}
+C {lab_pin.sym} 220 30 0 1 {name=l7 lab=inp}
 C {lab_pin.sym} 220 0 0 1 {name=l8 lab=VSS}
-C {sg13g2_pr/rppd.sym} 400 0 0 0 {name=RD2P
-w=tcleval($::sz(rd_w))
-l=tcleval($::sz(rd_l))
-model=rppd
-body=VSS
-spiceprefix=X
-b=0
-m=1}
-C {lab_pin.sym} 400 -30 0 1 {name=l9 lab=e2p}
-C {lab_pin.sym} 400 30 0 1 {name=l10 lab=inp}
-C {sg13g2_pr/npn13G2.sym} 600 0 0 0 {name=Q3P[0:0]
+C {sg13g2_pr/npn13G2.sym} 400 0 0 0 {name=Q3P[0:0]
 model=npn13G2
 spiceprefix=X
 Nx=1}
-C {lab_pin.sym} 620 -30 0 1 {name=l11 lab=outn}
-C {lab_pin.sym} 580 0 0 0 {name=l12 lab=v2}
-C {lab_pin.sym} 620 30 0 1 {name=l13 lab=e3p}
-C {lab_pin.sym} 620 0 0 1 {name=l14 lab=VSS}
-C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=RD3P
-w=tcleval($::sz(rd_w))
-l=tcleval($::sz(rd_l))
-model=rppd
-body=VSS
-spiceprefix=X
-b=0
-m=1}
-C {lab_pin.sym} 800 -30 0 1 {name=l15 lab=e3p}
-C {lab_pin.sym} 800 30 0 1 {name=l16 lab=inp}
-C {sg13g2_pr/npn13G2.sym} 1000 0 0 0 {name=Q1N[1:0]
+C {lab_pin.sym} 420 -30 0 1 {name=l9 lab=x}
+C {lab_pin.sym} 380 0 0 0 {name=l10 lab=v2}
+C {lab_pin.sym} 420 30 0 1 {name=l11 lab=inp}
+C {lab_pin.sym} 420 0 0 1 {name=l12 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 600 0 0 0 {name=Q1N[1:0]
 model=npn13G2
 spiceprefix=X
 Nx=1}
-C {lab_pin.sym} 1020 -30 0 1 {name=l17 lab=outn}
-C {lab_pin.sym} 980 0 0 0 {name=l18 lab=v1}
-C {lab_pin.sym} 1020 30 0 1 {name=l19 lab=inn}
-C {lab_pin.sym} 1020 0 0 1 {name=l20 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1200 0 0 0 {name=Q2N[0:0]
+C {lab_pin.sym} 620 -30 0 1 {name=l13 lab=outn}
+C {lab_pin.sym} 580 0 0 0 {name=l14 lab=v1}
+C {lab_pin.sym} 620 30 0 1 {name=l15 lab=inn}
+C {lab_pin.sym} 620 0 0 1 {name=l16 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 800 0 0 0 {name=Q2N[0:0]
 model=npn13G2
 spiceprefix=X
 Nx=1}
-C {lab_pin.sym} 1220 -30 0 1 {name=l21 lab=outn}
-C {lab_pin.sym} 1180 0 0 0 {name=l22 lab=v2}
-C {lab_pin.sym} 1220 30 0 1 {name=l23 lab=e2n}
-C {lab_pin.sym} 1220 0 0 1 {name=l24 lab=VSS}
-C {sg13g2_pr/rppd.sym} 1400 0 0 0 {name=RD2N
-w=tcleval($::sz(rd_w))
-l=tcleval($::sz(rd_l))
-model=rppd
-body=VSS
-spiceprefix=X
-b=0
-m=1}
-C {lab_pin.sym} 1400 -30 0 1 {name=l25 lab=e2n}
-C {lab_pin.sym} 1400 30 0 1 {name=l26 lab=inn}
-C {sg13g2_pr/npn13G2.sym} 0 160 0 0 {name=Q3N[0:0]
+C {lab_pin.sym} 820 -30 0 1 {name=l17 lab=x}
+C {lab_pin.sym} 780 0 0 0 {name=l18 lab=v2}
+C {lab_pin.sym} 820 30 0 1 {name=l19 lab=inn}
+C {lab_pin.sym} 820 0 0 1 {name=l20 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 1000 0 0 0 {name=Q3N[0:0]
 model=npn13G2
 spiceprefix=X
 Nx=1}
-C {lab_pin.sym} 20 130 0 1 {name=l27 lab=outp}
-C {lab_pin.sym} -20 160 0 0 {name=l28 lab=v2}
-C {lab_pin.sym} 20 190 0 1 {name=l29 lab=e3n}
-C {lab_pin.sym} 20 160 0 1 {name=l30 lab=VSS}
-C {sg13g2_pr/rppd.sym} 200 160 0 0 {name=RD3N
-w=tcleval($::sz(rd_w))
-l=tcleval($::sz(rd_l))
-model=rppd
-body=VSS
-spiceprefix=X
-b=0
-m=1}
-C {lab_pin.sym} 200 130 0 1 {name=l31 lab=e3n}
-C {lab_pin.sym} 200 190 0 1 {name=l32 lab=inn}
-T {HCS 2:1:1 cell with degenerated Q2/Q3 groups (sizes: design/sizes.tcl)} -300 -260 0 0 0.3 0.3 {}
+C {lab_pin.sym} 1020 -30 0 1 {name=l21 lab=x}
+C {lab_pin.sym} 980 0 0 0 {name=l22 lab=v2}
+C {lab_pin.sym} 1020 30 0 1 {name=l23 lab=inn}
+C {lab_pin.sym} 1020 0 0 1 {name=l24 lab=VSS}
+T {HCS 2:1:1 cell with common-mode return of the Q2/Q3 current (sizes: design/sizes.tcl)} -300 -260 0 0 0.3 0.3 {}

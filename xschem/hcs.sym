@@ -29,8 +29,11 @@ T {outp} 95 4 0 1 0.2 0.2 {}
 B 5 117.5 27.5 122.5 32.5 {name=outn dir=out}
 L 7 100 30 120 30 {}
 T {outn} 95 24 0 1 0.2 0.2 {}
-B 5 117.5 47.5 122.5 52.5 {name=VSS dir=inout}
+B 5 117.5 47.5 122.5 52.5 {name=x dir=out}
 L 7 100 50 120 50 {}
-T {VSS} 95 44 0 1 0.2 0.2 {}
+T {x} 95 44 0 1 0.2 0.2 {}
+B 5 117.5 67.5 122.5 72.5 {name=VSS dir=inout}
+L 7 100 70 120 70 {}
+T {VSS} 95 64 0 1 0.2 0.2 {}
 T {@symname} -95 95 0 0 0.25 0.25 {}
 T {@name} -95 -30 0 0 0.25 0.25 {}

@@ -243,65 +243,76 @@ C {lab_pin.sym} 1000 290 0 1 {name=l75 lab=B}
 C {lab_pin.sym} 1000 350 0 1 {name=l76 lab=ne}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 320 0 0 {name=MPB
 l=tcleval($::sz(mp_l))
-w=tcleval($::sz(mp_w))
+w=tcleval($::sz(mpb_w))
 ng=1
-m=tcleval($::sz(m_b))
+m=1
 model=sg13_hv_pmos
 spiceprefix=X}
 C {lab_pin.sym} 1220 350 0 1 {name=l77 lab=B}
 C {lab_pin.sym} 1180 320 0 0 {name=l78 lab=pb}
 C {lab_pin.sym} 1220 290 0 1 {name=l79 lab=VDD}
 C {lab_pin.sym} 1220 320 0 1 {name=l80 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 320 0 0 {name=MPG
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 320 0 0 {name=MPBT
+l=tcleval($::sz(mp_l))
+w=tcleval($::sz(mp_w))
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 1420 350 0 1 {name=l81 lab=B}
+C {lab_pin.sym} 1380 320 0 0 {name=l82 lab=ptg}
+C {lab_pin.sym} 1420 290 0 1 {name=l83 lab=VDD}
+C {lab_pin.sym} 1420 320 0 1 {name=l84 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 480 0 0 {name=MPG
 l=tcleval($::sz(mos_l))
 w=tcleval($::sz(mos_w))
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 1420 350 0 1 {name=l81 lab=bg}
-C {lab_pin.sym} 1380 320 0 0 {name=l82 lab=pb}
-C {lab_pin.sym} 1420 290 0 1 {name=l83 lab=VDD}
-C {lab_pin.sym} 1420 320 0 1 {name=l84 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 480 0 0 {name=MDG
+C {lab_pin.sym} 20 510 0 1 {name=l85 lab=bg}
+C {lab_pin.sym} -20 480 0 0 {name=l86 lab=pb}
+C {lab_pin.sym} 20 450 0 1 {name=l87 lab=VDD}
+C {lab_pin.sym} 20 480 0 1 {name=l88 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 480 0 0 {name=MDG
 l=tcleval($::sz(mdg_l))
 w=tcleval($::sz(mdg_w))
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 20 450 0 1 {name=l85 lab=bg}
-C {lab_pin.sym} -20 480 0 0 {name=l86 lab=bg}
-C {lab_pin.sym} 20 510 0 1 {name=l87 lab=B}
-C {lab_pin.sym} 20 480 0 1 {name=l88 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 200 480 0 0 {name=QR
-model=npn13G2
-spiceprefix=X
-Nx=1}
-C {lab_pin.sym} 220 450 0 1 {name=l89 lab=B}
-C {lab_pin.sym} 180 480 0 0 {name=l90 lab=B}
-C {lab_pin.sym} 220 510 0 1 {name=l91 lab=K}
+C {lab_pin.sym} 220 450 0 1 {name=l89 lab=bg}
+C {lab_pin.sym} 180 480 0 0 {name=l90 lab=bg}
+C {lab_pin.sym} 220 510 0 1 {name=l91 lab=B}
 C {lab_pin.sym} 220 480 0 1 {name=l92 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 400 480 0 0 {name=QE
+C {sg13g2_pr/npn13G2.sym} 400 480 0 0 {name=QR
 model=npn13G2
 spiceprefix=X
 Nx=1}
-C {lab_pin.sym} 420 450 0 1 {name=l93 lab=qc}
-C {lab_pin.sym} 380 480 0 0 {name=l94 lab=ne}
+C {lab_pin.sym} 420 450 0 1 {name=l93 lab=B}
+C {lab_pin.sym} 380 480 0 0 {name=l94 lab=B}
 C {lab_pin.sym} 420 510 0 1 {name=l95 lab=K}
 C {lab_pin.sym} 420 480 0 1 {name=l96 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 480 0 0 {name=MQC
+C {sg13g2_pr/npn13G2.sym} 600 480 0 0 {name=QE
+model=npn13G2
+spiceprefix=X
+Nx=1}
+C {lab_pin.sym} 620 450 0 1 {name=l97 lab=qc}
+C {lab_pin.sym} 580 480 0 0 {name=l98 lab=ne}
+C {lab_pin.sym} 620 510 0 1 {name=l99 lab=K}
+C {lab_pin.sym} 620 480 0 1 {name=l100 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 480 0 0 {name=MQC
 l=tcleval($::sz(mqc_l))
 w=tcleval($::sz(mqc_w))
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 620 450 0 1 {name=l97 lab=xd}
-C {lab_pin.sym} 580 480 0 0 {name=l98 lab=bg}
-C {lab_pin.sym} 620 510 0 1 {name=l99 lab=qc}
-C {lab_pin.sym} 620 480 0 1 {name=l100 lab=VSS}
-C {sg13g2_pr/rppd.sym} 800 480 0 0 {name=RK
+C {lab_pin.sym} 820 450 0 1 {name=l101 lab=xd}
+C {lab_pin.sym} 780 480 0 0 {name=l102 lab=bg}
+C {lab_pin.sym} 820 510 0 1 {name=l103 lab=qc}
+C {lab_pin.sym} 820 480 0 1 {name=l104 lab=VSS}
+C {sg13g2_pr/rppd.sym} 1000 480 0 0 {name=RK
 w=tcleval($::sz(rk_w))
 l=tcleval($::sz(rk_l))
 model=rppd
@@ -309,131 +320,129 @@ body=VSS
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 800 450 0 1 {name=l101 lab=K}
-C {lab_pin.sym} 800 510 0 1 {name=l102 lab=k1}
-C {sg13g2_pr/npn13G2.sym} 1000 480 0 0 {name=QK1
+C {lab_pin.sym} 1000 450 0 1 {name=l105 lab=K}
+C {lab_pin.sym} 1000 510 0 1 {name=l106 lab=k1}
+C {sg13g2_pr/npn13G2.sym} 1200 480 0 0 {name=QK1
 model=npn13G2
 spiceprefix=X
 Nx=1}
-C {lab_pin.sym} 1020 450 0 1 {name=l103 lab=k1}
-C {lab_pin.sym} 980 480 0 0 {name=l104 lab=k1}
-C {lab_pin.sym} 1020 510 0 1 {name=l105 lab=VSS}
-C {lab_pin.sym} 1020 480 0 1 {name=l106 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 480 0 0 {name=MHX
+C {lab_pin.sym} 1220 450 0 1 {name=l107 lab=k1}
+C {lab_pin.sym} 1180 480 0 0 {name=l108 lab=k1}
+C {lab_pin.sym} 1220 510 0 1 {name=l109 lab=VSS}
+C {lab_pin.sym} 1220 480 0 1 {name=l110 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 480 0 0 {name=MHX
 l=tcleval($::sz(swr_l))
 w=tcleval($::sz(swr_w))
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 1220 510 0 1 {name=l107 lab=vddx}
-C {lab_pin.sym} 1180 480 0 0 {name=l108 lab=enb}
-C {lab_pin.sym} 1220 450 0 1 {name=l109 lab=VDD}
-C {lab_pin.sym} 1220 480 0 1 {name=l110 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 480 0 0 {name=MXO
+C {lab_pin.sym} 1420 510 0 1 {name=l111 lab=vddx}
+C {lab_pin.sym} 1380 480 0 0 {name=l112 lab=enb}
+C {lab_pin.sym} 1420 450 0 1 {name=l113 lab=VDD}
+C {lab_pin.sym} 1420 480 0 1 {name=l114 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 640 0 0 {name=MXO
 l=tcleval($::sz(sws_l))
 w=tcleval($::sz(sws_w))
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 1420 450 0 1 {name=l111 lab=xd}
-C {lab_pin.sym} 1380 480 0 0 {name=l112 lab=enb}
-C {lab_pin.sym} 1420 510 0 1 {name=l113 lab=VSS}
-C {lab_pin.sym} 1420 480 0 1 {name=l114 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 640 0 0 {name=MPXD
+C {lab_pin.sym} 20 610 0 1 {name=l115 lab=xd}
+C {lab_pin.sym} -20 640 0 0 {name=l116 lab=enb}
+C {lab_pin.sym} 20 670 0 1 {name=l117 lab=VSS}
+C {lab_pin.sym} 20 640 0 1 {name=l118 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 640 0 0 {name=MPXD
 l=tcleval($::sz(mpx_l))
 w=tcleval($::sz(mpx_w))
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 20 670 0 1 {name=l115 lab=xd}
-C {lab_pin.sym} -20 640 0 0 {name=l116 lab=xd}
-C {lab_pin.sym} 20 610 0 1 {name=l117 lab=vddx}
-C {lab_pin.sym} 20 640 0 1 {name=l118 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 640 0 0 {name=MPX1
-l=tcleval($::sz(mpx_l))
-w=tcleval($::sz(mpx_w))
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X}
-C {lab_pin.sym} 220 670 0 1 {name=l119 lab=v1}
+C {lab_pin.sym} 220 670 0 1 {name=l119 lab=xd}
 C {lab_pin.sym} 180 640 0 0 {name=l120 lab=xd}
 C {lab_pin.sym} 220 610 0 1 {name=l121 lab=vddx}
 C {lab_pin.sym} 220 640 0 1 {name=l122 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 640 0 0 {name=MPX3
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 640 0 0 {name=MPX1
 l=tcleval($::sz(mpx_l))
 w=tcleval($::sz(mpx_w))
 ng=1
 m=1
 model=sg13_hv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 420 670 0 1 {name=l123 lab=nx}
+C {lab_pin.sym} 420 670 0 1 {name=l123 lab=v1}
 C {lab_pin.sym} 380 640 0 0 {name=l124 lab=xd}
 C {lab_pin.sym} 420 610 0 1 {name=l125 lab=vddx}
 C {lab_pin.sym} 420 640 0 1 {name=l126 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 640 0 0 {name=MNXD
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 640 0 0 {name=MPX3
+l=tcleval($::sz(mpx_l))
+w=tcleval($::sz(mpx_w))
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 620 670 0 1 {name=l127 lab=nx}
+C {lab_pin.sym} 580 640 0 0 {name=l128 lab=xd}
+C {lab_pin.sym} 620 610 0 1 {name=l129 lab=vddx}
+C {lab_pin.sym} 620 640 0 1 {name=l130 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 640 0 0 {name=MNXD
 l=tcleval($::sz(mx_l))
 w=tcleval($::sz(mx_w))
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 620 610 0 1 {name=l127 lab=nx}
-C {lab_pin.sym} 580 640 0 0 {name=l128 lab=nx}
-C {lab_pin.sym} 620 670 0 1 {name=l129 lab=VSS}
-C {lab_pin.sym} 620 640 0 1 {name=l130 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 640 0 0 {name=MNX2
-l=tcleval($::sz(mx_l))
-w=tcleval($::sz(mx_w))
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X}
-C {lab_pin.sym} 820 610 0 1 {name=l131 lab=v2}
+C {lab_pin.sym} 820 610 0 1 {name=l131 lab=nx}
 C {lab_pin.sym} 780 640 0 0 {name=l132 lab=nx}
 C {lab_pin.sym} 820 670 0 1 {name=l133 lab=VSS}
 C {lab_pin.sym} 820 640 0 1 {name=l134 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1000 640 0 0 {name=MPY
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 640 0 0 {name=MNX2
+l=tcleval($::sz(mx_l))
+w=tcleval($::sz(mx_w))
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X}
+C {lab_pin.sym} 1020 610 0 1 {name=l135 lab=v2}
+C {lab_pin.sym} 980 640 0 0 {name=l136 lab=nx}
+C {lab_pin.sym} 1020 670 0 1 {name=l137 lab=VSS}
+C {lab_pin.sym} 1020 640 0 1 {name=l138 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 640 0 0 {name=MPY
 l=tcleval($::sz(mp_l))
 w=tcleval($::sz(mp_w))
 ng=1
 m=tcleval($::sz(m_y))
 model=sg13_hv_pmos
 spiceprefix=X}
-C {lab_pin.sym} 1020 670 0 1 {name=l135 lab=v2}
-C {lab_pin.sym} 980 640 0 0 {name=l136 lab=pb}
-C {lab_pin.sym} 1020 610 0 1 {name=l137 lab=VDD}
-C {lab_pin.sym} 1020 640 0 1 {name=l138 lab=VDD}
-C {sg13g2_pr/npn13G2.sym} 1200 640 0 0 {name=QD1
+C {lab_pin.sym} 1220 670 0 1 {name=l139 lab=v2}
+C {lab_pin.sym} 1180 640 0 0 {name=l140 lab=pb}
+C {lab_pin.sym} 1220 610 0 1 {name=l141 lab=VDD}
+C {lab_pin.sym} 1220 640 0 1 {name=l142 lab=VDD}
+C {sg13g2_pr/npn13G2.sym} 1400 640 0 0 {name=QCL
 model=npn13G2
 spiceprefix=X
 Nx=1}
-C {lab_pin.sym} 1220 610 0 1 {name=l139 lab=v1}
-C {lab_pin.sym} 1180 640 0 0 {name=l140 lab=v1}
-C {lab_pin.sym} 1220 670 0 1 {name=l141 lab=P}
-C {lab_pin.sym} 1220 640 0 1 {name=l142 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 1400 640 0 0 {name=QD23
-model=npn13G2
-spiceprefix=X
-Nx=1}
-C {lab_pin.sym} 1420 610 0 1 {name=l143 lab=v2}
-C {lab_pin.sym} 1380 640 0 0 {name=l144 lab=v2}
-C {lab_pin.sym} 1420 670 0 1 {name=l145 lab=d23}
+C {lab_pin.sym} 1420 610 0 1 {name=l143 lab=ps1}
+C {lab_pin.sym} 1380 640 0 0 {name=l144 lab=ps1}
+C {lab_pin.sym} 1420 670 0 1 {name=l145 lab=v2}
 C {lab_pin.sym} 1420 640 0 1 {name=l146 lab=VSS}
-C {sg13g2_pr/rppd.sym} 0 800 0 0 {name=RR
-w=tcleval($::sz(rr_w))
-l=tcleval($::sz(rr_l))
-model=rppd
-body=VSS
+C {sg13g2_pr/npn13G2.sym} 0 800 0 0 {name=QD1
+model=npn13G2
 spiceprefix=X
-b=0
-m=1}
-C {lab_pin.sym} 0 770 0 1 {name=l147 lab=d23}
-C {lab_pin.sym} 0 830 0 1 {name=l148 lab=P}
-C {sg13g2_pr/rppd.sym} 200 800 0 0 {name=RS
+Nx=1}
+C {lab_pin.sym} 20 770 0 1 {name=l147 lab=v1}
+C {lab_pin.sym} -20 800 0 0 {name=l148 lab=v1}
+C {lab_pin.sym} 20 830 0 1 {name=l149 lab=P}
+C {lab_pin.sym} 20 800 0 1 {name=l150 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 200 800 0 0 {name=QD23
+model=npn13G2
+spiceprefix=X
+Nx=1}
+C {lab_pin.sym} 220 770 0 1 {name=l151 lab=v2}
+C {lab_pin.sym} 180 800 0 0 {name=l152 lab=v2}
+C {lab_pin.sym} 220 830 0 1 {name=l153 lab=P}
+C {lab_pin.sym} 220 800 0 1 {name=l154 lab=VSS}
+C {sg13g2_pr/rppd.sym} 400 800 0 0 {name=RS
 w=tcleval($::sz(rs_w))
 l=tcleval($::sz(rs_l))
 model=rppd
@@ -441,33 +450,33 @@ body=VSS
 spiceprefix=X
 b=0
 m=1}
-C {lab_pin.sym} 200 770 0 1 {name=l149 lab=VDD}
-C {lab_pin.sym} 200 830 0 1 {name=l150 lab=ps0}
-C {sg13g2_pr/npn13G2.sym} 400 800 0 0 {name=QPS1
+C {lab_pin.sym} 400 770 0 1 {name=l155 lab=VDD}
+C {lab_pin.sym} 400 830 0 1 {name=l156 lab=ps0}
+C {sg13g2_pr/npn13G2.sym} 600 800 0 0 {name=QPS1
 model=npn13G2
 spiceprefix=X
 Nx=1}
-C {lab_pin.sym} 420 770 0 1 {name=l151 lab=ps0}
-C {lab_pin.sym} 380 800 0 0 {name=l152 lab=ps0}
-C {lab_pin.sym} 420 830 0 1 {name=l153 lab=ps1}
-C {lab_pin.sym} 420 800 0 1 {name=l154 lab=VSS}
-C {sg13g2_pr/npn13G2.sym} 600 800 0 0 {name=QPS2
+C {lab_pin.sym} 620 770 0 1 {name=l157 lab=ps0}
+C {lab_pin.sym} 580 800 0 0 {name=l158 lab=ps0}
+C {lab_pin.sym} 620 830 0 1 {name=l159 lab=ps1}
+C {lab_pin.sym} 620 800 0 1 {name=l160 lab=VSS}
+C {sg13g2_pr/npn13G2.sym} 800 800 0 0 {name=QPS2
 model=npn13G2
 spiceprefix=X
 Nx=1}
-C {lab_pin.sym} 620 770 0 1 {name=l155 lab=ps1}
-C {lab_pin.sym} 580 800 0 0 {name=l156 lab=ps1}
-C {lab_pin.sym} 620 830 0 1 {name=l157 lab=P}
-C {lab_pin.sym} 620 800 0 1 {name=l158 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 800 0 0 {name=MPS
+C {lab_pin.sym} 820 770 0 1 {name=l161 lab=ps1}
+C {lab_pin.sym} 780 800 0 0 {name=l162 lab=ps1}
+C {lab_pin.sym} 820 830 0 1 {name=l163 lab=P}
+C {lab_pin.sym} 820 800 0 1 {name=l164 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1000 800 0 0 {name=MPS
 l=tcleval($::sz(mn_l))
 w=tcleval($::sz(mn_w))
 ng=1
 m=tcleval($::sz(m_ps))
 model=sg13_hv_nmos
 spiceprefix=X}
-C {lab_pin.sym} 820 770 0 1 {name=l159 lab=P}
-C {lab_pin.sym} 780 800 0 0 {name=l160 lab=nb}
-C {lab_pin.sym} 820 830 0 1 {name=l161 lab=VSS}
-C {lab_pin.sym} 820 800 0 1 {name=l162 lab=VSS}
+C {lab_pin.sym} 1020 770 0 1 {name=l165 lab=P}
+C {lab_pin.sym} 980 800 0 0 {name=l166 lab=nb}
+C {lab_pin.sym} 1020 830 0 1 {name=l167 lab=VSS}
+C {lab_pin.sym} 1020 800 0 1 {name=l168 lab=VSS}
 T {Gain control: V-to-I, exponential generator, curvature-corrected replica, P stack (sizes: design/sizes.tcl)} -300 -260 0 0 0.3 0.3 {}

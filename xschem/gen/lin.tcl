@@ -1,6 +1,6 @@
 # lin: curvature-linearized gain control. VCTRL -> hv NMOS V-to-I (MC1/MC2, rhigh degeneration RE) -> dV across
 # RA -> exponential current Ix = I0r exp(-dV/VT) of QE against the diode QR -> replica diodes: D1 carries Ix, D23
-# (with RR) carries the complement I0r - Ix (the curvature correction), which sets V1 - V2 so that the HCS splits its
+# carries the complement I0r - Ix (the curvature correction), which sets V1 - V2 so that the HCS splits its
 # DC current exactly as Ix/I0r. The P stack (RS and two diodes) sets the common level P, which also biases the inputs.
 xsch::begin
 foreach {p d} {vctrl in nb in pb in enb in v1 out v2 out P out ps1 out VDD inout VSS inout} { xsch::pin $p $d }
@@ -38,7 +38,11 @@ xsch::dev sg13g2_pr/rppd.sym [xsch::res RA ra] {P B M ne}
 # exponential generator
 # QE's collector sits under the cascode MQC, whose gate bg is one small-current NMOS VGS (MDG, fed ~2 uA by MPG)
 # above B: QE's VCE is VBE plus the difference of two VGS, about -0.25..+0.15 V over the whole gain range.
-xsch::dev sg13g2_pr/sg13_hv_pmos.sym [xsch::mos MPB pmos {*}$mp [xsch::sz m_b]] {D B G pb S VDD B VDD}
+# B node source: k_b times I0r from pb (MPB, one unit widened by k_b) plus a copy of the PTAT tail It (MPBT, like
+# MPTO): QR then carries k_b I0r + Ic1, and at full steering (Ic1 -> 0) Ix reaches k_b I0r > I0r at every corner,
+# so the HCS reaches alpha1 = 1 (maximum gain); the excess is taken by the v2 clamp QCL (below)
+xsch::dev sg13g2_pr/sg13_hv_pmos.sym [xsch::mos MPB pmos [xsch::sz mpb_w] [xsch::sz mp_l] 1] {D B G pb S VDD B VDD}
+xsch::dev sg13g2_pr/sg13_hv_pmos.sym [xsch::mos MPBT pmos {*}$mp 1] {D B G ptg S VDD B VDD}
 xsch::dev sg13g2_pr/sg13_hv_pmos.sym [xsch::mos MPG pmos [xsch::sz mos_w] [xsch::sz mos_l]] {D bg G pb S VDD B VDD}
 xsch::dev sg13g2_pr/sg13_hv_nmos.sym [xsch::mos MDG nmos [xsch::sz mdg_w] [xsch::sz mdg_l]] {D bg G bg S B B VSS}
 xsch::dev sg13g2_pr/npn13G2.sym [xsch::npn QR] {C B B B E K S VSS}
@@ -57,10 +61,13 @@ xsch::dev sg13g2_pr/sg13_hv_pmos.sym [xsch::mos MPX3 pmos [xsch::sz mpx_w] [xsch
 xsch::dev sg13g2_pr/sg13_hv_nmos.sym [xsch::mos MNXD nmos [xsch::sz mx_w] [xsch::sz mx_l]] {D nx G nx S VSS B VSS}
 xsch::dev sg13g2_pr/sg13_hv_nmos.sym [xsch::mos MNX2 nmos [xsch::sz mx_w] [xsch::sz mx_l]] {D v2 G nx S VSS B VSS}
 xsch::dev sg13g2_pr/sg13_hv_pmos.sym [xsch::mos MPY pmos {*}$mp [xsch::sz m_y]] {D v2 G pb S VDD B VDD}
-# replica diodes
+# v2 clamp: with Ix above I0r (maximum gain) D23 is starved and MNX2 would pull v2 far below the HCS emitters
+# (reverse VBE of Q2/Q3 over 1.2 V); the diode QCL from ps1 = P + VBE holds v2 near P (Q2/Q3 stay off); its current
+# comes out of the P stack only while D23 is starved (the P node balance is unchanged)
+xsch::dev sg13g2_pr/npn13G2.sym [xsch::npn QCL] {C ps1 B ps1 E v2 S VSS}
+# replica diodes: one unit each, as the HCS's Q1 (n_q1 units) and Q2+Q3 (n_q2+n_q3 = n_q1 units) of one side
 xsch::dev sg13g2_pr/npn13G2.sym [xsch::npn QD1] {C v1 B v1 E P S VSS}
-xsch::dev sg13g2_pr/npn13G2.sym [xsch::npn QD23] {C v2 B v2 E d23 S VSS}
-xsch::dev sg13g2_pr/rppd.sym [xsch::res RR rr] {P d23 M P}
+xsch::dev sg13g2_pr/npn13G2.sym [xsch::npn QD23] {C v2 B v2 E P S VSS}
 # P stack
 xsch::dev sg13g2_pr/rppd.sym [xsch::res RS rs] {P VDD M ps0}
 xsch::dev sg13g2_pr/npn13G2.sym [xsch::npn QPS1] {C ps0 B ps0 E ps1 S VSS}

@@ -16,50 +16,53 @@ Cherry-Hooper TIS (eqs. (1)-(4), (7)):
   C2 = 45.1 fF   CL = 257.7 fF   w0/2pi = 3.61 GHz   Q = 0.497
   Zt(0) = 2297 ohm   Zin(0) = 139.0 ohm   Zout(0) = 319.7 ohm (eq. 7), rising to R1+R2 = 1201 ohm above 37.84 GHz
 
-Gain versus control (eqs. (5), (6), (8)-(11) with Q2/Q3 degeneration Rd = 1239 ohm; exponential control law):
+Gain versus control (eqs. (5), (6), (8)-(11); HCS with common-mode return; exponential control law, k_b = 1.30):
     VCTRL   dV21/mV    Ix/uA       G_I  G_I(eq11)      Av/dB    BW/GHz  fVN/GHz
-    1.200    546.27    0.006   0.00215    0.00000     -23.32      2.19     8.35
-    1.250    546.17    0.006   0.00216    0.00000     -23.28      2.19     8.35
-    1.300    545.99    0.006   0.00218    0.00000     -23.23      2.19     8.35
-    1.350    545.65    0.006   0.00220    0.00000     -23.11      2.19     8.35
-    1.400    544.73    0.007   0.00228    0.00000     -22.81      2.19     8.35
-    1.450    540.32    0.008   0.00270    0.00000     -21.36      2.19     8.35
-    1.500    527.23    0.013   0.00442    0.00000     -17.08      2.19     8.37
-    1.550    511.21    0.024   0.00805    0.00000     -11.86      2.19     8.40
-    1.600    494.64    0.045   0.01490    0.00000      -6.51      2.19     8.45
-    1.650    477.79    0.084   0.02751    0.00000      -1.19      2.19     8.56
-    1.700    460.65    0.157   0.05023    0.00000       4.04      2.19     8.77
-    1.750    443.04    0.297   0.08962    0.00000       9.07      2.24     9.14
-    1.800    424.59    0.559   0.15387    0.00000      13.77      2.24     9.83
-    1.850    404.58    1.053   0.24941    0.00000      17.96      2.24    11.07
-    1.900    381.64    1.984   0.37482    0.00000      21.50      2.29    13.27
-    1.950    353.17    3.733   0.51697    0.00000      24.29      2.29    17.12
-    2.000    314.35    7.008   0.65505    0.00001      26.35      2.29    23.82
-    2.050    256.22   13.083   0.77057    0.00005      27.76      2.34    35.30
-    2.100    163.54   23.974   0.85560    0.00179      28.67      2.34    53.86
-    2.150     30.99   39.418   0.91420    0.23179      29.24      2.34    76.36
-    2.200    -48.73   46.661   0.94917    0.86807      29.57      2.34    84.46
-    2.250    -78.31   48.333   0.96595    0.95381      29.72      2.34    85.54
-    2.300    -95.09   48.964   0.97540    0.97531      29.81      2.34    85.70
-    2.350   -107.19   49.289   0.98150    0.98439      29.86      2.34    85.69
-    2.400   -117.05   49.486   0.98577    0.98929      29.90      2.34    85.65
+    1.200    212.69    0.016   0.00052    0.00027     -35.67      2.34    85.32
+    1.250    208.52    0.018   0.00061    0.00032     -34.30      2.34    85.32
+    1.300    196.12    0.029   0.00097    0.00051     -30.21      2.34    85.33
+    1.350    180.99    0.052   0.00173    0.00091     -25.24      2.34    85.36
+    1.400    165.41    0.093   0.00311    0.00167     -20.12      2.34    85.40
+    1.450    149.69    0.169   0.00563    0.00306     -14.97      2.34    85.48
+    1.500    133.92    0.307   0.01016    0.00561      -9.84      2.34    85.63
+    1.550    118.11    0.557   0.01824    0.01029      -4.75      2.34    85.89
+    1.600    102.21    1.010   0.03250    0.01886       0.26      2.34    86.35
+    1.650     86.15    1.828   0.05707    0.03454       5.15      2.34    87.14
+    1.700     69.77    3.300   0.09806    0.06313       9.85      2.34    88.41
+    1.750     52.75    5.943   0.16330    0.11514      14.28      2.34    90.31
+    1.800     34.39   10.658   0.26179    0.20925      18.38      2.34    92.77
+    1.850     12.95   18.975   0.40564    0.37742      22.19      2.34    95.10
+    1.900    -17.77   33.130   0.62858    0.66530      25.99      2.34    94.71
+    1.950   -243.68   52.274   0.99984    0.99992      30.02      2.34    85.31
+    2.000   -247.76   61.017   0.99986    0.99993      30.02      2.34    85.30
+    2.050   -248.60   63.016   0.99987    0.99993      30.02      2.34    85.30
+    2.100   -248.92   63.768   0.99987    0.99993      30.02      2.34    85.30
+    2.150   -249.08   64.155   0.99987    0.99993      30.02      2.34    85.30
+    2.200   -249.17   64.389   0.99987    0.99993      30.02      2.34    85.30
+    2.250   -249.24   64.546   0.99987    0.99993      30.02      2.34    85.30
+    2.300   -249.28   64.658   0.99987    0.99993      30.02      2.34    85.30
+    2.350   -249.32   64.743   0.99987    0.99993      30.02      2.34    85.30
+    2.400   -249.34   64.808   0.99987    0.99993      30.02      2.34    85.30
 
 Gain range, linear-in-dB error (best 35 dB window), lowest bandwidth:
-   -40 C: max  31.34 dB  min  -19.03 dB  range  50.37 dB   lin. error  1.21 dB (VCTRL 1.550..1.850)
-    27 C: max  29.90 dB  min  -23.32 dB  range  53.22 dB   lin. error  0.43 dB (VCTRL 1.450..1.800)
-   125 C: max  27.95 dB  min  -27.52 dB  range  55.47 dB   lin. error  0.50 dB (VCTRL 1.350..1.850)
-  lowest 3-dB bandwidth over the sweep at 27 C: 2.19 GHz
-  HCS mismatch floor (sigma of the residual current gain): 2.97e-04 = -70.6 dB (undegenerated cell: 5.00e-02 = -26.0 dB)
-   -40 C: linear-in-dB error with a 2.4-sigma HCS residual of either sign: 0.96 dB
-    27 C: linear-in-dB error with a 2.4-sigma HCS residual of either sign: 0.84 dB
-   125 C: linear-in-dB error with a 2.4-sigma HCS residual of either sign: 0.66 dB
+   -40 C: max  31.39 dB  min  -33.86 dB  range  65.24 dB   lin. error  0.28 dB (VCTRL 1.350..1.650)
+    27 C: max  30.02 dB  min  -35.67 dB  range  65.70 dB   lin. error  0.14 dB (VCTRL 1.300..1.650)
+   125 C: max  28.34 dB  min  -30.13 dB  range  58.47 dB   lin. error  0.28 dB (VCTRL 1.200..1.750)
+  lowest 3-dB bandwidth over the sweep at 27 C: 2.34 GHz
+  HCS residual, paper's cell (Q2/Q3 cancellation, first order): sigma 5.00e-02 = -26.0 dB of max gain
+  HCS residual, this cell (common-mode return, second order): sink split sigma 1.41 %, alpha1 side difference sigma 14.1 % x alpha1(1-alpha1)
+    -> largest residual sigma 2.49e-04 = -72.1 dB of max gain (at alpha1 = 1/2, where it is -66.1 dB below the signal)
+   -40 C: linear-in-dB error with a 2.4-sigma HCS residual of either sign: 0.28 dB
+    27 C: linear-in-dB error with a 2.4-sigma HCS residual of either sign: 0.14 dB
+   125 C: linear-in-dB error with a 2.4-sigma HCS residual of either sign: 0.28 dB
 
-Input-referred noise at max gain (differential, at the pins): 2.01 nV/rtHz
+Input-referred noise at max gain (differential, at the pins): 2.04 nV/rtHz
   TAS pair (shot, rb)       1.66 nV/rtHz
   termination 100 ohm       0.64 nV/rtHz
-  Rf + EF                   0.59 nV/rtHz
-  PMOS sources at v2        0.65 nV/rtHz
+  Rf + EF                   0.58 nV/rtHz
+  PMOS sources at v2        0.64 nV/rtHz
   offset injection          0.25 nV/rtHz
+  common-mode return        0.36 nV/rtHz
   TIS pair                  0.24 nV/rtHz
 
 Input match: termination 99.9 ohm differential (rppd, typical) -> S11 = -66.2 dB at low frequency
@@ -69,26 +72,29 @@ Offset loop (injection at the TIS inputs, integrating error amplifier):
   high-pass corner = unity loop gain = 265 kHz;  DC loop gain 226;  tau 600 ns, fast-settle tau 167.9 ns; EA slew 0.8 V/us
   open-loop output offset sigma 94 mV; wake-up estimate: slew 0.65 V in 780 ns + settle 282 mV -> 10 mV in 561 ns = 1.34 us (fast-settle window >= that)
 
-Area estimate: 32 HBT units, caps 5733 um^2, resistors 671 um^2, MOS 3180 um^2 -> x3 routing = 0.0326 mm^2
+Area estimate: 37 HBT units, caps 5733 um^2, resistors 726 um^2, MOS 3180 um^2 -> x3 routing = 0.0334 mm^2
 
-Current budget, EN high (worst over VCTRL): 3.34 mA
+Current budget, EN high (worst over VCTRL): 4.66 mA
   TAS tail                                    1000.0 uA
   TIS tail                                    1000.0 uA
   emitter-follower sinks (2)                   400.0 uA
   offset injection tail                        400.0 uA
   error amplifier tail                           1.0 uA
-  linearizer: B node source (I0r + It)         100.0 uA
+  linearizer: B node source (k_b I0r + It)     115.0 uA
+  HCS common-mode return (x + bleed, mirror leg; min gain)  1312.5 uA
   linearizer: V2 node source (I0r)              50.0 uA
   linearizer: QE mirror legs (3 x Ix, max)     150.0 uA
   bias stack P (Is + I0r)                      100.0 uA
   bias reference + PMOS leg                    100.0 uA
-  control reference divider                     36.0 uA
+  control reference divider                     32.0 uA
 
 Bias stack and HBT voltages (VCE must stay < 1.5 V; VBC is forward bias, + means forward):
                                 -40 C: VCE   VBC      27 C: VCE   VBC     125 C: VCE   VBC  
   TAS (input pair)             0.838  0.038        0.771  0.048        0.664  0.063     
   HCS Q1 (max gain)            0.993 -0.116        0.928 -0.109        0.825 -0.099     
-  HCS Q2/Q3 (min gain)         0.685  0.191        0.618  0.201        0.510  0.217     
+  HCS Q2/Q3 (min gain)         0.872  0.004        0.770  0.049        0.619  0.107     
+  HCS Q2/Q3 (max gain, off)    1.225 -1.187        1.164 -1.116        1.083 -1.020     
+  return cascodes QXP/QXN      0.993 -0.116        0.928 -0.109        0.826 -0.099     
   TIS pair                     1.250 -0.374        1.129 -0.311        0.934 -0.208     
   emitter follower             0.970 -0.099        0.911 -0.100        0.819 -0.102     
   replica diodes D1, D23       0.838  0.000        0.770  0.000        0.663  0.000     
@@ -102,6 +108,8 @@ Bias stack and HBT voltages (VCE must stay < 1.5 V; VBC is forward bias, + means
   node P       1.376   1.509   1.719
   node VNmax   1.338   1.461   1.656
   node VNmin   1.338   1.461   1.656
+  node xmin    2.210   2.231   2.275
+  node xmax    2.563   2.625   2.739
   node etas    0.499   0.690   0.992
   node K       1.893   1.765   1.561
   node B       2.731   2.535   2.224
