@@ -148,7 +148,8 @@ proc blk::sym_row {counts} {
 # The count is made even where the segments stay >= 0.5 um: both ends of
 # the resistor are then on the channel side (no column over the row).
 proc blk::rsegs {kind w l lmax} {
-    set n [expr {int(ceil($l / $lmax - 1e-9))}]
+    set n0 [expr {int(ceil($l / $lmax - 1e-9))}]
+    set n $n0
     if {$n % 2} {incr n}
     set r [::sz::res_r $kind [expr {$w*1e-6}] [expr {$l*1e-6}]]
     if {[catch {set ls [blk::um [::sz::res_l $kind [expr {$r / $n}] [expr {$w*1e-6}]]]}]} {
@@ -157,6 +158,10 @@ proc blk::rsegs {kind w l lmax} {
     }
     set rn [expr {$n * [::sz::res_r $kind [expr {$w*1e-6}] [expr {$ls*1e-6}]]}]
     if {abs($rn - $r) / $r > 1e-3} {
+        # a short wide resistor (few ohms per 5 nm step of l): the even
+        # count cannot meet 0.1 %; the single device that fits is exact
+        # (its far head is reached by a column over the body)
+        if {$n0 == 1} {return [list 1 $l]}
         error "blk::rsegs: $n x $ls um gives [format %.2f $rn] ohm for [format %.2f $r] ohm (> 0.1 %)"
     }
     return [list $n $ls]
@@ -169,7 +174,7 @@ proc blk::rsegs {kind w l lmax} {
 # segment's near head (even count) or far head (odd).  reach {left right}
 # per segment: where the end columns may go.  The series split is recorded
 # in blk::series (written to <cell>.series for the LVS reference).
-proc blk::rfold {name kind xs cy w ls near pnet mnet chan reach} {
+proc blk::rfold {name kind xs cy w ls near pnet mnet chan reach {mring {}}} {
     variable series
     set type [expr {$kind eq "rhigh" ? "xpolyres" : "ppolyres"}]
     set far [expr {$near eq "bot" ? "top" : "bot"}]
@@ -189,6 +194,12 @@ proc blk::rfold {name kind xs cy w ls near pnet mnet chan reach} {
         set sg [lindex $segs $k]
         lassign [dict get $sg $hd] x y
         lassign [lindex [dict get $sg pads] [dict get $pi $hd]] px1 py1 px2 py2
+        if {$k == $n-1 && $hd eq $far && $mring ne ""} {
+            # mring: y of the guard-ring band beyond the far head: the M end
+            # strapped straight onto it in Metal1 (a VSS end)
+            tg::rect m1 $px1 [expr {min($py1, $mring - 0.2)}] $px2 [expr {max($py2, $mring + 0.2)}]
+            continue
+        }
         lassign [lindex $reach $k] rl rr
         # a resistor's ground end: via arrays (a reference resistor such as
         # lin's PTAT RP would see every ohm of its return path)
@@ -253,7 +264,12 @@ proc blk::cmim2 {x1 y1 s c0 c1 ys yb yring chan} {
 # channel first}, wide {net w}, ncol {net n}, width (um, inner; default: what
 # the widest element needs), lseg (um, 20), gap (MOS, 2.0), wfmax (finger
 # width limit, 10), wfmaxp (the same for PMOS), resrow (resistors in the
-# NMOS row), mosrows (explicit rows of device names), caps (columns).
+# NMOS row), mosrows (explicit rows, nearest the channel first: MOS, HBT
+# units and resistors by name, drawn left to right as listed, see
+# blk::_xrow), caps (columns), pinx {net frac} (pin slots), pinxmin (no pin
+# left of it), pinspan (pins above their nets' terminals, within +-pinspan:
+# packable tracks), chanside (channel on the pin edge, MOS band beyond it),
+# clear {net gap}, colw {net w}.
 proc blk::auto {block pinside opts} {
     global sz
     set g [blk::parse_gen $block]
@@ -265,7 +281,7 @@ proc blk::auto {block pinside opts} {
     set blk::series {}
     set ctrl {}; set grid {}; set wide {}; set ncolp {}; set lseg 20.0; set wfmax 10.0
     set width 0; set gap 2.0; set caps {}; set rpitch 1.3; set rgap 1.2; set mosrows {}; set resrow 0
-    set wfmaxp ""; set pinx {}; set clear {}; set colw {}
+    set wfmaxp ""; set pinx {}; set clear {}; set colw {}; set pinxmin 0.0; set chanside 0; set pinspan 0
     dict with opts {}
     rt::clear {*}$clear
     rt::colwidth {*}$colw
@@ -274,6 +290,12 @@ proc blk::auto {block pinside opts} {
     rt::width {*}$wide
     set ring 0.6
     set top [expr {$pinside eq "top"}]
+    # chanside 1: the channel on the pin edge and the MOS band beyond it (for
+    # a block without far-side shelves): every pin column goes straight into
+    # the channel instead of crossing the MOS rows.  Drawn as the floorplan
+    # of the other pin side, pins on the real edge.
+    set pintop $top
+    if {$chanside} {set top [expr {!$top}]}
 
     # ---- classify
     set hbts [dict create]
@@ -304,7 +326,7 @@ proc blk::auto {block pinside opts} {
                 if {[dict get $a m] != 1} {error "blk::auto: resistor [dict get $d name] m != 1"}
                 set w [blk::um [dict get $a w]]; set l [blk::um [dict get $a l]]
                 lassign [blk::rsegs [dict get $d kind] $w $l $lseg] nseg ls
-                lappend res [list [dict get $d name] [dict get $d kind] $w $ls $nseg [dict get $c P] [dict get $c M]]
+                lappend res [list [dict get $d name] [dict get $d kind] $w $ls $nseg [dict get $c P] [dict get $c M] $l]
             }
             cap {
                 dict set capd [dict get $d name] [list [blk::um [dict get $a w]] [blk::um [dict get $a l]] \
@@ -327,6 +349,32 @@ proc blk::auto {block pinside opts} {
         }
     }
     if {$ncap != [dict size $capd]} {error "blk::auto: caps option lists $ncap of [dict size $capd] caps"}
+
+    # ---- explicit rows (mosrows) may also hold HBT units (a base name once
+    # per unit, in the order listed; consecutive units form one row segment
+    # with a dummy at each end) and resistors (by name, folded to the row's
+    # finger height, drawn where listed): those leave the far side
+    set rowhbt [dict create]
+    set rowres {}
+    foreach rr $mosrows {
+        foreach n $rr {
+            if {[dict exists $hbts $n]} {
+                set k [expr {[dict exists $rowhbt $n] ? [llength [dict get $rowhbt $n]] : 0}]
+                if {$k >= [llength [dict get $hbts $n]]} {error "blk::auto: mosrows: more $n units than the netlist's [llength [dict get $hbts $n]]"}
+                dict lappend rowhbt $n [lindex [dict get $hbts $n] $k]
+            } elseif {[lsearch -exact -index 0 $res $n] >= 0} {
+                if {$n in $rowres} {error "blk::auto: mosrows: $n listed twice"}
+                lappend rowres $n
+            }
+        }
+    }
+    dict for {b l} $rowhbt {
+        set rest [lrange [dict get $hbts $b] [llength $l] end]
+        if {[llength $rest]} {dict set hbts $b $rest} else {dict unset hbts $b}
+    }
+    set resall $res
+    set res {}
+    foreach r $resall { if {[lindex $r 0] ni $rowres} {lappend res $r} }
 
     # ---- HBT grid (nearest row first); default: one symmetric row
     set grows {}
@@ -491,23 +539,33 @@ proc blk::auto {block pinside opts} {
         set wp 0; foreach r $pmos {set wp [expr {$wp + [dict get $mw [lindex $r 0]] + $gap}]}
         set groups {}
         if {[llength $mosrows]} {
-            # explicit rows: lists of device names, nearest the channel first
+            # explicit rows, nearest the channel first: items {kind rec} in
+            # the order listed, left to right (kind n, p: MOS; h: HBT unit;
+            # r: resistor); a row of NMOS and PMOS has one NWell per run of
+            # PMOS (blk::auto draws such rows as segments)
             set byname [dict create]
             foreach r $nmos {dict set byname [lindex $r 0] [list n $r]}
             foreach r $pmos {dict set byname [lindex $r 0] [list p $r]}
+            foreach r $resall {if {[lindex $r 0] in $rowres} {dict set byname [lindex $r 0] [list r $r]}}
+            set hk [dict create]
             foreach rr $mosrows {
-                # a row may hold both types: NMOS left, PMOS right (own NWell)
-                set ln {}; set lp {}
+                set items {}
                 foreach n $rr {
+                    if {[dict exists $rowhbt $n]} {
+                        set k [expr {[dict exists $hk $n] ? [dict get $hk $n] : 0}]
+                        lappend items [list h [lindex [dict get $rowhbt $n] $k]]
+                        dict set hk $n [expr {$k+1}]
+                        continue
+                    }
                     if {![dict exists $byname $n]} {error "blk::auto: mosrows: $n unknown or listed twice"}
-                    lassign [dict get $byname $n] tt rec
-                    if {$tt eq "n"} {lappend ln $rec} else {lappend lp $rec}
+                    lappend items [dict get $byname $n]
                     dict unset byname $n
                 }
-                set t [expr {[llength $ln] && [llength $lp] ? "np" : ([llength $ln] ? "n" : "p")}]
-                lappend groups [list $t [concat $ln $lp]]
+                lappend groups [list x $items]
             }
-            if {[dict size $byname]} {error "blk::auto: mosrows misses [dict keys $byname]"}
+            foreach n [dict keys $byname] {
+                if {[lindex [dict get $byname $n] 0] ne "r"} {error "blk::auto: mosrows misses $n"}
+            }
         } elseif {[llength $nmos] && [llength $pmos] && $wn + $wp + 3.0 <= $Wmos + 1e-6} {
             # one row: NMOS left, PMOS right (own NWell)
             lappend groups [list np [concat $nmos $pmos]]
@@ -530,7 +588,13 @@ proc blk::auto {block pinside opts} {
         set u 0.3
         foreach gr $groups {
             lassign $gr t set
-            set h [::blk::_rowh $set]
+            if {$t eq "x"} {
+                # fold the row's resistors to its finger height
+                set set [blk::_xrow_fold $set $lseg]
+                set h [blk::_xrowh $set]
+            } else {
+                set h [::blk::_rowh $set]
+            }
             lappend mrows [list $t $set $u $h]
             set u [expr {$u + $h + 1.0}]
         }
@@ -566,6 +630,11 @@ proc blk::auto {block pinside opts} {
         lassign $mr rtype set ru rh
         # the row next to the guard ring
         set ringrow [expr {[incr mi] == $nmr}]
+        if {$rtype eq "x"} {
+            if {[llength $rrow]} {error "blk::auto: resrow with mosrows: list the resistors in mosrows"}
+            blk::_xrow $set $ru $rh $ringrow $top $ych $ych2 $ytop $ring $x0 $Wmos $gap $rpitch $mw $mx
+            continue
+        }
         set devs {}
         set wsum 0
         foreach r $set {
@@ -746,8 +815,9 @@ proc blk::auto {block pinside opts} {
     # ---- the channel
     rt::channel ch $ych [list VSS {*}[lsearch -all -inline -not $nets VSS] VSS]
     if {[dict get $rt::chans ch ytop] > $ych2 + 1e-6} {error "blk::auto: channel taller than planned"}
-    # ---- pins: through the MOS band to its outer edge
-    set yedge [expr {$top ? $ytop : 0}]
+    # ---- pins: through the MOS band to its outer edge (chanside: straight
+    # into the channel)
+    set yedge [expr {$pintop ? $ytop : 0}]
     set n [llength $pins]
     # pin slots evenly along the edge; `pinx {net frac ...}` puts the listed
     # pins in the slot nearest frac (0 left .. 1 right; the core floorplan:
@@ -764,11 +834,36 @@ proc blk::auto {block pinside opts} {
         set free [lsearch -all -inline -not $free $best]
     }
     foreach p $pins { if {![dict exists $slot $p]} { dict set slot $p [lindex $free 0]; set free [lrange $free 1 end] } }
+    # pinxmin: no pin left of this x (um from the block's left edge; the
+    # core stacks a narrower block on this one, see vga_core.tcl)
+    set px0 [expr {max($x0, $pinxmin)}]
+    # pinspan d (> 0): a pin not named in pinx goes above its net's
+    # terminals in this block (their mean x), and every pin column stays
+    # within d of its slot: the router knows the pin's x range when it packs
+    # the tracks (a pin free to go anywhere along the edge spans the whole
+    # channel and takes a track level of its own)
+    if {$pinspan > 0} {
+        set blk::pinspan_used 1
+        if {[dict exists $blk::pbump $block]} {set pinspan [expr {$pinspan * (1 << [dict get $blk::pbump $block])}]}
+    }
+    set tx [dict create]
+    foreach t $rt::terms {
+        if {[dict get $t kind] eq "term" && [dict get $t chan] eq "ch"} {dict lappend tx [dict get $t net] [dict get $t xpref]}
+    }
     foreach p $pins {
         set k [dict get $slot $p]
         set nc [expr {[dict exists $ncolp $p] ? [dict get $ncolp $p] : 1}]
-        rt::edgepin $p $yedge ch $x0 [expr {$xr - 2.0}] \
-            xpref [expr {$x0 + 2.0 + $k * ($xr - $x0 - 5.0) / max(1,$n)}] ncol $nc
+        set xp [expr {$px0 + 2.0 + $k * ($xr - $px0 - 5.0) / max(1,$n)}]
+        set a $px0; set b [expr {$xr - 2.0}]
+        if {$pinspan > 0} {
+            if {[dict exists $pinx $p] == 0 && [dict exists $tx $p]} {
+                set l [dict get $tx $p]
+                set xp [expr {[tcl::mathop::+ {*}$l] / double([llength $l])}]
+            }
+            set xp [expr {min(max($xp, $a + $pinspan), $b - $pinspan)}]
+            set a [expr {$xp - $pinspan}]; set b [expr {$xp + $pinspan}]
+        }
+        rt::edgepin $p $yedge ch $a $b xpref $xp ncol $nc
     }
     rt::route $xl [expr {$ring/2.0}] $xr
     return [list 0 0 $xr $ytop]
@@ -783,4 +878,201 @@ proc blk::_rowh {devs} {
 # lower y of an object of height h at distance u from the channel, far side
 proc blk::_fy {top ych ych2 u h} {
     if {$top} {return [expr {$ych - $u - $h}]} else {return [expr {$ych2 + $u}]}
+}
+
+# ---------------------------------------------------------------- explicit rows
+# (mosrows rows of items {kind rec}: n/p MOS records, h HBT units {name C B
+# E}, r resistor records {name kind w ls nseg P M l})
+
+# the row's resistors folded to its finger height (the tallest MOS finger
+# less 2 um; lseg in a row without MOS)
+proc blk::_xrow_fold {items lseg} {
+    set hmax 0
+    foreach it $items { lassign $it k rec; if {$k in {n p}} {set hmax [expr {max($hmax, [lindex $rec 1])}]} }
+    set lmax [expr {$hmax > 0 ? $hmax - 2.0 : $lseg}]
+    set out {}
+    foreach it $items {
+        lassign $it k rec
+        if {$k eq "r"} {
+            lassign $rec n kind w ls nseg pn mn l
+            lassign [blk::rsegs $kind $w $l $lmax] nseg ls
+            set rec [list $n $kind $w $ls $nseg $pn $mn $l]
+        }
+        lappend out [list $k $rec]
+    }
+    return $out
+}
+# height of an explicit row (as blk::_rowh: devices, bars, tap strips)
+proc blk::_xrowh {items} {
+    set hm 0
+    foreach it $items {
+        lassign $it k rec
+        switch $k {
+            n - p { set hm [expr {max($hm, [lindex $rec 1] + 0.63 + 1.1 + 0.4 + 0.63)}] }
+            h     { set hm [expr {max($hm, 7.11 + 2.0)}] }
+            r     { set hm [expr {max($hm, [lindex $rec 3] + 1.4 + 0.63)}] }
+        }
+    }
+    return [expr {$hm + 2.1 + 2.1 + 0.6}]
+}
+# width of an item (HBT units: the pitch; a segment adds its two dummies)
+proc blk::_xitemw {it mw rpitch} {
+    lassign $it k rec
+    switch $k {
+        n - p { return [dict get $mw [lindex $rec 0]] }
+        h     { return $blk::hbt_px }
+        r     { lassign $rec n kind w ls nseg; return [expr {$nseg*($w + $rpitch) - $rpitch}] }
+    }
+}
+
+# Draw one explicit row: segments of consecutive items of one class (MOS
+# NMOS and resistors: n, PMOS: p with its NWell and n-tap strips, HBT units:
+# h with a dummy at each end), left to right, 2.5 um between segments of
+# different classes; the leftover width is spread over the gaps (up to 3
+# gaps per item).  HBTs sit at the channel side of the row (short collector
+# columns); a resistor's VSS end on the far head of a resistor in the row
+# next to the guard ring is strapped onto the ring in Metal1 (no column, no
+# via in the ground path).
+proc blk::_xrow {items ru rh ringrow top ych ych2 ytop ring x0 Wmos gap rpitch mw mx} {
+    set ylo [expr {$top ? $ych2 + $ru : $ych - $ru - $rh}]
+    set yb [expr {$ylo + 2.1}]
+    set nsep 2.5
+    # segments
+    set segs {}
+    foreach it $items {
+        set cls [expr {[lindex $it 0] eq "r" ? "n" : [lindex $it 0]}]
+        if {[llength $segs] && [lindex $segs end 0] eq $cls} {
+            lset segs end 1 [concat [lindex $segs end 1] [list $it]]
+        } else {
+            lappend segs [list $cls [list $it]]
+        }
+    }
+    set wsum 0.0; set ngap 0
+    foreach sg $segs {
+        lassign $sg cls its
+        foreach it $its {set wsum [expr {$wsum + [blk::_xitemw $it $mw $rpitch]}]; if {$cls ne "h"} {incr ngap}}
+        if {$cls eq "h"} {set wsum [expr {$wsum + 2*$blk::hbt_px}]; incr ngap}
+        if {$cls eq "p"} {set wsum [expr {$wsum + 2.0}]}
+    }
+    set wsum [expr {$wsum + ([llength $segs]-1)*$nsep}]
+    set g2 [expr {min(3.0*$gap, max($gap, ($Wmos - $wsum) / double($ngap)))}]
+    # the row's finger height (resistors centred on it)
+    set hw 0
+    foreach it $items { lassign $it k rec; if {$k in {n p}} {set hw [expr {max($hw, [lindex $rec 1])}]} }
+    foreach it $items { lassign $it k rec; if {$k eq "r"} {set hw [expr {max($hw, [lindex $rec 3] + 1.4)}]} }
+    set cyr [expr {$yb + $hw/2.0 + 0.63}]
+    set near [expr {$top ? "bot" : "top"}]
+    set yring [expr {$top ? $ytop - $ring/2.0 : $ring/2.0}]
+    set xs [expr {$x0 + $g2/2.0}]
+    set first 1
+    foreach sg $segs {
+        lassign $sg cls its
+        if {!$first} {set xs [expr {$xs + $nsep}]}
+        set first 0
+        set sx0 $xs
+        set ymax $yb
+        if {$cls eq "h"} {
+            # HBT units at the channel side of the row, dummies at the ends
+            set cy [expr {$top ? $ylo + 1.0 + 3.33 : $ylo + $rh - 1.0 - 3.78}]
+            set n [llength $its]
+            set units {}
+            for {set c 0} {$c < $n + 2} {incr c} {
+                set cx [expr {$xs + 3.35 + $c*$blk::hbt_px}]
+                if {$c == 0 || $c == $n + 1} {
+                    set d [blk::hbt QD_[tg::snap $cy]_[tg::snap $cx] $cx $cy]
+                    blk::hbt_dummy $d
+                    set yy [expr {$top ? $cy-1.5 : $cy+1.5}]
+                    if {!$top} {tg::rect m1 [expr {$cx-0.925}] [expr {$cy+1.01}] [expr {$cx+0.925}] [expr {$cy+1.7}]}
+                    rt::term VSS m1 $yy [expr {$cx-2.4}] [expr {$cx+2.4}] ch \
+                        xpref $cx strap [list [expr {$cx-0.975}] [expr {$cx+0.975}] 0.4]
+                    continue
+                }
+                lassign [lindex $its [expr {$c-1}] 1] un cn bn en
+                blk::hbt [string map {[ _ ] _} $un] $cx $cy
+                lappend units [list $cx $cy $cn $bn $en]
+            }
+            blk::hbt_row_terms $units ch
+            set xs [expr {$xs + ($n+2)*$blk::hbt_px + $g2}]
+            continue
+        }
+        # MOS runs and resistors
+        set type [expr {$cls eq "n" ? "sg13_hv_nmos" : "sg13_hv_pmos"}]
+        set run {}
+        set xend $xs
+        set k 0
+        foreach it [concat $its [list {end {}}]] {
+            lassign $it kind rec
+            if {$kind in {n p}} {
+                lassign $rec n w l nf dn gn sn
+                set nc [expr {$nf >= 6 ? 2 : 1}]
+                set sc [list $sn ch $nc]
+                set dc [list $dn ch $nc]
+                if {$top} {
+                    # the channel below the row: the drain net on the lower
+                    # bar (source and drain swapped, symmetric device): short
+                    # drain columns, and the drain on the nf/2 inner
+                    # diffusion columns (the generator's D columns are the
+                    # outer ones)
+                    set sc [list $dn ch $nc]
+                    set dc [list $sn ch $nc]
+                }
+                if {$ringrow && $kind eq "n" && $sn eq "VSS"} {
+                    if {$top} {
+                        # source and drain swapped (symmetric device): the
+                        # drain bar above carries VSS up to the top ring
+                        set sc [list $dn ch $nc]
+                        set dc [list VSS [list ringup [expr {$ytop - $ring/2.0}]] [expr {max(1, $nf/2)}]]
+                    } else {
+                        set sc [list VSS ring [expr {max(1, $nf/2)}]]
+                    }
+                }
+                lappend run [list $n $w $l $nf [dict create D $dc G [list $gn ch] S $sc] [dict get $mx $n]]
+                continue
+            }
+            if {[llength $run]} {
+                set row [blk::mos_row $type $xs $yb $g2 $run]
+                set ymax [expr {max($ymax, [dict get $row ytop])}]
+                set xend [dict get $row xend]
+                set xs [expr {$xend + $g2}]
+                set run {}
+            }
+            if {$kind eq "r"} {
+                lassign $rec n rk w ls nseg pn mn
+                set axs {}; set reach {}
+                for {set i 0} {$i < $nseg} {incr i} {
+                    lappend axs [expr {$xs + $w/2.0 + $i*($w + $rpitch)}]
+                    lappend reach [list [expr {max(0.0,($i == 0 ? $g2 : $rpitch)/2.0 + $w/2.0 - 0.55)}] \
+                                        [expr {max(0.0,($i == $nseg-1 ? $g2 : $rpitch)/2.0 + $w/2.0 - 0.55)}]]
+                }
+                # the far head of an odd count is the M end: to the ring
+                set ms {}
+                if {$ringrow && $nseg % 2 && $mn eq "VSS"} {set ms $yring}
+                blk::rfold $n $rk $axs $cyr $w $ls $near $pn $mn ch $reach $ms
+                set ymax [expr {max($ymax, $cyr + $ls/2.0 + 0.5)}]
+                set xend [expr {[lindex $axs end] + $w/2.0}]
+                set xs [expr {$xend + $g2}]
+            }
+        }
+        # tap strips (and NWell) along the segment
+        set ytb [expr {$yb - 1.0}]
+        set ytt [expr {$ymax + 0.75}]
+        set ynear [expr {$top ? $ytb : $ytt}]
+        set yfar [expr {$top ? $ytt : $ytb}]
+        set px1 [expr {$sx0 - $g2/2.0 - 0.2}]; set px2 [expr {$xend + 1.0}]
+        if {$cls eq "n"} {
+            blk::ptap $px1 $px2 $ynear
+            set tnet VSS
+        } else {
+            blk::ntap $px1 $px2 $ynear
+            blk::ntap $px1 $px2 $yfar
+            tg::rect nwell [expr {$px1 - 0.9}] [expr {$ytb - 1.2}] [expr {$px2 + 0.9}] [expr {$ytt + 1.2}]
+            set tnet VDD
+            set xs [expr {$xs + 2.0}]
+        }
+        set nt [expr {max(2, int(($px2-$px1)/25.0) + 1)}]
+        for {set i 0} {$i < $nt} {incr i} {
+            set xx [expr {$px1 + 1.0 + $i*($px2-$px1-2.0)/($nt-1)}]
+            rt::term $tnet m1 $ynear [expr {$px1+0.5}] [expr {$px2-0.5}] ch xpref $xx
+        }
+    }
 }

@@ -17,6 +17,8 @@ namespace eval blk {
     variable hbt_reach 3.0
     variable ringvias {}    ;# {x band} of via stacks onto a ring band (band bot|top: blk::strap_down, ringup, VSS cap plates)
     variable wbump [dict create]  ;# extra width per cell after routing failures
+    variable pbump [dict create]  ;# pin-window doublings per cell after pin routing failures (blk::auto pinspan)
+    variable pinspan_used 0
     variable auto_used 0
 }
 
@@ -437,14 +439,22 @@ proc blk::build2 {cell script} {
     variable wbump
     # a routing failure of a netlist-driven block (blk::auto) is retried
     # with the block 4 um wider, up to 6 times (the generators change)
+    # (a block pin of a narrow window, blk::auto pinspan, that finds no free
+    # column first gets its window doubled, up to 3 times)
+    variable pbump
     dict set wbump $cell 0.0
+    dict set pbump $cell 0
     for {set try 0} {1} {incr try} {
         if {![catch {blk::build2_ $cell $script} res opts]} {return $res}
-        if {!$blk::auto_used || $try >= 6 || ![string match "rt: no free column*" $res]} {
+        if {!$blk::auto_used || $try >= 9 || ![string match "rt: no free column*" $res]} {
             return -options $opts $res
         }
         puts "BLOCK-RETRY $cell: $res"
-        dict set wbump $cell [expr {[dict get $wbump $cell] + 4.0}]
+        if {$blk::pinspan_used && [string match "rt: no free column for * (pin *" $res] && [dict get $pbump $cell] < 3} {
+            dict incr pbump $cell
+        } else {
+            dict set wbump $cell [expr {[dict get $wbump $cell] + 4.0}]
+        }
         blk::clear $cell
     }
 }
@@ -458,6 +468,7 @@ proc blk::clear {cell} {
 proc blk::build2_ {cell script} {
     set rt::cell_ $cell
     set blk::auto_used 0
+    set blk::pinspan_used 0
     foreach k [dict keys $rt::plan "$cell,*"] {dict unset rt::plan $k}
     set blk::series {}
     set blk::ringvias {}

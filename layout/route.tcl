@@ -206,7 +206,17 @@ proc rt::assign {xl ringx xr} {
         set lo {}; set hi {}; set rest {}
         foreach n $nets {
             if {$n in $shielded} {
-                if {[dict get $sc $n] > 0} {lappend hi $n} else {lappend lo $n}
+                set s [dict get $sc $n]
+                if {$s == 0} {
+                    # as many terminals above as below: the side of the
+                    # net's block pin (its column crosses no other track)
+                    foreach t $rt::terms {
+                        if {[dict get $t net] eq $n && [dict get $t chan] eq $c && [dict get $t kind] eq "pin"} {
+                            set s [expr {[dict get $t y] > $ymid ? 1 : -1}]; break
+                        }
+                    }
+                }
+                if {$s > 0} {lappend hi $n} else {lappend lo $n}
             } else {lappend rest $n}
         }
         set rest [lsort -command [list apply {{sc a b} {
