@@ -5,25 +5,32 @@
 #   * wide tracks for the supplies and the tail currents (et, es);
 #   * PMOS fingers of one 20 um unit each (mp_w), NMOS fingers of one 10 um
 #     unit (mn_w): every mirror is made of identical fingers;
-#   * two MOS rows: next to the channel the logic/reference NMOS, RREF
-#     (folded) and every PMOS; next to the guard ring the NMOS current
-#     sinks (sources strapped onto the ring);
-#   * the TIS-input sources MV2P/MV2N, the TIS sinks and their pins at the
-#     left end (the core puts bias right of the TIS): v2p/v2n, the nodes that
-#     set the TIS pole, stay short.
+#   * the channel on the pin edge (chanside): the pins go straight into it,
+#     no pin column crosses the MOS rows;
+#   * two rows (mosrows), the first next to the channel: the TIS-input
+#     sources MV2P | the HCS return cascodes QXP/QXN interleaved (one
+#     segment, dummies at the ends) | MV2N, the return mirror's PMOS, the
+#     reference and logic devices and RREF (folded); next to the guard ring
+#     the NMOS current sinks (sources strapped onto the ring) and the return
+#     sinks MXNP RXP RXD RXN MXNN, symmetric about RXD (the return resistors'
+#     ground ends strapped onto the ring);
+#   * v2p/v2n, the nodes that set the TIS input pole: MV2P/MV2N drains and
+#     the QXP/QXN collectors next to the channel, their pins above them, at
+#     the left end (the core puts bias right of the TIS).
 proc build_bias {{pinside bottom}} {
     return [blk::auto bias $pinside {
         ctrl {en}
         wide {VDD 0.8 VSS 0.6 et 0.6 es 0.6}
         ncol {VDD 2 et 2 es 2}
-        resrow 1
         wfmaxp 20
         gap 1.5
-        width 110
-        pinx {v2p 0 v2n 0.08 efp 0.17 es 0.25 efn 0.33 et 0.42}
+        width 160
+        chanside 1
+        pinspan 4.0
+        clear {v2p 0.5 v2n 0.5}
         mosrows {
-            {MV2P MV2N MIN MPD MNR MNP MEA MIP MSR MPU MPR}
-            {MEFP MTIS MEFN MTAS MINJ}
+            {MXD MXO MV2P QXP QXN QXP QXN MV2N MPR MPU MSR MIP MIN MPD MNR MNP RREF}
+            {MXB MEFP MTIS MEFN MTAS MINJ MEA MXND MXNP RXP RXD RXN MXNN}
         }
     }]
 }

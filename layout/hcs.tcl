@@ -1,25 +1,34 @@
 # hcs.tcl -- layout of the HCS 2:1:1 cell (xschem/gen/hcs.tcl), cell `hcs`.
 #
-# Pins: inp inn v1 v2 outp outn VSS (VSS = guard ring).
+# Pins: inp inn v1 v2 outp outn x VSS (VSS = guard ring).
 # Per side s (P: emitter inp, N: emitter inn):
-#   Q1s n_q1 units  C out_s   B v1 E in_s
-#   Q2s n_q2 units  C out_s   B v2 E e2s   RD2s: e2s -- in_s
-#   Q3s n_q3 units  C out_!s  B v2 E e3s   RD3s: e3s -- in_s
+#   Q1s       n_q1 units  C out_s  B v1  E in_s
+#   Q2s, Q3s  n_q2, n_q3  C x      B v2  E in_s   (the common-mode node x of
+#                                                   both sides, DC only)
+# Q2s and Q3s have the same connections: one group per side here.
 # All units are separate Nx=1 npn13G2, R0.  The 2*(n_q1+n_q2+n_q3) units form
 # one point-symmetric (common-centroid) array of both sides' groups
 # interleaved (blk::cc_array), one dummy at each row end (no full dummy rows:
 # every row of the point-symmetric array holds the same mix of groups, so the
-# top and bottom rows' edge effect is common to all groups).  RD resistors in one row under the array, mirrored:
-# RD2P RD3P RD3N RD2N (P/N pairs symmetric about the array axis, each
-# side's pair joined at its bottom heads).
-# Routing (route.tcl): C and E of a row go to the channel above it, B to the
-# channel below; v1/v2 are shielded; the outputs (the TIS input nodes) keep
-# extra clearance from neighbouring tracks (rt::clear).  Block pins leave at the bottom edge
-# (pinside bottom) or the top edge (pinside top).
+# top and bottom rows' edge effect is common to all groups).
+# Routing (route.tcl): the collectors of a row go to the channel above it
+# (outputs and x only), bases and emitters to the channel below (the whole
+# input side: inp/inn, v1/v2); v1/v2 are shielded; the outputs (the TIS input
+# nodes) keep extra clearance from neighbouring tracks (rt::clear).  The
+# outputs meet no input-side track or column: every coupling from an
+# input-side node to outp/outn is a feedthrough that the HCS steering does
+# not control (it sets the minimum gain at high frequency).
+# Pins:
+#   pinside top (the core puts hcs in the bottom band, under tas/tis): outp,
+#     x, outn straight up from the collector channel; inp/inn columns rise
+#     left of the array (towards tas), v1/v2 right of it (towards lin), from
+#     the input channel under the array, clear of the output tracks;
+#   pinside bottom: inputs straight down from the input channel; outp, x,
+#     outn columns right of the array down from the collector channel.
 #
 # Every size from ::sz (design/sizes.tcl).
 
-proc build_hcs {{pinside bottom}} {
+proc build_hcs {{pinside top}} {
     blk::sizes
     global sz
     load hcs -force
@@ -28,25 +37,28 @@ proc build_hcs {{pinside bottom}} {
     rt::reset
     rt::shield v1 v2
     rt::clear outp 0.45 outn 0.45
-    # the emitter-side nets carry the steered current through RD (1.24
-    # kohm): ~25 ohm of single-cut stacks and tracks in each Q2/Q3 branch
-    # shifted the control law by 3 dB at mid gain: via arrays
-    rt::colwidth e2p 0.8 e3p 0.8 e2n 0.8 e3n 0.8 inp 0.8 inn 0.8
+    # the emitter nets carry each side's whole current (Q1+Q2+Q3): via arrays
+    rt::colwidth inp 0.8 inn 0.8
     set blk::dummies 0
+    set top [expr {$pinside eq "top"}]
+    if {$pinside ni {top bottom}} {error "hcs: pinside $pinside"}
 
     set nq1 $sz(n_q1); set nq2 $sz(n_q2); set nq3 $sz(n_q3)
-    set rw [blk::um $sz(rd_w)]; set rl [blk::um $sz(rd_l)]
-    # roles: a Q1P, b Q1N, c Q2P, d Q3P, e Q2N, f Q3N
-    set counts [dict create a $nq1 b $nq1 c $nq2 d $nq3 e $nq2 f $nq3]
+    # roles: a Q1P, b Q1N, c Q2P+Q3P, e Q2N+Q3N (partners a-b, c-e)
+    set counts [dict create a $nq1 b $nq1 c [expr {$nq2+$nq3}] e [expr {$nq2+$nq3}]]
     set role {
-        a {Q1P outp v1 inp}  b {Q1N outn v1 inn}
-        c {Q2P outp v2 e2p}  d {Q3P outn v2 e3p}
-        e {Q2N outn v2 e2n}  f {Q3N outp v2 e3n}
+        a {outp v1 inp}  b {outn v1 inn}
+        c {x    v2 inp}  e {x    v2 inn}
     }
+    # unit names per role: Q2 units first, then Q3
+    set names [dict create a {} b {} c {} e {}]
+    for {set i 0} {$i < $nq1} {incr i} {dict lappend names a Q1P; dict lappend names b Q1N}
+    for {set i 0} {$i < $nq2} {incr i} {dict lappend names c Q2P; dict lappend names e Q2N}
+    for {set i 0} {$i < $nq3} {incr i} {dict lappend names c Q3P; dict lappend names e Q3N}
     set total [expr {2*($nq1+$nq2+$nq3)}]
     set ncol 8
     foreach c {8 6 10 4 12 2} { if {$total % $c == 0} {set ncol $c; break} }
-    set rows [blk::cc_array $counts $ncol {a b b a c e e c d f f d}]
+    set rows [blk::cc_array $counts $ncol {a b b a c e e c}]
     set nrow [llength $rows]
     puts "HCS array ($nrow x $ncol):"
     foreach r $rows {puts "  [join $r { }]"}
@@ -55,75 +67,35 @@ proc build_hcs {{pinside bottom}} {
     set px $blk::hbt_px             ;# HBT pitch (pSD of neighbours abut)
     set pymin $blk::hbt_py          ;# min row pitch (pSD -3.33..3.78 abut)
     set ring 0.6
-    # channel net lists (bottom to top)
+    # channel net lists (bottom to top): ch0 under row 0 (inputs of row 0),
+    # c<i> above row i (collectors of row i; bases/emitters of row i+1)
     set enets {}
     foreach r $rows {
         set s {}
-        foreach x $r {lappend s [lindex [dict get $role $x] 3]}
+        foreach x $r {lappend s [lindex [dict get $role $x] 2]}
         lappend enets [lsort -unique $s]
     }
-    set pins {inp inn v1 v2 outp outn}
-    # every terminal of a row below it (bases, emitters) goes to the channel
-    # below the row, the collectors to the channel above: for one row, ch0
-    # (between the RD row and the HBTs) holds the whole input side (inp/inn:
-    # RD bottom straps, Q1 emitters; e2/e3: RD tops, Q2/Q3 emitters; v1/v2)
-    # and c0 only the outputs.  Short local nets, no trunk for a signal net,
-    # and the outputs (the TIS input nodes) meet no input-side track: every
-    # coupling from an input-side node to outp/outn is a feedthrough that
-    # the Q2/Q3 cancellation at minimum gain does not cancel.
-    # Q2/Q3 groups of one unit each in the first row, RD right under each
-    # (see the RD placement): the emitter and its RD top head are joined by
-    # a direct Metal2 strap (via1 array on the head), no router column,
-    # track or single-cut stack in the degeneration (every ohm there adds
-    # to RD = 1.24 kohm and moves the control law: 15 ohm gave +1.5 dB at
-    # mid gain); otherwise the e2/e3 nets are routed in ch0
-    set direct 1
-    foreach g {Q2P Q3P Q3N Q2N} {
-        set cs {}; set ri 0
-        foreach r $rows {
-            set c 1
-            foreach x $r { if {[lindex [dict get $role $x] 0] eq $g} {lappend cs [list $ri $c]}; incr c }
-            incr ri
-        }
-        if {[llength $cs] != 1 || [lindex $cs 0 0] != 0} {set direct 0; break}
-        dict set dcol $g [lindex $cs 0 1]
-    }
-    if {$direct} {
-        set prev -1e9
-        foreach g {Q2P Q3P Q3N Q2N} {
-            set c [dict get $dcol $g]
-            if {($c - $prev)*$blk::hbt_px < 3.6} {set direct 0}
-            set prev $c
-        }
-    }
-    set chR [list VSS]                           ;# (the pins cross it)
-    set ch0 [list VSS v1 v2 inp inn {*}[expr {$direct ? {} : {e2p e3p e2n e3n}}]]
+    set ch0 [list VSS v1 v2 {*}[lindex $enets 0]]
     set chk {}
     for {set i 0} {$i < $nrow} {incr i} {
-        set n [list VSS outp outn]
+        set n [list VSS outp outn x]
         if {$i < $nrow-1} {lappend n v1 v2 {*}[lindex $enets [expr {$i+1}]]}
         lappend chk $n
     }
-    set trw [rt::trunk_width [list $chR $ch0 {*}$chk]]
+    set trw [rt::trunk_width [list $ch0 {*}$chk]]
     set xl [expr {$ring + 0.3}]
-    set x0 [expr {$xl + $trw + 1.0 + 3.35}]     ;# centre of the first column (dummy)
+    # pinside top: room left of the array for the inp/inn pin columns
+    # (0.8 um, via arrays) and right of it for the shielded v1/v2 columns
+    set xinl [expr {$xl + $trw + 0.6}]
+    set x0 [expr {$top ? $xinl + 3.3 + 1.0 + 3.35 : $xl + $trw + 1.0 + 3.35}]
     set ncolt [expr {$ncol + 2}]
     set xlast [expr {$x0 + ($ncolt-1)*$px}]
-    set xc [expr {($x0 + $xlast)/2.0}]
-    # room right of the array for the output pin columns (they rise past
-    # the HBTs to c0 away from every input-side column)
     set xo [expr {$xlast + 3.35 + 1.0}]
-    set xr [expr {$xo + 2.4 + $ring}]
+    # right of the array: v1/v2 columns (top) or outp/x/outn columns (bottom)
+    set xr [expr {$top ? $xo + 0.85 + 2.2 + 0.85 + 0.6 + $ring : $xo + 3.9 + $ring}]
 
     # ---- y stacking
-    set y [expr {$ring + 0.6}]
-    set yR [expr {$y}]
-    set y [rt::channel chR $y $chR]
-    # resistor row
-    set rh [blk::rppd_half $rl]
-    set yres [expr {$y + 0.6 + $rh}]
-    set y [expr {$yres + $rh}]
-    set y0 [rt::channel ch0 [expr {$y + 0.6}] $ch0]
+    set y0 [rt::channel ch0 [expr {$ring + 0.6}] $ch0]
     set ys {}
     set ycur $y0
     set prev -1e9
@@ -135,52 +107,8 @@ proc build_hcs {{pinside bottom}} {
     }
     set ytop [expr {$ycur + 0.6 + $ring}]
 
-    # ---- resistors: RD2P RD3P | RD3N RD2N, mirrored about xc.  The two
-    # degeneration resistors of one side (Q2s and Q3s, whose currents cancel
-    # at minimum gain) sit side by side and their bottom heads (in_s) are
-    # joined by one Metal1 strap with a single access in its middle: both
-    # branches see the same wiring from the common node (an unequal series
-    # resistance of ~10 ohm in 1.24 kohm spoiled the cancellation by 10 dB).
-    # Each RD under the x centroid of its transistor group (short, vertical
-    # emitter nets; the array centre stays free for the Q1 columns); a
-    # fixed pitch about xc if two centroids come closer than 3.6 um
-    set gx [dict create]
-    foreach r $rows {
-        set c 1
-        foreach x $r {
-            set g [lindex [dict get $role $x] 0]
-            dict lappend gx $g [expr {$x0 + $c*$px}]
-            incr c
-        }
-    }
-    set rx {}
-    foreach g {Q2P Q3P Q3N Q2N} {
-        set l [dict get $gx $g]
-        lappend rx [expr {[tcl::mathop::+ {*}$l] / double([llength $l])}]
-    }
-    set ok 1
-    for {set i 1} {$i < 4} {incr i} { if {[lindex $rx $i] - [lindex $rx [expr {$i-1}]] < 3.6} {set ok 0} }
-    if {!$ok} { set rx {}; foreach k {0 1 2 3} { lappend rx [expr {$xc + ($k - 1.5)*3.6}] } }
-    set k 0
-    set bots {}
-    foreach {nm tnet bnet} {RD2P e2p inp RD3P e3p inp RD3N e3n inn RD2N e2n inn} {
-        set x [tg::snap [lindex $rx $k]]
-        set d [blk::rppd $nm $x $yres $rw $rl [expr {$direct ? "-" : $tnet}] ch0 - chR 1.0 ppolyres {2 2}]
-        lappend bots [lindex [dict get $d pads] 1]
-        dict set rtop $nm [dict get $d top]
-        incr k
-    }
-    foreach {i j} {0 1 2 3} net {inp inn} {
-        lassign [lindex $bots $i] ax1 ay1 ax2 ay2
-        lassign [lindex $bots $j] bx1 by1 bx2 by2
-        tg::rect m1 $ax1 $ay1 $bx2 $ay2
-        set xm [expr {($ax1 + $bx2)/2.0}]
-        rt::term $net m1 [expr {($ay1+$ay2)/2.0}] [expr {$xm - 2.0}] [expr {$xm + 2.0}] ch0 \
-            xpref [expr {$xm - 0.55}] strap [list $ax1 $bx2 0.4] ncol 2
-    }
-
     # ---- HBTs
-    # active rows
+    set k [dict create a 0 b 0 c 0 e 0]
     set i 0
     foreach r $rows cy $ys {
         set chB [expr {$i == 0 ? "ch0" : "c[expr {$i-1}]"}]
@@ -195,43 +123,49 @@ proc build_hcs {{pinside bottom}} {
         }
         set c 1
         foreach x $r {
-            lassign [dict get $role $x] grp cn bn en
-            set d [blk::hbt Q${grp}_r${i}c$c [expr {$x0 + $c*$px}] $cy]
+            lassign [dict get $role $x] cn bn en
+            set grp [lindex [dict get $names $x] [dict get $k $x]]
+            dict incr k $x
+            set d [blk::hbt ${grp}_r${i}c$c [expr {$x0 + $c*$px}] $cy]
             blk::hbt_c $d $cn $chT
-            if {$direct && $grp in {Q2P Q3P Q3N Q2N}} {
-                # direct emitter strap to the RD top head below (Metal2)
-                lassign [dict get $rtop RD[string range $grp 1 end]] hx hy
-                if {abs($hx - [dict get $d cx]) > 0.01} {error "hcs: RD of $grp not under it"}
-                tg::viarect via1 $hx $hy [expr {$rw - 0.1}] 0.3
-                set sx1 [expr {$hx - 0.8}]; set sx2 [expr {$hx - 0.2}]
-                tg::rect m2 $sx1 [expr {$hy - 0.2}] [expr {$hx + $rw/2.0}] [expr {$hy + 0.2}]
-                tg::rect m2 $sx1 $hy $sx2 [expr {$cy - 0.5}]
-                rt::blockage [expr {$sx1 - 0.05}] [expr {$hy - 0.3}] [expr {$hx + $rw/2.0 + 0.05}] [expr {$cy - 0.6}]
-                # the net's label at the emitter end: the R+C extraction ties
-                # the HBT terminal to the label node (README pitfall 7)
-                tg::netlabel $en m2 [expr {($sx1 + $sx2)/2.0}] [expr {$cy - 1.0}]
-            } else {
-                blk::hbt_e $d $en $chB
-            }
+            blk::hbt_e $d $en $chB
             blk::hbt_b $d $bn $chB
             incr c
         }
         incr i
     }
 
-    # ---- pins at the bottom edge (their columns cross chR and the RD row)
-    if {$pinside ne "bottom"} {error "hcs: only pinside bottom is implemented"}
-    # the core puts tas and tis right of hcs: the signal pins at the right
-    # end (short cp/cn and v2p/v2n tracks), the control pins left of them
-    set k 0
-    set order {v1 v2 inp inn}
-    foreach p $order {
-        rt::edgepin $p 0 ch0 [expr {$x0 + 2}] [expr {$xlast - 2}] xpref [expr {$xlast - 4 - ([llength $order]-1-$k)*6.5}]
-        incr k
+    # ---- pins
+    if {$top} {
+        # outputs and x straight up from the collector channel of the last
+        # row, over the right half of the array (towards tis and bias): x
+        # between outp and outn (its coupling, if any, is the same to both)
+        set ct c[expr {$nrow-1}]
+        foreach p {outp x outn} dx {-4.5 -3.0 -1.5} {
+            rt::edgepin $p $ytop $ct [expr {$x0 + $px}] [expr {$xlast - 0.5}] xpref [expr {$xlast - 3.35 + $dx}] nomerge 1
+        }
+        # input-side pins: columns beside the array, down to ch0 (clear of
+        # every output track: those end at the array's outer collectors)
+        foreach p {inp inn} xx [list $xinl [expr {$xinl + 1.65}]] {
+            rt::edgepin $p $ytop ch0 [expr {$xinl - 0.3}] [expr {$xinl + 3.3}] xpref $xx
+        }
+        foreach p {v1 v2} xx [list [expr {$xo + 0.85}] [expr {$xo + 3.05}]] {
+            rt::edgepin $p $ytop ch0 [expr {$xo + 0.5}] [expr {$xo + 3.4}] xpref $xx
+        }
+    } else {
+        # the input side straight down into ch0, the signal pins (inp/inn)
+        # at the right end (towards tas/tis), the control pins left of them
+        set kk 0
+        set order {v1 v2 inp inn}
+        foreach p $order {
+            rt::edgepin $p 0 ch0 [expr {$x0 + 2}] [expr {$xlast - 2}] xpref [expr {$xlast - 4 - ([llength $order]-1-$kk)*6.5}]
+            incr kk
+        }
+        # outputs and x straight up to the collectors' channel, right of the array
+        foreach p {outp x outn} dx {0.3 1.8 3.3} {
+            rt::edgepin $p 0 c0 [expr {$xo + $dx}] [expr {$xo + $dx}] xpref [expr {$xo + $dx}]
+        }
     }
-    # outputs straight up to the collectors' channel, right of the array
-    rt::edgepin outp 0 c0 [expr {$xo + 0.3}] [expr {$xo + 0.3}] xpref [expr {$xo + 0.3}]
-    rt::edgepin outn 0 c0 [expr {$xo + 1.8}] [expr {$xo + 1.8}] xpref [expr {$xo + 1.8}]
     rt::route $xl [expr {$ring/2.0}] $xr
     return [list 0 0 $xr $ytop]
 }

@@ -13,11 +13,13 @@
 #     (54 mV across 1.08 kohm; its ground end gets a via-array column, see
 #     blk::rfold) returns to VSS through them, and every ohm there is an
 #     error of the PTAT current that sets the control law;
-#   * pins: vctrl at the left end (the core input side), v1/v2 under the
-#     HCS control pins, P towards the TAS (the core puts lin at the left of
-#     the bottom band).
+#   * HBT grid: QCL (the v2 clamp, E v2, C/B ps1) at the end of the second
+#     row, under QD23 (v2) and next to QPS2 (ps1);
+#   * pins: the core stacks hcs on lin (left end of the bottom band): every
+#     pin right of hcs (core::pinxmin); vctrl first (the core input side),
+#     v1/v2 next to the HCS control pins, P towards the TAS.
 proc build_lin {{pinside bottom}} {
-    return [blk::auto lin $pinside {
+    set opts {
         ctrl {vctrl v1 v2}
         wide {VDD 0.6 VSS 0.8}
         ncol {VDD 2}
@@ -27,7 +29,10 @@ proc build_lin {{pinside bottom}} {
         pinx {vctrl 0 v1 0.25 v2 0.37 P 0.62}
         grid {
             {QD1 QPS1 QPB QPB QPG QPB QPB QPS2 QD23}
-            {QK1  QR  QPB QPB QPA QPB QPB QE}
+            {QK1  QR  QPB QPB QPA QPB QPB QE   QCL}
         }
-    }]
+    }
+    # the core stacks hcs on lin: every lin pin right of it
+    dict set opts pinxmin [core::pinxmin lin]
+    return [blk::auto lin $pinside $opts]
 }

@@ -4,7 +4,9 @@
 #
 # Floorplan: one horizontal routing channel across the core; the blocks of
 # the bottom band have their pins on their top edge, those of the top band on
-# their bottom edge (pinside, see layout.mk / run_core.tcl); blocks abut.  Each block pin is
+# their bottom edge (pinside, see layout.mk / run_core.tcl); blocks abut.
+# Bottom band {hcs on lin} osloop, top band {tis on tas} bias: tas right above
+# hcs (cp/cn), tis's pins beside it (v2p/v2n), lin's pins right of hcs.  Each block pin is
 # continued by a Metal3 column to its net's Metal4 track (route.tcl); block
 # guard rings are tied to the channel's VSS tracks from their channel-side
 # band.  Control nets (vctrl, en, v1, v2) are shielded by the router (VSS
@@ -23,10 +25,18 @@ namespace eval core {
     # channel, the upper one sits on it and its pins (on the part of its
     # channel-side edge beyond the lower block, see tis.tcl) drop past the
     # lower block into the channel.
+    # hcs (no resistor row since the common-mode return) sits on lin, under
+    # tas/tis: cp/cn and the HCS outputs cross the channel straight up; lin's
+    # pins rise right of it.  The top band keeps its width for bias.
     variable bands {
-        bottom {lin osloop}
-        top    {hcs {tas tis} bias}
+        bottom {{hcs lin} osloop}
+        top    {{tas tis} bias}
     }
+    # upper block of a stack whose pins must pass the lower block: no pin
+    # left of this x (um from the block's left edge) -- lin under hcs: hcs's
+    # width (79.4 um) + 0.6 um + margin.  The assembly checks it (a pin
+    # column crossing the lower block stops the build).
+    variable pinxmin {lin 81.5}
     variable jogzone 1.5      ;# dogleg zone between each band and the channel
     variable sgap 0.0         ;# between the blocks of a stack
 }
@@ -37,6 +47,11 @@ proc core::blocks {} {
     set out {}
     foreach side {bottom top} { foreach sl [dict get $bands $side] { lappend out {*}$sl } }
     return $out
+}
+proc core::pinxmin {block} {
+    variable pinxmin
+    if {[dict exists $pinxmin $block]} {return [dict get $pinxmin $block]}
+    return 0.0
 }
 proc core::pinside {block} {
     variable bands
