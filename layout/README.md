@@ -26,27 +26,31 @@ generators at every build.
 | `pex-op` | ngspice DC operating point (typ, 27 C, VDD 3.3, EN 3.3, VCTRL 1.5 V, inputs open) of xschem's simulation netlist, the C-only and the R+C netlist: one `PEXOP` line each | `core/op/` |
 | `ringcheck` | core guard ring closed around every device; vctrl, en, v1, v2 shielded by grounded metal | |
 | `lef` | Magic LEF abstract, 8 pins | `core/vga_core.lef` |
-| `layout-png` | picture of the core (klayout -zz, kit layer colours) — the one generated file that is committed | `docs/vga_core_layout.png` (175 kB) |
+| `layout-png` | picture of the core (klayout -zz, kit layer colours) — the one generated file that is committed | `docs/vga_core_layout.png` (184 kB) |
 
 ### Results
 
-Design sources of commit `25aede9` (n_q1/n_q2/n_q3 = 2/1/1, osloop with
-the fast-settle load MPF/MSF, CINT 6 pF), layout after issue 6 (below).
-Clean build, this machine (8 cores shared with other benches, load 20-40):
+Design sources with the HCS common-mode return (issue 7, below: hcs
+without RD, node x; bias return mirror MXD/MXO/MXND/MXNP/MXNN, RXD/RXP/RXN,
+cascodes QXP/QXN; lin QCL, MPB 26 um, MPBT; n_q1/n_q2/n_q3/n_qx =
+2/1/1/2), layout after issue 7.  Clean build, this machine (8 cores shared
+with other benches, load 4-7):
 
 | block | size (um) | area (um2) | Magic DRC | KLayout DRC | KLayout LVS | ring / shields | layout / DRC / LVS time |
 |---|---|---|---|---|---|---|---|
-| hcs    | 73.4 x 22.8  | 1 675 | 0 | 0 | match | pass (v1, v2) | 1.1 / 27 / 7 s |
-| tas    | 48.2 x 26.2  | 1 263 | 0 | 0 | match | pass | 1.0 / 27 / 6 s |
-| tis    | 61.6 x 33.0  | 2 033 | 0 | 0 | match | pass | 1.1 / 21 / 5 s |
-| bias   | 114.5 x 62.0 | 7 101 | 0 | 0 | match | pass (en) | 3.0 / 29 / 7 s |
-| lin    | 160.9 x 60.8 | 9 782 | 0 | 0 | match | pass (vctrl, v1, v2) | 5.5 / 39 / 7 s |
-| osloop | 113.8 x 83.2 | 9 473 | 0 | 0 | match | pass | 4.3 / 39 / 7 s |
-| **vga_core** | **276.0 x 178.9** | **49 356 = 0.0494 mm2** | 0 | 0 | match (hier.) | pass (vctrl, en, v1, v2) | 12.5 / 61 / 9 s |
+| hcs    | 79.4 x 15.4  | 1 223 | 0 | 0 | match | pass (v1, v2) | 0.9 / 21 / 7 s |
+| tas    | 48.2 x 26.2  | 1 263 | 0 | 0 | match | pass | 0.8 / 21 / 7 s |
+| tis    | 61.6 x 33.0  | 2 033 | 0 | 0 | match | pass | 0.9 / 23 / 7 s |
+| bias   | 164.5 x 62.5 | 10 285 | 0 | 0 | match | pass (en) | 3.4 / 43 / 8 s |
+| lin    | 158.0 x 59.0 | 9 319 | 0 | 0 | match | pass (vctrl, v1, v2) | 3.3 / 46 / 8 s |
+| osloop | 113.8 x 83.2 | 9 473 | 0 | 0 | match | pass | 3.8 / 41 / 8 s |
+| **vga_core** | **273.0 x 178.8** | **48 802 = 0.0488 mm2** | 0 | 0 | match (hier.) | pass (vctrl, en, v1, v2) | 10.3 / 54 / 8 s |
 
-Wall times (clean, loaded machine): `make -j2 blocks` 123 s; core `layout`
-9-13 s, `drc` 45-61 s, `lvs` 9 s, `pex` 6-8 s (C 2.8 s, R+C 2.9-5.6 s),
-`ringcheck` 1 s: `make layout drc lvs ringcheck pex` 72-89 s.
+Wall times (clean, machine shared): `make -j2 blocks` 131 s; core `layout`
+10 s, `drc` 54-57 s, `lvs` 8-10 s, `pex` 10 s (C 3.0 s, R+C 7.4 s),
+`ringcheck` 1.5 s: `make layout drc lvs ringcheck pex` 85 s;
+`tclsh tests/run.tcl 'layout_*'` (6 tests, layout already built) 84 s.
+(Before issue 7: 276.0 x 178.9 um = 0.0494 mm2, `make -j2 blocks` 123 s.)
 
 Folded resistors (series segments of equal length, value of the segments
 within 0.1 % of the schematic's single device, kit formula; `xs2lvs.tcl`
@@ -57,15 +61,105 @@ splits the reference card the same way, see below):
 | osloop | RLPP, RLPN | 0.5 | 97.035 | 6 x 15.945 | -0.003 % |
 | osloop | RSD1, RSD2 | 0.5 | 116.495 | 8 x 14.325 | +0.010 % |
 | osloop | RI1, RI2 | 0.5 | 3.620 | 2 x 1.675 | +0.063 % |
-| lin | RVT | 0.5 | 80.825 | 8 x 9.865 | +0.003 % |
+| lin | RVT | 0.5 | 103.115 | 10 x 10.065 | -0.012 % |
 | lin | RVB | 0.5 | 97.035 | 8 x 11.890 | -0.008 % |
 | lin | RE1, RE2 | 0.5 | 7.510 | 2 x 3.620 | +0.032 % |
 | lin | RP | 1.0 | 3.890 | 2 x 1.810 | +0.020 % |
-| lin | RA / RK / RR / RS | 0.5 | 8.775 / 4.980 / 11.795 / 9.460 | 2 x 4.250 / 2.355 / 5.760 / 4.595 | -0.028 / +0.047 / -0.021 / +0.025 % |
-| bias | RREF | 0.5 | 91.195 | 12 x 7.350 | +0.002 % |
+| lin | RA / RK / RS | 0.5 | 8.775 / 4.980 / 9.460 | 2 x 4.250 / 2.355 / 4.595 | -0.028 / +0.047 / +0.025 % |
+| bias | RREF | 0.5 | 91.195 | 6 x 14.970 | -0.014 % |
+| bias | RXD | 2.0 | 5.900 | 2 x 2.815 (= two RXP/RXN units) | +0.001 % |
 
-(counts are even so that both ends face the routing channel; hcs RD, tas RT,
-tis R1/R2/RF are single devices).
+(counts are even so that both ends face the routing channel, except where
+no even count meets 0.1 %: bias RXP/RXN (400 ohm, w 2 um, 0.65 ohm per 5 nm
+of l) are single devices, their ground (far) heads strapped onto the guard
+ring in Metal1; tas RT, tis R1/R2/RF are single devices).
+
+### Issue 7: layout of the HCS common-mode return
+
+Design change (commit `1f02020`): hcs lost RD2/RD3 (no e2/e3 nets), every
+Q2/Q3 collector goes to the new pin x; bias gained the return mirror (MXD
+8 x 20/0.5 um, MXO, MXB, MXND + RXD, MXNP/MXNN + RXP/RXN) and the NPN
+cascodes QXP/QXN (2 + 2 units, collectors v2p/v2n, bases ps1); lin lost RR
+and gained QCL, MPB is one 26 um PMOS, MPBT new.
+
+**The old floorplan did not fit.**  bias (the top band's tallest block)
+grows by about 70 um of row width (new MOS, 4 HBTs with 2 dummies, three
+resistors) while the top band had 25 um to spare; an HBT shelf on bias's far
+side would have cost 8 um of core height (0.0516 mm2).  What was done:
+
+1. **Floorplan** (`vga_core.tcl`): hcs (15.4 um tall without its resistor
+   row) sits on lin at the left end of the bottom band, right under tas:
+   bottom band {hcs lin} osloop, top band {tas tis} bias.  cp/cn and the HCS
+   outputs cross the channel straight up; lin's pins rise right of hcs
+   (`pinxmin` 81.5 um, checked by the assembly); the bottom band stays as
+   tall as osloop (83.2 > 15.4 + 59.0 um); bias gets the rest of the top
+   band (164.5 of 210 um).  The input tracks are shorter (tas at the left
+   end); the output tracks longer (tis at x 50-62 instead of 126).
+2. **hcs** (pins on the top edge): one row `a b c e e c b a` (Q1P, Q1N,
+   Q2P+Q3P, Q2N+Q3N: Q2 and Q3 of a side have the same connections now)
+   with end dummies, common centroid; bases and emitters (inp/inn, v1/v2)
+   in ch0 under the row, collectors (outp, outn, x) in c0 above; pins outp
+   x outn straight up from c0 at the right end (towards tis), x between
+   them; the inp/inn pin columns rise left of the array (towards tas), the
+   shielded v1/v2 columns right of it (towards lin): no input-side track or
+   column meets an output track.  79.4 x 15.4 um (was 73.4 x 22.8).
+3. **bias**: two explicit rows.  Next to the channel: MXD MXO MV2P |
+   QXP QXN QXP QXN (one segment at the channel edge of the row, a dummy at
+   each end) | MV2N MPR MPU MSR MIP | MIN MPD MNR MNP RREF (6 x 14.97 um).
+   Next to the guard ring: MXB MEFP MTIS MEFN MTAS MINJ MEA MXND | MXNP RXP
+   RXD RXN MXNN (the return sinks and their resistors mirrored about RXD;
+   RXD is two segments of the RXP/RXN size; the RXP/RXN ground heads are
+   strapped onto the ring in Metal1).  `chanside`: the channel on the pin
+   edge, no pin column crosses the rows (v2p/v2n were 47 um pin columns
+   through both rows); in the row above the channel every drain is on the
+   lower bar, i.e. on the inner diffusion columns (MV2P/MV2N: 7 drain
+   columns of 15, was 8).  `pinspan 4`: every pin above its net's terminals
+   (bias channel 9.5 um, 15.8 um with pins free along the edge); v2p/v2n
+   clearance 0.5 um in the channel (12.1 um with it: v2p-pb 18.6 -> 15.3
+   fF); MXD/MXB at the left end (short x tracks: x-v2p 9.9 -> 2.6 fF).
+   QXP/QXN are interleaved P N P N, not common centroid: the cascodes pass
+   the return current set by MXNP/MXNN and RXP/RXN, their own mismatch
+   reaches the outputs only through alpha; P N N P would have given v2p two
+   collector columns and a 20 um longer track than v2n (unequal TIS input
+   capacitance).  164.5 x 62.5 um (was 114.5 x 62.0).
+4. **lin**: QCL at the end of the second grid row (under QD23, on v2;
+   beside QPS2, on ps1).  158.0 x 59.0 um (was 160.9 x 60.8: no routing
+   retry needed now).
+5. **Library**: `blk::auto` explicit rows with HBT units and resistors
+   (`blk::_xrow`), `chanside`, `pinspan` (with a pin-window retry in
+   `blk::build2`), `pinxmin`; `blk::rsegs` keeps a short wide resistor
+   single when no even segment count meets 0.1 % (RXP/RXN: 0.65 ohm per
+   5 nm step of l); `blk::rfold` ground head onto the ring (`mring`);
+   `rt::assign`: a shielded net with as many terminals above as below its
+   channel takes the side of its block pin (lin's v1 went to the far side
+   of the channel and MPX1's drain strap became a 2.35 um unshielded Metal2
+   run, which the ring/shield check rejects).
+
+Parasitic capacitance of the signal nets (flat R+C netlist as `make pex`
+writes it, coupling double count removed; to VSS + coupling, fF):
+
+| net | issue 6 (old circuit) | issue 7 |
+|---|---|---|
+| v2p / v2n | 98.9 / 98.3 | 98.5 / 95.2 |
+| outp / outn | 44.1 / 47.3 | 50.0 / 54.6 (output tracks 218 um, were 150) |
+| cp / cn | 42.9 / 41.6 | 51.4 / 46.3 |
+| inp / inn | 50.5 / 55.4 | 23.9 / 28.9 |
+| x / ps1 | - / 21 | 73.5 / 49.9 |
+| cp-v2p, cn-v2n / cp-v2n, cn-v2p | 0.46, 0.57 / 0.42, 0.07 | 0.41, 0.40 / 0.00, 0.01 |
+| x-v2p / x-v2n | - | 2.6 / 1.2 |
+
+Typical corner, `spec_check.tcl --corners typ --benches "ac_vctrl sparam"
+--npts 7` (same design sources, 27 C):
+
+| netlist | gain range | g_max | lin_err | bw_min | S11 |
+|---|---|---|---|---|---|
+| schematic | 67.2 dB | 30.0 dB | 0.29 dB | 1.95 GHz | -50.5 dB |
+| C-only | 67.3 dB | 30.0 dB | 0.30 dB | 1.66 GHz | -42.1 dB |
+| R+C | 64.2 dB | 31.0 dB | 0.36 dB | 1.56 GHz | -20.3 dB |
+
+`make pex-op`: I(VDD) 4.795 / 4.796 / 4.738 mA, V(outp) 2.6761 / 2.6762 /
+2.6441 V (schematic / C-only / R+C; the R+C offset -32 mV as before, see
+"The R+C finding").
 
 ### The R+C finding
 
@@ -296,13 +390,22 @@ made -29.7 dB at 20 MHz into -4.4 dB at 1 GHz.  After: 0.13-0.5 fF each,
   common-centroid 2-D arrangement; a role with an odd count is mirrored by
   its partner: P/N halves of a differential group), rppd drawn directly,
   tap strips, `blk::build2` (two passes; a netlist-driven block whose routing
-  fails is retried 4 um wider, up to 6 times).
+  fails is retried 4 um wider, up to 6 times; a pin of a `pinspan` window
+  that finds no column first gets its window doubled, up to 3 times).
 * `auto.tcl` (`blk::auto`) — builds a block from its xschem generator
   (`blk::parse_gen` sources `xschem/gen/<b>.tcl` with recording `xsch::`
   procs): one channel; MOS band on the pin side (NMOS/PMOS rows packed left
-  to right to the block width, wrapped; `mosrows` gives explicit rows, mixed
-  NMOS+PMOS rows allowed; the row next to the guard ring has its VSS-source
-  NMOS strapped onto the ring — drain and source swapped for the top ring);
+  to right to the block width, wrapped; `mosrows` gives explicit rows whose
+  items — MOS, HBT units (a base name once per unit; consecutive units form
+  one segment with a dummy at each end, at the channel edge of the row) and
+  resistors (folded to the row's finger height) — are drawn left to right as
+  listed (`blk::_xrow`: one NWell per run of PMOS, 2.5 um between segments
+  of different kinds); the row next to the guard ring has its VSS-source
+  NMOS strapped onto the ring — drain and source swapped for the top ring —
+  and the VSS far head of an odd-count resistor strapped onto it in Metal1;
+  in rows above the channel every MOS has its drain on the lower bar);
+  `chanside 1`: channel on the pin edge, MOS band beyond it (no pin column
+  crosses the rows);
   far side: HBT grid and resistor row side by side when they fit, every
   resistor vertical and folded into an even number of equal series segments
   (`blk::rsegs`, `blk::rfold`; `resrow` puts them into the NMOS row instead);
@@ -310,24 +413,31 @@ made -29.7 dB at 20 MHz into -4.4 dB at 1 GHz.  After: 0.13-0.5 fF each,
   devices and routing (its grounded Metal5 plate shields them, the plate goes
   straight onto the ring), any other cap over free substrate at the far
   edge.  `width fit` = one MOS row and one far shelf.  Options `pinx {net
-  frac}` (pin slot along the edge), `clear`, `colw`.
+  frac}` (pin slot along the edge), `pinxmin` (no pin left of it),
+  `pinspan d` (a pin not in `pinx` goes above its net's terminals, every pin
+  within +-d of its slot: the router knows the pin's x range when it packs
+  the tracks — a pin free along the whole edge takes a track level of its
+  own), `clear`, `colw`.
 * `hcs.tcl`, `tas.tcl`, `tis.tcl` (hand): HBT rows, common centroid, dummies
   at the row ends (hcs: no full dummy rows any more — every row of the
   point-symmetric array holds the same mix of groups); tis pins only right of
-  x = 49.4 um (it sits on tas in the core).  See issue 6 for the hcs
-  (RD pairs, direct emitter straps, input side in ch0, outputs in c0), tas
-  (termination heads at the pin channel, centre-tap strap) and tis (v2/es
-  pins straight to their channel) structure.
+  x = 49.4 um (it sits on tas in the core).  See issue 7 for the hcs (one
+  row, input side in ch0, collectors outp/x/outn in c0, pins on the top
+  edge), issue 6 for tas (termination heads at the pin channel, centre-tap
+  strap) and tis (v2/es pins straight to their channel).
 * `bias.tcl`, `lin.tcl`, `osloop.tcl`: `blk::auto` with block options
-  (bias: two explicit rows, PMOS fingers of one 20 um unit, RREF in the NMOS
-  row; lin: HBT grid with QPA in the middle of the 8 QPB units, QR/QE,
-  QD1/QD23, QPS1/QPS2 mirrored, `width fit`, VSS tracks 0.8 um; osloop:
-  CINT and COS over the devices, CLP at the far edge, width 100; pins by
-  `pinx`).
+  (bias: two explicit rows with the QXP/QXN segment between MV2P and MV2N,
+  PMOS fingers of one 20 um unit, `chanside`, `pinspan`, see issue 7; lin:
+  HBT grid with QPA in the middle of the 8 QPB units, QR/QE, QD1/QD23,
+  QPS1/QPS2 mirrored, QCL under QD23, `width fit`, VSS tracks 0.8 um, pins
+  right of hcs (`pinxmin`); osloop: CINT and COS over the devices, CLP at
+  the far edge, width 100; pins by `pinx`).
 * `vga_core.tcl`, `run_core.tcl`: two bands around one channel, slots
   abutting (guard rings touching, Metal1 joined) and abutting the core ring:
-  bottom (pins up) lin, osloop; top (pins down) hcs, the stack {tas tis}
-  (tis sits on tas, its pins drop past tas into the channel), bias.
+  bottom (pins up) the stack {hcs lin} (hcs against the channel, lin's pins
+  rise right of it, `core::pinxmin`), osloop; top (pins down) the stack
+  {tas tis} (tis sits on tas, its pins drop past tas into the channel),
+  bias.
   Instance connections from the vga_core generator; core pins on Metal4 at
   the core's left (inp inn vctrl en) and right (outp outn VDD) edges, VSS =
   core guard ring; pin order forced to xschem's (`port index`).
@@ -583,20 +693,24 @@ and then, in plain Tcl:
 
 ## Open points (gain core)
 
-* **Issue 6 residue**: R+C lin_err 1.49 dB (limit 1) at typical: HCS RD
-  branches +13 ohm and lin's RP ground 23 ohm (both partly pitfall 7) move
-  the control law; see "What the circuit could add".  R+C bandwidth is
-  understated by Magic's coupling double count (issue #550): 1.25 GHz
-  reported, 1.48 GHz corrected (1.09 GHz at slow-hot); the correction is a
-  flow decision (`pex_probe.tcl -cdedup` is the tested recipe).
-* Area 0.0494 mm2 of 0.05: the bottom band (lin 160.9 + osloop 113.8 um)
-  sets the width; a wider osloop or lin (routing retries) crosses the limit.
-* Minimum gain at 1 GHz -25.8 dB (20 MHz: -30.3 dB): cp/cn-v2 crossings in
-  the channel (0.4-0.6 fF).
-* v2p/v2n tracks still 150-160 um: bias's MV2P/MV2N and osloop's injection
-  drains sit 60-85 um into their blocks (their pins cannot get a free column
-  at the requested end); a dedicated column corridor at the block ends
-  would shorten them (each of v2 and out is worth ~0.1 GHz now).
+* **Issue 6 residue** (old circuit): R+C lin_err 1.49 dB (limit 1) at
+  typical: HCS RD branches +13 ohm and lin's RP ground 23 ohm (both partly
+  pitfall 7) moved the control law.  The RD are gone with issue 7: R+C
+  lin_err 0.36 dB at typical now.  `make pex` applies the coupling
+  correction (`pex_probe.tcl -cdedup`, Magic issue #550).
+* Area 0.0488 mm2 of 0.05 (issue 7): the bottom band ({hcs lin} 158.0 +
+  osloop 113.8 um) sets the width, osloop (83.2 um) the bottom band height,
+  bias (62.5 um) the top band height; the top band has 45 um of width to
+  spare, the strip over lin right of hcs (78 x 15 um) is empty.
+* Minimum gain at 1 GHz (issue 6: -25.8 dB, 20 MHz -30.3 dB) not
+  re-measured on the issue 7 circuit: the same-side cp-v2p / cn-v2n
+  coupling is 0.41 / 0.40 fF (0.12 of it inside hcs, Q1 emitter and
+  collector stacks), the cross terms that partly cancelled it before are
+  gone (0.00 / 0.01 fF).
+* v2p/v2n core tracks 178 um (x 50..228): osloop's injection pins sit
+  59-69 um into osloop; bias's v2p/v2n pins are right over MV2P/QXP and
+  QXN/MV2N now.  outp/outn core tracks 218 um (tis at the left end of the
+  top band).
 
 * **Supply and via resistance** (see "The R+C finding"): single-cut via
   stacks (9 ohm per cut in Magic's kit values) at every terminal except the
@@ -609,18 +723,19 @@ and then, in plain Tcl:
 * Electromigration not checked: tails (et, es 2 mA) use two parallel columns
   per terminal now; supply tracks 0.6–2 um.
 * The design sources change while the layout is built: the flow re-reads
-  them, but a few block choices are numbers (osloop width 98, bias width 110
+  them, but a few block choices are numbers (osloop width 100, bias width 160
   and its `mosrows` device names, lin's HBT grid names, tis pin range 49.4 um
-  = tas width + ring).  A new device in bias or a new HBT in lin stops the
+  = tas width + ring, lin's pin limit `core::pinxmin` 81.5 um = hcs width +
+  ring clearance: the assembly stops if a lin pin would cross hcs).  A new device in bias or a new HBT in lin stops the
   build with a clear message; routing failures of auto blocks are retried
   wider (the core grows).
 * RVT and RVB (lin's control reference divider) are folded with different
-  segment lengths (9.865 / 11.890 um, 8 segments each): their ratio carries
-  the head-resistance tolerance of 16 heads; interleaving equal segments
-  would match better.
+  segment lengths (10.065 / 11.890 um, 10 and 8 segments): their ratio
+  carries the head-resistance tolerance of 18 heads; interleaving equal
+  segments would match better.
 * hcs has no full dummy rows any more (end dummies kept); if the designer
   wants them back: one row above and below, +1.3k um2 at 4 x 8.
 * The ring check does not look at control-net metal inside MOS devices (lin's
   MPX1 drain = v1, MNX2/MPY drains = v2); those runs are counted and
   reported, every routing run is checked.
-* No dummy poly beside the matched resistors (RD, R1/R2, RLP/RSD).
+* No dummy poly beside the matched resistors (RXP/RXN, R1/R2, RLP/RSD).
