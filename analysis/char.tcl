@@ -48,7 +48,7 @@ proc char::deck {temps} {
                                      mxh pmos $sz(mpx_w) $sz(mpx_l) $sz(i_0r) \
                                      mxl pmos $sz(mpx_w) $sz(mpx_l) 0.1e-6 \
                                      mea nmos $sz(mea_w) $sz(mea_l) [expr {$sz(i_ea)/2.0}] \
-                                     meaf nmos $sz(mea_w) $sz(mea_l) [expr {($sz(i_ea)+$sz(i_eb))/2.0}] \
+                                     mff nmos $sz(mfa_w) $sz(mfa_l) [expr {$sz(i_f)/2.0}] \
                                      mc  nmos $sz(mc_w)  $sz(mc_l)  [expr {$sz(i_t)/2.0}] \
                                      mni nmos $sz(mni_w) $sz(mni_l) [expr {$sz(i_inj)/2.0}] \
                                      mxd pmos $sz(mxr_w) $sz(mxr_l) [expr {($sz(i_tas)+$sz(i_ref))/$sz(mxd_m)}] \
@@ -78,7 +78,7 @@ proc char::deck {temps} {
                 append d "let x = $q\[$p\]\necho \"CHAR $role $t $p \$&x\"\n"
             }
         }
-        foreach {role type} {mn nmos mp pmos mpv pmos mps pmos mpe pmos mxh pmos mxl pmos mea nmos meaf nmos mc nmos mni nmos mxd pmos mxdl pmos mxn nmos} {
+        foreach {role type} {mn nmos mp pmos mpv pmos mps pmos mpe pmos mxh pmos mxl pmos mea nmos mff nmos mc nmos mni nmos mxd pmos mxdl pmos mxn nmos} {
             set n "@n.x$role.nsg13_hv_$type"
             append d "let x = abs(v(g_$role) - [expr {$type eq "nmos" ? 0 : "v(vdd3)"}])\necho \"CHAR $role $t vgs \$&x\"\n"
             foreach p {gm gds cgg cdd} {

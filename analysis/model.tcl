@@ -312,15 +312,15 @@ proc model::loop {C t tis} {
     set ginj [expr {1.0/(1.0/$gmi + [model::r ri $t])}]
     set gme [model::c $C mea $t gm]
     set gea $gme
-    set gea_fast [model::c $C meaf $t gm]
+    set gea_fast [model::c $C mff $t gm]
     set zt [dict get $tis zt0]
     set fu [expr {$zt*$ginj*$gea/(2*$pi*$sz(cint))}]
-    set fu_fast [expr {$zt*$ginj*$gea_fast/(2*$pi*$sz(cint))}]
+    set fu_fast [expr {$zt*$ginj*($gea + $gea_fast)/(2*$pi*$sz(cint))}]
     set flp [expr {1.0/(2*$pi*2*[model::r rlp $t]*$sz(clp))}]
     # DC loop gain limited by the integrator's output resistance (NMOS + PMOS gds)
     set ro [expr {1.0/([model::c $C mea $t gds] + [model::c $C mpe $t gds])}]
     set a0 [expr {$zt*$ginj*$gea*$ro}]
-    set slew [expr {($sz(i_ea) + $sz(i_eb))/$sz(cint)}]
+    set slew [expr {$sz(i_f)/$sz(cint)}]
     return [dict create ginj $ginj gea $gea gea_fast $gea_fast fu $fu fu_fast $fu_fast flp $flp a0 $a0 tau [expr {1.0/(2*$pi*$fu)}] \
             tau_fast [expr {1.0/(2*$pi*$fu_fast)}] slew $slew ro $ro]
 }
@@ -503,7 +503,7 @@ proc model::report {res C temps} {
     lappend out "Offset loop (injection at the TIS inputs, integrating error amplifier):"
     lappend out [format "  Ginj = %.3f mS  gm_ea = %.2f uS (fast-settle: %.2f uS)  Cint = %.2f pF  LPF pole %.2f MHz" \
         [expr {[dict get $lp ginj]*1e3}] [expr {[dict get $lp gea]*1e6}] [expr {[dict get $lp gea_fast]*1e6}] [expr {$sz(cint)*1e12}] [expr {[dict get $lp flp]/1e6}]]
-    lappend out [format "  high-pass corner = unity loop gain = %.0f kHz;  DC loop gain %.0f;  tau %.0f ns, fast-settle tau %.1f ns; EA slew %.1f V/us" \
+    lappend out [format "  high-pass corner = unity loop gain = %.0f kHz;  DC loop gain %.0f;  tau %.0f ns, fast-settle tau %.1f ns; fast-settle slew %.1f V/us" \
         [expr {[dict get $lp fu]/1e3}] [dict get $lp a0] [expr {[dict get $lp tau]*1e9}] [expr {[dict get $lp tau_fast]*1e9}] [expr {[dict get $lp slew]/1e6}]]
     # wake-up: with EN low the error amplifier carries no current and its PMOS load pulls the integrator node up to
     # VDD; after EN rises it slews (fast-settle tail into CINT) down by the load's |Vgs| to the mirror node, then the

@@ -74,7 +74,7 @@ foreach {name val w dev} {
 foreach {name val} {
     cint  6e-12
     clp   1e-12
-    cos   1.6e-12
+    cos   1.2e-12
 } {
     set ::sz(${name}_target) $val
 }
@@ -170,10 +170,13 @@ set ::sz(vref_ctrl) [expr {$::sz(vdd) * $::sz(rvb) / ($::sz(rvt) + $::sz(rvb))}]
     swf_w 4e-6  swf_l 0.5e-6 \
     stp_w 0.5e-6 stp_l 20e-6
 
-# fast-settle tail of the error amplifier (MEB, on during the one-shot window): mpf_m copies of the tail unit
-::sz::set_ mpf_m 4
-set ::sz(i_eb) [expr {$::sz(mpf_m) * $::sz(i_ea)}]
-# During the window the PMOS load gains mpf_m units in parallel (MPF1/MPF2 through PMOS switches), one unit per
-# i_ea of extra tail, so that the load's current density and its mirror node eaa do not move when the window
-# closes: the integrator then keeps the voltage it settled to (no slew after the window).
+# fast-settle transconductor (on during the one-shot window only): an hv NMOS pair (mfa) with a PMOS mirror load
+# (mfa) on the tail MFTB (mfb: a fraction of the nb unit, i_f), its output into the integrator through the PMOS
+# switch MFX. Its slew i_f/CINT and its transconductance set the wake-up; its own offset is left to the precise
+# amplifier after the window (a few mV), and the switch isolates the integrator when the tail turns off.
+::sz::set_ \
+    mfa_w 10e-6 mfa_l 2e-6 \
+    mfb_w 4e-6  mfb_l 1e-6 \
+    mfx_w 2e-6  mfx_l 0.5e-6
+set ::sz(i_f) [expr {$::sz(i_ref) * ($::sz(mfb_w)/$::sz(mfb_l)) / ($::sz(mn_w)/$::sz(mn_l))}]
 

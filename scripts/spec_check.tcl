@@ -256,17 +256,23 @@ proc run_mc {n wake_n} {
         set m [expr {[tcl::mathfunc::max {*}$mid] - [tcl::mathfunc::min {*}$mid]}]
         set ::MC(midspread) $m
     }
+    set nwake 0
     foreach d $wdirs {
         lassign [dict get $res $d] st out
         if {$st ne "ok"} { chk::err t_gain "MC wake: $out"; chk::err t_offset "MC wake: $out"; continue }
-        foreach f [glob -nocomplain -directory $d wake_*.txt] {
-            regexp {wake_([0-9.]+)\.txt} $f -> sd
+        foreach f [glob -nocomplain -directory $d wake_*] {
+            if {![regexp {wake_([0-9]+)$} $f -> sd]} continue
+            incr nwake
             if {[catch {measure::wake $f $ten [spec::cond f_wake]} m]} { chk::err t_gain "MC wake seed $sd: $m"; continue }
             lassign $m tg to af of
             chk::add t_gain $tg "MC seed [expr {int($sd)}] max gain"
             chk::add t_offset $to "MC seed [expr {int($sd)}] max gain (final offset [format %.2g $of] V)"
             lappend ::MC(wake) [list $sd $tg $to]
         }
+    }
+    # every wake-up sample must have left its waveform: a missing file is a failure, not a skipped sample
+    if {$wake_n > 0 && $nwake != $wake_n} {
+        chk::err t_gain "MC wake: $nwake of $wake_n samples wrote a waveform"; chk::err t_offset "MC wake: $nwake of $wake_n samples wrote a waveform"
     }
 }
 
@@ -330,6 +336,9 @@ env::main {
                 }
                 if {$bench::dut ne "" && ![file readable $bench::dut]} { env::die "DUT netlist $bench::dut not found (make pex first)" } }
             --tag { set bench::tag [lindex $argv [incr i]] }
+            --mc-classes { set bench::mc_classes [lindex $argv [incr i]]
+                foreach cl $bench::mc_classes { if {$cl ni {hbt mos res cap}} { env::die "--mc-classes: unknown device class '$cl' (hbt mos res cap)" } }
+                if {![llength $bench::mc_classes]} { env::die "--mc-classes needs at least one of hbt mos res cap" } }
             --area { set areafile [lindex $argv [incr i]] }
             --mc { set mcn [lindex $argv [incr i]]
                 if {$mcn eq "ci"} { set mcn [expr {int([spec::cond mc_samples_ci])}] } elseif {$mcn eq "long"} { set mcn [expr {int([spec::cond mc_samples_long])}] }

@@ -54,14 +54,20 @@ proc bench::params {over} {
     return [dict merge $p $over]
 }
 
-# corner {hbt mos res cap temp} or with "mc" as 6th element for the mismatch sections
+# corner {hbt mos res cap temp} or with "mc" as 6th element for the mismatch sections; the mismatch is drawn for
+# the device classes in bench::mc_classes (default all four; spec_check.tcl --mc-classes narrows it, to find which
+# class a Monte Carlo spread comes from)
+namespace eval bench { variable mc_classes {hbt mos res cap} }
 proc bench::inc {name corner params csparams {nodeset {}}} {
+    variable mc_classes
     set root $::env::root
     set s "* bench.inc for $name at [env::corner_name [lrange $corner 0 4]] (written by scripts/lib/bench.tcl)\n"
     if {[lindex $corner 5] eq "mc"} {
         lassign $corner h m r c t
-        append s ".lib cornerHBT.lib ${h}_mismatch\n.lib cornerMOShv.lib ${m}_mismatch\n"
-        append s ".lib cornerRES.lib ${r}_mismatch\n.lib cornerCAP.lib ${c}_mismatch\n.temp $t\n"
+        foreach {cl lib v} [list hbt cornerHBT.lib $h mos cornerMOShv.lib $m res cornerRES.lib $r cap cornerCAP.lib $c] {
+            append s ".lib $lib $v[expr {$cl in $mc_classes ? {_mismatch} : {}}]\n"
+        }
+        append s ".temp $t\n"
         env::corner_libs [lrange $corner 0 4] ;# validates the names
     } else {
         append s [env::corner_libs $corner] \n
@@ -118,12 +124,16 @@ proc bench::prepare {name tb corner {over {}} {csparams {}} {tag ""} {nodeset {}
 # A run whose operating point does not converge (the offset loop's weak-inversion nodes put ngspice's Newton
 # iteration on a knife edge: the same circuit converges or not with the iteration limits) is run once more with
 # source stepping in place of gmin stepping, then with more DC iterations (source stepping alone is not the
-# default: under Monte Carlo mismatch it failed on 1 operating point in 5 where gmin stepping converged); the circuit is the same, and the run's
+# default: under Monte Carlo mismatch it failed on 1 operating point in 5 where gmin stepping converged), and last
+# with ngspice's default gmin of 1e-12 S in place of the benches' 1e-10 S (the wake-up transient starts from the
+# disabled core, whose nodes are held by leakage alone: one Monte Carlo sample found that initial point only so,
+# as the op bench's disabled point does); the circuit is the same, and the run's
 # result carries a note naming the setting. A run that still fails stays an error.
 namespace eval bench {
     variable retries {
         {.option gminsteps=0}
         {.option itl1=400 itl2=400}
+        {.option gmin=1e-12}
     }
 }
 proc bench::run {dirs {bench ""}} {

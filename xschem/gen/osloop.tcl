@@ -1,8 +1,8 @@
 # osloop: DC-offset loop. The outputs are sensed through the rppd/cap_cmim low-pass (RLP, CLP), an error
 # amplifier (weak-inversion hv NMOS pair on a 1 uA tail, no degeneration) integrates on CINT, and an hv NMOS
-# injection pair (RI) pulls the correction current from the TIS inputs. Fast-settle: a one-shot started by EN (COS charged by a small PMOS
-# current, reset while EN is low) closes MFT (adds tail current to the error amplifier) and MFL (bypasses the
-# low-pass) for its window.
+# injection pair (RI) pulls the correction current from the TIS inputs. Fast-settle: a one-shot started by EN (COS
+# charged by a small PMOS current, reset while EN is low) turns on, for its window, a second, fast transconductor
+# into the integrator (tail i_f, 20 times the error amplifier's) and closes MFL (bypasses the low-pass).
 xsch::begin
 foreach {p d} {outp in outn in nb in pb in enb in v2p inout v2n inout it inout eat inout VDD inout VSS inout} { xsch::pin $p $d }
 global sz
@@ -15,20 +15,23 @@ xsch::dev sg13g2_pr/sg13_hv_pmos.sym [xsch::mos MFLP pmos [xsch::sz swf_w] [xsch
 xsch::dev sg13g2_pr/sg13_hv_pmos.sym [xsch::mos MFLN pmos [xsch::sz swf_w] [xsch::sz swf_l]] {D sn G fsb S outn B VDD}
 # error amplifier: weak-inversion hv NMOS pair on a 1 uA tail (eat, from the bias block), so that its
 # transconductance is small without source degeneration (whose resistor and load mismatch would appear as input
-# offset); during the fast-settle window MFT adds the tail MEB (i_eb, 10 uA) and MSF1/2 the matching load MPF1/2
+# offset)
 xsch::dev sg13g2_pr/sg13_hv_nmos.sym [xsch::mos MEA1 nmos [xsch::sz mea_w] [xsch::sz mea_l]] {D eaa G sp S eat B VSS}
 xsch::dev sg13g2_pr/sg13_hv_nmos.sym [xsch::mos MEA2 nmos [xsch::sz mea_w] [xsch::sz mea_l]] {D vint G sn S eat B VSS}
-xsch::dev sg13g2_pr/sg13_hv_nmos.sym [xsch::mos MFT nmos [xsch::sz swf_w] [xsch::sz swf_l]] {D eat G fs S ebt B VSS}
-# MEB: mpf_m copies of the tail unit MEA (bias block), so that the window's tail is an exact multiple of i_ea
-xsch::dev sg13g2_pr/sg13_hv_nmos.sym [xsch::mos MEB nmos [xsch::sz mtea_w] [xsch::sz mtea_l] [xsch::sz mpf_m]] {D ebt G nb S VSS B VSS}
 xsch::dev sg13g2_pr/sg13_hv_pmos.sym [xsch::mos MPE1 pmos [xsch::sz mpe_w] [xsch::sz mpe_l]] {D eaa G eaa S VDD B VDD}
 xsch::dev sg13g2_pr/sg13_hv_pmos.sym [xsch::mos MPE2 pmos [xsch::sz mpe_w] [xsch::sz mpe_l]] {D vint G eaa S VDD B VDD}
-# fast-settle load: mpf_m more load units switched in with the extra tail (same current density: eaa stays put)
-# (the switches sit at the drains: a switch in the source would take Vgs from the weak-inversion load)
-xsch::dev sg13g2_pr/sg13_hv_pmos.sym [xsch::mos MPF1 pmos [xsch::sz mpe_w] [xsch::sz mpe_l] [xsch::sz mpf_m]] {D pf1 G eaa S VDD B VDD}
-xsch::dev sg13g2_pr/sg13_hv_pmos.sym [xsch::mos MPF2 pmos [xsch::sz mpe_w] [xsch::sz mpe_l] [xsch::sz mpf_m]] {D pf2 G eaa S VDD B VDD}
-xsch::dev sg13g2_pr/sg13_hv_pmos.sym [xsch::mos MSF1 pmos [xsch::sz swf_w] [xsch::sz swf_l]] {D eaa G fsb S pf1 B VDD}
-xsch::dev sg13g2_pr/sg13_hv_pmos.sym [xsch::mos MSF2 pmos [xsch::sz swf_w] [xsch::sz swf_l]] {D vint G fsb S pf2 B VDD}
+# fast-settle transconductor: its own pair and mirror (so the precise amplifier's devices and its mirror node eaa
+# never change configuration), tail switched by fs, output switched into the integrator by MFX: when the window
+# closes, MFX opens at once and whatever the fast stage does while its tail dies never reaches CINT. (The first
+# design added tail and load units to the precise amplifier; their switching and mismatch gave a 10-15 mV step at
+# the window's end that the slow loop then took over a microsecond to remove: t_offset 2.4 us in Monte Carlo.)
+xsch::dev sg13g2_pr/sg13_hv_nmos.sym [xsch::mos MFF1 nmos [xsch::sz mfa_w] [xsch::sz mfa_l]] {D fd G sp S fts B VSS}
+xsch::dev sg13g2_pr/sg13_hv_nmos.sym [xsch::mos MFF2 nmos [xsch::sz mfa_w] [xsch::sz mfa_l]] {D fo G sn S fts B VSS}
+xsch::dev sg13g2_pr/sg13_hv_nmos.sym [xsch::mos MFTS nmos [xsch::sz swf_w] [xsch::sz swf_l]] {D fts G fs S ftb B VSS}
+xsch::dev sg13g2_pr/sg13_hv_nmos.sym [xsch::mos MFTB nmos [xsch::sz mfb_w] [xsch::sz mfb_l]] {D ftb G nb S VSS B VSS}
+xsch::dev sg13g2_pr/sg13_hv_pmos.sym [xsch::mos MFD pmos [xsch::sz mfa_w] [xsch::sz mfa_l]] {D fd G fd S VDD B VDD}
+xsch::dev sg13g2_pr/sg13_hv_pmos.sym [xsch::mos MFO pmos [xsch::sz mfa_w] [xsch::sz mfa_l]] {D fo G fd S VDD B VDD}
+xsch::dev sg13g2_pr/sg13_hv_pmos.sym [xsch::mos MFX pmos [xsch::sz mfx_w] [xsch::sz mfx_l]] {D vint G fsb S fo B VDD}
 xsch::dev sg13g2_pr/cap_cmim.sym [xsch::cap CINT cint] {c0 vint c1 VSS}
 # injection pair
 xsch::dev sg13g2_pr/sg13_hv_nmos.sym [xsch::mos MIJ1 nmos [xsch::sz mni_w] [xsch::sz mni_l]] {D v2n G vint S is1 B VSS}

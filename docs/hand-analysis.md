@@ -18,43 +18,43 @@ Cherry-Hooper TIS (eqs. (1)-(4), (7)):
 
 Gain versus control (eqs. (5), (6), (8)-(11); HCS with common-mode return; exponential control law, k_b = 1.30):
     VCTRL   dV21/mV    Ix/uA       G_I  G_I(eq11)      Av/dB    BW/GHz  fVN/GHz
-    1.200    212.69    0.016   0.00052    0.00027     -35.67      2.34    85.32
-    1.250    208.52    0.018   0.00061    0.00032     -34.30      2.34    85.32
-    1.300    196.12    0.029   0.00097    0.00051     -30.21      2.34    85.33
-    1.350    180.99    0.052   0.00173    0.00091     -25.24      2.34    85.36
-    1.400    165.41    0.093   0.00311    0.00167     -20.12      2.34    85.40
-    1.450    149.69    0.169   0.00563    0.00306     -14.97      2.34    85.48
-    1.500    133.92    0.307   0.01016    0.00561      -9.84      2.34    85.63
-    1.550    118.11    0.557   0.01824    0.01029      -4.75      2.34    85.89
-    1.600    102.21    1.010   0.03250    0.01886       0.26      2.34    86.35
-    1.650     86.15    1.828   0.05707    0.03454       5.15      2.34    87.14
-    1.700     69.77    3.300   0.09806    0.06313       9.85      2.34    88.41
-    1.750     52.75    5.943   0.16330    0.11514      14.28      2.34    90.31
-    1.800     34.39   10.658   0.26179    0.20925      18.38      2.34    92.77
-    1.850     12.95   18.975   0.40564    0.37742      22.19      2.34    95.10
-    1.900    -17.77   33.130   0.62858    0.66530      25.99      2.34    94.71
-    1.950   -243.68   52.274   0.99984    0.99992      30.02      2.34    85.31
-    2.000   -247.76   61.017   0.99986    0.99993      30.02      2.34    85.30
-    2.050   -248.60   63.016   0.99987    0.99993      30.02      2.34    85.30
-    2.100   -248.92   63.768   0.99987    0.99993      30.02      2.34    85.30
-    2.150   -249.08   64.155   0.99987    0.99993      30.02      2.34    85.30
-    2.200   -249.17   64.389   0.99987    0.99993      30.02      2.34    85.30
-    2.250   -249.24   64.546   0.99987    0.99993      30.02      2.34    85.30
-    2.300   -249.28   64.658   0.99987    0.99993      30.02      2.34    85.30
-    2.350   -249.32   64.743   0.99987    0.99993      30.02      2.34    85.30
-    2.400   -249.34   64.808   0.99987    0.99993      30.02      2.34    85.30
+    1.200    218.09    0.016   0.00050    0.00022     -35.92      2.34    78.94
+    1.250    213.84    0.018   0.00059    0.00026     -34.54      2.34    78.94
+    1.300    201.20    0.029   0.00095    0.00042     -30.46      2.34    78.96
+    1.350    185.77    0.052   0.00168    0.00076     -25.48      2.34    78.98
+    1.400    169.88    0.093   0.00303    0.00140     -20.36      2.34    79.03
+    1.450    153.86    0.169   0.00547    0.00260     -15.21      2.34    79.12
+    1.500    137.77    0.307   0.00988    0.00484     -10.08      2.34    79.27
+    1.550    121.64    0.557   0.01777    0.00899      -4.98      2.34    79.55
+    1.600    105.40    1.010   0.03171    0.01671       0.05      2.34    80.05
+    1.650     88.99    1.828   0.05584    0.03105       4.96      2.34    80.89
+    1.700     72.22    3.300   0.09632    0.05776       9.70      2.34    82.29
+    1.750     54.73    5.943   0.16126    0.10755      14.17      2.34    84.44
+    1.800     35.78   10.658   0.26003    0.20050      18.32      2.34    87.31
+    1.850     13.50   18.975   0.40490    0.37239      22.17      2.34    90.11
+    1.900    -18.52   33.130   0.62958    0.67176      26.00      2.34    89.64
+    1.950   -249.75   52.274   0.99984    0.99994      30.02      2.34    78.93
+    2.000   -254.12   61.017   0.99987    0.99995      30.02      2.34    78.93
+    2.050   -255.03   63.016   0.99987    0.99995      30.02      2.34    78.93
+    2.100   -255.37   63.768   0.99987    0.99995      30.02      2.34    78.93
+    2.150   -255.54   64.155   0.99987    0.99995      30.02      2.34    78.93
+    2.200   -255.65   64.389   0.99988    0.99995      30.02      2.34    78.93
+    2.250   -255.72   64.546   0.99988    0.99995      30.02      2.34    78.93
+    2.300   -255.77   64.658   0.99988    0.99995      30.02      2.34    78.93
+    2.350   -255.80   64.743   0.99988    0.99995      30.02      2.34    78.93
+    2.400   -255.83   64.808   0.99988    0.99995      30.02      2.34    78.93
 
 Gain range, linear-in-dB error (best 35 dB window), lowest bandwidth:
-   -40 C: max  31.39 dB  min  -33.86 dB  range  65.24 dB   lin. error  0.28 dB (VCTRL 1.350..1.650)
-    27 C: max  30.02 dB  min  -35.67 dB  range  65.70 dB   lin. error  0.14 dB (VCTRL 1.300..1.650)
-   125 C: max  28.34 dB  min  -30.13 dB  range  58.47 dB   lin. error  0.28 dB (VCTRL 1.200..1.750)
+   -40 C: max  31.39 dB  min  -34.64 dB  range  66.02 dB   lin. error  0.27 dB (VCTRL 1.350..1.650)
+    27 C: max  30.02 dB  min  -35.92 dB  range  65.94 dB   lin. error  0.13 dB (VCTRL 1.300..1.650)
+   125 C: max  28.34 dB  min  -29.94 dB  range  58.28 dB   lin. error  0.29 dB (VCTRL 1.200..1.750)
   lowest 3-dB bandwidth over the sweep at 27 C: 2.34 GHz
   HCS residual, paper's cell (Q2/Q3 cancellation, first order): sigma 5.00e-02 = -26.0 dB of max gain
   HCS residual, this cell (common-mode return, second order): sink split sigma 1.41 %, alpha1 side difference sigma 14.1 % x alpha1(1-alpha1)
     -> largest residual sigma 2.49e-04 = -72.1 dB of max gain (at alpha1 = 1/2, where it is -66.1 dB below the signal)
-   -40 C: linear-in-dB error with a 2.4-sigma HCS residual of either sign: 0.28 dB
-    27 C: linear-in-dB error with a 2.4-sigma HCS residual of either sign: 0.14 dB
-   125 C: linear-in-dB error with a 2.4-sigma HCS residual of either sign: 0.28 dB
+   -40 C: linear-in-dB error with a 2.4-sigma HCS residual of either sign: 0.27 dB
+    27 C: linear-in-dB error with a 2.4-sigma HCS residual of either sign: 0.13 dB
+   125 C: linear-in-dB error with a 2.4-sigma HCS residual of either sign: 0.29 dB
 
 Input-referred noise at max gain (differential, at the pins): 2.04 nV/rtHz
   TAS pair (shot, rb)       1.66 nV/rtHz
@@ -68,9 +68,9 @@ Input-referred noise at max gain (differential, at the pins): 2.04 nV/rtHz
 Input match: termination 99.9 ohm differential (rppd, typical) -> S11 = -66.2 dB at low frequency
 
 Offset loop (injection at the TIS inputs, integrating error amplifier):
-  Ginj = 0.357 mS  gm_ea = 12.19 uS (fast-settle: 43.54 uS)  Cint = 6.00 pF  LPF pole 1.59 MHz
-  high-pass corner = unity loop gain = 265 kHz;  DC loop gain 226;  tau 600 ns, fast-settle tau 167.9 ns; EA slew 0.8 V/us
-  open-loop output offset sigma 94 mV; wake-up estimate: slew 0.65 V in 780 ns + settle 282 mV -> 10 mV in 561 ns = 1.34 us (fast-settle window >= that)
+  Ginj = 0.357 mS  gm_ea = 12.19 uS (fast-settle: 86.12 uS)  Cint = 6.00 pF  LPF pole 1.59 MHz
+  high-pass corner = unity loop gain = 265 kHz;  DC loop gain 226;  tau 600 ns, fast-settle tau 74.4 ns; fast-settle slew 3.3 V/us
+  open-loop output offset sigma 94 mV; wake-up estimate: slew 0.65 V in 195 ns + settle 282 mV -> 10 mV in 248 ns = 0.44 us (fast-settle window >= that)
 
 Area estimate: 37 HBT units, caps 5733 um^2, resistors 726 um^2, MOS 3180 um^2 -> x3 routing = 0.0334 mm^2
 
