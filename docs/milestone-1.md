@@ -53,3 +53,18 @@ source resistors noiseless; the output load is 250 fF per side.
   corner; K (two diodes plus R_k) is the knob.
 * The HCS residual estimate assumes unit-to-unit mismatch only; the Monte Carlo bench measures it.
 * The HCS cell check (`make hcs-check`) agrees with the degenerated law within 0.43 dB down to -57 dB.
+
+## Later design changes (limits unchanged)
+
+The limits above stay as confirmed; the design they were confirmed for changed twice since, each time because a
+bench showed a row failing, not to move a limit:
+
+* **HCS cell** (`docs/hcs-return.md`): the Q2/Q3 cancellation, degenerated or not, floored the minimum gain at
+  about -40 dB of the maximum in the 30-sample Monte Carlo (HBT area and rppd mismatch alike; the degeneration
+  reduces the HBT part only in first order, VT/(VT + I Rd), not squared as assumed above). The Q2/Q3 collectors
+  of both sides now meet at one node whose current a return mirror gives back to the two outputs in equal halves:
+  the signal cancels there by Kirchhoff's law, the residual is second order. RD and the replica resistor RR are
+  gone; the 2:1:1 law G_I = alpha1 (eq. (11)) holds without the degeneration's bend at the top.
+* **Fast-settle** (`xschem/gen/osloop.tcl`): the window's extra tail and load units in the error amplifier left a
+  10-15 mV step when the window closed (Monte Carlo t_offset 2.4-2.65 us, found once the Monte Carlo wake-up was
+  actually measured); a separate fast transconductor, switched into the integrator for the window, replaced them.
