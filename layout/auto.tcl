@@ -459,6 +459,14 @@ proc blk::auto {block pinside opts} {
     }
     set wcaps [expr {[llength $capw] ? [tcl::mathfunc::max 0 {*}$capw] : 0}]
     set wcapsum 0; foreach v $capw {set wcapsum [expr {$wcapsum + $v}]}
+    # a column's top-plate strap and stack (TopMetal1, right edge s + 4.3 um
+    # into the column) keep TM1.b (1.64 um) from the next column's MIM
+    # contact (0.8 um into that column): at least capsep0 between columns
+    # (the columns abutted; TM1.b failed whenever the block was no wider
+    # than the caps)
+    set capsep0 0.5
+    set wcapcols $wcapsum
+    if {[llength $capw] > 1} {set wcapsum [expr {$wcapsum + ([llength $capw] - 1) * $capsep0}]}
     # width "fit": one MOS row (NMOS and PMOS side by side) and one far shelf
     if {$width eq "fit"} {
         set wn 0; foreach r $nmos {set wn [expr {$wn + [dict get $mw [lindex $r 0]] + $gap}]}
@@ -474,7 +482,7 @@ proc blk::auto {block pinside opts} {
     set x0 [expr {$xl + 1.5}]
     set xr [expr {$x0 + $W + 1.5 + $ring}]
     # free width shared between the cap columns (the last one at the right edge)
-    set capsp [expr {[llength $caps] > 1 ? ($W - $wcapsum) / double([llength $caps] - 1) : 0.0}]
+    set capsp [expr {[llength $caps] > 1 ? ($W - $wcapcols) / double([llength $caps] - 1) : 0.0}]
     # x range of caps that must stay over free substrate (far shelves left of it)
     set xfree [expr {$x0 + $W}]
     set xc $x0
