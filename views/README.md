@@ -13,7 +13,7 @@
 ## Instantiating the block
 
 * **Schematic**: place `vga_core.sym`; the benches `bench/tb_*.sch` all do.
-* **Layout / P&R**: `views/vga_core.lef`: `SIZE 266.640 BY 170.660` (the layout's bounding box), pins on
+* **Layout / P&R**: `views/vga_core.lef`: `SIZE 265.130 BY 179.360` (the layout's bounding box), pins on
   Metal4 at the left edge (`inp inn vctrl en`, `DIRECTION INPUT`) and right edge (`outp outn` `OUTPUT`, `VDD`
   `USE POWER`), `VSS` (`USE GROUND`) is the core guard ring, its pin the bottom Metal1 band; obstructions over
   the whole area on GatPoly, Metal1–5, TopMetal1 (`-hide`), pins cut out.
