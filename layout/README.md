@@ -26,31 +26,65 @@ generators at every build.
 | `pex-op` | ngspice DC operating point (typ, 27 C, VDD 3.3, EN 3.3, VCTRL 1.5 V, inputs open) of xschem's simulation netlist, the C-only and the R+C netlist: one `PEXOP` line each | `core/op/` |
 | `ringcheck` | core guard ring closed around every device; vctrl, en, v1, v2 shielded by grounded metal | |
 | `lef` | Magic LEF abstract, 8 pins | `core/vga_core.lef` |
-| `layout-png` | picture of the core (klayout -zz, kit layer colours) — the one generated file that is committed | `docs/vga_core_layout.png` (184 kB) |
+| `layout-png` | picture of the core (klayout -zz, kit layer colours) — the one generated file that is committed | `docs/vga_core_layout.png` (202 kB) |
 
 ### Results
 
 Design sources with the HCS common-mode return (issue 7, below: hcs
 without RD, node x; bias return mirror MXD/MXO/MXND/MXNP/MXNN, RXD/RXP/RXN,
 cascodes QXP/QXN; lin QCL, MPB 26 um, MPBT; n_q1/n_q2/n_q3/n_qx =
-2/1/1/2), layout after issue 7.  Clean build, this machine (8 cores shared
-with other benches, load 4-7):
+2/1/1/2) and the osloop fast transconductor (`db5fad1`, below), layout
+after issue 7 with the cap-column fix.  Clean build, this machine (8 cores
+shared with other benches, load 1.5-2.5):
 
 | block | size (um) | area (um2) | Magic DRC | KLayout DRC | KLayout LVS | ring / shields | layout / DRC / LVS time |
 |---|---|---|---|---|---|---|---|
-| hcs    | 79.4 x 15.4  | 1 223 | 0 | 0 | match | pass (v1, v2) | 0.9 / 21 / 7 s |
-| tas    | 48.2 x 26.2  | 1 263 | 0 | 0 | match | pass | 0.8 / 21 / 7 s |
-| tis    | 61.6 x 33.0  | 2 033 | 0 | 0 | match | pass | 0.9 / 23 / 7 s |
-| bias   | 164.5 x 62.5 | 10 285 | 0 | 0 | match | pass (en) | 3.4 / 43 / 8 s |
-| lin    | 158.0 x 59.0 | 9 319 | 0 | 0 | match | pass (vctrl, v1, v2) | 3.3 / 46 / 8 s |
-| osloop | 113.8 x 83.2 | 9 473 | 0 | 0 | match | pass | 3.8 / 41 / 8 s |
-| **vga_core** | **273.0 x 178.8** | **48 802 = 0.0488 mm2** | 0 | 0 | match (hier.) | pass (vctrl, en, v1, v2) | 10.3 / 54 / 8 s |
+| hcs    | 79.4 x 15.4  | 1 223 | 0 | 0 | match | pass (v1, v2) | 0.7 / 20 / 5 s |
+| tas    | 48.2 x 26.2  | 1 263 | 0 | 0 | match | pass | 0.7 / 20 / 5 s |
+| tis    | 61.6 x 33.0  | 2 033 | 0 | 0 | match | pass | 0.7 / 18 / 4 s |
+| bias   | 164.5 x 62.5 | 10 285 | 0 | 0 | match | pass (en) | 3.2 / 30 / 6 s |
+| lin    | 158.0 x 59.0 | 9 319 | 0 | 0 | match | pass (vctrl, v1, v2) | 3.0 / 29 / 6 s |
+| osloop | 105.9 x 83.8 | 8 881 | 0 | 0 | match | pass | 2.6 / 27 / 5 s |
+| **vga_core** | **265.1 x 179.4** | **47 554 = 0.0476 mm2** | 0 | 0 | match (hier.) | pass (vctrl, en, v1, v2) | 6.5 / 47 / 7.5 s |
 
-Wall times (clean, machine shared): `make -j2 blocks` 131 s; core `layout`
-10 s, `drc` 54-57 s, `lvs` 8-10 s, `pex` 10 s (C 3.0 s, R+C 7.4 s),
-`ringcheck` 1.5 s: `make layout drc lvs ringcheck pex` 85 s;
-`tclsh tests/run.tcl 'layout_*'` (6 tests, layout already built) 84 s.
-(Before issue 7: 276.0 x 178.9 um = 0.0494 mm2, `make -j2 blocks` 123 s.)
+Wall times (clean, machine shared, load 1.5-2.5): `make -j2 blocks` 95 s;
+core `layout` 6.5 s, `drc` 47 s, `lvs` 7.5 s, `pex` 7 s (C 2.4 s, R+C
+4.7 s), `ringcheck` 1 s: `make layout drc lvs ringcheck pex` 70 s (90 s at
+load 6); `tclsh tests/run.tcl 'layout_*'` (6 tests, layout already built,
+load 6) 89 s; `tclsh scripts/faults.tcl -only f3,f4,f6,f7,f8` 122 s (2 jobs).
+(Before the fast transconductor, `cb21ae2`: 273.0 x 178.8 um = 0.0488 mm2,
+osloop 113.8 x 83.2 um, `make -j2 blocks` 131 s at load 4-7.  Before issue
+7: 276.0 x 178.9 um = 0.0494 mm2, `make -j2 blocks` 123 s.)
+
+### osloop with the fast transconductor (`db5fad1`)
+
+Design change: the fast-settle units of the precise amplifier (MFT, MEB,
+MPF1/2, MSF1/2) are gone; a separate fast transconductor is switched into
+the integrator for the one-shot window: MFF1/MFF2 (hv NMOS 10/2 um pair),
+MFTS (switch 4/0.5), MFTB (tail 4/1), MFD/MFO (PMOS 10/2 mirror), MFX
+(PMOS switch 2/0.5, fo -> vint); COS 1.6 -> 1.2 pF (28.3 um square).
+osloop is `blk::auto`, so it picked the devices up, but it came out with
+12 Magic DRC errors (TM1.b, TopMetal1 spacing 1.64 um).
+
+**Cause** (`auto.tcl`, not the new devices): the cap columns `{CINT} {CLP
+COS}` were laid side by side with only the free width between them, and
+the CINT top-plate strap and its via stack (TopMetal1) end 1.2 um before
+the next column's MIM contact.  The old osloop passed only because its
+first routing pass failed (`BLOCK-RETRY ... no free column for enb`) and
+the retry made the block 4 um wider, which landed between the columns; the
+new device set (28 % less MOS row width) routes at the first try, the caps
+(100.9 um) set the width and the columns abutted.  Fix: `blk::auto` keeps
+at least 0.5 um between cap columns (1.7 um TopMetal1 spacing); only osloop
+has caps.
+
+Result: MOS rows NMOS `MEA1 MEA2 | MFF1 MFF2 | MFTS MFTB | MIJ1 MIJ2 | MRS
+...` and PMOS `MFLP MFLN | MPE1 MPE2 | MFD MFO | MFX MOSC ...` (generator
+order: each pair side by side, same orientation and finger count, as MEA
+and MPE before), channel 14.4 um (fd, fo, fts, ftb added), W = cap columns
+101.4 um: 105.9 x 83.8 um (was 113.8 x 83.2).  The core is 7.9 um narrower
+and 0.6 um taller: 265.1 x 179.4 um = 0.0476 mm2 (was 0.0488).  The
+extraction figures in the issue 6/7 sections below were not re-measured on
+this layout.
 
 Folded resistors (series segments of equal length, value of the segments
 within 0.1 % of the schematic's single device, kit formula; `xs2lvs.tcl`
@@ -59,7 +93,6 @@ splits the reference card the same way, see below):
 | block | resistor | w (um) | schematic l (um) | segments x l (um) | value error |
 |---|---|---|---|---|---|
 | osloop | RLPP, RLPN | 0.5 | 97.035 | 6 x 15.945 | -0.003 % |
-| osloop | RSD1, RSD2 | 0.5 | 116.495 | 8 x 14.325 | +0.010 % |
 | osloop | RI1, RI2 | 0.5 | 3.620 | 2 x 1.675 | +0.063 % |
 | lin | RVT | 0.5 | 103.115 | 10 x 10.065 | -0.012 % |
 | lin | RVB | 0.5 | 97.035 | 8 x 11.890 | -0.008 % |
@@ -698,18 +731,19 @@ and then, in plain Tcl:
   pitfall 7) moved the control law.  The RD are gone with issue 7: R+C
   lin_err 0.36 dB at typical now.  `make pex` applies the coupling
   correction (`pex_probe.tcl -cdedup`, Magic issue #550).
-* Area 0.0488 mm2 of 0.05 (issue 7): the bottom band ({hcs lin} 158.0 +
-  osloop 113.8 um) sets the width, osloop (83.2 um) the bottom band height,
-  bias (62.5 um) the top band height; the top band has 45 um of width to
-  spare, the strip over lin right of hcs (78 x 15 um) is empty.
+* Area 0.0476 mm2 of 0.05 (osloop with the fast transconductor): the
+  bottom band ({hcs lin} 158.0 + osloop 105.9 um) sets the width, osloop
+  (83.8 um) the bottom band height, bias (62.5 um) the top band height; the
+  top band has 38 um of width to spare, the strip over lin right of hcs
+  (78 x 15 um) is empty.
 * Minimum gain at 1 GHz (issue 6: -25.8 dB, 20 MHz -30.3 dB) not
   re-measured on the issue 7 circuit: the same-side cp-v2p / cn-v2n
   coupling is 0.41 / 0.40 fF (0.12 of it inside hcs, Q1 emitter and
   collector stacks), the cross terms that partly cancelled it before are
   gone (0.00 / 0.01 fF).
-* v2p/v2n core tracks 178 um (x 50..228): osloop's injection pins sit
-  59-69 um into osloop; bias's v2p/v2n pins are right over MV2P/QXP and
-  QXN/MV2N now.  outp/outn core tracks 218 um (tis at the left end of the
+* v2p/v2n core tracks 172 um (x 50..222): osloop's injection pins sit
+  52-64 um into osloop; bias's v2p/v2n pins are right over MV2P/QXP and
+  QXN/MV2N now.  outp/outn core tracks 212 um (tis at the left end of the
   top band).
 
 * **Supply and via resistance** (see "The R+C finding"): single-cut via
