@@ -387,7 +387,11 @@ pex: $(CORE_GDS) $(LAY_OUT)/ref/vga_core_xs.spice $(LAY_SRC)/extract.tcl $(LAY_S
 	@# #550, resis/ResReadExt.c "Coupling capacitors are added twice"); -cdedup takes each net's coupling total
 	@# off its capacitance to VSS again (with every R shorted it reproduces the flat C-only extraction exactly;
 	@# layout/README.md, issue 6). The raw netlist stays beside it.
-	$(TCLSH) $(LAY_SRC)/pex_probe.tcl $(CORE_DIR)/vga_core_pex_rc_raw.spice $(CORE_DIR)/vga_core_pex_rc.spice -cdedup
+	@# -rmin 0.01: resistors below 10 mohm (about 300 via-array and strap segments) are merged into their nodes.
+	@# They change no figure (the smallest resistor of the design is the 50 ohm termination) but they make the
+	@# R+C operating point ill-conditioned: at fast-cold two VCTRL points failed gmin and source stepping after
+	@# 230 s each; with them merged the same points converge at ngspice's defaults in 6.5 s, same node voltages.
+	$(TCLSH) $(LAY_SRC)/pex_probe.tcl $(CORE_DIR)/vga_core_pex_rc_raw.spice $(CORE_DIR)/vga_core_pex_rc.spice -cdedup -rmin 0.01
 	@echo "pex: $$(grep -c '^R' $(CORE_DIR)/vga_core_pex_rc.spice) R, $$(grep -c '^C' $(CORE_DIR)/vga_core_pex_rc.spice) C in R+C; $$(grep -c '^C' $(CORE_DIR)/vga_core_pex_c.spice) C in C-only"
 
 ringcheck: $(CORE_GDS)

@@ -22,7 +22,7 @@ generators at every build.
 | `layout` | all blocks + assembly in one Magic session, Magic DRC 0, bounding box printed in um2 and mm2 | `core/vga_core.gds` |
 | `drc` | KLayout DRC of the core (full deck minus density/fill, antenna on) | `core/drc/` |
 | `lvs` | KLayout LVS deep, hierarchical (6 blocks + top), device parameters | `core/lvs/` |
-| `pex` | Magic C-only (hierarchical) and R+C (flat, extresist) netlists, each a drop-in `.subckt vga_core inp inn vctrl en outp outn VDD VSS` | `core/vga_core_pex_c.spice`, `core/vga_core_pex_rc.spice` |
+| `pex` | Magic C-only (hierarchical) and R+C (flat, extresist) netlists, each a drop-in `.subckt vga_core inp inn vctrl en outp outn VDD VSS`; the R+C one with extresist's doubled coupling capacitance taken off (`-cdedup`) and its resistors below 10 mohm merged into their nodes (`-rmin 0.01`: about 400 via/strap segments that made the fast-cold operating point fail gmin and source stepping; same node voltages, 6.5 s instead of a failure after 230 s) | `core/vga_core_pex_c.spice`, `core/vga_core_pex_rc.spice` |
 | `pex-op` | ngspice DC operating point (typ, 27 C, VDD 3.3, EN 3.3, VCTRL 1.5 V, inputs open) of xschem's simulation netlist, the C-only and the R+C netlist: one `PEXOP` line each | `core/op/` |
 | `ringcheck` | core guard ring closed around every device; vctrl, en, v1, v2 shielded by grounded metal | |
 | `lef` | Magic LEF abstract, 8 pins | `core/vga_core.lef` |
