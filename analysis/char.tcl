@@ -61,6 +61,8 @@ proc char::deck {temps} {
         }
     }
     append d "Vdd3 vdd3 0 3.3\n"
+    # an enable switch (sws) on at VGS = VDD, 50 mV across it: its on-resistance
+    append d "Vsw dsw 0 0.05\nXsw dsw vdd3 0 0 sg13_hv_nmos w=$sz(sws_w) l=$sz(sws_l) ng=1 m=1\n"
     # rppd: two lengths at w = 1 um for sheet and head resistance
     append d "Vr1 r1 0 1\nXr1 r1 0 0 rppd w=1e-6 l=10e-6 m=1 b=0\n"
     append d "Vr2 r2 0 1\nXr2 r2 0 0 rppd w=1e-6 l=20e-6 m=1 b=0\n"
@@ -81,7 +83,7 @@ proc char::deck {temps} {
         foreach {role type} {mn nmos mp pmos mpv pmos mps pmos mpe pmos mxh pmos mxl pmos mea nmos mff nmos mc nmos mni nmos mxd pmos mxdl pmos mxn nmos} {
             set n "@n.x$role.nsg13_hv_$type"
             append d "let x = abs(v(g_$role) - [expr {$type eq "nmos" ? 0 : "v(vdd3)"}])\necho \"CHAR $role $t vgs \$&x\"\n"
-            foreach p {gm gds cgg cdd} {
+            foreach p {gm gmb gds cgg cdd} {
                 append d "let x = abs($n\[$p\])\necho \"CHAR $role $t $p \$&x\"\n"
             }
         }
@@ -93,6 +95,7 @@ proc char::deck {temps} {
         append d "let x = 1/abs(i(vr1))\necho \"CHAR rppd $t r10 \$&x\"\n"
         append d "let x = 1/abs(i(vr2))\necho \"CHAR rppd $t r20 \$&x\"\n"
         append d "let x = 1/abs(i(vr3))\necho \"CHAR rhigh $t r10 \$&x\"\n"
+        append d "let x = 0.05/abs(i(vsw))\necho \"CHAR sws $t ron \$&x\"\n"
     }
     append d "option temp=27\nac lin 1 1e6 1e6\nlet x = abs(imag(i(vcm)))/(2*3.14159265*1e6)\necho \"CHAR cmim 27 c100 \$&x\"\n"
     append d ".endc\n.end\n"

@@ -7,6 +7,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 foreach f {env spec bench flat measure} { source [file join $root scripts lib $f.tcl] }
 source [file join $root design sizes.tcl]
+source [file join $root analysis char.tcl]
 source [file join $root analysis model.tcl]
 
 # The CI corners. Slow-hot: slow HBTs and MOS, high sheet resistance and capacitance at 125 C: the lowest fT and
@@ -250,6 +251,7 @@ proc run_mc {n wake_n} {
         if {$e > 1e8} { chk::err lin_err "MC seed $sd: no 35 dB window" } else { chk::add lin_err $e "MC seed $sd (VCTRL $lo..$hi)" }
         if {$nan} { chk::err bw_min "MC seed $sd: $nan settings without a -3 dB point" } else { chk::add bw_min $bwmin "MC seed $sd" }
         lappend mid [lindex $g [expr {[llength $g]/2}] 1]
+        set ::MCCURVES($sd) $g
         lappend ::MC(samples) [list $sd [expr {[tcl::mathfunc::max {*}$gs] - [tcl::mathfunc::min {*}$gs]}] $e $bwmin]
     }
     if {[llength $mid] > 1} {
@@ -274,6 +276,39 @@ proc run_mc {n wake_n} {
     if {$wake_n > 0 && $nwake != $wake_n} {
         chk::err t_gain "MC wake: $nwake of $wake_n samples wrote a waveform"; chk::err t_offset "MC wake: $nwake of $wake_n samples wrote a waveform"
     }
+}
+
+# The hand analysis (analysis/model.tcl, device data characterised from the kit at the same run) beside the
+# simulated gain curves at the same VCTRL settings: typical corner against 27 C, slow-hot against 125 C and
+# fast-cold against -40 C (the hand analysis takes the typical models at every temperature: the corners' process
+# part is the simulation's alone). Empty when no gain curve was run.
+proc hand_table {} {
+    set cs {typ_tt_typ_typ_27 27 wcs_ss_wcs_wcs_125 125 bcs_ff_bcs_bcs_m40 -40}
+    set have {}
+    foreach {cn t} $cs { if {[info exists ::CURVES($cn)]} { lappend have $cn $t } }
+    if {![llength $have]} { return "" }
+    set temps [lsort -unique -integer [dict values $have]]
+    if {[catch {char::run $temps} C]} { return "hand analysis beside simulation: characterisation failed: [lindex [split $C \n] 0]" }
+    set ::model::C $C
+    array unset ::model::lawcache
+    set hdr "VCTRL/V "
+    dict for {cn t} $have { append hdr [format " | %-22s" "hand $t C / sim $cn"] }
+    set lines [list "Gain (dB) at f_mid, hand analysis beside simulation (the same VCTRL settings):" $hdr]
+    set first [lindex [dict keys $have] 0]
+    set worst [dict create]
+    foreach p $::CURVES($first) {
+        set v [lindex $p 0]
+        set line [format "%-7.3f " $v]
+        dict for {cn t} $have {
+            set gs ""
+            foreach q $::CURVES($cn) { if {abs([lindex $q 0] - $v) < 1e-6} { set gs [lindex $q 1] } }
+            set gh [dict get [model::point $C $t $v] gdb]
+            append line [format " | %7.2f %7s %6s" $gh [expr {$gs eq "" ? "-" : [format %.2f $gs]}] [expr {$gs eq "" ? "" : [format %+.1f [expr {$gs - $gh}]]}]]
+        }
+        lappend lines $line
+    }
+    lappend lines "(columns per corner: hand, simulated, simulated minus hand; the hand's knee at maximum gain is sharper than the circuit's: the control pair's tail is taken as linear with rounded corners)"
+    return [join $lines \n]
 }
 
 # worst value of a row: the one with the least margin
@@ -362,6 +397,8 @@ env::main {
         }
     }
     lassign [report $corners ""] txt nfail
+    set ht [hand_table]
+    if {$ht ne ""} { append txt "\n\n$ht" }
     puts $txt
     if {[info exists ::MC(vos)]} {
         lassign $::MC(vos) mean sig vmax smax
@@ -389,6 +426,9 @@ env::main {
     # gain curves for the plot and the hand-analysis comparison
     set fh [open [file join [env::build spec] curves_[expr {$bench::tag eq "" ? "sch" : $bench::tag}].tsv] w]
     foreach cn [lsort [array names ::CURVES]] { foreach p $::CURVES($cn) { puts $fh "$cn\t[join $p \t]" } }
+    close $fh
+    set fh [open [file join [env::build spec] mccurves_$tg.tsv] w]
+    foreach sd [lsort -integer [array names ::MCCURVES]] { foreach p $::MCCURVES($sd) { puts $fh "$sd\t[join $p \t]" } }
     close $fh
     if {$write} {
         set fh [open [file join $::env::root docs spec-report.md] w]

@@ -40,65 +40,83 @@ Other targets:
 
 `scripts/spec_check.tcl` options: `--corners typ|ci|slowhot|all|none`, `--benches "op ac_vctrl noise sparam
 ac_hpf tran_wake"`, `--npts N` (short VCTRL sweep), `--mc N|ci|long`, `--mc-npts N` (0: offset only),
-`--mc-wake N`, `--dut sch|c|rc|<netlist>` (run the benches on an extracted netlist in place of the schematic),
-`--tag NAME` (own run folder), `--area <magic log>`, `--report`.
+`--mc-wake N`, `--mc-classes "hbt mos res cap"` (mismatch of these device classes only), `--dut sch|c|rc|<netlist>`
+(run the benches on an extracted netlist in place of the schematic), `--tag NAME` (own run folder), `--area <magic
+log>`, `--report`.
 
-## Status (2026-12-16, end of session)
+## Status (2026-12-16)
 
 | issue | what | state |
 |-------|------|-------|
-| 2 | spec table, hand analysis, HCS cell check, limits confirmed (`docs/milestone-1.md`) | done |
-| 3 | core schematics, benches, CI corners, spec check (`scripts/spec_check.tcl`) | every row passes at the three CI corners (schematic); `make corners` (405 corners) not yet run to the end |
-| 4 | offset loop, fast-settle wake-up, Monte Carlo | offset, HPF corner, wake-up, disabled current pass at the corners and in MC; **the gain curve under mismatch fails** (below); `make mc-long` not run |
-| 5 | CACE datasheet (`cace/`, `docs/vga_core_datasheet.md`) | every parameter live, schematic and R+C columns; regenerated this session, every row passes at typical |
-| 6 | layout, DRC, LVS, ring/shield, extraction, post-layout check | DRC 0 / LVS match / ring pass; R+C extraction meets every row at the CI corners except t_gain at slow-hot (below) |
+| 2 | spec table, hand analysis, HCS cell check, limits confirmed (`docs/milestone-1.md`) | done; limits unchanged since milestone 1 |
+| 3 | core schematics, benches, CI corners, spec check (`scripts/spec_check.tcl`) | every row passes at the three CI corners; `make corners` (405 corners): see below |
+| 4 | offset loop, fast-settle wake-up, Monte Carlo | every row passes in the 30-sample Monte Carlo (gain curve, offset, 30 wake-up samples); `make mc-long`: see below |
+| 5 | CACE datasheet (`cace/`, `docs/vga_core_datasheet.md`) | regenerated on this design, schematic and R+C columns |
+| 6 | layout, DRC, LVS, ring/shield, extraction, post-layout check | DRC 0 / LVS match / ring pass; every row met by the R+C extraction at the CI corners |
 | 7 | planted faults (`docs/faults.md`) | 8 of 8 caught |
-| 8 | LEF, Verilog-A model, symbol (`views/`) | done; model refitted to the current extraction (gain within 0.31 dB, t_gain 1.35/1.35 us) |
+| 8 | LEF, Verilog-A model, symbol (`views/`) | LEF from this layout; model refitted to this extraction |
 
-**Open, and failing in `make check` on purpose:** the 30-sample Monte Carlo of the schematic (typical corner,
-25 VCTRL settings per sample) gives linear-in-dB error > 1 dB in 13 of 30 samples (worst 3.9 dB, seed 23),
-gain range 36.6 dB in one sample (seed 23), and two samples with a setting that has no -3 dB point. The minimum
-gain does not reach the nominal -29.7 dB under mismatch: it floors (seed 23: -7.1 dB from 1.2 to 1.45 V) or
-passes through a notch (seed 5: -54 dB at 1.6 V, the residual changing sign), and the gain at mid control spreads
-by 14 dB over the samples. Two trials on the schematic did not cure it (each 30 samples,
-`spec_check.tcl --corners typ --benches ac_vctrl --mc 30`): twice the HCS units (n_q1/q2/q3 = 4/2/2) left
-14/30 samples within 1 dB; four times wider RD (1 -> 4 um) gave 17/30 and gain range 30/30. The cancellation at
-minimum gain therefore rests on something else than the HCS transistors and their degeneration alone
-(the linearizer's control path is the next suspect: the mid-control spread is a shift of the whole curve). The
-hand analysis's 2.4-sigma HCS residual (0.96 dB) underestimated this. Earlier sessions never saw it: their MC
-runs skipped settings whose operating point failed and kept as few as 21 points; the benches now require every
-setting of every sample (`bench/mc.ctl` retries a failed point with source stepping, then more iterations).
+### This session's design changes (each found by a bench, none moves a limit)
 
-Measured this session (commands below are rerunnable; `make` sets `PDK_ROOT`/`PDK`):
+1. **HCS cell with a common-mode return** (`docs/hcs-return.md`). The Monte Carlo gain curves failed (linear-in-dB
+   error > 1 dB in 13 of 24 samples, minimum gain -72..-7 dB): the paper's Q2/Q3 cancellation rests on matching,
+   and the kit's HBT area mismatch and the rppd degeneration pair's mismatch each floored it at about -40 dB below
+   the maximum gain (shown by running the Monte Carlo with one device class's mismatch at a time,
+   `spec_check.tcl --mc-classes`). The Q2/Q3 collectors of both sides now meet at one node, where the signal
+   cancels by Kirchhoff's law; a return mirror in the bias block gives each output half of that current back
+   (eq. (8) with alpha2 = alpha3: constant DC output, G_I = alpha1). RD and the replica's RR are gone; the B-node
+   source became k_b I0r + a PTAT copy, a clamp holds V2 at maximum gain, a bleed keeps x bounded.
+2. **Fast-settle transconductor.** The Monte Carlo wake-up had never been measured: ngspice read `wake_$&s.txt` as
+   the vector `s.txt` and wrote every sample to a file `wake_`, which the runner's `*.txt` glob never found, so the
+   t_gain/t_offset rows came from the corners alone. Measured, t_offset failed on the old and the new design alike
+   (2.65 / 2.4 us): the window's extra tail and load units in the error amplifier left a 10-15 mV step at its end.
+   A separate fast transconductor, switched into the integrator for the window, replaced them; the one-shot window
+   is shorter (COS 1.2 pF). A missing wake-up sample now fails both rows.
+3. **R+C netlist conditioning.** `make pex` merges resistors below 10 mohm (`pex_probe.tcl -rmin 0.01`): with them
+   the fast-cold R+C operating point failed gmin and source stepping at two settings (230 s each); without them it
+   converges at ngspice's defaults in 6.5 s, same node voltages.
 
-| row | limit | schematic, CI corners + MC | R+C extraction, CI corners |
-|-----|-------|-----------------------------|----------------------------|
-| gain_range | >= 40 dB | 55.0 (slow-hot); MC 36.6 FAIL | 52.1 (slow-hot) |
-| g_max | >= 25 dB | 26.4 (slow-hot) | 27.6 (slow-hot) |
-| lin_err | <= 1 dB | 0.69 (slow-hot); MC 3.9 FAIL | 0.72 (fast-cold) |
-| bw_min | >= 1 GHz | 1.35 (slow-hot); MC: 2 samples without a -3 dB point | 1.09 (slow-hot) |
-| noise_in | <= 4 nV/rtHz | 3.60 (slow-hot) | 3.53 (slow-hot) |
-| s11 | <= -10 dB | -31.3 (fast-cold) | -18.8 (slow-hot) |
-| vos_out | <= 10 mV | 4.96 (30-sample MC, seed 28) | 4.64 (30-sample MC, CI `make check` t_55 / datasheet) |
-| f_hpf | <= 1 MHz | 0.58 (fast-cold) | 0.60 (fast-cold) |
-| i_on / i_off | <= 8 mA / <= 1 uA | 4.01 mA / 0.007 uA | 3.98 mA / 0.010 uA |
-| t_gain / t_offset | <= 2 us | 1.7 / 1.7 us (slow-hot, min gain) | **2.6 us FAIL** (slow-hot, min gain) / 1.75 us |
-| vce_max / vbc_max | < 1.5 / <= 0.4 V | 1.18 / 0.31 V | 1.19 / 0.35 V |
+### Measured (this design; every command rerunnable, `make` sets `PDK_ROOT`/`PDK`)
 
-R+C: `tclsh scripts/spec_check.tcl --corners ci --dut rc --area build/layout/core/magic.log` (853 s on 6 cores).
-**Also failing:** the R+C wake-up at slow-hot, minimum gain: the gain settles within 0.5 dB only after 2.6 us
-(the run needed the retry with more DC iterations; not yet analysed: the extracted min-gain output is 0.36 mV, and
-the fast-settle switch's offset step at its opening falls in the measured windows).
-`make check` on 2 cores (`taskset -c 0,1`, `CI=true .ci/run`, other jobs on the other cores): 37.4 min.
-| area | <= 0.05 mm2 | 0.04936 mm2 (275.95 x 178.86 um) | |
+Schematic: `tclsh scripts/spec_check.tcl --corners ci --mc ci --mc-wake 30` (CI corners typical, slow-hot
+wcs/ss/wcs/wcs/125 C, fast-cold bcs/ff/bcs/bcs/-40 C; 30-sample Monte Carlo at typical with 25 VCTRL settings per
+sample; 30 wake-up samples). R+C: `make pex` then `tclsh scripts/spec_check.tcl --corners ci --dut rc --mc 30
+--mc-npts 0 --mc-wake 4 --area build/layout/core/magic.log`.
 
-Schematic corners: `tclsh scripts/spec_check.tcl --corners ci` (59 s on 8 cores); MC: `... --corners ci --benches
-ac_vctrl --mc 30`; R+C: `make pex` then `... --corners ci --dut rc --benches "op ac_vctrl sparam"`.
+| row | brief | limit | schematic, worst of CI corners + MC | R+C extraction, worst of CI corners + MC |
+|-----|-------|-------|------------------------------|-------------------------------|
+| gain_range | >= 40 dB | >= 40 dB | 59.3 dB (MC seed 21) | 58.3 dB (slow-hot) |
+| g_max | >= 25 dB | >= 25 dB | 27.8 dB (slow-hot) | 28.6 dB (slow-hot) |
+| lin_err | <= 1 dB | <= 1 dB | 0.52 dB (MC seed 10) | 0.50 dB (fast-cold) |
+| bw_min | >= 1 GHz | >= 1 GHz | 1.41 GHz (slow-hot) | 1.15 GHz (slow-hot) |
+| noise_in | <= 4 nV/rtHz | <= 4 nV/rtHz | 3.24 (slow-hot) | 3.19 (slow-hot) |
+| s11 | <= -10 dB | <= -10 dB | -31.7 dB (fast-cold) | -18.8 dB (slow-hot) |
+| vos_out | <= 10 mV | <= 10 mV | 3.39 mV (30-sample MC; mean+3 sigma 3.86) | 4.56 mV (30-sample MC; mean+3 sigma 5.62) |
+| f_hpf | <= 1 MHz | <= 1 MHz | 0.75 MHz (fast-cold) | 0.81 MHz (fast-cold) |
+| i_on | <= 8 mA | <= 8 mA | 5.34 mA (fast-cold) | 5.26 mA (fast-cold) |
+| i_off | <= 1 uA | <= 1 uA | 0.017 uA (slow-hot) | 0.019 uA (slow-hot) |
+| area | <= 0.05 mm2 | <= 0.05 mm2 | 0.04755 mm2 (265.13 x 179.36 um, layout bounding box) | same |
+| t_gain | <= 2 us | <= 2 us | 1.25 us (slow-hot, min gain) | 1.35 us (slow-hot, min gain) |
+| t_offset | <= 2 us | <= 2 us | 1.0 us (MC seed 18) | 0.85 us (fast-cold) |
+| vce_max | < 1.5 V | < 1.5 V | 1.38 V (HCS Q2, EN low, fast-cold) | 1.38 V |
+| vbc_max | (ours) | <= 0.4 V | 0.33 V (linearizer QE, fast-cold) | 0.35 V |
 
-Simulator notes found this session (they changed run times, not figures): ngspice's OpenMP device evaluation
-defaults to two spin-waiting threads per process, which starved parallel runs on few cores (10-50 times slower);
-every control script now sets `num_threads=1`. Magic's extresist counts every coupling capacitor twice (issue
-#550); `make pex` takes the copy off again (`layout/pex_probe.tcl -cdedup`).
+Monte Carlo (schematic, 30 samples): gain range, linear-in-dB error and bandwidth pass in 30/30 samples; offset
+sigma 1.21 mV; the gain at VCTRL 1.8 V spreads by 10.7 dB over the samples (a shift of the whole curve by up to
+about +-60 mV of VCTRL: control pair, replica diodes, the linearizer's small PMOS mirror; no row limits the
+absolute gain at a given control voltage).
+
+### Simulator notes (they change run times or convergence, not figures)
+
+* ngspice's OpenMP device evaluation defaults to two spin-waiting threads per process, which starved parallel runs
+  on few cores (10-50 times slower); every control script sets `num_threads=1`.
+* Magic's extresist counts every coupling capacitor twice (issue #550); `make pex` takes the copy off again
+  (`layout/pex_probe.tcl -cdedup`) and merges resistors below 10 mohm (`-rmin 0.01`, above).
+* A point whose operating point fails is retried inside the control scripts (source stepping, then more DC
+  iterations); a point whose solution puts DC current through the DC-blocked source resistors is a stale Newton
+  iterate and is rejected; a failed operating point of the AC analysis itself is retried the same way. A whole
+  run that fails is rerun by the runner with source stepping, more iterations, then ngspice's default gmin
+  (`scripts/lib/bench.tcl`); the retry is named beside the figure.
 
 ## Layout of the repository
 

@@ -18,43 +18,43 @@ Cherry-Hooper TIS (eqs. (1)-(4), (7)):
 
 Gain versus control (eqs. (5), (6), (8)-(11); HCS with common-mode return; exponential control law, k_b = 1.30):
     VCTRL   dV21/mV    Ix/uA       G_I  G_I(eq11)      Av/dB    BW/GHz  fVN/GHz
-    1.200    218.09    0.016   0.00050    0.00022     -35.92      2.34    78.94
-    1.250    213.84    0.018   0.00059    0.00026     -34.54      2.34    78.94
-    1.300    201.20    0.029   0.00095    0.00042     -30.46      2.34    78.96
-    1.350    185.77    0.052   0.00168    0.00076     -25.48      2.34    78.98
-    1.400    169.88    0.093   0.00303    0.00140     -20.36      2.34    79.03
-    1.450    153.86    0.169   0.00547    0.00260     -15.21      2.34    79.12
-    1.500    137.77    0.307   0.00988    0.00484     -10.08      2.34    79.27
-    1.550    121.64    0.557   0.01777    0.00899      -4.98      2.34    79.55
-    1.600    105.40    1.010   0.03171    0.01671       0.05      2.34    80.05
-    1.650     88.99    1.828   0.05584    0.03105       4.96      2.34    80.89
-    1.700     72.22    3.300   0.09632    0.05776       9.70      2.34    82.29
-    1.750     54.73    5.943   0.16126    0.10755      14.17      2.34    84.44
-    1.800     35.78   10.658   0.26003    0.20050      18.32      2.34    87.31
-    1.850     13.50   18.975   0.40490    0.37239      22.17      2.34    90.11
-    1.900    -18.52   33.130   0.62958    0.67176      26.00      2.34    89.64
-    1.950   -249.75   52.274   0.99984    0.99994      30.02      2.34    78.93
-    2.000   -254.12   61.017   0.99987    0.99995      30.02      2.34    78.93
-    2.050   -255.03   63.016   0.99987    0.99995      30.02      2.34    78.93
-    2.100   -255.37   63.768   0.99987    0.99995      30.02      2.34    78.93
-    2.150   -255.54   64.155   0.99987    0.99995      30.02      2.34    78.93
-    2.200   -255.65   64.389   0.99988    0.99995      30.02      2.34    78.93
-    2.250   -255.72   64.546   0.99988    0.99995      30.02      2.34    78.93
-    2.300   -255.77   64.658   0.99988    0.99995      30.02      2.34    78.93
-    2.350   -255.80   64.743   0.99988    0.99995      30.02      2.34    78.93
-    2.400   -255.83   64.808   0.99988    0.99995      30.02      2.34    78.93
+    1.200    238.59    0.007   0.00024    0.00010     -42.55      2.34    78.93
+    1.250    227.64    0.011   0.00035    0.00015     -39.01      2.34    78.93
+    1.300    214.04    0.018   0.00059    0.00025     -34.61      2.34    78.94
+    1.350    199.87    0.031   0.00099    0.00044     -30.03      2.34    78.96
+    1.400    185.51    0.052   0.00169    0.00077     -25.39      2.34    78.98
+    1.450    171.06    0.089   0.00290    0.00134     -20.74      2.34    79.03
+    1.500    156.56    0.153   0.00495    0.00235     -16.08      2.34    79.10
+    1.550    142.01    0.263   0.00846    0.00411     -11.43      2.34    79.22
+    1.600    127.40    0.451   0.01442    0.00720      -6.79      2.34    79.44
+    1.650    112.72    0.773   0.02448    0.01264      -2.20      2.34    79.79
+    1.700     97.89    1.327   0.04121    0.02221       2.32      2.34    80.38
+    1.750     82.83    2.276   0.06854    0.03908       6.74      2.34    81.34
+    1.800     67.35    3.901   0.11187    0.06889      11.00      2.34    82.82
+    1.850     51.11    6.678   0.17790    0.12174      15.03      2.34    84.96
+    1.900     33.42   11.402   0.27417    0.21553      18.78      2.34    87.67
+    1.950     12.64   19.346   0.41089    0.38022      22.30      2.34    90.18
+    2.000    -16.32   32.218   0.61452    0.65268      25.79      2.34    89.86
+    2.050   -116.23   49.320   0.97841    0.98894      29.83      2.34    79.69
+    2.100   -253.28   59.231   0.99986    0.99994      30.02      2.34    78.93
+    2.150   -254.60   62.062   0.99987    0.99995      30.02      2.34    78.93
+    2.200   -255.09   63.150   0.99987    0.99995      30.02      2.34    78.93
+    2.250   -255.34   63.708   0.99987    0.99995      30.02      2.34    78.93
+    2.300   -255.49   64.044   0.99987    0.99995      30.02      2.34    78.93
+    2.350   -255.59   64.268   0.99988    0.99995      30.02      2.34    78.93
+    2.400   -255.66   64.429   0.99988    0.99995      30.02      2.34    78.93
 
 Gain range, linear-in-dB error (best 35 dB window), lowest bandwidth:
-   -40 C: max  31.39 dB  min  -34.64 dB  range  66.02 dB   lin. error  0.27 dB (VCTRL 1.350..1.650)
-    27 C: max  30.02 dB  min  -35.92 dB  range  65.94 dB   lin. error  0.13 dB (VCTRL 1.300..1.650)
-   125 C: max  28.34 dB  min  -29.94 dB  range  58.28 dB   lin. error  0.29 dB (VCTRL 1.200..1.750)
+   -40 C: max  31.39 dB  min  -41.32 dB  range  72.71 dB   lin. error  0.09 dB (VCTRL 1.350..1.650)
+    27 C: max  30.02 dB  min  -42.55 dB  range  72.57 dB   lin. error  0.09 dB (VCTRL 1.300..1.700)
+   125 C: max  28.34 dB  min  -35.51 dB  range  63.85 dB   lin. error  0.07 dB (VCTRL 1.200..1.750)
   lowest 3-dB bandwidth over the sweep at 27 C: 2.34 GHz
   HCS residual, paper's cell (Q2/Q3 cancellation, first order): sigma 5.00e-02 = -26.0 dB of max gain
   HCS residual, this cell (common-mode return, second order): sink split sigma 1.41 %, alpha1 side difference sigma 14.1 % x alpha1(1-alpha1)
     -> largest residual sigma 2.49e-04 = -72.1 dB of max gain (at alpha1 = 1/2, where it is -66.1 dB below the signal)
-   -40 C: linear-in-dB error with a 2.4-sigma HCS residual of either sign: 0.27 dB
-    27 C: linear-in-dB error with a 2.4-sigma HCS residual of either sign: 0.13 dB
-   125 C: linear-in-dB error with a 2.4-sigma HCS residual of either sign: 0.29 dB
+   -40 C: linear-in-dB error with a 2.4-sigma HCS residual of either sign: 0.09 dB
+    27 C: linear-in-dB error with a 2.4-sigma HCS residual of either sign: 0.09 dB
+   125 C: linear-in-dB error with a 2.4-sigma HCS residual of either sign: 0.07 dB
 
 Input-referred noise at max gain (differential, at the pins): 2.04 nV/rtHz
   TAS pair (shot, rb)       1.66 nV/rtHz
@@ -72,7 +72,7 @@ Offset loop (injection at the TIS inputs, integrating error amplifier):
   high-pass corner = unity loop gain = 265 kHz;  DC loop gain 226;  tau 600 ns, fast-settle tau 74.4 ns; fast-settle slew 3.3 V/us
   open-loop output offset sigma 94 mV; wake-up estimate: slew 0.65 V in 195 ns + settle 282 mV -> 10 mV in 248 ns = 0.44 us (fast-settle window >= that)
 
-Area estimate: 37 HBT units, caps 5733 um^2, resistors 726 um^2, MOS 3180 um^2 -> x3 routing = 0.0334 mm^2
+Area estimate: 37 HBT units, caps 5467 um^2, resistors 726 um^2, MOS 3180 um^2 -> x3 routing = 0.0326 mm^2
 
 Current budget, EN high (worst over VCTRL): 4.66 mA
   TAS tail                                    1000.0 uA
