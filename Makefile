@@ -13,7 +13,7 @@ PYTHON     ?= python3
 VENV       := .venv
 CACE_VER   := 2.13.0
 
-.PHONY: all analysis hcs-check schematics check kit venv clean spec-typ report corners mc-long
+.PHONY: all analysis hcs-check schematics check kit venv clean spec-typ report plots corners mc-long
 
 all: kit analysis hcs-check spec-typ datasheet
 
@@ -39,6 +39,11 @@ spec-typ: kit
 
 report: kit
 	$(TCLSH) scripts/spec_check.tcl --corners ci --mc ci --mc-wake 4 --area $(BUILD)/layout/core/magic.log --report
+	$(MAKE) --no-print-directory plots
+
+# docs/gain_vs_vctrl.png and docs/gain_vs_freq.png from the last `make report` run (matplotlib from the venv)
+plots: venv analysis
+	$(VENV)/bin/python scripts/plots.py $(CURDIR) sch
 
 corners: kit
 	$(TCLSH) scripts/spec_check.tcl --corners all

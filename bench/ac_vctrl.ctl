@@ -59,6 +59,8 @@ while k < npts
     echo "ROW $&vc nan nan"
   else
     let g = db(v(outp,outn)/v(inp,inn))
+*   the response of this setting for the plots (scripts/plots.py): frequency and gain, file acf_<index>
+    wrdata acf_$&k g
     meas ac gmid find g at=$&f_mid
     let gm3 = gmid - 3
     meas ac bw when g=$&gm3 fall=last

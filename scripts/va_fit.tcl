@@ -203,8 +203,29 @@ env::main {
     }
     set t_ext [expr {[clock seconds]-$t0}]
 
+    # The knots span the active control range: above the setting where the extracted gain (25-setting sweep)
+    # comes within 0.05 dB of its maximum, the curve is flat and the model holds its end value; a knot grid over
+    # the whole VCTRL range put one knot interval across the sharp knee at maximum gain (0.9 dB between knots).
+    # When the knee lies well inside the range the knot run is repeated on vmin..knee (one more extracted run).
+    set acr [vw::ac_rows [dict get $O ac]]
+    if {[llength $acr] < 5} { env::die "extracted ac_vctrl sweep: [llength $acr] settings" }
+    set gmaxe [tcl::mathfunc::max {*}[lmap r $acr {lindex $r 1}]]
+    set vknee $vmax
+    foreach r $acr { if {[lindex $r 1] >= $gmaxe - 0.05} { set vknee [lindex $r 0]; break } }
+    set vkmax $vmax
+    if {$vknee < $vmax - 0.1 && !$reuse} {
+        set vkmax [expr {min($vmax, $vknee + 0.05)}]
+        set J2 [vw::prepare $dutp views_fit2 fit_ac core {} [dict merge $cs [dict create vctrl_max $vkmax nk $nk zk0 0 zk1 [expr {($nk-1)/2}] zk2 [expr {$nk-1}]]] "" \
+            [list [file join $root views fit_ac.ctl] "Iz outn outp dc 0 ac 0"]]
+        set r2 [bench::run [list $J2]]
+        lassign [dict get $r2 $J2] st o
+        if {$st ne "ok"} { env::die "extracted run fitac (knots to $vkmax V): $o" }
+        dict set J fitac $J2
+        puts "va_fit: knots on $vmin..$vkmax V (gain within 0.05 dB of its maximum from $vknee V)"
+    }
+    set t_ext [expr {[clock seconds]-$t0}]
     # ---------------------------------------------------------------- fit
-    set P [dict create vmin $vmin vmax $vmax]
+    set P [dict create vmin $vmin vmax $vkmax]
     # op: common modes and supply current
     set R [vw::res [dict get $O op]]
     foreach k {idd_on_max idd_on_min idd_off} { if {![dict exists $R $k]} { env::die "op bench: no $k" } }
@@ -264,7 +285,7 @@ env::main {
         set gm [vw::interp_log $rows $fmid]
         set g [expr {$gm - [db [vw::shape $fmid [dict get $P fhp] $f0 $q $fo]]}]
         dict set P g$k $g; dict set P f$k $f0; dict set P q$k $q
-        set vc [expr {$vmin + ($vmax-$vmin)*$k/($nk-1.0)}]
+        set vc [expr {$vmin + ($vkmax-$vmin)*$k/($nk-1.0)}]
         lappend fitlog [format "  knot %2d  VCTRL %.3f V  gain %7.2f dB  bw %s  f0 %.3g Hz  q %.3f  shape rms %s dB" \
             $k $vc $gm [if {$bw eq "nan"} {string cat none} {format %.3g $bw}] $f0 $q [if {$e eq "nan"} {string cat -} {format %.2f $e}]]
     }
@@ -282,6 +303,13 @@ env::main {
         set W [fit_wake [file join [dict get $J wake] wake.txt] $ten $fw [dict get $P fhp]]
         lassign [measure::wake [file join [dict get $J wake] wake.txt] $ten $fw] tg to af of
         dict set W ref_tgain $tg; dict set W ref_toffset $to
+        # The 10-90 % rise of the envelope says little about its last 0.5 dB: the extracted gain rises within tens
+        # of ns but stays low by up to a dB while the large output offset at EN rising compresses it. The envelope's
+        # time constant is therefore the one that puts the model's 0.5 dB settling (1 - exp(-x) = 10^(-0.5/20),
+        # x = 2.88) on the extraction's measured t_gain, when that is the longer of the two.
+        set x05 [expr {-log(1.0 - pow(10.0, -0.5/20.0))}]
+        set tau05 [expr {($tg - [dict get $W td_on])/$x05}]
+        if {$tau05 > [dict get $W tau_on]} { dict set W tau_on $tau05 }
     } else {
         set old [vw::params $out]; set oi [vw::fitinfo $out]
         set W [dict create]
