@@ -287,7 +287,8 @@ proc hand_table {} {
     set have {}
     foreach {cn t} $cs { if {[info exists ::CURVES($cn)]} { lappend have $cn $t } }
     if {![llength $have]} { return "" }
-    set temps [lsort -unique -integer [dict values $have]]
+    # (27 C always: the model scales the resistors from their 27 C values)
+    set temps [lsort -unique -integer [concat 27 [dict values $have]]]
     if {[catch {char::run $temps} C]} { return "hand analysis beside simulation: characterisation failed: [lindex [split $C \n] 0]" }
     set ::model::C $C
     array unset ::model::lawcache
@@ -397,7 +398,7 @@ env::main {
         }
     }
     lassign [report $corners ""] txt nfail
-    set ht [hand_table]
+    if {[catch {hand_table} ht]} { set ht "hand analysis beside simulation: failed: [lindex [split $ht \n] 0]" }
     if {$ht ne ""} { append txt "\n\n$ht" }
     puts $txt
     if {[info exists ::MC(vos)]} {

@@ -54,7 +54,7 @@ log>`, `--report`.
 | 5 | CACE datasheet (`cace/`, `docs/vga_core_datasheet.md`) | regenerated on this design, schematic and R+C columns |
 | 6 | layout, DRC, LVS, ring/shield, extraction, post-layout check | DRC 0 / LVS match / ring pass; every row met by the R+C extraction at the CI corners |
 | 7 | planted faults (`docs/faults.md`) | 8 of 8 caught |
-| 8 | LEF, Verilog-A model, symbol (`views/`) | LEF from this layout; model refitted to this extraction |
+| 8 | LEF, Verilog-A model, symbol (`views/`) | LEF from this layout (265.130 x 179.360 um); model refitted to this extraction: gain within 0.66 dB at 25 settings, t_gain 0.70/0.70 us (`make views-fit`) |
 
 ### This session's design changes (each found by a bench, none moves a limit)
 

@@ -22,13 +22,13 @@ caught **for the stated reason** (a crash or a failure of another kind counts as
 
 Notes
 
-* **f2 and the gain range.** Halving RF lowers the gain by the same 3.3 dB at every VCTRL setting (typ: -29.42 ->
-  -32.72 dB at 1.2 V, +30.60 -> +27.30 dB at 2.4 V), so max minus min stays at 60.02 dB: the brief's "breaks the
-  gain range" cannot show in a ratio. The spec table therefore gained a row of ours, `g_max` (maximum gain
-  >= 25 dB at every corner, reason in `spec/vga_core_spec.md`); no brief limit changed. The gain rows are held at
-  the slow-hot corner, where the maximum gain is lowest (27.3 dB clean, 24.0 dB with RF halved).
-* f1: the corner rises from 0.626 to 1.24 MHz, not tenfold; it fails the 1 MHz limit by 24 %. A retuned offset loop
-  with a much lower clean corner could let a tenth of CINT pass.
+* **f2 and the gain range.** Halving RF lowers the gain by the same few dB at every VCTRL setting, so max minus
+  min stays where it was (60.07 dB with the fault against 60.01 dB clean, slow-hot): the brief's "breaks the gain
+  range" cannot show in a ratio. The spec table therefore gained a row of ours, `g_max` (maximum gain >= 25 dB at
+  every corner, reason in `spec/vga_core_spec.md`); no brief limit changed. The gain rows are held at the slow-hot
+  corner, where the maximum gain is lowest (27.76 dB clean, 24.60 dB with RF halved; `make faults` of this design).
+* f1: the corner rises from 0.549 to 1.19 MHz (typical), not tenfold; it fails the 1 MHz limit by 19 %. A retuned
+  offset loop with a much lower clean corner could let a tenth of CINT pass.
 * There is no emitter-to-emitter rule in the kit deck. Abutting units whose pSD rings overlap are clean up to
   about 1.8 um of overlap. The rule that fires is pSD.b, the same rule as the test cell's `tightpitch` fault.
 * The input HBT's emitter length cannot be the f5 device: the kit's npn13G2 symbol writes `le=900e-9`
@@ -37,6 +37,6 @@ Notes
 * The kit's PCell library writes fixed names into `$TMPDIR` (`/tmp/<module>_pre.py`). Two KLayout processes
   that load it at once (two HBT cell builds) break each other. Each fault job has its own `TMPDIR`.
 
-Wall time (this machine, FAULT_JOBS=2, 8 faults + clean): 116–175 s. It is set by the two KLayout DRC runs of the
+Wall time (this machine, FAULT_JOBS=2, 8 faults + clean): 116–175 s; 305 s pinned to 2 cores with other runs on the remaining six. It is set by the two KLayout DRC runs of the
 core (clean and f4, about 60 s each when they run together). Logs: `build/faults/<case>/<step>.log`; the KLayout
 logs and databases are under `build/faults/<case>/src/build/layout/core/`.
