@@ -2,9 +2,10 @@
 * vctrl_points settings from vctrl_min to vctrl_max. One line per setting: ROW vctrl gain_dB bw_Hz.
 * Per-point fallback: an operating point that gmin stepping cannot find (about 1 in 40 under mismatch) is run again
 * with source stepping (gminsteps=0), then with more DC iterations (gminsteps=1 is ngspice's default, dynamic gmin
-* stepping). Each operating point is checked before the AC run: the source resistors sit behind DC-blocking
-* capacitors, so a point whose solution puts DC current through them is a stale Newton iterate that ngspice
-* returned after its stepping failed (seen under mismatch); it is rejected like a failed point, and so is a failure of the AC analysis's own operating point. SELFCHECK tells the runner that a failed first
+* stepping). Each AC run's operating point is checked: the source resistors sit behind DC-blocking capacitors, so
+* a point whose solution puts DC current through them (the AC's own operating point, kept by
+* option keepopinfo) is a stale Newton iterate that ngspice
+* returned after its stepping failed (seen under mismatch: the core dead, -80 dB); it is rejected like a failed point. SELFCHECK tells the runner that a failed first
 * attempt in stderr is handled here, and the runner requires every point's figures instead (a point that fails all
 * three prints nan and fails its row). FALLBACK lines name the points that needed it.
 .control
@@ -12,6 +13,8 @@ set noaskquit
 * one thread: ngspice's OpenMP device evaluation defaults to 2 threads that spin-wait; with parallel runs on a
 * 2-core machine they starve each other (runs 10 to 50 times slower)
 set num_threads=1
+* keep the operating point each AC analysis linearises about (checked below)
+option keepopinfo
 echo SELFCHECK
 let k = 0
 let ok = 0
@@ -33,22 +36,22 @@ while k < npts
     if try = 3
       break
     end
-    op
+*   no plot of an earlier attempt may stand in for a failed one
+    destroy all
+    ac dec 20 1e6 10e9
     let ok = length(v(outp))
-    if ok > 0
-*   KCL at the DC-blocked source resistors: no DC current may flow in them (a stale Newton iterate does)
-      let dcin = abs(v(spc) - v(inp)) + abs(v(snc) - v(inn))
-      if dcin > 1e-5
-        echo "FALLBACK $&vc false operating point (source resistors carry DC)"
-        let ok = 0
-      end
+    if ok < 81
+      echo "FALLBACK $&vc operating point of the AC analysis failed"
+      let ok = 0
     end
     if ok > 0
-*   the AC analysis finds its operating point again: a failure there is retried like a failed op
-      ac dec 20 1e6 10e9
-      let ok = length(v(outp))
-      if ok < 81
-        echo "FALLBACK $&vc operating point of the AC analysis failed"
+*   the AC analysis's own operating point (option keepopinfo: the plot before the AC plot). KCL at the DC-blocked
+*   source resistors: no DC current may flow in them (a stale Newton iterate does)
+      setplot previous
+      let dcin = abs(v(spc) - v(inp)) + abs(v(snc) - v(inn))
+      setplot next
+      if dcin > 1e-5
+        echo "FALLBACK $&vc false operating point (source resistors carry DC)"
         let ok = 0
       end
     end

@@ -7,14 +7,17 @@
 * with source stepping (gminsteps=0), then with more DC iterations (gminsteps=1 is ngspice's default, dynamic gmin
 * stepping); SELFCHECK tells the runner that a failed first
 * attempt in stderr is handled here, and the runner requires every point's figures instead (a point that fails all
-* three prints nan and fails its row). Every operating point is checked first: the source resistors sit behind
-* DC-blocking capacitors, so a solution with DC current in them is a stale Newton iterate that ngspice returned
-* after its stepping failed (seen: the whole core dead, gain -110 dB at mid control); it is rejected and retried, and so is a failure of the AC analysis's own operating point. FALLBACK lines name the points that needed it.
+* three prints nan and fails its row). Every operating point is checked (the offset's by its node voltages, each
+* AC run's own, kept by option keepopinfo): the source resistors sit behind DC-blocking capacitors, so a solution with DC
+* current in them is a stale Newton iterate that ngspice returned after its stepping failed (seen: the whole core
+* dead, -80 to -110 dB at one setting); it is rejected and retried. FALLBACK lines name the points that needed it.
 .control
 set noaskquit
 * one thread: ngspice's OpenMP device evaluation defaults to 2 threads that spin-wait; with parallel runs on a
 * 2-core machine they starve each other (runs 10 to 50 times slower)
 set num_threads=1
+* keep the operating point each AC analysis linearises about (checked below)
+option keepopinfo
 echo SELFCHECK
 let s = seed0
 let k = 0
@@ -76,22 +79,22 @@ while s <= seed1
       if try = 3
         break
       end
-      op
+*   no plot of an earlier attempt may stand in for a failed one
+      destroy all
+      ac dec 10 1e6 10e9
       let ok = length(v(outp))
-      if ok > 0
-*   KCL at the DC-blocked source resistors: no DC current may flow in them (a stale Newton iterate does)
-        let dcin = abs(v(spc) - v(inp)) + abs(v(snc) - v(inn))
-        if dcin > 1e-5
-          echo "FALLBACK $&s $&vc false operating point (source resistors carry DC)"
-          let ok = 0
-        end
+      if ok < 41
+        echo "FALLBACK $&s $&vc operating point of the AC analysis failed"
+        let ok = 0
       end
       if ok > 0
-*   the AC analysis finds its operating point again: a failure there is retried like a failed op
-        ac dec 10 1e6 10e9
-        let ok = length(v(outp))
-        if ok < 41
-          echo "FALLBACK $&s $&vc operating point of the AC analysis failed"
+*   the AC analysis's own operating point (option keepopinfo: the plot before the AC plot). KCL at the DC-blocked
+*   source resistors: no DC current may flow in them (a stale Newton iterate does)
+        setplot previous
+        let dcin = abs(v(spc) - v(inp)) + abs(v(snc) - v(inn))
+        setplot next
+        if dcin > 1e-5
+          echo "FALLBACK $&s $&vc false operating point (source resistors carry DC)"
           let ok = 0
         end
       end
