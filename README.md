@@ -49,11 +49,11 @@ log>`, `--report`.
 | issue | what | state |
 |-------|------|-------|
 | 2 | spec table, hand analysis, HCS cell check, limits confirmed (`docs/milestone-1.md`) | done; limits unchanged since milestone 1 |
-| 3 | core schematics, benches, CI corners, spec check (`scripts/spec_check.tcl`) | every row passes at the three CI corners; `make corners` (405 corners): see below |
-| 4 | offset loop, fast-settle wake-up, Monte Carlo | every row passes in the 30-sample Monte Carlo (gain curve, offset, 30 wake-up samples); `make mc-long`: see below |
+| 3 | core schematics, benches, CI corners, spec check (`scripts/spec_check.tcl`) | every row passes at the three CI corners; hand analysis printed beside the simulated curve; plots `docs/gain_vs_vctrl.png`, `docs/gain_vs_freq.png` (`make report`); **`make corners` (405 corners) not run to the end on this design** |
+| 4 | offset loop, fast-settle wake-up, Monte Carlo | every row passes in the 30-sample Monte Carlo (gain curve, offset, wake-up); `make mc-long` (200 samples, 20 wake-up): yield 200/200 on every row it holds |
 | 5 | CACE datasheet (`cace/`, `docs/vga_core_datasheet.md`) | regenerated on this design, schematic and R+C columns |
 | 6 | layout, DRC, LVS, ring/shield, extraction, post-layout check | DRC 0 / LVS match / ring pass; every row met by the R+C extraction at the CI corners |
-| 7 | planted faults (`docs/faults.md`) | 8 of 8 caught |
+| 7 | planted faults (`docs/faults.md`) | 8 of 8 caught, clean design passes; `make check` 70 passed, 0 failed in 24.8 min on 2 cores |
 | 8 | LEF, Verilog-A model, symbol (`views/`) | LEF from this layout (265.130 x 179.360 um); model refitted to this extraction: gain within 0.66 dB at 25 settings, t_gain 0.70/0.70 us (`make views-fit`) |
 
 ### This session's design changes (each found by a bench, none moves a limit)
@@ -72,7 +72,11 @@ log>`, `--report`.
    (2.65 / 2.4 us): the window's extra tail and load units in the error amplifier left a 10-15 mV step at its end.
    A separate fast transconductor, switched into the integrator for the window, replaced them; the one-shot window
    is shorter (COS 1.2 pF). A missing wake-up sample now fails both rows.
-3. **R+C netlist conditioning.** `make pex` merges resistors below 10 mohm (`pex_probe.tcl -rmin 0.01`): with them
+3. **Operating points of the AC benches.** Each AC run's own operating point is now the one checked (ngspice
+   `option keepopinfo`); a separate `op` before it had passed while the AC analysis converged to a stale iterate
+   (mc-long seed 185: -80 dB at one setting). One operating point per setting instead of two also halved the
+   Monte Carlo time.
+4. **R+C netlist conditioning.** `make pex` merges resistors below 10 mohm (`pex_probe.tcl -rmin 0.01`): with them
    the fast-cold R+C operating point failed gmin and source stepping at two settings (230 s each); without them it
    converges at ngspice's defaults in 6.5 s, same node voltages.
 
@@ -81,7 +85,8 @@ log>`, `--report`.
 Schematic: `tclsh scripts/spec_check.tcl --corners ci --mc ci --mc-wake 30` (CI corners typical, slow-hot
 wcs/ss/wcs/wcs/125 C, fast-cold bcs/ff/bcs/bcs/-40 C; 30-sample Monte Carlo at typical with 25 VCTRL settings per
 sample; 30 wake-up samples). R+C: `make pex` then `tclsh scripts/spec_check.tcl --corners ci --dut rc --mc 30
---mc-npts 0 --mc-wake 4 --area build/layout/core/magic.log`.
+--mc-npts 0 --mc-wake 4 --area build/layout/core/magic.log` (677 s on 8 cores; `make check`'s t_55 is the same with
+2 wake-up samples).
 
 | row | brief | limit | schematic, worst of CI corners + MC | R+C extraction, worst of CI corners + MC |
 |-----|-------|-------|------------------------------|-------------------------------|
@@ -100,6 +105,18 @@ sample; 30 wake-up samples). R+C: `make pex` then `tclsh scripts/spec_check.tcl 
 | t_offset | <= 2 us | <= 2 us | 1.0 us (MC seed 18) | 0.85 us (fast-cold) |
 | vce_max | < 1.5 V | < 1.5 V | 1.38 V (HCS Q2, EN low, fast-cold) | 1.38 V |
 | vbc_max | (ours) | <= 0.4 V | 0.33 V (linearizer QE, fast-cold) | 0.35 V |
+
+`make check` (`CI=true .ci/run`, pinned to 2 cores with `taskset -c 0,1` while other runs used the other six):
+70 passed, 0 failed, 1491 s (t_50 schematic 509 s, t_55 R+C 645 s, faults 97 s, views 127 s, CACE short 33 s).
+
+`make mc-long` (`spec_check.tcl --corners none --mc long --mc-wake 20`; 200 samples, 25 settings each, 20 wake-up
+samples; 1494 s on 6 cores): yield gain_range 200/200 (worst 52.5 dB, seed 108), lin_err 200/200 (worst 0.65 dB,
+seed 129), bw_min 200/200 (worst 1.64 GHz), g_max worst 28.8 dB, vos_out worst 5.62 mV (sigma 1.78 mV,
+mean+3 sigma 5.37 mV), t_gain and t_offset worst 1.0 us; gain spread at VCTRL 1.8 V 15.7 dB.
+
+Layout steps (clean builds, this machine): `make -j2 blocks` 95 s; core `layout` 6.5 s, `drc` 47 s, `lvs` 7.5 s,
+`pex` 7 s, `ringcheck` 1 s (`layout/README.md`). `make views-fit` 5 min (BENCH_JOBS 6), `make datasheet` about
+6 min, `make report` 138 s on 8 cores.
 
 Monte Carlo (schematic, 30 samples): gain range, linear-in-dB error and bandwidth pass in 30/30 samples; offset
 sigma 1.21 mV; the gain at VCTRL 1.8 V spreads by 10.7 dB over the samples (a shift of the whole curve by up to

@@ -2,21 +2,50 @@
 
 ```
 row        brief      limit      measured       margin     result worst corner
-gain_range >=40       >=40       36.59 dB       -3.41      FAIL   MC seed 23
-g_max      >=25       >=25       26.4 dB        +1.4       PASS   wcs_ss_wcs_wcs_125
-lin_err    <=1        <=1        3.927 dB       -2.93      FAIL   MC seed 23 (VCTRL 1.55..2.3)
-bw_min     >=1        >=1        no number                 FAIL   MC seed 12: 1 settings without a -3 dB point
-noise_in   <=4        <=4        3.599 nV/rtHz  +0.401     PASS   wcs_ss_wcs_wcs_125
-s11        <=-10      <=-10      -31.29 dB      +21.3      PASS   bcs_ff_bcs_bcs_m40
-vos_out    <=10       <=10       4.959 mV       +5.04      PASS   MC 30 samples, seed 28 (mean -0.98 mV, sigma 2.09 mV, mean+3sigma 7.26 mV)
-f_hpf      <=1        <=1        0.5805 MHz     +0.419     PASS   bcs_ff_bcs_bcs_m40
-i_on       <=8        <=8        4.012 mA       +3.99      PASS   bcs_ff_bcs_bcs_m40
-i_off      <=1        <=1        0.007142 uA    +0.993     PASS   wcs_ss_wcs_wcs_125
-area       <=0.05     <=0.05     0.04936 mm2    +0.00064   PASS   layout bounding box
-t_gain     <=2        <=2        1.7 us         +0.3       PASS   wcs_ss_wcs_wcs_125 min gain (final amplitude 0.000197 V)
-t_offset   <=2        <=2        1.7 us         +0.3       PASS   wcs_ss_wcs_wcs_125 min gain (final offset -0.0012 V)
-vce_max    <1.5       <1.5       1.18 V         +0.32      PASS   bcs_ff_bcs_bcs_m40 on_max xdut.xtis.xqsp[1]
-vbc_max    <=0.4      <=0.4      0.3057 V       +0.0943    PASS   bcs_ff_bcs_bcs_m40 on_max xdut.xlin.xqe
+gain_range >=40       >=40       59.3 dB        +19.3      PASS   MC seed 21
+g_max      >=25       >=25       27.76 dB       +2.76      PASS   wcs_ss_wcs_wcs_125
+lin_err    <=1        <=1        0.5192 dB      +0.481     PASS   MC seed 10 (VCTRL 1.3..1.75)
+bw_min     >=1        >=1        1.413 GHz      +0.413     PASS   wcs_ss_wcs_wcs_125
+noise_in   <=4        <=4        3.242 nV/rtHz  +0.758     PASS   wcs_ss_wcs_wcs_125
+s11        <=-10      <=-10      -31.72 dB      +21.7      PASS   bcs_ff_bcs_bcs_m40
+vos_out    <=10       <=10       3.385 mV       +6.61      PASS   MC 30 samples, seed 28 (mean 0.23 mV, sigma 1.21 mV, mean+3sigma 3.86 mV)
+f_hpf      <=1        <=1        0.7502 MHz     +0.25      PASS   bcs_ff_bcs_bcs_m40
+i_on       <=8        <=8        5.338 mA       +2.66      PASS   bcs_ff_bcs_bcs_m40
+i_off      <=1        <=1        0.01684 uA     +0.983     PASS   wcs_ss_wcs_wcs_125
+area       <=0.05     <=0.05     0.04755 mm2    +0.00245   PASS   layout bounding box
+t_gain     <=2        <=2        1.25 us        +0.75      PASS   wcs_ss_wcs_wcs_125 min gain (final amplitude 0.000124 V)
+t_offset   <=2        <=2        0.75 us        +1.25      PASS   wcs_ss_wcs_wcs_125 max gain (final offset 0.00021 V)
+vce_max    <1.5       <1.5       1.38 V         +0.12      PASS   bcs_ff_bcs_bcs_m40 off xdut.xhcs.xq2p[0]
+vbc_max    <=0.4      <=0.4      0.3275 V       +0.0725    PASS   bcs_ff_bcs_bcs_m40 on_max xdut.xlin.xqe
 corners: typ_tt_typ_typ_27, wcs_ss_wcs_wcs_125, bcs_ff_bcs_bcs_m40
-rows: 12 pass, 3 fail, 0 not measured
+rows: 15 pass, 0 fail, 0 not measured
+
+Gain (dB) at f_mid, hand analysis beside simulation (the same VCTRL settings):
+VCTRL/V  | hand 27 C / sim typ_tt_typ_typ_27 | hand 125 C / sim wcs_ss_wcs_wcs_125 | hand -40 C / sim bcs_ff_bcs_bcs_m40
+1.200    |  -42.55  -37.17    5.4 |  -35.51  -32.25    3.3 |  -41.32  -37.98    3.3
+1.250    |  -39.01  -34.36    4.6 |  -32.32  -29.52    2.8 |  -41.08   -37.0    4.1
+1.300    |  -34.61  -30.83    3.8 |  -29.11  -26.59    2.5 |  -39.89  -34.27    5.6
+1.350    |  -30.03  -26.84    3.2 |  -25.89   -23.5    2.4 |  -35.24  -30.04    5.2
+1.400    |  -25.39  -22.55    2.8 |  -22.67   -20.3    2.4 |  -29.19  -24.96    4.2
+1.450    |  -20.74  -18.07    2.7 |  -19.44  -17.01    2.4 |  -22.95  -19.41    3.5
+1.500    |  -16.08  -13.47    2.6 |  -16.22  -13.66    2.6 |  -16.66  -13.59    3.1
+1.550    |  -11.43   -8.81    2.6 |  -13.00  -10.26    2.7 |  -10.38   -7.64    2.7
+1.600    |   -6.79   -4.13    2.7 |   -9.79   -6.86    2.9 |   -4.15   -1.66    2.5
+1.650    |   -2.20     0.5    2.7 |   -6.59   -3.45    3.1 |    1.98    4.24    2.3
+1.700    |    2.32    5.03    2.7 |   -3.41   -0.08    3.3 |    7.92    9.88    2.0
+1.750    |    6.74    9.36    2.6 |   -0.26    3.23    3.5 |   13.51   15.09    1.6
+1.800    |   11.00   13.41    2.4 |    2.85    6.46    3.6 |   18.58   19.67    1.1
+1.850    |   15.03   17.08    2.1 |    5.91    9.54    3.6 |   23.09   23.59    0.5
+1.900    |   18.78   20.35    1.6 |    8.90   12.47    3.6 |   27.51   27.07   -0.4
+1.950    |   22.30   23.29    1.0 |   11.80   15.19    3.4 |   31.39   30.87   -0.5
+2.000    |   25.79   26.09    0.3 |   14.60   17.71    3.1 |   31.39   32.19    0.8
+2.050    |   29.83   29.22   -0.6 |   17.29   20.04    2.8 |   31.39   32.19    0.8
+2.100    |   30.02   30.07    0.1 |   19.87   22.23    2.4 |   31.39   32.19    0.8
+2.150    |   30.02   30.07    0.1 |   22.40   24.38    2.0 |   31.39   32.19    0.8
+2.200    |   30.02   30.07    0.1 |   25.00   26.64    1.6 |   31.39   32.19    0.8
+2.250    |   30.02   30.07    0.1 |   27.75   27.76    0.0 |   31.39   32.19    0.8
+2.300    |   30.02   30.07    0.1 |   28.34   27.76   -0.6 |   31.39   32.19    0.8
+2.350    |   30.02   30.07    0.1 |   28.34   27.76   -0.6 |   31.39   32.19    0.8
+2.400    |   30.02   30.07    0.1 |   28.34   27.76   -0.6 |   31.39   32.19    0.8
+(columns per corner: hand, simulated, simulated minus hand; the hand's knee at maximum gain is sharper than the circuit's: the control pair's tail is taken as linear with rounded corners)
 ```
