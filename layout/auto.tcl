@@ -270,6 +270,32 @@ proc blk::cmim2 {x1 y1 s c0 c1 ys yb yring chan} {
 # left of it), pinspan (pins above their nets' terminals, within +-pinspan:
 # packable tracks), chanside (channel on the pin edge, MOS band beyond it),
 # clear {net gap}, colw {net w}.
+# One MOS of a row as blk::mosrow takes it: {name w l nf {D dconn G gconn S sconn} x}. r = {name w l nf dn gn sn}.
+# Terminals go to the channel (two columns from 6 fingers up). vssring: an NMOS of the row next to the guard ring
+# whose source is VSS: the source goes straight onto the ring (below the row), or, for a row above its channel
+# (top), source and drain are swapped (symmetric device) and the drain bar above carries VSS up to the top ring.
+# swaptop: a row above its channel puts the drain net on the lower bar (source and drain swapped): short drain
+# columns, and the drain on the nf/2 inner diffusion columns (the generator's D columns are the outer ones).
+proc blk::_mosdev {r mx vssring top ytop ring swaptop} {
+    lassign $r n w l nf dn gn sn
+    set nc [expr {$nf >= 6 ? 2 : 1}]
+    set sc [list $sn ch $nc]
+    set dc [list $dn ch $nc]
+    if {$swaptop && $top} {
+        set sc [list $dn ch $nc]
+        set dc [list $sn ch $nc]
+    }
+    if {$vssring && $sn eq "VSS"} {
+        if {$top} {
+            set sc [list $dn ch $nc]
+            set dc [list VSS [list ringup [expr {$ytop - $ring/2.0}]] [expr {max(1, $nf/2)}]]
+        } else {
+            set sc [list VSS ring [expr {max(1, $nf/2)}]]
+        }
+    }
+    return [list $n $w $l $nf [dict create D $dc G [list $gn ch] S $sc] [dict get $mx $n]]
+}
+
 proc blk::auto {block pinside opts} {
     global sz
     set g [blk::parse_gen $block]
@@ -646,22 +672,8 @@ proc blk::auto {block pinside opts} {
         set devs {}
         set wsum 0
         foreach r $set {
-            lassign $r n w l nf dn gn sn
-            set nc [expr {$nf >= 6 ? 2 : 1}]
-            set sc [list $sn ch $nc]
-            set dc [list $dn ch $nc]
-            if {$ringrow && $rtype eq "n" && $sn eq "VSS"} {
-                if {$top} {
-                    # source and drain swapped (symmetric device): the
-                    # drain bar above carries VSS up to the top ring
-                    set sc [list $dn ch $nc]
-                    set dc [list VSS [list ringup [expr {$ytop - $ring/2.0}]] [expr {max(1, $nf/2)}]]
-                } else {
-                    set sc [list VSS ring [expr {max(1, $nf/2)}]]
-                }
-            }
-            lappend devs [list $n $w $l $nf [dict create D $dc G [list $gn ch] S $sc] [dict get $mx $n]]
-            set wsum [expr {$wsum + [dict get $mw $n]}]
+            lappend devs [blk::_mosdev $r $mx [expr {$ringrow && $rtype eq "n"}] $top $ytop $ring 0]
+            set wsum [expr {$wsum + [dict get $mw [lindex $r 0]]}]
         }
         set ylo [expr {$top ? $ych2 + $ru : $ych - $ru - $rh}]
         set yb [expr {$ylo + 2.1}]
@@ -1011,30 +1023,8 @@ proc blk::_xrow {items ru rh ringrow top ych ych2 ytop ring x0 Wmos gap rpitch m
         foreach it [concat $its [list {end {}}]] {
             lassign $it kind rec
             if {$kind in {n p}} {
-                lassign $rec n w l nf dn gn sn
-                set nc [expr {$nf >= 6 ? 2 : 1}]
-                set sc [list $sn ch $nc]
-                set dc [list $dn ch $nc]
-                if {$top} {
-                    # the channel below the row: the drain net on the lower
-                    # bar (source and drain swapped, symmetric device): short
-                    # drain columns, and the drain on the nf/2 inner
-                    # diffusion columns (the generator's D columns are the
-                    # outer ones)
-                    set sc [list $dn ch $nc]
-                    set dc [list $sn ch $nc]
-                }
-                if {$ringrow && $kind eq "n" && $sn eq "VSS"} {
-                    if {$top} {
-                        # source and drain swapped (symmetric device): the
-                        # drain bar above carries VSS up to the top ring
-                        set sc [list $dn ch $nc]
-                        set dc [list VSS [list ringup [expr {$ytop - $ring/2.0}]] [expr {max(1, $nf/2)}]]
-                    } else {
-                        set sc [list VSS ring [expr {max(1, $nf/2)}]]
-                    }
-                }
-                lappend run [list $n $w $l $nf [dict create D $dc G [list $gn ch] S $sc] [dict get $mx $n]]
+                # the channel below the row (top): the drain net on the lower bar (see blk::_mosdev)
+                lappend run [blk::_mosdev $rec $mx [expr {$ringrow && $kind eq "n"}] $top $ytop $ring 1]
                 continue
             }
             if {[llength $run]} {
