@@ -8,29 +8,29 @@ project's own `bench/tb_*.sch` and `bench/*.ctl` (see `cace/README.md`).
 * netlists: **schematic** = CACE's xschem capture of `xschem/vga_core.sch`; **extracted R+C** = the project's Magic R+C extraction (`make pex`, `build/layout/core/vga_core_pex_rc.spice`), CACE source `rcx`
 * corners: typical: hbt_typ mos_tt res_typ cap_typ, 27 C
 * conditions: VDD 3.3 V, VCTRL 1.2..2.4 V in 25 settings, source 2 x 50 ohm, load 250 fF per side; wake-up at minimum and maximum gain; Monte Carlo: 30 samples, seeds 1..30, kit *_mismatch sections
-* wall time of the CACE passes: schematic 39 s, rcx 346 s
-* design state of the runs: schematic: RUN_2026-12-16_14-07-07, git c8143fc; rcx: RUN_2026-12-16_14-07-47, git c8143fc
+* wall time of the CACE passes: schematic 23 s, rcx 110 s
+* design state of the runs: schematic: RUN_2026-12-16_21-05-44, git 31232a0; rcx: RUN_2026-12-16_21-06-07, git 31232a0
 * every npn13G2 runs with its self-heating network off (selft=0), as the project's runner (bench::prepare) does
 
 ## Figures against the specification
 
 | row | figure | brief | limit | schematic | margin | CACE | extracted R+C | margin | CACE | worst condition |
 |-----|--------|-------|-------|------|------|------|------|------|------|-----------------|
-| gain_range | gain range, max minus min gain over the VCTRL range | >= 40 dB | >= 40 dB | 60.21 dB | +20.2 | Pass | 56.75 dB | +16.8 | Pass | schematic: typ_tt_typ_typ_27; rcx: typ_tt_typ_typ_27 |
-| g_max | maximum gain, mid-band (20 MHz), highest over the VCTRL range | >= 25 dB | >= 25 dB | 30.52 dB | +5.52 | Pass | 31.43 dB | +6.43 | Pass | schematic: typ_tt_typ_typ_27; rcx: typ_tt_typ_typ_27 |
-| lin_err | linear-in-dB error, max abs deviation from a least-squares line | <= 1 dB | <= 1 dB | 0.4425 dB | +0.558 | Pass | 0.5451 dB | +0.455 | Pass | schematic: typ_tt_typ_typ_27; rcx: typ_tt_typ_typ_27 |
-| bw_min | 3-dB bandwidth, lowest over all gain settings | >= 1 GHz | >= 1 GHz | 1.861 GHz | +0.861 | Pass | 1.474 GHz | +0.474 | Pass | schematic: typ_tt_typ_typ_27; rcx: typ_tt_typ_typ_27 |
-| noise_in | input-referred noise density at the input pins | <= 4 nV/rtHz | <= 4 nV/rtHz | 2.316 nV/rtHz | +1.68 | Pass | 2.311 nV/rtHz | +1.69 | Pass | schematic: typ_tt_typ_typ_27; rcx: typ_tt_typ_typ_27 |
-| s11 | input reflection S11, differential, 100 ohm reference | <= -10 dB | <= -10 dB | -42.18 dB | +32.2 | Pass | -20.22 dB | +10.2 | Pass | schematic: typ_tt_typ_typ_27; rcx: typ_tt_typ_typ_27 |
-| vos_out | output offset after the DC-offset loop, max abs over samples | <= 10 mV | <= 10 mV | 4.959 mV | +5.04 | Pass | 4.64 mV | +5.36 | Pass | schematic: typ_tt_typ_typ_27, 30 samples; rcx: typ_tt_typ_typ_27, 30 samples |
-| f_hpf | offset-loop high-pass corner, input to output | <= 1 MHz | <= 1 MHz | 0.4416 MHz | +0.558 | Pass | 0.4629 MHz | +0.537 | Pass | schematic: typ_tt_typ_typ_27; rcx: typ_tt_typ_typ_27 |
-| i_on | supply current, enabled | <= 8 mA | <= 8 mA | 3.557 mA | +4.44 | Pass | 3.55 mA | +4.45 | Pass | schematic: typ_tt_typ_typ_27; rcx: typ_tt_typ_typ_27 |
-| i_off | supply current, disabled | <= 1 uA | <= 1 uA | 0.001212 uA | +0.999 | Pass | 0.00406 uA | +0.996 | Pass | schematic: typ_tt_typ_typ_27; rcx: typ_tt_typ_typ_27 |
-| area | core area, layout bounding box | <= 0.05 mm2 | <= 0.05 mm2 | layout figure | | | 0.049 mm2 | +0.001 | Pass | rcx: layout (Magic bbox / kit deck) |
-| t_gain | wake-up: gain within 0.5 dB of final value after EN rising | <= 2 us | <= 2 us | 1.35 us | +0.65 | Pass | 1.6 us | +0.4 | Pass | schematic: typ_tt_typ_typ_27 min gain; rcx: typ_tt_typ_typ_27 min gain |
-| t_offset | wake-up: output offset below 10 mV after EN rising | <= 2 us | <= 2 us | 1.35 us | +0.65 | Pass | 1.4 us | +0.6 | Pass | schematic: typ_tt_typ_typ_27 min gain; rcx: typ_tt_typ_typ_27 min gain |
-| vce_max | collector-emitter voltage, highest of every npn13G2 | < 1.5 V | < 1.5 V | 1.087 V | +0.413 | Pass | 1.069 V | +0.431 | Pass | schematic: typ_tt_typ_typ_27; rcx: typ_tt_typ_typ_27 |
-| vbc_max | base-collector forward bias, highest of every npn13G2 (forward-active check) | <= 0.4 V | <= 0.4 V | 0.2314 V | +0.169 | Pass | 0.2507 V | +0.149 | Pass | schematic: typ_tt_typ_typ_27; rcx: typ_tt_typ_typ_27 |
+| gain_range | gain range, max minus min gain over the VCTRL range | >= 40 dB | >= 40 dB | 67.24 dB | +27.2 | Pass | 64.16 dB | +24.2 | Pass | schematic: typ_tt_typ_typ_27; rcx: typ_tt_typ_typ_27 |
+| g_max | maximum gain, mid-band (20 MHz), highest over the VCTRL range | >= 25 dB | >= 25 dB | 30.07 dB | +5.07 | Pass | 31.02 dB | +6.02 | Pass | schematic: typ_tt_typ_typ_27; rcx: typ_tt_typ_typ_27 |
+| lin_err | linear-in-dB error, max abs deviation from a least-squares line | <= 1 dB | <= 1 dB | 0.2065 dB | +0.794 | Pass | 0.2201 dB | +0.78 | Pass | schematic: typ_tt_typ_typ_27; rcx: typ_tt_typ_typ_27 |
+| bw_min | 3-dB bandwidth, lowest over all gain settings | >= 1 GHz | >= 1 GHz | 1.935 GHz | +0.935 | Pass | 1.556 GHz | +0.556 | Pass | schematic: typ_tt_typ_typ_27; rcx: typ_tt_typ_typ_27 |
+| noise_in | input-referred noise density at the input pins | <= 4 nV/rtHz | <= 4 nV/rtHz | 2.407 nV/rtHz | +1.59 | Pass | 2.37 nV/rtHz | +1.63 | Pass | schematic: typ_tt_typ_typ_27; rcx: typ_tt_typ_typ_27 |
+| s11 | input reflection S11, differential, 100 ohm reference | <= -10 dB | <= -10 dB | -50.49 dB | +40.5 | Pass | -20.27 dB | +10.3 | Pass | schematic: typ_tt_typ_typ_27; rcx: typ_tt_typ_typ_27 |
+| vos_out | output offset after the DC-offset loop, max abs over samples | <= 10 mV | <= 10 mV | 3.385 mV | +6.61 | Pass | 4.555 mV | +5.45 | Pass | schematic: typ_tt_typ_typ_27, 30 samples; rcx: typ_tt_typ_typ_27, 30 samples |
+| f_hpf | offset-loop high-pass corner, input to output | <= 1 MHz | <= 1 MHz | 0.5485 MHz | +0.451 | Pass | 0.6081 MHz | +0.392 | Pass | schematic: typ_tt_typ_typ_27; rcx: typ_tt_typ_typ_27 |
+| i_on | supply current, enabled | <= 8 mA | <= 8 mA | 4.801 mA | +3.2 | Pass | 4.745 mA | +3.26 | Pass | schematic: typ_tt_typ_typ_27; rcx: typ_tt_typ_typ_27 |
+| i_off | supply current, disabled | <= 1 uA | <= 1 uA | 0.001836 uA | +0.998 | Pass | 0.004614 uA | +0.995 | Pass | schematic: typ_tt_typ_typ_27; rcx: typ_tt_typ_typ_27 |
+| area | core area, layout bounding box | <= 0.05 mm2 | <= 0.05 mm2 | layout figure | | | 0.048 mm2 | +0.002 | Pass | rcx: layout (Magic bbox / kit deck) |
+| t_gain | wake-up: gain within 0.5 dB of final value after EN rising | <= 2 us | <= 2 us | 1.05 us | +0.95 | Pass | 1.15 us | +0.85 | Pass | schematic: typ_tt_typ_typ_27 min gain; rcx: typ_tt_typ_typ_27 min gain |
+| t_offset | wake-up: output offset below 10 mV after EN rising | <= 2 us | <= 2 us | 0.5 us | +1.5 | Pass | 0.45 us | +1.55 | Pass | schematic: typ_tt_typ_typ_27 min gain; rcx: typ_tt_typ_typ_27 min gain |
+| vce_max | collector-emitter voltage, highest of every npn13G2 | < 1.5 V | < 1.5 V | 1.161 V | +0.339 | Pass | 1.163 V | +0.337 | Pass | schematic: typ_tt_typ_typ_27; rcx: typ_tt_typ_typ_27 |
+| vbc_max | base-collector forward bias, highest of every npn13G2 (forward-active check) | <= 0.4 V | <= 0.4 V | 0.3134 V | +0.0866 | Pass | 0.3282 V | +0.0718 | Pass | schematic: typ_tt_typ_typ_27; rcx: typ_tt_typ_typ_27 |
 | drc | KLayout DRC (kit deck ihp-sg13g2.drc, main tables) | clean | 0 errors | layout figure | | | 0 | 0 | Pass | rcx: layout (Magic bbox / kit deck) |
 | lvs | KLayout LVS (kit deck sg13g2.lvs, deep) | clean | 0 errors | layout figure | | | 0 | 0 | Pass (CACE: Pass, counted 0) | rcx: KLayout: netlists match |
 
@@ -42,7 +42,7 @@ sg13g2.lvs, deep, against the project's LVS reference netlist of `make lvs`).
 
 Layout cross-check, the project's own sign-off targets (last run in build/):
 
-* `make layout` (Magic, run_core.tcl): `CORE-AREA vga_core 275.95 x 178.86 um = 49355.5 um2 = 0.04936 mm2 (limit 0.05 mm2)`
+* `make layout` (Magic, run_core.tcl): `CORE-AREA vga_core 265.13 x 179.36 um = 47553.7 um2 = 0.04755 mm2 (limit 0.05 mm2)`
 
 ## Plots (typical corner)
 
@@ -70,20 +70,20 @@ Layout cross-check, the project's own sign-off targets (last run in build/):
 
 |      Parameter       |         Tool         |     Result      | Min Limit  |  Min Value   | Typ Target |  Typ Value   | Max Limit  |  Max Value   |  Status  |
 | :------------------- | :------------------- | :-------------- | ---------: | -----------: | ---------: | -----------: | ---------: | -----------: | :------: |
-| gain range, max minus min gain over the VCTRL range | ngspice              | gain_range           |           40 dB |  60.209 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
-| maximum gain, mid-band (20 MHz), highest over the VCTRL range | ngspice              | g_max                |           25 dB |  30.520 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
-| linear-in-dB error, max abs deviation from a least-squares line | ngspice              | lin_err              |               ​ |          ​ |            ​ |          ​ |         1 dB |   0.442 dB |   Pass ✅    |
-| 3-dB bandwidth, lowest over all gain settings | ngspice              | bw_min               |           1 GHz |  1.861 GHz |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
-| input-referred noise density at the input pins | ngspice              | noise_in             |               ​ |          ​ |            ​ |          ​ |     4 nV/√Hz | 2.316 nV/√Hz |   Pass ✅    |
-| input reflection S11, differential, 100 ohm reference | ngspice              | s11                  |               ​ |          ​ |            ​ |          ​ |       -10 dB | -42.182 dB |   Pass ✅    |
-| supply current, enabled | ngspice              | i_on                 |               ​ |          ​ |            ​ |          ​ |         8 mA |   3.557 mA |   Pass ✅    |
-| supply current, disabled | ngspice              | i_off                |               ​ |          ​ |            ​ |          ​ |         1 µA |   0.001 µA |   Pass ✅    |
-| collector-emitter voltage, highest of every npn13G2 | ngspice              | vce_max              |               ​ |          ​ |            ​ |          ​ |        1.5 V |    1.087 V |   Pass ✅    |
-| base-collector forward bias, highest of every npn13G2 (forward-active check) | ngspice              | vbc_max              |               ​ |          ​ |            ​ |          ​ |        0.4 V |    0.231 V |   Pass ✅    |
-| offset-loop high-pass corner, input to output | ngspice              | f_hpf                |               ​ |          ​ |            ​ |          ​ |        1 MHz |  0.442 MHz |   Pass ✅    |
-| wake-up: gain within 0.5 dB of final value after EN rising | ngspice              | t_gain               |               ​ |          ​ |            ​ |          ​ |         2 µs |   1.350 µs |   Pass ✅    |
-| wake-up: output offset below 10 mV after EN rising | ngspice              | t_offset             |               ​ |          ​ |            ​ |          ​ |         2 µs |   1.350 µs |   Pass ✅    |
-| output offset after the DC-offset loop, max abs over samples | ngspice              | vos_out              |               ​ |          ​ |            ​ |          ​ |        10 mV |   4.959 mV |   Pass ✅    |
+| gain range, max minus min gain over the VCTRL range | ngspice              | gain_range           |           40 dB |  67.243 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| maximum gain, mid-band (20 MHz), highest over the VCTRL range | ngspice              | g_max                |           25 dB |  30.074 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| linear-in-dB error, max abs deviation from a least-squares line | ngspice              | lin_err              |               ​ |          ​ |            ​ |          ​ |         1 dB |   0.206 dB |   Pass ✅    |
+| 3-dB bandwidth, lowest over all gain settings | ngspice              | bw_min               |           1 GHz |  1.935 GHz |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| input-referred noise density at the input pins | ngspice              | noise_in             |               ​ |          ​ |            ​ |          ​ |     4 nV/√Hz | 2.407 nV/√Hz |   Pass ✅    |
+| input reflection S11, differential, 100 ohm reference | ngspice              | s11                  |               ​ |          ​ |            ​ |          ​ |       -10 dB | -50.491 dB |   Pass ✅    |
+| supply current, enabled | ngspice              | i_on                 |               ​ |          ​ |            ​ |          ​ |         8 mA |   4.801 mA |   Pass ✅    |
+| supply current, disabled | ngspice              | i_off                |               ​ |          ​ |            ​ |          ​ |         1 µA |   0.002 µA |   Pass ✅    |
+| collector-emitter voltage, highest of every npn13G2 | ngspice              | vce_max              |               ​ |          ​ |            ​ |          ​ |        1.5 V |    1.161 V |   Pass ✅    |
+| base-collector forward bias, highest of every npn13G2 (forward-active check) | ngspice              | vbc_max              |               ​ |          ​ |            ​ |          ​ |        0.4 V |    0.313 V |   Pass ✅    |
+| offset-loop high-pass corner, input to output | ngspice              | f_hpf                |               ​ |          ​ |            ​ |          ​ |        1 MHz |  0.549 MHz |   Pass ✅    |
+| wake-up: gain within 0.5 dB of final value after EN rising | ngspice              | t_gain               |               ​ |          ​ |            ​ |          ​ |         2 µs |   1.050 µs |   Pass ✅    |
+| wake-up: output offset below 10 mV after EN rising | ngspice              | t_offset             |               ​ |          ​ |            ​ |          ​ |         2 µs |   0.500 µs |   Pass ✅    |
+| output offset after the DC-offset loop, max abs over samples | ngspice              | vos_out              |               ​ |          ​ |            ​ |          ​ |        10 mV |   3.385 mV |   Pass ✅    |
 | core area, layout bounding box | magic_area           | area                 |               ​ |          ​ |            ​ |          ​ |     0.05 mm² |          ​ |   Skip 🟧    |
 | DRC errors           | klayout_drc          | drc_errors           |               ​ |          ​ |            ​ |          ​ |            0 |          ​ |   Skip 🟧    |
 | LVS errors           | klayout_lvs          | lvs_errors           |               ​ |          ​ |            ​ |          ​ |            0 |          ​ |   Skip 🟧    |
@@ -96,20 +96,20 @@ Layout cross-check, the project's own sign-off targets (last run in build/):
 
 |      Parameter       |         Tool         |     Result      | Min Limit  |  Min Value   | Typ Target |  Typ Value   | Max Limit  |  Max Value   |  Status  |
 | :------------------- | :------------------- | :-------------- | ---------: | -----------: | ---------: | -----------: | ---------: | -----------: | :------: |
-| gain range, max minus min gain over the VCTRL range | ngspice              | gain_range           |           40 dB |  56.753 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
-| maximum gain, mid-band (20 MHz), highest over the VCTRL range | ngspice              | g_max                |           25 dB |  31.427 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
-| linear-in-dB error, max abs deviation from a least-squares line | ngspice              | lin_err              |               ​ |          ​ |            ​ |          ​ |         1 dB |   0.545 dB |   Pass ✅    |
-| 3-dB bandwidth, lowest over all gain settings | ngspice              | bw_min               |           1 GHz |  1.474 GHz |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
-| input-referred noise density at the input pins | ngspice              | noise_in             |               ​ |          ​ |            ​ |          ​ |     4 nV/√Hz | 2.311 nV/√Hz |   Pass ✅    |
-| input reflection S11, differential, 100 ohm reference | ngspice              | s11                  |               ​ |          ​ |            ​ |          ​ |       -10 dB | -20.224 dB |   Pass ✅    |
-| supply current, enabled | ngspice              | i_on                 |               ​ |          ​ |            ​ |          ​ |         8 mA |   3.550 mA |   Pass ✅    |
-| supply current, disabled | ngspice              | i_off                |               ​ |          ​ |            ​ |          ​ |         1 µA |   0.004 µA |   Pass ✅    |
-| collector-emitter voltage, highest of every npn13G2 | ngspice              | vce_max              |               ​ |          ​ |            ​ |          ​ |        1.5 V |    1.069 V |   Pass ✅    |
-| base-collector forward bias, highest of every npn13G2 (forward-active check) | ngspice              | vbc_max              |               ​ |          ​ |            ​ |          ​ |        0.4 V |    0.251 V |   Pass ✅    |
-| offset-loop high-pass corner, input to output | ngspice              | f_hpf                |               ​ |          ​ |            ​ |          ​ |        1 MHz |  0.463 MHz |   Pass ✅    |
-| wake-up: gain within 0.5 dB of final value after EN rising | ngspice              | t_gain               |               ​ |          ​ |            ​ |          ​ |         2 µs |   1.600 µs |   Pass ✅    |
-| wake-up: output offset below 10 mV after EN rising | ngspice              | t_offset             |               ​ |          ​ |            ​ |          ​ |         2 µs |   1.400 µs |   Pass ✅    |
-| output offset after the DC-offset loop, max abs over samples | ngspice              | vos_out              |               ​ |          ​ |            ​ |          ​ |        10 mV |   4.640 mV |   Pass ✅    |
-| core area, layout bounding box | magic_area           | area                 |               ​ |          ​ |            ​ |          ​ |     0.05 mm² |  0.049 mm² |   Pass ✅    |
+| gain range, max minus min gain over the VCTRL range | ngspice              | gain_range           |           40 dB |  64.163 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| maximum gain, mid-band (20 MHz), highest over the VCTRL range | ngspice              | g_max                |           25 dB |  31.025 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| linear-in-dB error, max abs deviation from a least-squares line | ngspice              | lin_err              |               ​ |          ​ |            ​ |          ​ |         1 dB |   0.220 dB |   Pass ✅    |
+| 3-dB bandwidth, lowest over all gain settings | ngspice              | bw_min               |           1 GHz |  1.556 GHz |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| input-referred noise density at the input pins | ngspice              | noise_in             |               ​ |          ​ |            ​ |          ​ |     4 nV/√Hz | 2.370 nV/√Hz |   Pass ✅    |
+| input reflection S11, differential, 100 ohm reference | ngspice              | s11                  |               ​ |          ​ |            ​ |          ​ |       -10 dB | -20.266 dB |   Pass ✅    |
+| supply current, enabled | ngspice              | i_on                 |               ​ |          ​ |            ​ |          ​ |         8 mA |   4.745 mA |   Pass ✅    |
+| supply current, disabled | ngspice              | i_off                |               ​ |          ​ |            ​ |          ​ |         1 µA |   0.005 µA |   Pass ✅    |
+| collector-emitter voltage, highest of every npn13G2 | ngspice              | vce_max              |               ​ |          ​ |            ​ |          ​ |        1.5 V |    1.163 V |   Pass ✅    |
+| base-collector forward bias, highest of every npn13G2 (forward-active check) | ngspice              | vbc_max              |               ​ |          ​ |            ​ |          ​ |        0.4 V |    0.328 V |   Pass ✅    |
+| offset-loop high-pass corner, input to output | ngspice              | f_hpf                |               ​ |          ​ |            ​ |          ​ |        1 MHz |  0.608 MHz |   Pass ✅    |
+| wake-up: gain within 0.5 dB of final value after EN rising | ngspice              | t_gain               |               ​ |          ​ |            ​ |          ​ |         2 µs |   1.150 µs |   Pass ✅    |
+| wake-up: output offset below 10 mV after EN rising | ngspice              | t_offset             |               ​ |          ​ |            ​ |          ​ |         2 µs |   0.450 µs |   Pass ✅    |
+| output offset after the DC-offset loop, max abs over samples | ngspice              | vos_out              |               ​ |          ​ |            ​ |          ​ |        10 mV |   4.555 mV |   Pass ✅    |
+| core area, layout bounding box | magic_area           | area                 |               ​ |          ​ |            ​ |          ​ |     0.05 mm² |  0.048 mm² |   Pass ✅    |
 | DRC errors           | klayout_drc          | drc_errors           |               ​ |          ​ |            ​ |          ​ |            0 |          0 |   Pass ✅    |
 | LVS errors           | klayout_lvs          | lvs_errors           |               ​ |          ​ |            ​ |          ​ |            0 |          0 |   Pass ✅    |
