@@ -204,6 +204,46 @@ proc design_state {} {
     return "git $h[expr {$dirty eq "" ? "" : ", with uncommitted changes in design/, xschem/, bench/, spec/ or layout/"}]"
 }
 
+# The block as a user places it: pins (from the core's symbol and its LEF, which the views tests hold against the
+# layout), the layout picture, and how to instantiate it (symbol, LEF, model). Read from the committed views.
+proc block_section {} {
+    set root $::env::root
+    set L [list "" "## The block" ""]
+    set sym [file join $root xschem vga_core.sym]
+    set lef [file join $root views vga_core.lef]
+    set use {}; set layer {}; set size ""
+    if {[file readable $lef]} {
+        set pin ""
+        foreach line [split [readf $lef] \n] {
+            if {[regexp {^\s*SIZE (\S+) BY (\S+)} $line -> w h]} { set size "$w x $h um" }
+            if {[regexp {^\s*PIN (\S+)} $line -> pin]} continue
+            if {$pin ne "" && [regexp {^\s*USE (\S+)} $line -> u]} { dict set use $pin [string tolower $u] }
+            if {$pin ne "" && [regexp {^\s*LAYER (\S+)} $line -> ly] && ![dict exists $layer $pin]} { dict set layer $pin $ly }
+            if {[regexp {^\s*END (\S+)} $line -> e] && $e eq $pin} { set pin "" }
+        }
+    }
+    set what {inp "signal input, + (50 ohm to the internal common mode; DC-couple or AC-couple)" inn "signal input, -"
+              vctrl "gain control, 1.2..2.4 V (linear in dB)" en "enable, 3.3 V logic (low: every bias current off)"
+              outp "signal output, + (DC-coupled; common mode set by the TIS loads)" outn "signal output, -" VDD "supply 3.3 V" VSS "ground, core guard ring"}
+    lappend L "| pin | direction (symbol) | use (LEF) | LEF layer | function |" "|-----|-----|-----|-----|-----|"
+    if {[file readable $sym]} {
+        foreach line [split [readf $sym] \n] {
+            if {[regexp {^B 5 \S+ \S+ \S+ \S+ \{name=(\S+) dir=(\S+)\}} $line -> n d]} {
+                lappend L "| $n | $d | [expr {[dict exists $use $n] ? [dict get $use $n] : "-"}] | [expr {[dict exists $layer $n] ? [dict get $layer $n] : "-"}] | [expr {[dict exists $what $n] ? [dict get $what $n] : ""}] |"
+            }
+        }
+    }
+    lappend L "" "Layout (`make layout-png`)[expr {$size eq "" ? "" : ", $size (LEF SIZE)"}]; its DRC and LVS figures are the drc and lvs rows above:" ""
+    lappend L "!\[vga_core layout\](vga_core_layout.png)" ""
+    lappend L "How to instantiate it:" ""
+    lappend L "* schematic: place `xschem/vga_core.sym` (the project's benches `bench/tb_*.sch` do);"
+    lappend L "* layout / place and route: `views/vga_core.lef` (pins on their metal, power/ground use, obstructions);"
+    lappend L "* simulation without the transistors: the Verilog-A model `views/vga_core.va` (OpenVAF: `make views`) with the"
+    lappend L "  parameter file `views/vga_core_model.spice`, a drop-in `.subckt vga_core` fitted to the R+C extraction"
+    lappend L "  (`make views-fit`; `views/README.md`)."
+    return $L
+}
+
 proc datasheet {set passes cacever} {
     global root
     # passes: list of {source rundir wall}
@@ -296,6 +336,7 @@ proc datasheet {set passes cacever} {
         lappend L "" "Layout cross-check, the project's own sign-off targets (last run in build/):" ""
         foreach x $xc { lappend L "* $x" }
     }
+    lappend L {*}[block_section]
     lappend L "" "## Plots ([expr {$set eq "full" ? "none in the all-corner run" : "typical corner"}])" ""
     set pdir [file join $root docs $name]
     file delete -force $pdir
