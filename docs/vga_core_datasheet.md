@@ -8,8 +8,8 @@ project's own `bench/tb_*.sch` and `bench/*.ctl` (see `cace/README.md`).
 * netlists: **schematic** = CACE's xschem capture of `xschem/vga_core.sch`; **extracted R+C** = the project's Magic R+C extraction (`make pex`, `build/layout/core/vga_core_pex_rc.spice`), CACE source `rcx`
 * corners: typical: hbt_typ mos_tt res_typ cap_typ, 27 C
 * conditions: VDD 3.3 V, VCTRL 1.2..2.4 V in 25 settings, source 2 x 50 ohm, load 250 fF per side; wake-up at minimum and maximum gain; Monte Carlo: 30 samples, seeds 1..30, kit *_mismatch sections
-* wall time of the CACE passes: schematic 23 s, rcx 110 s
-* design state of the runs: schematic: RUN_2026-12-16_21-05-44, git 31232a0; rcx: RUN_2026-12-16_21-06-07, git 31232a0
+* wall time of the CACE passes: schematic 53 s, rcx 348 s
+* design state of the runs: schematic: RUN_2026-12-16_21-49-19, git 0f08c4b; rcx: RUN_2026-12-16_21-50-13, git 0f08c4b
 * every npn13G2 runs with its self-heating network off (selft=0), as the project's runner (bench::prepare) does
 
 ## Figures against the specification
@@ -43,6 +43,31 @@ sg13g2.lvs, deep, against the project's LVS reference netlist of `make lvs`).
 Layout cross-check, the project's own sign-off targets (last run in build/):
 
 * `make layout` (Magic, run_core.tcl): `CORE-AREA vga_core 265.13 x 179.36 um = 47553.7 um2 = 0.04755 mm2 (limit 0.05 mm2)`
+
+## The block
+
+| pin | direction (symbol) | use (LEF) | LEF layer | function |
+|-----|-----|-----|-----|-----|
+| inp | in | signal | Metal4 | signal input, + (50 ohm to the internal common mode; DC-couple or AC-couple) |
+| inn | in | signal | Metal4 | signal input, - |
+| vctrl | in | signal | Metal4 | gain control, 1.2..2.4 V (linear in dB) |
+| en | in | signal | Metal4 | enable, 3.3 V logic (low: every bias current off) |
+| outp | out | signal | Metal4 | signal output, + (DC-coupled; common mode set by the TIS loads) |
+| outn | out | signal | Metal4 | signal output, - |
+| VDD | inout | power | Metal4 | supply 3.3 V |
+| VSS | inout | ground | Metal1 | ground, core guard ring |
+
+Layout (`make layout-png`), 265.130 x 179.360 um (LEF SIZE); its DRC and LVS figures are the drc and lvs rows above:
+
+![vga_core layout](vga_core_layout.png)
+
+How to instantiate it:
+
+* schematic: place `xschem/vga_core.sym` (the project's benches `bench/tb_*.sch` do);
+* layout / place and route: `views/vga_core.lef` (pins on their metal, power/ground use, obstructions);
+* simulation without the transistors: the Verilog-A model `views/vga_core.va` (OpenVAF: `make views`) with the
+  parameter file `views/vga_core_model.spice`, a drop-in `.subckt vga_core` fitted to the R+C extraction
+  (`make views-fit`; `views/README.md`).
 
 ## Plots (typical corner)
 
