@@ -15,6 +15,8 @@ namespace eval spec {
     }
     variable rowcols {name figure brief limit unit condition bench reason}
     variable condcols {name value unit meaning}
+    variable cornercols {corner hbt mos res cap temp}
+    variable corners {}    ;# ordered list of {name {hbt mos res cap temp}}: the CI corners
 }
 
 proc spec::fail {msg} {
@@ -43,7 +45,7 @@ proc spec::parse_limit {txt where} {
 
 proc spec::load {{path ""}} {
     variable rows; variable row; variable cond; variable condunit; variable file
-    variable units; variable rowcols; variable condcols
+    variable units; variable rowcols; variable condcols; variable cornercols; variable corners
     if {$path eq ""} {
         variable default
         set path $default
@@ -51,7 +53,7 @@ proc spec::load {{path ""}} {
     }
     if {![file readable $path]} { spec::fail "spec file '$path' not found or not readable" }
     set file $path
-    set rows {}; array unset row; array unset cond; array unset condunit
+    set rows {}; set corners {}; array unset row; array unset cond; array unset condunit
     set fh [open $path]; set lines [split [read $fh] \n]; close $fh
     set mode none; set n 0
     foreach line $lines {
@@ -63,7 +65,8 @@ proc spec::load {{path ""}} {
         if {$mode eq "none"} {
             if {$c eq $rowcols} { set mode rows; continue }
             if {$c eq $condcols} { set mode cond; continue }
-            spec::fail "$path:$n: table header '[join $c |]' is neither the figures nor the conditions header"
+            if {$c eq $cornercols} { set mode corners; continue }
+            spec::fail "$path:$n: table header '[join $c |]' is neither the figures, the conditions nor the CI corners header"
         }
         if {$mode eq "rows"} {
             set name [lindex $c 0]
@@ -95,6 +98,17 @@ proc spec::load {{path ""}} {
             set row($name,si) [expr {$lval * $units($rec(unit))}]
             set row($name,brief_op) $bop
             set row($name,brief_value) $bval
+        } elseif {$mode eq "corners"} {
+            set name [lindex $c 0]
+            set where "$path:$n (CI corner '$name')"
+            if {[llength $c] != [llength $cornercols]} { spec::fail "$where: has [llength $c] columns, expected [llength $cornercols]" }
+            if {$name in [lmap x $corners {lindex $x 0}]} { spec::fail "$where: duplicate corner name" }
+            lassign $c - h m r cp tc
+            foreach {k v} [list hbt $h mos $m res $r cap $cp] {
+                if {![regexp "^${k}_\\w+\$" $v]} { spec::fail "$where: $k corner '$v' is not a section name of the kit's $k corner library" }
+            }
+            if {![string is double -strict $tc]} { spec::fail "$where: temperature '$tc' is not numeric" }
+            lappend corners [list $name [list $h $m $r $cp $tc]]
         } else {
             lassign $c name value unit meaning
             set where "$path:$n (condition '$name')"
@@ -106,6 +120,7 @@ proc spec::load {{path ""}} {
         }
     }
     if {[llength $rows] == 0} { spec::fail "$path: no figures table found" }
+    if {[llength $corners] == 0} { spec::fail "$path: no CI corners table found" }
     return $rows
 }
 
@@ -114,6 +129,15 @@ proc spec::get {name field} {
     if {![info exists row($name,$field)]} { spec::fail "spec row '$name' field '$field' does not exist" }
     return $row($name,$field)
 }
+
+# The CI corners as {hbt mos res cap temp} lists, in the table's order; `name` picks one by its name.
+proc spec::corners {{name ""}} {
+    variable corners
+    if {$name eq ""} { return [lmap x $corners {lindex $x 1}] }
+    foreach x $corners { if {[lindex $x 0] eq $name} { return [list [lindex $x 1]] } }
+    spec::fail "no CI corner named '$name' (known: [join [lmap x $corners {lindex $x 0}] {, }])"
+}
+proc spec::corner_names {} { variable corners; lmap x $corners {lindex $x 0} }
 
 proc spec::cond {name} {
     variable cond

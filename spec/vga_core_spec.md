@@ -60,3 +60,33 @@ Two rows are ours, not the brief's; their brief column repeats our limit so that
 | f_wake | 20 | MHz | frequency of that sine |
 | mc_samples_ci | 30 | 1 | Monte Carlo samples in CI (fixed seeds 1..30) |
 | mc_samples_long | 200 | 1 | Monte Carlo samples in `make mc-long` |
+| f_mid | 20 | MHz | mid-band frequency: the gain of a setting is read here; the 3-dB points are relative to it |
+| lin_span | 35 | dB | the linear-in-dB window: lin_err is the best window spanning this much gain |
+| f_ac_start | 1 | MHz | start of the AC sweep over VCTRL (gain and bandwidth) |
+| f_ac_stop | 10 | GHz | end of that sweep: a setting without a -3 dB point below it fails bw_min |
+| noise_fmin | 10 | MHz | lowest frequency of the noise_in band |
+| noise_fmax | 1 | GHz | highest frequency of the noise_in band |
+| s11_fmin | 1 | MHz | lowest frequency of the s11 band |
+| s11_fmax | 1 | GHz | highest frequency of the s11 band |
+| hpf_fmin | 1 | kHz | start of the high-pass-corner sweep (ac_hpf) |
+| wake_db_tol | 0.5 | dB | t_gain: the sine amplitude within this of its final value (brief item 4) |
+| wake_vos_tol | 10 | mV | t_offset: the output offset below this (brief item 4) |
+| t_en | 0.5 | us | time of the EN step in the wake-up bench |
+| wake_span | 3.5 | us | simulated time after the EN step in the wake-up bench |
+| mc_seed0 | 1 | 1 | first Monte Carlo seed: samples use seeds mc_seed0 .. mc_seed0 + N - 1 |
+| mc_wake_ci | 4 | 1 | wake-up Monte Carlo samples of the schematic in `make check` (the first seeds) |
+| mc_wake_rc | 2 | 1 | wake-up Monte Carlo samples of the R+C extraction in `make check` |
+| model_gain_tol | 1 | dB | the Verilog-A model's gain against the extraction's, every VCTRL setting (brief item 6) |
+| hcs_tol | 0.5 | dB | the HCS cell's simulated gain against the hand analysis (scripts/hcs_check.tcl) |
+| hcs_floor | -60 | dB | HCS points below this relative gain are not judged (the simulator's floor) |
+
+## CI corners
+
+The corners `make check` runs (`spec_check.tcl --corners ci`); the first is the typical corner (`--corners typ`).
+Every temperature of the brief (temp_min, temp_typ, temp_max) appears in this table.
+
+| corner | hbt | mos | res | cap | temp |
+|--------|-----|-----|-----|-----|------|
+| typical | hbt_typ | mos_tt | res_typ | cap_typ | 27 |
+| slowhot | hbt_wcs | mos_ss | res_wcs | cap_wcs | 125 |
+| fastcold | hbt_bcs | mos_ff | res_bcs | cap_bcs | -40 |
