@@ -34,11 +34,13 @@ schematics: kit
 # Benches against spec/ (scripts/spec_check.tcl). spec-typ: the typical corner (the main job); report: the CI
 # corners with the 30-sample Monte Carlo, written to docs/spec-report.md; corners: the 405-combination cross
 # product (hbt x mos x res x cap x -40/27/125 C); mc-long: the long Monte Carlo (spec/: mc_samples_long).
-spec-typ: kit
-	$(TCLSH) scripts/spec_check.tcl --corners typ
+# spec-typ measures every row at the typical corner (the offset Monte Carlo and the layout's area included) and
+# exits non-zero when a row fails or has no number.
+spec-typ: kit layout
+	$(TCLSH) scripts/spec_check.tcl --corners typ --mc ci --mc-npts 0 --area $(BUILD)/layout/core/magic.log
 
 report: kit
-	$(TCLSH) scripts/spec_check.tcl --corners ci --mc ci --mc-wake 4 --area $(BUILD)/layout/core/magic.log --report
+	$(TCLSH) scripts/spec_check.tcl --corners ci --mc ci --mc-wake ci --area $(BUILD)/layout/core/magic.log --report
 	$(MAKE) --no-print-directory plots
 
 # docs/gain_vs_vctrl.png and docs/gain_vs_freq.png from the last `make report` run (matplotlib from the venv)
@@ -46,10 +48,10 @@ plots: venv analysis
 	$(VENV)/bin/python scripts/plots.py $(CURDIR) sch
 
 corners: kit
-	$(TCLSH) scripts/spec_check.tcl --corners all
+	$(TCLSH) scripts/spec_check.tcl --corners all --partial
 
 mc-long: kit
-	$(TCLSH) scripts/spec_check.tcl --corners none --mc long --mc-wake 20
+	$(TCLSH) scripts/spec_check.tcl --corners none --mc long --mc-wake long --partial
 
 check: kit
 	$(TCLSH) tests/run.tcl

@@ -27,7 +27,10 @@ proc char::hbt_roles {} {
 proc char::deck {temps} {
     global sz
     set d "* thistle-gain: device characterisation for the hand analysis\n"
-    append d ".lib cornerHBT.lib hbt_typ\n.lib cornerMOShv.lib mos_tt\n.lib cornerRES.lib res_typ\n.lib cornerCAP.lib cap_typ\n"
+    # the typical corner's libraries (spec/: the first CI corner); temperatures are set per analysis below
+    foreach {lib sec} [concat {*}[lmap l {cornerHBT.lib cornerMOShv.lib cornerRES.lib cornerCAP.lib} s [lrange [lindex [spec::corners] 0] 0 3] {list $l $s}]] {
+        append d ".lib $lib $sec\n"
+    }
     append d ".option rshunt=1e12\nVneg vneg 0 -3\n"
     set names {}
     foreach {role ic vce} [char::hbt_roles] {

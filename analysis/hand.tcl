@@ -21,7 +21,7 @@ source [file join $here model.tcl]
 env::main {
     env::kit
     spec::load
-    set temps {-40 27 125}
+    set temps [lmap k {temp_min temp_typ temp_max} { spec::cond $k }]
     set C [char::run $temps]
     set res [model::all $C $temps]
     set txt [model::report $res $C $temps]

@@ -48,12 +48,9 @@ namespace eval cacegen {
         noise     {noise_density {loglog freq en}}
         mc_offset {offset_histogram {histogram vos {}}}
     }
-    # Wake-up bench timing: EN rises at t_en, the transient ends t_span later. These are scripts/spec_check.tcl's
-    # values (`set ten 0.5e-6`, `t_stop [expr {$ten + 3.5e-6}]`); cacegen::check reads them back from that file, so
-    # a change there fails the consistency test instead of drifting.
-    variable wake_t_en 0.5e-6
-    variable wake_span 3.5e-6
-    # Monte Carlo samples per run set (seeds 1..N); typ and full take the spec's CI count (mc_samples_ci)
+    # Wake-up bench timing (EN rises at t_en, the transient ends wake_span later), f_mid, the typical corner and the
+    # Monte Carlo seeds come from spec/ (spec::cond, spec::corners), as for scripts/spec_check.tcl.
+    # Monte Carlo samples per run set (seeds mc_seed0..); typ and full take the spec's CI count (mc_samples_ci)
     variable mc_short 3
     # spec units -> CACE units (CACE converts limits to SI; results are written in SI)
     variable units {dB dB GHz GHz MHz MHz nV/rtHz nV/√Hz mV mV V V mA mA uA µA us µs mm2 mm²}
@@ -144,17 +141,18 @@ proc cacegen::conditions {set} {
     set np [expr {int([spec::cond vctrl_points])}]
     if {$set eq "short"} { set np 7 }
     dict set c vctrl_points [list display "VCTRL settings" unit "" values [list $np] description "control settings in the AC sweep"]
-    dict set c f_mid [list display "f mid" unit MHz values [list 20] description "mid-band frequency of the gain (as scripts/spec_check.tcl)"]
+    dict set c f_mid [list display "f mid" unit MHz values [list [format %g [expr {[spec::cond f_mid]/1e6}]]] description "mid-band frequency of the gain (spec/: f_mid)"]
     dict set c cload [list display "C load" unit fF values [list [format %.6g [expr {[spec::cond cload]/1e-15}]]] description "output load per side"]
     dict set c rsrc [list display "R source" unit Ω values [list [spec::cond rsrc]] description "source resistance per side (100 ohm differential)"]
     set nmc [expr {$set eq "short" ? $cacegen::mc_short : int([spec::cond mc_samples_ci])}]
-    dict set c iterations [list display "MC iteration" unit "" values [list 1 $nmc] step 1 \
-        description "Monte Carlo sample = seed (fixed seeds 1..N)"]
+    set sd0 [expr {int([spec::cond mc_seed0])}]
+    dict set c iterations [list display "MC iteration" unit "" values [list $sd0 [expr {$sd0 + $nmc - 1}]] step 1 \
+        description "Monte Carlo sample = seed (fixed seeds mc_seed0.. of spec/)"]
     # the short set (make check) wakes up at maximum gain only: the transient is the longest run of the short pass
     dict set c wake_gain [list display "Wake-up gain setting" unit "" values [expr {$set eq "short" ? {1} : {0 1}}] \
         description "0: minimum gain (VCTRL min, [format %g [expr {[spec::cond vin_wake_min]*1e3}]] mV input), 1: maximum gain (VCTRL max, [format %g [expr {[spec::cond vin_wake]*1e3}]] mV input)"]
-    dict set c t_en [list display "EN rising" unit µs values [list [format %g [expr {$cacegen::wake_t_en*1e6}]]] description "time of the EN step in the wake-up bench"]
-    dict set c t_stop [list display "Wake-up span" unit µs values [list [format %g [expr {($cacegen::wake_t_en+$cacegen::wake_span)*1e6}]]] description "end of the wake-up transient"]
+    dict set c t_en [list display "EN rising" unit µs values [list [format %g [expr {[spec::cond t_en]*1e6}]]] description "time of the EN step in the wake-up bench"]
+    dict set c t_stop [list display "Wake-up span" unit µs values [list [format %g [expr {([spec::cond t_en]+[spec::cond wake_span])*1e6}]]] description "end of the wake-up transient"]
     return $c
 }
 
@@ -316,7 +314,7 @@ proc cacegen::yaml {set} {
 proc cacegen::block {bench} {
     variable root; variable benches
     set kind [dict get $benches $bench kind]
-    set typ {hbt_typ mos_tt res_typ cap_typ 27}
+    set typ [lindex [spec::corners] 0]
     if {$kind eq "mc"} { lappend typ mc }
     set over [dict create vdd_v @vdd@ vctrl_v @vctrl_max@ cload @cload@ rsrc @rsrc@]
     set cs [dict create vctrl_min @vctrl_min@ vctrl_max @vctrl_max@ npts @vctrl_points@ f_mid @f_mid@]
@@ -339,12 +337,13 @@ proc cacegen::block {bench} {
     } else {
         lappend out ".include @DUT_path@"
     }
+    lassign [lindex [spec::corners] 0] th tm tr tc tt
     foreach l [lrange $lines 1 end] {
-        set l [regsub {^(\.lib cornerHBT\.lib )hbt_typ} $l {\1@corner_hbt@}]
-        set l [regsub {^(\.lib cornerMOShv\.lib )mos_tt} $l {\1@corner_mos@}]
-        set l [regsub {^(\.lib cornerRES\.lib )res_typ} $l {\1@corner_res@}]
-        set l [regsub {^(\.lib cornerCAP\.lib )cap_typ} $l {\1@corner_cap@}]
-        set l [regsub {^\.temp 27$} $l {.temp @temperature@}]
+        set l [regsub "^(\\.lib cornerHBT\\.lib )$th" $l {\1@corner_hbt@}]
+        set l [regsub "^(\\.lib cornerMOShv\\.lib )$tm" $l {\1@corner_mos@}]
+        set l [regsub "^(\\.lib cornerRES\\.lib )$tr" $l {\1@corner_res@}]
+        set l [regsub "^(\\.lib cornerCAP\\.lib )$tc" $l {\1@corner_cap@}]
+        set l [regsub "^\\.temp $tt\$" $l {.temp @temperature@}]
         if {[string match ".include *" $l]} { set l [string map [list "$root/" "@root@/"] $l] }
         lappend out $l
     }
@@ -422,28 +421,12 @@ proc cacegen::write_yaml {set} {
 # 3. every live template is its test bench with only the bench.inc element replaced, and the code block, with
 #    the typical corner's values put in, is line for line what bench::inc writes for the project's own runner
 #    (tran_wake: at both gain settings, as scripts/spec_check.tcl runs it, with its timing read from that file).
-proc cacegen::spec_check_wake {} {
-    variable root
-    set fh [open [file join $root scripts spec_check.tcl]]; set t [read $fh]; close $fh
-    set i [string first "proc run_corners" $t]
-    if {$i < 0 || ![regexp {set ten ([-+0-9.eE]+)} [string range $t $i end] -> ten]
-        || ![regexp {t_stop \[expr \{\$ten \+ ([-+0-9.eE]+)\}\]} [string range $t $i end] -> span]} {
-        return {}
-    }
-    return [list $ten $span]
-}
 proc cacegen::same_num {a b} {
     expr {[string is double -strict $a] && [string is double -strict $b] && abs($a-$b) <= 1e-12*max(abs($a),abs($b))}
 }
 proc cacegen::check {} {
-    variable root; variable benches; variable units; variable wake_t_en; variable wake_span
+    variable root; variable benches; variable units
     set errs {}
-    lassign [cacegen::spec_check_wake] ten span
-    if {$ten eq ""} {
-        lappend errs "scripts/spec_check.tcl: wake-up timing (set ten ..., t_stop \[expr {\$ten + ...}\]) not found in run_corners"
-    } elseif {![cacegen::same_num $ten $wake_t_en] || ![cacegen::same_num $span $wake_span]} {
-        lappend errs "wake-up timing: scripts/spec_check.tcl runs t_en $ten, span $span; cace_gen.tcl has $wake_t_en, $wake_span"
-    }
     # 1
     set fh [open [cacegen::yaml_path full]]; set have [read $fh]; close $fh
     if {$have ne [cacegen::yaml full]} { lappend errs "cace/vga_core.yaml differs from what scripts/cace_gen.tcl writes from spec/ (run it)" }
@@ -464,7 +447,7 @@ proc cacegen::check {} {
         if {$got($r,unit) ne [dict get $units [spec::get $r unit]]} { lappend errs "spec row $r: CACE unit $got($r,unit) for [spec::get $r unit]" }
     }
     # 3
-    set typ {corner_hbt hbt_typ corner_mos mos_tt corner_res res_typ corner_cap cap_typ temperature 27}
+    set typ [dict create {*}[concat {*}[lmap k {corner_hbt corner_mos corner_res corner_cap temperature} v [lindex [spec::corners] 0] {list $k $v}]]]
     foreach b [dict keys $benches] {
         if {![cacegen::live $b]} continue
         set tb [dict get $benches $b tb]
@@ -476,6 +459,7 @@ proc cacegen::check {} {
         if {$b eq "tran_wake"} {
             set settings {}
             foreach w {1 0} vc [list [spec::cond vctrl_max] [spec::cond vctrl_min]] vin [list [spec::cond vin_wake] [spec::cond vin_wake_min]] {
+                set ten [spec::cond t_en]; set span [spec::cond wake_span]
                 lappend settings [list [dict create wake_gain $w t_en $ten t_stop [expr {$ten + $span}]] \
                     [dict create t_en $ten vin_wake [expr {$vin/2.0}]] [dict create vctrl_w $vc t_stop [expr {$ten + $span}]]]
             }
@@ -487,7 +471,7 @@ proc cacegen::check {} {
             # substitute the typical values into the block, evaluate CACE[...] expressions, compare with bench::inc
             set blk [cacegen::block $b]
             set sub [dict merge $typ [dict create vdd [spec::cond vdd] vctrl_min [spec::cond vctrl_min] vctrl_max [spec::cond vctrl_max] \
-                vctrl_points [expr {int([spec::cond vctrl_points])}] f_mid 20e6 cload [spec::cond cload] rsrc [spec::cond rsrc] root $root] $cval]
+                vctrl_points [expr {int([spec::cond vctrl_points])}] f_mid [spec::cond f_mid] cload [spec::cond cload] rsrc [spec::cond rsrc] root $root] $cval]
             set map {}; dict for {k v} $sub { lappend map @$k@ $v }
             set blk [string map $map $blk]
             while {[regexp -indices {CACE\[([^\]]*)\]} $blk all ex]} {
@@ -495,9 +479,9 @@ proc cacegen::check {} {
                 set blk [string replace $blk {*}$all $v]
             }
             set kind [dict get $benches $b kind]
-            set corner {hbt_typ mos_tt res_typ cap_typ 27}
+            set corner [lindex [spec::corners] 0]
             if {$kind eq "mc"} { lappend corner mc }
-            set cs [dict create vctrl_min [spec::cond vctrl_min] vctrl_max [spec::cond vctrl_max] npts [expr {int([spec::cond vctrl_points])}] f_mid 20e6]
+            set cs [dict create vctrl_min [spec::cond vctrl_min] vctrl_max [spec::cond vctrl_max] npts [expr {int([spec::cond vctrl_points])}] f_mid [spec::cond f_mid]]
             set cs [dict merge $cs $cadd]
             set ref [lrange [split [string trimright [bench::inc $b $corner [bench::params $over] $cs] \n] \n] 1 end]
             set mine [lsearch -all -inline -regexp -not [lrange [split $blk \n] 1 end] {^\*|^\.include (@DUT_path@|.*/netlist/)|^\.(control|endc|options seed)|^echo }]

@@ -266,7 +266,9 @@ proc datasheet {set passes cacever} {
     lappend L "project's own `bench/tb_*.sch` and `bench/*.ctl` (see `cace/README.md`)." ""
     lappend L "* CACE $cacever, [expr {[regexp {ngspice-\S+} [exec ngspice -v] v] ? $v : "ngspice"}], xschem [expr {![catch {exec xschem -v 2>@1} xv] && [regexp {XSCHEM V(\S+)} $xv -> xver] ? $xver : "?"}], KLayout [expr {![catch {exec klayout -v} kv] ? [lindex $kv end] : "?"}], Magic [expr {![catch {exec magic -dnull -noconsole --version} mv] ? [string trim $mv] : "?"}], kit `\$PDK_ROOT/ihp-sg13g2`"
     lappend L "* netlists: **schematic** = CACE's xschem capture of `xschem/vga_core.sch`; **extracted R+C** = the project's Magic R+C extraction (`make pex`, `build/layout/core/vga_core_pex_rc.spice`), CACE source `rcx`"
-    set cs [expr {$set eq "full" ? "every section of cornerHBT (hbt_typ/bcs/wcs), cornerMOShv (mos_tt/ss/ff/sf/fs), cornerRES and cornerCAP (typ/bcs/wcs) at -40, 27 and 125 C: 405 condition sets per parameter" : "typical: hbt_typ mos_tt res_typ cap_typ, 27 C"}]
+    set temps [join [lmap k {temp_min temp_typ temp_max} {spec::cond $k}] ", "]
+    set ncs [expr {[llength $::env::corners(hbt)]*[llength $::env::corners(mos)]*[llength $::env::corners(res)]*[llength $::env::corners(cap)]*3}]
+    set cs [expr {$set eq "full" ? "every section of cornerHBT ([join $::env::corners(hbt) /]), cornerMOShv ([join $::env::corners(mos) /]), cornerRES ([join $::env::corners(res) /]) and cornerCAP ([join $::env::corners(cap) /]) at $temps C: $ncs condition sets per parameter" : "typical: [lrange [lindex [spec::corners] 0] 0 3], [lindex [spec::corners] 0 4] C"}]
     lappend L "* corners: $cs"
     set npts [expr {$set eq "short" ? 7 : int([spec::cond vctrl_points])}]
     set nmc [expr {$set eq "short" ? $cacegen::mc_short : int([spec::cond mc_samples_ci])}]

@@ -14,6 +14,8 @@
 #   -jobs: concurrent jobs (default $FAULT_JOBS, else 2).  Each spec job runs one ngspice process.
 # Needs PDK_ROOT (default /opt/pdk) and PDK=ihp-sg13g2 (the Makefile exports both).
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts lib spec.tcl]
+spec::load
 set F [file join $root build faults]
 set T0 [clock milliseconds]
 
@@ -48,7 +50,7 @@ set FAULTS {
     f7_open_outp    {LVS}              "outp pin track cut (0.6 um gap in Metal4) (GDS)"
     f8_ring_removed {ring check}       "guard-ring p+ tap and contacts removed (Metal1 bus kept) (layout/lib.tcl)"
 }
-set SPEC_NPTS 13   ;# short VCTRL sweep: enough for the 35 dB linearity window, so the clean bench passes whole
+set SPEC_NPTS [expr {int([spec::cond vctrl_points_fault])}]   ;# (spec/) short VCTRL sweep: enough for the lin_span linearity window, so the clean bench passes whole
 
 # ------------------------------------------------------------------ helpers
 proc readf {f} { if {![file readable $f]} { return "" }; set h [open $f]; set t [read $h]; close $h; return $t }
@@ -236,9 +238,9 @@ file mkdir $F
 writef [file join $F edit_gds.py] $GDS_EDIT
 set EDIT [file join $F edit_gds.py]
 set GDS_REL build/layout/core/vga_core.gds
-set SPEC "tclsh scripts/spec_check.tcl --corners typ"
+set SPEC "tclsh scripts/spec_check.tcl --corners typ --partial"
 # the gain rows are held at the slow-hot corner, where their worst case lies (lowest maximum gain)
-set SPECH "tclsh scripts/spec_check.tcl --corners slowhot"
+set SPECH "tclsh scripts/spec_check.tcl --corners slowhot --partial"
 set KL "klayout -zz -r $EDIT"
 
 proc want {f} { global only; expr {$only eq {} || $f in $only || [lindex [split $f _] 0] in $only} }

@@ -15,12 +15,13 @@ source [file join $root design sizes.tcl]
 source [file join $root analysis char.tcl]
 source [file join $root analysis model.tcl]
 
-set TOL_DB 0.5
-set FLOOR_DB -60.0
 set DC_TOL 1e-3
 env::main {
     env::kit
     spec::load
+    # tolerance and judging floor from spec/ (hcs_tol, hcs_floor)
+    set TOL_DB [spec::cond hcs_tol]
+    set FLOOR_DB [spec::cond hcs_floor]
     set net [netlist::spice hcs]
     set dir [env::build bench hcs_cell]
     set i0 [expr {$sz(i_tas)/2.0}]
@@ -28,7 +29,9 @@ env::main {
     set pts {}
     for {set k -4} {$k <= 24} {incr k} { lappend pts [expr {$k * 0.025}] }
     set d "* HCS cell bench: current gain versus V2-V1\n"
-    append d ".lib cornerHBT.lib hbt_typ\n.lib cornerRES.lib res_typ\n.option rshunt=1e12\n.temp 27\n"
+    # the typical corner (spec/: the first CI corner)
+    lassign [lindex [spec::corners] 0] th - tr - tt
+    append d ".lib cornerHBT.lib $th\n.lib cornerRES.lib $tr\n.option rshunt=1e12\n.temp $tt\n"
     append d ".include $net\n"
     append d "Xh inp inn v1 v2 outp outn x 0 hcs\n"
     append d "* ideal bench sources: the TAS currents (I0 + i, I0 - i), the bases, the TIS inputs, the return of x\n"
@@ -46,7 +49,7 @@ env::main {
     set fh [open [file join $dir hcs_cell.spice] w]; puts -nonewline $fh $d; close $fh
     set out [env::ngspice $dir hcs_cell.spice hcs_cell]
     # hand analysis at the same points (characterised re included through the external gm)
-    set C [char::run {27}]
+    set C [char::run [list [spec::cond temp_typ]]]
     set ::model::C $C
     array unset ::model::lawcache
     set fails 0; set n 0; set worst 0.0
@@ -54,7 +57,7 @@ env::main {
     foreach row [env::rows $out HCS] {
         lassign $row dv gs gq
         if {![string is double -strict $gs]} { env::die "bench hcs_cell: no gain at V2-V1 = $dv" }
-        set gh [lindex [model::hcs 27 [expr {-$dv}]] 2]
+        set gh [lindex [model::hcs [spec::cond temp_typ] [expr {-$dv}]] 2]
         set g11 [model::eq11 27 $dv]
         set gsm [expr {hypot($gs,$gq)}]
         set diff [expr {[model::db $gsm] - [model::db $gh]}]

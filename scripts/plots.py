@@ -74,8 +74,11 @@ def main():
     for k, (sd, g) in enumerate(sorted(mc.items(), key=lambda x: int(x[0]))):
         ax.plot([p[0] for p in g], [p[1] for p in g], color="0.8", lw=0.8,
                 label="Monte Carlo, %d samples (typical)" % len(mc) if k == 0 else None)
-    names = {"typ_tt_typ_typ_27": "typical, 27 C", "wcs_ss_wcs_wcs_125": "slow-hot, 125 C",
-             "bcs_ff_bcs_bcs_m40": "fast-cold, -40 C"}
+    # label: the corner's name (hbt_mos_res_cap_temperature, m for minus) with its temperature spelled out
+    def label(cn):
+        t = cn.rsplit("_", 1)[-1].replace("m", "-")
+        return "%s, %s C" % (cn, t)
+    names = {cn: label(cn) for cn in curves}
     for cn in sorted(curves):
         g = curves[cn]
         ax.plot([p[0] for p in g], [p[1] for p in g], marker="o", ms=3, lw=1.4, label=names.get(cn, cn))

@@ -1,7 +1,11 @@
 #!/usr/bin/env tclsh
 # spec_check.tcl -- run the benches over corners and hold every measured figure against spec/.
-# Usage: tclsh scripts/spec_check.tcl ?--corners ci|typ|all? ?--report? ?--short?
-#   ci:  typical, slow-hot and fast-cold (see below); all: the 405-corner cross product (make corners)
+# Usage: tclsh scripts/spec_check.tcl ?--corners ci|typ|<CI corner name>|all|none? ?--mc N|ci|long? ?--mc-wake N|ci|rc?
+#        ?--area LOG? ?--benches LIST --partial? ?--plan? ?--report? (README.md lists every option)
+#   ci:  spec/'s CI corner table (typical, slow-hot, fast-cold); all: the 405-corner cross product (make corners)
+#   --plan: prepare every run folder (netlist, bench.inc with corner, temperature, parameters) and print
+#           "PLAN <bench> <folder>" instead of simulating: tests/t_12_config.tcl holds what is prepared against spec/
+#   A row not measured fails the run (exit 1) unless --partial says that part of the table is asked for.
 # Prints per row: brief figure, our limit, measured worst, its corner, margin, PASS/FAIL; rows whose bench does not
 # exist yet print "not measured". A bench that does not converge is a FAIL with its name.
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -10,16 +14,21 @@ source [file join $root design sizes.tcl]
 source [file join $root analysis char.tcl]
 source [file join $root analysis model.tcl]
 
-# The CI corners. Slow-hot: slow HBTs and MOS, high sheet resistance and capacitance at 125 C: the lowest fT and
-# highest VT, so the least bandwidth and gain range, the highest VCE of the linearizer. Fast-cold: fast devices,
-# low resistance at -40 C: the highest currents and VBE, the most forward-biased collectors.
-set CORNERS(typ) {{hbt_typ mos_tt res_typ cap_typ 27}}
-set CORNERS(slowhot) {{hbt_wcs mos_ss res_wcs cap_wcs 125}}
-set CORNERS(ci)  {{hbt_typ mos_tt res_typ cap_typ 27} {hbt_wcs mos_ss res_wcs cap_wcs 125} {hbt_bcs mos_ff res_bcs cap_bcs -40}}
+# The CI corners are spec/'s table (spec::corners): typical, slow-hot and fast-cold. Slow-hot: slow HBTs and MOS,
+# high sheet resistance and capacitance at 125 C: the lowest fT and highest VT, so the least bandwidth and gain
+# range, the highest VCE of the linearizer. Fast-cold: fast devices, low resistance at -40 C: the highest currents
+# and VBE, the most forward-biased collectors. The sets below are filled from spec/ once it is loaded (env::main).
+proc corner_sets {} {
+    set ::CORNERS(ci) [spec::corners]
+    foreach n [spec::corner_names] { set ::CORNERS($n) [spec::corners $n] }
+    set ::CORNERS(typ) [list [lindex [spec::corners] 0]]
+}
+# the brief's temperatures (spec/: temp_min, temp_typ, temp_max)
+proc temps {} { lmap k {temp_min temp_typ temp_max} { expr {[spec::cond $k] == int([spec::cond $k]) ? int([spec::cond $k]) : [spec::cond $k]} } }
 proc all_corners {} {
     set l {}
     foreach h $::env::corners(hbt) { foreach m $::env::corners(mos) { foreach r $::env::corners(res) {
-        foreach c $::env::corners(cap) { foreach t {-40 27 125} { lappend l [list $h $m $r $c $t] } } } } }
+        foreach c $::env::corners(cap) { foreach t [temps] { lappend l [list $h $m $r $c $t] } } } } }
     return $l
 }
 
@@ -73,7 +82,7 @@ proc run_corners {corners short} {
     if {[info exists ::NPTS]} { set npts $::NPTS }
     set cs [dict create vctrl_min [spec::cond vctrl_min] vctrl_max [spec::cond vctrl_max] npts $npts f_mid 20e6]
     set jobs {}
-    set ten 0.5e-6
+    set ten [spec::cond t_en]
     foreach c $corners {
         foreach {b tb} {op core ac_vctrl core noise core sparam sp ac_hpf core} {
             if {$b ni $::BENCHES} continue
@@ -82,10 +91,11 @@ proc run_corners {corners short} {
         if {"tran_wake" ni $::BENCHES} continue
         foreach {tag vc vin} [list max [spec::cond vctrl_max] [spec::cond vin_wake] min [spec::cond vctrl_min] [spec::cond vin_wake_min]] {
             set over [dict create t_en $ten vin_wake [expr {$vin/2.0}]]
-            set cs2 [dict merge $cs [dict create vctrl_w $vc t_stop [expr {$ten + 3.5e-6}]]]
+            set cs2 [dict merge $cs [dict create vctrl_w $vc t_stop [expr {$ten + [spec::cond wake_span]}]]]
             lappend jobs [list tran_wake $c [bench::prepare tran_wake wake $c $over $cs2 $tag] $tag]
         }
     }
+    if {$::PLAN} { foreach j $jobs { puts "PLAN [lindex $j 0] [lindex $j 2]" }; return }
     set res [bench::run [lmap j $jobs {lindex $j 2}]]
     # the HBTs of the netlist simulated: the schematic's, or those of the DUT netlist put in its place
     set src [bench::netlist core]
@@ -191,29 +201,32 @@ proc run_corners {corners short} {
 # ---------------------------------------------------------------- Monte Carlo (mismatch), typical corner, 27 C
 # Seeds 1..n in chunks, one ngspice process per chunk. Figures per sample; the spec rows take the worst sample.
 proc run_mc {n wake_n} {
-    set c {hbt_typ mos_tt res_typ cap_typ 27 mc}
+    # the typical corner (first of spec/'s CI corners) with the kit's mismatch sections
+    set c [concat [lindex [spec::corners] 0] mc]
+    set sd0 [expr {int([spec::cond mc_seed0])}]
     set npts [expr {int([spec::cond vctrl_points])}]
     if {[info exists ::MC_NPTS]} { set npts $::MC_NPTS }
     set jobsn [expr {[info exists ::env(BENCH_JOBS)] ? $::env(BENCH_JOBS) : [exec nproc]}]
     set chunks [expr {min($n, 2*$jobsn)}]
     set dirs {}
     for {set k 0} {$k < $chunks} {incr k} {
-        set s0 [expr {1 + $k*$n/$chunks}]; set s1 [expr {($k+1)*$n/$chunks}]
+        set s0 [expr {$sd0 + $k*$n/$chunks}]; set s1 [expr {$sd0 - 1 + ($k+1)*$n/$chunks}]
         if {$s1 < $s0} continue
         set cs [dict create vctrl_min [spec::cond vctrl_min] vctrl_max [spec::cond vctrl_max] npts $npts f_mid 20e6 seed0 $s0 seed1 $s1]
         lappend dirs [bench::prepare mc core $c {} $cs "s$s0"]
     }
     set wdirs {}
-    set ten 0.5e-6
+    set ten [spec::cond t_en]
     if {$wake_n > 0} {
         set wchunks [expr {min($wake_n, 2*$jobsn)}]
         for {set k 0} {$k < $wchunks} {incr k} {
-            set s0 [expr {1 + $k*$wake_n/$wchunks}]; set s1 [expr {($k+1)*$wake_n/$wchunks}]
+            set s0 [expr {$sd0 + $k*$wake_n/$wchunks}]; set s1 [expr {$sd0 - 1 + ($k+1)*$wake_n/$wchunks}]
             if {$s1 < $s0} continue
-            set cs [dict create vctrl_w [spec::cond vctrl_max] t_stop [expr {$ten + 3.0e-6}] seed0 $s0 seed1 $s1]
+            set cs [dict create vctrl_w [spec::cond vctrl_max] t_stop [expr {$ten + [spec::cond wake_span]}] seed0 $s0 seed1 $s1]
             lappend wdirs [bench::prepare mc_wake wake $c [dict create t_en $ten vin_wake [expr {[spec::cond vin_wake]/2.0}]] $cs "s$s0"]
         }
     }
+    if {$::PLAN} { foreach d $dirs { puts "PLAN mc $d" }; foreach d $wdirs { puts "PLAN mc_wake $d" }; return }
     set res [bench::run [concat $dirs $wdirs]]
     set vos {}; set seeds {}
     array set curve {}
@@ -283,7 +296,8 @@ proc run_mc {n wake_n} {
 # fast-cold against -40 C (the hand analysis takes the typical models at every temperature: the corners' process
 # part is the simulation's alone). Empty when no gain curve was run.
 proc hand_table {} {
-    set cs {typ_tt_typ_typ_27 27 wcs_ss_wcs_wcs_125 125 bcs_ff_bcs_bcs_m40 -40}
+    set cs {}
+    foreach c [spec::corners] { lappend cs [env::corner_name $c] [lindex $c 4] }
     set have {}
     foreach {cn t} $cs { if {[info exists ::CURVES($cn)]} { lappend have $cn $t } }
     if {![llength $have]} { return "" }
@@ -348,18 +362,21 @@ proc report {corners fname} {
     }
     lappend lines "corners: [join [lmap c $corners {env::corner_name $c}] {, }]"
     lappend lines "rows: $npass pass, $nfail fail, $nnot not measured"
-    return [list [join $lines \n] $nfail]
+    return [list [join $lines \n] $nfail $nnot]
 }
 
 env::main {
     env::kit
     spec::load
-    set mode ci; set write 0; set mcn 0; set mcw 0
+    corner_sets
+    set mode ci; set write 0; set mcn 0; set mcw 0; set partial 0; set ::PLAN 0
     for {set i 0} {$i < [llength $argv]} {incr i} {
         switch -- [lindex $argv $i] {
             --corners { set mode [lindex $argv [incr i]] }
             --report { set write 1 }
-            --benches { set ::BENCHES [lindex $argv [incr i]]
+            --partial { set partial 1 }
+            --plan { set ::PLAN 1 }
+            --benches { set ::BENCHES [lindex $argv [incr i]]; set ::BENCHES_SET 1
                 foreach b $::BENCHES { if {$b ni {op ac_vctrl noise sparam ac_hpf tran_wake}} { env::die "unknown bench '$b' (op ac_vctrl noise sparam ac_hpf tran_wake)" } } }
             --mc-npts { set ::MC_NPTS [lindex $argv [incr i]]; if {![string is integer -strict $::MC_NPTS] || ($::MC_NPTS != 0 && $::MC_NPTS < 5)} { env::die "--mc-npts needs 0 (offset only) or an integer >= 5" } }
             --npts { set ::NPTS [lindex $argv [incr i]]; if {![string is integer -strict $::NPTS] || $::NPTS < 5} { env::die "--npts needs an integer >= 5" } }
@@ -379,15 +396,19 @@ env::main {
             --mc { set mcn [lindex $argv [incr i]]
                 if {$mcn eq "ci"} { set mcn [expr {int([spec::cond mc_samples_ci])}] } elseif {$mcn eq "long"} { set mcn [expr {int([spec::cond mc_samples_long])}] }
                 if {![string is integer -strict $mcn] || $mcn < 2} { env::die "--mc needs a sample count >= 2" } }
-            --mc-wake { set mcw [lindex $argv [incr i]]; if {![string is integer -strict $mcw] || $mcw < 0} { env::die "--mc-wake needs a sample count" } }
+            --mc-wake { set mcw [lindex $argv [incr i]]
+                if {$mcw in {ci rc long}} { set mcw [expr {int([spec::cond mc_wake_$mcw])}] }
+                if {![string is integer -strict $mcw] || $mcw < 0} { env::die "--mc-wake needs a sample count (or ci, rc: spec/'s mc_wake_ci, mc_wake_rc)" } }
             default { env::die "unknown option '[lindex $argv $i]'" }
         }
     }
     if {$mode eq "all"} { set corners [all_corners] } elseif {$mode eq "none"} { set corners {} } elseif {[info exists CORNERS($mode)]} { set corners $CORNERS($mode) } else {
-        env::die "unknown corner set '$mode' (ci, typ, slowhot, all, none)" }
+        env::die "unknown corner set '$mode' (ci, typ, [join [spec::corner_names] {, }], all, none)" }
+    if {$partial == 0 && [info exists ::BENCHES_SET]} { env::die "--benches runs part of the table: add --partial (the rows of the other benches are then not measured, and not a failure)" }
     set t0 [clock seconds]
     if {$mode ne "none"} { run_corners $corners 0 }
     if {$mcn > 0} { run_mc $mcn $mcw }
+    if {$::PLAN} { exit 0 }
     # core area from the layout's bounding box (Magic's log of the core build: "CORE-AREA ... mm2=X")
     if {[info exists areafile]} {
         if {![file readable $areafile]} { chk::err area "layout log $areafile not found" } else {
@@ -397,7 +418,7 @@ env::main {
             } else { chk::err area "no CORE-AREA line in $areafile" }
         }
     }
-    lassign [report $corners ""] txt nfail
+    lassign [report $corners ""] txt nfail nnot
     if {[catch {hand_table} ht]} { set ht "hand analysis beside simulation: failed: [lindex [split $ht \n] 0]" }
     if {$ht ne ""} { append txt "\n\n$ht" }
     puts $txt
@@ -436,5 +457,7 @@ env::main {
         puts $fh "# Specification report (generated by `make report`; do not edit)\n\n```\n$txt\n```"
         close $fh
     }
-    exit [expr {$nfail ? 1 : 0}]
+    # a row without a number fails the run unless --partial asked for part of the table
+    if {$nnot && !$partial} { puts "error: $nnot row(s) not measured (give the benches, --mc and --area that measure them, or --partial)" }
+    exit [expr {($nfail || ($nnot && !$partial)) ? 1 : 0}]
 }

@@ -163,16 +163,16 @@ env::main {
     set dutp [vw::rc_with_p $dut]
     set t0 [clock seconds]
     set vmin [spec::cond vctrl_min]; set vmax [spec::cond vctrl_max]
-    set fmid 20e6
+    set fmid [spec::cond f_mid]
     set cload [spec::cond cload]
     set npts [expr {int([spec::cond vctrl_points])}]
     set nk $vw::nk
-    set ten 0.5e-6
+    set ten [spec::cond t_en]
     set fw [spec::cond f_wake]
     set cs [dict create vctrl_min $vmin vctrl_max $vmax npts $npts f_mid $fmid]
     set csmin [dict replace $cs vctrl_max $vmin]
     set wover [dict create t_en $ten vin_wake [expr {[spec::cond vin_wake]/2.0}]]
-    set wcs [dict merge $cs [dict create vctrl_w $vmax t_stop [expr {$ten + 3.5e-6}]]]
+    set wcs [dict merge $cs [dict create vctrl_w $vmax t_stop [expr {$ten + [spec::cond wake_span]}]]]
 
     # ---------------------------------------------------------------- extracted-netlist runs
     puts "va_fit: fitting to [file tail $dut] ([expr {$reuse ? {outputs of the last runs} : ($wake ? {with the wake-up run} : {without the wake-up run})}]; BENCH_JOBS=[expr {[info exists ::env(BENCH_JOBS)] ? $::env(BENCH_JOBS) : [exec nproc]}])"

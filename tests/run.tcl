@@ -51,8 +51,22 @@ proc with_env {changes body} {
     return $res
 }
 
+source [file join $root scripts lib unmet.tcl]
+
 foreach f [lsort [glob -nocomplain [file join $root tests t_*.tcl]]] { source $f }
 run_all
+# The one list of what is not met (scripts/lib/unmet.tcl): spec rows of this run that failed or have no number, and
+# the open items of spec/brief_items.md. Printed whatever the outcome; a list that cannot be made is a failure.
+if {[catch {
+    spec::load
+    set rowsets [dict create]
+    foreach tag $::unmet::tags { if {[info exists ::spec_rows($tag)]} { dict set rowsets $tag $::spec_rows($tag) } }
+    set ::unmet_text [unmet::text [unmet::lines $rowsets [unmet::items]]]
+} msg]} {
+    incr ::fail; lappend ::failed unmet_list
+    set ::unmet_text "UNMET: the list could not be made: $msg"
+}
 puts "$::pass passed, $::fail failed"
+puts $::unmet_text
 if {$::fail} { puts "failed: [join $::failed {, }]"; exit 1 }
 exit 0

@@ -33,6 +33,8 @@ foreach {case expect} {
     unknown_unit            {row 'i_off'.*unknown unit 'microamp'}
     nonnumeric_limit        {row 'bw_min'.*not numeric}
     revised_without_reason  {row 'noise_in'.*reason column is empty}
+    eased_limit             {row 'gain_range'.*looser than the brief's figure}
+    eased_strict            {row 'vce_max'.*looser than the brief's figure}
 } {
     test spec_rejects_$case [list apply {{case expect} {
         set f [file join $::root tests cases spec_$case.md]

@@ -15,17 +15,17 @@ proc hand_value {re} {
 test analysis_gain_range_predicted {
     spec::load
     set worst 1e9
-    foreach t {-40 27 125} {
+    foreach t [lmap k {temp_min temp_typ temp_max} { expr {int([spec::cond $k])} }] {
         set r [hand_value "^\\s+$t C: max.*range\\s+(\\S+) dB"]
         set worst [expr {min($worst,$r)}]
     }
     lassign [spec::judge gain_range $worst] v m
-    list [expr {$v eq "PASS"}] "lowest predicted range over -40/27/125 C: $worst dB (limit [spec::get gain_range limit])"
+    list [expr {$v eq "PASS"}] "lowest predicted range over [join [lmap k {temp_min temp_typ temp_max} {spec::cond $k}] /] C: $worst dB (limit [spec::get gain_range limit])"
 }
 test analysis_linearity_predicted {
     spec::load
     set worst 0
-    foreach t {-40 27 125} { set worst [expr {max($worst,[hand_value "^\\s+$t C: linear-in-dB error with a 2.4-sigma.*: (\\S+) dB"])}] }
+    foreach t [lmap k {temp_min temp_typ temp_max} { expr {int([spec::cond $k])} }] { set worst [expr {max($worst,[hand_value "^\\s+$t C: linear-in-dB error with a 2.4-sigma.*: (\\S+) dB"])}] }
     lassign [spec::judge lin_err $worst] v
     list [expr {$v eq "PASS"}] "worst predicted error incl. 2.4-sigma HCS residual: $worst dB (limit [spec::get lin_err limit])"
 }

@@ -38,11 +38,11 @@ proc spec_row_tests {tag label {skip {}}} {
 spec::load
 set ::mc_n [expr {int([spec::cond mc_samples_ci])}]
 test spec_sch_run {
-    set code [spec_run sch --corners ci --mc ci --mc-wake 4 --area [file join $::root build layout core magic.log]]
+    set code [spec_run sch {*}$::spec_args(sch) --area [file join $::root build layout core magic.log]]
     set wall [lindex [regexp -line -inline {^wall time.*$} $::spec_out(sch)] 0]
     set mc [lindex [regexp -line -inline {^Monte Carlo: \d+ samples.*$} $::spec_out(sch)] 0]
     puts $::spec_out(sch)
-    list [expr {[dict size $::spec_rows(sch)] > 0}] "exit $code; $wall; $mc"
+    list [expr {$code == 0 && [dict size $::spec_rows(sch)] > 0}] "exit $code; $wall; $mc"
 }
 test spec_sch_mc_mismatch_active {
     # two seeds must give different offsets: a Monte Carlo whose samples are all alike proves nothing

@@ -5,7 +5,7 @@
 # Schematic and extracted figures are printed side by side.
 
 test spec_pex_rc_run {
-    set code [spec_run pex_rc --corners ci --dut rc --mc $::mc_n --mc-npts 0 --mc-wake 2 --area [file join $::root build layout core magic.log]]
+    set code [spec_run pex_rc {*}$::spec_args(pex_rc) --area [file join $::root build layout core magic.log]]
     set wall [lindex [regexp -line -inline {^wall time.*$} $::spec_out(pex_rc)] 0]
     set mc [lindex [regexp -line -inline {^Monte Carlo: \d+ samples.*$} $::spec_out(pex_rc)] 0]
     puts $::spec_out(pex_rc)
@@ -25,6 +25,6 @@ test spec_pex_rc_run {
         }
         puts [format "%-10s %-9s %-16s %-16s" $row "[spec::get $row op][spec::get $row value] $u" {*}$cols]
     }
-    list [expr {[dict size $::spec_rows(pex_rc)] > 0}] "exit $code; $wall; $mc"
+    list [expr {$code == 0 && [dict size $::spec_rows(pex_rc)] > 0}] "exit $code; $wall; $mc"
 }
 spec_row_tests pex_rc spec_pex_rc

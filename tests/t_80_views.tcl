@@ -118,7 +118,7 @@ test views_model_vs_extraction {
     set rc [views_t::need_pex]
     vw::osdi
     set npts [expr {int([spec::cond vctrl_points])}]
-    set cs [dict create vctrl_min [spec::cond vctrl_min] vctrl_max [spec::cond vctrl_max] npts $npts f_mid 20e6]
+    set cs [dict create vctrl_min [spec::cond vctrl_min] vctrl_max [spec::cond vctrl_max] npts $npts f_mid [spec::cond f_mid]]
     set t0 [clock seconds]
     set de [vw::prepare $rc views_test ac_vctrl core {} $cs ""]
     set dm [vw::prepare model views_test_model ac_vctrl core {} $cs ""]
@@ -143,35 +143,46 @@ test views_model_vs_extraction {
     set info [vw::fitinfo]
     set md5 [vw::fingerprint $rc]
     set fitted [expr {[dict exists $info fitted_to] && [lindex [dict get $info fitted_to] 2] eq $md5 ? "fitted to these devices" : "fitted to another device list (design changed: make views-fit)"}]
-    list [expr {abs($worst) <= 1.0}] [format "worst gain difference %.3f dB (VCTRL %s V) over %d settings, limit 1 dB; bandwidth difference max %+.1f %% (VCTRL %s V: model %.3g, extraction %.3g GHz), lowest bw model %.3g vs extraction %.3g GHz; %s; %d s" \
-        [expr {abs($worst)}] $wvc $n [expr {100*$bwd}] $bvc [expr {$bwm/1e9}] [expr {$bwe/1e9}] [expr {$bmmin/1e9}] [expr {$bemin/1e9}] $fitted [expr {[clock seconds]-$t0}]]
+    set tol [spec::cond model_gain_tol]
+    list [expr {abs($worst) <= $tol}] [format "worst gain difference %.3f dB (VCTRL %s V) over %d settings, limit %g dB; bandwidth difference max %+.1f %% (VCTRL %s V: model %.3g, extraction %.3g GHz), lowest bw model %.3g vs extraction %.3g GHz; %s; %d s" \
+        [expr {abs($worst)}] $wvc $n $tol [expr {100*$bwd}] $bvc [expr {$bwm/1e9}] [expr {$bwe/1e9}] [expr {$bmmin/1e9}] [expr {$bemin/1e9}] $fitted [expr {[clock seconds]-$t0}]]
 }
 
-# The model's own figures on the noise, high-pass and wake-up benches against the extraction's values recorded by
-# the fit (views/vga_core_model.spice, "*!" lines): model only, about 2 s.
-test views_model_figures {
+# The model's figures on the noise, high-pass, operating-point and wake-up benches against a fresh run of the R+C
+# extraction on the same benches (never against numbers the fit wrote); tolerances from spec/ (model_*_tol).
+test views_model_figures { views_t::model_figures }
+proc views_t::model_figures {} {
     spec::load
     vw::osdi
-    set info [vw::fitinfo]
-    foreach k {ref_noise_fmid ref_fhp ref_tgain ref_idd_on} { if {![dict exists $info $k]} { return [list 0 "model file has no $k (make views-fit)"] } }
-    set cs [dict create vctrl_min [spec::cond vctrl_min] vctrl_max [spec::cond vctrl_max] npts 5 f_mid 20e6]
-    set ten 0.5e-6
+    set rc [vw::rc_with_p [views_t::need_pex]]
+    set cs [dict create vctrl_min [spec::cond vctrl_min] vctrl_max [spec::cond vctrl_max] npts 5 f_mid [spec::cond f_mid]]
+    set ten [spec::cond t_en]
+    set wover [dict create t_en $ten vin_wake [expr {[spec::cond vin_wake]/2.0}]]
+    set wcs [dict merge $cs [dict create vctrl_w [spec::cond vctrl_max] t_stop [expr {$ten + [spec::cond wake_span]}]]]
+    set t0 [clock seconds]
     set J [dict create]
-    dict set J noise [vw::prepare model views_test_model noise core {} $cs max]
-    dict set J hpf [vw::prepare model views_test_model ac_hpf core {} $cs ""]
-    dict set J op [vw::prepare model views_test_model op core {} $cs ""]
-    dict set J wake [vw::prepare model views_test_model tran_wake wake [dict create t_en $ten vin_wake [expr {[spec::cond vin_wake]/2.0}]] \
-        [dict merge $cs [dict create vctrl_w [spec::cond vctrl_max] t_stop [expr {$ten + 3.5e-6}]]] max]
-    set r [bench::run [dict values $J]]
-    set O [dict create]
-    dict for {k d} $J { lassign [dict get $r $d] st out; if {$st ne "ok"} { return [list 0 "model $k: $out"] }; dict set O $k $out }
-    set en [vw::interp_log [env::rows [dict get $O noise] ROW] 20e6]
-    set fhp [dict get [vw::res [dict get $O hpf]] fhp]
-    set idd [dict get [vw::res [dict get $O op]] idd_on_max]
-    lassign [measure::wake [file join [dict get $J wake] wake.txt] $ten [spec::cond f_wake]] tg to
-    set rn [lindex [dict get $info ref_noise_fmid] 0]; set rf [lindex [dict get $info ref_fhp] 0]
-    set rt [lindex [dict get $info ref_tgain] 0]; set ri [lindex [dict get $info ref_idd_on] 0]
-    set ok [expr {abs($en/$rn-1) < 0.1 && abs($fhp/$rf-1) < 0.1 && abs($idd/$ri-1) < 0.05 && abs($tg-$rt) <= 0.3e-6}]
-    list $ok [format "model vs extraction (fit record): noise %.2f/%.2f nV/rtHz, f_hpf %.3g/%.3g kHz, I(VDD) %.3f/%.3f mA, t_gain %.2f/%.2f us" \
-        [expr {$en*1e9}] [expr {$rn*1e9}] [expr {$fhp/1e3}] [expr {$rf/1e3}] [expr {$idd*1e3}] [expr {$ri*1e3}] [expr {$tg*1e6}] [expr {$rt*1e6}]]
+    foreach {who kind tag} [list model model views_test_model extraction $rc views_test_rc] {
+        dict set J $who noise [vw::prepare $kind $tag noise core {} $cs max]
+        dict set J $who hpf [vw::prepare $kind $tag ac_hpf core {} $cs ""]
+        dict set J $who op [vw::prepare $kind $tag op core {} $cs ""]
+        dict set J $who wake [vw::prepare $kind $tag tran_wake wake $wover $wcs max]
+    }
+    set dirs [concat [dict values [dict get $J model]] [dict values [dict get $J extraction]]]
+    set r [with_env [list BENCH_JOBS [expr {[info exists ::env(BENCH_JOBS)] ? $::env(BENCH_JOBS) : 2}]] { bench::run $dirs }]
+    foreach who {model extraction} {
+        dict for {k d} [dict get $J $who] { lassign [dict get $r $d] st out; if {$st ne "ok"} { return [list 0 "$who $k: $out"] }; set O($who,$k) $out }
+        set en($who) [vw::interp_log [env::rows $O($who,noise) ROW] [spec::cond f_mid]]
+        set fhp($who) [dict get [vw::res $O($who,hpf)] fhp]
+        set idd($who) [dict get [vw::res $O($who,op)] idd_on_max]
+        set tg($who) [lindex [measure::wake [file join [dict get $J $who wake] wake.txt] $ten [spec::cond f_wake]] 0]
+    }
+    set bad {}
+    foreach {q tol rel} [list en [spec::cond model_noise_tol] 1 fhp [spec::cond model_fhp_tol] 1 idd [spec::cond model_idd_tol] 1 tg [spec::cond model_tgain_tol] 0] {
+        set m [set ${q}(model)]; set e [set ${q}(extraction)]
+        set d [expr {$rel ? abs($m/$e - 1) : abs($m - $e)}]
+        if {!($d <= $tol)} { lappend bad "$q [format %.3g $d] > $tol" }
+    }
+    list [expr {$bad eq {}}] [format "model / fresh extraction: noise %.2f/%.2f nV/rtHz, f_hpf %.3g/%.3g kHz, I(VDD) %.3f/%.3f mA, t_gain %.2f/%.2f us; %s; %d s" \
+        [expr {$en(model)*1e9}] [expr {$en(extraction)*1e9}] [expr {$fhp(model)/1e3}] [expr {$fhp(extraction)/1e3}] [expr {$idd(model)*1e3}] [expr {$idd(extraction)*1e3}] \
+        [expr {$tg(model)*1e6}] [expr {$tg(extraction)*1e6}] [expr {$bad eq {} ? "within spec/'s model tolerances" : "outside: [join $bad {, }]"}] [expr {[clock seconds]-$t0}]]
 }

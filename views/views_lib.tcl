@@ -7,8 +7,9 @@ namespace eval vw {
     variable model   [file join $::env::root views vga_core_model.spice]
     variable rc      [file join $::env::root build layout core vga_core_pex_rc.spice]
     variable nk 13   ;# knots of the model's tables (fixed by the .va)
-    variable corner {hbt_typ mos_tt res_typ cap_typ 27}
+    variable corner {}   ;# the typical corner: the first of spec/'s CI corners (vw::corner_typ)
 }
+proc vw::corner_typ {} { variable corner; if {$corner eq ""} { set corner [lindex [spec::corners] 0] }; return $corner }
 
 # The compiled model (build/views/vga_core.osdi), compiled again when missing or older than the source.
 proc vw::osdi {} {
@@ -80,8 +81,8 @@ proc vw::fingerprint {file} {
 # Prepare one bench run for a DUT: kind "model" (views/vga_core_model.spice) or a netlist path.
 # Returns the run folder (build/bench/<tag>/<bench>/<corner>_<sub>).
 proc vw::prepare {kind tag name tb over cs sub {extra ""}} {
-    variable corner
     variable model
+    set corner [vw::corner_typ]
     set bench::dut [expr {$kind eq "model" ? $model : $kind}]
     set bench::tag $tag
     set dir [bench::prepare $name $tb $corner $over $cs $sub]

@@ -49,7 +49,7 @@ proc bench::netlist {tb} {
 # Common bench parameters from the spec's test conditions; `over` overrides.
 proc bench::params {over} {
     set p [dict create vdd_v [spec::cond vdd] en_v [spec::cond en_high] vctrl_v [spec::cond vctrl_max] \
-        cload [spec::cond cload] rsrc [spec::cond rsrc] t_en 0.5e-6 vin_wake [expr {[spec::cond vin_wake]/2.0}] \
+        cload [spec::cond cload] rsrc [spec::cond rsrc] t_en [spec::cond t_en] vin_wake [expr {[spec::cond vin_wake]/2.0}] \
         f_wake [spec::cond f_wake]]
     return [dict merge $p $over]
 }

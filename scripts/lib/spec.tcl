@@ -85,6 +85,14 @@ proc spec::load {{path ""}} {
             }
             lassign [spec::parse_limit $rec(brief) "$where brief"] bop bval
             lassign [spec::parse_limit $rec(limit) "$where limit"] lop lval
+            # a limit equals the brief's figure or is stricter; an eased limit is refused whatever the reason says
+            set bsense [expr {$bop in {>= >} ? "min" : "max"}]
+            set lsense [expr {$lop in {>= >} ? "min" : "max"}]
+            if {$bsense ne $lsense} { spec::fail "$where: limit '$rec(limit)' bounds the other side of the brief's figure '$rec(brief)'" }
+            if {($bsense eq "min" && ($lval < $bval || ($lval == $bval && $bop eq ">" && $lop eq ">=")))
+                || ($bsense eq "max" && ($lval > $bval || ($lval == $bval && $bop eq "<" && $lop eq "<=")))} {
+                spec::fail "$where: limit '$rec(limit)' is looser than the brief's figure '$rec(brief)': a limit may be stricter, never eased"
+            }
             if {($bop ne $lop || $bval != $lval) && $rec(reason) eq ""} {
                 spec::fail "$where: limit differs from the brief's figure but the reason column is empty"
             }

@@ -75,8 +75,14 @@ Two rows are ours, not the brief's; their brief column repeats our limit so that
 | wake_span | 3.5 | us | simulated time after the EN step in the wake-up bench |
 | mc_seed0 | 1 | 1 | first Monte Carlo seed: samples use seeds mc_seed0 .. mc_seed0 + N - 1 |
 | mc_wake_ci | 4 | 1 | wake-up Monte Carlo samples of the schematic in `make check` (the first seeds) |
+| mc_wake_long | 20 | 1 | wake-up Monte Carlo samples in `make mc-long` |
+| vctrl_points_fault | 13 | 1 | control settings of the planted-fault checks' short gain sweep (`make faults`): enough for the lin_span window |
 | mc_wake_rc | 2 | 1 | wake-up Monte Carlo samples of the R+C extraction in `make check` |
 | model_gain_tol | 1 | dB | the Verilog-A model's gain against the extraction's, every VCTRL setting (brief item 6) |
+| model_noise_tol | 0.1 | 1 | the model's input noise at f_mid against the extraction's, relative |
+| model_fhp_tol | 0.1 | 1 | the model's high-pass corner against the extraction's, relative |
+| model_idd_tol | 0.05 | 1 | the model's supply current against the extraction's, relative |
+| model_tgain_tol | 0.3 | us | the model's wake-up t_gain against the extraction's, absolute |
 | hcs_tol | 0.5 | dB | the HCS cell's simulated gain against the hand analysis (scripts/hcs_check.tcl) |
 | hcs_floor | -60 | dB | HCS points below this relative gain are not judged (the simulator's floor) |
 

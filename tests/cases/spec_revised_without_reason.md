@@ -19,7 +19,7 @@ Limits were confirmed at milestone 1 from the hand analysis (`docs/milestone-1.m
 | gain_range | gain range, max minus min gain over the VCTRL range | >= 40 | >= 40 | dB | every corner; every sample of the 30-sample MC | ac_vctrl | |
 | lin_err | linear-in-dB error, max abs deviation from a least-squares line | <= 1 | <= 1 | dB | best 35 dB window of the VCTRL sweep; every corner and MC sample | ac_vctrl | |
 | bw_min | 3-dB bandwidth, lowest over all gain settings | >= 1 | >= 1 | GHz | every VCTRL setting (>= 21), every corner | ac_vctrl | |
-| noise_in | input-referred noise density at the input pins | <= 4 | <= 5 | nV/rtHz | max gain; max over 10 MHz to 1 GHz; source resistors noiseless, termination noisy | noise | |
+| noise_in | input-referred noise density at the input pins | <= 4 | <= 3.5 | nV/rtHz | max gain; max over 10 MHz to 1 GHz; source resistors noiseless, termination noisy | noise | |
 | s11 | input reflection S11, differential, 100 ohm reference | <= -10 | <= -10 | dB | max over 1 MHz to 1 GHz, every gain setting extreme (min, max) | sparam | |
 | vos_out | output offset after the DC-offset loop, max abs over samples | <= 10 | <= 10 | mV | 30-sample seeded MC (mismatch), max gain; `make mc-long` >= 200 samples | mc_offset | |
 | f_hpf | offset-loop high-pass corner, input to output | <= 1 | <= 1 | MHz | max gain; low-frequency -3 dB point of an AC bench, every corner | ac_hpf | |
