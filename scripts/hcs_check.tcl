@@ -58,7 +58,7 @@ env::main {
         lassign $row dv gs gq
         if {![string is double -strict $gs]} { env::die "bench hcs_cell: no gain at V2-V1 = $dv" }
         set gh [lindex [model::hcs [spec::cond temp_typ] [expr {-$dv}]] 2]
-        set g11 [model::eq11 27 $dv]
+        set g11 [model::eq11 [spec::cond temp_typ] $dv]
         set gsm [expr {hypot($gs,$gq)}]
         set diff [expr {[model::db $gsm] - [model::db $gh]}]
         set judged [expr {[model::db $gh] > $FLOOR_DB}]
