@@ -233,3 +233,11 @@ test config_no_literals {
     set planted [llength [scope::literals "set temps {-40 27 125}\nset c {hbt_wcs mos_ss res_wcs cap_wcs 125}\nspec_check.tcl --mc-wake 4\n" planted]]
     list [expr {$hits eq {} && $planted == 3}] "[llength $files] files scanned; literal corners/temperatures/counts: [expr {$hits eq {} ? "none" : [join $hits {, }]}]; planted: $planted of 3 found"
 }
+
+test config_not_measured_fails {
+    # a spec check that measures nothing must exit non-zero; only --partial (part of the table asked for) exits 0
+    lassign [runscript scripts/spec_check.tcl --corners none --tag notmeasured] c1 o1
+    lassign [runscript scripts/spec_check.tcl --corners none --tag notmeasured --partial] c2 o2
+    set n [regexp -all -line {not measured\s+--} $o1]
+    list [expr {$c1 == 1 && $c2 == 0 && $n == [llength $::spec::rows]}] "nothing measured: exit $c1 ($n rows not measured); with --partial: exit $c2"
+}
