@@ -38,11 +38,29 @@ Other targets:
 | `make views` / `make views-fit` / `make views-check` | symbol, LEF, Verilog-A model (`views/README.md`) |
 | `make clean` | remove `build/` |
 
-`scripts/spec_check.tcl` options: `--corners typ|ci|slowhot|all|none`, `--benches "op ac_vctrl noise sparam
-ac_hpf tran_wake"`, `--npts N` (short VCTRL sweep), `--mc N|ci|long`, `--mc-npts N` (0: offset only),
-`--mc-wake N`, `--mc-classes "hbt mos res cap"` (mismatch of these device classes only), `--dut sch|c|rc|<netlist>`
-(run the benches on an extracted netlist in place of the schematic), `--tag NAME` (own run folder), `--area <magic
-log>`, `--report`.
+`scripts/spec_check.tcl` options: `--corners typ|ci|<CI corner name>|all|none` (`ci` is spec/'s CI corner table),
+`--benches "op ac_vctrl noise sparam ac_hpf tran_wake"` with `--partial`, `--npts N` (short VCTRL sweep),
+`--mc N|ci|long`, `--mc-npts N` (0: offset only), `--mc-wake N|ci|rc|long` (spec/'s counts), `--mc-classes "hbt mos
+res cap"` (mismatch of these device classes only), `--dut sch|c|rc|<netlist>` (run the benches on an extracted
+netlist in place of the schematic), `--tag NAME` (own run folder), `--area <magic log>`, `--plan` (prepare every run
+folder and print `PLAN <bench> <folder>` without simulating), `--report`. A row that fails or is not measured makes
+the run exit 1; `--partial` says that only part of the table was asked for (then an unmeasured row is not a failure).
+
+### One source for limits and conditions; the unmet list
+
+`spec/vga_core_spec.md` holds every limit, every test condition (bands, f_mid, the 35 dB window, wake-up thresholds
+and timing, Monte Carlo counts and first seed, model and HCS tolerances) and the CI corner table; the scripts read
+them through `spec::load` and nothing else. `spec::load` refuses a limit looser than the brief's figure whatever the
+reason column says. `tests/t_12_scope.tcl` prepares the very runs `make check` makes (`spec_check.tcl --plan`) and
+compares their corners, temperatures, seeds, control settings, bands, source and load with `spec/`, and scans the
+scripts for corner names, temperatures and sample counts of their own.
+
+`make check` ends, after `N passed, N failed`, with the list headed `UNMET` (`scripts/lib/unmet.tcl`): every spec
+row that failed or has no number in this run (schematic and R+C extraction, with its figure, limit and condition),
+and every item of `spec/brief_items.md` that is open. That file has one row per clause of the brief (a test finds
+each quote in the brief and fails on a clause that no row quotes); today it holds open: the two-core cascade, the
+attenuator, the 405-corner run, the kit's models as shipped (self-heating), the wake-up with real drivers, the
+per-block ring and shield check, LVS sizes from the schematic alone, and the HBT wiring in the R+C netlist.
 
 ## Status (2026-12-16)
 
