@@ -34,27 +34,48 @@ KLAYOUT    ?= klayout
 NETGEN     ?= netgen
 NGSPICE    ?= ngspice
 TCLSH      ?= tclsh
-KPYTHON    ?= /opt/eda/bin/python
+# PYTHON_EXE (from the environment): the Python with KLayout's module that runs the kit's run_drc.py/run_lvs.py
 
 KIT        := $(PDK_ROOT)/$(PDK)/libs.tech
 LAY_ENV    := PDK_ROOT=$(PDK_ROOT) PDK=$(PDK)
 LAY_RC     := $(LAY_BUILD)/tech/ihp-sg13g2.magicrc
 LAY_MAGIC  := $(LAY_ENV) $(MAGIC) -dnull -noconsole -rcfile $(LAY_RC)
-LAY_DRC    := $(LAY_ENV) $(KPYTHON) $(KIT)/klayout/tech/drc/run_drc.py
-LAY_LVS    := $(LAY_ENV) $(KPYTHON) $(KIT)/klayout/tech/lvs/run_lvs.py
+LAY_DRC    := $(LAY_ENV) $(PYTHON_EXE) $(KIT)/klayout/tech/drc/run_drc.py
+LAY_LVS    := $(LAY_ENV) $(PYTHON_EXE) $(KIT)/klayout/tech/lvs/run_lvs.py
 LAY_HBT    := $(LAY_BUILD)/hbt/hbt_n1.gds
 LAY_OUT    := $(LAY_BUILD)/layout
 LAY_CELL   := test_diffpair
 LAY_SCH    := $(LAY_SRC)/test_diffpair_lvs.spice
 LAY_LIBSRC := $(LAY_SRC)/lib.tcl $(LAY_SRC)/test_diffpair.tcl
 
+# Sign-off verdicts: layout/signoff.tcl is the one judge of every DRC, LVS and area result below.  A runner's
+# output goes to <name>.log and its exit status to <name>.exit (never `|| true`); the judge reads both with the
+# reports and fails, in one line, on markers, on a mismatch and on any run that did not finish.
+LAY_SIGNOFF  := $(TCLSH) $(LAY_SRC)/signoff.tcl
+# KLayout DRC: every rule except density/fill (a finished tile only), with the optional antenna deck.  The same
+# options go to the runner and to the judge (which derives from them the decks that must have run).
+LAY_DRC_OPTS := --no_density --antenna
+# $(1) GDS, $(2) top cell; run in the cell's folder: run folder drc/, drc.log, drc.exit
+LAY_DRC_RUN  = { rm -rf drc drc.log drc.exit; $(LAY_DRC) --path=$(1) --topcell=$(2) $(LAY_DRC_OPTS) --run_dir=drc \
+	> drc.log 2>&1; echo $$? > drc.exit; }
+# $(1) folder, $(2) label [, $(3) "--expect markers" for a planted fault]
+LAY_DRC_JUDGE = $(LAY_SIGNOFF) drc $(2) $(1)/drc $(1)/drc.log $(1)/drc.exit $(3) -- $(LAY_DRC_OPTS)
+# $(1) GDS, $(2) netlist, $(3) top cell, $(4) run folder (log $(4).log, status $(4).exit)
+LAY_LVS_RUN  = { rm -rf $(4) $(4).log $(4).exit; $(LAY_LVS) --layout=$(1) --netlist=$(2) --topcell=$(3) \
+	--run_mode=deep --run_dir=$(4) > $(4).log 2>&1; echo $$? > $(4).exit; }
+
 .PHONY: layout-tech layout-hbt layout-test drc-test lvs-test pex-test \
-        ringcheck-test lef-test lib-test techcheck-test layout-all layout-clean
+        ringcheck-test lef-test lib-test techcheck-test layout-all layout-clean lay-kpython
+
+# The KLayout runners need $(PYTHON_EXE) with the klayout module: one line if it is unset or lacks it.
+lay-kpython:
+	@test -n "$(PYTHON_EXE)" && "$(PYTHON_EXE)" -c "import klayout.db" > /dev/null 2>&1 || \
+	    { echo "layout.mk: PYTHON_EXE='$(PYTHON_EXE)' is unset or has no klayout module (set it to the Python with KLayout's module)"; false; }
 
 layout-all: layout-test drc-test lvs-test pex-test ringcheck-test lef-test lib-test techcheck-test
 
-# The shell here exports PDK=sky130A: the top Makefile must set PDK (and
-# PDK_ROOT) itself.  Every rule below starts from the tech rule, which refuses
+# The login shell here exports another kit's name in PDK: the top Makefile must
+# set PDK (and PDK_ROOT) itself.  Every rule below starts from the tech rule, which refuses
 # any other kit.
 # ------------------------------------------------------------------ tech
 $(LAY_RC): $(LAY_SRC)/tech/patch_tech.tcl $(LAY_SRC)/tech/magicrc
@@ -86,34 +107,28 @@ $(foreach v,$(LAY_VARIANTS),$(eval $(call LAY_VARIANT_RULE,$(v))))
 layout-test: $(LAY_OUT)/base/$(LAY_CELL).gds
 
 # ------------------------------------------------------------------ DRC
-# KLayout DRC, every rule except density/fill (a finished tile only), with the
-# optional antenna table switched on as well.  Count the markers in the result
-# databases (the log's summary line does not cover every table): 0 required.
+# KLayout DRC ($(LAY_DRC_OPTS)), judged by signoff.tcl: a finished run with 0
+# markers in the result database (the log's summary line does not cover every
+# table); the planted fault must give a finished run with markers.
 # $(1) variant, $(2) "clean" or "fail"
 define LAY_KDRC
-	rm -rf $(LAY_OUT)/$(1)/drc
-	cd $(LAY_OUT)/$(1) && $(LAY_DRC) --path=$(LAY_CELL).gds --topcell=$(LAY_CELL) \
-	    --no_density --antenna --run_dir=drc > drc.log 2>&1 || true
-	@ls $(LAY_OUT)/$(1)/drc/*.lyrdb > /dev/null 2>&1 || { tail -20 $(LAY_OUT)/$(1)/drc.log; echo "DRC $(1): no result database"; false; }
-	@n=$$(cat $(LAY_OUT)/$(1)/drc/*.lyrdb | grep -c "<item>"); \
-	  cats=$$(cat $(LAY_OUT)/$(1)/drc/*.lyrdb | grep -A2 "<item>" | grep "<category>" | sort | uniq -c | tr -s ' ' | tr '\n' ';'); \
-	  echo "KLAYOUT-DRC $(1): $$n marker(s) $$cats"; \
-	  if [ "$(2)" = clean ]; then test $$n -eq 0; else test $$n -gt 0 || { echo "planted DRC fault $(1) NOT caught"; false; }; fi
+	cd $(LAY_OUT)/$(1) && $(call LAY_DRC_RUN,$(LAY_CELL).gds,$(LAY_CELL))
+	@$(call LAY_DRC_JUDGE,$(LAY_OUT)/$(1),$(1),$(if $(filter fail,$(2)),--expect markers))
 endef
 
-drc-test: $(LAY_OUT)/base/$(LAY_CELL).gds $(LAY_OUT)/tightpitch/$(LAY_CELL).gds
+drc-test: lay-kpython $(LAY_OUT)/base/$(LAY_CELL).gds $(LAY_OUT)/tightpitch/$(LAY_CELL).gds
 	$(call LAY_KDRC,base,clean)
 	$(call LAY_KDRC,tightpitch,fail)
 	@echo "drc-test: PASS (test_diffpair clean, planted fault caught)"
 
 # ------------------------------------------------------------------ LVS
-# KLayout LVS (deep): pass = the deck's "Netlists match" line.  $(3): schematic
+# KLayout LVS (deep), judged by signoff.tcl: pass = the deck's explicit
+# "Netlists match" from a finished run; a planted fault must give an explicit
+# "Netlists don't match".  $(1) variant, $(2) tag, $(3) schematic, $(4) match|mismatch
 define LAY_KLVS
-	rm -rf $(LAY_OUT)/$(1)/lvs_$(2)
-	cd $(LAY_OUT)/$(1) && $(LAY_LVS) --layout=$(LAY_CELL).gds --netlist=$(3) \
-	    --topcell=$(LAY_CELL) --run_mode=deep --run_dir=lvs_$(2) > lvs_$(2).log 2>&1 || true
+	cd $(LAY_OUT)/$(1) && $(call LAY_LVS_RUN,$(LAY_CELL).gds,$(3),$(LAY_CELL),lvs_$(2))
+	@$(LAY_SIGNOFF) lvs $(1)/$(2) $(LAY_OUT)/$(1)/lvs_$(2).log $(LAY_OUT)/$(1)/lvs_$(2).exit $(if $(filter mismatch,$(4)),--expect mismatch)
 endef
-LAY_KLVS_OK = grep -q "Congratulations! Netlists match" $(LAY_OUT)/$(1)/lvs_$(2).log
 
 $(LAY_OUT)/base/$(LAY_CELL)_lvs.spice: $(LAY_OUT)/base/$(LAY_CELL).gds $(LAY_SRC)/extract.tcl
 	cd $(LAY_OUT)/base && TG_CELL=$(LAY_CELL) TG_MODE=lvs $(LAY_MAGIC) $(LAY_SRC)/extract.tcl > ext_lvs.log 2>&1
@@ -134,27 +149,24 @@ $(LAY_OUT)/sch/$(LAY_CELL)_missized.spice: $(LAY_SCH)
 $(LAY_OUT)/sch/$(LAY_CELL)_missized_x.spice: $(LAY_OUT)/sch/$(LAY_CELL)_missized.spice $(LAY_SRC)/cdl2spice.tcl
 	$(TCLSH) $(LAY_SRC)/cdl2spice.tcl $< $@
 
+# netgen, judged by signoff.tcl: a finished run, topology match AND no property
+# errors.  $(1) tag, $(2) schematic, $(3) match|mismatch
 define LAY_NETGEN
-	cd $(LAY_OUT)/base && $(LAY_ENV) $(NETGEN) -batch lvs "$(LAY_CELL)_lvs.spice $(LAY_CELL)" \
-	    "$(2) $(LAY_CELL)" $(KIT)/netgen/ihp-sg13g2_setup.tcl netgen_$(1).out > netgen_$(1).log 2>&1 || true
+	cd $(LAY_OUT)/base && { rm -f netgen_$(1).out netgen_$(1).log netgen_$(1).exit; \
+	  $(LAY_ENV) $(NETGEN) -batch lvs "$(LAY_CELL)_lvs.spice $(LAY_CELL)" "$(2) $(LAY_CELL)" \
+	    $(KIT)/netgen/ihp-sg13g2_setup.tcl netgen_$(1).out > netgen_$(1).log 2>&1; echo $$? > netgen_$(1).exit; }
+	@$(LAY_SIGNOFF) netgen base/$(1) $(LAY_OUT)/base/netgen_$(1).out $(LAY_OUT)/base/netgen_$(1).log \
+	    $(LAY_OUT)/base/netgen_$(1).exit $(if $(filter mismatch,$(3)),--expect mismatch)
 endef
-# netgen: topology match AND no property errors
-LAY_NETGEN_OK = grep -q "Circuits match uniquely" $(LAY_OUT)/base/netgen_$(1).out && \
-                ! grep -q "Property errors were found" $(LAY_OUT)/base/netgen_$(1).out
 
-lvs-test: $(LAY_OUT)/base/$(LAY_CELL).gds $(LAY_OUT)/openen/$(LAY_CELL).gds \
+lvs-test: lay-kpython $(LAY_OUT)/base/$(LAY_CELL).gds $(LAY_OUT)/openen/$(LAY_CELL).gds \
           $(LAY_OUT)/base/$(LAY_CELL)_lvs.spice $(LAY_OUT)/sch/$(LAY_CELL).spice \
           $(LAY_OUT)/sch/$(LAY_CELL)_missized.spice $(LAY_OUT)/sch/$(LAY_CELL)_missized_x.spice
-	$(call LAY_KLVS,base,ok,$(LAY_SCH))
-	@$(call LAY_KLVS_OK,base,ok) && echo "KLAYOUT-LVS base: match" || { tail -30 $(LAY_OUT)/base/lvs_ok.log; echo "KLAYOUT-LVS base: MISMATCH"; false; }
-	$(call LAY_KLVS,openen,ok,$(LAY_SCH))
-	@! $(call LAY_KLVS_OK,openen,ok) && echo "KLAYOUT-LVS openen (EN gate opened): mismatch, fault caught" || { echo "planted fault openen NOT caught"; false; }
-	$(call LAY_KLVS,base,missized,$(LAY_OUT)/sch/$(LAY_CELL)_missized.spice)
-	@! $(call LAY_KLVS_OK,base,missized) && echo "KLAYOUT-LVS missized rppd: mismatch, fault caught" || { echo "planted fault missized NOT caught"; false; }
-	$(call LAY_NETGEN,ok,$(LAY_OUT)/sch/$(LAY_CELL).spice)
-	@( $(call LAY_NETGEN_OK,ok) ) && echo "NETGEN-LVS base: match" || { tail -30 $(LAY_OUT)/base/netgen_ok.out; echo "NETGEN-LVS base: MISMATCH"; false; }
-	$(call LAY_NETGEN,missized,$(LAY_OUT)/sch/$(LAY_CELL)_missized_x.spice)
-	@! ( $(call LAY_NETGEN_OK,missized) ) && echo "NETGEN-LVS missized rppd: mismatch, fault caught" || { echo "planted fault missized NOT caught by netgen"; false; }
+	$(call LAY_KLVS,base,ok,$(LAY_SCH),match)
+	$(call LAY_KLVS,openen,ok,$(LAY_SCH),mismatch)
+	$(call LAY_KLVS,base,missized,$(LAY_OUT)/sch/$(LAY_CELL)_missized.spice,mismatch)
+	$(call LAY_NETGEN,ok,$(LAY_OUT)/sch/$(LAY_CELL).spice,match)
+	$(call LAY_NETGEN,missized,$(LAY_OUT)/sch/$(LAY_CELL)_missized_x.spice,mismatch)
 	@echo "lvs-test: PASS"
 
 # ------------------------------------------------------------------ PEX + sim
@@ -217,11 +229,9 @@ $(LAY_OUT)/libzoo/libzoo.gds: $(LAY_RC) $(LAY_SRC)/lib.tcl $(LAY_SRC)/test_libzo
 	cd $(LAY_OUT)/libzoo && $(LAY_MAGIC) $(LAY_SRC)/test_libzoo.tcl > magic.log 2>&1 || (cat magic.log; false)
 	@grep "^TEST_LIBZOO" $(LAY_OUT)/libzoo/magic.log
 	@grep -q "^TEST_LIBZOO magic_drc=0$$" $(LAY_OUT)/libzoo/magic.log
-lib-test: $(LAY_OUT)/libzoo/libzoo.gds
-	rm -rf $(LAY_OUT)/libzoo/drc
-	cd $(LAY_OUT)/libzoo && $(LAY_DRC) --path=libzoo.gds --topcell=libzoo --no_density --antenna --run_dir=drc > drc.log 2>&1 || true
-	@ls $(LAY_OUT)/libzoo/drc/*.lyrdb > /dev/null
-	@n=$$(cat $(LAY_OUT)/libzoo/drc/*.lyrdb | grep -c "<item>"); echo "KLAYOUT-DRC libzoo: $$n marker(s)"; test $$n -eq 0
+lib-test: lay-kpython $(LAY_OUT)/libzoo/libzoo.gds
+	cd $(LAY_OUT)/libzoo && $(call LAY_DRC_RUN,libzoo.gds,libzoo)
+	@$(call LAY_DRC_JUDGE,$(LAY_OUT)/libzoo,libzoo)
 	@echo "lib-test: PASS"
 
 # ------------------------------------------------------------------ tech fixes
@@ -289,21 +299,13 @@ layout-$(1): $(LAY_OUT)/$(1)/$(1).gds
 $(LAY_OUT)/$(1)/$(1)_ref.spice: $(LAY_OUT)/ref/$(1)_xs.spice $(LAY_OUT)/$(1)/$(1).gds $(LAY_SRC)/xs2lvs.tcl
 	$(TCLSH) $(LAY_SRC)/xs2lvs.tcl $$< $$@ $(LAY_OUT)/$(1)/$(1).dummies $(LAY_OUT)/$(1)/$(1).series
 
-drc-$(1): $(LAY_OUT)/$(1)/$(1).gds
-	rm -rf $(LAY_OUT)/$(1)/drc
-	@cd $(LAY_OUT)/$(1) && $$(call LAY_TIMED,drc-$(1),$(LAY_DRC) --path=$(1).gds --topcell=$(1) \
-	    --no_density --antenna --run_dir=drc > drc.log 2>&1 || true)
-	@ls $(LAY_OUT)/$(1)/drc/*.lyrdb > /dev/null 2>&1 || { tail -20 $(LAY_OUT)/$(1)/drc.log; echo "drc-$(1): no result database"; false; }
-	@n=$$$$(cat $(LAY_OUT)/$(1)/drc/*.lyrdb | grep -c "<item>"); \
-	  cats=$$$$(cat $(LAY_OUT)/$(1)/drc/*.lyrdb | grep -A2 "<item>" | grep "<category>" | sort | uniq -c | tr -s ' ' | tr '\n' ';'); \
-	  echo "KLAYOUT-DRC $(1): $$$$n marker(s) $$$$cats"; test $$$$n -eq 0
+drc-$(1): lay-kpython $(LAY_OUT)/$(1)/$(1).gds
+	@cd $(LAY_OUT)/$(1) && $$(call LAY_TIMED,drc-$(1),$$(call LAY_DRC_RUN,$(1).gds,$(1)))
+	@$$(call LAY_DRC_JUDGE,$(LAY_OUT)/$(1),$(1))
 
-lvs-$(1): $(LAY_OUT)/$(1)/$(1).gds $(LAY_OUT)/$(1)/$(1)_ref.spice
-	rm -rf $(LAY_OUT)/$(1)/lvs
-	@cd $(LAY_OUT)/$(1) && $$(call LAY_TIMED,lvs-$(1),$(LAY_LVS) --layout=$(1).gds --netlist=$(1)_ref.spice \
-	    --topcell=$(1) --run_mode=deep --run_dir=lvs > lvs.log 2>&1 || true)
-	@grep -q "Congratulations! Netlists match" $(LAY_OUT)/$(1)/lvs.log && echo "KLAYOUT-LVS $(1): match" || \
-	    { grep -i "error" $(LAY_OUT)/$(1)/lvs.log | tail -5; echo "KLAYOUT-LVS $(1): MISMATCH"; false; }
+lvs-$(1): lay-kpython $(LAY_OUT)/$(1)/$(1).gds $(LAY_OUT)/$(1)/$(1)_ref.spice
+	@cd $(LAY_OUT)/$(1) && $$(call LAY_TIMED,lvs-$(1),$$(call LAY_LVS_RUN,$(1).gds,$(1)_ref.spice,$(1),lvs))
+	@$(LAY_SIGNOFF) lvs $(1) $(LAY_OUT)/$(1)/lvs.log $(LAY_OUT)/$(1)/lvs.exit
 
 ring-$(1): $(LAY_OUT)/$(1)/$(1).gds
 	@cd $(LAY_OUT)/$(1) && TG_CELL=$(1) TG_RING_NET=VSS TG_CONTROL_NETS="$(or $(LAY_CTRL_$(1)),none)" \
@@ -342,27 +344,20 @@ $(CORE_GDS): $(LAY_RC) $(LAY_HBT) $(CORE_SRC)
 	@grep -q "^CORE-DONE magic_drc=0$$" $(CORE_DIR)/magic.log || \
 	    { grep "CORE\|MAGIC-DRC\|rror" $(CORE_DIR)/magic.log | head -30; echo "layout: FAILED"; false; }
 	@grep "^CORE-BLOCK\|^CORE-AREA" $(CORE_DIR)/magic.log
+# area: the bounding box against spec row `area` (signoff.tcl, spec::judge)
 layout: $(CORE_GDS)
-	@grep "^CORE-AREA" $(CORE_DIR)/magic.log
+	@$(LAY_SIGNOFF) area vga_core $(CORE_DIR)/magic.log
 
-drc: $(CORE_GDS)
-	rm -rf $(CORE_DIR)/drc
-	@cd $(CORE_DIR) && $(call LAY_TIMED,drc,$(LAY_DRC) --path=vga_core.gds --topcell=vga_core \
-	    --no_density --antenna --run_dir=drc > drc.log 2>&1 || true)
-	@ls $(CORE_DIR)/drc/*.lyrdb > /dev/null 2>&1 || { tail -20 $(CORE_DIR)/drc.log; echo "drc: no result database"; false; }
-	@n=$$(cat $(CORE_DIR)/drc/*.lyrdb | grep -c "<item>"); \
-	  cats=$$(cat $(CORE_DIR)/drc/*.lyrdb | grep -A2 "<item>" | grep "<category>" | sort | uniq -c | tr -s ' ' | tr '\n' ';'); \
-	  echo "KLAYOUT-DRC vga_core: $$n marker(s) $$cats"; test $$n -eq 0
+drc: lay-kpython $(CORE_GDS)
+	@cd $(CORE_DIR) && $(call LAY_TIMED,drc,$(call LAY_DRC_RUN,vga_core.gds,vga_core))
+	@$(call LAY_DRC_JUDGE,$(CORE_DIR),vga_core)
 
 $(CORE_DIR)/vga_core_ref.spice: $(LAY_OUT)/ref/vga_core_xs.spice $(CORE_GDS) $(LAY_SRC)/xs2lvs.tcl
 	$(TCLSH) $(LAY_SRC)/xs2lvs.tcl $< $@ $(CORE_DIR)/vga_core.dummies $(CORE_DIR)/vga_core.series
 
-lvs: $(CORE_GDS) $(CORE_DIR)/vga_core_ref.spice
-	rm -rf $(CORE_DIR)/lvs
-	@cd $(CORE_DIR) && $(call LAY_TIMED,lvs,$(LAY_LVS) --layout=vga_core.gds --netlist=vga_core_ref.spice \
-	    --topcell=vga_core --run_mode=deep --run_dir=lvs > lvs.log 2>&1 || true)
-	@grep -q "Congratulations! Netlists match" $(CORE_DIR)/lvs.log && echo "KLAYOUT-LVS vga_core: match (hierarchical: 6 blocks + top)" || \
-	    { grep -i "error" $(CORE_DIR)/lvs.log | tail -5; echo "KLAYOUT-LVS vga_core: MISMATCH"; false; }
+lvs: lay-kpython $(CORE_GDS) $(CORE_DIR)/vga_core_ref.spice
+	@cd $(CORE_DIR) && $(call LAY_TIMED,lvs,$(call LAY_LVS_RUN,vga_core.gds,vga_core_ref.spice,vga_core,lvs))
+	@$(LAY_SIGNOFF) lvs vga_core $(CORE_DIR)/lvs.log $(CORE_DIR)/lvs.exit
 
 # C-only: hierarchical.  R+C: flattened; extresist fails on nets anchored on
 # an HBT emitter (README pitfall 7): each pass adds the nets it failed on to

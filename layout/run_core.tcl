@@ -57,7 +57,7 @@ select top cell
 set nerr [tg::drc_report]
 lassign $ring x1 y1 x2 y2
 set w [expr {$x2-$x1}]; set h [expr {$y2-$y1}]
-puts [format "CORE-AREA vga_core %.2f x %.2f um = %.1f um2 = %.5f mm2 (limit 0.05 mm2)" $w $h [expr {$w*$h}] [expr {$w*$h*1e-6}]]
+puts [format "CORE-AREA vga_core %.2f x %.2f um = %.1f um2 = %.5f mm2" $w $h [expr {$w*$h}] [expr {$w*$h*1e-6}]]
 writeall force
 gds write vga_core.gds
 puts "CORE-DONE magic_drc=$nerr"

@@ -13,24 +13,24 @@ proc make_out {args} {
     return [list $code $out]
 }
 
+# The verdict lines come from layout/signoff.tcl (its gates are tested on synthetic runs in t_35).
 test layout_core_magic_drc_area {
     lassign [make_out layout] code out
     set ::layout_built [expr {$code == 0}]
-    set ok [expr {$code == 0 && [regexp -line {^CORE-AREA .* = ([0-9.]+) mm2} $out -> a]}]
+    set ok [expr {$code == 0 && [regexp -line {^AREA vga_core: PASS (.*)$} $out -> m]}]
     if {!$ok} { return [list 0 "exit $code: [lindex [split [string trim $out] \n] end]"] }
-    lassign [spec::judge area [expr {$a*1e-6}]] v
-    list [expr {$v eq "PASS"}] "Magic DRC 0; [string trim [lindex [regexp -line -inline {^CORE-AREA.*$} $out] 0]]"
+    list 1 "Magic DRC 0; area $m"
 }
 
 test layout_core_klayout_drc {
     lassign [make_out drc] code out
-    set ok [regexp -line {^KLAYOUT-DRC vga_core: (\d+) marker} $out -> n]
-    list [expr {$code == 0 && $ok && $n == 0}] [expr {$ok ? "KLayout DRC (no density/fill, antenna on): $n marker(s)" : "exit $code: [lindex [split [string trim $out] \n] end]"}]
+    set ok [regexp -line {^KLAYOUT-DRC vga_core: (PASS|FAIL) (.*)$} $out -> v m]
+    list [expr {$code == 0 && $ok && $v eq "PASS"}] [expr {$ok ? "KLayout DRC (no density/fill, antenna on): $v $m" : "exit $code: [lindex [split [string trim $out] \n] end]"}]
 }
 
 test layout_core_klayout_lvs {
     lassign [make_out lvs] code out
-    list [expr {$code == 0 && [string match "*KLAYOUT-LVS vga_core: match*" $out]}] [lindex [regexp -line -inline {^KLAYOUT-LVS.*$} $out] 0]
+    list [expr {$code == 0 && [regexp -line {^KLAYOUT-LVS vga_core: PASS} $out]}] [lindex [regexp -line -inline {^KLAYOUT-LVS.*$} $out] 0]
 }
 
 test layout_core_ring_and_shields {
