@@ -65,11 +65,11 @@ LAY_LVS_RUN  = { rm -rf $(4) $(4).log $(4).exit; $(LAY_LVS) --layout=$(1) --netl
 	--run_mode=deep --run_dir=$(4) > $(4).log 2>&1; echo $$? > $(4).exit; }
 
 .PHONY: layout-tech layout-hbt layout-test drc-test lvs-test pex-test \
-        ringcheck-test lef-test lib-test techcheck-test layout-all layout-clean lay-kpython
+        ringcheck-test lef-test lib-test techcheck-test layout-all layout-clean klayout-python
 
 # The KLayout runners need $(PYTHON_EXE) with the klayout module: one line if it is unset or lacks it.
-lay-kpython:
-	@test -n "$(PYTHON_EXE)" && "$(PYTHON_EXE)" -c "import klayout.db" > /dev/null 2>&1 || \
+klayout-python:
+	@test -n "$(PYTHON_EXE)" && test "$$("$(PYTHON_EXE)" -c "import klayout.db; print('klayout', 'db')" 2>/dev/null)" = "klayout db" || \
 	    { echo "layout.mk: PYTHON_EXE='$(PYTHON_EXE)' is unset or has no klayout module (set it to the Python with KLayout's module)"; false; }
 
 layout-all: layout-test drc-test lvs-test pex-test ringcheck-test lef-test lib-test techcheck-test
@@ -116,7 +116,7 @@ define LAY_KDRC
 	@$(call LAY_DRC_JUDGE,$(LAY_OUT)/$(1),$(1),$(if $(filter fail,$(2)),--expect markers))
 endef
 
-drc-test: lay-kpython $(LAY_OUT)/base/$(LAY_CELL).gds $(LAY_OUT)/tightpitch/$(LAY_CELL).gds
+drc-test: klayout-python $(LAY_OUT)/base/$(LAY_CELL).gds $(LAY_OUT)/tightpitch/$(LAY_CELL).gds
 	$(call LAY_KDRC,base,clean)
 	$(call LAY_KDRC,tightpitch,fail)
 	@echo "drc-test: PASS (test_diffpair clean, planted fault caught)"
@@ -159,7 +159,7 @@ define LAY_NETGEN
 	    $(LAY_OUT)/base/netgen_$(1).exit $(if $(filter mismatch,$(3)),--expect mismatch)
 endef
 
-lvs-test: lay-kpython $(LAY_OUT)/base/$(LAY_CELL).gds $(LAY_OUT)/openen/$(LAY_CELL).gds \
+lvs-test: klayout-python $(LAY_OUT)/base/$(LAY_CELL).gds $(LAY_OUT)/openen/$(LAY_CELL).gds \
           $(LAY_OUT)/base/$(LAY_CELL)_lvs.spice $(LAY_OUT)/sch/$(LAY_CELL).spice \
           $(LAY_OUT)/sch/$(LAY_CELL)_missized.spice $(LAY_OUT)/sch/$(LAY_CELL)_missized_x.spice
 	$(call LAY_KLVS,base,ok,$(LAY_SCH),match)
@@ -229,7 +229,7 @@ $(LAY_OUT)/libzoo/libzoo.gds: $(LAY_RC) $(LAY_SRC)/lib.tcl $(LAY_SRC)/test_libzo
 	cd $(LAY_OUT)/libzoo && $(LAY_MAGIC) $(LAY_SRC)/test_libzoo.tcl > magic.log 2>&1 || (cat magic.log; false)
 	@grep "^TEST_LIBZOO" $(LAY_OUT)/libzoo/magic.log
 	@grep -q "^TEST_LIBZOO magic_drc=0$$" $(LAY_OUT)/libzoo/magic.log
-lib-test: lay-kpython $(LAY_OUT)/libzoo/libzoo.gds
+lib-test: klayout-python $(LAY_OUT)/libzoo/libzoo.gds
 	cd $(LAY_OUT)/libzoo && $(call LAY_DRC_RUN,libzoo.gds,libzoo)
 	@$(call LAY_DRC_JUDGE,$(LAY_OUT)/libzoo,libzoo)
 	@echo "lib-test: PASS"
@@ -299,11 +299,11 @@ layout-$(1): $(LAY_OUT)/$(1)/$(1).gds
 $(LAY_OUT)/$(1)/$(1)_ref.spice: $(LAY_OUT)/ref/$(1)_xs.spice $(LAY_OUT)/$(1)/$(1).gds $(LAY_SRC)/xs2lvs.tcl
 	$(TCLSH) $(LAY_SRC)/xs2lvs.tcl $$< $$@ $(LAY_OUT)/$(1)/$(1).dummies $(LAY_OUT)/$(1)/$(1).series
 
-drc-$(1): lay-kpython $(LAY_OUT)/$(1)/$(1).gds
+drc-$(1): klayout-python $(LAY_OUT)/$(1)/$(1).gds
 	@cd $(LAY_OUT)/$(1) && $$(call LAY_TIMED,drc-$(1),$$(call LAY_DRC_RUN,$(1).gds,$(1)))
 	@$$(call LAY_DRC_JUDGE,$(LAY_OUT)/$(1),$(1))
 
-lvs-$(1): lay-kpython $(LAY_OUT)/$(1)/$(1).gds $(LAY_OUT)/$(1)/$(1)_ref.spice
+lvs-$(1): klayout-python $(LAY_OUT)/$(1)/$(1).gds $(LAY_OUT)/$(1)/$(1)_ref.spice
 	@cd $(LAY_OUT)/$(1) && $$(call LAY_TIMED,lvs-$(1),$$(call LAY_LVS_RUN,$(1).gds,$(1)_ref.spice,$(1),lvs))
 	@$(LAY_SIGNOFF) lvs $(1) $(LAY_OUT)/$(1)/lvs.log $(LAY_OUT)/$(1)/lvs.exit
 
@@ -348,14 +348,14 @@ $(CORE_GDS): $(LAY_RC) $(LAY_HBT) $(CORE_SRC)
 layout: $(CORE_GDS)
 	@$(LAY_SIGNOFF) area vga_core $(CORE_DIR)/magic.log
 
-drc: lay-kpython $(CORE_GDS)
+drc: klayout-python $(CORE_GDS)
 	@cd $(CORE_DIR) && $(call LAY_TIMED,drc,$(call LAY_DRC_RUN,vga_core.gds,vga_core))
 	@$(call LAY_DRC_JUDGE,$(CORE_DIR),vga_core)
 
 $(CORE_DIR)/vga_core_ref.spice: $(LAY_OUT)/ref/vga_core_xs.spice $(CORE_GDS) $(LAY_SRC)/xs2lvs.tcl
 	$(TCLSH) $(LAY_SRC)/xs2lvs.tcl $< $@ $(CORE_DIR)/vga_core.dummies $(CORE_DIR)/vga_core.series
 
-lvs: lay-kpython $(CORE_GDS) $(CORE_DIR)/vga_core_ref.spice
+lvs: klayout-python $(CORE_GDS) $(CORE_DIR)/vga_core_ref.spice
 	@cd $(CORE_DIR) && $(call LAY_TIMED,lvs,$(call LAY_LVS_RUN,vga_core.gds,vga_core_ref.spice,vga_core,lvs))
 	@$(LAY_SIGNOFF) lvs vga_core $(CORE_DIR)/lvs.log $(CORE_DIR)/lvs.exit
 

@@ -154,7 +154,7 @@ schematic exists, and by the layout scripts, so they live in neither `analysis/`
 
 ## Tools found on this machine
 
-ngspice-45, xschem 3.4.7, Magic 8.3.629, Netgen 1.5.321, KLayout 0.30.8 (and `/opt/eda/bin/python` with the
+ngspice-45, xschem 3.4.7, Magic 8.3.629, Netgen 1.5.321, KLayout 0.30.8 (and `$PYTHON_EXE`, the Python with the
 klayout module for the kit's `run_drc.py`/`run_lvs.py`), OpenVAF-reloaded, tclsh 8.6.16, IHP SG13G2 kit in
 `$PDK_ROOT/ihp-sg13g2`. CACE comes from PyPI (`cace==2.13.0`, pinned in the Makefile) into `.venv/`.
 

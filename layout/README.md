@@ -13,7 +13,7 @@ generators at every build.
     make -f Makefile -f layout/layout.mk layout drc lvs pex ringcheck lef layout-png pex-op
 
 (The top Makefile does not include `layout/layout.mk` yet; it sets `PDK` and
-`PDK_ROOT`, which every rule needs — the login shell exports `PDK=sky130A`.)
+`PDK_ROOT`, which every rule needs — the login shell exports another kit's name in `PDK`.)
 
 | target | what it does | output (under `build/layout/`) |
 |---|---|---|
@@ -531,8 +531,8 @@ made -29.7 dB at 20 MHz into -4.4 dB at 1 GHz.  After: 0.13-0.5 fF each,
 ## Quick start
 
 The top Makefile includes `layout/layout.mk` (it sets `PDK=ihp-sg13g2` and
-`PDK_ROOT`; the login shell here exports `PDK=sky130A`, which the layout rules
-refuse).  Until the include is in place:
+`PDK_ROOT`; the login shell here exports another kit's name in `PDK`, which the
+layout rules refuse).  Until the include is in place:
 
     make -f Makefile -f layout/layout.mk layout-all
 
@@ -552,8 +552,9 @@ refuse).  Until the include is in place:
 | `layout-clean`   | removes `build/tech build/hbt build/layout`                                      |      |
 
 Variables: `BUILD ?= build`, `PDK_ROOT`, `PDK`; tools `MAGIC KLAYOUT NETGEN
-NGSPICE TCLSH` and `KPYTHON ?= /opt/eda/bin/python` (the Python that runs the
-kit's `run_drc.py`/`run_lvs.py`).
+NGSPICE TCLSH`; the kit's `run_drc.py`/`run_lvs.py` run under `$(PYTHON_EXE)`
+(from the environment: the Python with KLayout's module); every KLayout rule
+first fails in one line if it is unset or cannot `import klayout.db`.
 
 ## Measured results (test_diffpair, 65.3 × 27.0 µm)
 
@@ -583,11 +584,13 @@ All with `PDK_ROOT=/opt/pdk PDK=ihp-sg13g2`; `RC=build/tech/ihp-sg13g2.magicrc`.
         -rd nx=1 -rd le=0.9u -rd we=0.07u -rd cell=hbt_n1 -rd out=build/hbt/hbt_n1.gds
     cd build/layout/base && TG_HBT_GDS=$PWD/../../hbt/hbt_n1.gds \
         magic -dnull -noconsole -rcfile $RC ../../../layout/test_diffpair.tcl       # TG_VARIANT=... for faults
-    /opt/eda/bin/python $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py \
-        --path=test_diffpair.gds --topcell=test_diffpair --no_density --antenna --run_dir=drc
-    /opt/eda/bin/python $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py \
+    $PYTHON_EXE $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py \
+        --path=test_diffpair.gds --topcell=test_diffpair --no_density --antenna --run_dir=drc > drc.log 2>&1; echo $? > drc.exit
+    tclsh layout/signoff.tcl drc base drc drc.log drc.exit -- --no_density --antenna    # the verdict
+    $PYTHON_EXE $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py \
         --layout=test_diffpair.gds --netlist=layout/test_diffpair_lvs.spice --topcell=test_diffpair \
-        --run_mode=deep --run_dir=lvs_ok
+        --run_mode=deep --run_dir=lvs_ok > lvs_ok.log 2>&1; echo $? > lvs_ok.exit
+    tclsh layout/signoff.tcl lvs base/ok lvs_ok.log lvs_ok.exit                         # the verdict
     TG_CELL=test_diffpair TG_MODE=lvs|c|rc|lef [TG_PEX_PORTS=TAIL] magic -dnull -noconsole -rcfile $RC layout/extract.tcl
     tclsh layout/cdl2spice.tcl layout/test_diffpair_lvs.spice sch.spice            # netgen form
     netgen -batch lvs "test_diffpair_lvs.spice test_diffpair" "sch.spice test_diffpair" \
@@ -613,6 +616,7 @@ All with `PDK_ROOT=/opt/pdk PDK=ihp-sg13g2`; `RC=build/tech/ihp-sg13g2.magicrc`.
 | `check_ring_shield.tcl` | ring/shield layout check (below). |
 | `test_libzoo.tcl` | DRC smoke test of the remaining device procs. |
 | `layout.mk` | make rules. |
+| `signoff.tcl` | the one judge of every DRC, LVS (KLayout and netgen) and area result of `layout.mk`: takes the runner's log, its recorded exit status (`<run>.exit`) and reports, prints one line `KLAYOUT-DRC / KLAYOUT-LVS / NETGEN-LVS / AREA <label>: PASS|FAIL <reason>`. DRC passes only for a finished run (exit status recorded and agreeing with the runner's verdict line; every deck the options ask for ran, left its log and was not dropped; the report exists and parses as a report database) with 0 markers; LVS only on the deck's explicit "Netlists match" with the runner's summary (exit 0); netgen only on "Circuits match uniquely." without property errors, "LVS Done." in its log; area = the bounding box of Magic's `CORE-AREA` line against spec row `area` (`spec::judge`). Planted faults (`--expect markers|mismatch`) count as caught only for a finished run with markers / an explicit mismatch. Tested on synthetic runs by `tests/t_35_signoff_gates.tcl`. |
 | `route.tcl`, `blk.tcl`, `auto.tcl` | channel router, device access and block helpers, netlist-driven block builder (see "How the blocks are drawn") |
 | `hcs.tcl` `tas.tcl` `tis.tcl` `bias.tcl` `lin.tcl` `osloop.tcl` | the blocks (`build_<b> pinside`) |
 | `run_block.tcl` | builds one block (`TG_BLOCK`; pin side from the core floorplan, `TG_PINSIDE` overrides), ring, Magic DRC, GDS, `<b>.dummies`, `<b>.series` |
@@ -692,7 +696,11 @@ and then, in plain Tcl:
    neighbouring HBTs at 7.0 µm pitch, pSD.b): KLayout DRC is the sign-off, Magic
    DRC a fast first check.  npn13G2 PCell pSD spans ±3.35 µm: pitch ≥ 7.02 µm.
 6. `run_drc.py`'s summary line does not cover every table (CntB.h1 markers were
-   missing from it in a trial): the make rule counts `<item>`s in the lyrdb.
+   missing from it in a trial): `signoff.tcl` counts the `<item>`s of the
+   lyrdb.  Its exit status does not tell markers from a crash either: 1 for
+   both (0 only when clean).  The rules used to run it with `|| true` and count
+   whatever report was there, so a run that stopped early (bad `--path`, a deck
+   that crashed) could pass; now `signoff.tcl` (below) fails every unfinished run.
 7. **extresist and HBTs** (Magic 8.3.629): a net touching an npn13G2 emitter is
    anchored on the emitter contact and extresist fails on it ("Error in extracting
    node", net left without R).  Fix: a port label on metal for such nets
