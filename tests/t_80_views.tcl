@@ -67,11 +67,17 @@ test views_symbol {
 test views_lef {
     set lf [file join $::root views vga_core.lef]
     if {![file readable $lf]} { return [list 0 "views/vga_core.lef missing (make views)"] }
+    # Magic's LEF of the current layout, written anew every time (the layout is built first when needed)
+    set fresh [file join $::root build views vga_core.lef]
+    file delete $fresh
+    if {[catch {exec make -C $::root --no-print-directory views-lef-build 2>@1} msg]} {
+        return [list 0 "make views-lef-build failed: [lindex [split [string trim $msg] \n] end]"]
+    }
+    if {![file readable $fresh]} { return [list 0 "make views-lef-build wrote no $fresh"] }
     set L [views_t::lef $lf]
     set errs {}
     # size vs the layout's bounding box (Magic's log of the core build)
     set log [file join $::root build layout core magic.log]
-    if {![file readable $log]} { views_t::need_pex }
     set fh [open $log]; set t [read $fh]; close $fh
     if {![regexp -line {^CORE-AREA vga_core ([0-9.]+) x ([0-9.]+) um} $t -> bw bh]} { return [list 0 "no CORE-AREA line in $log"] }
     lassign [dict get $L size] lw lh
@@ -101,13 +107,14 @@ test views_lef {
         set lay($n) [lsort -unique [lmap r $rects {lindex $r 0}]]
     }
     foreach m {Metal1 Metal2 Metal3 Metal4} { if {$m ni [dict get $L obs]} { lappend errs "no $m obstruction" } }
-    # the committed copy is the one Magic writes from the current layout (when `make views` has run)
-    set fresh [file join $::root build views vga_core.lef]
+    # the committed copy is the one Magic writes from the current layout
+    set a [read [set f [open $fresh]]][close $f]; set b [read [set f [open $lf]]][close $f]
     set note ""
-    if {[file readable $fresh]} {
-        set a [read [set f [open $fresh]]][close $f]; set b [read [set f [open $lf]]][close $f]
-        if {$a ne $b} { lappend errs "views/vga_core.lef differs from Magic's build/views/vga_core.lef (make views)" } else { set note "; = Magic's current LEF" }
-    }
+    if {$a ne $b} {
+        set la [split $a \n]; set lb [split $b \n]; set k 0
+        while {$k < [llength $la] && [lindex $la $k] eq [lindex $lb $k]} { incr k }
+        lappend errs "views/vga_core.lef differs from Magic's LEF of the current layout (build/views/vga_core.lef) from line [expr {$k+1}]: '[string trim [lindex $lb $k]]' vs '[string trim [lindex $la $k]]' (make views)"
+    } else { set note "; = Magic's LEF of the current layout" }
     list [expr {$errs eq {}}] [expr {$errs eq {} ?
         "SIZE $lw x $lh um = layout bbox; [llength $have] pins = symbol (dir/use), [join [lmap n $have {set _ "$n:[join $lay($n) +]"}] { }]; OBS [join [dict get $L obs] +]$note" :
         [join $errs {; }]}]
