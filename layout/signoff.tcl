@@ -41,9 +41,11 @@ proc signoff::exitfile {f} {
     if {![file readable $f]} { return "" }
     return [string trim [signoff::readf $f]]
 }
+# what a log says last about why it stopped: its last error line, else its last line (shortened)
 proc signoff::lastline {t} {
     set ls [lmap l [split $t \n] { expr {[string trim $l] eq "" ? [continue] : [string trim $l]} }]
-    set l [lindex $ls end]
+    set es [lsearch -all -inline -regexp $ls {ERROR|[Ee]rror}]
+    set l [lindex [expr {[llength $es] ? $es : $ls}] end]
     if {[string length $l] > 120} { set l "[string range $l 0 116]..." }
     return $l
 }
