@@ -114,8 +114,9 @@ samples; 1494 s on 6 cores): yield gain_range 200/200 (worst 52.5 dB, seed 108),
 seed 129), bw_min 200/200 (worst 1.64 GHz), g_max worst 28.8 dB, vos_out worst 5.62 mV (sigma 1.78 mV,
 mean+3 sigma 5.37 mV), t_gain and t_offset worst 1.0 us; gain spread at VCTRL 1.8 V 15.7 dB.
 
-Layout steps (clean builds, this machine): `make -j2 blocks` 95 s; core `layout` 6.5 s, `drc` 47 s, `lvs` 7.5 s,
-`pex` 7 s, `ringcheck` 1 s (`layout/README.md`). `make views-fit` 5 min (BENCH_JOBS 6), `make datasheet` about
+Layout steps (clean builds, this machine, pinned to 2 cores at load about 7): `make -j2 blocks` 84 s; core `layout`
+9.5 s, `drc` 45 s, `lvs` 8.7 s, `ringcheck` 1.3 s, `pex` 7 s (`layout/README.md`). Every DRC/LVS/area verdict
+comes from `layout/signoff.tcl`: a runner that stopped without its reports fails, never counts as 0 markers. `make views-fit` 5 min (BENCH_JOBS 6), `make datasheet` about
 6 min, `make report` 138 s on 8 cores.
 
 Monte Carlo (schematic, 30 samples): gain range, linear-in-dB error and bandwidth pass in 30/30 samples; offset

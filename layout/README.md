@@ -47,7 +47,14 @@ shared with other benches, load 1.5-2.5):
 | osloop | 105.9 x 83.8 | 8 881 | 0 | 0 | match | pass | 2.6 / 27 / 5 s |
 | **vga_core** | **265.1 x 179.4** | **47 554 = 0.0476 mm2** | 0 | 0 | match (hier.) | pass (vctrl, en, v1, v2) | 6.5 / 47 / 7.5 s |
 
-Wall times (clean, machine shared, load 1.5-2.5): `make -j2 blocks` 95 s;
+Wall times with the verdicts of `signoff.tcl` (clean `build/`, `taskset -c 4,5`,
+load about 7, 2026-12-17): `taskset -c 4,5 make layout drc lvs ringcheck` 69 s
+(`layout` 9.5 s with tech and HBT, `drc` 45.0 s, `lvs` 8.7 s, `ringcheck`
+1.3 s); `make -j2 blocks` 84 s; `make layout-all` 74 s; `tclsh tests/run.tcl
+'gate_signoff_*'` (17 tests, synthetic runs) 0.05 s; `'layout_*'` (6 tests,
+layout built) 68 s; `views_lef` 0.5 s (9.4 s with the core layout rebuilt).
+
+Earlier wall times (clean, machine shared, load 1.5-2.5): `make -j2 blocks` 95 s;
 core `layout` 6.5 s, `drc` 47 s, `lvs` 7.5 s, `pex` 7 s (C 2.4 s, R+C
 4.7 s), `ringcheck` 1 s: `make layout drc lvs ringcheck pex` 70 s (90 s at
 load 6); `tclsh tests/run.tcl 'layout_*'` (6 tests, layout already built,

@@ -9,6 +9,9 @@
     make views         symbol check, LEF, model compile (~10 s once the layout exists; builds it if not)
     make views-fit     re-fit the model to the R+C extraction (~5–8 min with BENCH_JOBS=2)
     make views-check   views + pex + tests/t_80_views.tcl (~75 s); `make check` runs the same tests
+    make views-lef-build  Magic's LEF of the current layout into build/views/vga_core.lef only (0.5 s; the
+                       layout first when its sources changed, ~10 s); the test views_lef runs it every time and
+                       fails when the committed views/vga_core.lef differs from it
 
 ## Instantiating the block
 
