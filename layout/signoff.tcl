@@ -15,7 +15,8 @@
 #     "KLayout DRC Check Passed" (exit 0) or "KLayout DRC Check Failed: Violations were detected" (exit 1): a run
 #     WITH markers exits 1 too, so the exit status alone does not tell a crash from markers.  A deck whose klayout
 #     run fails stops the runner with a traceback (exit 1, no verdict line, no merged report); in --mp N>1 mode the
-#     runner only logs "<deck> generated an exception" and goes on with the other decks' reports.
+#     runner only logs "<deck> generated an exception" and goes on with the other decks' reports (layout.mk runs
+#     --mp 1; a parallel run, whose decks are the single tables, fails here as "deck main never ran").
 #   run_lvs.py exits 0 on a mismatch as on a match; the deck logs "Congratulations! Netlists match." or
 #     "ERROR : Netlists don't match", and the runner ends with its "Important Summary" table (Status PASS/FAIL).
 #   netgen -batch lvs exits 0 either way; its report ends with "Final result: Circuits match uniquely." on a match

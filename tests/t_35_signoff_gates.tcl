@@ -175,3 +175,18 @@ test gate_signoff_area_under_limit_passes {
 test gate_signoff_area_no_line_fails {
     sg_t::expect FAIL "no CORE-AREA line*" [signoff::area [sg_t::write [file join $sg_t::dir area none.log] "CORE-DONE magic_drc=0\n"]]
 }
+
+# ---- the Python that runs the kit's runners: $(PYTHON_EXE) with the klayout module, else one line and a failure
+test gate_signoff_python_exe {
+    set res {}; set ok 1
+    foreach {what val want} [list unset "" 2 {stand-in exiting 0} /bin/true 2 {without klayout} /nonexistent/python 2 \
+                                 {$PYTHON_EXE} [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : ""}] 0] {
+        set rc [catch {exec make -C $::root --no-print-directory -s klayout-python PYTHON_EXE=$val 2>@1} out opts]
+        set code [expr {$rc ? [lindex [dict get $opts -errorcode] 2] : 0}]
+        regsub {\n?child process exited abnormally$} $out {} out
+        set lines [lmap l [split [string trim $out] \n] {expr {[string match make:* $l] ? [continue] : $l}}]
+        if {$code != $want || ($want != 0 && [llength $lines] != 1)} { set ok 0 }
+        lappend res "$what: exit $code[expr {$want ? ", [llength $lines] line" : ""}]"
+    }
+    list $ok [join $res {; }]
+}
