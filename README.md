@@ -17,9 +17,10 @@ Both install what they need on first use (PyPI packages into the git-ignored `.v
 A missing kit is one line: `error: kit not found: ...`.
 
 `make check` (`tests/run.tcl`, one line per test) runs, in order: the spec table and bad-input checks, the hand
-analysis and the HCS cell check, the schematics against their generators, the layout sign-off (`t_40`: Magic
-build and DRC, KLayout DRC full deck minus density/fill, KLayout LVS with device parameters, guard ring and
-shields with failing variants, Magic C and R+C extraction), the schematic's specification check (`t_50`: every
+analysis and the HCS cell check, the schematics against their generators, the sign-off judge on synthetic runs
+(`t_35`: `layout/signoff.tcl`, each DRC/LVS/area gate at and just past its limit, unfinished runs fail), the layout
+sign-off (`t_40`: Magic build and DRC, KLayout DRC full deck minus density/fill, KLayout LVS with device
+parameters, guard ring and shields with failing variants, Magic C and R+C extraction), the schematic's specification check (`t_50`: every
 bench at the CI corners typical, slow-hot and fast-cold, the 30-sample seeded Monte Carlo, area from the
 layout; one test per spec row), the same on the R+C extraction (`t_55`), the short CACE pass (`t_60`), the
 planted faults (`t_70`) and the hand-over views (`t_80`).
@@ -132,8 +133,9 @@ samples; 1494 s on 6 cores): yield gain_range 200/200 (worst 52.5 dB, seed 108),
 seed 129), bw_min 200/200 (worst 1.64 GHz), g_max worst 28.8 dB, vos_out worst 5.62 mV (sigma 1.78 mV,
 mean+3 sigma 5.37 mV), t_gain and t_offset worst 1.0 us; gain spread at VCTRL 1.8 V 15.7 dB.
 
-Layout steps (clean builds, this machine): `make -j2 blocks` 95 s; core `layout` 6.5 s, `drc` 47 s, `lvs` 7.5 s,
-`pex` 7 s, `ringcheck` 1 s (`layout/README.md`). `make views-fit` 5 min (BENCH_JOBS 6), `make datasheet` about
+Layout steps (clean builds, this machine, pinned to 2 cores at load about 7): `make -j2 blocks` 84 s; core `layout`
+9.5 s, `drc` 45 s, `lvs` 8.7 s, `ringcheck` 1.3 s, `pex` 7 s (`layout/README.md`). Every DRC/LVS/area verdict
+comes from `layout/signoff.tcl`: a runner that stopped without its reports fails, never counts as 0 markers. `make views-fit` 5 min (BENCH_JOBS 6), `make datasheet` about
 6 min, `make report` 138 s on 8 cores.
 
 Monte Carlo (schematic, 30 samples): gain range, linear-in-dB error and bandwidth pass in 30/30 samples; offset
@@ -172,7 +174,7 @@ schematic exists, and by the layout scripts, so they live in neither `analysis/`
 
 ## Tools found on this machine
 
-ngspice-45, xschem 3.4.7, Magic 8.3.629, Netgen 1.5.321, KLayout 0.30.8 (and `$PYTHON_EXE` with the
+ngspice-45, xschem 3.4.7, Magic 8.3.629, Netgen 1.5.321, KLayout 0.30.8 (and `$PYTHON_EXE`, the Python with the
 klayout module for the kit's `run_drc.py`/`run_lvs.py`), OpenVAF-reloaded, tclsh 8.6.16, IHP SG13G2 kit in
 `$PDK_ROOT/ihp-sg13g2`. CACE comes from PyPI (`cace==2.13.0`, pinned in the Makefile) into `.venv/`.
 
