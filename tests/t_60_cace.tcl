@@ -54,9 +54,12 @@ test cace_short_pass {
     set n_fail [llength [regexp -all -inline {Fail ❌} $out]]
     set n_err [llength [regexp -all -inline {Error ❗} $out]]
     set lvsline [lindex [regexp -line -inline {^LVS \(CACE.*$} $out] 0]
-    set msg "exit $code in $dt s; CACE rows: $n_pass Pass, $n_fail Fail (figures held by spec_check), $n_err Error; $lvsline"
+    # every spec row (the area among them) and CACE's DRC and LVS counts must Pass: a Fail is a failure here too
+    spec::load
+    set want [expr {[llength $::spec::rows] + 2}]
+    set msg "exit $code in $dt s; CACE rows: $n_pass Pass (of $want), $n_fail Fail, $n_err Error; $lvsline"
     if {$code != 0} { append msg "; [lindex [regexp -line -inline {^error: .*$} $out] 0]" }
-    list [expr {$code == 0 && $n_err == 0}] $msg
+    list [expr {$code == 0 && $n_err == 0 && $n_fail == 0 && $n_pass >= $want}] $msg
 }
 
 test cace_lvs_count_sees_mismatch {
