@@ -145,17 +145,26 @@ proc spec::cond {name} {
     return $cond($name)
 }
 
-# Hold a measured value (SI units) against a row. Returns {PASS|FAIL margin_in_row_units}.
-proc spec::judge {name si} {
+# Hold a measured value (SI units) against a row. Returns {PASS|FAIL margin_in_row_units value_in_row_units}.
+# A missing figure ("" or no argument), text, nan, inf or any other non-finite value is FAIL with the margin -Inf
+# (the worst there is: `worst` in scripts/spec_check.tcl picks it, `format %+.3g` prints it as -inf) and the value
+# as it was given: a figure that is not a finite number can never pass, whichever way the row's limit points.
+proc spec::judge {name {si ""}} {
     variable row; variable units
+    if {![info exists row($name,op)]} { spec::fail "spec row '$name' does not exist" }
     set f $units($row($name,unit))
+    # finite decimal number only (Tcl's `string is double` takes nan and inf; expr would compare them as text)
+    if {![regexp {^\s*[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?\s*$} $si]} { return [list FAIL -Inf $si] }
     set v [expr {double($si) / $f}]
+    # a literal too large for a double (1e999) reads as inf
+    if {!(abs($v) < 1e308)} { return [list FAIL -Inf $si] }
     set lim $row($name,value)
     switch -- $row($name,op) {
         >= { set ok [expr {$v >= $lim}]; set m [expr {$v - $lim}] }
         >  { set ok [expr {$v >  $lim}]; set m [expr {$v - $lim}] }
         <= { set ok [expr {$v <= $lim}]; set m [expr {$lim - $v}] }
         <  { set ok [expr {$v <  $lim}]; set m [expr {$lim - $v}] }
+        default { spec::fail "spec row '$name': unknown operator '$row($name,op)'" }
     }
     return [list [expr {$ok ? "PASS" : "FAIL"}] $m $v]
 }
