@@ -478,11 +478,11 @@ proc model::report {res C temps} {
     set gains [lmap p [dict get $res pts] {dict get $p gdb}]
     set bws [lmap p [dict get $res pts] {dict get $p bw}]
     lappend out ""
-    lappend out "Gain range, linear-in-dB error (best 35 dB window), lowest bandwidth:"
+    lappend out "Gain range, linear-in-dB error (best [format %g [spec::cond lin_span]] dB window), lowest bandwidth:"
     dict for {tt g} [dict get $res tcurves] {
         set gg [lmap p $g {lindex $p 1}]
         set rng [expr {[tcl::mathfunc::max {*}$gg] - [tcl::mathfunc::min {*}$gg]}]
-        lassign [model::linwin $g 35.0] e lo hi
+        lassign [model::linwin $g [spec::cond lin_span]] e lo hi
         lappend out [format "  %4s C: max %6.2f dB  min %7.2f dB  range %6.2f dB   lin. error %5.2f dB (VCTRL %.3f..%.3f)" \
             $tt [tcl::mathfunc::max {*}$gg] [tcl::mathfunc::min {*}$gg] $rng $e $lo $hi]
     }
@@ -501,7 +501,7 @@ proc model::report {res C temps} {
                 set gi [expr {$a + $sg*2.4*$sx*$a*(1.0-$a)*$sdv/2.0}]
                 lappend g [list [dict get $p vctrl] [model::db [expr {[dict get $p gm1]*$gi*[dict get $res tis zt0]}]]]
             }
-            set worst [expr {max($worst, [lindex [model::linwin $g 35.0] 0])}]
+            set worst [expr {max($worst, [lindex [model::linwin $g [spec::cond lin_span]] 0])}]
         }
         lappend out [format "  %4s C: linear-in-dB error with a 2.4-sigma HCS residual of either sign: %.2f dB" $tt $worst]
     }

@@ -1,5 +1,8 @@
-* ac_vctrl.ctl -- AC sweep over the control voltage: mid-band gain (at f_mid) and the upper 3-dB frequency at
-* vctrl_points settings from vctrl_min to vctrl_max. One line per setting: ROW vctrl gain_dB bw_Hz.
+* ac_vctrl.ctl -- AC sweep over the control voltage, f_ac_start to f_ac_stop (spec conditions, csparams): the
+* mid-band gain (at f_mid) at vctrl_points settings from vctrl_min to vctrl_max, and each setting's gain-versus-
+* frequency curve. Per setting: lines "CURVE vctrl f gain_dB" (every point of the sweep), then "ROW vctrl gain_dB".
+* The 3-dB bandwidth (first falling crossing of gmid - 3 dB above f_mid) and the peaking are read off the CURVE lines
+* by measure::bw3 (scripts/lib/measure.tcl), the one reading of the spec check, CACE and the views.
 * Per-point fallback: an operating point that gmin stepping cannot find (about 1 in 40 under mismatch) is run again
 * with source stepping (gminsteps=0), then with more DC iterations (gminsteps=1 is ngspice's default, dynamic gmin
 * stepping). Each AC run's operating point is checked: the source resistors sit behind DC-blocking capacitors, so
@@ -19,12 +22,14 @@ echo SELFCHECK
 let k = 0
 let ok = 0
 let try = 0
+* points of a complete sweep (20 per decade)
+let npac = floor(20*log10(f_ac_stop/f_ac_start) + 0.5) + 1
 while k < npts
   let vc = vctrl_min + (vctrl_max - vctrl_min) * k / (npts - 1)
   alter vctrl dc = $&vc
   let ok = 0
   let try = 0
-  while ok < 81
+  while ok < npac
     if try = 1
       option gminsteps=0
       echo "FALLBACK $&vc source stepping"
@@ -38,9 +43,9 @@ while k < npts
     end
 *   no plot of an earlier attempt may stand in for a failed one
     destroy all
-    ac dec 20 1e6 10e9
+    ac dec 20 $&f_ac_start $&f_ac_stop
     let ok = length(v(outp))
-    if ok < 81
+    if ok < npac
       echo "FALLBACK $&vc operating point of the AC analysis failed"
       let ok = 0
     end
@@ -58,20 +63,24 @@ while k < npts
     let try = try + 1
   end
   option gminsteps=1 itl1=100 itl2=50
-  if ok < 81
-    echo "ROW $&vc nan nan"
+  if ok < npac
+    echo "ROW $&vc nan"
   else
     let g = db(v(outp,outn)/v(inp,inn))
 *   the response of this setting for the plots (scripts/plots.py): frequency and gain, file acf_<index>
     wrdata acf_$&k g
     meas ac gmid find g at=$&f_mid
-    let gm3 = gmid - 3
-    meas ac bw when g=$&gm3 fall=last
-    if bw > 0
-      echo "ROW $&vc $&gmid $&bw"
-    else
-      echo "ROW $&vc $&gmid nan"
+*   the curve for measure::bw3
+    let fr = real(frequency)
+    let i = 0
+    let n = length(g)
+    while i < n
+      let fi = fr[i]
+      let gi = g[i]
+      echo "CURVE $&vc $&fi $&gi"
+      let i = i + 1
     end
+    echo "ROW $&vc $&gmid"
   end
   destroy all
   let k = k + 1

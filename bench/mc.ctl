@@ -1,7 +1,9 @@
 * mc.ctl -- Monte Carlo with the kit's mismatch sections (the runner loads *_mismatch): for every seed from
 * seed0 to seed1 (one ngspice process runs a chunk; `setseed` then `reset` draws new mismatch values):
 *   MCOS seed vos            output offset after the loop, maximum gain (operating point)
-*   MCROW seed vctrl g bw    the AC sweep over the control voltage (gain at f_mid, upper 3-dB frequency)
+*   MCROW seed vctrl g       the AC sweep over the control voltage, f_ac_start to f_ac_stop (gain at f_mid)
+*   MCCURVE seed vctrl f g   that setting's gain-versus-frequency curve (every point), printed before its MCROW:
+*                            the 3-dB bandwidth is read off it by measure::bw3 (scripts/lib/measure.tcl)
 * Loop vectors live in the const plot: they are made before any analysis and updated after `destroy all`.
 * Per-point fallback: an operating point that gmin stepping cannot find (about 1 in 40 under mismatch) is run again
 * with source stepping (gminsteps=0), then with more DC iterations (gminsteps=1 is ngspice's default, dynamic gmin
@@ -24,6 +26,8 @@ let k = 0
 let vc = 0
 let ok = 0
 let try = 0
+* points of a complete AC sweep (10 per decade)
+let npac = floor(10*log10(f_ac_stop/f_ac_start) + 0.5) + 1
 while s <= seed1
   setseed $&s
   reset
@@ -67,7 +71,7 @@ while s <= seed1
     alter vctrl dc = $&vc
     let ok = 0
     let try = 0
-    while ok < 41
+    while ok < npac
       if try = 1
         option gminsteps=0
         echo "FALLBACK $&s $&vc source stepping"
@@ -81,9 +85,9 @@ while s <= seed1
       end
 *   no plot of an earlier attempt may stand in for a failed one
       destroy all
-      ac dec 10 1e6 10e9
+      ac dec 10 $&f_ac_start $&f_ac_stop
       let ok = length(v(outp))
-      if ok < 41
+      if ok < npac
         echo "FALLBACK $&s $&vc operating point of the AC analysis failed"
         let ok = 0
       end
@@ -101,18 +105,21 @@ while s <= seed1
       let try = try + 1
     end
     option gminsteps=1 itl1=100 itl2=50
-    if ok < 41
-      echo "MCROW $&s $&vc nan nan"
+    if ok < npac
+      echo "MCROW $&s $&vc nan"
     else
       let g = db(v(outp,outn)/v(inp,inn))
       meas ac gmid find g at=$&f_mid
-      let gm3 = gmid - 3
-      meas ac bw when g=$&gm3 fall=last
-      if bw > 0
-        echo "MCROW $&s $&vc $&gmid $&bw"
-      else
-        echo "MCROW $&s $&vc $&gmid nan"
+      let fr = real(frequency)
+      let i = 0
+      let n = length(g)
+      while i < n
+        let fi = fr[i]
+        let gi = g[i]
+        echo "MCCURVE $&s $&vc $&fi $&gi"
+        let i = i + 1
       end
+      echo "MCROW $&s $&vc $&gmid"
     end
     destroy all
     let k = k + 1

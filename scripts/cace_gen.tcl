@@ -17,7 +17,7 @@
 # for; the figures come from the ctl's ROW/RES lines on ngspice's stdout, read by cace/scripts/thistle_post.py,
 # which calls scripts/cace_post.tcl. Nothing of tb or ctl is copied into the repository, so nothing can drift.
 set ::cace_root [file dirname [file dirname [file normalize [info script]]]]
-foreach f {env spec bench} { source [file join $::cace_root scripts lib $f.tcl] }
+foreach f {env spec bench measure} { source [file join $::cace_root scripts lib $f.tcl] }
 
 namespace eval cacegen {
     variable root $::cace_root
@@ -48,11 +48,9 @@ namespace eval cacegen {
         noise     {noise_density {loglog freq en}}
         mc_offset {offset_histogram {histogram vos {}}}
     }
-    # Wake-up bench timing: EN rises at t_en, the transient ends t_span later. These are scripts/spec_check.tcl's
-    # values (`set ten 0.5e-6`, `t_stop [expr {$ten + 3.5e-6}]`); cacegen::check reads them back from that file, so
-    # a change there fails the consistency test instead of drifting.
-    variable wake_t_en 0.5e-6
-    variable wake_span 3.5e-6
+    # Wake-up bench timing: EN rises at t_en, the transient ends wake_span later: the spec's test conditions, which
+    # scripts/spec_check.tcl reads too (`set ten [spec::cond t_en]`, `t_stop [expr {$ten + [spec::cond wake_span]}]`);
+    # cacegen::check reads that back from the file, so a literal there fails the consistency test instead of drifting.
     # Monte Carlo samples per run set (seeds 1..N); typ and full take the spec's CI count (mc_samples_ci)
     variable mc_short 3
     # spec units -> CACE units (CACE converts limits to SI; results are written in SI)
@@ -144,7 +142,7 @@ proc cacegen::conditions {set} {
     set np [expr {int([spec::cond vctrl_points])}]
     if {$set eq "short"} { set np 7 }
     dict set c vctrl_points [list display "VCTRL settings" unit "" values [list $np] description "control settings in the AC sweep"]
-    dict set c f_mid [list display "f mid" unit MHz values [list 20] description "mid-band frequency of the gain (as scripts/spec_check.tcl)"]
+    dict set c f_mid [list display "f mid" unit MHz values [list [format %g [expr {[spec::cond f_mid]/1e6}]]] description "mid-band frequency of the gain (as scripts/spec_check.tcl)"]
     dict set c cload [list display "C load" unit fF values [list [format %.6g [expr {[spec::cond cload]/1e-15}]]] description "output load per side"]
     dict set c rsrc [list display "R source" unit Ω values [list [spec::cond rsrc]] description "source resistance per side (100 ohm differential)"]
     set nmc [expr {$set eq "short" ? $cacegen::mc_short : int([spec::cond mc_samples_ci])}]
@@ -153,8 +151,8 @@ proc cacegen::conditions {set} {
     # the short set (make check) wakes up at maximum gain only: the transient is the longest run of the short pass
     dict set c wake_gain [list display "Wake-up gain setting" unit "" values [expr {$set eq "short" ? {1} : {0 1}}] \
         description "0: minimum gain (VCTRL min, [format %g [expr {[spec::cond vin_wake_min]*1e3}]] mV input), 1: maximum gain (VCTRL max, [format %g [expr {[spec::cond vin_wake]*1e3}]] mV input)"]
-    dict set c t_en [list display "EN rising" unit µs values [list [format %g [expr {$cacegen::wake_t_en*1e6}]]] description "time of the EN step in the wake-up bench"]
-    dict set c t_stop [list display "Wake-up span" unit µs values [list [format %g [expr {($cacegen::wake_t_en+$cacegen::wake_span)*1e6}]]] description "end of the wake-up transient"]
+    dict set c t_en [list display "EN rising" unit µs values [list [format %g [expr {[spec::cond t_en]*1e6}]]] description "time of the EN step in the wake-up bench"]
+    dict set c t_stop [list display "Wake-up span" unit µs values [list [format %g [expr {([spec::cond t_en]+[spec::cond wake_span])*1e6}]]] description "end of the wake-up transient"]
     return $c
 }
 
@@ -319,7 +317,8 @@ proc cacegen::block {bench} {
     set typ {hbt_typ mos_tt res_typ cap_typ 27}
     if {$kind eq "mc"} { lappend typ mc }
     set over [dict create vdd_v @vdd@ vctrl_v @vctrl_max@ cload @cload@ rsrc @rsrc@]
-    set cs [dict create vctrl_min @vctrl_min@ vctrl_max @vctrl_max@ npts @vctrl_points@ f_mid @f_mid@]
+    # the sweep bands are the spec's test conditions (measure::sweep_cs), fixed values as for the project's runner
+    set cs [dict merge [measure::sweep_cs] [dict create vctrl_min @vctrl_min@ vctrl_max @vctrl_max@ npts @vctrl_points@ f_mid @f_mid@]]
     if {$bench eq "tran_wake"} {
         # as scripts/spec_check.tcl runs it, at two settings: wake_gain 1 is VCTRL max with vin_wake, 0 is VCTRL
         # min with vin_wake_min (CACE[...] is an arithmetic expression CACE evaluates per condition set)
@@ -426,23 +425,21 @@ proc cacegen::spec_check_wake {} {
     variable root
     set fh [open [file join $root scripts spec_check.tcl]]; set t [read $fh]; close $fh
     set i [string first "proc run_corners" $t]
-    if {$i < 0 || ![regexp {set ten ([-+0-9.eE]+)} [string range $t $i end] -> ten]
-        || ![regexp {t_stop \[expr \{\$ten \+ ([-+0-9.eE]+)\}\]} [string range $t $i end] -> span]} {
+    if {$i < 0 || ![regexp {set ten \[spec::cond t_en\]} [string range $t $i end]]
+        || ![regexp {t_stop \[expr \{\$ten \+ \[spec::cond wake_span\]\}\]} [string range $t $i end]]} {
         return {}
     }
-    return [list $ten $span]
+    return [list [spec::cond t_en] [spec::cond wake_span]]
 }
 proc cacegen::same_num {a b} {
     expr {[string is double -strict $a] && [string is double -strict $b] && abs($a-$b) <= 1e-12*max(abs($a),abs($b))}
 }
 proc cacegen::check {} {
-    variable root; variable benches; variable units; variable wake_t_en; variable wake_span
+    variable root; variable benches; variable units
     set errs {}
     lassign [cacegen::spec_check_wake] ten span
     if {$ten eq ""} {
-        lappend errs "scripts/spec_check.tcl: wake-up timing (set ten ..., t_stop \[expr {\$ten + ...}\]) not found in run_corners"
-    } elseif {![cacegen::same_num $ten $wake_t_en] || ![cacegen::same_num $span $wake_span]} {
-        lappend errs "wake-up timing: scripts/spec_check.tcl runs t_en $ten, span $span; cace_gen.tcl has $wake_t_en, $wake_span"
+        lappend errs "scripts/spec_check.tcl: wake-up timing (set ten \[spec::cond t_en\], t_stop \[expr {\$ten + \[spec::cond wake_span\]}\]) not found in run_corners"
     }
     # 1
     set fh [open [cacegen::yaml_path full]]; set have [read $fh]; close $fh
@@ -487,7 +484,7 @@ proc cacegen::check {} {
             # substitute the typical values into the block, evaluate CACE[...] expressions, compare with bench::inc
             set blk [cacegen::block $b]
             set sub [dict merge $typ [dict create vdd [spec::cond vdd] vctrl_min [spec::cond vctrl_min] vctrl_max [spec::cond vctrl_max] \
-                vctrl_points [expr {int([spec::cond vctrl_points])}] f_mid 20e6 cload [spec::cond cload] rsrc [spec::cond rsrc] root $root] $cval]
+                vctrl_points [expr {int([spec::cond vctrl_points])}] f_mid [spec::cond f_mid] cload [spec::cond cload] rsrc [spec::cond rsrc] root $root] $cval]
             set map {}; dict for {k v} $sub { lappend map @$k@ $v }
             set blk [string map $map $blk]
             while {[regexp -indices {CACE\[([^\]]*)\]} $blk all ex]} {
@@ -497,7 +494,7 @@ proc cacegen::check {} {
             set kind [dict get $benches $b kind]
             set corner {hbt_typ mos_tt res_typ cap_typ 27}
             if {$kind eq "mc"} { lappend corner mc }
-            set cs [dict create vctrl_min [spec::cond vctrl_min] vctrl_max [spec::cond vctrl_max] npts [expr {int([spec::cond vctrl_points])}] f_mid 20e6]
+            set cs [dict merge [measure::sweep_cs] [dict create vctrl_min [spec::cond vctrl_min] vctrl_max [spec::cond vctrl_max] npts [expr {int([spec::cond vctrl_points])}]]]
             set cs [dict merge $cs $cadd]
             set ref [lrange [split [string trimright [bench::inc $b $corner [bench::params $over] $cs] \n] \n] 1 end]
             set mine [lsearch -all -inline -regexp -not [lrange [split $blk \n] 1 end] {^\*|^\.include (@DUT_path@|.*/netlist/)|^\.(control|endc|options seed)|^echo }]

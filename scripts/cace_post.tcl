@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
-# cace_post.tcl -- figures of one CACE run from the ROW/RES lines that the project's control scripts (bench/*.ctl)
-# print, computed as scripts/spec_check.tcl computes them (linear-in-dB error: analysis/model.tcl model::linwin).
+# cace_post.tcl -- figures of one CACE run from the ROW/RES/CURVE lines that the project's control scripts
+# (bench/*.ctl) print, computed as scripts/spec_check.tcl computes them, by the same procs (linear-in-dB error:
+# analysis/model.tcl model::linwin over the spec's lin_span; 3-dB bandwidth, high-pass corner and noise band:
+# scripts/lib/measure.tcl), with the spec's test conditions.
 # Called by cace/scripts/thistle_post.py (CACE's script hook) once per condition set.
 #
 #   tclsh scripts/cace_post.tcl BENCH RUNDIR ?RUNDIR...? ?name=value ...?
@@ -176,23 +178,28 @@ foreach d $dirs {
     lappend outs $o
 }
 
+spec::load
 switch -- $bench {
     ac_vctrl {
-        set g {}; set vcl {}; set gl {}; set bwl {}; set nan 0
+        set g {}; set vcl {}; set gl {}; set bwl {}; set miss {}
+        set curves [measure::curves $txt CURVE]
         foreach row [env::rows $txt ROW] {
-            lassign $row vc gd bw
-            if {![num $vc] || ![num $gd]} { die "bench ac_vctrl: bad row '$row'" }
+            lassign $row vc gd
+            if {![measure::finite $vc] || ![measure::finite $gd]} { die "bench ac_vctrl: bad row '$row'" }
             lappend g [list $vc $gd]
-            if {[num $bw]} { lappend vcl $vc; lappend gl $gd; lappend bwl $bw } else { incr nan }
+            # the 3-dB bandwidth: first falling crossing of gmid - 3 dB above f_mid (measure::bw3)
+            lassign [measure::bw3 [expr {[dict exists $curves $vc] ? [dict get $curves $vc] : {}}] [spec::cond f_mid]] bw
+            if {$bw ne ""} { lappend vcl $vc; lappend gl $gd; lappend bwl $bw } else { lappend miss $vc }
         }
         set want [expr {[dict exists $cond vctrl_points] ? int([dict get $cond vctrl_points]) : 21}]
         if {[llength $g] < $want} { die "bench ac_vctrl: [llength $g] settings, expected $want" }
-        if {$nan} { die "bench ac_vctrl: $nan settings without a -3 dB point below 10 GHz" }
+        if {[llength $miss]} { die "bench ac_vctrl: [llength $miss] settings without a -3 dB point below [format %g [spec::cond f_ac_stop]] Hz (VCTRL [join $miss {, }])" }
         set gs [lmap p $g {lindex $p 1}]
         out gain_range [expr {[tcl::mathfunc::max {*}$gs] - [tcl::mathfunc::min {*}$gs]}]
         out g_max [tcl::mathfunc::max {*}$gs]
-        lassign [model::linwin $g 35.0] e lo hi
-        if {$e > 1e8} { die "bench ac_vctrl: no 35 dB window in the gain curve" }
+        set span [spec::cond lin_span]
+        lassign [model::linwin $g $span] e lo hi
+        if {$e > 1e8} { die "bench ac_vctrl: no [format %g $span] dB window in the gain curve" }
         out lin_err $e
         out bw_min [tcl::mathfunc::min {*}$bwl]
         out vctrl {*}$vcl
@@ -200,14 +207,15 @@ switch -- $bench {
         out bw {*}$bwl
     }
     noise {
-        set en 0; set fl {}; set el {}
+        set fl {}; set el {}
         foreach row [env::rows $txt ROW] {
             lassign $row f e
-            if {![num $f] || ![num $e]} { die "bench noise: bad row '$row'" }
+            if {![measure::finite $f] || ![measure::finite $e]} { die "bench noise: bad row '$row'" }
             lappend fl $f; lappend el $e
-            if {$f >= 10e6 && $f <= 1e9} { set en [expr {max($en,$e)}] }
         }
-        if {$en == 0} { die "bench noise: no points between 10 MHz and 1 GHz" }
+        # the largest over the noise_in band (noise_fmin .. noise_fmax), which the sweep must cover
+        lassign [measure::noise_max [env::rows $txt ROW]] en why
+        if {$en eq ""} { die "bench noise: $why" }
         out noise_in $en
         out freq {*}$fl
         out en {*}$el
@@ -239,9 +247,12 @@ switch -- $bench {
         out idd_on_min $b
     }
     ac_hpf {
-        set r [res $txt]
-        out f_hpf [need $r fhp ac_hpf]
-        out gmid [need $r gmid ac_hpf]
+        # scanning down from f_mid, the first point 3 dB below the gain there (measure::hpf)
+        set cv [measure::curves $txt CURVE]
+        lassign [measure::hpf [expr {[dict exists $cv hpf] ? [dict get $cv hpf] : {}}] [spec::cond f_mid]] fhp gmid
+        if {$fhp eq ""} { die "bench ac_hpf: no corner (the gain does not fall 3 dB below its value at f_mid down to the sweep's start)" }
+        out f_hpf $fhp
+        out gmid $gmid
     }
     tran_wake {
         # the project's measurement (scripts/lib/measure.tcl, as scripts/spec_check.tcl uses it) on the waveform the
@@ -250,7 +261,6 @@ switch -- $bench {
         set f [file join [lindex $dirs 0] wake.txt]
         if {![file exists $f]} { die "bench tran_wake: no wake.txt in [lindex $dirs 0]" }
         if {![dict exists $cond t_en] || ![num [dict get $cond t_en]]} { die "bench tran_wake: no t_en condition" }
-        spec::load
         if {[catch {measure::wake $f [dict get $cond t_en] [spec::cond f_wake]} m]} { die "bench tran_wake: $m" }
         lassign $m tg to af of
         foreach v $m { if {![num $v]} { die "bench tran_wake: non-numeric result '$m'" } }
@@ -273,7 +283,7 @@ switch -- $bench {
         if {$want > 0 && $n != $want} { die "bench mc_offset: $n run folders for $want iterations" }
         set distinct [llength [lsort -unique -real [lmap x $v {format %.6g $x}]]]
         if {$n >= 2 && $distinct < max(2, $n/2)} { die "bench mc_offset: only $distinct distinct offsets in $n samples: mismatch not active" }
-        out vos_out [tcl::mathfunc::max {*}[lmap x $v {expr {abs($x)}}]]
+        out vos_out [lindex [measure::vos [lmap x $v {list - $x}]] 0]
         out vos {*}$v
     }
     default { die "no post-processing for bench '$bench' yet (placeholder: add it here when bench/$bench.ctl exists)" }

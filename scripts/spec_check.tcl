@@ -27,7 +27,13 @@ namespace eval chk {
     variable meas      ;# meas(row) -> list of {value corner}
     variable errors {}
 }
-proc chk::add {row v corner} { variable meas; lappend meas($row) [list $v $corner] }
+# a figure that is not a finite number (nan, inf, text, nothing) is an error of its row, never a value that could
+# be compared (spec::judge fails it too; the report prints the reason)
+proc chk::add {row v corner} {
+    variable meas
+    if {![measure::finite $v]} { chk::err $row "no number ('$v') at $corner"; return }
+    lappend meas($row) [list $v $corner]
+}
 proc chk::err {row msg} { variable errors; lappend errors [list $row $msg] }
 
 # ---------------------------------------------------------------- figures from bench outputs
@@ -66,14 +72,33 @@ proc fig::hbt_extremes {nodes leaves} {
     }
     return [list $vce $vcen $vbc $vbcn]
 }
+# The gain curve of one run (corner or Monte Carlo sample): settings {{vctrl gmid} ...} (ngspice's gain at f_mid,
+# in VCTRL order) and each setting's gain-versus-frequency curve (dict vctrl -> {{f g} ...}). The 3-dB bandwidth
+# and the peaking of every setting come from measure::bw3 (the first falling crossing of gmid - 3 dB above f_mid).
+# Returns {bwmin bw_vctrl peakmax peak_vctrl missing}: missing lists the settings without a bandwidth (no crossing
+# below f_ac_stop, or no curve); bwmin is "" when any setting has none.
+proc fig::bandwidths {g curves} {
+    set fmid [spec::cond f_mid]
+    set bwmin ""; set bwv ""; set pk ""; set pkv ""; set miss {}
+    foreach p $g {
+        set vc [lindex $p 0]
+        set c [expr {[dict exists $curves $vc] ? [dict get $curves $vc] : {}}]
+        lassign [measure::bw3 $c $fmid] bw peak
+        if {$peak ne "" && ($pk eq "" || $peak > $pk)} { set pk $peak; set pkv $vc }
+        if {$bw eq ""} { lappend miss $vc; continue }
+        if {$bwmin eq "" || $bw < $bwmin} { set bwmin $bw; set bwv $vc }
+    }
+    if {[llength $miss]} { set bwmin "" }
+    return [list $bwmin $bwv $pk $pkv $miss]
+}
 
 set BENCHES {op ac_vctrl noise sparam ac_hpf tran_wake}
 proc run_corners {corners short} {
     set npts [expr {int([spec::cond vctrl_points])}]
     if {[info exists ::NPTS]} { set npts $::NPTS }
-    set cs [dict create vctrl_min [spec::cond vctrl_min] vctrl_max [spec::cond vctrl_max] npts $npts f_mid 20e6]
+    set cs [dict merge [dict create vctrl_min [spec::cond vctrl_min] vctrl_max [spec::cond vctrl_max] npts $npts] [measure::sweep_cs]]
     set jobs {}
-    set ten 0.5e-6
+    set ten [spec::cond t_en]
     foreach c $corners {
         foreach {b tb} {op core ac_vctrl core noise core sparam sp ac_hpf core} {
             if {$b ni $::BENCHES} continue
@@ -82,7 +107,7 @@ proc run_corners {corners short} {
         if {"tran_wake" ni $::BENCHES} continue
         foreach {tag vc vin} [list max [spec::cond vctrl_max] [spec::cond vin_wake] min [spec::cond vctrl_min] [spec::cond vin_wake_min]] {
             set over [dict create t_en $ten vin_wake [expr {$vin/2.0}]]
-            set cs2 [dict merge $cs [dict create vctrl_w $vc t_stop [expr {$ten + 3.5e-6}]]]
+            set cs2 [dict merge $cs [dict create vctrl_w $vc t_stop [expr {$ten + [spec::cond wake_span]}]]]
             lappend jobs [list tran_wake $c [bench::prepare tran_wake wake $c $over $cs2 $tag] $tag]
         }
     }
@@ -138,12 +163,11 @@ proc run_corners {corners short} {
                 array unset R
             }
             ac_vctrl {
-                set g {}; set bwmin 1e99; set nan 0
+                set g {}
                 foreach row [env::rows $out ROW] {
-                    lassign $row vc gd bw
+                    lassign $row vc gd
                     if {![env::num $gd]} { continue }
                     lappend g [list $vc $gd]
-                    if {[env::num $bw] && $bw > 0} { set bwmin [expr {min($bwmin,$bw)}] } else { incr nan }
                 }
                 if {[llength $g] != $npts} {
                     set m "bench ac_vctrl at $cn: [llength $g] of $npts VCTRL settings gave a gain (operating point not found at the others)"
@@ -153,19 +177,17 @@ proc run_corners {corners short} {
                 set gs [lmap p $g {lindex $p 1}]
                 chk::add gain_range [expr {[tcl::mathfunc::max {*}$gs] - [tcl::mathfunc::min {*}$gs]}] $cn
                 chk::add g_max [tcl::mathfunc::max {*}$gs] $cn
-                lassign [model::linwin $g 35.0] e lo hi
-                if {$e > 1e8} { chk::err lin_err "bench ac_vctrl at $cn: no 35 dB window" } else { chk::add lin_err $e "$cn (VCTRL $lo..$hi)" }
-                if {$nan} { chk::err bw_min "bench ac_vctrl at $cn: $nan settings without a -3 dB point below 10 GHz" } else { chk::add bw_min $bwmin $cn }
+                set span [spec::cond lin_span]
+                lassign [model::linwin $g $span] e lo hi
+                if {$e > 1e8} { chk::err lin_err "bench ac_vctrl at $cn: no [format %g $span] dB window" } else { chk::add lin_err $e "$cn (VCTRL $lo..$hi)" }
+                lassign [fig::bandwidths $g [measure::curves $out CURVE]] bwmin bwv pk pkv miss
+                if {[llength $miss]} { chk::err bw_min "bench ac_vctrl at $cn: [llength $miss] settings without a -3 dB point below [format %g [spec::cond f_ac_stop]] Hz (VCTRL [join $miss {, }])" } else {
+                    chk::add bw_min $bwmin "$cn (VCTRL $bwv; peaking [format %.2f $pk] dB at VCTRL $pkv)" }
                 set ::CURVES($cn) $g
             }
             noise {
-                set en 0
-                foreach row [env::rows $out ROW] {
-                    lassign $row f e
-                    if {![env::num $f] || ![env::num $e]} continue
-                    if {$f >= 10e6 && $f <= 1e9} { set en [expr {max($en,$e)}] }
-                }
-                if {$en == 0} { chk::err noise_in "bench noise at $cn: no points" } else { chk::add noise_in $en $cn }
+                lassign [measure::noise_max [env::rows $out ROW]] en why
+                if {$en eq ""} { chk::err noise_in "bench noise at $cn: $why" } else { chk::add noise_in $en $cn }
             }
             sparam {
                 foreach line [split $out \n] { if {[regexp {^RES (\S+) (\S+)} $line -> k x]} { set R($k) $x } }
@@ -180,50 +202,55 @@ proc run_corners {corners short} {
                 chk::add t_offset $to "$cn (final offset [format %.2g $of] V)"
             }
             ac_hpf {
-                foreach line [split $out \n] { if {[regexp {^RES (\S+) (\S+)} $line -> k x]} { set R($k) $x } }
-                if {![info exists R(fhp)] || ![env::num $R(fhp)]} { chk::err f_hpf "bench ac_hpf at $cn: no corner" } else { chk::add f_hpf $R(fhp) $cn }
-                array unset R
+                set c [expr {[dict exists [set cv [measure::curves $out CURVE]] hpf] ? [dict get $cv hpf] : {}}]
+                lassign [measure::hpf $c [spec::cond f_mid]] fhp
+                if {$fhp eq ""} { chk::err f_hpf "bench ac_hpf at $cn: no corner (the gain does not fall 3 dB below its value at f_mid down to [format %g [spec::cond hpf_fmin]] Hz)" } else { chk::add f_hpf $fhp $cn }
             }
         }
     }
 }
 
 # ---------------------------------------------------------------- Monte Carlo (mismatch), typical corner, 27 C
-# Seeds 1..n in chunks, one ngspice process per chunk. Figures per sample; the spec rows take the worst sample.
+# Seeds mc_seed0 .. mc_seed0+n-1 (spec condition) in chunks, one ngspice process per chunk. Figures per sample; the
+# spec rows take the worst sample.
 proc run_mc {n wake_n} {
     set c {hbt_typ mos_tt res_typ cap_typ 27 mc}
     set npts [expr {int([spec::cond vctrl_points])}]
     if {[info exists ::MC_NPTS]} { set npts $::MC_NPTS }
     set jobsn [expr {[info exists ::env(BENCH_JOBS)] ? $::env(BENCH_JOBS) : [exec nproc]}]
     set chunks [expr {min($n, 2*$jobsn)}]
+    set seed0 [expr {int([spec::cond mc_seed0])}]
     set dirs {}
     for {set k 0} {$k < $chunks} {incr k} {
-        set s0 [expr {1 + $k*$n/$chunks}]; set s1 [expr {($k+1)*$n/$chunks}]
+        set s0 [expr {$seed0 + $k*$n/$chunks}]; set s1 [expr {$seed0 - 1 + ($k+1)*$n/$chunks}]
         if {$s1 < $s0} continue
-        set cs [dict create vctrl_min [spec::cond vctrl_min] vctrl_max [spec::cond vctrl_max] npts $npts f_mid 20e6 seed0 $s0 seed1 $s1]
+        set cs [dict merge [dict create vctrl_min [spec::cond vctrl_min] vctrl_max [spec::cond vctrl_max] npts $npts seed0 $s0 seed1 $s1] [measure::sweep_cs]]
         lappend dirs [bench::prepare mc core $c {} $cs "s$s0"]
     }
     set wdirs {}
-    set ten 0.5e-6
+    set ten [spec::cond t_en]
     if {$wake_n > 0} {
         set wchunks [expr {min($wake_n, 2*$jobsn)}]
         for {set k 0} {$k < $wchunks} {incr k} {
-            set s0 [expr {1 + $k*$wake_n/$wchunks}]; set s1 [expr {($k+1)*$wake_n/$wchunks}]
+            set s0 [expr {$seed0 + $k*$wake_n/$wchunks}]; set s1 [expr {$seed0 - 1 + ($k+1)*$wake_n/$wchunks}]
             if {$s1 < $s0} continue
-            set cs [dict create vctrl_w [spec::cond vctrl_max] t_stop [expr {$ten + 3.0e-6}] seed0 $s0 seed1 $s1]
+            set cs [dict create vctrl_w [spec::cond vctrl_max] t_stop [expr {$ten + [spec::cond wake_span]}] seed0 $s0 seed1 $s1]
             lappend wdirs [bench::prepare mc_wake wake $c [dict create t_en $ten vin_wake [expr {[spec::cond vin_wake]/2.0}]] $cs "s$s0"]
         }
     }
     set res [bench::run [concat $dirs $wdirs]]
     set vos {}; set seeds {}
     array set curve {}
+    set fcurves [dict create]
     foreach d $dirs {
         lassign [dict get $res $d] st out
         if {$st ne "ok"} { foreach r {vos_out gain_range lin_err bw_min} { chk::err $r "MC: $out" }; return }
         foreach line [split $out \n] {
             if {[regexp {^MCOS (\S+) (\S+)} $line -> sd v] && [env::num $v]} { lappend vos [list [expr {int($sd)}] $v] }
-            if {[regexp {^MCROW (\S+) (\S+) (\S+) (\S+)} $line -> sd vc g bw]} { lappend curve([expr {int($sd)}]) [list $vc $g $bw] }
+            if {[regexp {^MCROW (\S+) (\S+) (\S+)$} $line -> sd vc g]} { lappend curve([expr {int($sd)}]) [list $vc $g] }
         }
+        # each sample's gain-versus-frequency curves: dict "seed vctrl" -> {{f g} ...}
+        dict for {k v} [measure::curves $out MCCURVE 2] { dict set fcurves "[expr {int([lindex $k 0])}] [lindex $k 1]" $v }
     }
     if {$npts > 0 && [llength [array names curve]] != $n} { foreach r {gain_range g_max lin_err bw_min} { chk::err $r "MC: [llength [array names curve]] of $n samples produced a gain curve" } }
     if {[llength $vos] != $n} { chk::err vos_out "MC: [llength $vos] of $n samples produced an offset"; return }
@@ -231,15 +258,14 @@ proc run_mc {n wake_n} {
     set distinct [llength [lsort -unique -real [lmap p $vos {format %.6g [lindex $p 1]}]]]
     set ::MC(distinct) $distinct
     if {$distinct < $n/2} { chk::err vos_out "MC: only $distinct distinct offsets in $n samples: mismatch not active" }
-    set sum 0; set sq 0; set vmax 0; set smax ""
-    foreach p $vos { lassign $p sd v; set sum [expr {$sum+$v}]; set sq [expr {$sq+$v*$v}]; if {abs($v) > $vmax} { set vmax [expr {abs($v)}]; set smax $sd } }
-    set mean [expr {$sum/$n}]; set sig [expr {sqrt(max(0,$sq/$n - $mean*$mean))}]
+    # vos_out: the largest absolute offset over the samples (measure::vos)
+    lassign [measure::vos $vos] vmax smax mean sig
     set ::MC(vos) [list $mean $sig $vmax $smax]
     chk::add vos_out $vmax "MC $n samples, seed $smax (mean [format %.2f [expr {$mean*1e3}]] mV, sigma [format %.2f [expr {$sig*1e3}]] mV, mean+3sigma [format %.2f [expr {(abs($mean)+3*$sig)*1e3}]] mV)"
     set mid {}
     foreach sd [lsort -integer [array names curve]] {
-        set g {}; set bwmin 1e99; set nan 0
-        foreach r $curve($sd) { lassign $r vc gd bw; if {![env::num $gd]} continue; lappend g [list $vc $gd]; if {[env::num $bw] && $bw > 0} { set bwmin [expr {min($bwmin,$bw)}] } else { incr nan } }
+        set g {}
+        foreach r $curve($sd) { lassign $r vc gd; if {![env::num $gd]} continue; lappend g [list $vc $gd] }
         if {[llength $g] != $npts} {
             foreach r {gain_range g_max lin_err bw_min} { chk::err $r "MC seed $sd: [llength $g] of $npts VCTRL settings gave a gain (operating point not found at the others)" }
             continue
@@ -247,9 +273,14 @@ proc run_mc {n wake_n} {
         set gs [lmap p $g {lindex $p 1}]
         chk::add gain_range [expr {[tcl::mathfunc::max {*}$gs] - [tcl::mathfunc::min {*}$gs]}] "MC seed $sd"
         chk::add g_max [tcl::mathfunc::max {*}$gs] "MC seed $sd"
-        lassign [model::linwin $g 35.0] e lo hi
-        if {$e > 1e8} { chk::err lin_err "MC seed $sd: no 35 dB window" } else { chk::add lin_err $e "MC seed $sd (VCTRL $lo..$hi)" }
-        if {$nan} { chk::err bw_min "MC seed $sd: $nan settings without a -3 dB point" } else { chk::add bw_min $bwmin "MC seed $sd" }
+        set span [spec::cond lin_span]
+        lassign [model::linwin $g $span] e lo hi
+        if {$e > 1e8} { chk::err lin_err "MC seed $sd: no [format %g $span] dB window" } else { chk::add lin_err $e "MC seed $sd (VCTRL $lo..$hi)" }
+        set cv [dict create]
+        foreach p $g { set key "$sd [lindex $p 0]"; if {[dict exists $fcurves $key]} { dict set cv [lindex $p 0] [dict get $fcurves $key] } }
+        lassign [fig::bandwidths $g $cv] bwmin bwv pk pkv miss
+        if {[llength $miss]} { chk::err bw_min "MC seed $sd: [llength $miss] settings without a -3 dB point below [format %g [spec::cond f_ac_stop]] Hz (VCTRL [join $miss {, }])" } else {
+            chk::add bw_min $bwmin "MC seed $sd (VCTRL $bwv; peaking [format %.2f $pk] dB at VCTRL $pkv)" }
         lappend mid [lindex $g [expr {[llength $g]/2}] 1]
         set ::MCCURVES($sd) $g
         lappend ::MC(samples) [list $sd [expr {[tcl::mathfunc::max {*}$gs] - [tcl::mathfunc::min {*}$gs]}] $e $bwmin]

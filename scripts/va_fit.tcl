@@ -163,16 +163,16 @@ env::main {
     set dutp [vw::rc_with_p $dut]
     set t0 [clock seconds]
     set vmin [spec::cond vctrl_min]; set vmax [spec::cond vctrl_max]
-    set fmid 20e6
+    set fmid [spec::cond f_mid]
     set cload [spec::cond cload]
     set npts [expr {int([spec::cond vctrl_points])}]
     set nk $vw::nk
-    set ten 0.5e-6
+    set ten [spec::cond t_en]
     set fw [spec::cond f_wake]
     set cs [dict create vctrl_min $vmin vctrl_max $vmax npts $npts f_mid $fmid]
     set csmin [dict replace $cs vctrl_max $vmin]
     set wover [dict create t_en $ten vin_wake [expr {[spec::cond vin_wake]/2.0}]]
-    set wcs [dict merge $cs [dict create vctrl_w $vmax t_stop [expr {$ten + 3.5e-6}]]]
+    set wcs [dict merge $cs [dict create vctrl_w $vmax t_stop [expr {$ten + [spec::cond wake_span]}]]]
 
     # ---------------------------------------------------------------- extracted-netlist runs
     puts "va_fit: fitting to [file tail $dut] ([expr {$reuse ? {outputs of the last runs} : ($wake ? {with the wake-up run} : {without the wake-up run})}]; BENCH_JOBS=[expr {[info exists ::env(BENCH_JOBS)] ? $::env(BENCH_JOBS) : [exec nproc]}])"
@@ -385,7 +385,7 @@ env::main {
         if {[env::num $be] && [env::num $bm] && abs($bm/$be-1) > abs($bwd)} { set bwd [expr {$bm/$be-1}]; set bwvc $vc }
     }
     set m_noise [vw::interp_log [env::rows [dict get $MO nmax] ROW] $fmid]
-    set m_nmax 0; foreach r [env::rows [dict get $MO nmax] ROW] { lassign $r f e; if {$f >= 10e6 && $f <= 1e9} { set m_nmax [expr {max($m_nmax,$e)}] } }
+    set m_nmax 0; foreach r [env::rows [dict get $MO nmax] ROW] { lassign $r f e; if {$f >= [spec::cond noise_fmin] && $f <= [spec::cond noise_fmax]} { set m_nmax [expr {max($m_nmax,$e)}] } }
     set m_fhp [dict get [vw::res [dict get $MO hpf]] fhp]
     set m_idd [dict get [vw::res [dict get $MO op]] idd_on_max]
     lassign [measure::wake [file join [dict get $M wake] wake.txt] $ten $fw] m_tg m_to

@@ -84,7 +84,9 @@ proc vw::prepare {kind tag name tb over cs sub {extra ""}} {
     variable model
     set bench::dut [expr {$kind eq "model" ? $model : $kind}]
     set bench::tag $tag
-    set dir [bench::prepare $name $tb $corner $over $cs $sub]
+    # the sweep bands the benches need (f_ac_start/f_ac_stop, hpf_fmin, s11 band: spec conditions) beneath the
+    # caller's values
+    set dir [bench::prepare $name $tb $corner $over [dict merge [measure::sweep_cs] $cs] $sub]
     set bench::dut ""; set bench::tag ""
     if {$kind eq "model"} { vw::model_init $dir }
     if {$extra ne ""} {
@@ -102,18 +104,30 @@ proc vw::prepare {kind tag name tb over cs sub {extra ""}} {
 }
 
 # ------------------------------------------------------------------ readers
-# ac_vctrl rows: list of {vctrl gain_dB bw_Hz|nan}
+# ac_vctrl rows: list of {vctrl gain_dB bw_Hz|nan}; the bandwidth of each setting read off its CURVE lines by
+# measure::bw3 (first falling crossing of gmid - 3 dB above f_mid), as the spec check reads it
 proc vw::ac_rows {out} {
     set r {}
+    set cv [measure::curves $out CURVE]
     foreach row [env::rows $out ROW] {
-        lassign $row vc g bw
-        if {[env::num $vc] && [env::num $g]} { lappend r [list $vc $g [expr {[env::num $bw] ? $bw : "nan"}]] }
+        lassign $row vc g
+        if {[env::num $vc] && [env::num $g]} {
+            lassign [measure::bw3 [expr {[dict exists $cv $vc] ? [dict get $cv $vc] : {}}] [spec::cond f_mid]] bw
+            lappend r [list $vc $g [expr {$bw eq "" ? "nan" : $bw}]]
+        }
     }
     return $r
 }
+# RES name value lines of a bench -> dict; for the ac_hpf bench (its "CURVE hpf" lines) also fhp, the high-pass
+# corner read by measure::hpf as the spec check reads it ("nan" when there is none)
 proc vw::res {out} {
     set d [dict create]
     foreach line [split $out \n] { if {[regexp {^RES (\S+) (\S+)} $line -> k v]} { dict set d $k $v } }
+    set cv [measure::curves $out CURVE]
+    if {[dict exists $cv hpf]} {
+        lassign [measure::hpf [dict get $cv hpf] [spec::cond f_mid]] fhp
+        dict set d fhp [expr {$fhp eq "" ? "nan" : $fhp}]
+    }
     return $d
 }
 # wrdata file of complex vectors: list of {f re1 im1 re2 im2 ...}
@@ -179,21 +193,11 @@ proc vw::shape_bw {fmid fhp f0 q fo} {
     }
     return [expr {sqrt($lo*$hi)}]
 }
-# measured upper -3 dB point of a {f dB} list relative to the value at fmid (last falling crossing)
+# measured upper -3 dB point of a {f dB} list relative to the value at fmid: measure::bw3 (the first falling
+# crossing above fmid, as the spec check reads the benches), "nan" when there is none
 proc vw::data_bw {rows fmid} {
-    set g0 [vw::interp_log $rows $fmid]
-    set lim [expr {$g0 - 3.0}]
-    set bw nan; set prev ""
-    foreach r $rows {
-        lassign $r f g
-        if {$f < $fmid} { set prev $r; continue }
-        if {$prev ne ""} {
-            lassign $prev f0 g0p
-            if {$g0p >= $lim && $g < $lim} { set bw [expr {exp(log($f0) + (log($f)-log($f0))*($g0p-$lim)/($g0p-$g))}] }
-        }
-        set prev $r
-    }
-    return $bw
+    lassign [measure::bw3 $rows $fmid] bw
+    expr {$bw eq "" ? "nan" : $bw}
 }
 
 # ------------------------------------------------------------------ parameter file
