@@ -247,7 +247,7 @@ proc run_mc {n wake_n} {
         if {$st ne "ok"} { foreach r {vos_out gain_range lin_err bw_min} { chk::err $r "MC: $out" }; return }
         foreach line [split $out \n] {
             if {[regexp {^MCOS (\S+) (\S+)} $line -> sd v] && [env::num $v]} { lappend vos [list [expr {int($sd)}] $v] }
-            if {[regexp {^MCROW (\S+) (\S+) (\S+)$} $line -> sd vc g]} { lappend curve([expr {int($sd)}]) [list $vc $g] }
+            if {[regexp {^MCROW (\S+) (\S+) (\S+)\s*$} $line -> sd vc g]} { lappend curve([expr {int($sd)}]) [list $vc $g] }
         }
         # each sample's gain-versus-frequency curves: dict "seed vctrl" -> {{f g} ...}
         dict for {k v} [measure::curves $out MCCURVE 2] { dict set fcurves "[expr {int([lindex $k 0])}] [lindex $k 1]" $v }
