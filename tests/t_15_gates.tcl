@@ -295,9 +295,9 @@ test gate_wake_settling {
     file delete $f
     set tg0 [expr {-0.3e-6*log(1 - 10**(-$dbt/20.0))}]
     set to0 [expr {0.25e-6*log(0.06/$vt)}]
-    # a reading of one-period windows (the end of the last window outside the tolerance) lies from half a period
-    # before the exact time (the window around it averages to just inside) to one period after it
-    set ok [expr {$tg - $tg0 >= -$T/2 && $tg - $tg0 <= $T && $to - $to0 >= -$T/2 && $to - $to0 <= $T}]
+    # a reading of one-period windows (the end of the last window outside the tolerance) lies within one period of
+    # the exact time
+    set ok [expr {abs($tg - $tg0) <= $T && abs($to - $to0) <= $T}]
     list [expr {$ok && abs($af/0.2 - 1) < 1e-3}] \
         [format "t_gain %.3f us (exact %.3f), t_offset %.3f us (exact %.3f), one period %.3f us; final amplitude %.4f V" \
             [expr {$tg*1e6}] [expr {$tg0*1e6}] [expr {$to*1e6}] [expr {$to0*1e6}] [expr {$T*1e6}] $af]

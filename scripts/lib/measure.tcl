@@ -171,22 +171,23 @@ proc measure::wake {file t_en f} {
     return [list $tg $to $af $of]
 }
 # Mean and sine amplitude of one window of exactly one period of the input sine: least-squares fit of
-# a + b*t + c*t^2 + (d + e*t)*sin(wt) + (f + g*t)*cos(wt) on the window's uniform samples; amplitude sqrt(d^2 + f^2)
-# and mean a, both at the window's centre. The ramp terms keep a settling offset (which t_offset measures) out of
-# the sine's amplitude: at minimum gain the output sine is a few hundred uV, and a drifting offset of a few mV per
-# window would otherwise read as gain. The envelope-ramp terms (e, g) keep a growing sine out of the mean: without
-# them a sine whose amplitude rises by dA over the window leaked about dA/7 into the offset (seen on the synthetic
-# wake-up of tests/t_15_gates.tcl: 1.2 mV low while the envelope rose 9 mV a period, t_offset early by a window).
+# a + b*t + c*sin(wt) + d*cos(wt) on the window's uniform samples; amplitude sqrt(c^2 + d^2), mean a + b*t at the
+# window's centre. The ramp term keeps a settling offset (which t_offset measures) out of the sine's amplitude:
+# at minimum gain the output sine is a few hundred uV, and a drifting offset of a few mV per window would
+# otherwise read as gain.
+# (Known limit, tests/t_15_gates.tcl gate_wake_settling: while the envelope grows by dA over a window, about dA/7
+# of it leaks into the mean, so t_offset can read up to one window early. Envelope-ramp terms t*sin, t*cos remove
+# that on smooth curves but read the step of the fast-settle switch's end as amplitude (+1.1 dB at slow-hot, max
+# gain: t_gain 0.10 -> 1.25 us on the same waveform); not adopted.)
 proc measure::win {v} {
     set n [llength $v]
     set pi 3.14159265358979
     # basis on the window's own time axis: t in [-0.5, 0.5) periods
-    set nb 7
+    set nb 5
     set rows {}
     for {set i 0} {$i < $n} {incr i} {
         set t [expr {($i + 0.5)/double($n) - 0.5}]
-        set sn [expr {sin(2*$pi*$t)}]; set cs [expr {cos(2*$pi*$t)}]
-        lappend rows [list 1.0 $t [expr {$t*$t - 1.0/12}] $sn $cs [expr {$t*$sn}] [expr {$t*$cs}]]
+        lappend rows [list 1.0 $t [expr {$t*$t - 1.0/12}] [expr {sin(2*$pi*$t)}] [expr {cos(2*$pi*$t)}]]
     }
     # normal equations A x = y
     for {set j 0} {$j < $nb} {incr j} { for {set k 0} {$k <= $nb} {incr k} { set M($j,$k) 0.0 } }
