@@ -17,7 +17,7 @@
 # for; the figures come from the ctl's ROW/RES lines on ngspice's stdout, read by cace/scripts/thistle_post.py,
 # which calls scripts/cace_post.tcl. Nothing of tb or ctl is copied into the repository, so nothing can drift.
 set ::cace_root [file dirname [file dirname [file normalize [info script]]]]
-foreach f {env spec bench} { source [file join $::cace_root scripts lib $f.tcl] }
+foreach f {env spec bench measure} { source [file join $::cace_root scripts lib $f.tcl] }
 
 namespace eval cacegen {
     variable root $::cace_root
@@ -317,7 +317,8 @@ proc cacegen::block {bench} {
     set typ [lindex [spec::corners] 0]
     if {$kind eq "mc"} { lappend typ mc }
     set over [dict create vdd_v @vdd@ vctrl_v @vctrl_max@ cload @cload@ rsrc @rsrc@]
-    set cs [dict create vctrl_min @vctrl_min@ vctrl_max @vctrl_max@ npts @vctrl_points@ f_mid @f_mid@]
+    # the sweep bands are the spec's test conditions (measure::sweep_cs), fixed values as for the project's runner
+    set cs [dict merge [measure::sweep_cs] [dict create vctrl_min @vctrl_min@ vctrl_max @vctrl_max@ npts @vctrl_points@ f_mid @f_mid@]]
     if {$bench eq "tran_wake"} {
         # as scripts/spec_check.tcl runs it, at two settings: wake_gain 1 is VCTRL max with vin_wake, 0 is VCTRL
         # min with vin_wake_min (CACE[...] is an arithmetic expression CACE evaluates per condition set)
@@ -481,7 +482,7 @@ proc cacegen::check {} {
             set kind [dict get $benches $b kind]
             set corner [lindex [spec::corners] 0]
             if {$kind eq "mc"} { lappend corner mc }
-            set cs [dict create vctrl_min [spec::cond vctrl_min] vctrl_max [spec::cond vctrl_max] npts [expr {int([spec::cond vctrl_points])}] f_mid [spec::cond f_mid]]
+            set cs [dict merge [measure::sweep_cs] [dict create vctrl_min [spec::cond vctrl_min] vctrl_max [spec::cond vctrl_max] npts [expr {int([spec::cond vctrl_points])}]]]
             set cs [dict merge $cs $cadd]
             set ref [lrange [split [string trimright [bench::inc $b $corner [bench::params $over] $cs] \n] \n] 1 end]
             set mine [lsearch -all -inline -regexp -not [lrange [split $blk \n] 1 end] {^\*|^\.include (@DUT_path@|.*/netlist/)|^\.(control|endc|options seed)|^echo }]

@@ -385,7 +385,7 @@ env::main {
         if {[env::num $be] && [env::num $bm] && abs($bm/$be-1) > abs($bwd)} { set bwd [expr {$bm/$be-1}]; set bwvc $vc }
     }
     set m_noise [vw::interp_log [env::rows [dict get $MO nmax] ROW] $fmid]
-    set m_nmax 0; foreach r [env::rows [dict get $MO nmax] ROW] { lassign $r f e; if {$f >= 10e6 && $f <= 1e9} { set m_nmax [expr {max($m_nmax,$e)}] } }
+    set m_nmax 0; foreach r [env::rows [dict get $MO nmax] ROW] { lassign $r f e; if {$f >= [spec::cond noise_fmin] && $f <= [spec::cond noise_fmax]} { set m_nmax [expr {max($m_nmax,$e)}] } }
     set m_fhp [dict get [vw::res [dict get $MO hpf]] fhp]
     set m_idd [dict get [vw::res [dict get $MO op]] idd_on_max]
     lassign [measure::wake [file join [dict get $M wake] wake.txt] $ten $fw] m_tg m_to
