@@ -7,10 +7,10 @@ set noaskquit
 * 2-core machine they starve each other (runs 10 to 50 times slower)
 set num_threads=1
 alter vctrl dc = $&vctrl_max
-ac dec 10 1e6 2e9
+ac dec 10 $&noise_fmin $&noise_fmax
 let hpin = mag(v(outp,outn)/v(inp,inn))
 setplot ac1
-noise v(outp,outn) vsig dec 10 1e6 2e9
+noise v(outp,outn) vsig dec 10 $&noise_fmin $&noise_fmax
 setplot noise1
 let en = onoise_spectrum / ac1.hpin
 let fr = frequency

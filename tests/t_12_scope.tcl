@@ -182,8 +182,10 @@ test config_conditions {
         set cs [dict get $I csparam]
         if {$b in {ac_vctrl mc} && [dict get $cs npts] != [spec::cond vctrl_points]} { lappend errs "$b: npts [dict get $cs npts] (spec/: [spec::cond vctrl_points])" }
         if {$b in {tran_wake mc_wake} && ![scope::num_eq [dict get $cs t_stop] [expr {[spec::cond t_en] + [spec::cond wake_span]}]]} { lappend errs "$b: t_stop [dict get $cs t_stop]" }
-        if {$b in {ac_vctrl mc}} {
-            foreach k {f_ac_start f_ac_stop} { if {![dict exists $cs $k] || ![scope::num_eq [dict get $cs $k] [spec::cond $k]]} { lappend errs "$b: $k [expr {[dict exists $cs $k] ? [dict get $cs $k] : {missing}}] (spec/: [spec::cond $k])" } }
+        # the band of each figure: the gain sweep, the S11 band, the high-pass sweep's start, the noise band
+        set bands [dict create ac_vctrl {f_ac_start f_ac_stop} mc {f_ac_start f_ac_stop} sparam {s11_fmin s11_fmax} ac_hpf {hpf_fmin} noise {noise_fmin noise_fmax}]
+        if {[dict exists $bands $b]} {
+            foreach k [dict get $bands $b] { if {![dict exists $cs $k] || ![scope::num_eq [dict get $cs $k] [spec::cond $k]]} { lappend errs "$b: $k [expr {[dict exists $cs $k] ? [dict get $cs $k] : {missing}}] (spec/: [spec::cond $k])" } }
         }
     }
     if {[spec::cond vctrl_points] < 21} { lappend errs "vctrl_points [spec::cond vctrl_points] < 21" }

@@ -15,7 +15,8 @@ proc measure::finite {x} {
 # (sparam); f_mid, where a setting's gain is read.
 proc measure::sweep_cs {} {
     dict create f_mid [spec::cond f_mid] f_ac_start [spec::cond f_ac_start] f_ac_stop [spec::cond f_ac_stop] \
-        hpf_fmin [spec::cond hpf_fmin] s11_fmin [spec::cond s11_fmin] s11_fmax [spec::cond s11_fmax]
+        hpf_fmin [spec::cond hpf_fmin] s11_fmin [spec::cond s11_fmin] s11_fmax [spec::cond s11_fmax] \
+        noise_fmin [spec::cond noise_fmin] noise_fmax [spec::cond noise_fmax]
 }
 
 # Curves a control script printed on stdout, one point a line: "TAG key... f g". Returns a dict key -> list of
