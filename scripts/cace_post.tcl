@@ -108,7 +108,7 @@ proc run_nosh {d} {
     if {![file exists [file join $d deck_nosh.log]]} {
         write_nosh $d
         set here [pwd]; cd $d
-        catch {exec timeout --foreground 3000 ngspice -b deck_nosh.spice > deck_nosh.log 2> deck_nosh.err}
+        catch {exec env OMP_NUM_THREADS=1 ngspice -b deck_nosh.spice > deck_nosh.log 2> deck_nosh.err}
         cd $here
     }
     return [list [readf [file join $d deck_nosh.log]] [readf [file join $d deck_nosh.err]]]
@@ -148,7 +148,7 @@ if {[lindex $argv 0] eq "--retry"} {
         set n [expr {[info exists ::env(CACE_JOBS)] && $::env(CACE_JOBS) ne "" ? $::env(CACE_JOBS) : [exec nproc]}]
         set list [file join $pd retry_list.txt]
         set fh [open $list w]; puts $fh [join $todo \n]; close $fh
-        catch {exec xargs -a $list -P $n -I@ sh -c "cd @ && timeout --foreground 3000 ngspice -b deck_nosh.spice > deck_nosh.log 2> deck_nosh.err" 2>@1}
+        catch {exec xargs -a $list -P $n -I@ sh -c "cd @ && OMP_NUM_THREADS=1 ngspice -b deck_nosh.spice > deck_nosh.log 2> deck_nosh.err" 2>@1}
     }
     puts "RETRIED [llength $todo]"
     exit 0

@@ -434,13 +434,9 @@ env::main {
     set skipped [cacegen::skipped]
     set lay [dict keys $cacegen::layout_params]; set lay [linsert $lay 0 area]
     set sim [lmap p [cacegen::param_names] {expr {$p in $skipped || $p in $lay ? [continue] : $p}}]
-    # CACE runs `ngspice` from PATH without a time limit; bound every run as bench::run does (timeout 3000 s)
-    set real [lindex [auto_execok ngspice] 0]
-    if {$real eq ""} { env::die "ngspice not found on PATH" }
-    set bin [env::build cace bin]
-    writef [file join $bin ngspice] "#!/bin/sh\n# written by scripts/cace_run.tcl: CACE's ngspice runs, bounded like bench::run\nexec timeout --foreground 3000 $real \"\$@\"\n"
-    file attributes [file join $bin ngspice] -permissions 0755
-    set ::env(PATH) "$bin:$::env(PATH)"
+    # CACE runs `ngspice` from PATH. No wall-clock limit: like bench::run, every run ends by ngspice's own counts
+    # (iteration limits and the time-step floor, see env::ngspice); the control scripts set num_threads=1.
+    if {[lindex [auto_execok ngspice] 0] eq ""} { env::die "ngspice not found on PATH" }
     # passes: {source parameters}; run folders build/cace/runs/<set>-<source> (the depth the LVS path in the yaml needs)
     set passes [list [list schematic $sim]]
     if {$layout} { lappend passes [list rcx [expr {$set eq "typ" ? [concat $sim $lay] : $lay}]] }

@@ -147,8 +147,8 @@ at 125 C took 10-18 min while the npn13G2 self-heating network gave NaN and ngsp
 stepping (the project's runner took the same path). The templates now follow the runner's policy (selft=0 on every
 npn13G2 when `bench::prepare` sets it), which removes that path; with 7 parameters x 405 condition sets (x2 for
 tran_wake, x30 for mc_offset) expect several hours; measure it on a quiet machine with a settled design
-(`time make datasheet-full`). Every CACE ngspice run is bounded by `timeout --foreground 3000` (same process group,
-so stopping make stops it).
+(`time make datasheet-full`). CACE's ngspice runs have no wall-clock limit: like the project's runner, each ends by
+ngspice's own counts (iteration limits, the time-step floor), and the control scripts run one thread each.
 
 Notes: CACE writes its own Markdown documentation only when every parameter passes; the driver writes
 `docs/vga_core_datasheet*.md` itself from the runs' results, passing or not. CACE copies the kit's `.spiceinit`
