@@ -87,11 +87,50 @@ proc bench::inc {name corner params csparams {nodeset {}}} {
     return $s
 }
 
-# Prepare one run: returns its folder.
+# The process that owns a run-folder tree: "pid start-time" of a live process (the start time, field 22 of
+# /proc/<pid>/stat, tells a reused pid from the process that wrote the owner file), "" when it has ended.
+proc bench::_procid {pid} {
+    if {![string is integer -strict $pid] || [catch {open /proc/$pid/stat} fh]} { return "" }
+    set t [read $fh]; close $fh
+    set f [split [string trim [string range $t [string last ")" $t]+1 end]]]
+    return "$pid [lindex $f 19]"
+}
+# Claim the run-folder tree base (build/bench, or build/bench/<tag>) for this process: the benches' folder names
+# are fixed (readers such as scripts/plots.py and va_fit.tcl --reuse find them by name), so two processes that
+# want the same tree at once (two untagged spec checks in one checkout) would write the same files. The first
+# makes base/.owner (a hard link to its own written file: the link is made whole or not at all, so no one reads a
+# half-written owner); a second one stops with an error naming the first while that one runs. An owner file of an
+# ended process is replaced; two attempts, a count.
+namespace eval bench { variable claimed; array set claimed {} }
+proc bench::claim {base} {
+    variable claimed
+    if {[info exists claimed($base)]} return
+    set me [bench::_procid [pid]]
+    set f [file join $base .owner]
+    set mine [file join $base .owner.[pid]]
+    set fh [open $mine w]; puts $fh $me; close $fh
+    for {set try 0} {$try < 2} {incr try} {
+        if {![catch {file link -hard $f $mine}]} { file delete $mine; set claimed($base) 1; return }
+        set other ""; catch { set h [open $f]; set other [string trim [read $h]]; close $h }
+        if {$other eq $me} { file delete $mine; set claimed($base) 1; return }
+        if {$other eq $me} { set claimed($base) 1; return }
+        if {$other ne "" && [bench::_procid [lindex $other 0]] eq $other} {
+            file delete $mine
+            env::die "run folders $base are in use by process [lindex $other 0]; give this run its own folders (spec_check.tcl --tag NAME) or wait for it"
+        }
+        file delete -force $f
+    }
+    file delete $mine
+    env::die "could not claim the run folders $base (owner file [file join $base .owner])"
+}
+
+# Prepare one run: returns its folder, under build/bench[/<tag>], which this process claims (bench::claim).
 proc bench::prepare {name tb corner {over {}} {csparams {}} {tag ""} {nodeset {}}} {
     set net [bench::netlist $tb]
     set cn [env::corner_name [lrange $corner 0 4]]
     if {[lindex $corner 5] eq "mc"} { append cn _mc }
+    set base [env::build bench {*}[expr {$bench::tag eq "" ? {} : [list $bench::tag]}]]
+    bench::claim $base
     set dir [env::build bench {*}[expr {$bench::tag eq "" ? {} : [list $bench::tag]}] $name [expr {$tag eq "" ? $cn : "${cn}_$tag"}]]
     # The kit's npn13G2 carries a self-heating network (selft=1). With it, ngspice's operating point of this core
     # fails or crawls (NaN in the model's temperature limiting function, gmin and source stepping failing) at
@@ -166,8 +205,12 @@ proc bench::run_once {dirs deck bench} {
     set list [env::build tmp]/jobs.[pid].txt
     set fh [open $list w]; puts $fh [join $dirs \n]; close $fh
     set log [file rootname $deck]
-    # one thread per ngspice process (its default is two): the parallelism is the jobs'
-    catch {exec env OMP_NUM_THREADS=1 xargs -a $list -P $n -I@ sh -c "cd @ && timeout 3000 ngspice -b $deck > $log.log 2> $log.err; echo \$? > $log.rc" 2>@1}
+    # the outputs of an earlier run in the same folder are not this run's: a run that leaves none is an error
+    foreach d $dirs { file delete -force $d/$log.log $d/$log.err $d/$log.rc }
+    # one thread per ngspice process (its default is two): the parallelism is the jobs'. No wall-clock limit: each
+    # run ends by ngspice's own counts (see env::ngspice), and a non-converging one is rerun by the fixed list
+    # bench::retries, one pass per entry.
+    catch {exec env OMP_NUM_THREADS=1 xargs -a $list -P $n -I@ sh -c "cd @ && ngspice -b $deck > $log.log 2> $log.err; echo \$? > $log.rc" 2>@1}
     file delete $list
     set res [dict create]
     foreach d $dirs {
