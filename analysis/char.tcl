@@ -102,8 +102,15 @@ proc char::deck {temps} {
     return $d
 }
 
-proc char::run {temps} {
-    set dir [env::build analysis]
+# One folder per caller, build/char/<tag> (default p<pid>): the hand analysis, the HCS cell check and the spec
+# check each characterise, and two of them at once must not write one deck or log. The folder is emptied first
+# and removed after a run that gave every figure (kept, with its log, when the run fails).
+proc char::run {temps {tag ""}} {
+    if {$tag eq ""} { set tag p[pid] }
+    if {![regexp {^[A-Za-z0-9_.-]+$} $tag]} { env::die "char::run: bad folder tag '$tag'" }
+    set dir [file join [env::build char] $tag]
+    file delete -force $dir
+    file mkdir $dir
     set f [file join $dir char.spice]
     set fh [open $f w]; puts -nonewline $fh [char::deck $temps]; close $fh
     set out [env::ngspice $dir char.spice char]
@@ -116,8 +123,9 @@ proc char::run {temps} {
     }
     foreach {role ic vce} [char::hbt_roles] {
         foreach t $temps {
-            if {![dict exists $c $role,$t,gm]} { env::die "bench char produced no gm for $role at $t C" }
+            if {![dict exists $c $role,$t,gm]} { env::die "bench char produced no gm for $role at $t C (see $dir)" }
         }
     }
+    file delete -force $dir
     return $c
 }
