@@ -2,7 +2,7 @@
 foreach {name changes expect} {
     env_missing_pdk_root {PDK_ROOT <unset>}           {^error: PDK_ROOT is not set}
     env_wrong_kit_path   {PDK_ROOT /nonexistent/pdk}  {^error: kit not found: /nonexistent/pdk/ihp-sg13g2}
-    env_wrong_pdk        {PDK sky130A}                 {^error: PDK is 'sky130A'}
+    env_wrong_pdk        {PDK nokit}                   {^error: PDK is 'nokit'}
 } {
     test $name [list apply {{changes expect} {
         lassign [with_env $changes {runscript analysis/hand.tcl --quiet}] code out

@@ -13,7 +13,7 @@ generators at every build.
     make -f Makefile -f layout/layout.mk layout drc lvs pex ringcheck lef layout-png pex-op
 
 (The top Makefile does not include `layout/layout.mk` yet; it sets `PDK` and
-`PDK_ROOT`, which every rule needs — the login shell exports `PDK=sky130A`.)
+`PDK_ROOT`, which every rule needs — the login shell may export another kit in `PDK`.)
 
 | target | what it does | output (under `build/layout/`) |
 |---|---|---|
@@ -531,7 +531,7 @@ made -29.7 dB at 20 MHz into -4.4 dB at 1 GHz.  After: 0.13-0.5 fF each,
 ## Quick start
 
 The top Makefile includes `layout/layout.mk` (it sets `PDK=ihp-sg13g2` and
-`PDK_ROOT`; the login shell here exports `PDK=sky130A`, which the layout rules
+`PDK_ROOT`; a login shell that exports another kit in `PDK` is one the layout rules
 refuse).  Until the include is in place:
 
     make -f Makefile -f layout/layout.mk layout-all
