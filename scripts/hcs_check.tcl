@@ -22,7 +22,9 @@ env::main {
     env::kit
     spec::load
     set net [netlist::spice hcs]
-    set dir [env::build bench hcs_cell]
+    # own run folder per process (two checks at once must not share a deck or log); removed after a good run
+    set dir [env::build hcs p[pid]]
+    file delete -force $dir; file mkdir $dir
     set i0 [expr {$sz(i_tas)/2.0}]
     # V2 - V1 points (V): from full gain to deep attenuation
     set pts {}
@@ -84,6 +86,7 @@ env::main {
     if {$dcw > $DC_TOL} { puts "HCS check: FAIL (the DC output current is not constant)"; incr fails }
     puts "HCS check: $n points judged, worst |sim - hand| = [format %.3f $worst] dB, tolerance $TOL_DB dB above $FLOOR_DB dB"
     if {$n < 10} { env::die "HCS check judged only $n points" }
-    if {$fails} { puts "HCS check: FAIL ($fails points outside tolerance)"; exit 1 }
+    if {$fails} { puts "HCS check: FAIL ($fails points outside tolerance; run folder $dir)"; exit 1 }
+    file delete -force $dir
     puts "HCS check: PASS"
 }
