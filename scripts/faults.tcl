@@ -171,55 +171,138 @@ print("FAULT-WROTE " + out)
 }
 
 # ------------------------------------------------------------------ jobs
-# A job is a bash script in its case folder: steps run in order, each with its own log and exit status
-# (<case>/<step>.log, <case>/<step>.rc); a step marked `prep` that fails stops the job.
+# A job is a bash script: steps run in order, each with its own log and exit status (<case>/<step>.log,
+# <case>/<step>.rc; step names are unique within a case); a step marked `prep` that fails stops the job.
+#
+# Isolation. A job named <case>.<kind> runs in its own tree <case>/<kind>/src, with its own TMPDIR
+# <case>/<kind>/tmp and HOME <case>/<kind>/home; its script and output are <case>/<kind>/job.{sh,out}, its steps'
+# logs are named by step (unique within a case), and a spec step copies its rows to <case>/rows_<bench>.tsv, written
+# by that one job. The tree is a copy (cp -a: the build's time stamps kept, so make rebuilds nothing) made by the job
+# itself when it starts: of the tree of its prerequisite in the same case (clean.drc, clean.lvs and clean.ring each
+# copy the finished clean.layout tree), else of the case's planted source copy <case>/src. So no two jobs,
+# concurrent or not, write one path: each writes its own tree, TMPDIR, HOME and logs, and only reads the trees it
+# copies (or, for the GDS faults, takes the clean build from: TAKE_CLEAN). Those read trees are written by no job once
+# they are complete (the planted sources before any job starts, a job's tree when it ends); the runner records each
+# one's file list (path, size, time stamp) then and again after the last job, and a difference (a job that wrote
+# into a tree not its own, e.g. through an absolute path kept in a built file) is reported and fails the run.
+# How this was checked (2026-12-17): every job run under `strace -f -y` (file-creating and -writing calls); across
+# the 13 jobs no path was written by two jobs. Outside build/faults the only writes are /tmp files with no name
+# (ngspice's tmpfile(), O_TMPFILE) and xschem's randomly named /tmp/xschem_{undo,web}_* folders, removed at exit;
+# ~/.xschem/recent_files, written by every xschem run, is what the per-job HOME keeps apart.
 array set JOB {}      ;# name -> {deps case steps}
 set JOBORDER {}
-proc job {name case deps steps} { global JOB JOBORDER; set JOB($name) [list $deps $case $steps]; lappend JOBORDER $name }
+array set STEPS {}    ;# case,step -> job
+proc job {name case deps steps} {
+    global JOB JOBORDER STEPS
+    if {![regexp "^[string map {. \\.} $case]\\.(\[A-Za-z0-9_]+)\$" $name]} { error "job $name: not named <case>.<kind>" }
+    foreach st $steps {
+        set sn [lindex $st 0]
+        if {[info exists STEPS($case,$sn)]} { error "job $name: step $sn of case $case is also a step of $STEPS($case,$sn) (its log would be shared)" }
+        set STEPS($case,$sn) $name
+    }
+    set JOB($name) [list $deps $case $steps]; lappend JOBORDER $name
+}
+# the folder of a job (<case>/<kind>) and the tree a job of that kind ran in
+proc jobdir {name} { global F JOB; set case [lindex $JOB($name) 1]; file join $F $case [string range $name [string length $case.] end] }
+proc tree {case kind} { global F; file join $F $case $kind src }
+# the tree a job copies: its prerequisite's in the same case, else the planted sources
+proc job_from {name} {
+    global JOB F
+    lassign $JOB($name) deps case
+    foreach dp $deps { if {[lindex $JOB($dp) 1] eq $case} { return [file join [jobdir $dp] src] } }
+    return [file join $F $case src]
+}
 
 proc write_job {name} {
     global JOB F env
     lassign $JOB($name) deps case steps
     set d [file join $F $case]
+    set J [jobdir $name]
     set s "#!/bin/bash\n# job $name (written by scripts/faults.tcl)\nexport PDK_ROOT='$env(PDK_ROOT)' PDK=ihp-sg13g2\n"
     # own temp folder: the kit's PCell library writes fixed names in $TMPDIR (/tmp/<module>_pre.py), so two
     # KLayout processes loading it at once (HBT cell builds in two copies) break each other
-    append s "export TMPDIR='$d/tmp'; mkdir -p \"\$TMPDIR\"\n"
-    append s "cd '$d/src' || exit 1\n"
+    append s "export TMPDIR='$J/tmp'; rm -rf \"\$TMPDIR\"; mkdir -p \"\$TMPDIR\"\n"
+    # own home folder: xschem writes ~/.xschem/recent_files on every netlist, KLayout creates ~/.klayout
+    append s "export HOME='$J/home'; mkdir -p \"\$HOME\"\n"
+    append s "export CASE_DIR='$d'\n"
+    append s "rm -rf '$J/src' && cp -a '[job_from $name]' '$J/src' || exit 1\n"
+    append s "cd '$J/src' || exit 1\n"
     foreach st $steps {
         lassign $st sname kind cmd
         append s "t0=\$(date +%s.%N)\n( $cmd ) > '$d/$sname.log' 2>&1; st=\$?\n"
         append s "echo \"\$st \$(echo \"\$(date +%s.%N) - \$t0\" | bc)\" > '$d/$sname.rc'\n"
-        if {$kind eq "prep"} { append s "if \[ \$st -ne 0 \]; then echo \$st > '$d/$name.done'; exit \$st; fi\n" }
+        if {$kind eq "prep"} { append s "if \[ \$st -ne 0 \]; then exit \$st; fi\n" }
     }
-    append s "echo 0 > '$d/$name.done'\n"
-    writef [file join $d $name.sh] $s
+    append s "exit 0\n"
+    file mkdir $J
+    writef [file join $J job.sh] $s
 }
 
+# file list of a tree: sorted "path size mtime" lines
+proc manifest {dir} {
+    if {![file isdirectory $dir]} { return "(missing)" }
+    lsort [split [string trim [exec find $dir -printf {%P %s %T@\n}]] \n]
+}
+
+# Event-driven runner: no polling and no wall-clock. Each job is a pipe (`open |bash job.sh`) read without
+# blocking; its output goes to <case>/<kind>/job.out as it comes, and when the pipe reaches EOF it is closed in
+# blocking mode, which gives the job's exit status. `vwait` sleeps until a job ends; each wake-up is one ended job,
+# so the loop turns once per job (a count), starting the next jobs whose prerequisites have ended, in JOBORDER and
+# never more than n at a time. A job whose prerequisite failed still runs: its own steps find the missing inputs
+# and fail visibly.
 proc run_jobs {n} {
-    global JOB JOBORDER F
-    set todo $JOBORDER; set running {}; set done {}
-    while {[llength $todo] || [llength $running]} {
-        foreach j $running {
-            lassign $JOB($j) deps case
-            if {[file exists [file join $F $case $j.done]]} {
-                set running [lsearch -all -inline -not -exact $running $j]; lappend done $j
-            }
+    global JOB JOBORDER RUN SRCTREES
+    set RUN(todo) $JOBORDER; set RUN(running) {}; set RUN(done) {}; set RUN(ended) 0
+    foreach j $JOBORDER { foreach dp [lindex $JOB($j) 0] { if {![info exists JOB($dp)]} { error "job $j: unknown prerequisite $dp" } } }
+    set total [llength $JOBORDER]
+    for {set turn 0} {$turn <= $total} {incr turn} {
+        start_ready $n
+        if {![llength $RUN(running)]} {
+            if {[llength $RUN(todo)]} { error "jobs [join $RUN(todo) {, }] wait for prerequisites that never run" }
+            break
         }
-        foreach j $todo {
-            if {[llength $running] >= $n} break
-            lassign $JOB($j) deps case
-            set ok 1
-            foreach dp $deps { if {$dp ni $done} { set ok 0 } }
-            if {!$ok} continue
-            # a job whose prerequisite failed still runs: its own steps find the missing inputs and fail visibly
-            write_job $j
-            exec bash [file join $F $case $j.sh] > [file join $F $case $j.out] 2>@1 &
-            lappend running $j
-            set todo [lsearch -all -inline -not -exact $todo $j]
-        }
-        after 300
+        vwait RUN(ended)
     }
+    if {[llength $RUN(todo)] || [llength $RUN(running)]} { error "runner: jobs left when all $total turns were used" }
+}
+proc start_ready {n} {
+    global JOB RUN
+    foreach j $RUN(todo) {
+        if {[llength $RUN(running)] >= $n} break
+        set ok 1
+        foreach dp [lindex $JOB($j) 0] { if {$dp ni $RUN(done)} { set ok 0 } }
+        if {!$ok} continue
+        write_job $j
+        set J [jobdir $j]
+        set out [open [file join $J job.out] w]
+        set ch [open "|bash [list [file join $J job.sh]] 2>@1" r]
+        fconfigure $ch -blocking 0 -translation binary
+        fconfigure $out -translation binary
+        fileevent $ch readable [list job_output $j $ch $out]
+        lappend RUN(running) $j
+        set RUN(todo) [lsearch -all -inline -not -exact $RUN(todo) $j]
+    }
+}
+proc job_output {j ch out} {
+    global RUN SRCTREES
+    puts -nonewline $out [read $ch]
+    if {![eof $ch]} return
+    fileevent $ch readable {}
+    fconfigure $ch -blocking 1
+    set st 0
+    if {[catch {close $ch} msg opts]} {
+        set ec [dict get $opts -errorcode]
+        set st [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : "error: $msg"}]
+    }
+    puts $out "job $j exit $st"
+    close $out
+    set RUN(status,$j) $st
+    set RUN(running) [lsearch -all -inline -not -exact $RUN(running) $j]
+    lappend RUN(done) $j
+    # a finished tree that other jobs copy or read from: record its file list (checked after the last job)
+    set t [file join [jobdir $j] src]
+    if {[dict exists $SRCTREES $t]} { dict set SRCTREES $t [manifest $t] }
+    incr RUN(ended)
 }
 
 proc rc_of {case step} {
@@ -243,9 +326,9 @@ set KL "klayout -zz -r $EDIT"
 
 proc want {f} { global only; expr {$only eq {} || $f in $only || [lindex [split $f _] 0] in $only} }
 
-# the clean copy: core layout built once; every GDS fault starts from this GDS
+# the clean copy: core layout built once (job clean.layout, in its own tree); every GDS fault starts from this GDS
 copy_src [file join $F clean src]
-set CLEAN [file join $F clean src]
+set CLEAN [tree clean layout]
 job clean.layout clean {} {
     {layout prep {make layout}}
     {ref prep {make -o $PWD/build/layout/core/vga_core.gds $PWD/build/layout/core/vga_core_ref.spice}}
@@ -254,8 +337,8 @@ job clean.drc clean {clean.layout} {{drc check {make -o $PWD/build/layout/core/v
 job clean.lvs clean {clean.layout} {{lvs check {make -o $PWD/build/layout/core/vga_core.gds lvs}}}
 job clean.ring clean {clean.layout} {{ring check {make -o $PWD/build/layout/core/vga_core.gds ringcheck}}}
 job clean.spec clean {} [list \
-    [list hpf check "$SPEC --benches ac_hpf; st=\$?; cp build/spec/rows_sch.tsv ../rows_ac_hpf.tsv; exit \$st"] \
-    [list vctrl check "$SPECH --benches ac_vctrl --npts $SPEC_NPTS; st=\$?; cp build/spec/rows_sch.tsv ../rows_ac_vctrl.tsv; exit \$st"]]
+    [list hpf check "$SPEC --benches ac_hpf; st=\$?; cp build/spec/rows_sch.tsv \"\$CASE_DIR/rows_ac_hpf.tsv\"; exit \$st"] \
+    [list vctrl check "$SPECH --benches ac_vctrl --npts $SPEC_NPTS; st=\$?; cp build/spec/rows_sch.tsv \"\$CASE_DIR/rows_ac_vctrl.tsv\"; exit \$st"]]
 
 # a GDS-fault copy takes the clean build (tech, HBT cell, core layout, LVS reference), copied after the sources so
 # that make sees nothing to rebuild; -o keeps make from rebuilding the (edited) GDS in any case
@@ -272,12 +355,12 @@ foreach {f check what} $FAULTS {
         switch $f {
             f1_cint_tenth {
                 append_to [file join $src design sizes.tcl] "\n# planted fault f1 (scripts/faults.tcl): CINT cut to a tenth\nset ::sz(cint_target) \[expr {\$::sz(cint_target)/10.0}\]\nset ::sz(cint_side) \[::sz::cmim_side \$::sz(cint_target)\]\nset ::sz(cint) \$::sz(cint_target)\n"
-                job $f.spec $f {} [list [list spec check "$SPEC --benches ac_hpf; st=\$?; cp build/spec/rows_sch.tsv ../rows_ac_hpf.tsv; exit \$st"]]
+                job $f.spec $f {} [list [list spec check "$SPEC --benches ac_hpf; st=\$?; cp build/spec/rows_sch.tsv \"\$CASE_DIR/rows_ac_hpf.tsv\"; exit \$st"]]
             }
             f2_rf_half {
                 # rppd of half the value at the same width would be shorter than 0.5 um: width doubled, l for R/2
                 append_to [file join $src design sizes.tcl] "\n# planted fault f2 (scripts/faults.tcl): RF halved\nset ::sz(rf_w) \[expr {2.0*\$::sz(rf_w)}\]\nset ::sz(rf_l) \[::sz::res_l \$::sz(rf_dev) \[expr {\$::sz(rf)/2.0}\] \$::sz(rf_w)\]\nset ::sz(rf) \[::sz::res_r \$::sz(rf_dev) \$::sz(rf_w) \$::sz(rf_l)\]\n"
-                job $f.spec $f {} [list [list spec check "$SPECH --benches ac_vctrl --npts $SPEC_NPTS; st=\$?; cp build/spec/rows_sch.tsv ../rows_ac_vctrl.tsv; exit \$st"]]
+                job $f.spec $f {} [list [list spec check "$SPECH --benches ac_vctrl --npts $SPEC_NPTS; st=\$?; cp build/spec/rows_sch.tsv \"\$CASE_DIR/rows_ac_vctrl.tsv\"; exit \$st"]]
             }
             f3_en_gate_open {
                 mutate [file join $src layout blk.tcl] \
@@ -328,7 +411,21 @@ set order {clean.layout f3_en_gate_open.lvs clean.drc f4_hbt_spacing.drc f8_ring
 set JOBORDER [concat [lmap j $order {expr {$j in $JOBORDER ? $j : [continue]}}] [lmap j $JOBORDER {expr {$j ni $order ? $j : [continue]}}]]
 puts "faults: [llength $cases] fault(s) + clean design, $jobs job(s) at a time, under [file join build faults]"
 flush stdout
+# the trees that jobs copy or read (see "Isolation" above): the planted sources now, a job's tree when it ends
+set SRCTREES [dict create]
+foreach j $JOBORDER { dict set SRCTREES [job_from $j] {} }
+if {[info exists JOB(clean.layout)]} { dict set SRCTREES $CLEAN {} }
+dict for {t -} $SRCTREES { if {[file dirname [file dirname $t]] eq $F} { dict set SRCTREES $t [manifest $t] } }
 run_jobs $jobs
+set ISOLATION {}
+dict for {t m} $SRCTREES {
+    set now [manifest $t]
+    if {$now ne $m} {
+        set a [lmap l $now {expr {$l in $m ? [continue] : [lindex $l 0]}}]
+        set b [lmap l $m {expr {$l in $now ? [continue] : [lindex $l 0]}}]
+        lappend ISOLATION "[string range $t [string length $F/] end] changed after it was complete: [join [lsort -unique [concat $a $b]] {, }]"
+    }
+}
 
 # ------------------------------------------------------------------ judges
 proc tsv_row {f row} {
@@ -354,7 +451,7 @@ proc limit {row} {
 # the extracted layout netlist: circuits -> list of joined device/instance lines
 proc ext_netlist {case} {
     global F
-    set t [readf [file join $F $case src build layout core lvs vga_core_extracted.cir]]
+    set t [readf [file join [tree $case lvs] build layout core lvs vga_core_extracted.cir]]
     regsub -all {\n\+} $t { } t
     set d [dict create]; set cur ""
     foreach l [split $t \n] {
@@ -366,13 +463,13 @@ proc ext_netlist {case} {
 }
 proc lvs_state {case step} {
     # match | mismatch | crash (no comparison result); the KLayout log, not make's summary
-    set log [readf [file join $::F $case src build layout core lvs.log]]
+    set log [readf [file join [tree $case lvs] build layout core lvs.log]]
     if {[string match "*Congratulations! Netlists match*" $log]} { return match }
-    if {[string match "*Netlists don't match*" $log] && [file exists [file join $::F $case src build layout core lvs vga_core_extracted.cir]]} { return mismatch }
+    if {[string match "*Netlists don't match*" $log] && [file exists [file join [tree $case lvs] build layout core lvs vga_core_extracted.cir]]} { return mismatch }
     return crash
 }
 proc lvs_crashmsg {case step} {
-    set log "[log_of $case $step]\n[readf [file join $::F $case src build layout core lvs.log]]"
+    set log "[log_of $case $step]\n[readf [file join [tree $case lvs] build layout core lvs.log]]"
     set m [lindex [regexp -all -inline -line {^.*(?:rror|FAIL|No rule).*$} $log] end]
     string range [string trim $m] 0 150
 }
@@ -391,7 +488,7 @@ proc top_x_lines {d} { lmap l [dict get $d vga_core] { expr {[string match X* $l
 proc drc_markers {case} {
     global F
     set out {}
-    foreach f [glob -nocomplain [file join $F $case src build layout core drc *.lyrdb]] {
+    foreach f [glob -nocomplain [file join [tree $case drc] build layout core drc *.lyrdb]] {
         set t [readf $f]
         foreach {- body} [regexp -all -inline {<item>(.*?)</item>} $t] {
             regexp {<category>'?([^<']*)'?</category>} $body -> cat
@@ -518,7 +615,7 @@ proc judge {f} {
             set s [lvs_state $f lvs]
             if {$s ne "mismatch"} { return [list no "LVS $s [lvs_crashmsg $f lvs]"] }
             # lvsdb cross-reference: device pairs matched by topology but with different parameters have status W
-            set db [readf [file join $F $f src build layout core lvs vga_core.lvsdb]]
+            set db [readf [file join [tree $f lvs] build layout core lvs vga_core.lvsdb]]
             set i [string first "\nZ(" $db]
             set xr [string range $db $i end]
             set nw 0; set circ {}; set cur ""
@@ -574,6 +671,7 @@ puts [format "%-16s %-16s %-7s %s" fault check caught "figure / message"]
 foreach r $rows { lassign $r f check c msg; puts [format "%-16s %-16s %-7s %s" $f $check $c $msg] }
 puts [format "%-16s %-16s %-7s %s" clean "all above" [expr {$clean_ok ? "pass" : "FAIL"}] [join $clean_msg "; "]]
 set dt [expr {([clock milliseconds] - $T0) / 1000.0}]
-puts "faults: $ncaught of [llength $rows] caught; clean design [expr {$clean_ok ? "passes" : "FAILS"}]; wall time [format %.0f $dt] s ($jobs jobs)"
+foreach l $ISOLATION { puts "isolation FAILED: $l" }
+puts "faults: $ncaught of [llength $rows] caught; clean design [expr {$clean_ok ? "passes" : "FAILS"}]; jobs isolated: [expr {[llength $ISOLATION] ? "NO" : "yes ([dict size $SRCTREES] shared read-only trees unchanged)"}]; wall time [format %.0f $dt] s ($jobs jobs)"
 puts "(what each fault changes: scripts/faults.tcl FAULTS, docs/faults.md; logs under build/faults/<case>/)"
-exit [expr {($ncaught == [llength $rows] && $clean_ok) ? 0 : 1}]
+exit [expr {($ncaught == [llength $rows] && $clean_ok && ![llength $ISOLATION]) ? 0 : 1}]

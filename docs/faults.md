@@ -2,7 +2,8 @@
 
 `make faults` (`scripts/faults.mk` → `scripts/faults.tcl`; run by `make check` through `tests/t_70_faults.tcl`).
 Every case is a copy of the project's files (`git ls-files -co --exclude-standard`) under
-`build/faults/<case>/src`; the fault is planted in the copy only and the project's own check runs there (the
+`build/faults/<case>/src`; the fault is planted in the copy only and the project's own check runs in a copy of it
+per job (see Jobs below; the
 `layout/layout.mk` targets with `-o <gds>` so that make never redraws an edited GDS, or `scripts/spec_check.tcl
 --corners typ` with one bench). The unmutated copy `clean` goes through every check in the same run and must
 pass. The core is drawn once (`clean`); the GDS faults start from that GDS; f3 and f8 change a layout script and
@@ -36,7 +37,16 @@ Notes
   (npn13G2.a). So the LVS reference never shows an HBT le change.
 * The kit's PCell library writes fixed names into `$TMPDIR` (`/tmp/<module>_pre.py`). Two KLayout processes
   that load it at once (two HBT cell builds) break each other. Each fault job has its own `TMPDIR`.
+* **Jobs.** A job `<case>.<kind>` (e.g. `clean.drc`) runs in its own tree `build/faults/<case>/<kind>/src`, a copy
+  the job makes when it starts (of its prerequisite's tree in the same case, e.g. the built `clean/layout/src`, else
+  of the planted `<case>/src`), with its own `TMPDIR` and `HOME` beside it (`HOME`: every xschem run writes
+  `~/.xschem/recent_files`). No two jobs write one path (checked once with `strace -f` on every job); the trees
+  that jobs copy or read are checked unchanged after the last job (file list, size, time stamp), else the run fails
+  ("jobs isolated: NO"). The runner is event-driven (each job a pipe read by `fileevent`; `vwait` until one ends;
+  one loop turn per job) with `FAULT_JOBS` jobs at a time; no time limit anywhere.
 
-Wall time (this machine, FAULT_JOBS=2, 8 faults + clean): 116–175 s; 305 s pinned to 2 cores with other runs on the remaining six. It is set by the two KLayout DRC runs of the
-core (clean and f4, about 60 s each when they run together). Logs: `build/faults/<case>/<step>.log`; the KLayout
-logs and databases are under `build/faults/<case>/src/build/layout/core/`.
+Wall time (this machine, FAULT_JOBS=2, 8 faults + clean): 116–175 s; 305 s pinned to 2 cores with other runs on the remaining six; 80–103 s
+pinned to 2 cores with the per-job trees (2026-12-17). It is set by the two KLayout DRC runs of the
+core (clean and f4, about 60 s each when they run together). Logs: `build/faults/<case>/<step>.log`, each job's
+output `build/faults/<case>/<kind>/job.out`; the KLayout logs and databases are under
+`build/faults/<case>/<kind>/src/build/layout/core/` (`<kind>`: drc, lvs, ring, layout).
