@@ -207,10 +207,10 @@ proc bench::run_once {dirs deck bench} {
     set log [file rootname $deck]
     # the outputs of an earlier run in the same folder are not this run's: a run that leaves none is an error
     foreach d $dirs { file delete -force $d/$log.log $d/$log.err $d/$log.rc }
-    # one thread per ngspice process (its default is two): the parallelism is the jobs'. No wall-clock limit: each
-    # run ends by ngspice's own counts (see env::ngspice), and a non-converging one is rerun by the fixed list
-    # bench::retries, one pass per entry.
-    catch {exec env OMP_NUM_THREADS=1 xargs -a $list -P $n -I@ sh -c "cd @ && ngspice -b $deck > $log.log 2> $log.err; echo \$? > $log.rc" 2>@1}
+    # one thread per ngspice process (its default is two): the parallelism is the jobs'; each run has its own folder
+    # and its own TMPDIR in it (.tmp). No wall-clock limit: each run ends by ngspice's own counts (see
+    # env::ngspice), and a non-converging one is rerun by the fixed list bench::retries, one pass per entry.
+    catch {exec env OMP_NUM_THREADS=1 xargs -a $list -P $n -I@ sh -c "cd @ && mkdir -p .tmp && TMPDIR=@/.tmp ngspice -b $deck > $log.log 2> $log.err; echo \$? > $log.rc" 2>@1}
     file delete $list
     set res [dict create]
     foreach d $dirs {

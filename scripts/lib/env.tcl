@@ -78,13 +78,15 @@ proc env::corner_name {corner} {
 # naming the bench.
 # No wall-clock limit: a run ends by ngspice's own counts (DC: itl1 Newton iterations, then the gmin and source
 # steps; transient: itl4 iterations per time point, and the time-step floor that stops it with "Timestep too
-# small"), each of which is one of the failures below. One OpenMP thread (the decks also set num_threads=1).
+# small"), each of which is one of the failures below. One OpenMP thread (the decks also set num_threads=1) and
+# a TMPDIR of its own in dir.
 proc env::ngspice {dir deck bench} {
     set kit [env::kit]
     file copy -force [file join $kit libs.tech ngspice .spiceinit] [file join $dir .spiceinit]
     set log [file join $dir [file rootname [file tail $deck]].log]
     set elog [file join $dir [file rootname [file tail $deck]].err]
-    set cmd [list env OMP_NUM_THREADS=1 ngspice -b [file tail $deck]]
+    file mkdir [file join $dir .tmp]
+    set cmd [list env OMP_NUM_THREADS=1 TMPDIR=[file join $dir .tmp] ngspice -b [file tail $deck]]
     set here [pwd]
     cd $dir
     set rc [catch {exec {*}$cmd > $log 2> $elog} err]
