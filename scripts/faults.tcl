@@ -26,6 +26,7 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
         default { puts stderr "usage: tclsh scripts/faults.tcl ?-only f1,f2,...? ?-jobs N?"; exit 2 }
     }
 }
+if {![string is integer -strict $jobs] || $jobs < 1} { puts stderr "error: FAULT_JOBS / -jobs must be a positive integer (got '$jobs')"; exit 2 }
 if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} { set env(PDK_ROOT) /opt/pdk }
 if {![info exists env(PDK)] || $env(PDK) ne "ihp-sg13g2"} {
     puts stderr "error: PDK is '[expr {[info exists env(PDK)] ? $env(PDK) : {(unset)}}]'; run through make (PDK=ihp-sg13g2)"
