@@ -184,7 +184,7 @@ test gate_signoff_python_exe {
         set rc [catch {exec make -C $::root --no-print-directory -s klayout-python PYTHON_EXE=$val 2>@1} out opts]
         set code [expr {$rc ? [lindex [dict get $opts -errorcode] 2] : 0}]
         regsub {\n?child process exited abnormally$} $out {} out
-        set lines [lmap l [split [string trim $out] \n] {expr {[string match make:* $l] ? [continue] : $l}}]
+        set lines [lmap l [split [string trim $out] \n] {expr {[regexp {^make(\[\d+\])?:} $l] ? [continue] : $l}}]
         if {$code != $want || ($want != 0 && [llength $lines] != 1)} { set ok 0 }
         lappend res "$what: exit $code[expr {$want ? ", [llength $lines] line" : ""}]"
     }
