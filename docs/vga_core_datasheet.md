@@ -8,8 +8,8 @@ project's own `bench/tb_*.sch` and `bench/*.ctl` (see `cace/README.md`).
 * netlists: **schematic** = CACE's xschem capture of `xschem/vga_core.sch`; **extracted R+C** = the project's Magic R+C extraction (`make pex`, `build/layout/core/vga_core_pex_rc.spice`), CACE source `rcx`
 * corners: typical: hbt_typ mos_tt res_typ cap_typ, 27 C
 * conditions: VDD 3.3 V, VCTRL 1.2..2.4 V in 25 settings, source 2 x 50 ohm, load 250 fF per side; wake-up at minimum and maximum gain; Monte Carlo: 30 samples, seeds 1..30, kit *_mismatch sections
-* wall time of the CACE passes: schematic 53 s, rcx 348 s
-* design state of the runs: schematic: RUN_2026-12-16_21-49-19, git 0f08c4b; rcx: RUN_2026-12-16_21-50-13, git 0f08c4b
+* wall time of the CACE passes: schematic 55 s, rcx 198 s
+* design state of the runs: schematic: RUN_2026-12-17_01-11-19, git ab4894c; rcx: RUN_2026-12-17_01-12-15, git ab4894c
 * every npn13G2 runs with its self-heating network off (selft=0), as the project's runner (bench::prepare) does
 
 ## Figures against the specification
@@ -19,11 +19,11 @@ project's own `bench/tb_*.sch` and `bench/*.ctl` (see `cace/README.md`).
 | gain_range | gain range, max minus min gain over the VCTRL range | >= 40 dB | >= 40 dB | 67.24 dB | +27.2 | Pass | 64.16 dB | +24.2 | Pass | schematic: typ_tt_typ_typ_27; rcx: typ_tt_typ_typ_27 |
 | g_max | maximum gain, mid-band (20 MHz), highest over the VCTRL range | >= 25 dB | >= 25 dB | 30.07 dB | +5.07 | Pass | 31.02 dB | +6.02 | Pass | schematic: typ_tt_typ_typ_27; rcx: typ_tt_typ_typ_27 |
 | lin_err | linear-in-dB error, max abs deviation from a least-squares line | <= 1 dB | <= 1 dB | 0.2065 dB | +0.794 | Pass | 0.2201 dB | +0.78 | Pass | schematic: typ_tt_typ_typ_27; rcx: typ_tt_typ_typ_27 |
-| bw_min | 3-dB bandwidth, lowest over all gain settings | >= 1 GHz | >= 1 GHz | 1.935 GHz | +0.935 | Pass | 1.556 GHz | +0.556 | Pass | schematic: typ_tt_typ_typ_27; rcx: typ_tt_typ_typ_27 |
+| bw_min | 3-dB bandwidth, lowest over all gain settings | >= 1 GHz | >= 1 GHz | 1.933 GHz | +0.933 | Pass | 1.555 GHz | +0.555 | Pass | schematic: typ_tt_typ_typ_27; rcx: typ_tt_typ_typ_27 |
 | noise_in | input-referred noise density at the input pins | <= 4 nV/rtHz | <= 4 nV/rtHz | 2.407 nV/rtHz | +1.59 | Pass | 2.37 nV/rtHz | +1.63 | Pass | schematic: typ_tt_typ_typ_27; rcx: typ_tt_typ_typ_27 |
 | s11 | input reflection S11, differential, 100 ohm reference | <= -10 dB | <= -10 dB | -50.49 dB | +40.5 | Pass | -20.27 dB | +10.3 | Pass | schematic: typ_tt_typ_typ_27; rcx: typ_tt_typ_typ_27 |
 | vos_out | output offset after the DC-offset loop, max abs over samples | <= 10 mV | <= 10 mV | 3.385 mV | +6.61 | Pass | 4.555 mV | +5.45 | Pass | schematic: typ_tt_typ_typ_27, 30 samples; rcx: typ_tt_typ_typ_27, 30 samples |
-| f_hpf | offset-loop high-pass corner, input to output | <= 1 MHz | <= 1 MHz | 0.5485 MHz | +0.451 | Pass | 0.6081 MHz | +0.392 | Pass | schematic: typ_tt_typ_typ_27; rcx: typ_tt_typ_typ_27 |
+| f_hpf | offset-loop high-pass corner, input to output | <= 1 MHz | <= 1 MHz | 0.5483 MHz | +0.452 | Pass | 0.6078 MHz | +0.392 | Pass | schematic: typ_tt_typ_typ_27; rcx: typ_tt_typ_typ_27 |
 | i_on | supply current, enabled | <= 8 mA | <= 8 mA | 4.801 mA | +3.2 | Pass | 4.745 mA | +3.26 | Pass | schematic: typ_tt_typ_typ_27; rcx: typ_tt_typ_typ_27 |
 | i_off | supply current, disabled | <= 1 uA | <= 1 uA | 0.001836 uA | +0.998 | Pass | 0.004614 uA | +0.995 | Pass | schematic: typ_tt_typ_typ_27; rcx: typ_tt_typ_typ_27 |
 | area | core area, layout bounding box | <= 0.05 mm2 | <= 0.05 mm2 | layout figure | | | 0.048 mm2 | +0.002 | Pass | rcx: layout (Magic bbox / kit deck) |
@@ -42,7 +42,7 @@ sg13g2.lvs, deep, against the project's LVS reference netlist of `make lvs`).
 
 Layout cross-check, the project's own sign-off targets (last run in build/):
 
-* `make layout` (Magic, run_core.tcl): `CORE-AREA vga_core 265.13 x 179.36 um = 47553.7 um2 = 0.04755 mm2 (limit 0.05 mm2)`
+* `make layout` (Magic, run_core.tcl): `CORE-AREA vga_core 265.13 x 179.36 um = 47553.7 um2 = 0.04755 mm2`
 
 ## The block
 
@@ -98,14 +98,14 @@ How to instantiate it:
 | gain range, max minus min gain over the VCTRL range | ngspice              | gain_range           |           40 dB |  67.243 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
 | maximum gain, mid-band (20 MHz), highest over the VCTRL range | ngspice              | g_max                |           25 dB |  30.074 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
 | linear-in-dB error, max abs deviation from a least-squares line | ngspice              | lin_err              |               ​ |          ​ |            ​ |          ​ |         1 dB |   0.206 dB |   Pass ✅    |
-| 3-dB bandwidth, lowest over all gain settings | ngspice              | bw_min               |           1 GHz |  1.935 GHz |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| 3-dB bandwidth, lowest over all gain settings | ngspice              | bw_min               |           1 GHz |  1.933 GHz |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
 | input-referred noise density at the input pins | ngspice              | noise_in             |               ​ |          ​ |            ​ |          ​ |     4 nV/√Hz | 2.407 nV/√Hz |   Pass ✅    |
 | input reflection S11, differential, 100 ohm reference | ngspice              | s11                  |               ​ |          ​ |            ​ |          ​ |       -10 dB | -50.491 dB |   Pass ✅    |
 | supply current, enabled | ngspice              | i_on                 |               ​ |          ​ |            ​ |          ​ |         8 mA |   4.801 mA |   Pass ✅    |
 | supply current, disabled | ngspice              | i_off                |               ​ |          ​ |            ​ |          ​ |         1 µA |   0.002 µA |   Pass ✅    |
 | collector-emitter voltage, highest of every npn13G2 | ngspice              | vce_max              |               ​ |          ​ |            ​ |          ​ |        1.5 V |    1.161 V |   Pass ✅    |
 | base-collector forward bias, highest of every npn13G2 (forward-active check) | ngspice              | vbc_max              |               ​ |          ​ |            ​ |          ​ |        0.4 V |    0.313 V |   Pass ✅    |
-| offset-loop high-pass corner, input to output | ngspice              | f_hpf                |               ​ |          ​ |            ​ |          ​ |        1 MHz |  0.549 MHz |   Pass ✅    |
+| offset-loop high-pass corner, input to output | ngspice              | f_hpf                |               ​ |          ​ |            ​ |          ​ |        1 MHz |  0.548 MHz |   Pass ✅    |
 | wake-up: gain within 0.5 dB of final value after EN rising | ngspice              | t_gain               |               ​ |          ​ |            ​ |          ​ |         2 µs |   1.050 µs |   Pass ✅    |
 | wake-up: output offset below 10 mV after EN rising | ngspice              | t_offset             |               ​ |          ​ |            ​ |          ​ |         2 µs |   0.500 µs |   Pass ✅    |
 | output offset after the DC-offset loop, max abs over samples | ngspice              | vos_out              |               ​ |          ​ |            ​ |          ​ |        10 mV |   3.385 mV |   Pass ✅    |
@@ -124,7 +124,7 @@ How to instantiate it:
 | gain range, max minus min gain over the VCTRL range | ngspice              | gain_range           |           40 dB |  64.163 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
 | maximum gain, mid-band (20 MHz), highest over the VCTRL range | ngspice              | g_max                |           25 dB |  31.025 dB |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
 | linear-in-dB error, max abs deviation from a least-squares line | ngspice              | lin_err              |               ​ |          ​ |            ​ |          ​ |         1 dB |   0.220 dB |   Pass ✅    |
-| 3-dB bandwidth, lowest over all gain settings | ngspice              | bw_min               |           1 GHz |  1.556 GHz |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
+| 3-dB bandwidth, lowest over all gain settings | ngspice              | bw_min               |           1 GHz |  1.555 GHz |            ​ |          ​ |            ​ |          ​ |   Pass ✅    |
 | input-referred noise density at the input pins | ngspice              | noise_in             |               ​ |          ​ |            ​ |          ​ |     4 nV/√Hz | 2.370 nV/√Hz |   Pass ✅    |
 | input reflection S11, differential, 100 ohm reference | ngspice              | s11                  |               ​ |          ​ |            ​ |          ​ |       -10 dB | -20.266 dB |   Pass ✅    |
 | supply current, enabled | ngspice              | i_on                 |               ​ |          ​ |            ​ |          ​ |         8 mA |   4.745 mA |   Pass ✅    |
