@@ -36,12 +36,12 @@ proc scope::brief {} {
 test scope_items_parse {
     spec::load
     set items [unmet::items]
-    set rows [lsort -unique [lmap d $items {expr {[dict get $d kind] eq "row" ? [dict get $d check] : [continue]}}]]
+    set rowitems [lsort -unique [lmap d $items {expr {[dict get $d kind] eq "row" ? [dict get $d check] : [continue]}}]]
     # every row of the brief's table (tests/t_10_spec.tcl) is an item of kind row
     set miss {}
-    foreach {r -} $::brief_rows { if {$r ni $rows} { lappend miss $r } }
+    foreach {r -} $::brief_rows { if {$r ni $rowitems} { lappend miss $r } }
     set nopen [llength [lmap d $items {expr {[dict get $d status] eq "open" ? 1 : [continue]}}]]
-    list [expr {$miss eq {}}] "[llength $items] items, [llength $rows] spec rows, $nopen open; brief rows without an item: [expr {$miss eq {} ? "none" : $miss}]"
+    list [expr {$miss eq {}}] "[llength $items] items, [llength $rowitems] spec rows, $nopen open; brief rows without an item: [expr {$miss eq {} ? "none" : $miss}]"
 }
 
 test scope_items_cover_brief {

@@ -120,7 +120,8 @@ test views_lef {
         [join $errs {; }]}]
 }
 
-test views_model_vs_extraction {
+test views_model_vs_extraction { views_t::model_vs_extraction }
+proc views_t::model_vs_extraction {} {
     spec::load
     set rc [views_t::need_pex]
     vw::osdi
