@@ -16,7 +16,9 @@ proc run_all {} {
     foreach {name body} $::tests {
         if {![string match $::pattern $name]} continue
         set t0 [clock milliseconds]
-        if {[catch {uplevel #0 $body} res opts]} {
+        # each body runs in a scope of its own (a lambda in the global namespace): a variable of one test cannot
+        # break another, and `return [list ok msg]` returns the test's result; shared state is named ::x
+        if {[catch {apply [list {} $body ::]} res opts]} {
             set ok 0; set msg "error: [lindex [split $res \n] 0]"
         } else {
             lassign $res ok msg

@@ -49,7 +49,6 @@ test cace_short_pass {
     set t0 [clock seconds]
     lassign [cace_make cace-short] code out
     set dt [expr {[clock seconds] - $t0}]
-    # (test bodies run at the global level, where run.tcl keeps its own pass/fail counters: other names here)
     set n_pass [llength [regexp -all -inline {Pass ✅} $out]]
     set n_fail [llength [regexp -all -inline {Fail ❌} $out]]
     set n_err [llength [regexp -all -inline {Error ❗} $out]]

@@ -63,10 +63,11 @@ each quote in the brief and fails on a clause that no row quotes); today it hold
 attenuator, the 405-corner run, the kit's models as shipped (self-heating), the wake-up with real drivers, the
 per-block ring and shield check, LVS sizes from the schematic alone, and the HBT wiring in the R+C netlist.
 
-## Status (2026-12-16)
+## Status (2026-12-17)
 
 | issue | what | state |
 |-------|------|-------|
+| 12 | gates that can fail | one unmet list after the closing line (`spec/brief_items.md`, `scripts/lib/unmet.tcl`); a case just past every gate (`t_15` judging and measuring procs, `t_35` DRC/LVS/netgen/area/PYTHON_EXE verdicts, `t_70` fault table, `t_12` configuration); limits, conditions, CI corners and seeds only in `spec/` (`t_12` compares the prepared runs); no wall-clock limit (`t_25`); `.ci/run` installs what it uses, empty HOME |
 | 2 | spec table, hand analysis, HCS cell check, limits confirmed (`docs/milestone-1.md`) | done; limits unchanged since milestone 1 |
 | 3 | core schematics, benches, CI corners, spec check (`scripts/spec_check.tcl`) | every row passes at the three CI corners; hand analysis printed beside the simulated curve; plots `docs/gain_vs_vctrl.png`, `docs/gain_vs_freq.png` (`make report`); **`make corners` (405 corners) not run to the end on this design** |
 | 4 | offset loop, fast-settle wake-up, Monte Carlo | every row passes in the 30-sample Monte Carlo (gain curve, offset, wake-up); `make mc-long` (200 samples, 20 wake-up): yield 200/200 on every row it holds |
@@ -75,7 +76,26 @@ per-block ring and shield check, LVS sizes from the schematic alone, and the HBT
 | 7 | planted faults (`docs/faults.md`) | 8 of 8 caught, clean design passes; `make check` 70 passed, 0 failed in 24.8 min on 2 cores |
 | 8 | LEF, Verilog-A model, symbol (`views/`) | LEF from this layout (265.130 x 179.360 um); model refitted to this extraction: gain within 0.66 dB at 25 settings, t_gain 0.70/0.70 us (`make views-fit`) |
 
-### This session's design changes (each found by a bench, none moves a limit)
+### 2026-12-17: measurement and gate changes (issue 12; no circuit, limit or condition changed)
+
+1. **Bandwidth at the first -3 dB crossing above f_mid** (was ngspice's `fall=last`), measured in Tcl
+   (`measure::bw3`) from each setting's curve that the benches print, with the gain peaking beside it; the high-pass
+   corner is the crossing nearest f_mid (`measure::hpf`, was the first rising one from 1 kHz). No setting at any CI
+   corner or in any Monte Carlo sample crosses -3 dB twice, so the figures move only by the log-frequency
+   interpolation (-0.1 to -0.6 %): schematic bw_min 1.413 GHz (slow-hot), R+C 1.15 GHz; f_hpf unchanged.
+2. **Every band and threshold from `spec/`**: the AC sweep 1 MHz..10 GHz, the noise sweep exactly the noise_in band
+   (10 MHz..1 GHz; was 1 MHz..2 GHz, filtered), S11 1 MHz..1 GHz, the wake-up thresholds 0.5 dB / 10 mV, t_en, the
+   wake-up span (the Monte Carlo wake-up now runs the same 3.5 us after EN as the corners; it ran 3.0 us).
+3. **Judging**: `spec::judge` fails a missing, `nan`, `inf` or text figure (Tcl compared "nan" with a number as
+   text); an unfinished KLayout DRC or LVS run fails instead of counting 0 markers (`layout/signoff.tcl`).
+4. **R+C wake-up at fast-cold, minimum gain**: 1.6 us (was 1.35 us worst, slow-hot). The extracted netlist's node
+   order differs from the last build's (same devices), the first two attempts of that transient's disabled
+   operating point failed, and the third retry (ngspice's default gmin 1e-12 S in place of the benches' 1e-10 S)
+   converged: the disabled core's nodes are held by leakage, so gmin moves the wake-up's starting point. This is
+   the EN-low sensitivity that issue 14 asks to remove (operating point without bench-only shunts); the figure is
+   reported with its retry as before.
+
+### 2026-12-16: design changes (each found by a bench, none moves a limit)
 
 1. **HCS cell with a common-mode return** (`docs/hcs-return.md`). The Monte Carlo gain curves failed (linear-in-dB
    error > 1 dB in 13 of 24 samples, minimum gain -72..-7 dB): the paper's Q2/Q3 cancellation rests on matching,
