@@ -20,6 +20,7 @@ all: kit analysis hcs-check spec-typ datasheet
 # Fail early, in one line, when the kit is not where PDK_ROOT says.
 kit:
 	@test -n "$(PDK_ROOT)" || { echo "error: PDK_ROOT is not set" >&2; exit 2; }
+	@mkdir -p "$(HOME)/.xschem" || { echo "error: cannot create $(HOME)/.xschem (xschem needs it)" >&2; exit 2; }
 	@test -d "$(PDK_ROOT)/$(PDK)" || { echo "error: kit not found: $(PDK_ROOT)/$(PDK) does not exist (set PDK_ROOT)" >&2; exit 2; }
 
 analysis: kit
