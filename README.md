@@ -132,7 +132,7 @@ sample; 30 wake-up samples). R+C: `make pex` then `tclsh scripts/spec_check.tcl 
 | gain_range | >= 40 dB | >= 40 dB | 59.3 dB (MC seed 21) | 58.3 dB (slow-hot) |
 | g_max | >= 25 dB | >= 25 dB | 27.8 dB (slow-hot) | 28.6 dB (slow-hot) |
 | lin_err | <= 1 dB | <= 1 dB | 0.52 dB (MC seed 10) | 0.50 dB (fast-cold) |
-| bw_min | >= 1 GHz | >= 1 GHz | 1.41 GHz (slow-hot) | 1.15 GHz (slow-hot) |
+| bw_min | >= 1 GHz | >= 1 GHz | 1.413 GHz (slow-hot; first -3 dB crossing, peaking 0.00 dB) | 1.15 GHz (slow-hot; peaking 0.32 dB at VCTRL 1.2 V) |
 | noise_in | <= 4 nV/rtHz | <= 4 nV/rtHz | 3.24 (slow-hot) | 3.19 (slow-hot) |
 | s11 | <= -10 dB | <= -10 dB | -31.7 dB (fast-cold) | -18.8 dB (slow-hot) |
 | vos_out | <= 10 mV | <= 10 mV | 3.39 mV (30-sample MC; mean+3 sigma 3.86) | 4.56 mV (30-sample MC; mean+3 sigma 5.62) |
@@ -140,7 +140,7 @@ sample; 30 wake-up samples). R+C: `make pex` then `tclsh scripts/spec_check.tcl 
 | i_on | <= 8 mA | <= 8 mA | 5.34 mA (fast-cold) | 5.26 mA (fast-cold) |
 | i_off | <= 1 uA | <= 1 uA | 0.017 uA (slow-hot) | 0.019 uA (slow-hot) |
 | area | <= 0.05 mm2 | <= 0.05 mm2 | 0.04755 mm2 (265.13 x 179.36 um, layout bounding box) | same |
-| t_gain | <= 2 us | <= 2 us | 1.25 us (slow-hot, min gain) | 1.35 us (slow-hot, min gain) |
+| t_gain | <= 2 us | <= 2 us | 1.25 us (slow-hot, min gain) | 1.35 us (slow-hot, min gain); 1.6 us (fast-cold, min gain) in a build whose extraction had another node order (see 2026-12-17, 4.) |
 | t_offset | <= 2 us | <= 2 us | 1.0 us (MC seed 18) | 0.85 us (fast-cold) |
 | vce_max | < 1.5 V | < 1.5 V | 1.38 V (HCS Q2, EN low, fast-cold) | 1.38 V |
 | vbc_max | (ours) | <= 0.4 V | 0.33 V (linearizer QE, fast-cold) | 0.35 V |
@@ -148,9 +148,9 @@ sample; 30 wake-up samples). R+C: `make pex` then `tclsh scripts/spec_check.tcl 
 `make check` (`CI=true .ci/run`, pinned to 2 cores with `taskset -c 0,1` while other runs used the other six):
 70 passed, 0 failed, 1491 s (t_50 schematic 509 s, t_55 R+C 645 s, faults 97 s, views 127 s, CACE short 33 s).
 
-`make mc-long` (`spec_check.tcl --corners none --mc long --mc-wake 20`; 200 samples, 25 settings each, 20 wake-up
-samples; 1494 s on 6 cores): yield gain_range 200/200 (worst 52.5 dB, seed 108), lin_err 200/200 (worst 0.65 dB,
-seed 129), bw_min 200/200 (worst 1.64 GHz), g_max worst 28.8 dB, vos_out worst 5.62 mV (sigma 1.78 mV,
+`make mc-long` (`spec_check.tcl --corners none --mc long --mc-wake long --partial`; 200 samples, 25 settings each,
+20 wake-up samples; 1680 s on 4 cores, 2026-12-17): yield gain_range 200/200 (worst 52.5 dB, seed 108), lin_err
+200/200 (worst 0.65 dB, seed 129), bw_min 200/200 (worst 1.634 GHz, seed 15, peaking 0.74 dB), g_max worst 28.8 dB, vos_out worst 5.62 mV (sigma 1.78 mV,
 mean+3 sigma 5.37 mV), t_gain and t_offset worst 1.0 us; gain spread at VCTRL 1.8 V 15.7 dB.
 
 Layout steps (clean builds, this machine, pinned to 2 cores at load about 7): `make -j2 blocks` 84 s; core `layout`
