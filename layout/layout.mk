@@ -39,7 +39,9 @@ TCLSH      ?= tclsh
 KIT        := $(PDK_ROOT)/$(PDK)/libs.tech
 LAY_ENV    := PDK_ROOT=$(PDK_ROOT) PDK=$(PDK)
 LAY_RC     := $(LAY_BUILD)/tech/ihp-sg13g2.magicrc
-LAY_MAGIC  := $(LAY_ENV) $(MAGIC) -dnull -noconsole -rcfile $(LAY_RC)
+# Magic through magic_run.tcl: no address randomisation, fixed environment, relative paths, so that two
+# clean builds give byte-identical .ext files and netlists (Magic orders them by heap address; magic_run.tcl)
+LAY_MAGIC  := $(LAY_ENV) $(TCLSH) $(LAY_SRC)/magic_run.tcl $(MAGIC) $(LAY_RC)
 LAY_DRC    := $(LAY_ENV) $(PYTHON_EXE) $(KIT)/klayout/tech/drc/run_drc.py
 LAY_LVS    := $(LAY_ENV) $(PYTHON_EXE) $(KIT)/klayout/tech/lvs/run_lvs.py
 LAY_HBT    := $(LAY_BUILD)/hbt/hbt_n1.gds
@@ -264,7 +266,7 @@ CORE_BLOCKS  := hcs tas tis bias lin osloop
 LAY_SIZES    := $(abspath design/sizes.tcl)
 LAY_XS       := $(abspath xschem)
 LAY_BLKSRC   := $(LAY_SRC)/lib.tcl $(LAY_SRC)/route.tcl $(LAY_SRC)/blk.tcl $(LAY_SRC)/auto.tcl \
-                $(LAY_SRC)/run_block.tcl $(LAY_SRC)/vga_core.tcl $(LAY_SIZES)
+                $(LAY_SRC)/run_block.tcl $(LAY_SRC)/vga_core.tcl $(LAY_SIZES) $(LAY_SRC)/magic_run.tcl
 # control nets of each block (shielded, checked by ring-<b>)
 LAY_CTRL_hcs    := v1 v2
 LAY_CTRL_tas    :=
@@ -363,7 +365,7 @@ lvs: klayout-python $(CORE_GDS) $(CORE_DIR)/vga_core_ref.spice
 # an HBT emitter (README pitfall 7): each pass adds the nets it failed on to
 # the list anchored on port labels (their tracks), until a pass is clean (at
 # most 5; the last pass must pass check_extlog.tcl).
-pex: $(CORE_GDS) $(LAY_OUT)/ref/vga_core_xs.spice $(LAY_SRC)/extract.tcl $(LAY_SRC)/pex_wrap.tcl
+pex: $(CORE_GDS) $(LAY_OUT)/ref/vga_core_xs.spice $(LAY_SRC)/extract.tcl $(LAY_SRC)/pex_wrap.tcl $(LAY_SRC)/magic_run.tcl
 	@cd $(CORE_DIR) && $(call LAY_TIMED,pex-c,TG_CELL=vga_core TG_MODE=c $(LAY_MAGIC) $(LAY_SRC)/extract.tcl > ext_c.log 2>&1)
 	$(TCLSH) $(LAY_SRC)/check_extlog.tcl $(CORE_DIR)/ext_c.log $(CORE_DIR)/vga_core.ext
 	$(TCLSH) $(LAY_SRC)/pex_wrap.tcl c $(CORE_DIR)/vga_core_c.spice $(LAY_OUT)/ref/vga_core_xs.spice $(CORE_DIR)/vga_core_pex_c.spice
