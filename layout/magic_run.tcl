@@ -16,34 +16,33 @@
 # layout still follows everything the process reads before the extraction:
 # environment, argument strings, the paths it opens.
 #
+# Even the length of the run folder's path counts: Magic reads the cells of a
+# hierarchy by their absolute path (getcwd), so a hierarchical extraction in
+# /tmp/ya/build/layout/core and one in /tmp/yb_longer/build/layout/core wrote
+# their cap records in different orders.
+#
 # So Magic runs here
 #   * without address space randomisation (setarch -R),
 #   * with a fixed environment (env -i): LC_ALL=C, HOME=/, a fixed PATH, and
 #     only PDK_ROOT, PDK, THISTLE_STOCK_TECH and the TG_* job variables passed
-#     on; a TG_* value that is an absolute path of an existing file or folder
-#     is handed over relative to the run folder,
-#   * with the magicrc and the script given relative to the run folder (the
-#     magicrc loads the tech next to itself by that relative path).
-# A clean build in /tmp/a and one in /work/b then give byte-identical .ext
-# files and netlists (build/ under the checkout, the default).
-# Magic's exit status is passed on (a crash: a message and exit 1).
+#     on,
+#   * in a scratch folder of fixed path length, /tmp/tgmagic_XXXXXX/w (a
+#     unique name per run: parallel builds do not meet), holding a copy of the
+#     run folder's files; the magicrc's and the script's folders are reached
+#     through links ../t and ../s, and a TG_* value that is an absolute path
+#     of an existing file or folder through a link ../a<n> (the magicrc loads
+#     the tech next to itself by the path it was given),
+#   * and afterwards every file that is new or differs (also in new
+#     sub-folders) is copied back into the run folder; the scratch folder is
+#     removed.
+# A clean build in /tmp/a and one in /work/longer/b then give byte-identical
+# .ext files and netlists.  Magic's exit status is passed on (a crash: a
+# message and exit 1).
 if {$argc != 3} {
     puts stderr "usage: magic_run.tcl <magic> <magicrc> <script>"
     exit 2
 }
 lassign $argv magic rc script
-
-# path of $p relative to folder $from (both made absolute first)
-proc relpath {p from} {
-    set a [file split [file normalize $p]]
-    set b [file split [file normalize $from]]
-    set i 0
-    while {$i < [llength $a] && $i < [llength $b] && [lindex $a $i] eq [lindex $b $i]} {incr i}
-    set up [lrepeat [expr {[llength $b] - $i}] ..]
-    set rest [lrange $a $i end]
-    if {[llength $up] + [llength $rest] == 0} {return .}
-    return [file join {*}$up {*}$rest]
-}
 
 set here [pwd]
 set exe [auto_execok $magic]
@@ -54,24 +53,65 @@ foreach f [list $rc $script] {
     if {![file isfile $f]} {puts stderr "magic_run: no file $f"; exit 2}
 }
 
+# scratch folder: /tmp/tgmagic_ + 6 characters (Tcl's tempfile), always the same length
+set fh [file tempfile tmp /tmp/tgmagic_]
+close $fh
+file delete $tmp
+file mkdir $tmp/w
+file link -symbolic $tmp/t [file normalize [file dirname $rc]]
+file link -symbolic $tmp/s [file normalize [file dirname $script]]
+# the run folder's files (not its sub-folders: KLayout's run folders)
+foreach f [glob -nocomplain -types f -directory $here -tails *] {
+    file copy $here/$f $tmp/w/$f
+}
+
 set envl [list LC_ALL=C HOME=/ PATH=/usr/local/bin:/usr/bin:/bin]
+set n 0
 foreach k [lsort [array names ::env]] {
     if {$k ni {PDK_ROOT PDK THISTLE_STOCK_TECH} && ![string match TG_* $k]} continue
     set v $::env($k)
     if {[string match TG_* $k] && [file pathtype $v] eq "absolute" && [file exists $v]} {
-        set v [relpath $v $here]
+        incr n
+        file link -symbolic $tmp/a$n [file normalize $v]
+        set v ../a$n
     }
     lappend envl $k=$v
 }
 
+# every file under scratch folder $d (relative names)
+proc walk {d {pre ""}} {
+    set out {}
+    foreach f [lsort [glob -nocomplain -directory $d -tails *]] {
+        set p [expr {$pre eq "" ? $f : "$pre/$f"}]
+        if {[file type $d/$f] eq "directory"} {
+            lappend out {*}[walk $d/$f $p]
+        } elseif {[file isfile $d/$f]} {
+            lappend out $p
+        }
+    }
+    return $out
+}
+
 set cmd [list {*}$setarch [exec uname -m] -R env -i {*}$envl {*}$exe \
-             -dnull -noconsole -rcfile [relpath $rc $here] [relpath $script $here]]
+             -dnull -noconsole -rcfile ../t/[file tail $rc] ../s/[file tail $script]]
+set code 0
+set cwd [pwd]
+cd $tmp/w
 if {[catch {exec {*}$cmd <@stdin >@stdout 2>@stderr} err opts]} {
     set ec [dict get $opts -errorcode]
     switch -- [lindex $ec 0] {
-        CHILDSTATUS {exit [lindex $ec 2]}
-        CHILDKILLED {puts stderr "magic_run: Magic killed by [lindex $ec 2]"; exit 1}
-        default {puts stderr "magic_run: $err"; exit 2}
+        CHILDSTATUS {set code [lindex $ec 2]}
+        CHILDKILLED {puts stderr "magic_run: Magic killed by [lindex $ec 2]"; set code 1}
+        default {puts stderr "magic_run: $err"; set code 2}
     }
 }
-exit 0
+cd $cwd
+proc slurp {f} {set fh [open $f rb]; set d [read $fh]; close $fh; return $d}
+foreach f [walk $tmp/w] {
+    if {[file isfile $here/$f] && [file size $here/$f] == [file size $tmp/w/$f]
+        && [slurp $here/$f] eq [slurp $tmp/w/$f]} continue
+    file mkdir [file dirname $here/$f]
+    file copy -force $tmp/w/$f $here/$f
+}
+file delete -force $tmp
+exit $code
