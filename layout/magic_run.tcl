@@ -32,7 +32,7 @@
 #     through links ../t and ../s, and a TG_* value that is an absolute path
 #     of an existing file or folder through a link ../a<n> (the magicrc loads
 #     the tech next to itself by the path it was given),
-#   * and afterwards every file that is new or differs (also in new
+#   * and afterwards every file the run created or changed (also in new
 #     sub-folders) is copied back into the run folder; the scratch folder is
 #     removed.
 # A clean build in /tmp/a and one in /work/longer/b then give byte-identical
@@ -60,9 +60,13 @@ file delete $tmp
 file mkdir $tmp/w
 file link -symbolic $tmp/t [file normalize [file dirname $rc]]
 file link -symbolic $tmp/s [file normalize [file dirname $script]]
-# the run folder's files (not its sub-folders: KLayout's run folders)
+# the run folder's files (not its sub-folders: KLayout's run folders), and a
+# second copy in o/ that tells afterwards what the run wrote (the run folder
+# itself changes meanwhile: the caller's log is written through Magic's stdout)
+file mkdir $tmp/o
 foreach f [glob -nocomplain -types f -directory $here -tails *] {
     file copy $here/$f $tmp/w/$f
+    file copy $here/$f $tmp/o/$f
 }
 
 set envl [list LC_ALL=C HOME=/ PATH=/usr/local/bin:/usr/bin:/bin]
@@ -108,8 +112,8 @@ if {[catch {exec {*}$cmd <@stdin >@stdout 2>@stderr} err opts]} {
 cd $cwd
 proc slurp {f} {set fh [open $f rb]; set d [read $fh]; close $fh; return $d}
 foreach f [walk $tmp/w] {
-    if {[file isfile $here/$f] && [file size $here/$f] == [file size $tmp/w/$f]
-        && [slurp $here/$f] eq [slurp $tmp/w/$f]} continue
+    if {[file isfile $tmp/o/$f] && [file size $tmp/o/$f] == [file size $tmp/w/$f]
+        && [slurp $tmp/o/$f] eq [slurp $tmp/w/$f]} continue
     file mkdir [file dirname $here/$f]
     file copy -force $tmp/w/$f $here/$f
 }
