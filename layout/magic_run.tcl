@@ -26,12 +26,14 @@
 #   * with a fixed environment (env -i): LC_ALL=C, HOME=/, a fixed PATH, and
 #     only PDK_ROOT, PDK, THISTLE_STOCK_TECH and the TG_* job variables passed
 #     on,
-#   * in a scratch folder of fixed path length, /tmp/tgmagic_XXXXXX/w (a
+#   * in a scratch folder of fixed path length, /tmp/tgmagic_XXXXXX/_w (a
 #     unique name per run: parallel builds do not meet), holding a copy of the
-#     run folder's files; the magicrc's and the script's folders are reached
-#     through links ../t and ../s, and a TG_* value that is an absolute path
-#     of an existing file or folder through a link ../a<n> (the magicrc loads
-#     the tech next to itself by the path it was given),
+#     run folder's files; the magicrc's folder (_t) and the script's folder
+#     (_s) are copies as well (Tcl resolves links in the paths it opens, and
+#     the length of the resolved path moved Magic's heap), the entries beside
+#     the script's folder (design/, xschem/ for blk.tcl) are links, and a TG_*
+#     value that is an absolute path of an existing file or folder is handed
+#     over as a link ../_a<n>,
 #   * and afterwards every file the run created or changed (also in new
 #     sub-folders) is copied back into the run folder; the scratch folder is
 #     removed.
@@ -57,16 +59,34 @@ foreach f [list $rc $script] {
 set fh [file tempfile tmp /tmp/tgmagic_]
 close $fh
 file delete $tmp
-file mkdir $tmp/w
-file link -symbolic $tmp/t [file normalize [file dirname $rc]]
-file link -symbolic $tmp/s [file normalize [file dirname $script]]
+file mkdir $tmp/_w
+# the magicrc's folder (the patched tech) as a copy: Tcl resolves links in
+# the paths it opens, and the length of that path moved Magic's heap again
+file mkdir $tmp/_t
+foreach f [glob -nocomplain -types f -directory [file dirname $rc] -tails *] {
+    file copy [file dirname $rc]/$f $tmp/_t/$f
+}
+# the script's folder as a copy too (its regular files: the script and the
+# siblings it sources); the entries of the folder above it are reached
+# through links, for scripts that find the checkout from their own path
+# (blk.tcl: design/, xschem/)
+set sdir [file normalize [file dirname $script]]
+file mkdir $tmp/_s
+foreach f [glob -nocomplain -types f -directory $sdir -tails *] {
+    file copy $sdir/$f $tmp/_s/$f
+}
+foreach f [glob -nocomplain -directory [file dirname $sdir] -tails *] {
+    if {![string match _* $f] && ![file exists $tmp/$f]} {
+        file link -symbolic $tmp/$f [file dirname $sdir]/$f
+    }
+}
 # the run folder's files (not its sub-folders: KLayout's run folders), and a
 # second copy in o/ that tells afterwards what the run wrote (the run folder
 # itself changes meanwhile: the caller's log is written through Magic's stdout)
-file mkdir $tmp/o
+file mkdir $tmp/_o
 foreach f [glob -nocomplain -types f -directory $here -tails *] {
-    file copy $here/$f $tmp/w/$f
-    file copy $here/$f $tmp/o/$f
+    file copy $here/$f $tmp/_w/$f
+    file copy $here/$f $tmp/_o/$f
 }
 
 set envl [list LC_ALL=C HOME=/ PATH=/usr/local/bin:/usr/bin:/bin]
@@ -76,8 +96,8 @@ foreach k [lsort [array names ::env]] {
     set v $::env($k)
     if {[string match TG_* $k] && [file pathtype $v] eq "absolute" && [file exists $v]} {
         incr n
-        file link -symbolic $tmp/a$n [file normalize $v]
-        set v ../a$n
+        file link -symbolic $tmp/_a$n [file normalize $v]
+        set v ../_a$n
     }
     lappend envl $k=$v
 }
@@ -97,10 +117,10 @@ proc walk {d {pre ""}} {
 }
 
 set cmd [list {*}$setarch [exec uname -m] -R env -i {*}$envl {*}$exe \
-             -dnull -noconsole -rcfile ../t/[file tail $rc] ../s/[file tail $script]]
+             -dnull -noconsole -rcfile ../_t/[file tail $rc] ../_s/[file tail $script]]
 set code 0
 set cwd [pwd]
-cd $tmp/w
+cd $tmp/_w
 if {[catch {exec {*}$cmd <@stdin >@stdout 2>@stderr} err opts]} {
     set ec [dict get $opts -errorcode]
     switch -- [lindex $ec 0] {
@@ -111,11 +131,11 @@ if {[catch {exec {*}$cmd <@stdin >@stdout 2>@stderr} err opts]} {
 }
 cd $cwd
 proc slurp {f} {set fh [open $f rb]; set d [read $fh]; close $fh; return $d}
-foreach f [walk $tmp/w] {
-    if {[file isfile $tmp/o/$f] && [file size $tmp/o/$f] == [file size $tmp/w/$f]
-        && [slurp $tmp/o/$f] eq [slurp $tmp/w/$f]} continue
+foreach f [walk $tmp/_w] {
+    if {[file isfile $tmp/_o/$f] && [file size $tmp/_o/$f] == [file size $tmp/_w/$f]
+        && [slurp $tmp/_o/$f] eq [slurp $tmp/_w/$f]} continue
     file mkdir [file dirname $here/$f]
-    file copy -force $tmp/w/$f $here/$f
+    file copy -force $tmp/_w/$f $here/$f
 }
 file delete -force $tmp
 exit $code
