@@ -532,6 +532,29 @@ made -29.7 dB at 20 MHz into -4.4 dB at 1 GHz.  After: 0.13-0.5 fF each,
     than 2 um to the core ring is filled with tap.
 24. See "The R+C finding" (router merged parallel columns; labels of the
     same name merged distant points; rppd heads counted twice).
+25. **Extraction netlists differed between two clean builds** of the same
+    commit (same geometry): order of devices and capacitors, extresist's tap
+    node numbers (`net.tN`), the last digit of summed capacitances, and the
+    R+C port list (which HBT-emitter nets extresist failed on in pass 1, so
+    which got anchored: `xlin.B`, `xlin.k1`, `xlin.ps0` came and went).
+    Cause: Magic 8.3.629 keys hash tables by pointer (coupling caps in
+    extract, node/cap tables in ext2spice, extresist's tables) and walks
+    them in bucket order, so heap addresses decide: address randomisation
+    changed them every run; without it, the environment, the argument paths
+    and even the length of the checkout path (Magic reads cells by absolute
+    path; Tcl resolves links in the paths it opens) still moved them.  Not
+    the generator cell names: `sg13_hv_nmos_4QBFZU` is a hash of the
+    parameters (`magic::get_gencell_hash`), the same every run; the `.mag`
+    files of two builds differ only in their `timestamp` lines, the GDS only
+    in its date records.  Fix: every Magic run goes through `magic_run.tcl`
+    (`LAY_MAGIC`): `setarch -R`, `env -i` with a fixed environment, in a
+    scratch folder of fixed path length (`/tmp/tgmagic_XXXXXX/_w`) with
+    copies of the run folder, the tech and the script folder; what the run
+    wrote is copied back.  Two clean builds (`/tmp/ya`, `/tmp/yb_longer_folder_name`,
+    `/work/wt-x`): `vga_core_pex_rc.spice` md5 dfc4f9cf..., `vga_core_pex_c.spice`
+    5e43fffe..., all `.ext` files identical; KLayout's LVS netlist
+    (`lvs/vga_core_extracted.cir`) was already identical.  Clean
+    `make layout pex`: 15 s (pinned to 4 cores, tech and HBT included).
 
 ## Test-cell infrastructure
 
