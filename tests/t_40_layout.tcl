@@ -50,3 +50,36 @@ test layout_core_extraction {
     set ok [regexp -line {^pex: (\d+) R, (\d+) C in R\+C; (\d+) C in C-only} $out -> nr nc ncc]
     list [expr {$code == 0 && $ok && $nr > 100 && $ncc > 100}] [expr {$ok ? "R+C: $nr R, $nc C; C-only: $ncc C" : "exit $code: [lindex [split [string trim $out] \n] end]"}]
 }
+
+# Two extractions of the built core in folders whose paths differ in length (Magic orders its netlists by heap
+# address; layout/magic_run.tcl makes that repeatable): the C-only and the final R+C pass (same anchor list) must
+# give the bytes of the build's vga_core_c.spice / vga_core_rc.spice in both.
+test layout_pex_repeatable {
+    set core [file join $::root build layout core]
+    foreach f {vga_core_c.spice vga_core_rc.spice rc_anchor.txt} {
+        if {![file isfile $core/$f]} { return [list 0 "no $f: run make pex first"] }
+    }
+    set top [file join $::root build layout repeat]
+    file delete -force $top
+    set pdkroot [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    set read {{f} {set fh [open $f rb]; set d [read $fh]; close $fh; return $d}}
+    set bad {}
+    foreach d [list $top/a $top/a_much_longer_folder_name] {
+        file mkdir $d
+        foreach f [glob -directory $core *.mag] { file copy $f $d }
+        file copy $core/rc_anchor.txt $d
+        foreach mode {c rc} {
+            # the job variables exactly as the pex rule sets them (any other variable moves Magic's heap too)
+            set ports [expr {$mode eq "rc" ? "TG_PEX_PORTS=@rc_anchor.txt" : ""}]
+            set rc [catch {exec sh -c "cd '$d' && exec env PDK_ROOT='$pdkroot' PDK=ihp-sg13g2 TG_CELL=vga_core TG_MODE=$mode \
+                $ports tclsh '$::root/layout/magic_run.tcl' magic '$::root/build/tech/ihp-sg13g2.magicrc' \
+                '$::root/layout/extract.tcl' > ext_$mode.log 2>&1"} err]
+            set out $d/vga_core_$mode.spice
+            if {$rc || ![file isfile $out]} { lappend bad "[file tail $d] $mode: no netlist ($err)"; continue }
+            if {[apply $read $out] ne [apply $read $core/vga_core_$mode.spice]} { lappend bad "[file tail $d] $mode differs" }
+        }
+    }
+    file delete -force $top
+    if {[llength $bad]} { return [list 0 [join $bad "; "]] }
+    list 1 "C-only and R+C netlists byte-identical to the build's in 2 folders (path lengths [string length $top/a] and [string length $top/a_much_longer_folder_name])"
+}
