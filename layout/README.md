@@ -555,6 +555,11 @@ made -29.7 dB at 20 MHz into -4.4 dB at 1 GHz.  After: 0.13-0.5 fF each,
     5e43fffe..., all `.ext` files identical; KLayout's LVS netlist
     (`lvs/vga_core_extracted.cir`) was already identical.  Clean
     `make layout pex`: 15 s (pinned to 4 cores, tech and HBT included).
+    The bytes hold for the same invocation only: a job variable more (e.g.
+    `TG_PEX_PORTS` on a C-only run) moves the heap and the order again.
+    Test `layout_pex_repeatable` repeats both extractions of the built core
+    in two folders of other path lengths and compares the bytes.  Files
+    `magic_run.tcl` copies back are only those the run created or changed.
 
 ## Test-cell infrastructure
 
@@ -608,6 +613,11 @@ first fails in one line if it is unset or cannot `import klayout.db`.
 ## Exact commands (what the make rules run)
 
 All with `PDK_ROOT=/opt/pdk PDK=ihp-sg13g2`; `RC=build/tech/ihp-sg13g2.magicrc`.
+Every `magic -dnull -noconsole -rcfile $RC <script>` below is run by the rules as
+`tclsh layout/magic_run.tcl magic $RC <script>` (same variables): Magic without
+address randomisation, fixed environment, in a scratch folder of fixed path
+length (pitfall 25 of the core); the plain command gives the same layout, but
+extraction netlists in another order.
 
     tclsh layout/tech/patch_tech.tcl $PDK_ROOT/ihp-sg13g2/libs.tech/magic build/tech
     KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/hbt_pcell.py \
@@ -646,6 +656,7 @@ All with `PDK_ROOT=/opt/pdk PDK=ihp-sg13g2`; `RC=build/tech/ihp-sg13g2.magicrc`.
 | `check_ring_shield.tcl` | ring/shield layout check (below). |
 | `test_libzoo.tcl` | DRC smoke test of the remaining device procs. |
 | `layout.mk` | make rules. |
+| `magic_run.tcl` | runs every Magic job of `layout.mk` (`LAY_MAGIC`) repeatably: `setarch -R`, `env -i` (PDK_ROOT, PDK, THISTLE_STOCK_TECH, TG_* passed on), in a scratch folder `/tmp/tgmagic_XXXXXX/_w` of fixed path length with copies of the run folder, the tech and the script folder; copies back what the run created or changed, passes the exit status on. Two clean builds give byte-identical extraction netlists (pitfall 25 of the core). |
 | `signoff.tcl` | the one judge of every DRC, LVS (KLayout and netgen) and area result of `layout.mk`: takes the runner's log, its recorded exit status (`<run>.exit`) and reports, prints one line `KLAYOUT-DRC / KLAYOUT-LVS / NETGEN-LVS / AREA <label>: PASS|FAIL <reason>`. DRC passes only for a finished run (exit status recorded and agreeing with the runner's verdict line; every deck the options ask for ran, left its log and was not dropped; the report exists and parses as a report database) with 0 markers; LVS only on the deck's explicit "Netlists match" with the runner's summary (exit 0); netgen only on "Circuits match uniquely." without property errors, "LVS Done." in its log; area = the bounding box of Magic's `CORE-AREA` line against spec row `area` (`spec::judge`). Planted faults (`--expect markers|mismatch`) count as caught only for a finished run with markers / an explicit mismatch. Tested on synthetic runs by `tests/t_35_signoff_gates.tcl`. |
 | `route.tcl`, `blk.tcl`, `auto.tcl` | channel router, device access and block helpers, netlist-driven block builder (see "How the blocks are drawn") |
 | `hcs.tcl` `tas.tcl` `tis.tcl` `bias.tcl` `lin.tcl` `osloop.tcl` | the blocks (`build_<b> pinside`) |
