@@ -42,6 +42,8 @@ LAY_RC     := $(LAY_BUILD)/tech/ihp-sg13g2.magicrc
 # Magic through magic_run.tcl: no address randomisation, fixed environment, relative paths, so that two
 # clean builds give byte-identical .ext files and netlists (Magic orders them by heap address; magic_run.tcl)
 LAY_MAGIC  := $(LAY_ENV) $(TCLSH) $(LAY_SRC)/magic_run.tcl $(MAGIC) $(LAY_RC)
+# The HBT GDS is copied into each layout's folder and named relatively: Magic keeps the path as the read-only
+# cell's GDS_FILE property in hbt_n1.mag, which then reads the same in every checkout and stays valid after the run.
 LAY_DRC    := $(LAY_ENV) $(PYTHON_EXE) $(KIT)/klayout/tech/drc/run_drc.py
 LAY_LVS    := $(LAY_ENV) $(PYTHON_EXE) $(KIT)/klayout/tech/lvs/run_lvs.py
 LAY_HBT    := $(LAY_BUILD)/hbt/hbt_n1.gds
@@ -97,8 +99,8 @@ layout-hbt: $(LAY_HBT)
 LAY_VARIANTS := base noring brokenring noshield floatshield openen tightpitch
 define LAY_VARIANT_RULE
 $(LAY_OUT)/$(1)/$(LAY_CELL).gds: $(LAY_RC) $(LAY_HBT) $(LAY_LIBSRC)
-	rm -rf $(LAY_OUT)/$(1) && mkdir -p $(LAY_OUT)/$(1)
-	cd $(LAY_OUT)/$(1) && TG_HBT_GDS=$(LAY_HBT) TG_VARIANT=$(if $(filter base,$(1)),,$(1)) \
+	rm -rf $(LAY_OUT)/$(1) && mkdir -p $(LAY_OUT)/$(1) && cp $(LAY_HBT) $(LAY_OUT)/$(1)/
+	cd $(LAY_OUT)/$(1) && TG_HBT_GDS=$(notdir $(LAY_HBT)) TG_VARIANT=$(if $(filter base,$(1)),,$(1)) \
 	    $(LAY_MAGIC) $(LAY_SRC)/test_diffpair.tcl > magic.log 2>&1 || (cat magic.log; false)
 	@grep -q "^TEST_DIFFPAIR .* magic_drc=0$$$$" $(LAY_OUT)/$(1)/magic.log || \
 	    { grep "MAGIC-DRC\|TEST_DIFFPAIR\|rror" $(LAY_OUT)/$(1)/magic.log; echo "layout $(1): Magic DRC not clean"; false; }
@@ -290,8 +292,8 @@ $(LAY_OUT)/ref/%_xs.spice: $(LAY_XS)/%.sch $(wildcard $(LAY_XS)/*.sch $(LAY_XS)/
 
 define LAY_BLOCK_RULES
 $(LAY_OUT)/$(1)/$(1).gds: $(LAY_RC) $(LAY_HBT) $(LAY_BLKSRC) $(LAY_SRC)/$(1).tcl $(abspath xschem/gen/$(1).tcl)
-	rm -rf $(LAY_OUT)/$(1) && mkdir -p $(LAY_OUT)/$(1)
-	@cd $(LAY_OUT)/$(1) && $$(call LAY_TIMED,layout-$(1),TG_BLOCK=$(1) TG_HBT_GDS=$(LAY_HBT) \
+	rm -rf $(LAY_OUT)/$(1) && mkdir -p $(LAY_OUT)/$(1) && cp $(LAY_HBT) $(LAY_OUT)/$(1)/
+	@cd $(LAY_OUT)/$(1) && $$(call LAY_TIMED,layout-$(1),TG_BLOCK=$(1) TG_HBT_GDS=$(notdir $(LAY_HBT)) \
 	    $(LAY_MAGIC) $(LAY_SRC)/run_block.tcl > magic.log 2>&1)
 	@grep -q "^BLOCK-DONE $(1) magic_drc=0$$$$" $(LAY_OUT)/$(1)/magic.log || \
 	    { grep "BLOCK\|MAGIC-DRC\|rror" $(LAY_OUT)/$(1)/magic.log | head -30; echo "layout-$(1): FAILED"; false; }
@@ -341,8 +343,8 @@ CORE_CTRL := vctrl en v1 v2
 blocks: $(foreach b,$(CORE_BLOCKS),block-$(b))
 
 $(CORE_GDS): $(LAY_RC) $(LAY_HBT) $(CORE_SRC)
-	rm -rf $(CORE_DIR) && mkdir -p $(CORE_DIR)
-	@cd $(CORE_DIR) && $(call LAY_TIMED,layout,TG_HBT_GDS=$(LAY_HBT) $(LAY_MAGIC) $(LAY_SRC)/run_core.tcl > magic.log 2>&1)
+	rm -rf $(CORE_DIR) && mkdir -p $(CORE_DIR) && cp $(LAY_HBT) $(CORE_DIR)/
+	@cd $(CORE_DIR) && $(call LAY_TIMED,layout,TG_HBT_GDS=$(notdir $(LAY_HBT)) $(LAY_MAGIC) $(LAY_SRC)/run_core.tcl > magic.log 2>&1)
 	@grep -q "^CORE-DONE magic_drc=0$$" $(CORE_DIR)/magic.log || \
 	    { grep "CORE\|MAGIC-DRC\|rror" $(CORE_DIR)/magic.log | head -30; echo "layout: FAILED"; false; }
 	@grep "^CORE-BLOCK\|^CORE-AREA" $(CORE_DIR)/magic.log
