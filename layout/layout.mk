@@ -359,9 +359,11 @@ drc: klayout-python $(CORE_GDS)
 $(CORE_DIR)/vga_core_ref.spice: $(LAY_OUT)/ref/vga_core_xs.spice $(CORE_GDS) $(LAY_SRC)/xs2lvs.tcl
 	$(TCLSH) $(LAY_SRC)/xs2lvs.tcl $< $@ $(CORE_DIR)/vga_core.dummies $(CORE_DIR)/vga_core.series
 
-lvs: klayout-python $(CORE_GDS) $(CORE_DIR)/vga_core_ref.spice
+lvs: klayout-python $(CORE_GDS) $(CORE_DIR)/vga_core_ref.spice $(LAY_SRC)/cir_canon.tcl
 	@cd $(CORE_DIR) && $(call LAY_TIMED,lvs,$(call LAY_LVS_RUN,vga_core.gds,vga_core_ref.spice,vga_core,lvs))
 	@$(LAY_SIGNOFF) lvs vga_core $(CORE_DIR)/lvs.log $(CORE_DIR)/lvs.exit
+	@# KLayout's extracted netlist, in one form (its subcircuit pin order changes from run to run, line 1 is the date)
+	@$(TCLSH) $(LAY_SRC)/cir_canon.tcl $(CORE_DIR)/lvs/vga_core_extracted.cir $(CORE_DIR)/vga_core_lvs_extracted.cir
 
 # C-only: hierarchical.  R+C: flattened; extresist fails on nets anchored on
 # an HBT emitter (README pitfall 7): each pass adds the nets it failed on to
