@@ -560,6 +560,13 @@ made -29.7 dB at 20 MHz into -4.4 dB at 1 GHz.  After: 0.13-0.5 fF each,
     Test `layout_pex_repeatable` repeats both extractions of the built core
     in two folders of other path lengths and compares the bytes.  Files
     `magic_run.tcl` copies back are only those the run created or changed.
+    KLayout's LVS extracted netlist (`lvs/vga_core_extracted.cir`, the kit's
+    deck) is not repeatable either, with or without address randomisation:
+    the pin order of a subcircuit changes from run to run on the same GDS
+    (bias's `VDD` 4th or last; LVS matches either way), and line 1 holds the
+    run's date and minute.  `make lvs` writes `core/vga_core_lvs_extracted.cir`
+    beside it (`cir_canon.tcl`): the same netlist with pins in name order,
+    calls permuted alike, no date: byte-identical between builds.
 
 ## Test-cell infrastructure
 
@@ -656,6 +663,7 @@ extraction netlists in another order.
 | `check_ring_shield.tcl` | ring/shield layout check (below). |
 | `test_libzoo.tcl` | DRC smoke test of the remaining device procs. |
 | `layout.mk` | make rules. |
+| `cir_canon.tcl` | canonical copy of KLayout's LVS extracted netlist for `lvs` (`core/vga_core_lvs_extracted.cir`): date line replaced, pins of each subcircuit in name order and every call permuted the same way (KLayout 0.30.8 changes the pin order from run to run on the same GDS). |
 | `magic_run.tcl` | runs every Magic job of `layout.mk` (`LAY_MAGIC`) repeatably: `setarch -R`, `env -i` (PDK_ROOT, PDK, THISTLE_STOCK_TECH, TG_* passed on), in a scratch folder `/tmp/tgmagic_XXXXXX/_w` of fixed path length with copies of the run folder, the tech and the script folder; copies back what the run created or changed, passes the exit status on. Two clean builds give byte-identical extraction netlists (pitfall 25 of the core). |
 | `signoff.tcl` | the one judge of every DRC, LVS (KLayout and netgen) and area result of `layout.mk`: takes the runner's log, its recorded exit status (`<run>.exit`) and reports, prints one line `KLAYOUT-DRC / KLAYOUT-LVS / NETGEN-LVS / AREA <label>: PASS|FAIL <reason>`. DRC passes only for a finished run (exit status recorded and agreeing with the runner's verdict line; every deck the options ask for ran, left its log and was not dropped; the report exists and parses as a report database) with 0 markers; LVS only on the deck's explicit "Netlists match" with the runner's summary (exit 0); netgen only on "Circuits match uniquely." without property errors, "LVS Done." in its log; area = the bounding box of Magic's `CORE-AREA` line against spec row `area` (`spec::judge`). Planted faults (`--expect markers|mismatch`) count as caught only for a finished run with markers / an explicit mismatch. Tested on synthetic runs by `tests/t_35_signoff_gates.tcl`. |
 | `route.tcl`, `blk.tcl`, `auto.tcl` | channel router, device access and block helpers, netlist-driven block builder (see "How the blocks are drawn") |
