@@ -86,6 +86,9 @@ $(LAY_RC): $(LAY_SRC)/tech/patch_tech.tcl $(LAY_SRC)/tech/magicrc
 	@test "$(PDK)" = ihp-sg13g2 || { echo "layout.mk: PDK=$(PDK); this flow needs PDK=ihp-sg13g2 (set it in the Makefile)"; false; }
 	rm -rf $(LAY_BUILD)/tech
 	$(TCLSH) $(LAY_SRC)/tech/patch_tech.tcl $(KIT)/magic $(LAY_BUILD)/tech
+	@# patch_tech stamps the magicrc in whole seconds: built in the second of a fresh checkout it was older than
+	@# its sources (sub-second times) and the next make rebuilt the tech and every layout (pex outputs gone)
+	touch $@
 layout-tech: $(LAY_RC)
 
 # ------------------------------------------------------------------ HBT
