@@ -39,7 +39,11 @@ TCLSH      ?= tclsh
 KIT        := $(PDK_ROOT)/$(PDK)/libs.tech
 LAY_ENV    := PDK_ROOT=$(PDK_ROOT) PDK=$(PDK)
 LAY_RC     := $(LAY_BUILD)/tech/ihp-sg13g2.magicrc
-LAY_MAGIC  := $(LAY_ENV) $(MAGIC) -dnull -noconsole -rcfile $(LAY_RC)
+# Magic through magic_run.tcl: no address randomisation, fixed environment, relative paths, so that two
+# clean builds give byte-identical .ext files and netlists (Magic orders them by heap address; magic_run.tcl)
+LAY_MAGIC  := $(LAY_ENV) $(TCLSH) $(LAY_SRC)/magic_run.tcl $(MAGIC) $(LAY_RC)
+# The HBT GDS is copied into each layout's folder and named relatively: Magic keeps the path as the read-only
+# cell's GDS_FILE property in hbt_n1.mag, which then reads the same in every checkout and stays valid after the run.
 LAY_DRC    := $(LAY_ENV) $(PYTHON_EXE) $(KIT)/klayout/tech/drc/run_drc.py
 LAY_LVS    := $(LAY_ENV) $(PYTHON_EXE) $(KIT)/klayout/tech/lvs/run_lvs.py
 LAY_HBT    := $(LAY_BUILD)/hbt/hbt_n1.gds
@@ -82,6 +86,9 @@ $(LAY_RC): $(LAY_SRC)/tech/patch_tech.tcl $(LAY_SRC)/tech/magicrc
 	@test "$(PDK)" = ihp-sg13g2 || { echo "layout.mk: PDK=$(PDK); this flow needs PDK=ihp-sg13g2 (set it in the Makefile)"; false; }
 	rm -rf $(LAY_BUILD)/tech
 	$(TCLSH) $(LAY_SRC)/tech/patch_tech.tcl $(KIT)/magic $(LAY_BUILD)/tech
+	@# patch_tech stamps the magicrc in whole seconds: built in the second of a fresh checkout it was older than
+	@# its sources (sub-second times) and the next make rebuilt the tech and every layout (pex outputs gone)
+	touch $@
 layout-tech: $(LAY_RC)
 
 # ------------------------------------------------------------------ HBT
@@ -95,8 +102,8 @@ layout-hbt: $(LAY_HBT)
 LAY_VARIANTS := base noring brokenring noshield floatshield openen tightpitch
 define LAY_VARIANT_RULE
 $(LAY_OUT)/$(1)/$(LAY_CELL).gds: $(LAY_RC) $(LAY_HBT) $(LAY_LIBSRC)
-	rm -rf $(LAY_OUT)/$(1) && mkdir -p $(LAY_OUT)/$(1)
-	cd $(LAY_OUT)/$(1) && TG_HBT_GDS=$(LAY_HBT) TG_VARIANT=$(if $(filter base,$(1)),,$(1)) \
+	rm -rf $(LAY_OUT)/$(1) && mkdir -p $(LAY_OUT)/$(1) && cp $(LAY_HBT) $(LAY_OUT)/$(1)/
+	cd $(LAY_OUT)/$(1) && TG_HBT_GDS=$(notdir $(LAY_HBT)) TG_VARIANT=$(if $(filter base,$(1)),,$(1)) \
 	    $(LAY_MAGIC) $(LAY_SRC)/test_diffpair.tcl > magic.log 2>&1 || (cat magic.log; false)
 	@grep -q "^TEST_DIFFPAIR .* magic_drc=0$$$$" $(LAY_OUT)/$(1)/magic.log || \
 	    { grep "MAGIC-DRC\|TEST_DIFFPAIR\|rror" $(LAY_OUT)/$(1)/magic.log; echo "layout $(1): Magic DRC not clean"; false; }
@@ -264,7 +271,7 @@ CORE_BLOCKS  := hcs tas tis bias lin osloop
 LAY_SIZES    := $(abspath design/sizes.tcl)
 LAY_XS       := $(abspath xschem)
 LAY_BLKSRC   := $(LAY_SRC)/lib.tcl $(LAY_SRC)/route.tcl $(LAY_SRC)/blk.tcl $(LAY_SRC)/auto.tcl \
-                $(LAY_SRC)/run_block.tcl $(LAY_SRC)/vga_core.tcl $(LAY_SIZES)
+                $(LAY_SRC)/run_block.tcl $(LAY_SRC)/vga_core.tcl $(LAY_SIZES) $(LAY_SRC)/magic_run.tcl
 # control nets of each block (shielded, checked by ring-<b>)
 LAY_CTRL_hcs    := v1 v2
 LAY_CTRL_tas    :=
@@ -288,8 +295,8 @@ $(LAY_OUT)/ref/%_xs.spice: $(LAY_XS)/%.sch $(wildcard $(LAY_XS)/*.sch $(LAY_XS)/
 
 define LAY_BLOCK_RULES
 $(LAY_OUT)/$(1)/$(1).gds: $(LAY_RC) $(LAY_HBT) $(LAY_BLKSRC) $(LAY_SRC)/$(1).tcl $(abspath xschem/gen/$(1).tcl)
-	rm -rf $(LAY_OUT)/$(1) && mkdir -p $(LAY_OUT)/$(1)
-	@cd $(LAY_OUT)/$(1) && $$(call LAY_TIMED,layout-$(1),TG_BLOCK=$(1) TG_HBT_GDS=$(LAY_HBT) \
+	rm -rf $(LAY_OUT)/$(1) && mkdir -p $(LAY_OUT)/$(1) && cp $(LAY_HBT) $(LAY_OUT)/$(1)/
+	@cd $(LAY_OUT)/$(1) && $$(call LAY_TIMED,layout-$(1),TG_BLOCK=$(1) TG_HBT_GDS=$(notdir $(LAY_HBT)) \
 	    $(LAY_MAGIC) $(LAY_SRC)/run_block.tcl > magic.log 2>&1)
 	@grep -q "^BLOCK-DONE $(1) magic_drc=0$$$$" $(LAY_OUT)/$(1)/magic.log || \
 	    { grep "BLOCK\|MAGIC-DRC\|rror" $(LAY_OUT)/$(1)/magic.log | head -30; echo "layout-$(1): FAILED"; false; }
@@ -339,8 +346,8 @@ CORE_CTRL := vctrl en v1 v2
 blocks: $(foreach b,$(CORE_BLOCKS),block-$(b))
 
 $(CORE_GDS): $(LAY_RC) $(LAY_HBT) $(CORE_SRC)
-	rm -rf $(CORE_DIR) && mkdir -p $(CORE_DIR)
-	@cd $(CORE_DIR) && $(call LAY_TIMED,layout,TG_HBT_GDS=$(LAY_HBT) $(LAY_MAGIC) $(LAY_SRC)/run_core.tcl > magic.log 2>&1)
+	rm -rf $(CORE_DIR) && mkdir -p $(CORE_DIR) && cp $(LAY_HBT) $(CORE_DIR)/
+	@cd $(CORE_DIR) && $(call LAY_TIMED,layout,TG_HBT_GDS=$(notdir $(LAY_HBT)) $(LAY_MAGIC) $(LAY_SRC)/run_core.tcl > magic.log 2>&1)
 	@grep -q "^CORE-DONE magic_drc=0$$" $(CORE_DIR)/magic.log || \
 	    { grep "CORE\|MAGIC-DRC\|rror" $(CORE_DIR)/magic.log | head -30; echo "layout: FAILED"; false; }
 	@grep "^CORE-BLOCK\|^CORE-AREA" $(CORE_DIR)/magic.log
@@ -355,15 +362,17 @@ drc: klayout-python $(CORE_GDS)
 $(CORE_DIR)/vga_core_ref.spice: $(LAY_OUT)/ref/vga_core_xs.spice $(CORE_GDS) $(LAY_SRC)/xs2lvs.tcl
 	$(TCLSH) $(LAY_SRC)/xs2lvs.tcl $< $@ $(CORE_DIR)/vga_core.dummies $(CORE_DIR)/vga_core.series
 
-lvs: klayout-python $(CORE_GDS) $(CORE_DIR)/vga_core_ref.spice
+lvs: klayout-python $(CORE_GDS) $(CORE_DIR)/vga_core_ref.spice $(LAY_SRC)/cir_canon.tcl
 	@cd $(CORE_DIR) && $(call LAY_TIMED,lvs,$(call LAY_LVS_RUN,vga_core.gds,vga_core_ref.spice,vga_core,lvs))
 	@$(LAY_SIGNOFF) lvs vga_core $(CORE_DIR)/lvs.log $(CORE_DIR)/lvs.exit
+	@# KLayout's extracted netlist, in one form (its subcircuit pin order changes from run to run, line 1 is the date)
+	@$(TCLSH) $(LAY_SRC)/cir_canon.tcl $(CORE_DIR)/lvs/vga_core_extracted.cir $(CORE_DIR)/vga_core_lvs_extracted.cir
 
 # C-only: hierarchical.  R+C: flattened; extresist fails on nets anchored on
 # an HBT emitter (README pitfall 7): each pass adds the nets it failed on to
 # the list anchored on port labels (their tracks), until a pass is clean (at
 # most 5; the last pass must pass check_extlog.tcl).
-pex: $(CORE_GDS) $(LAY_OUT)/ref/vga_core_xs.spice $(LAY_SRC)/extract.tcl $(LAY_SRC)/pex_wrap.tcl
+pex: $(CORE_GDS) $(LAY_OUT)/ref/vga_core_xs.spice $(LAY_SRC)/extract.tcl $(LAY_SRC)/pex_wrap.tcl $(LAY_SRC)/magic_run.tcl
 	@cd $(CORE_DIR) && $(call LAY_TIMED,pex-c,TG_CELL=vga_core TG_MODE=c $(LAY_MAGIC) $(LAY_SRC)/extract.tcl > ext_c.log 2>&1)
 	$(TCLSH) $(LAY_SRC)/check_extlog.tcl $(CORE_DIR)/ext_c.log $(CORE_DIR)/vga_core.ext
 	$(TCLSH) $(LAY_SRC)/pex_wrap.tcl c $(CORE_DIR)/vga_core_c.spice $(LAY_OUT)/ref/vga_core_xs.spice $(CORE_DIR)/vga_core_pex_c.spice

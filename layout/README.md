@@ -532,6 +532,41 @@ made -29.7 dB at 20 MHz into -4.4 dB at 1 GHz.  After: 0.13-0.5 fF each,
     than 2 um to the core ring is filled with tap.
 24. See "The R+C finding" (router merged parallel columns; labels of the
     same name merged distant points; rppd heads counted twice).
+25. **Extraction netlists differed between two clean builds** of the same
+    commit (same geometry): order of devices and capacitors, extresist's tap
+    node numbers (`net.tN`), the last digit of summed capacitances, and the
+    R+C port list (which HBT-emitter nets extresist failed on in pass 1, so
+    which got anchored: `xlin.B`, `xlin.k1`, `xlin.ps0` came and went).
+    Cause: Magic 8.3.629 keys hash tables by pointer (coupling caps in
+    extract, node/cap tables in ext2spice, extresist's tables) and walks
+    them in bucket order, so heap addresses decide: address randomisation
+    changed them every run; without it, the environment, the argument paths
+    and even the length of the checkout path (Magic reads cells by absolute
+    path; Tcl resolves links in the paths it opens) still moved them.  Not
+    the generator cell names: `sg13_hv_nmos_4QBFZU` is a hash of the
+    parameters (`magic::get_gencell_hash`), the same every run; the `.mag`
+    files of two builds differ only in their `timestamp` lines, the GDS only
+    in its date records.  Fix: every Magic run goes through `magic_run.tcl`
+    (`LAY_MAGIC`): `setarch -R`, `env -i` with a fixed environment, in a
+    scratch folder of fixed path length (`/tmp/tgmagic_XXXXXX/_w`) with
+    copies of the run folder, the tech and the script folder; what the run
+    wrote is copied back.  Two clean builds (`/tmp/ya`, `/tmp/yb_longer_folder_name`,
+    `/work/wt-x`): `vga_core_pex_rc.spice` md5 dfc4f9cf..., `vga_core_pex_c.spice`
+    5e43fffe..., all `.ext` files identical; KLayout's LVS netlist
+    (`lvs/vga_core_extracted.cir`) was already identical.  Clean
+    `make layout pex`: 15 s (pinned to 4 cores, tech and HBT included).
+    The bytes hold for the same invocation only: a job variable more (e.g.
+    `TG_PEX_PORTS` on a C-only run) moves the heap and the order again.
+    Test `layout_pex_repeatable` repeats both extractions of the built core
+    in two folders of other path lengths and compares the bytes.  Files
+    `magic_run.tcl` copies back are only those the run created or changed.
+    KLayout's LVS extracted netlist (`lvs/vga_core_extracted.cir`, the kit's
+    deck) is not repeatable either, with or without address randomisation:
+    the pin order of a subcircuit changes from run to run on the same GDS
+    (bias's `VDD` 4th or last; LVS matches either way), and line 1 holds the
+    run's date and minute.  `make lvs` writes `core/vga_core_lvs_extracted.cir`
+    beside it (`cir_canon.tcl`): the same netlist with pins in name order,
+    calls permuted alike, no date: byte-identical between builds.
 
 ## Test-cell infrastructure
 
@@ -585,6 +620,11 @@ first fails in one line if it is unset or cannot `import klayout.db`.
 ## Exact commands (what the make rules run)
 
 All with `PDK_ROOT=/opt/pdk PDK=ihp-sg13g2`; `RC=build/tech/ihp-sg13g2.magicrc`.
+Every `magic -dnull -noconsole -rcfile $RC <script>` below is run by the rules as
+`tclsh layout/magic_run.tcl magic $RC <script>` (same variables): Magic without
+address randomisation, fixed environment, in a scratch folder of fixed path
+length (pitfall 25 of the core); the plain command gives the same layout, but
+extraction netlists in another order.
 
     tclsh layout/tech/patch_tech.tcl $PDK_ROOT/ihp-sg13g2/libs.tech/magic build/tech
     KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/hbt_pcell.py \
@@ -623,6 +663,8 @@ All with `PDK_ROOT=/opt/pdk PDK=ihp-sg13g2`; `RC=build/tech/ihp-sg13g2.magicrc`.
 | `check_ring_shield.tcl` | ring/shield layout check (below). |
 | `test_libzoo.tcl` | DRC smoke test of the remaining device procs. |
 | `layout.mk` | make rules. |
+| `cir_canon.tcl` | canonical copy of KLayout's LVS extracted netlist for `lvs` (`core/vga_core_lvs_extracted.cir`): date line replaced, pins of each subcircuit in name order and every call permuted the same way (KLayout 0.30.8 changes the pin order from run to run on the same GDS). |
+| `magic_run.tcl` | runs every Magic job of `layout.mk` (`LAY_MAGIC`) repeatably: `setarch -R`, `env -i` (PDK_ROOT, PDK, THISTLE_STOCK_TECH, TG_* passed on), in a scratch folder `/tmp/tgmagic_XXXXXX/_w` of fixed path length with copies of the run folder, the tech and the script folder; copies back what the run created or changed, passes the exit status on. Two clean builds give byte-identical extraction netlists (pitfall 25 of the core). |
 | `signoff.tcl` | the one judge of every DRC, LVS (KLayout and netgen) and area result of `layout.mk`: takes the runner's log, its recorded exit status (`<run>.exit`) and reports, prints one line `KLAYOUT-DRC / KLAYOUT-LVS / NETGEN-LVS / AREA <label>: PASS|FAIL <reason>`. DRC passes only for a finished run (exit status recorded and agreeing with the runner's verdict line; every deck the options ask for ran, left its log and was not dropped; the report exists and parses as a report database) with 0 markers; LVS only on the deck's explicit "Netlists match" with the runner's summary (exit 0); netgen only on "Circuits match uniquely." without property errors, "LVS Done." in its log; area = the bounding box of Magic's `CORE-AREA` line against spec row `area` (`spec::judge`). Planted faults (`--expect markers|mismatch`) count as caught only for a finished run with markers / an explicit mismatch. Tested on synthetic runs by `tests/t_35_signoff_gates.tcl`. |
 | `route.tcl`, `blk.tcl`, `auto.tcl` | channel router, device access and block helpers, netlist-driven block builder (see "How the blocks are drawn") |
 | `hcs.tcl` `tas.tcl` `tis.tcl` `bias.tcl` `lin.tcl` `osloop.tcl` | the blocks (`build_<b> pinside`) |
