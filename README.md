@@ -88,12 +88,17 @@ per-block ring and shield check, LVS sizes from the schematic alone, and the HBT
    wake-up span (the Monte Carlo wake-up now runs the same 3.5 us after EN as the corners; it ran 3.0 us).
 3. **Judging**: `spec::judge` fails a missing, `nan`, `inf` or text figure (Tcl compared "nan" with a number as
    text); an unfinished KLayout DRC or LVS run fails instead of counting 0 markers (`layout/signoff.tcl`).
-4. **R+C wake-up at fast-cold, minimum gain**: 1.6 us (was 1.35 us worst, slow-hot). The extracted netlist's node
-   order differs from the last build's (same devices), the first two attempts of that transient's disabled
-   operating point failed, and the third retry (ngspice's default gmin 1e-12 S in place of the benches' 1e-10 S)
-   converged: the disabled core's nodes are held by leakage, so gmin moves the wake-up's starting point. This is
-   the EN-low sensitivity that issue 14 asks to remove (operating point without bench-only shunts); the figure is
-   reported with its retry as before.
+4. **The same figures from every clean build.** Two clean CI runs of the same commit gave the R+C wake-up t_gain
+   1.35 us (slow-hot) and 1.6 us (fast-cold, minimum gain): the GDS was the same (`strmxor`: no differences), but
+   the R+C netlist's node order and even its port list differed, so the disabled operating point of one transient
+   failed twice and converged on the third retry (ngspice's default gmin 1e-12 S instead of the benches' 1e-10 S;
+   the disabled core's nodes are held by leakage, so gmin moves the wake-up's starting point: the EN-low
+   sensitivity issue 14 asks to remove). Magic 8.3 writes its extraction in the order of its heap addresses, which
+   moved with address randomisation, the environment and the checkout's path length. Every Magic run now goes
+   through `layout/magic_run.tcl` (no address randomisation, a fixed environment, a scratch folder of fixed path
+   length); two clean clones in folders of different path lengths give byte-identical C and R+C netlists
+   (`layout_pex_repeatable` repeats both extractions in `make check`), and KLayout's LVS netlist has a canonical
+   copy (`layout/cir_canon.tcl`).
 
 ### 2026-12-16: design changes (each found by a bench, none moves a limit)
 
@@ -140,7 +145,7 @@ sample; 30 wake-up samples). R+C: `make pex` then `tclsh scripts/spec_check.tcl 
 | i_on | <= 8 mA | <= 8 mA | 5.34 mA (fast-cold) | 5.26 mA (fast-cold) |
 | i_off | <= 1 uA | <= 1 uA | 0.017 uA (slow-hot) | 0.019 uA (slow-hot) |
 | area | <= 0.05 mm2 | <= 0.05 mm2 | 0.04755 mm2 (265.13 x 179.36 um, layout bounding box) | same |
-| t_gain | <= 2 us | <= 2 us | 1.25 us (slow-hot, min gain) | 1.35 us (slow-hot, min gain); 1.6 us (fast-cold, min gain) in a build whose extraction had another node order (see 2026-12-17, 4.) |
+| t_gain | <= 2 us | <= 2 us | 1.25 us (slow-hot, min gain) | 1.35 us (slow-hot, min gain); 1.6 us (fast-cold, min gain) in a build whose extraction had another node order (2026-12-17, 4.) |
 | t_offset | <= 2 us | <= 2 us | 1.0 us (MC seed 18) | 0.85 us (fast-cold) |
 | vce_max | < 1.5 V | < 1.5 V | 1.38 V (HCS Q2, EN low, fast-cold) | 1.38 V |
 | vbc_max | (ours) | <= 0.4 V | 0.33 V (linearizer QE, fast-cold) | 0.35 V |
