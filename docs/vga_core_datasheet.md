@@ -8,8 +8,8 @@ project's own `bench/tb_*.sch` and `bench/*.ctl` (see `cace/README.md`).
 * netlists: **schematic** = CACE's xschem capture of `xschem/vga_core.sch`; **extracted R+C** = the project's Magic R+C extraction (`make pex`, `build/layout/core/vga_core_pex_rc.spice`), CACE source `rcx`
 * corners: typical: hbt_typ mos_tt res_typ cap_typ, 27 C
 * conditions: VDD 3.3 V, VCTRL 1.2..2.4 V in 25 settings, source 2 x 50 ohm, load 250 fF per side; wake-up at minimum and maximum gain; Monte Carlo: 30 samples, seeds 1..30, kit *_mismatch sections
-* wall time of the CACE passes: schematic 55 s, rcx 198 s
-* design state of the runs: schematic: RUN_2026-12-17_01-11-19, git ab4894c; rcx: RUN_2026-12-17_01-12-15, git ab4894c
+* wall time of the CACE passes: schematic 38 s, rcx 200 s
+* design state of the runs: schematic: RUN_2026-12-17_02-42-32, git f0d1c07; rcx: RUN_2026-12-17_02-43-11, git f0d1c07
 * every npn13G2 runs with its self-heating network off (selft=0), as the project's runner (bench::prepare) does
 
 ## Figures against the specification
@@ -28,7 +28,7 @@ project's own `bench/tb_*.sch` and `bench/*.ctl` (see `cace/README.md`).
 | i_off | supply current, disabled | <= 1 uA | <= 1 uA | 0.001836 uA | +0.998 | Pass | 0.004614 uA | +0.995 | Pass | schematic: typ_tt_typ_typ_27; rcx: typ_tt_typ_typ_27 |
 | area | core area, layout bounding box | <= 0.05 mm2 | <= 0.05 mm2 | layout figure | | | 0.048 mm2 | +0.002 | Pass | rcx: layout (Magic bbox / kit deck) |
 | t_gain | wake-up: gain within 0.5 dB of final value after EN rising | <= 2 us | <= 2 us | 1.05 us | +0.95 | Pass | 1.15 us | +0.85 | Pass | schematic: typ_tt_typ_typ_27 min gain; rcx: typ_tt_typ_typ_27 min gain |
-| t_offset | wake-up: output offset below 10 mV after EN rising | <= 2 us | <= 2 us | 0.5 us | +1.5 | Pass | 0.45 us | +1.55 | Pass | schematic: typ_tt_typ_typ_27 min gain; rcx: typ_tt_typ_typ_27 min gain |
+| t_offset | wake-up: output offset below 10 mV after EN rising | <= 2 us | <= 2 us | 0.5 us | +1.5 | Pass | 0.5 us | +1.5 | Pass | schematic: typ_tt_typ_typ_27 min gain; rcx: typ_tt_typ_typ_27 min gain |
 | vce_max | collector-emitter voltage, highest of every npn13G2 | < 1.5 V | < 1.5 V | 1.161 V | +0.339 | Pass | 1.163 V | +0.337 | Pass | schematic: typ_tt_typ_typ_27; rcx: typ_tt_typ_typ_27 |
 | vbc_max | base-collector forward bias, highest of every npn13G2 (forward-active check) | <= 0.4 V | <= 0.4 V | 0.3134 V | +0.0866 | Pass | 0.3282 V | +0.0718 | Pass | schematic: typ_tt_typ_typ_27; rcx: typ_tt_typ_typ_27 |
 | drc | KLayout DRC (kit deck ihp-sg13g2.drc, main tables) | clean | 0 errors | layout figure | | | 0 | 0 | Pass | rcx: layout (Magic bbox / kit deck) |
@@ -133,7 +133,7 @@ How to instantiate it:
 | base-collector forward bias, highest of every npn13G2 (forward-active check) | ngspice              | vbc_max              |               ​ |          ​ |            ​ |          ​ |        0.4 V |    0.328 V |   Pass ✅    |
 | offset-loop high-pass corner, input to output | ngspice              | f_hpf                |               ​ |          ​ |            ​ |          ​ |        1 MHz |  0.608 MHz |   Pass ✅    |
 | wake-up: gain within 0.5 dB of final value after EN rising | ngspice              | t_gain               |               ​ |          ​ |            ​ |          ​ |         2 µs |   1.150 µs |   Pass ✅    |
-| wake-up: output offset below 10 mV after EN rising | ngspice              | t_offset             |               ​ |          ​ |            ​ |          ​ |         2 µs |   0.450 µs |   Pass ✅    |
+| wake-up: output offset below 10 mV after EN rising | ngspice              | t_offset             |               ​ |          ​ |            ​ |          ​ |         2 µs |   0.500 µs |   Pass ✅    |
 | output offset after the DC-offset loop, max abs over samples | ngspice              | vos_out              |               ​ |          ​ |            ​ |          ​ |        10 mV |   4.555 mV |   Pass ✅    |
 | core area, layout bounding box | magic_area           | area                 |               ​ |          ​ |            ​ |          ​ |     0.05 mm² |  0.048 mm² |   Pass ✅    |
 | DRC errors           | klayout_drc          | drc_errors           |               ​ |          ​ |            ​ |          ​ |            0 |          0 |   Pass ✅    |
