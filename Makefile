@@ -46,7 +46,8 @@ report: kit
 
 # docs/gain_vs_vctrl.png and docs/gain_vs_freq.png from the last `make report` run (matplotlib from the venv)
 plots: venv analysis
-	$(VENV)/bin/python scripts/plots.py $(CURDIR) sch
+	$(VENV)/bin/python scripts/plots.py $(CURDIR) sch $$($(TCLSH) scripts/spec_get.tcl cond lin_span) \
+	    $$($(TCLSH) scripts/spec_get.tcl typical) $$($(TCLSH) scripts/spec_get.tcl cond f_mid)
 
 corners: kit
 	$(TCLSH) scripts/spec_check.tcl --corners all --partial

@@ -51,7 +51,6 @@ namespace eval cacegen {
     # Wake-up bench timing (EN rises at t_en, the transient ends wake_span later), f_mid, the typical corner and the
     # Monte Carlo seeds come from spec/ (spec::cond, spec::corners), as for scripts/spec_check.tcl.
     # Monte Carlo samples per run set (seeds mc_seed0..); typ and full take the spec's CI count (mc_samples_ci)
-    variable mc_short 3
     # spec units -> CACE units (CACE converts limits to SI; results are written in SI)
     variable units {dB dB GHz GHz MHz MHz nV/rtHz nV/√Hz mV mV V V mA mA uA µA us µs mm2 mm²}
     # CACE-only parameters (no spec row): the brief's acceptance "DRC and LVS clean"
@@ -139,12 +138,12 @@ proc cacegen::conditions {set} {
     dict set c vctrl_min [list display "VCTRL min" unit V values [list [spec::cond vctrl_min]] description "lowest control voltage (minimum gain)"]
     dict set c vctrl_max [list display "VCTRL max" unit V values [list [spec::cond vctrl_max]] description "highest control voltage (maximum gain)"]
     set np [expr {int([spec::cond vctrl_points])}]
-    if {$set eq "short"} { set np 7 }
+    if {$set eq "short"} { set np [expr {int([spec::cond cace_short_points])}] }
     dict set c vctrl_points [list display "VCTRL settings" unit "" values [list $np] description "control settings in the AC sweep"]
     dict set c f_mid [list display "f mid" unit MHz values [list [format %g [expr {[spec::cond f_mid]/1e6}]]] description "mid-band frequency of the gain (spec/: f_mid)"]
     dict set c cload [list display "C load" unit fF values [list [format %.6g [expr {[spec::cond cload]/1e-15}]]] description "output load per side"]
     dict set c rsrc [list display "R source" unit Ω values [list [spec::cond rsrc]] description "source resistance per side (100 ohm differential)"]
-    set nmc [expr {$set eq "short" ? $cacegen::mc_short : int([spec::cond mc_samples_ci])}]
+    set nmc [expr {int([spec::cond [expr {$set eq "short" ? "cace_short_mc" : "mc_samples_ci"}]])}]
     set sd0 [expr {int([spec::cond mc_seed0])}]
     dict set c iterations [list display "MC iteration" unit "" values [list $sd0 [expr {$sd0 + $nmc - 1}]] step 1 \
         description "Monte Carlo sample = seed (fixed seeds mc_seed0.. of spec/)"]

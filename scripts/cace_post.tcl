@@ -191,7 +191,8 @@ switch -- $bench {
             lassign [measure::bw3 [expr {[dict exists $curves $vc] ? [dict get $curves $vc] : {}}] [spec::cond f_mid]] bw
             if {$bw ne ""} { lappend vcl $vc; lappend gl $gd; lappend bwl $bw } else { lappend miss $vc }
         }
-        set want [expr {[dict exists $cond vctrl_points] ? int([dict get $cond vctrl_points]) : 21}]
+        if {![dict exists $cond vctrl_points]} { die "bench ac_vctrl: CACE passed no vctrl_points condition" }
+        set want [expr {int([dict get $cond vctrl_points])}]
         if {[llength $g] < $want} { die "bench ac_vctrl: [llength $g] settings, expected $want" }
         if {[llength $miss]} { die "bench ac_vctrl: [llength $miss] settings without a -3 dB point below [format %g [spec::cond f_ac_stop]] Hz (VCTRL [join $miss {, }])" }
         set gs [lmap p $g {lindex $p 1}]

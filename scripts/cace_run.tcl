@@ -270,8 +270,8 @@ proc datasheet {set passes cacever} {
     set ncs [expr {[llength $::env::corners(hbt)]*[llength $::env::corners(mos)]*[llength $::env::corners(res)]*[llength $::env::corners(cap)]*3}]
     set cs [expr {$set eq "full" ? "every section of cornerHBT ([join $::env::corners(hbt) /]), cornerMOShv ([join $::env::corners(mos) /]), cornerRES ([join $::env::corners(res) /]) and cornerCAP ([join $::env::corners(cap) /]) at $temps C: $ncs condition sets per parameter" : "typical: [lrange [lindex [spec::corners] 0] 0 3], [lindex [spec::corners] 0 4] C"}]
     lappend L "* corners: $cs"
-    set npts [expr {$set eq "short" ? 7 : int([spec::cond vctrl_points])}]
-    set nmc [expr {$set eq "short" ? $cacegen::mc_short : int([spec::cond mc_samples_ci])}]
+    set npts [expr {int([spec::cond [expr {$set eq "short" ? "cace_short_points" : "vctrl_points"}]])}]
+    set nmc [expr {int([spec::cond [expr {$set eq "short" ? "cace_short_mc" : "mc_samples_ci"}]])}]
     lappend L "* conditions: VDD [spec::cond vdd] V, VCTRL [spec::cond vctrl_min]..[spec::cond vctrl_max] V in $npts settings, source 2 x [spec::cond rsrc] ohm, load [format %g [expr {[spec::cond cload]/1e-15}]] fF per side; wake-up at [expr {$set eq "short" ? "maximum gain" : "minimum and maximum gain"}]; Monte Carlo: $nmc samples, seeds 1..$nmc, kit *_mismatch sections"
     lappend L "* wall time of the CACE passes: [join [lmap s $srcs {string cat "$s [dict get $W $s] s"}] {, }]"
     set ds {}

@@ -3,12 +3,13 @@
 
   docs/gain_vs_vctrl.png  gain at f_mid versus VCTRL: the CI corners (build/spec/curves_<tag>.tsv), the Monte Carlo
                           samples (build/spec/mccurves_<tag>.tsv), the hand analysis at 27 C (build/analysis/hand.tsv)
-                          and the least-squares line over the typical corner's best 35 dB window (the spec check's
+                          and the least-squares line over the typical corner's best lin_span window (the spec check's
                           lin_err definition, analysis/model.tcl model::linwin)
   docs/gain_vs_freq.png   gain versus frequency at the typical corner, every fourth VCTRL setting
-                          (build/bench/<tag>/ac_vctrl/typ_tt_typ_typ_27/acf_<k>, written by bench/ac_vctrl.ctl)
+                          (build/bench/<tag>/ac_vctrl/<typical corner>/acf_<k>, written by bench/ac_vctrl.ctl)
 
-Usage: plots.py ROOT TAG   (TAG: the spec_check run's tag; `make report` uses sch). Matplotlib comes from the
+Usage: plots.py ROOT TAG LIN_SPAN_DB TYPICAL_RUN_NAME TYPICAL_TEMP F_MID_MHZ   (TAG: the spec_check run's tag;
+`make report` uses sch; the other four are spec/'s, printed by scripts/spec_get.tcl in the Makefile). Matplotlib comes from the
 project's venv (installed by the Makefile with CACE). A missing input is an error naming the file.
 """
 import os, sys, glob
@@ -39,7 +40,7 @@ def lsq(sel):
     b = (n * sxy - sx * sy) / (n * sxx - sx * sx); a = (sy - b * sx) / n
     return a, b, max(abs(p[1] - a - b * p[0]) for p in sel)
 
-def linwin(g, span=35.0):
+def linwin(g, span):
     """model::linwin of analysis/model.tcl: best window spanning >= span dB (shortest run from each start)."""
     best = None
     for i in range(len(g)):
@@ -54,14 +55,18 @@ def linwin(g, span=35.0):
     return best
 
 def main():
-    if len(sys.argv) != 3:
-        die("usage: plots.py ROOT TAG")
-    root, tag = sys.argv[1], sys.argv[2]
+    if len(sys.argv) != 7:
+        die("usage: plots.py ROOT TAG LIN_SPAN_DB TYPICAL_RUN_NAME TYPICAL_TEMP F_MID_MHZ")
+    root, tag, span, typ, ttyp, fmid = sys.argv[1:7]
+    try:
+        span = float(span); float(ttyp); float(fmid)
+    except ValueError:
+        die("plots.py: LIN_SPAN_DB, TYPICAL_TEMP and F_MID_MHZ must be numbers (got %s, %s, %s)" % (span, ttyp, fmid))
     spec = os.path.join(root, "build", "spec")
     curves = {}
     for f in read_rows(os.path.join(spec, "curves_%s.tsv" % tag), 3):
         curves.setdefault(f[0], []).append((float(f[1]), float(f[2])))
-    if "typ_tt_typ_typ_27" not in curves:
+    if typ not in curves:
         die("curves_%s.tsv has no typical-corner curve" % tag)
     mc = {}
     mcf = os.path.join(spec, "mccurves_%s.tsv" % tag)
@@ -82,24 +87,24 @@ def main():
     for cn in sorted(curves):
         g = curves[cn]
         ax.plot([p[0] for p in g], [p[1] for p in g], marker="o", ms=3, lw=1.4, label=names.get(cn, cn))
-    ax.plot([p[0] for p in hand], [p[1] for p in hand], "k--", lw=1.2, label="hand analysis, 27 C")
-    w = linwin(sorted(curves["typ_tt_typ_typ_27"]))
+    ax.plot([p[0] for p in hand], [p[1] for p in hand], "k--", lw=1.2, label="hand analysis, %s C" % ttyp)
+    w = linwin(sorted(curves[typ]), span)
     if w:
         e, a, b, lo, hi = w
         ax.plot([lo, hi], [a + b * lo, a + b * hi], color="red", lw=2.2, alpha=0.6,
-                label="line over the best 35 dB window (typical): max error %.2f dB" % e)
-    ax.set_xlabel("VCTRL (V)"); ax.set_ylabel("gain at 20 MHz (dB)")
+                label="line over the best %g dB window (typical): max error %.2f dB" % (span, e))
+    ax.set_xlabel("VCTRL (V)"); ax.set_ylabel("gain at %s MHz (dB)" % fmid)
     ax.set_title("vga_core: gain versus control voltage (schematic)" if tag == "sch" else "vga_core: gain versus VCTRL (%s)" % tag)
     ax.grid(True, alpha=0.3); ax.legend(fontsize=7, loc="lower right")
     fig.tight_layout()
     out1 = os.path.join(root, "docs", "gain_vs_vctrl.png")
     fig.savefig(out1); plt.close(fig)
 
-    d = os.path.join(root, "build", "bench", *([] if tag == "sch" else [tag]), "ac_vctrl", "typ_tt_typ_typ_27")
+    d = os.path.join(root, "build", "bench", *([] if tag == "sch" else [tag]), "ac_vctrl", typ)
     files = sorted(glob.glob(os.path.join(d, "acf_*")), key=lambda p: int(p.rsplit("_", 1)[1]))
     if not files:
         die("no gain-versus-frequency data (acf_*) in %s (rerun the spec check: make report)" % d)
-    vc = sorted(p[0] for p in curves["typ_tt_typ_typ_27"])
+    vc = sorted(p[0] for p in curves[typ])
     fig, ax = plt.subplots(figsize=(7.5, 4.8), dpi=100)
     for fpath in files:
         k = int(fpath.rsplit("_", 1)[1])

@@ -115,9 +115,25 @@ proc scope::num_eq {a b} { expr {[string is double -strict $a] && [string is dou
 test config_ci_corners {
     spec::load
     set want [spec::corners]
+    set errs [scope::corner_errs [scope::plan] $want]
+    set temps [lsort -unique -real [lmap c $want {lindex $c 4}]]
+    list [expr {$errs eq {}}] [expr {$errs eq {} ? "every bench prepared at spec/'s [llength $want] CI corners ([join [spec::corner_names] {, }]), temperatures [join $temps /] C" : [join $errs {; }]}]
+}
+test gate_config_corner_changed {
+    # the comparison itself: against a CI set with one temperature moved (slow-hot at 120 C) or a corner dropped,
+    # the runs prepared from spec/ must be found different
+    spec::load
+    set want [spec::corners]
+    set moved [lreplace $want 1 1 [lreplace [lindex $want 1] 4 4 120]]
+    set dropped [lrange $want 0 end-1]
+    set e1 [scope::corner_errs [scope::plan] $moved]; set e2 [scope::corner_errs [scope::plan] $dropped]
+    list [expr {[llength $e1] > 0 && [llength $e2] > 0}] "moved temperature: [llength $e1] finding(s); dropped corner: [llength $e2] finding(s)"
+}
+# what the prepared runs' bench.inc say against a CI corner list: a list of findings (empty when they agree)
+proc scope::corner_errs {plan want} {
     set errs {}
     set per [dict create]
-    foreach {b d} [scope::plan] {
+    foreach {b d} $plan {
         if {$b in {mc mc_wake}} continue
         set I [scope::inc $d]
         set libs [dict get $I libs]
@@ -134,7 +150,7 @@ test config_ci_corners {
     foreach k {temp_min temp_typ temp_max} { if {[lsearch -real $temps [spec::cond $k]] < 0} { lappend errs "$k [spec::cond $k] C not in the CI corners" } }
     if {[llength $want] < 3} { lappend errs "only [llength $want] CI corners" }
     if {[lindex $want 0] ne {hbt_typ mos_tt res_typ cap_typ 27}} { lappend errs "the first CI corner is not the typical one" }
-    list [expr {$errs eq {}}] [expr {$errs eq {} ? "every bench prepared at spec/'s [llength $want] CI corners ([join [spec::corner_names] {, }]), temperatures [join $temps /] C" : [join $errs {; }]}]
+    return $errs
 }
 
 test config_mc_seeds {

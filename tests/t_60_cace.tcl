@@ -49,16 +49,37 @@ test cace_short_pass {
     set t0 [clock seconds]
     lassign [cace_make cace-short] code out
     set dt [expr {[clock seconds] - $t0}]
+    lassign [cace_judge $code $out] ok msg
+    list $ok "exit $code in $dt s; $msg"
+}
+# CACE's summary tables judged: every spec row (the area among them) and CACE's DRC and LVS counts must Pass, no
+# Fail, no Error, and the flow's exit 0
+proc cace_judge {code out} {
     set n_pass [llength [regexp -all -inline {Pass ✅} $out]]
     set n_fail [llength [regexp -all -inline {Fail ❌} $out]]
     set n_err [llength [regexp -all -inline {Error ❗} $out]]
     set lvsline [lindex [regexp -line -inline {^LVS \(CACE.*$} $out] 0]
-    # every spec row (the area among them) and CACE's DRC and LVS counts must Pass: a Fail is a failure here too
     spec::load
     set want [expr {[llength $::spec::rows] + 2}]
-    set msg "exit $code in $dt s; CACE rows: $n_pass Pass (of $want), $n_fail Fail, $n_err Error; $lvsline"
+    set msg "CACE rows: $n_pass Pass (of $want), $n_fail Fail, $n_err Error; $lvsline"
     if {$code != 0} { append msg "; [lindex [regexp -line -inline {^error: .*$} $out] 0]" }
     list [expr {$code == 0 && $n_err == 0 && $n_fail == 0 && $n_pass >= $want}] $msg
+}
+
+test gate_cace_judge {
+    # synthetic CACE summaries: all rows Pass passes; one Fail, one Error, one row short, or exit 2 each fail
+    spec::load
+    set n [expr {[llength $::spec::rows] + 2}]
+    set row "| x | ngspice | x | 1 | 2 | | | | |   Pass ✅    |"
+    set all [join [lrepeat $n $row] \n]
+    set T(all_pass) [list 0 $all]
+    set T(one_fail) [list 0 [join [concat [lrepeat [expr {$n-1}] $row] [list [string map {"Pass ✅" "Fail ❌"} $row]]] \n]]
+    set T(one_error) [list 0 [join [concat [lrepeat [expr {$n-1}] $row] [list [string map {"Pass ✅" "Error ❗"} $row]]] \n]]
+    set T(one_short) [list 0 [join [lrepeat [expr {$n-1}] $row] \n]]
+    set T(exit2) [list 2 $all]
+    set got {}
+    foreach k [lsort [array names T]] { lappend got $k [lindex [cace_judge {*}$T($k)] 0] }
+    list [expr {$got eq {all_pass 1 exit2 0 one_error 0 one_fail 0 one_short 0}}] "judged: $got"
 }
 
 test cace_lvs_count_sees_mismatch {

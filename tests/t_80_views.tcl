@@ -152,7 +152,7 @@ proc views_t::model_vs_extraction {} {
     set md5 [vw::fingerprint $rc]
     set fitted [expr {[dict exists $info fitted_to] && [lindex [dict get $info fitted_to] 2] eq $md5 ? "fitted to these devices" : "fitted to another device list (design changed: make views-fit)"}]
     set tol [spec::cond model_gain_tol]
-    list [expr {abs($worst) <= $tol}] [format "worst gain difference %.3f dB (VCTRL %s V) over %d settings, limit %g dB; bandwidth difference max %+.1f %% (VCTRL %s V: model %.3g, extraction %.3g GHz), lowest bw model %.3g vs extraction %.3g GHz; %s; %d s" \
+    list [views_t::agree $worst 0 $tol 0] [format "worst gain difference %.3f dB (VCTRL %s V) over %d settings, limit %g dB; bandwidth difference max %+.1f %% (VCTRL %s V: model %.3g, extraction %.3g GHz), lowest bw model %.3g vs extraction %.3g GHz; %s; %d s" \
         [expr {abs($worst)}] $wvc $n $tol [expr {100*$bwd}] $bvc [expr {$bwm/1e9}] [expr {$bwe/1e9}] [expr {$bmmin/1e9}] [expr {$bemin/1e9}] $fitted [expr {[clock seconds]-$t0}]]
 }
 
@@ -187,10 +187,32 @@ proc views_t::model_figures {} {
     set bad {}
     foreach {q tol rel} [list en [spec::cond model_noise_tol] 1 fhp [spec::cond model_fhp_tol] 1 idd [spec::cond model_idd_tol] 1 tg [spec::cond model_tgain_tol] 0] {
         set m [set ${q}(model)]; set e [set ${q}(extraction)]
-        set d [expr {$rel ? abs($m/$e - 1) : abs($m - $e)}]
-        if {!($d <= $tol)} { lappend bad "$q [format %.3g $d] > $tol" }
+        if {![views_t::agree $m $e $tol $rel]} { lappend bad "$q model [format %.4g $m], extraction [format %.4g $e] (tolerance $tol[expr {$rel ? { relative} : {}}])" }
     }
     list [expr {$bad eq {}}] [format "model / fresh extraction: noise %.2f/%.2f nV/rtHz, f_hpf %.3g/%.3g kHz, I(VDD) %.3f/%.3f mA, t_gain %.2f/%.2f us; %s; %d s" \
         [expr {$en(model)*1e9}] [expr {$en(extraction)*1e9}] [expr {$fhp(model)/1e3}] [expr {$fhp(extraction)/1e3}] [expr {$idd(model)*1e3}] [expr {$idd(extraction)*1e3}] \
         [expr {$tg(model)*1e6}] [expr {$tg(extraction)*1e6}] [expr {$bad eq {} ? "within spec/'s model tolerances" : "outside: [join $bad {, }]"}] [expr {[clock seconds]-$t0}]]
+}
+
+# model m against extraction e: |m - e| <= tol (rel 0) or |m/e - 1| <= tol (rel 1); a non-number never agrees
+proc views_t::agree {m e tol rel} {
+    if {![env::num $m] || ![env::num $e] || ($rel && $e == 0)} { return 0 }
+    set d [expr {$rel ? abs($m/$e - 1) : abs($m - $e)}]
+    expr {$d <= $tol}
+}
+test gate_views_agree {
+    # every model tolerance of spec/ just inside and just past, both signs; nan fails
+    spec::load
+    set bad {}
+    foreach {k rel} {model_gain_tol 0 model_noise_tol 1 model_fhp_tol 1 model_idd_tol 1 model_tgain_tol 0} {
+        set tol [spec::cond $k]
+        foreach s {1 -1} {
+            set ein [expr {$rel ? 1.0 : 0.0}]
+            set in [expr {$ein + $s*0.99*$tol}]; set out [expr {$ein + $s*1.01*$tol}]
+            if {![views_t::agree $in $ein $tol $rel]} { lappend bad "$k $s inside" }
+            if {[views_t::agree $out $ein $tol $rel]} { lappend bad "$k $s past" }
+        }
+        if {[views_t::agree nan 1.0 $tol $rel]} { lappend bad "$k nan" }
+    }
+    list [expr {$bad eq {}}] [expr {$bad eq {} ? "5 model tolerances: 1 % inside agrees, 1 % past fails, both signs; nan fails" : "wrong: $bad"}]
 }

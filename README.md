@@ -61,7 +61,8 @@ row that failed or has no number in this run (schematic and R+C extraction, with
 and every item of `spec/brief_items.md` that is open. That file has one row per clause of the brief (a test finds
 each quote in the brief and fails on a clause that no row quotes); today it holds open: the two-core cascade, the
 attenuator, the 405-corner run, the kit's models as shipped (self-heating), the wake-up with real drivers, the
-per-block ring and shield check, LVS sizes from the schematic alone, and the HBT wiring in the R+C netlist.
+per-block ring and shield check, LVS sizes from the schematic alone, the HBT wiring in the R+C netlist, and figures
+held against an independent computation with a tolerance (the hand analysis is printed beside, not judged).
 
 ## Status (2026-12-17)
 

@@ -43,7 +43,7 @@ reference netlist (the one `make lvs` uses) and the R+C extraction (`make pex`, 
     reads back from that file.
   * `mc_offset` is `bench/mc_offset.ctl` (one sample: operating point at maximum gain, `RES vos`), the `*_mismatch`
     sections that `bench::inc` writes for a corner tagged `mc`, `.options seed=CACE\{iterations\}` and
-    `collate: iterations` (seeds 1..30 from `mc_samples_ci`; 3 in the short set). `bench/mc.ctl` (the ngspice
+    `collate: iterations` (seeds mc_seed0.. from `mc_samples_ci`; `cace_short_mc` in the short set). `bench/mc.ctl` (the ngspice
     fallback's chunked loop with `setseed`/`reset`) cannot serve CACE: there one process runs many seeds, and
     `.options seed` would make every sample the same (flow notes). The post-processing stops when fewer than
     half the samples differ (mismatch not active); in the runs of 06:21 and 06:37 the 30 samples gave 30 different

@@ -18,7 +18,8 @@ holds no quote of this table: `tests/t_12_scope.tcl`).
 |------|-------|------|--------|-------|------|
 | hand_script | Hand analysis as a script before any schematic | build | met | analysis_runs | analysis/hand.tcl |
 | hand_eqs | It computes Av = Gm·Zt, the TIS output impedance and the dominant pole | build | met | analysis_runs, hcs_cell_matches_hand_analysis | analysis/model.tcl |
-| hand_beside | Its predicted gain-versus-control curve is printed beside the ngspice curve | build | met | spec_sch_run | printed, not yet judged (issue 16) |
+| hand_beside | Its predicted gain-versus-control curve is printed beside the ngspice curve | build | met | spec_sch_run | printed beside the simulation at every CI corner |
+| hand_judged | Its predicted gain-versus-control curve is printed beside the ngspice curve | build | open | | no figure is yet held against an independent computation with a tolerance: the hand gain curve sits up to 5.4 dB from the simulation (typical, VCTRL 1.2 V) and the hand offset-loop corner is 265 kHz against 0.55-0.75 MHz simulated (issue 16) |
 | limits_once | At the first milestone it confirms or revises the limits below once, with reasons | build | met | spec_rows_complete | docs/milestone-1.md |
 | limits_fixed | They are fixed after that | build | met | config_limits_not_eased | no limit differs from the brief's figure |
 | core | One gain core on a single 3.3 V supply | build | met | spec_sch_run, layout_core_klayout_lvs | |

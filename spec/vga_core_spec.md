@@ -76,6 +76,8 @@ Two rows are ours, not the brief's; their brief column repeats our limit so that
 | mc_seed0 | 1 | 1 | first Monte Carlo seed: samples use seeds mc_seed0 .. mc_seed0 + N - 1 |
 | mc_wake_ci | 4 | 1 | wake-up Monte Carlo samples of the schematic in `make check` (the first seeds) |
 | mc_wake_long | 20 | 1 | wake-up Monte Carlo samples in `make mc-long` |
+| cace_short_points | 7 | 1 | control settings of the short CACE pass in `make check` (a test of the CACE flow; the figures are held by the spec check on vctrl_points) |
+| cace_short_mc | 3 | 1 | Monte Carlo samples of that short CACE pass (seeds mc_seed0..) |
 | vctrl_points_fault | 13 | 1 | control settings of the planted-fault checks' short gain sweep (`make faults`): enough for the lin_span window |
 | mc_wake_rc | 2 | 1 | wake-up Monte Carlo samples of the R+C extraction in `make check` |
 | model_gain_tol | 1 | dB | the Verilog-A model's gain against the extraction's, every VCTRL setting (brief item 6) |
