@@ -152,9 +152,9 @@ sample; 30 wake-up samples). R+C: `make pex` then `tclsh scripts/spec_check.tcl 
 | vbc_max | (ours) | <= 0.4 V | 0.33 V (linearizer QE, fast-cold) | 0.35 V |
 
 `make check` (`CI=true .ci/run` on a clean clone with an empty HOME, pinned to 2 cores with `taskset -c 0,1` while
-another clean clone ran on two others; 2026-12-17): 126 passed, 0 failed, about 1190 s (t_50 schematic 391 s, t_55 R+C
-463 s, faults 73 s, views 155 s, CACE short 47 s); `UNMET` holds the 8 open items of `spec/brief_items.md`. The
-second clone, in a folder with a longer path, gave the same 126 results with the same figures and byte-identical
+another clean clone ran on two others; 2026-12-17): 129 passed, 0 failed, about 1200 s (t_50 schematic 391 s, t_55 R+C
+463 s, faults 73 s, views 155 s, CACE short 47 s); `UNMET` holds the 9 open items of `spec/brief_items.md`. The
+second clone, in a folder with a longer path (previous commit), gave the same 126 results with the same figures and byte-identical
 extraction netlists.
 
 `make mc-long` (`spec_check.tcl --corners none --mc long --mc-wake long --partial`; 200 samples, 25 settings each,
