@@ -100,6 +100,35 @@ proc ::sz::res_l {dev r w} {
     if {$l < 0.5e-6} { error "$dev for $r ohm at w=$w gives l=$l < 0.5 um: widen or narrow it" }
     return [format %.3fe-6 [expr {$l * 1e6}]]
 }
+# Folded resistor: the fold plan, one proc shared by the layout (blk::auto draws the segments) and the LVS
+# reference (layout/xs2lvs.tcl splits the schematic's card).  A resistor of w x l (um) drawn as n equal series
+# segments of ls (each with its own two heads, kit formula) gives the single device's value within 0.1 % when
+# ls = rfold_len(kind, w, l, n) (5 nm grid); the error is an error here, not a silent misfit.
+proc ::sz::rfold_len {dev w l n} {
+    if {![string is integer -strict $n] || $n < 1} { error "rfold_len: segment count '$n' is not a positive integer" }
+    set r [::sz::res_r $dev [expr {$w*1e-6}] [expr {$l*1e-6}]]
+    if {$n == 1} { return [format %.3f $l] }
+    set ls [format %.3f [expr {[::sz::res_l $dev [expr {$r / $n}] [expr {$w*1e-6}]] * 1e6}]]
+    set rn [expr {$n * [::sz::res_r $dev [expr {$w*1e-6}] [expr {$ls*1e-6}]]}]
+    if {abs($rn - $r) / $r > 1e-3} {
+        error "rfold_len: $n x $ls um of $dev w=$w gives [format %.2f $rn] ohm for [format %.2f $r] ohm (> 0.1 %)"
+    }
+    return $ls
+}
+# The plan: {n ls} with no segment longer than lmax (um).  The count is made even where the segments stay
+# >= 0.5 um (both ends of the resistor on the channel side); a short wide resistor whose even count cannot meet
+# 0.1 % stays one device (exact).
+proc ::sz::rfold {dev w l lmax} {
+    set n0 [expr {int(ceil($l / $lmax - 1e-9))}]
+    set n $n0
+    if {$n % 2} {incr n}
+    if {[catch {set ls [::sz::rfold_len $dev $w $l $n]} e]} {
+        if {[string match "*< 0.5 um*" $e] && $l <= $lmax + 1e-9} { return [list 1 [format %.3f $l]] }
+        if {[string match "*> 0.1 %*" $e] && $n0 == 1} { return [list 1 [format %.3f $l]] }
+        error "rfold: cannot fold $dev $w x $l um into segments <= $lmax um: $e"
+    }
+    return [list $n $ls]
+}
 # cap_cmim: square plate, side from value at the nominal density (1.5 fF/um^2); rounded to 5 nm.
 proc ::sz::cmim_side {c} {
     set a [expr {$c / 1.5e-3}]        ;# m^2 at 1.5e-3 F/m^2

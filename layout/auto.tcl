@@ -142,29 +142,10 @@ proc blk::sym_row {counts} {
 
 # ---------------------------------------------------------------- folded rppd
 # Series segments for a resistor of w x l (um) with no segment longer than
-# lmax: n equal segments of ls, ls chosen (5 nm grid) so that n segments
-# (each with its own two heads, kit formula) give the schematic value of the
-# single w x l device within 0.1 %.  Returns {n ls}.
-# The count is made even where the segments stay >= 0.5 um: both ends of
-# the resistor are then on the channel side (no column over the row).
+# lmax: the fold plan of design/sizes.tcl (::sz::rfold, the proc that the
+# LVS reference, layout/xs2lvs.tcl, uses too).  Returns {n ls}.
 proc blk::rsegs {kind w l lmax} {
-    set n0 [expr {int(ceil($l / $lmax - 1e-9))}]
-    set n $n0
-    if {$n % 2} {incr n}
-    set r [::sz::res_r $kind [expr {$w*1e-6}] [expr {$l*1e-6}]]
-    if {[catch {set ls [blk::um [::sz::res_l $kind [expr {$r / $n}] [expr {$w*1e-6}]]]}]} {
-        if {$l > $lmax + 1e-9} {error "blk::rsegs: cannot fold $w x $l"}
-        return [list 1 $l]
-    }
-    set rn [expr {$n * [::sz::res_r $kind [expr {$w*1e-6}] [expr {$ls*1e-6}]]}]
-    if {abs($rn - $r) / $r > 1e-3} {
-        # a short wide resistor (few ohms per 5 nm step of l): the even
-        # count cannot meet 0.1 %; the single device that fits is exact
-        # (its far head is reached by a column over the body)
-        if {$n0 == 1} {return [list 1 $l]}
-        error "blk::rsegs: $n x $ls um gives [format %.2f $rn] ohm for [format %.2f $r] ohm (> 0.1 %)"
-    }
-    return [list $n $ls]
+    return [::sz::rfold $kind $w $l $lmax]
 }
 
 # Folded resistor: segments (w x ls, vertical, centred on cy) at the x
@@ -173,7 +154,7 @@ proc blk::rsegs {kind w l lmax} {
 # the channel (bot|top).  P end: segment 0's near head; M end: the last
 # segment's near head (even count) or far head (odd).  reach {left right}
 # per segment: where the end columns may go.  The series split is recorded
-# in blk::series (written to <cell>.series for the LVS reference).
+# in blk::series (its count, written to <cell>.series for the LVS reference).
 proc blk::rfold {name kind xs cy w ls near pnet mnet chan reach {mring {}}} {
     variable series
     set type [expr {$kind eq "rhigh" ? "xpolyres" : "ppolyres"}]
@@ -206,7 +187,8 @@ proc blk::rfold {name kind xs cy w ls near pnet mnet chan reach {mring {}}} {
         set cwo [expr {$net eq "VSS" && $px2 - $px1 >= 0.79 ? [list cw 0.8] : {}}]
         rt::term $net m1 $y [expr {$x - $rl}] [expr {$x + $rr}] $chan xpref $x strap [list $px1 $px2 0.4] {*}$cwo
     }
-    if {$n > 1} {lappend series [list $name $n $ls]}
+    # the count only: the LVS reference takes each segment's length from the schematic (xs2lvs.tcl)
+    if {$n > 1} {lappend series [list $name $n]}
 }
 
 # ---------------------------------------------------------------- MIM cap

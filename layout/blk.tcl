@@ -482,7 +482,8 @@ proc blk::build2_ {cell script} {
 }
 
 # resistors drawn as series segments (blk::rfold): lines
-# "<cell> <resistor> <segments> <segment l um>" for the LVS reference
+# "<cell> <resistor> <segments>" for the LVS reference (the count only: the
+# segment length comes from the schematic, ::sz::rfold_len in xs2lvs.tcl)
 proc blk::write_series {cell file {mode w}} {
     variable series
     set fh [open $file $mode]

@@ -18,16 +18,20 @@
 #          resistor body, MIM) can be reached from outside the layout without
 #          crossing it.  No ring material at all -> FAIL.
 #   SHIELD every straight run of a control net on a routing layer (Metal2 and
-#          up, length >= TG_SHIELD_MINLEN, default 2 um) must have metal of the
-#          ring net (ground) on the SAME layer on BOTH sides, within
-#          TG_SHIELD_MAXGAP (default 1 um) of the run's edge, along the whole
-#          run.  A control net without any such run -> FAIL (the check could
-#          not see the line).  Not checked (counted and reported): runs lying
-#          within 0.7 um of a MOS transistor's active area along their whole
-#          length, i.e. the transistor's own source/drain metal (a control net
-#          driven by a MOS drain has its drain columns and drain bar there).
+#          up, length >= 2 um and >= 3 x its width) must have metal of the
+#          ring net (ground) on the SAME layer on BOTH sides, its near edge
+#          more than 0 and at most 1 um from the run's edge, at least 0.3 um
+#          wide across the run, along 100 % of the run (rc::minlen, maxgap,
+#          minwidth; layout/README.md "Shields").  A control net without any
+#          such run -> FAIL (the check could not see the line).  Not checked
+#          (counted and reported): runs lying within 0.7 um of a MOS
+#          transistor's active area along their whole length, i.e. the
+#          transistor's own source/drain metal (a control net driven by a MOS
+#          drain has its drain columns and drain bar there).
 # Parameters (environment): TG_CELL, TG_RING_NET (VSS), TG_CONTROL_NETS (EN; none),
-# TG_SHIELD_MINLEN (2.0), TG_SHIELD_MAXGAP (1.0), TG_CHECK_DIR (ringcheck).
+# TG_CHECK_DIR (ringcheck).  The check reads Magic's cells in the current folder
+# (the GDS is written from them in the same run; Magic's GDS reader does not
+# rebuild the tap-contact types the ring check needs).  The rule's numbers are not parameters.
 
 namespace eval rc {
     # types that are ring material (p+ tap contacts, metal1 on top implied)
@@ -35,6 +39,14 @@ namespace eval rc {
     # device types that must lie inside the ring
     variable dev_types {pbase gemitterc nemitterc hvnemitterc nmos pmos hvnmos hvpmos
         ppolyres npolyres xpolyres mimcap mimcapcontact varactor pvaractor}
+    # the shield rule (layout/README.md "Shields"; fixed here, not settable):
+    # runs shorter than minlen um are not lines; a shield's near edge within
+    # maxgap um of the run's edge; a shield at least minwidth um wide (the
+    # router's narrowest VSS metal beside a control line is its 0.3 um Metal3
+    # shield column; 1.5 x the kit's 0.2 um Metal2..Metal5 minimum width)
+    variable minlen 2.0
+    variable maxgap 1.0
+    variable minwidth 0.3
     # routing layers and the types that carry them (vias belong to both metals)
     variable layer_types {
         m2 {metal2 via1 via2}
@@ -200,12 +212,21 @@ proc rc::uncovered {a b ivs} {
 }
 
 # ---- SHIELD: returns list {ok message}
-proc rc::check_shield {ctrl ground name minlen maxgap {mosact {}}} {
+# The rule (layout/README.md, "Shields"): every checked run of a control net
+# (Metal2..TopMetal1, length >= minlen and >= 3 x its width, not inside a MOS
+# device's terminal metal) has, on BOTH sides, over ALL of its length (100 %),
+# metal of the ring net (VSS) on the SAME layer, whose near edge lies more than
+# 0 and at most maxgap from the run's edge and which is at least minwidth wide
+# across the run (width of the union of VSS shapes there, so a shield drawn as
+# several touching rectangles counts as one).  A sliver narrower than minwidth
+# is reported as too thin; no VSS metal within maxgap as missing.
+proc rc::check_shield {ctrl ground name minlen maxgap minwidth {mosact {}}} {
     variable layer_types
     set nruns 0
     set nexempt 0
     set msgs {}
     set ok 1
+    set thinnest ""
     foreach {layer types} $layer_types {
         set crects [rc::rects_of $ctrl $types]
         set grects [rc::rects_of $ground $types]
@@ -225,36 +246,96 @@ proc rc::check_shield {ctrl ground name minlen maxgap {mosact {}}} {
             }
             incr nruns
             foreach side {lo hi} {
-                set cov {}
-                foreach g $grects {
-                    lassign $g gx1 gy1 gx2 gy2
-                    if {$dir eq "h"} {set p1 $gy1; set p2 $gy2; set q1 $gx1; set q2 $gx2} \
-                    else             {set p1 $gx1; set p2 $gx2; set q1 $gy1; set q2 $gy2}
-                    if {$side eq "hi"} {
-                        set d [expr {$p1 - $w2}]
-                    } else {
-                        set d [expr {$w1 - $p2}]
-                    }
-                    if {$d <= 0 || $d > $maxgap} continue
-                    if {$q2 <= $a || $q1 >= $b} continue
-                    lappend cov [list $q1 $q2]
-                }
-                set gap [rc::uncovered $a $b $cov]
-                if {$gap > 1e-6} {
+                lassign [rc::shield_side $dir $w1 $w2 $a $b $grects $side $maxgap $minwidth] miss thin tmin wseen
+                if {$wseen ne "" && ($thinnest eq "" || $wseen < $thinnest)} {set thinnest $wseen}
+                set where [format "%s %s %s run %.3f..%.3f (across %.3f..%.3f)" $name $layer \
+                    [expr {$dir eq "h" ? "horizontal" : "vertical"}] $a $b $w1 $w2]
+                if {$miss > 1e-6} {
                     set ok 0
-                    lappend msgs [format "%s %s %s run %.3f..%.3f (across %.3f..%.3f): %s-side grounded shield missing over %.3f um" \
-                        $name $layer [expr {$dir eq "h" ? "horizontal" : "vertical"}] $a $b $w1 $w2 $side $gap]
+                    lappend msgs [format "%s: %s-side grounded shield missing over %.3f um" $where $side $miss]
+                }
+                if {$thin > 1e-6} {
+                    set ok 0
+                    lappend msgs [format "%s: %s-side shield thinner than %.3f um over %.3f um (%.3f um wide)" \
+                        $where $side $minwidth $thin $tmin]
                 }
             }
         }
     }
     set ex [expr {$nexempt ? ", $nexempt transistor-terminal run(s) inside MOS devices not checked" : ""}]
     if {!$nruns} {return [list 0 "control net $name: no run >= $minlen um on Metal2..TopMetal1 found$ex"]}
-    if {$ok} {return [list 1 "control net $name: $nruns run(s), grounded shields on both sides$ex"]}
+    if {$ok} {return [list 1 [format "control net %s: %d run(s), grounded shields on both sides over 100 %% of each, within %.3f um, narrowest %.3f um (>= %.3f)%s" \
+        $name $nruns $maxgap $thinnest $minwidth $ex]]}
     return [list 0 [join $msgs "; "]]
 }
 
-proc rc::analyse {dir ringnet ctrls minlen maxgap} {
+# One side of a run: returns {missing thin thinnest} -- the length (um) of the
+# run with no VSS metal within maxgap on that side, the length where the VSS
+# metal there is narrower than minwidth, the narrowest width among those, and
+# the narrowest shield width seen at all (um; "" if none).
+# Along the run, the elementary intervals between the edges of the VSS shapes
+# near it; in each, the VSS shapes spanning it are merged across the run.
+proc rc::shield_side {dir w1 w2 a b grects side maxgap minwidth} {
+    set near {}
+    set cuts [list $a $b]
+    foreach g $grects {
+        lassign $g gx1 gy1 gx2 gy2
+        if {$dir eq "h"} {set p1 $gy1; set p2 $gy2; set q1 $gx1; set q2 $gx2} \
+        else             {set p1 $gx1; set p2 $gx2; set q1 $gy1; set q2 $gy2}
+        if {$q2 <= $a || $q1 >= $b} continue
+        # distance from the run's edge to the shape's near edge (> 0: apart)
+        if {$side eq "hi"} {
+            if {$p1 <= $w2 || $p1 - $w2 > $maxgap + $minwidth} continue
+            set s [expr {$p1 - $w2}]; set e [expr {$p2 - $w2}]
+        } else {
+            if {$p2 >= $w1 || $w1 - $p2 > $maxgap + $minwidth} continue
+            set s [expr {$w1 - $p2}]; set e [expr {$w1 - $p1}]
+        }
+        lappend near [list $q1 $q2 $s $e]
+        if {$q1 > $a} {lappend cuts $q1}
+        if {$q2 < $b} {lappend cuts $q2}
+    }
+    set cuts [lsort -real -unique $cuts]
+    set miss 0.0; set thin 0.0; set tmin ""; set wseen ""
+    for {set k 0} {$k < [llength $cuts] - 1} {incr k} {
+        set u [lindex $cuts $k]; set v [lindex $cuts [expr {$k+1}]]
+        if {$v - $u < 1e-9} continue
+        set ivs {}
+        foreach n $near {
+            lassign $n q1 q2 s e
+            if {$q1 <= $u + 1e-9 && $q2 >= $v - 1e-9} {lappend ivs [list $s $e]}
+        }
+        # merge touching intervals across the run (distance from the run's edge)
+        set best 0.0; set found 0
+        set ivs [lsort -real -index 0 $ivs]
+        set cur {}
+        foreach iv [concat $ivs [list {1e9 1e9}]] {
+            if {[llength $cur] && [lindex $iv 0] <= [lindex $cur 1] + 1e-9} {
+                lset cur 1 [expr {max([lindex $cur 1], [lindex $iv 1])}]
+                continue
+            }
+            if {[llength $cur]} {
+                lassign $cur s e
+                if {$s <= $maxgap + 1e-9} {
+                    set found 1
+                    set best [expr {max($best, $e - $s)}]
+                }
+            }
+            set cur $iv
+        }
+        if {$found && ($wseen eq "" || $best < $wseen)} {set wseen $best}
+        if {!$found} {
+            set miss [expr {$miss + $v - $u}]
+        } elseif {$best < $minwidth - 1e-9} {
+            set thin [expr {$thin + $v - $u}]
+            if {$tmin eq "" || $best < $tmin} {set tmin $best}
+        }
+    }
+    return [list $miss $thin $tmin $wseen]
+}
+
+proc rc::analyse {dir ringnet ctrls} {
+    variable minlen; variable maxgap; variable minwidth
     set flat [rc::readmag [file join $dir flat.mag]]
     set fails 0
     set gnd [dict create]
@@ -272,7 +353,7 @@ proc rc::analyse {dir ringnet ctrls minlen maxgap} {
             puts "RINGCHECK shield FAIL: control net $c not found (no label)"
             incr fails; continue
         }
-        lassign [rc::check_shield [rc::readmag $f] $gnd $c $minlen $maxgap $mosact] ok msg
+        lassign [rc::check_shield [rc::readmag $f] $gnd $c $minlen $maxgap $minwidth $mosact] ok msg
         puts "RINGCHECK shield [expr {$ok ? "PASS" : "FAIL"}]: $msg"
         if {!$ok} {incr fails}
     }
@@ -295,8 +376,6 @@ if {[llength [info commands ::magic::*]] || [llength [info commands magic::tech]
     # a block without control lines: TG_CONTROL_NETS=none (ring check only)
     if {$ctrls eq "none"} {set ctrls {}}
     set dir    [file normalize [rc::env TG_CHECK_DIR ringcheck]]
-    set minlen [rc::env TG_SHIELD_MINLEN 2.0]
-    set maxgap [rc::env TG_SHIELD_MAXGAP 1.0]
     file delete -force $dir
     file mkdir $dir
     load $cell
@@ -318,12 +397,11 @@ if {[llength [info commands ::magic::*]] || [llength [info commands magic::tech]
         if {!$found} {puts "ringcheck: label $n not found"; continue}
         catch {select save [file join $dir net_$n]}
     }
-    set fails [rc::analyse $dir $ringn $ctrls $minlen $maxgap]
+    set fails [rc::analyse $dir $ringn $ctrls]
     exit [expr {$fails ? 1 : 0}]
 } elseif {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
     if {$argc < 2} {puts stderr "usage: tclsh check_ring_shield.tcl dumpdir ringnet ?ctrl ...?"; exit 2}
     set dir [lindex $argv 0]
-    set fails [rc::analyse $dir [lindex $argv 1] [lrange $argv 2 end] \
-        [rc::env TG_SHIELD_MINLEN 2.0] [rc::env TG_SHIELD_MAXGAP 1.0]]
+    set fails [rc::analyse $dir [lindex $argv 1] [lrange $argv 2 end]]
     exit [expr {$fails ? 1 : 0}]
 }

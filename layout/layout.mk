@@ -398,10 +398,23 @@ pex: $(CORE_GDS) $(LAY_OUT)/ref/vga_core_xs.spice $(LAY_SRC)/extract.tcl $(LAY_S
 	$(TCLSH) $(LAY_SRC)/pex_probe.tcl $(CORE_DIR)/vga_core_pex_rc_raw.spice $(CORE_DIR)/vga_core_pex_rc.spice -cdedup -rmin 0.01
 	@echo "pex: $$(grep -c '^R' $(CORE_DIR)/vga_core_pex_rc.spice) R, $$(grep -c '^C' $(CORE_DIR)/vga_core_pex_rc.spice) C in R+C; $$(grep -c '^C' $(CORE_DIR)/vga_core_pex_c.spice) C in C-only"
 
+LAY_COMMA := ,
+LAY_EMPTY :=
+LAY_SPACE := $(LAY_EMPTY) $(LAY_EMPTY)
+# cell:control,nets (none: ring only)
+CORE_RINGCELLS := vga_core:$(subst $(LAY_SPACE),$(LAY_COMMA),$(CORE_CTRL)) \
+  $(foreach b,$(CORE_BLOCKS),$(b):$(subst $(LAY_SPACE),$(LAY_COMMA),$(or $(LAY_CTRL_$(b)),none)))
+# The core, then every block cell of the core as built (each on its own: a block's
+# own ring and shields, not the core ring around it).  Fails if any one fails.
 ringcheck: $(CORE_GDS)
-	@cd $(CORE_DIR) && TG_CELL=vga_core TG_RING_NET=VSS TG_CONTROL_NETS="$(CORE_CTRL)" \
-	    $(LAY_MAGIC) $(LAY_SRC)/check_ring_shield.tcl > ringcheck.log 2>&1; st=$$?; \
-	  grep "^RINGCHECK" $(CORE_DIR)/ringcheck.log | sed 's/^/[vga_core] /'; test $$st -eq 0
+	@cd $(CORE_DIR) && fails=0; \
+	  for cc in $(CORE_RINGCELLS); do \
+	    c=$${cc%%:*}; ctrl=$$(echo $${cc#*:} | tr , ' '); \
+	    TG_CELL=$$c TG_RING_NET=VSS TG_CONTROL_NETS="$$ctrl" TG_CHECK_DIR=ringcheck_$$c \
+	      $(LAY_MAGIC) $(LAY_SRC)/check_ring_shield.tcl > ringcheck_$$c.log 2>&1 || fails=$$((fails+1)); \
+	    grep "^RINGCHECK" ringcheck_$$c.log | sed "s/^/[$$c] /"; \
+	  done; cat ringcheck_vga_core.log $(foreach b,$(CORE_BLOCKS),ringcheck_$(b).log) > ringcheck.log; \
+	  echo "RINGCHECK-ALL $$((7-fails)) of 7 cells pass (vga_core $(CORE_BLOCKS))"; test $$fails -eq 0
 
 lef: $(CORE_GDS)
 	@cd $(CORE_DIR) && TG_CELL=vga_core TG_MODE=lef $(LAY_MAGIC) $(LAY_SRC)/extract.tcl > ext_lef.log 2>&1

@@ -11,11 +11,17 @@
 #   * `m=@Nx` (npn symbol multiplier left unexpanded by some xschem versions)
 #     replaced by m=1: every HBT of the project is a unit (Nx=1) instance and
 #     the generators emit one card per unit; any other @ token is an error;
-#   * series resistors: files with lines "<cell> <res> <n> <l_um>" (written
-#     by the layout, blk::rfold): resistor <res> of subcircuit <cell> is drawn
-#     as n equal rppd segments of l_um in series (same total value within
-#     0.1 %, design/sizes.tcl formula); its card is replaced by n cards
-#     <res>_s1.._sn of that length, joined by internal nodes <res>_n1...;
+#   * series resistors: files with lines "<cell> <res> <n>" (written by the
+#     layout, blk::rfold): resistor <res> of subcircuit <cell> is drawn as n
+#     rppd segments in series.  Only the count comes from the layout: the
+#     length of each reference segment is computed from the SCHEMATIC card's
+#     own w and l by the fold plan of design/sizes.tcl (::sz::rfold_len, the
+#     proc the layout draws with), so that n segments give the schematic's
+#     value within 0.1 %.  Its card is replaced by n cards <res>_s1.._sn,
+#     joined by internal nodes <res>_n1...; the kit's LVS merges series
+#     segments on both sides (lengths summed), so the layout's total drawn
+#     length is compared with the one the schematic asks for: a length
+#     changed in the schematic alone is a parameter mismatch on that device;
 #   * dummy HBTs: each dummies file holds lines "<cell> <n>"; n unit npn13G2
 #     with every terminal on VSS are added to subcircuit <cell> (the layout
 #     draws them at the array ends; KLayout combines them into one device).
@@ -30,7 +36,8 @@ set ser [dict create]
 foreach f [lrange $argv 2 end] {
     set fh [open $f]; foreach l [split [read $fh] \n] {
         if {[llength $l] == 2} {dict set dum [lindex $l 0] [lindex $l 1]}
-        if {[llength $l] == 4} {dict set ser [lindex $l 0],[lindex $l 1] [lrange $l 2 3]}
+        if {[llength $l] == 3} {dict set ser [lindex $l 0],[lindex $l 1] [lindex $l 2]}
+        if {[llength $l] ni {0 2 3}} {puts stderr "xs2lvs: $f: line not '<cell> <n>' (dummies) or '<cell> <res> <n>' (series): $l"; exit 2}
     }; close $fh
 }
 
@@ -77,9 +84,14 @@ foreach l $joined {
     set l [fix_expr $l]
     if {[regexp {^[Qq]} $l]} { regsub {\ym=@Nx\y} $l {m=1} l }
     if {[regexp {^[Rr](\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(.*)$} $l -> rn p m val rest] && [dict exists $ser $cur,$rn]} {
-        lassign [dict get $ser $cur,$rn] n ls
+        set n [dict get $ser $cur,$rn]
         regexp {\$\[(\w+)\]} $rest -> kind
         if {![regexp {\yw=(\S+)} $rest -> w]} {error "xs2lvs: no w in: $l"}
+        if {![regexp {\yl=(\S+)} $rest -> lsch]} {error "xs2lvs: no l in: $l"}
+        # the schematic's length, the segment length of the fold plan for it
+        if {[catch {set ls [::sz::rfold_len $kind [expr {$w*1e6}] [expr {$lsch*1e6}] $n]} e]} {
+            puts stderr "xs2lvs: $cur $rn (w=$w l=$lsch, $n segments in the layout): $e"; exit 1
+        }
         set rv [::sz::res_r $kind $w [expr {$ls*1e-6}]]
         set nodes [list $p]
         for {set i 1} {$i < $n} {incr i} {lappend nodes "${rn}_n$i"}
