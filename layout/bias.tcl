@@ -17,8 +17,9 @@
 #   * v2p/v2n, the nodes that set the TIS input pole: MV2P/MV2N drains and
 #     the QXP/QXN collectors next to the channel, their pins above them, at
 #     the left end (the core puts bias right of the TIS).
-proc build_bias {{pinside bottom}} {
-    return [blk::auto bias $pinside {
+# blk::auto's options for bias (also read by layout/check_emit.tcl: the QXP/QXN segment of the first row)
+proc bias_opts {} {
+    return {
         ctrl {en}
         wide {VDD 0.8 VSS 0.6 et 0.6 es 0.6}
         ncol {VDD 2 et 2 es 2}
@@ -32,5 +33,8 @@ proc build_bias {{pinside bottom}} {
             {MXD MXO MV2P QXP QXN QXP QXN MV2N MPR MPU MSR MIP MIN MPD MNR MNP RREF}
             {MXB MEFP MTIS MEFN MTAS MINJ MEA MXND MXNP RXP RXD RXN MXNN}
         }
-    }]
+    }
+}
+proc build_bias {{pinside bottom}} {
+    return [blk::auto bias $pinside [bias_opts]]
 }

@@ -28,21 +28,12 @@
 #
 # Every size from ::sz (design/sizes.tcl).
 
-proc build_hcs {{pinside top}} {
+# The array as drawn: dict rows (rows of roles, row 0 first, left to right, without the end dummies), names
+# (role -> the device of each of its units, in the order the row fills them), role (role -> {C B E}), ncol.
+# build_hcs draws exactly this; layout/check_emit.tcl takes the designed emitter pitch and centroids from it.
+proc hcs_plan {} {
     blk::sizes
     global sz
-    load hcs -force
-    select top cell
-    catch {delete}
-    rt::reset
-    rt::shield v1 v2
-    rt::clear outp 0.45 outn 0.45
-    # the emitter nets carry each side's whole current (Q1+Q2+Q3): via arrays
-    rt::colwidth inp 0.8 inn 0.8
-    set blk::dummies 0
-    set top [expr {$pinside eq "top"}]
-    if {$pinside ni {top bottom}} {error "hcs: pinside $pinside"}
-
     set nq1 $sz(n_q1); set nq2 $sz(n_q2); set nq3 $sz(n_q3)
     # roles: a Q1P, b Q1N, c Q2P+Q3P, e Q2N+Q3N (partners a-b, c-e)
     set counts [dict create a $nq1 b $nq1 c [expr {$nq2+$nq3}] e [expr {$nq2+$nq3}]]
@@ -59,6 +50,26 @@ proc build_hcs {{pinside top}} {
     set ncol 8
     foreach c {8 6 10 4 12 2} { if {$total % $c == 0} {set ncol $c; break} }
     set rows [blk::cc_array $counts $ncol {a b b a c e e c}]
+    return [dict create rows $rows names $names role $role ncol $ncol]
+}
+
+proc build_hcs {{pinside top}} {
+    blk::sizes
+    global sz
+    load hcs -force
+    select top cell
+    catch {delete}
+    rt::reset
+    rt::shield v1 v2
+    rt::clear outp 0.45 outn 0.45
+    # the emitter nets carry each side's whole current (Q1+Q2+Q3): via arrays
+    rt::colwidth inp 0.8 inn 0.8
+    set blk::dummies 0
+    set top [expr {$pinside eq "top"}]
+    if {$pinside ni {top bottom}} {error "hcs: pinside $pinside"}
+
+    # the array (rows of roles, unit names per role, connections): hcs_plan, also read by check_emit.tcl
+    set plan [hcs_plan]; dict with plan {}
     set nrow [llength $rows]
     puts "HCS array ($nrow x $ncol):"
     foreach r $rows {puts "  [join $r { }]"}

@@ -18,8 +18,9 @@
 #   * pins: the core stacks hcs on lin (left end of the bottom band): every
 #     pin right of hcs (core::pinxmin); vctrl first (the core input side),
 #     v1/v2 next to the HCS control pins, P towards the TAS.
-proc build_lin {{pinside bottom}} {
-    set opts {
+# blk::auto's options for lin (also read by layout/check_emit.tcl: the HBT grid)
+proc lin_opts {} {
+    return {
         ctrl {vctrl v1 v2}
         wide {VDD 0.6 VSS 0.8}
         ncol {VDD 2}
@@ -32,6 +33,9 @@ proc build_lin {{pinside bottom}} {
             {QK1  QR  QPB QPB QPA QPB QPB QE   QCL}
         }
     }
+}
+proc build_lin {{pinside bottom}} {
+    set opts [lin_opts]
     # the core stacks hcs on lin: every lin pin right of it
     dict set opts pinxmin [core::pinxmin lin]
     return [blk::auto lin $pinside $opts]

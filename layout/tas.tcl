@@ -8,6 +8,17 @@
 # the row centre.  Bottom up: pin channel, resistor row, base channel, HBT
 # row, collector/emitter channel.  Every size from ::sz.
 
+# The HBT row as drawn (without the end dummies): dict row (roles, left to right), role (role -> {device C B});
+# also read by layout/check_emit.tcl (designed emitter pitch and centroids).
+proc tas_plan {} {
+    blk::sizes
+    global sz
+    set n $sz(n_tas)
+    set rows [blk::cc_array [dict create a $n b $n] [expr {2*$n}]]
+    if {[llength $rows] != 1} {error "tas: expected one row"}
+    return [dict create row [lindex $rows 0] role {a {QTP cp inp} b {QTN cn inn}}]
+}
+
 proc build_tas {{pinside bottom}} {
     blk::sizes
     global sz
@@ -25,10 +36,7 @@ proc build_tas {{pinside bottom}} {
     set blk::dummies 0
     set n $sz(n_tas)
     set rw [blk::um $sz(rterm_w)]; set rl [blk::um $sz(rterm_l)]
-    set rows [blk::cc_array [dict create a $n b $n] [expr {2*$n}]]
-    if {[llength $rows] != 1} {error "tas: expected one row"}
-    set row [lindex $rows 0]
-    set role {a {QTP cp inp} b {QTN cn inn}}
+    set plan [tas_plan]; dict with plan {}
 
     set px $blk::hbt_px; set ring 0.6
     set pins {inp inn vcm cp cn et}

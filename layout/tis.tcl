@@ -9,6 +9,21 @@
 # base channel, HBT row, collector/emitter channel.  Pins on the bottom edge
 # right of x = 50 um (the core stacks tis on tas).  Every size from ::sz.
 
+# The HBT row as drawn (without the end dummies): dict row (roles, left to right), role (role -> {device C B E});
+# also read by layout/check_emit.tcl (designed emitter pitch and centroids).
+proc tis_plan {} {
+    blk::sizes
+    global sz
+    set n $sz(n_tis)
+    set pair [lindex [blk::cc_array [dict create a $n b $n] [expr {2*$n}]] 0]
+    # role -> {name C B E}
+    set role {
+        a  {QSP outp v2p es}   b  {QSN outn v2n es}
+        FP {QFP VDD tapp efp}  FN {QFN VDD tapn efn}
+    }
+    return [dict create row [list FP {*}$pair FN] role $role]
+}
+
 proc build_tis {{pinside bottom}} {
     blk::sizes
     global sz
@@ -20,14 +35,7 @@ proc build_tis {{pinside bottom}} {
     # the input (v2) and output nodes set the TIS poles: extra clearance
     rt::clear outp 0.5 outn 0.5 v2p 0.5 v2n 0.5
     set blk::dummies 0
-    set n $sz(n_tis)
-    set pair [lindex [blk::cc_array [dict create a $n b $n] [expr {2*$n}]] 0]
-    set row [list FP {*}$pair FN]
-    # role -> {name C B E}
-    set role {
-        a  {QSP outp v2p es}   b  {QSN outn v2n es}
-        FP {QFP VDD tapp efp}  FN {QFN VDD tapn efn}
-    }
+    set plan [tis_plan]; dict with plan {}
     set px $blk::hbt_px; set ring 0.6
     set pins {v2p v2n outp outn es efp efn VDD}
     # v2p/v2n and es pins go straight to the channel of their transistor
