@@ -77,7 +77,8 @@ switch $mode {
     }
     lef {
         select top cell
-        property FIXED_BBOX [box values]
+        # the outline the build stored (vga_core: run_core.tcl), else the bounding box of the paint
+        if {[catch {property FIXED_BBOX} fb] || [llength $fb] != 4} {property FIXED_BBOX [box values]}
         lef write ${cell}.lef -hide
     }
     default {puts stderr "extract.tcl: unknown TG_MODE $mode"}

@@ -335,6 +335,8 @@ $(foreach b,$(CORE_BLOCKS),$(eval $(call LAY_BLOCK_RULES,$(b))))
 #              pin order: vga_core_pex_c.spice, vga_core_pex_rc.spice
 #   ringcheck  core guard ring closed, vctrl/en/v1/v2 shielded
 #   lef        Magic LEF abstract vga_core.lef
+#   emitcheck  emitter pitch and centroids of the matched npn13G2 arrays (check_emit.tcl on the GDS)
+#   outlinecheck  area row, LEFs and GDS bounding box agree (check_outline.tcl)
 #   blocks     block-<b> for every block (per-block DRC/LVS/ring)
 CORE_DIR  := $(LAY_OUT)/core
 CORE_GDS  := $(CORE_DIR)/vga_core.gds
@@ -409,6 +411,23 @@ lef: $(CORE_GDS)
 	@for p in inp inn vctrl en outp outn VDD VSS; do grep -q "PIN $$p$$" $(CORE_DIR)/vga_core.lef || { echo "LEF: pin $$p missing"; exit 1; }; done
 	@grep -E "^  (SIZE|ORIGIN)" $(CORE_DIR)/vga_core.lef
 	@echo "lef: $(CORE_DIR)/vga_core.lef (8 pins)"
+
+# ------------------------------------------------------------------ GDS facts: emitter pitch, outline
+# layout/gds_dump.py (KLayout reads the GDS as it will be used; Magic keeps only its own layers) writes the GDS's
+# bounding box over every layer and its emitter windows as text, anew at every call ($(1): dump name): a planted
+# fault edits the GDS under the same name and runs `make -o <gds> emitcheck`.
+LAY_DUMP = $(KLAYOUT) -zz -r $(LAY_SRC)/gds_dump.py -rd gds=$(CORE_GDS) -rd cell=vga_core -rd out=$(CORE_DIR)/$(1).dump \
+	> $(CORE_DIR)/$(1)_dump.log 2>&1 || { cat $(CORE_DIR)/$(1)_dump.log; false; }
+.PHONY: emitcheck outlinecheck
+# emitcheck: every matched npn13G2 array (hcs, tas, tis, lin, bias) has its designed emitter pitch and its
+# designed centroids (layout/check_emit.tcl: designed from design/sizes.tcl and the block plans, found in the GDS;
+# tolerance half the 5 nm grid). The kit's DRC deck has no emitter-to-emitter rule.
+emitcheck: $(CORE_GDS) $(LAY_SRC)/gds_dump.py $(LAY_SRC)/check_emit.tcl
+	@cd $(CORE_DIR) && $(call LAY_TIMED,emitcheck,$(call LAY_DUMP,emit) && $(LAY_ENV) $(TCLSH) $(LAY_SRC)/check_emit.tcl $(CORE_DIR)/emit.dump)
+# outlinecheck: the area row (magic.log), the LEFs (make lef; views/) and the GDS bounding box agree within 0.005 um
+outlinecheck: lef $(LAY_SRC)/gds_dump.py $(LAY_SRC)/check_outline.tcl
+	@$(call LAY_DUMP,outline)
+	@$(TCLSH) $(LAY_SRC)/check_outline.tcl $(CORE_DIR)/magic.log $(CORE_DIR)/outline.dump $(CORE_DIR)/vga_core.lef $(abspath views/vga_core.lef)
 
 # ------------------------------------------------------------------ picture
 # PNG of the core layout for docs/ (the one generated file that is committed):

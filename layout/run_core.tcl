@@ -57,7 +57,12 @@ select top cell
 set nerr [tg::drc_report]
 lassign $ring x1 y1 x2 y2
 set w [expr {$x2-$x1}]; set h [expr {$y2-$y1}]
-puts [format "CORE-AREA vga_core %.2f x %.2f um = %.1f um2 = %.5f mm2" $w $h [expr {$w*$h}] [expr {$w*$h*1e-6}]]
+# The outline (the core ring's outer edge) is the cell's fixed bounding box: the LEF writers (extract.tcl lef,
+# views/lef.tcl) take it from here.  Magic's own bounding box of the paint is not the outline: the ring's tap is
+# drawn 0.03 um inside it (core::psd_margin) and reaches it only through the pSD of the GDS output.
+select top cell
+property FIXED_BBOX [list $x1 $y1 $x2 $y2]
+puts [format "CORE-AREA vga_core %.3f x %.3f um = %.1f um2 = %.5f mm2" $w $h [expr {$w*$h}] [expr {$w*$h*1e-6}]]
 writeall force
 gds write vga_core.gds
 puts "CORE-DONE magic_drc=$nerr"

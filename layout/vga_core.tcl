@@ -38,6 +38,11 @@ namespace eval core {
     # column crossing the lower block stops the build).
     variable pinxmin {lin 81.5}
     variable jogzone 1.5      ;# dogleg zone between each band and the channel
+    # The kit's GDS output (Magic cifout, layer PSD: "bloat-or allpactivetap * 30") draws pSD 0.03 um beyond
+    # every p+ tap.  The core guard ring's tap is drawn this far inside the outline, so that its pSD ends on the
+    # outline: the GDS bounding box (every layer) is then the outline the area row and the LEF give
+    # (tests/t_40_layout.tcl: layout_core_outline).  The ring's inner edge stays at 0.6 um.
+    variable psd_margin 0.03
     variable sgap 0.0         ;# between the blocks of a stack
 }
 
@@ -244,7 +249,8 @@ proc build_vga_core {} {
         tg::netlabel $n m4 [expr {[tcl::mathfunc::min {*}$xs]}] $yt
     }
     # ---- core guard ring (VSS pin) and pin order as in xschem's netlist
-    tg::guard_ring 0 0 $xr $ytop 0.6 VSS
+    set m $core::psd_margin
+    tg::guard_ring $m $m [expr {$xr - $m}] [expr {$ytop - $m}] [expr {$ring - $m}] VSS
     set i 1
     foreach p $pins {
         select top cell

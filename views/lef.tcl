@@ -10,7 +10,9 @@ set pins {}
 foreach {- n d} [regexp -all -inline {\{name=(\S+) dir=(\S+)\}} $t] { lappend pins $n $d }
 load vga_core
 select top cell
-set bb [box values]
+# the outline the core build stored (layout/run_core.tcl: the ring's outer edge, which the GDS's pSD reaches),
+# else the bounding box of the paint
+if {[catch {property FIXED_BBOX} bb] || [llength $bb] != 4} {set bb [box values]}
 foreach {n d} $pins {
     select clear
     if {[catch {findlabel $n} err]} { puts "LEF-ERROR no label $n in the layout"; continue }
