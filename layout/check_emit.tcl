@@ -16,8 +16,10 @@
 #   pitch     for every two units next to each other in a row (and, in a grid, above each other): the vector
 #             between their emitter-window centres against the designed vector (hbt_px, 0) / (0, row pitch);
 #   centroid  for every device (the units of one schematic instance, dummies excepted): the mean of its emitter
-#             centres, taken from the mean of all the array's emitter centres (dummies included), against the
-#             same offset of the designed positions (common-centroid devices: 0);
+#             centres from the array centre, against the same offset of the designed positions (common-centroid
+#             devices: 0).  The array centre is the mean of the designed positions (dummies included) moved by
+#             the array's position in the GDS, the median of its units' displacements (one moved unit moves its
+#             own device's centroid, not the centre);
 #   units     the number of emitter windows per block and per row against the designed number.
 # TOLERANCE ec::tol = 0.0025 um on each component, half the 5 nm drawing grid (tg::grid): the generator puts
 #   every unit on that grid at exact multiples of the pitch, so the found vectors equal the designed ones up to
@@ -209,7 +211,7 @@ proc ec::read_dump {file} {
 
 # ---- analysis
 # %.3f without a minus sign on a rounded zero
-proc ec::f3 {v} { expr {abs($v) < 0.0005 ? "0.000" : [format %.3f $v]} }
+proc ec::f3 {v} { if {abs($v) < 0.0005} { return 0.000 }; format %.3f $v }
 # found positions of an array's units: the block's emitter windows grouped into rows (y gaps larger than half the
 # designed row pitch, or 2 um in a single row), each row ordered by x, paired with the designed rows in y order.
 # Returns {ok found msg}: found = list of {x y} in the order of the plan's units.
@@ -270,25 +272,31 @@ proc ec::pitch {a found tol} {
             lassign [dict get $ranges $dir] d0 lo hi
             dict set ranges $dir [list $d0 [expr {min($lo,$fnd)}] [expr {max($hi,$fnd)}]]
             if {$e > $tol} {
-                lappend msgs [format "unit %s: %s pitch to %s %.3f um found vs %.3f designed (%s offset %.3f, %s %.3f)" \
+                # the component across the pair: named only when it is off too
+                set across [expr {$dir eq "x" ? $ey : $ex}]
+                lappend msgs [format "unit %s: %s pitch to %s %.3f um found vs %.3f designed%s" \
                     [lindex $v 0] [expr {$dir eq "x" ? "column" : "row"}] $name $fnd $des \
-                    [expr {$dir eq "x" ? "y" : "x"}] [expr {$dir eq "x" ? $fdy - $ddy : $fdx - $ddx}] \
-                    "error" [expr {$dir eq "x" ? $ex : $ey}]]
+                    [expr {abs($across) > $tol ? [format " (offset across %.3f um)" $across] : ""}]]
             }
         }
     }
     return [list $worst $msgs $ranges]
 }
-# centroids: every device's mean position from the array's mean; returns {worst msgs table}
-# table: list of {device n designed_dx designed_dy found_dx found_dy}
+# the array's position: the median, per component, of its units' displacements found - designed (a moved unit
+# does not move it; the mean would shift every other device's centroid by d/N)
+proc ec::median {l} {
+    set l [lsort -real $l]; set n [llength $l]
+    expr {$n % 2 ? [lindex $l [expr {$n/2}]] : ([lindex $l [expr {$n/2-1}]] + [lindex $l [expr {$n/2}]]) / 2.0}
+}
+# centroids: every device's mean emitter position from the array centre (the mean of the designed positions, moved
+# by the array's position); returns {worst msgs table}, table: list of {device n designed_dx designed_dy found_dx found_dy}
 proc ec::centroid {a found tol} {
     set units [dict get $a units]
     set n [llength $units]
-    set dcx 0.0; set dcy 0.0; set fcx 0.0; set fcy 0.0
-    foreach u $units p $found {
-        set dcx [expr {$dcx + [lindex $u 4]/$n}]; set dcy [expr {$dcy + [lindex $u 5]/$n}]
-        set fcx [expr {$fcx + [lindex $p 0]/double($n)}]; set fcy [expr {$fcy + [lindex $p 1]/double($n)}]
-    }
+    set dcx 0.0; set dcy 0.0
+    foreach u $units { set dcx [expr {$dcx + [lindex $u 4]/$n}]; set dcy [expr {$dcy + [lindex $u 5]/$n}] }
+    set tx [ec::median [lmap u $units p $found {expr {[lindex $p 0] - [lindex $u 4]}}]]
+    set ty [ec::median [lmap u $units p $found {expr {[lindex $p 1] - [lindex $u 5]}}]]
     set devs {}
     foreach u $units { if {[lindex $u 1] ne "dummy" && [lindex $u 1] ni $devs} { lappend devs [lindex $u 1] } }
     set msgs {}; set worst 0.0; set table {}
@@ -301,7 +309,7 @@ proc ec::centroid {a found tol} {
             incr k
         }
         set ddx [expr {$sdx/$k - $dcx}]; set ddy [expr {$sdy/$k - $dcy}]
-        set fdx [expr {$sfx/$k - $fcx}]; set fdy [expr {$sfy/$k - $fcy}]
+        set fdx [expr {$sfx/$k - $tx - $dcx}]; set fdy [expr {$sfy/$k - $ty - $dcy}]
         set e [expr {max(abs($fdx-$ddx), abs($fdy-$ddy))}]
         set worst [expr {max($worst, $e)}]
         lappend table [list $dev $k $ddx $ddy $fdx $fdy]
