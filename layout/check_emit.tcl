@@ -11,7 +11,9 @@
 # followers), lin_opts (the linearizer's HBT grid, blk::auto) and bias_opts (the return cascodes QXP/QXN, a
 # segment of blk::auto's first explicit row); each row with its end dummies.  Column pitch blk::hbt_px, row
 # pitch from blk::_fy at blk::hbt_py (the placement procs' own numbers).
-# FOUND: the emitter windows (EmWind) of each block instance in the GDS, grouped into rows by y, ordered by x.
+# FOUND: the emitter windows (EmWind) of each block instance in the GDS, grouped into rows by y, ordered by x,
+# paired with the designed units in that order (emitter windows carry no names: which device a unit is wired to
+# is LVS's business, where it sits is this check's).
 # MEASURED, per array:
 #   pitch     for every two units next to each other in a row (and, in a grid, above each other): the vector
 #             between their emitter-window centres against the designed vector (hbt_px, 0) / (0, row pitch);

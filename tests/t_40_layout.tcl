@@ -83,3 +83,144 @@ test layout_pex_repeatable {
     if {[llength $bad]} { return [list 0 [join $bad "; "]] }
     list 1 "C-only and R+C netlists byte-identical to the build's in 2 folders (path lengths [string length $top/a] and [string length $top/a_much_longer_folder_name])"
 }
+
+# ---- issue 13: emitter pitch and centroids of the matched HBT arrays (layout/check_emit.tcl), outline
+# (layout/check_outline.tcl).  The make targets on the built core, then the gates of both analyses on synthetic
+# inputs: just under the tolerance passes, just over fails, on each side.
+test layout_core_emitcheck {
+    lassign [make_out emitcheck] code out
+    set arrays [regexp -all -line -inline {^EMITCHECK \S+ PASS.*$} $out]
+    set ok [expr {$code == 0 && [regexp -line {^EMITCHECK PASS \((\d+) arrays} $out -> n] && $n == 5 && [llength $arrays] == 5}]
+    list $ok [expr {$ok ? "5 arrays PASS: [join [lmap l $arrays {regsub {^EMITCHECK (\S+) PASS \(([^,]*), (\d+) units\): (column pitch [0-9.]+ designed, [0-9.]+ found).*centroid error max ([0-9.]+) um.*$} $l {\1 \3 units \4, centroid err \5}}] {; }]" : "exit $code: [lindex [split [string trim $out] \n] end]"}]
+}
+
+test layout_core_outline {
+    lassign [make_out outlinecheck] code out
+    set ok [expr {$code == 0 && [regexp -line {^OUTLINE vga_core PASS: (.*)$} $out -> m]}]
+    list $ok [expr {$ok ? $m : "exit $code: [lindex [regexp -line -inline {^OUTLINE.*$} $out] 0][lindex [split [string trim $out] \n] end]"}]
+}
+
+namespace eval emit_t {}
+# a child interpreter with a check script's procs (its command-line part does not run there)
+proc emit_t::child {script} {
+    set i [interp create]
+    $i eval [list set argv0 none]
+    $i eval [list source [file join $::root layout $script]]
+    return $i
+}
+# the designed hcs and lin arrays, their units placed as designed at an arbitrary offset; unit `who` moved by dx dy
+proc emit_t::found {i arr who dx dy} {
+    set a [lsearch -inline -index 0 [lmap a [$i eval ec::plan] {list [dict get $a name] $a}] $arr]
+    set a [lindex $a 1]
+    set pts {}
+    foreach u [dict get $a units] {
+        set x [expr {123.456 + [lindex $u 4]}]; set y [expr {78.9 + [lindex $u 5]}]
+        if {[lindex $u 0] eq $who} { set x [expr {$x + $dx}]; set y [expr {$y + $dy}] }
+        lappend pts [list $x $y]
+    }
+    list $a $pts
+}
+# check_array of `arr` with unit `who` moved by each of the moves: {list of {ok line}}
+proc emit_t::moves {arr who moves} {
+    set i [emit_t::child check_emit.tcl]
+    set out {}
+    foreach {dx dy} $moves {
+        lassign [emit_t::found $i $arr $who $dx $dy] a pts
+        lappend out [$i eval [list ec::check_array $a $pts [$i eval set ec::tol]]]
+    }
+    interp delete $i
+    return $out
+}
+test gate_emitcheck_move_under_tol_passes {
+    # 0.002 um (tolerance 0.0025) left, right, down, up: one HCS unit and one unit of lin's two-row grid
+    set bad {}
+    foreach {arr who} {hcs Q1P_r0c1 lin QPA} {
+        foreach r [emit_t::moves $arr $who {-0.002 0 0.002 0 0 -0.002 0 0.002}] {
+            if {![lindex $r 0]} { lappend bad [lindex $r 1] }
+        }
+    }
+    list [expr {$bad eq {}}] [expr {$bad eq {} ? "hcs Q1P_r0c1 and lin QPA moved 0.002 um each way: 8 of 8 PASS" : [join $bad "; "]}]
+}
+test gate_emitcheck_move_over_tol_fails {
+    # 0.003 um each way: FAIL naming the array, the unit and the pitch found vs designed
+    set bad {}; set n 0
+    foreach {arr who} {hcs Q1P_r0c1 lin QPA} {
+        foreach {dx dy} {-0.003 0 0.003 0 0 -0.003 0 0.003} r [emit_t::moves $arr $who {-0.003 0 0.003 0 0 -0.003 0 0.003}] {
+            lassign $r ok line
+            set want [expr {$dx != 0 ? "column pitch" : ($arr eq "lin" ? "row pitch" : "column pitch")}]
+            if {!$ok && [string match "EMITCHECK $arr FAIL*unit *$who*$want*found vs*designed*" $line]} { incr n } else { lappend bad "$arr $who $dx,$dy: $line" }
+        }
+    }
+    list [expr {$bad eq {}}] [expr {$bad eq {} ? "$n of 8 moves of 0.003 um FAIL naming array, unit and pitch found vs designed" : [join $bad "; "]}]
+}
+test gate_emitcheck_centroid_gate {
+    # the centroid analysis alone (ec::centroid): the single-unit device Q2P 0.002 um off passes, 0.003 fails, each way
+    set i [emit_t::child check_emit.tcl]
+    set tol [$i eval set ec::tol]
+    set res {}
+    foreach {dx dy want} {0.002 0 1 -0.002 0 1 0 0.002 1 0 -0.002 1 0.003 0 0 -0.003 0 0 0 0.003 0 0 -0.003 0} {
+        lassign [emit_t::found $i hcs Q2P_r0c3 $dx $dy] a pts
+        lassign [$i eval [list ec::centroid $a $pts $tol]] worst msgs
+        set ok [expr {![llength $msgs]}]
+        if {$ok != $want || (!$ok && ![string match "device Q2P (1 unit): centroid*found vs*designed" [lindex $msgs 0]])} { lappend res "$dx,$dy: [expr {$ok ? "pass" : [lindex $msgs 0]}]" }
+    }
+    interp delete $i
+    list [expr {$res eq {}}] [expr {$res eq {} ? "Q2P centroid 0.002 um off: PASS x4; 0.003 um off: FAIL x4 (tolerance $tol)" : [join $res "; "]}]
+}
+test gate_emitcheck_stretch_count {
+    # every column pitch 0.002 um long (each under the tolerance): the pitches pass, the accumulated offset of the
+    # outer single-unit devices (Q2P, Q3P: 0.003 um from where the array's position puts them) fails on the
+    # centroid; a missing emitter window fails on the count.  (Emitter windows carry no names: units are matched
+    # to the design by position; which device a unit is wired to is LVS's business.)
+    set i [emit_t::child check_emit.tcl]
+    set tol [$i eval set ec::tol]
+    lassign [emit_t::found $i hcs none 0 0] a pts
+    set st [lmap u [dict get $a units] p $pts {list [expr {[lindex $p 0] + 0.002*[lindex $u 3]}] [lindex $p 1]}]
+    lassign [$i eval [list ec::check_array $a $st $tol]] ok1 l1
+    lassign [$i eval [list ec::check_array $a [lrange $pts 1 end] $tol]] ok2 l2
+    lassign [$i eval [list ec::check_array $a $pts $tol]] ok3 l3
+    interp delete $i
+    set good [expr {!$ok1 && [string match "*device Q2P*device Q3P*" $l1] && ![string match "*pitch to*" $l1] && ![string match "*device Q1P*" $l1] &&
+                    !$ok2 && [string match "*9 emitter windows found in hcs, 10 designed*" $l2] && $ok3}]
+    list $good [expr {$good ? "pitch 6.702 everywhere: pitches pass, centroids of Q2P/Q3P FAIL; 9 of 10 windows: FAIL; as designed: PASS" : "$l1 | $l2 | $l3"}]
+}
+test gate_emitcheck_bad_input {
+    # a truncated dump and a file that is not a dump: one line naming what is wrong, exit 2
+    set d [env::build emit_t]
+    file mkdir $d
+    set f1 [file join $d trunc.dump]; set fh [open $f1 w]; puts $fh "DUMP vga_core x.gds\nEMIT hcs 1.0 2.0 0.07 0.9\nEND 2"; close $fh
+    set f2 [file join $d other.txt]; set fh [open $f2 w]; puts $fh "hello"; close $fh
+    lassign [runscript layout/check_emit.tcl $f1] c1 o1
+    lassign [runscript layout/check_emit.tcl $f2] c2 o2
+    lassign [runscript layout/check_emit.tcl [file join $d missing.dump]] c3 o3
+    set ok [expr {$c1 == 2 && [string match "error: *truncated*" $o1] && [llength [split [string trim $o1] \n]] == 1 &&
+                  $c2 == 2 && [string match "error: *not a gds_dump.py dump*" $o2] && $c3 == 2 && [string match "error: *not readable*" $o3]}]
+    list $ok [expr {$ok ? "truncated: '$o1'; not a dump: '$o2'; missing: exit 2" : "$c1 '$o1' | $c2 '$o2' | $c3 '$o3'"}]
+}
+
+# outline: the three agree within one database unit (0.005 um); 0.01 um off on any of them fails, each side
+test gate_outline_tolerance {
+    set i [emit_t::child check_outline.tcl]
+    set tol [$i eval set ol::tol]
+    set bb {0.0 0.0 265.13 179.36}
+    set layers {14/0 {0.0 0.0 265.13 179.36}}
+    set lef {0.0 0.0 265.13 179.36}
+    set bad {}; set n 0
+    # {what dw} cases: area width, LEF width, LEF origin x, GDS right edge; one grid step passes, 0.01 fails
+    foreach {what d want} {area 0.005 1 area -0.005 1 area 0.01 0 area -0.01 0
+                           lefw 0.005 1 lefw 0.01 0 lefw -0.01 0 lefx 0.01 0 lefx -0.01 0
+                           gds 0.005 1 gds 0.01 0 gds -0.01 0 gdsy -0.01 0 none 0 1} {
+        set A {265.13 179.36}; set L $lef; set B $bb
+        switch $what {
+            area { lset A 0 [expr {265.13 + $d}] }
+            lefw { lset L 2 [expr {265.13 + $d}] }
+            lefx { lset L 0 $d; lset L 2 [expr {265.13 + $d}] }
+            gds  { lset B 2 [expr {265.13 + $d}] }
+            gdsy { lset B 1 $d }
+        }
+        lassign [$i eval [list ol::compare $A [list views/vga_core.lef $L] $B $layers $tol]] ok msg
+        if {$ok != $want} { lappend bad "$what $d: [expr {$ok ? "PASS" : $msg}]" } else { incr n }
+    }
+    interp delete $i
+    list [expr {$bad eq {}}] [expr {$bad eq {} ? "$n of 14 cases as required: 0.005 um off passes, 0.01 um off (area row, LEF SIZE, LEF ORIGIN, GDS bbox; both signs) fails" : [join $bad "; "]}]
+}
