@@ -50,6 +50,8 @@ set FAULTS {
     f6_short_vctrl  {LVS}              "vctrl pin track shorted to its Metal4 neighbour (GDS)"
     f7_open_outp    {LVS}              "outp pin track cut (0.6 um gap in Metal4) (GDS)"
     f8_ring_removed {ring check}       "guard-ring p+ tap and contacts removed (Metal1 bus kept) (layout/lib.tcl)"
+    f9_emit_cut05   {emitter check}    "one npn13G2 unit of the HCS array moved 0.5 um onto its neighbour (GDS; kit DRC and LVS clean)"
+    f10_emit_cut10  {emitter check}    "one npn13G2 unit of the HCS array moved 1.0 um onto its neighbour (GDS; kit DRC clean)"
 }
 set SPEC_NPTS [expr {int([spec::cond vctrl_points_fault])}]   ;# (spec/) short VCTRL sweep: enough for the lin_span linearity window, so the clean bench passes whole
 
@@ -167,6 +169,7 @@ elif mode == "move":
     print("FAULT-EDIT move: %s unit at x=%.3f moved %.2f um onto its neighbour: emitter windows %.2f -> %.2f um apart"
           % (blk, x0, float(dx), x0 - a.dtrans.disp.x, b.dtrans.disp.x - a.dtrans.disp.x))
     print("FAULT-REGION %s %.3f %.3f %.3f %.3f" % (blk, bb.left, bb.bottom, bb.right, bb.top))
+    print("FAULT-UNIT %s %s" % (blk, b.property(61)))
 else:
     fail("unknown mode " + mode)
 ly.write(out)
@@ -339,6 +342,7 @@ job clean.layout clean {} {
 job clean.drc clean {clean.layout} {{drc check {make -o $PWD/build/layout/core/vga_core.gds drc}}}
 job clean.lvs clean {clean.layout} {{lvs check {make -o $PWD/build/layout/core/vga_core.gds lvs}}}
 job clean.ring clean {clean.layout} {{ring check {make -o $PWD/build/layout/core/vga_core.gds ringcheck}}}
+job clean.emit clean {clean.layout} {{emit check {make -o $PWD/build/layout/core/vga_core.gds emitcheck}}}
 job clean.spec clean {} [list \
     [list hpf check "$SPEC --benches ac_hpf; st=\$?; cp build/spec/rows_sch.tsv \"\$CASE_DIR/rows_ac_hpf.tsv\"; exit \$st"] \
     [list vctrl check "$SPECH --benches ac_vctrl --npts $SPEC_NPTS; st=\$?; cp build/spec/rows_sch.tsv \"\$CASE_DIR/rows_ac_vctrl.tsv\"; exit \$st"]]
@@ -403,14 +407,23 @@ foreach {f check what} $FAULTS {
                 mutate $lib "        tg::rect psc \$ca \$cb \$cc \$cd\n" "        # planted fault f8: guard-ring contacts removed\n"
                 job $f.ring $f {} {{layout prep {make layout}} {ring check {make -o $PWD/build/layout/core/vga_core.gds ringcheck}}}
             }
+            f9_emit_cut05 - f10_emit_cut10 {
+                # f4's edit with a cut the kit's DRC deck does not see (it has no emitter-to-emitter rule); f9's
+                # edited GDS also goes through the kit DRC (job .drc copies the .emit tree): it must stay clean there
+                set dx [expr {$f eq "f9_emit_cut05" ? 0.5 : 1.0}]
+                job $f.emit $f {clean.layout} [list [list take prep $TAKE_CLEAN] \
+                    [list edit prep "$KL -rd mode=move -rd blk=hcs -rd dx=$dx -rd gds=$GDS_REL -rd out=edited.gds && mv edited.gds $GDS_REL"] \
+                    [list emit check "make $MO emitcheck"]]
+                if {$f eq "f9_emit_cut05"} { job $f.drc $f [list $f.emit] [list [list drc check "make $MO drc"]] }
+            }
         }
     } err]} {
         set PLANT_ERR($f) $err
     }
 }
 # long jobs first (the two KLayout DRC runs), layout rebuilds while the clean core is built
-set order {clean.layout f3_en_gate_open.lvs clean.drc f4_hbt_spacing.drc f8_ring_removed.ring clean.lvs clean.ring
-           f5_sch_missized.lvs f6_short_vctrl.lvs f7_open_outp.lvs clean.spec f1_cint_tenth.spec f2_rf_half.spec}
+set order {clean.layout f3_en_gate_open.lvs clean.drc f4_hbt_spacing.drc f9_emit_cut05.emit f9_emit_cut05.drc f8_ring_removed.ring clean.lvs clean.ring
+           clean.emit f10_emit_cut10.emit f5_sch_missized.lvs f6_short_vctrl.lvs f7_open_outp.lvs clean.spec f1_cint_tenth.spec f2_rf_half.spec}
 set JOBORDER [concat [lmap j $order {expr {$j in $JOBORDER ? $j : [continue]}}] [lmap j $JOBORDER {expr {$j ni $order ? $j : [continue]}}]]
 puts "faults: [llength $cases] fault(s) + clean design, $jobs job(s) at a time, under [file join build faults]"
 flush stdout
@@ -529,6 +542,8 @@ if {[lvs_state clean lvs] eq "match" && [ok_step clean lvs]} { lappend clean_msg
     set clean_ok 0; lappend clean_msg "LVS FAILED ([lvs_state clean lvs])" }
 if {[ok_step clean ring] && [string match "*RINGCHECK PASS*" [log_of clean ring]]} { lappend clean_msg "ring/shield PASS" } else {
     set clean_ok 0; lappend clean_msg "ring/shield FAILED" }
+if {[ok_step clean emit] && [regexp -line {^EMITCHECK PASS \((\d+) arrays} [log_of clean emit] -> na]} { lappend clean_msg "emitter check PASS ($na arrays)" } else {
+    set clean_ok 0; lappend clean_msg "emitter check FAILED ([string trim [lindex [regexp -all -line -inline {^EMITCHECK.*FAIL.*$} [log_of clean emit]] 0]])" }
 foreach {step bench rows} {hpf ac_hpf f_hpf vctrl ac_vctrl {gain_range g_max lin_err bw_min}} {
     set f [file join $F clean rows_$bench.tsv]
     set parts {}
@@ -658,6 +673,32 @@ proc judge {f} {
                 return [list yes "ring check FAIL: $m[expr {$sh ? " (+$sh shield failures)" : "; shields still PASS"}]"]
             }
             return [list no "ring check failed, not on the ring: [string range [string trim $log] 0 120]"]
+        }
+        f9_emit_cut05 - f10_emit_cut10 {
+            # caught: the emitter check fails on the HCS array, naming the moved unit with the pitch the edit made
+            # (to its left neighbour: 6.700 - dx found vs 6.700 designed); f9: the kit DRC of the same GDS beside it
+            set elog [log_of $f edit]
+            if {![ok_step $f edit]} { return [list no "GDS edit failed: [string trim $elog]"] }
+            if {![regexp -line {^FAULT-UNIT (\S+) (\S+)} $elog -> blk unit] || ![regexp -line {emitter windows (\S+) -> (\S+) um apart} $elog -> was now]} {
+                return [list no "GDS edit named no unit"]
+            }
+            set log [log_of $f emit]
+            if {[ok_step $f emit]} { return [list no "emitter check PASS: [string trim [lindex [regexp -all -line -inline "^EMITCHECK $blk.*\$" $log] 0]]"] }
+            set hit ""
+            foreach m [regexp -all -inline "unit [string map {. \\.} $unit]: column pitch to \\S+ \[0-9.\]+ um found vs \[0-9.\]+ designed" $log] {
+                regexp {to (\S+) ([0-9.]+) um found vs ([0-9.]+) designed} $m -> nb fnd des
+                if {abs($fnd - $now) < 0.006 && abs($des - $was) < 0.006} { set hit "unit $unit pitch to $nb $fnd um found vs $des designed" }
+            }
+            if {![regexp -line "^EMITCHECK $blk FAIL" $log] || $hit eq ""} {
+                return [list no "emitter check failed, not on $unit at $now um: [string range [string trim [lindex [regexp -all -line -inline {^EMITCHECK.*FAIL.*$} $log] 0]] 0 160]"]
+            }
+            set drc ""
+            if {$f eq "f9_emit_cut05"} {
+                set ms [drc_markers $f]
+                set drc [expr {[ok_step $f drc] && ![llength $ms] ? "; kit DRC of the same GDS: 0 markers" :
+                    "; kit DRC of the same GDS: [llength $ms] marker(s) [cat_summary $ms] (exit [lindex [rc_of $f drc] 0])"}]
+            }
+            return [list yes "EMITCHECK $blk FAIL: $hit$drc"]
         }
     }
 }
