@@ -34,6 +34,7 @@ Other targets:
 | `make corners` | the 405-corner cross product (cornerHBT x cornerMOShv x cornerRES x cornerCAP x -40/27/125 C) |
 | `make mc-long` | the long Monte Carlo (200 samples, spec/: `mc_samples_long`), yield per row |
 | `make layout drc lvs ringcheck pex lef layout-png` | layout steps (`layout/README.md`) |
+| `make emitcheck` / `make outlinecheck` | emitter pitch and centroids of the matched HBT arrays in the GDS; area row, LEF and GDS bounding box agree (`layout/README.md`, issue 13) |
 | `make datasheet` / `make datasheet-full` / `make cace-short` | CACE (`cace/README.md`) |
 | `make faults` | planted faults (`docs/faults.md`) |
 | `make views` / `make views-fit` / `make views-check` | symbol, LEF, Verilog-A model (`views/README.md`) |

@@ -20,6 +20,8 @@ caught **for the stated reason** (a crash or a failure of another kind counts as
 | f6_short_vctrl | in the core GDS, a 0.4 um Metal4 bridge from the vctrl pin track to the nearest Metal4 (its VSS shield) | `make lvs` | mismatch and a layout net `VSS\|vctrl` |
 | f7_open_outp | in the core GDS, a 0.6 um gap across the outp pin track, 3 um inside the pin | `make lvs` | mismatch and the outp pin reaching no block pin any more |
 | f8_ring_removed | p+ tap and contacts of every guard ring dropped (`tg::guard_ring` in the copy's `layout/lib.tcl`; the Metal1 bus stays, Magic DRC still 0) | `make ringcheck` | `RINGCHECK ring FAIL` (the shields still pass) |
+| f9_emit_cut05 | in the core GDS, the same HCS unit as f4 moved 0.5 um onto its neighbour (emitter windows 6.7 → 6.2 um; kit DRC and LVS clean) | `make emitcheck` (the edited GDS also through `make drc`, reported beside) | `EMITCHECK hcs FAIL` naming the moved unit with the pitch the edit made: `Q1P_r0c1` column pitch 6.200 um found vs 6.700 designed |
+| f10_emit_cut10 | as f9, moved 1.0 um (5.7 um; kit DRC clean) | `make emitcheck` | as f9, 5.700 um found vs 6.700 designed |
 
 Notes
 
@@ -32,6 +34,15 @@ Notes
   offset loop with a much lower clean corner could let a tenth of CINT pass.
 * There is no emitter-to-emitter rule in the kit deck. Abutting units whose pSD rings overlap are clean up to
   about 1.8 um of overlap. The rule that fires is pSD.b, the same rule as the test cell's `tightpitch` fault.
+* **f9, f10 and the emitter check** (issue 13). Since the kit deck cannot see a cut below about 1.8 um, `make
+  emitcheck` (`layout/check_emit.tcl` on `layout/gds_dump.py`'s dump of the GDS) holds every matched npn13G2
+  array (hcs, tas, tis, lin's grid, bias's QXP/QXN) to its designed emitter pitch and device centroids, designed
+  from `design/sizes.tcl` through the procs that place the units (`hcs_plan`, `tas_plan`, `tis_plan`, `lin_opts`,
+  `bias_opts`, `blk::cc_array`, `blk::hbt_px`/`_fy`), with a tolerance of half the 5 nm drawing grid (0.0025 um).
+  f9's edited GDS goes through the kit DRC in the same run (job `f9_emit_cut05.drc`, a copy of the emit job's
+  tree): 0 markers, i.e. the emitter check is what catches it. f4 (2 um) is unchanged and still fails the kit DRC
+  (pSD.b); the emitter check would catch it too. The clean core passes the emitter check in every run
+  (`clean.emit`).
 * The input HBT's emitter length cannot be the f5 device: the kit's npn13G2 symbol writes `le=900e-9`
   into the LVS netlist whatever the instance says (`lvs_format`), and npn13G2 allows only le = 0.9 um
   (npn13G2.a). So the LVS reference never shows an HBT le change.

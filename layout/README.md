@@ -26,6 +26,8 @@ generators at every build.
 | `pex-op` | ngspice DC operating point (typ, 27 C, VDD 3.3, EN 3.3, VCTRL 1.5 V, inputs open) of xschem's simulation netlist, the C-only and the R+C netlist: one `PEXOP` line each | `core/op/` |
 | `ringcheck` | core guard ring closed around every device; vctrl, en, v1, v2 shielded by grounded metal | |
 | `lef` | Magic LEF abstract, 8 pins | `core/vga_core.lef` |
+| `emitcheck` | every matched npn13G2 array (hcs 2:1:1, tas pair, tis pair + followers, lin grid, bias QXP/QXN) at its designed emitter pitch and device centroids, found in the GDS (`gds_dump.py`, KLayout) against the design from `design/sizes.tcl` and the block plans (`check_emit.tcl`); tolerance 0.0025 um | `core/emit.dump` |
+| `outlinecheck` | the area row (`CORE-AREA` of `magic.log`), the LEFs (`make lef`'s and `views/vga_core.lef`) and the GDS bounding box over every layer agree within 0.005 um (`check_outline.tcl`) | `core/outline.dump` |
 | `layout-png` | picture of the core (klayout -zz, kit layer colours) — the one generated file that is committed | `docs/vga_core_layout.png` (202 kB) |
 
 ### Results
@@ -62,6 +64,55 @@ load 6) 89 s; `tclsh scripts/faults.tcl -only f3,f4,f6,f7,f8` 122 s (2 jobs).
 (Before the fast transconductor, `cb21ae2`: 273.0 x 178.8 um = 0.0488 mm2,
 osloop 113.8 x 83.2 um, `make -j2 blocks` 131 s at load 4-7.  Before issue
 7: 276.0 x 178.9 um = 0.0494 mm2, `make -j2 blocks` 123 s.)
+
+### Issue 13: emitter pitch check, outline as the GDS says it
+
+**Emitter pitch.** The kit's DRC deck has no emitter-to-emitter rule: an HCS unit moved 0.5 or 1.0 um onto its
+neighbour is DRC clean (0.5 um also LVS clean); pSD.b fires from about 1.8 um (fault f4 moves 2 um).
+`make emitcheck` (1.7 s) dumps the core GDS with KLayout (`gds_dump.py`: emitter windows EmWind 33/0 per block
+instance, bounding box, layers) and `check_emit.tcl` (Tcl) compares, per array:
+
+* **designed** (never read back): the arrays as the block scripts draw them, through the same procs:
+  `hcs_plan`, `tas_plan`, `tis_plan` (split out of `build_hcs/tas/tis`, the layout unchanged: GDS XOR empty),
+  `lin_opts`/`bias_opts` (blk::auto's grid and explicit rows) with `blk::cc_array`, `blk::sym_row`, `blk::hbt_px`
+  (6.7 um) and `blk::_fy` at `blk::hbt_py` (lin's row pitch -7.11 um), unit counts from `design/sizes.tcl` and the
+  generators; each row with its end dummies;
+* **found**: the emitter windows of the block, grouped into rows by y and ordered by x (they carry no names:
+  units are paired with the design by position);
+* **pitch**: the vector between every two neighbouring emitter centres (same row, next column; in lin's grid also
+  same column, next row) against the designed vector; **centroid**: each device's mean emitter position from the
+  array centre against the designed offset (0 for the common-centroid devices); the array's own position is the
+  median of its units' displacements, so one moved unit moves only its device's centroid; **units**: the count
+  per block and per row.
+* **tolerance 0.0025 um** on each component, half the 5 nm grid every unit is drawn on: the found vectors are the
+  designed ones exactly (float rounding aside), every move that can be drawn fails; the kit's mismatch model
+  knows the emitter area only, so no budget would justify a larger figure.
+
+Clean core (designed = found, centroid errors 0.0000 um):
+
+| array | units | column pitch | row pitch | devices (designed centroid offset from the array centre, um) |
+|---|---|---|---|---|
+| hcs (HCS 2:1:1) | 10 (2 dummies) | 6.700 / 6.700 | - | Q1P, Q1N 0 (common centroid); Q2P -10.05, Q2N -3.35, Q3N +3.35, Q3P +10.05 (each Q2+Q3 side: 0) |
+| tas (input pair) | 6 (2) | 6.700 / 6.700 | - | QTP, QTN 0 |
+| tis (pair + followers) | 8 (2) | 6.700 / 6.700 | - | QSP, QSN 0; QFP -16.75, QFN +16.75 |
+| bias (QXP/QXN, interleaved) | 6 (2) | 6.700 / 6.700 | - | QXP -3.35, QXN +3.35 |
+| lin (grid, 2 rows) | 22 (4) | 6.700 / 6.700 | -7.110 / -7.110 | QPB (8) 0, 0; QPA 0, -3.555; QPG 0, +3.555; the rest mirrored about QPA's column |
+
+Gates (`tests/t_40_layout.tcl`, synthetic positions on the analysis): a unit of hcs and of lin's grid moved
+0.002 um each way passes, 0.003 um fails naming the array, the unit and the pitch found vs designed; a centroid
+0.002/0.003 um off; a row stretched 0.002 um per pitch (every pitch passes, the outer devices' centroids fail); a
+missing window; bad dumps (one-line error). Planted faults f9 (0.5 um) and f10 (1.0 um): `docs/faults.md`.
+
+**Outline.** The core ring's p+ tap got pSD 0.03 um beyond it from the kit's GDS output (Magic cifout `bloat-or
+allpactivetap * 30`), so the GDS bounding box was 265.19 x 179.42 um against the area row and LEF 265.13 x
+179.36. The core ring is now drawn 0.03 um inside the outline (`core::psd_margin`, ring width 0.57 um, inner edge
+unchanged at 0.6 um): the pSD ends on the outline and the GDS bounding box over every layer is 0 0 265.130
+179.360. Magic's bounding box of its own paint is then smaller (the ring's tap is its only paint on the top and
+bottom edges), so the build stores the outline as the cell's `FIXED_BBOX` and both LEF writers take it
+(`extract.tcl`, `views/lef.tcl`); `CORE-AREA` is printed to 1 nm. `make outlinecheck` compares the three within
+0.005 um (one Magic database unit); the gate test has each of them 0.005 um off (passes) and 0.01 um off either
+way (fails). KLayout DRC 0, LVS match, ring/shields pass on the changed core; `views/vga_core.lef`: SIZE
+unchanged, the VSS pin band 0.03 um in.
 
 ### osloop with the fast transconductor (`db5fad1`)
 
