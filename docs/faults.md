@@ -56,7 +56,7 @@ Notes
   ("jobs isolated: NO"). The runner is event-driven (each job a pipe read by `fileevent`; `vwait` until one ends;
   one loop turn per job) with `FAULT_JOBS` jobs at a time; no time limit anywhere.
 
-Wall time (this machine, FAULT_JOBS=2, 8 faults + clean): 116–175 s; 305 s pinned to 2 cores with other runs on the remaining six; 80–103 s
+Wall time (this machine, FAULT_JOBS=2, 10 faults + clean, issue 13): 94 s pinned to 2 cores (the third KLayout DRC run, f9, beside the other two). 8 faults + clean: 116–175 s; 305 s pinned to 2 cores with other runs on the remaining six; 80–103 s
 pinned to 2 cores with the per-job trees (2026-12-17). It is set by the two KLayout DRC runs of the
 core (clean and f4, about 60 s each when they run together). Logs: `build/faults/<case>/<step>.log`, each job's
 output `build/faults/<case>/<kind>/job.out`; the KLayout logs and databases are under
