@@ -20,7 +20,7 @@ A missing kit is one line: `error: kit not found: ...`.
 analysis and the HCS cell check, the schematics against their generators, the sign-off judge on synthetic runs
 (`t_35`: `layout/signoff.tcl`, each DRC/LVS/area gate at and just past its limit, unfinished runs fail), the layout
 sign-off (`t_40`: Magic build and DRC, KLayout DRC full deck minus density/fill, KLayout LVS with device
-parameters, guard ring and shields with failing variants, Magic C and R+C extraction), the schematic's specification check (`t_50`: every
+parameters, guard ring and shields with failing variants, Magic C and R+C extraction, emitter pitch and centroids of the matched HBT arrays and the outline as the GDS gives it, each with its gates on synthetic inputs), the schematic's specification check (`t_50`: every
 bench at the CI corners typical, slow-hot and fast-cold, the 30-sample seeded Monte Carlo, area from the
 layout; one test per spec row), the same on the R+C extraction (`t_55`), the short CACE pass (`t_60`), the
 planted faults (`t_70`) and the hand-over views (`t_80`).
