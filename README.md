@@ -20,7 +20,7 @@ A missing kit is one line: `error: kit not found: ...`.
 analysis and the HCS cell check, the schematics against their generators, the sign-off judge on synthetic runs
 (`t_35`: `layout/signoff.tcl`, each DRC/LVS/area gate at and just past its limit, unfinished runs fail), the layout
 sign-off (`t_40`: Magic build and DRC, KLayout DRC full deck minus density/fill, KLayout LVS with device
-parameters, guard ring and shields with failing variants, Magic C and R+C extraction), the schematic's specification check (`t_50`: every
+parameters, guard ring and shields with failing variants, Magic C and R+C extraction, emitter pitch and centroids of the matched HBT arrays and the outline as the GDS gives it, each with its gates on synthetic inputs), the schematic's specification check (`t_50`: every
 bench at the CI corners typical, slow-hot and fast-cold, the 30-sample seeded Monte Carlo, area from the
 layout; one test per spec row), the same on the R+C extraction (`t_55`), the short CACE pass (`t_60`), the
 planted faults (`t_70`) and the hand-over views (`t_80`).
@@ -34,6 +34,7 @@ Other targets:
 | `make corners` | the 405-corner cross product (cornerHBT x cornerMOShv x cornerRES x cornerCAP x -40/27/125 C) |
 | `make mc-long` | the long Monte Carlo (200 samples, spec/: `mc_samples_long`), yield per row |
 | `make layout drc lvs ringcheck pex lef layout-png` | layout steps (`layout/README.md`) |
+| `make emitcheck` / `make outlinecheck` | emitter pitch and centroids of the matched HBT arrays in the GDS; area row, LEF and GDS bounding box agree (`layout/README.md`, issue 13) |
 | `make datasheet` / `make datasheet-full` / `make cace-short` | CACE (`cace/README.md`) |
 | `make faults` | planted faults (`docs/faults.md`) |
 | `make views` / `make views-fit` / `make views-check` | symbol, LEF, Verilog-A model (`views/README.md`) |
