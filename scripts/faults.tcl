@@ -52,6 +52,10 @@ set FAULTS {
     f8_ring_removed {ring check}       "guard-ring p+ tap and contacts removed (Metal1 bus kept) (layout/lib.tcl)"
     f9_emit_cut05   {emitter check}    "one npn13G2 unit of the HCS array moved 0.5 um onto its neighbour (GDS; kit DRC and LVS clean)"
     f10_emit_cut10  {emitter check}    "one npn13G2 unit of the HCS array moved 1.0 um onto its neighbour (GDS; kit DRC clean)"
+    f11_rfold_sch   {LVS property}     "lin's folded RVT 103.115 -> 50 um long in the schematic only (lin.sch; layout from sizes.tcl)"
+    f12_block_ring  {ring check}       "tis's own guard-ring p+ tap and contacts removed (core ring kept) (layout/run_core.tcl, lib.tcl)"
+    f13_thin_shield {shield check}     "VSS Metal4 shield beside the vctrl pin track narrowed to 0.2 um over 5 um (core cell)"
+    f14_shield_gap  {shield check}     "VSS Metal4 shield beside the vctrl pin track cut over 1 um (core cell)"
 }
 set SPEC_NPTS [expr {int([spec::cond vctrl_points_fault])}]   ;# (spec/) short VCTRL sweep: enough for the lin_span linearity window, so the clean bench passes whole
 
@@ -174,6 +178,100 @@ else:
     fail("unknown mode " + mode)
 ly.write(out)
 print("FAULT-WROTE " + out)
+}
+
+# ------------------------------------------------------------------ core-cell edits (the shield faults)
+# tclsh edit_mag.tcl mode net mag: in Magic's core cell (the cells the ring/shield check reads; the GDS is written
+# from them), the Metal4 VSS shield beside the pin track of `net` (the nearest Metal4 shape above or below it, its
+# near edge within 1 um), from 2 um inside the pin on: mode thin: narrowed to 0.2 um (kept next to the track) over
+# 5 um; mode gap: removed over 1 um.  Prints FAULT-EDIT and FAULT-SHIELD <side> <x1> <x2> <width before> <width
+# after> (um).
+set MAG_EDIT {
+lassign $argv mode net mag
+proc fail {m} { puts "FAULT-ERROR $m"; exit 1 }
+set fh [open $mag]; set lines [split [read $fh] \n]; close $fh
+# Metal4 and the vias that the check counts as Metal4
+set m4types {metal4 via3 via4}
+set unit 0.01; set cur ""; set pin {}; set rects {}; set xs {}
+set k 0
+foreach l $lines {
+    if {[regexp {^magscale (\d+) (\d+)} $l -> a b]} { set unit [expr {0.01 * $a / $b}] }
+    if {[regexp {^<< (\S+) >>} $l -> cur]} { incr k; continue }
+    if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $l -> x1 y1 x2 y2]} {
+        lappend xs $x1 $x2
+        if {$cur in $m4types} { lappend rects [list $k $cur $x1 $y1 $x2 $y2] }
+    }
+    if {[regexp {^[fr]label metal4 (-?\d+) (-?\d+) (-?\d+) (-?\d+) .* (\S+)$} $l -> x1 y1 x2 y2 txt] && $txt eq $net} {
+        set pin [list [expr {($x1+$x2)/2}] [expr {($y1+$y2)/2}]]
+    }
+    incr k
+}
+if {$pin eq ""} { fail "no Metal4 label $net in $mag" }
+lassign $pin px py
+set m4 [lmap r $rects {expr {[lindex $r 1] eq "metal4" ? $r : [continue]}}]
+set q ""
+foreach r $m4 { lassign $r i - x1 y1 x2 y2; if {$x1 <= $px && $px <= $x2 && $y1 <= $py && $py <= $y2} { set q $r } }
+if {$q eq ""} { fail "no Metal4 under the $net label" }
+lassign $q - - qx1 qy1 qx2 qy2
+set mid [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2}]
+set in [expr {$px < $mid ? 1 : -1}]
+set g [expr {round(1.0 / $unit)}]
+set c1 [expr {$px + $in * round(2.0 / $unit)}]
+set c2 [expr {$c1 + $in * round(($mode eq "thin" ? 5.0 : 1.0) / $unit)}]
+if {$c1 > $c2} { lassign [list $c2 $c1] c1 c2 }
+# the shield: the nearest Metal4 above or below the track over c1..c2, and the Metal4 stacked onto it there
+# (Magic stores a track as strips): its extent across the track, ys1..ys2
+set best ""
+foreach r $m4 {
+    lassign $r i - x1 y1 x2 y2
+    if {$x1 > $c1 || $x2 < $c2} continue
+    if {$y1 >= $qy2 && $y1 - $qy2 <= $g} { set d [expr {$y1 - $qy2}]; set side above } \
+    elseif {$y2 <= $qy1 && $qy1 - $y2 <= $g} { set d [expr {$qy1 - $y2}]; set side below } else continue
+    if {$d <= 0} continue
+    if {$best eq "" || $d < [lindex $best 0]} { set best [list $d $side $r] }
+}
+if {$best eq ""} { fail "no Metal4 shield within 1 um beside the $net pin track over x [expr {$c1*$unit}]..[expr {$c2*$unit}]" }
+lassign $best d side r
+lassign $r - - - ys1 - ys2
+set grown 1
+while {$grown} {
+    set grown 0
+    foreach r $m4 {
+        lassign $r i - x1 y1 x2 y2
+        if {$x1 > $c1 || $x2 < $c2} continue
+        if {$side eq "above" && $y1 == $ys2 && $y2 > $ys2} { set ys2 $y2; set grown 1 }
+        if {$side eq "below" && $y2 == $ys1 && $y1 < $ys1} { set ys1 $y1; set grown 1 }
+    }
+}
+# clip every Metal4/via shape out of the box c1..c2 x ys1..ys2 (the pieces outside it stay)
+set del {}; set add [dict create]
+foreach r $rects {
+    lassign $r i ty x1 y1 x2 y2
+    if {$x2 <= $c1 || $x1 >= $c2 || $y2 <= $ys1 || $y1 >= $ys2} continue
+    lappend del $i
+    if {$x1 < $c1} { dict lappend add $i "rect $x1 $y1 $c1 $y2" }
+    if {$x2 > $c2} { dict lappend add $i "rect $c2 $y1 $x2 $y2" }
+    set xa [expr {max($x1,$c1)}]; set xb [expr {min($x2,$c2)}]
+    if {$y1 < $ys1} { dict lappend add $i "rect $xa $y1 $xb $ys1" }
+    if {$y2 > $ys2} { dict lappend add $i "rect $xa $ys2 $xb $y2" }
+}
+set w0 [expr {($ys2 - $ys1) * $unit}]
+set w1 0.0
+set s [expr {round(0.2 / $unit)}]
+if {$mode eq "thin"} {
+    set nr [lindex $best 2 0]
+    set sl [expr {$side eq "above" ? "rect $c1 $ys1 $c2 [expr {$ys1 + $s}]" : "rect $c1 [expr {$ys2 - $s}] $c2 $ys2"}]
+    if {[lsearch -exact $del $nr] < 0} { fail "internal: the shield strip was not clipped" }
+    dict lappend add $nr $sl
+    set w1 0.2
+} elseif {$mode ne "gap"} { fail "unknown mode $mode" }
+foreach i [lsort -integer -decreasing $del] {
+    set lines [lreplace $lines $i $i {*}[expr {[dict exists $add $i] ? [dict get $add $i] : {}}]]
+}
+set fh [open $mag w]; puts -nonewline $fh [join $lines \n]; close $fh
+puts [format "FAULT-EDIT %s: the VSS Metal4 shield %s the %s pin track (%.3f um away, %.3f um wide, %d shapes clipped) %s over x %.3f..%.3f um" \
+    $mode $side $net [expr {$d*$unit}] $w0 [llength $del] [expr {$mode eq "thin" ? "narrowed to 0.200 um" : "removed"}] [expr {$c1*$unit}] [expr {$c2*$unit}]]
+puts [format "FAULT-SHIELD %s %.3f %.3f %.3f %.3f" $side [expr {$c1*$unit}] [expr {$c2*$unit}] $w0 $w1]
 }
 
 # ------------------------------------------------------------------ jobs
@@ -323,6 +421,7 @@ proc log_of {case step} { global F; readf [file join $F $case $step.log] }
 file delete -force $F
 file mkdir $F
 writef [file join $F edit_gds.py] $GDS_EDIT
+writef [file join $F edit_mag.tcl] $MAG_EDIT
 set EDIT [file join $F edit_gds.py]
 set GDS_REL build/layout/core/vga_core.gds
 set SPEC "tclsh scripts/spec_check.tcl --corners typ --partial"
@@ -351,6 +450,8 @@ job clean.spec clean {} [list \
 # that make sees nothing to rebuild; -o keeps make from rebuilding the (edited) GDS in any case
 set TAKE_CLEAN "mkdir -p build/layout/core && cd '$CLEAN/build/layout' && cp core/vga_core.gds core/vga_core.dummies core/vga_core.series core/vga_core_ref.spice \$OLDPWD/build/layout/core/ && cp -r ref \$OLDPWD/build/layout/ && cd \$OLDPWD"
 set MO "-o \$PWD/$GDS_REL"
+# the whole built core (Magic's cells, which the ring/shield check reads) and the Magic tech
+set TAKE_CORE "mkdir -p build/layout && cp -r '$CLEAN/build/tech' build/ && cp -r '$CLEAN/build/layout/core' '$CLEAN/build/layout/ref' build/layout/"
 
 set cases {}
 foreach {f check what} $FAULTS {
@@ -407,6 +508,27 @@ foreach {f check what} $FAULTS {
                 mutate $lib "        tg::rect psc \$ca \$cb \$cc \$cd\n" "        # planted fault f8: guard-ring contacts removed\n"
                 job $f.ring $f {} {{layout prep {make layout}} {ring check {make -o $PWD/build/layout/core/vga_core.gds ringcheck}}}
             }
+            f11_rfold_sch {
+                # lin's RVT (10 folded segments in the layout, drawn from sizes.tcl) 50 um long in the schematic only
+                set sch [file join $src xschem lin.sch]
+                mutate $sch "name=RVT\nw=tcleval(\$::sz(rvt_w))\nl=tcleval(\$::sz(rvt_l))\n" "name=RVT\nw=tcleval(\$::sz(rvt_w))\nl=50e-6\n"
+                job $f.lvs $f {clean.layout} [list [list take prep "$TAKE_CLEAN && rm -rf build/layout/ref build/layout/core/vga_core_ref.spice"] [list lvs check "make $MO lvs"]]
+            }
+            f12_block_ring {
+                # tis's own ring without its p+ tap and contacts (Metal1 bus kept); the core ring around it stays
+                mutate [file join $src layout run_core.tcl] "    load \$b\n    tg::guard_ring \{*\}\$ring 0.6 VSS\n" \
+                    "    load \$b\n    set ::tg_noring \[expr {\$b eq \"tis\"}\] ;# planted fault f12\n    tg::guard_ring {*}\$ring 0.6 VSS\n    set ::tg_noring 0\n"
+                set lib [file join $src layout lib.tcl]
+                mutate $lib "        tg::rect psd \$a \$b \$c \$d\n" "        if {!\[info exists ::tg_noring\] || !\$::tg_noring} { tg::rect psd \$a \$b \$c \$d }\n"
+                mutate $lib "        tg::rect psc \$ca \$cb \$cc \$cd\n" "        if {!\[info exists ::tg_noring\] || !\$::tg_noring} { tg::rect psc \$ca \$cb \$cc \$cd }\n"
+                job $f.ring $f {} {{layout prep {make layout}} {ring check {make -o $PWD/build/layout/core/vga_core.gds ringcheck}}}
+            }
+            f13_thin_shield - f14_shield_gap {
+                set mode [expr {$f eq "f13_thin_shield" ? "thin" : "gap"}]
+                job $f.ring $f {clean.layout} [list [list take prep $TAKE_CORE] \
+                    [list edit prep "tclsh [file join $F edit_mag.tcl] $mode vctrl build/layout/core/vga_core.mag"] \
+                    [list ring check "make $MO ringcheck"]]
+            }
             f9_emit_cut05 - f10_emit_cut10 {
                 # f4's edit with a cut the kit's DRC deck does not see (it has no emitter-to-emitter rule); f9's
                 # edited GDS also goes through the kit DRC (job .drc copies the .emit tree): it must stay clean there
@@ -423,7 +545,7 @@ foreach {f check what} $FAULTS {
 }
 # long jobs first (the two KLayout DRC runs), layout rebuilds while the clean core is built
 set order {clean.layout f3_en_gate_open.lvs clean.drc f4_hbt_spacing.drc f9_emit_cut05.emit f9_emit_cut05.drc f8_ring_removed.ring clean.lvs clean.ring
-           clean.emit f10_emit_cut10.emit f5_sch_missized.lvs f6_short_vctrl.lvs f7_open_outp.lvs clean.spec f1_cint_tenth.spec f2_rf_half.spec}
+           clean.emit f10_emit_cut10.emit f12_block_ring.ring f11_rfold_sch.lvs f13_thin_shield.ring f14_shield_gap.ring f5_sch_missized.lvs f6_short_vctrl.lvs f7_open_outp.lvs clean.spec f1_cint_tenth.spec f2_rf_half.spec}
 set JOBORDER [concat [lmap j $order {expr {$j in $JOBORDER ? $j : [continue]}}] [lmap j $JOBORDER {expr {$j ni $order ? $j : [continue]}}]]
 puts "faults: [llength $cases] fault(s) + clean design, $jobs job(s) at a time, under [file join build faults]"
 flush stdout
@@ -489,6 +611,30 @@ proc lvs_crashmsg {case step} {
     set m [lindex [regexp -all -inline -line {^.*(?:rror|FAIL|No rule).*$} $log] end]
     string range [string trim $m] 0 150
 }
+# device pairs that the LVS matched by topology but with different parameters (status W in the lvsdb cross
+# reference): list of "<schematic circuit> <schematic device name> <its parameters>"
+proc lvs_param_mismatches {case} {
+    set db [readf [file join [tree $case lvs] build layout core lvs vga_core.lvsdb]]
+    set h [string first "\nH(" $db]; set z [string first "\nZ(" $db]
+    if {$h < 0 || $z < 0} { return {} }
+    # the reference netlist: circuit -> device id -> name and parameters
+    set cur ""; set dev ""
+    foreach l [split [string range $db $h $z] \n] {
+        if {[regexp {^ X\((\S+)} $l -> cur]} { continue }
+        if {[regexp {^  D\((\d+) } $l -> dev]} { set P($cur,$dev) {}; continue }
+        if {$dev ne "" && [regexp {^   I\((\S+)\)} $l -> nm]} { set N($cur,$dev) $nm }
+        if {$dev ne "" && [regexp {^   E\((\S+) (\S+)\)} $l -> k v]} { lappend P($cur,$dev) $k=$v }
+    }
+    set out {}; set sc ""
+    foreach l [split [string range $db $z end] \n] {
+        if {[regexp {^ X\((\S+) (\S+) } $l -> - sc]} { continue }
+        if {[regexp {^\s+D\((\S*) (\S*) W\)} $l -> - sd]} {
+            set nm [expr {[info exists N($sc,$sd)] ? $N($sc,$sd) : "device$sd"}]
+            lappend out "$sc $nm [expr {[info exists P($sc,$sd)] ? [join $P($sc,$sd) { }] : {}}]"
+        }
+    }
+    return $out
+}
 # MOS devices whose gate is net $net, per circuit of the extracted netlist: dict circuit -> count
 proc gates_on {d net} {
     set r [dict create]
@@ -540,7 +686,7 @@ if {[ok_step clean drc] && [llength $cm] == 0} { lappend clean_msg "KLayout DRC 
     set clean_ok 0; lappend clean_msg "KLayout DRC FAILED ([llength $cm] markers: [cat_summary $cm])" }
 if {[lvs_state clean lvs] eq "match" && [ok_step clean lvs]} { lappend clean_msg "LVS match" } else {
     set clean_ok 0; lappend clean_msg "LVS FAILED ([lvs_state clean lvs])" }
-if {[ok_step clean ring] && [string match "*RINGCHECK PASS*" [log_of clean ring]]} { lappend clean_msg "ring/shield PASS" } else {
+if {[ok_step clean ring] && [regexp -line {^RINGCHECK-ALL (\d+) of \1 cells pass} [log_of clean ring] -> nrc]} { lappend clean_msg "ring/shield PASS ($nrc cells)" } else {
     set clean_ok 0; lappend clean_msg "ring/shield FAILED" }
 if {[ok_step clean emit] && [regexp -line {^EMITCHECK PASS \((\d+) arrays} [log_of clean emit] -> na]} { lappend clean_msg "emitter check PASS ($na arrays)" } else {
     set clean_ok 0; lappend clean_msg "emitter check FAILED ([string trim [lindex [regexp -all -line -inline {^EMITCHECK.*FAIL.*$} [log_of clean emit]] 0]])" }
@@ -673,6 +819,57 @@ proc judge {f} {
                 return [list yes "ring check FAIL: $m[expr {$sh ? " (+$sh shield failures)" : "; shields still PASS"}]"]
             }
             return [list no "ring check failed, not on the ring: [string range [string trim $log] 0 120]"]
+        }
+        f11_rfold_sch {
+            # caught: LVS mismatch whose only parameter differences are on RVT's series-merged device in lin (the
+            # schematic's card split into the layout's 10 segments of the schematic's length, merged by the kit)
+            set s [lvs_state $f lvs]
+            if {$s ne "mismatch"} { return [list no "LVS $s [lvs_crashmsg $f lvs]"] }
+            set w [lvs_param_mismatches $f]
+            if {![llength $w]} { return [list no "LVS mismatch without a parameter difference (topology)"] }
+            set other [lmap d $w { expr {[regexp {^LIN RVT_S\d+ } $d] ? [continue] : $d} }]
+            if {[llength $other]} { return [list no "LVS parameter mismatch on other devices too: [join $other {; }]"] }
+            return [list yes "LVS mismatch on a property: [join $w {; }]"]
+        }
+        f12_block_ring {
+            # caught: the ring check of tis fails on its ring while the core's own check (core ring) still passes
+            if {![ok_step $f layout]} { return [list no "layout build failed: [string trim [lindex [split [log_of $f layout] \n] end-1]]"] }
+            set log [log_of $f ring]
+            if {[ok_step $f ring]} { return [list no "ring check PASS"] }
+            set core [regexp -line {^\[vga_core\] RINGCHECK ring PASS} $log]
+            set bad [regexp -all -inline -line {^\[(\w+)\] RINGCHECK ring FAIL} $log]
+            set cells [lmap {- c} $bad {set c}]
+            if {$cells eq "tis" && $core} {
+                regexp -line {^\[tis\] RINGCHECK ring FAIL: (.*)$} $log -> m
+                regsub {, first at .*$} $m {} m
+                return [list yes "ring check of tis FAIL: $m (the core-level check alone: PASS)"]
+            }
+            return [list no "ring check failed on [expr {$cells eq {} ? "no cell's ring" : [join $cells ,]}][expr {$core ? "" : "; core-level ring FAIL too"}]"]
+        }
+        f13_thin_shield - f14_shield_gap {
+            # caught: the shield check of the core fails on vctrl for that reason: thin (narrower than the rule over
+            # the narrowed length) or missing (over at least the cut length) on the edited side, nothing else failing
+            set elog [log_of $f edit]
+            if {![ok_step $f edit]} { return [list no "edit failed: [string trim $elog]"] }
+            if {![regexp -line {^FAULT-SHIELD (\S+) (\S+) (\S+) (\S+) (\S+)} $elog -> side x1 x2 w0 w1]} { return [list no "the edit named no shield"] }
+            set log [log_of $f ring]
+            if {[ok_step $f ring]} { return [list no "ring/shield check PASS (shield $w0 -> $w1 um over $x1..$x2 um)"] }
+            set fails [regexp -all -inline -line {^\[\w+\] RINGCHECK (?:ring|shield) FAIL.*$} $log]
+            set hs [expr {$side eq "above" ? "hi" : "lo"}]
+            set len [expr {$x2 - $x1}]
+            set want [expr {$f eq "f13_thin_shield" ? "thinner than" : "missing over"}]
+            if {[llength $fails] != 1 || ![string match {\[vga_core\] RINGCHECK shield FAIL: vctrl m4 *} [lindex $fails 0]]} {
+                return [list no "failing lines: [string range [join $fails { | }] 0 200]"]
+            }
+            set m [lindex $fails 0]
+            if {$f eq "f13_thin_shield"} {
+                set ok [regexp "$hs-side shield thinner than (\\S+) um over (\\S+) um \\((\\S+) um wide\\)" $m -> lim over wd]
+                if {$ok && $over >= $len - 0.01 && abs($wd - $w1) < 0.006} { return [list yes "vctrl Metal4 $hs-side shield $wd um < $lim um over $over um (edit: $w0 -> $w1 um over $len um)"] }
+            } else {
+                set ok [regexp "$hs-side grounded shield missing over (\\S+) um" $m -> over]
+                if {$ok && $over >= $len - 0.01} { return [list yes "vctrl Metal4 $hs-side shield missing over $over um (edit: cut over $len um)"] }
+            }
+            return [list no "shield check failed, not for the planted reason: [string range $m 0 200]"]
         }
         f9_emit_cut05 - f10_emit_cut10 {
             # caught: the emitter check fails on the HCS array, naming the moved unit with the pitch the edit made

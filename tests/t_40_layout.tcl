@@ -34,9 +34,19 @@ test layout_core_klayout_lvs {
 }
 
 test layout_core_ring_and_shields {
+    # the core and each of its six block cells on its own (its own ring; its own control nets shielded)
     lassign [make_out ringcheck] code out
-    set p [llength [regexp -all -line -inline {RINGCHECK .*PASS} $out]]
-    list [expr {$code == 0 && $p >= 5}] "[lindex [regexp -line -inline {RINGCHECK PASS.*$} $out] 0]; $p passing lines (ring, vctrl, en, v1, v2)"
+    set want {vga_core {ring vctrl en v1 v2} hcs {ring v1 v2} tas {ring} tis {ring} bias {ring en} lin {ring vctrl v1 v2} osloop {ring}}
+    set bad {}; set n 0
+    dict for {c items} $want {
+        if {![regexp -line "^\\\[$c\\\] RINGCHECK PASS \\(0 failure" $out]} { lappend bad "$c: no PASS" }
+        foreach it $items {
+            set re [expr {$it eq "ring" ? "^\\\[$c\\\] RINGCHECK ring PASS" : "^\\\[$c\\\] RINGCHECK shield PASS: control net $it: "}]
+            if {[regexp -line $re $out]} { incr n } else { lappend bad "$c $it" }
+        }
+    }
+    set all [regexp -line {^RINGCHECK-ALL 7 of 7 cells pass} $out]
+    list [expr {$code == 0 && $bad eq {} && $all}] [expr {$bad eq {} ? "7 cells, $n ring/shield verdicts PASS (core: ring, vctrl, en, v1, v2; each block its own ring and control nets)" : "exit $code; missing: [join $bad {, }]"}]
 }
 
 test layout_ringcheck_variants_fail {

@@ -22,6 +22,10 @@ caught **for the stated reason** (a crash or a failure of another kind counts as
 | f8_ring_removed | p+ tap and contacts of every guard ring dropped (`tg::guard_ring` in the copy's `layout/lib.tcl`; the Metal1 bus stays, Magic DRC still 0) | `make ringcheck` | `RINGCHECK ring FAIL` (the shields still pass) |
 | f9_emit_cut05 | in the core GDS, the same HCS unit as f4 moved 0.5 um onto its neighbour (emitter windows 6.7 → 6.2 um; kit DRC and LVS clean) | `make emitcheck` (the edited GDS also through `make drc`, reported beside) | `EMITCHECK hcs FAIL` naming the moved unit with the pitch the edit made: `Q1P_r0c1` column pitch 6.200 um found vs 6.700 designed |
 | f10_emit_cut10 | as f9, moved 1.0 um (5.7 um; kit DRC clean) | `make emitcheck` | as f9, 5.700 um found vs 6.700 designed |
+| f11_rfold_sch | lin's RVT (10 folded segments of 10.065 um in the layout) 50 um long in the copy's `xschem/lin.sch` only (was `tcleval($::sz(rvt_l))` = 103.115 um); LVS reference re-netlisted, the layout the clean one | `make lvs` | mismatch, and the only device pairs matched with different parameters (lvsdb status W) are RVT's series-merged segments in lin: `LIN RVT_S9 w=0.5 l=47.55` (10 x 4.755 um from the schematic, layout 10 x 10.065 um) |
+| f12_block_ring | tis's own guard ring without its p+ tap and contacts (Metal1 bus kept; the core ring around it stays): a flag set around tis's `tg::guard_ring` in the copy's `layout/run_core.tcl`, tested in `layout/lib.tcl`; core redrawn | `make ringcheck` | the check of cell tis fails on its ring (`[tis] RINGCHECK ring FAIL: guard ring missing`), and it is the only cell failing: the core-level check (the old one) still passes |
+| f13_thin_shield | in the core cell (Magic's `vga_core.mag`, from which the GDS is written), the Metal4 VSS track beside the vctrl pin track (0.3 um away, 0.8 um wide) narrowed to 0.2 um, next to the track, over 5 um from 2 um inside the pin (DRC-legal; the old rule passed it) | `make ringcheck` | the only failing line is the core's vctrl shield on Metal4, on the edited side: "shield thinner than 0.300 um over 5.000 um (0.200 um wide)" |
+| f14_shield_gap | the same VSS track cut over 1 um (from 2 um inside the pin) | `make ringcheck` | the only failing line is the core's vctrl shield on Metal4, edited side: "grounded shield missing over" at least 1.000 um |
 
 Notes
 

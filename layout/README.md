@@ -24,7 +24,7 @@ generators at every build.
 | `lvs` | KLayout LVS deep, hierarchical (6 blocks + top), device parameters | `core/lvs/` |
 | `pex` | Magic C-only (hierarchical) and R+C (flat, extresist) netlists, each a drop-in `.subckt vga_core inp inn vctrl en outp outn VDD VSS`; the R+C one with extresist's doubled coupling capacitance taken off (`-cdedup`) and its resistors below 10 mohm merged into their nodes (`-rmin 0.01`: about 400 via/strap segments that made the fast-cold operating point fail gmin and source stepping; same node voltages, 6.5 s instead of a failure after 230 s) | `core/vga_core_pex_c.spice`, `core/vga_core_pex_rc.spice` |
 | `pex-op` | ngspice DC operating point (typ, 27 C, VDD 3.3, EN 3.3, VCTRL 1.5 V, inputs open) of xschem's simulation netlist, the C-only and the R+C netlist: one `PEXOP` line each | `core/op/` |
-| `ringcheck` | core guard ring closed around every device; vctrl, en, v1, v2 shielded by grounded metal | |
+| `ringcheck` | core guard ring closed around every device; vctrl, en, v1, v2 shielded by grounded metal (width, gap, coverage: "Shields"); then the same check on every block cell of the core on its own (its own ring and control nets) | `core/ringcheck_<cell>/` |
 | `lef` | Magic LEF abstract, 8 pins | `core/vga_core.lef` |
 | `emitcheck` | every matched npn13G2 array (hcs 2:1:1, tas pair, tis pair + followers, lin grid, bias QXP/QXN) at its designed emitter pitch and device centroids, found in the GDS (`gds_dump.py`, KLayout) against the design from `design/sizes.tcl` and the block plans (`check_emit.tcl`); tolerance 0.0025 um | `core/emit.dump` |
 | `outlinecheck` | the area row (`CORE-AREA` of `magic.log`), the LEFs (`make lef`'s and `views/vga_core.lef`) and the GDS bounding box over every layer agree within 0.005 um (`check_outline.tcl`) | `core/outline.dump` |
@@ -113,6 +113,43 @@ bottom edges), so the build stores the outline as the cell's `FIXED_BBOX` and bo
 0.005 um (one Magic database unit); the gate test has each of them 0.005 um off (passes) and 0.01 um off either
 way (fails). KLayout DRC 0, LVS match, ring/shields pass on the changed core; `views/vga_core.lef`: SIZE
 unchanged, the VSS pin band 0.03 um in.
+
+### Issue 13: LVS reference from the schematic, ring per block, shields with a width
+
+**LVS reference from the schematic.** The fold plan of a long rppd (segment count and length) is one proc in
+`design/sizes.tcl`, `::sz::rfold` (count from the longest segment the block allows; length `::sz::rfold_len`: n
+segments, each with its own two heads, within 0.1 % of the single device, 5 nm grid).  The layout draws with it
+(`blk::rsegs` calls it) and writes only the COUNT to `<cell>.series` (`<cell> <res> <n>`; the count is a layout
+choice: it follows the block's `lseg` or the MOS row height).  `xs2lvs.tcl` takes the length of each reference
+segment from the schematic card's own w and l through `::sz::rfold_len`, never from the layout; the kit's LVS
+merges series segments on both sides (lengths summed, `SERIES_RES` on, the deck as shipped), so the layout's total
+drawn length is compared with what the schematic asks for.  RVT 103.115 -> 50 um in `xschem/lin.sch` alone: the
+reference gets 10 x 4.755 um, the layout has 10 x 10.065 um: LVS mismatch, one device pair with a parameter
+difference, `LIN RVT_S9 w=0.5 l=47.55` (fault f11).  An old 4-field `.series` line, or a count the schematic's
+length cannot be folded into within 0.1 %, is a one-line error (`tests/t_36_layout_rules.tcl`).
+
+**Ring per block.** `make ringcheck` runs the ring/shield check on the core and then on each block cell of the
+core as built (hcs tas tis bias lin osloop, each flattened on its own, so the core ring around a block does not
+stand in for the block's own ring); `RINGCHECK-ALL 7 of 7 cells pass`.  Fault f12 removes tis's own p+ tap and
+contacts in the core build: `[tis] RINGCHECK ring FAIL`, while the core-level check alone still passes.
+
+**Shields.** The rule (`check_ring_shield.tcl`, `rc::minlen`, `rc::maxgap`, `rc::minwidth`; fixed in the
+script, no environment override):
+
+| | |
+|---|---|
+| nets shielded | the control nets: core vctrl, en, v1, v2; hcs v1, v2; bias en; lin vctrl, v1, v2 (`CORE_CTRL`, `LAY_CTRL_<b>`) |
+| layers | every straight run of such a net on Metal2, Metal3, Metal4, Metal5 or TopMetal1 (with its vias), length >= 2 um and >= 3 x its width; the shield on the SAME layer as the run, on both sides |
+| shield | metal of the ring net (VSS, by connectivity), its near edge more than 0 and at most 1 um from the run's edge, minimum width 0.3 um across the run (the union of touching VSS shapes; 0.3 um is the router's narrowest VSS metal beside a control line, its Metal3 shield column, and 1.5 x the kit's 0.2 um Metal2-Metal5 minimum width) |
+| coverage | 100 % of every checked run, at most 1 um gap and at least 0.3 um width everywhere along it |
+| not checked | runs within 0.7 um of a MOS active area along their whole length (the device's own drain metal), counted and printed |
+
+The clean core: every shield within 1 um, narrowest 0.300 um (the Metal3 shield columns).  Faults f13 (the Metal4
+VSS track beside the vctrl pin track narrowed from 0.8 to 0.2 um over 5 um: DRC-legal, and the old rule passed it)
+and f14 (that track cut over 1 um) are caught on the core; the gates (0.300 passes, 0.295 fails; gap 1.000/1.005;
+a shield 0.005 um short; another layer; two touching 0.15 um strips count as 0.3 um) are in
+`tests/t_36_layout_rules.tcl`.  The check reads Magic's cells of the build (the GDS is written from them in the
+same run; Magic's GDS reader does not give back the tap-contact types that the ring check needs).
 
 ### osloop with the fast transconductor (`db5fad1`)
 
@@ -768,10 +805,11 @@ and then, in plain Tcl:
   grid; a flood fill from outside must not reach any device shape (npn, MOS
   channel, resistor body, MIM).  Missing, cut or floating ring → FAIL.
 * **shield**: every straight run ≥ 2 µm of a control net on Metal2…TopMetal1 must
-  have ring-net metal on the same layer on both sides within 1 µm over its whole
-  length.  Removed or ungrounded shield → FAIL; a control net with no such run
+  have ring-net metal on the same layer on both sides, within 1 µm and at least
+  0.3 µm wide, over its whole length (the rule: "Shields" above).  Removed,
+  ungrounded or too thin shield → FAIL; a control net with no such run
   → FAIL (the check does not pass by not seeing the line).
-  Parameters: `TG_RING_NET`, `TG_CONTROL_NETS` (`none`: ring only), `TG_SHIELD_MINLEN`, `TG_SHIELD_MAXGAP`.
+  Parameters: `TG_RING_NET`, `TG_CONTROL_NETS` (`none`: ring only); the rule's numbers are not parameters.
 * Runs lying within 0.7 um of a MOS active area over their whole length (a
   transistor's own drain columns and drain bar, when a control net is a MOS
   drain) are counted and reported, not checked.

@@ -39,7 +39,7 @@ holds no quote of this table: `tests/t_12_scope.tcl`).
 | wake_drivers | Duty-cycled use | build | open | | the wake-up bench drives the inputs from sources that follow the core's own centre-tap node; with an AC-coupled 50 ohm source (100 pF to 1 nF) an independent bench found t_gain 3.7 us to > 6 us at minimum gain (issue 17) |
 | fast_settle | A fast-settle switch shortens the loop's time constant during wake-up | build | met | spec_sch_t_offset | osloop one-shot window |
 | layout_whole | Layout of the whole core: common-centroid HBT pairs, dummies, a guard ring and shielded control lines | build | met | layout_core_ring_and_shields | |
-| ring_check | a layout check that fails if the ring or shield is removed | build | open | layout_ringcheck_variants_fail | a block whose own ring is removed still passes at core level, and any VSS metal within 1 um (a 0.05 um sliver) counts as a shield (issue 13) |
+| ring_check | a layout check that fails if the ring or shield is removed | build | met | layout_core_ring_and_shields | the core and each block cell on its own; shields by width (>= 0.3 um), gap (<= 1 um), layer and coverage (100 %); faults f8, f12 (one block's ring), f13 (thin shield), f14 (shield gap) (issue 13) |
 | pex_item3 | Magic extraction and re-simulation must meet item 3 | build | open | spec_pex_rc_run | the R+C netlist lacks the wiring between every npn13G2 terminal and its net (extresist: 139 missing terminal connections; issue 13); the rows' post-layout figures are in the row items |
 | symbol | Hand-over views: symbol | build | met | views_symbol | |
 | lef | LEF | build | met | views_lef | |
@@ -67,7 +67,7 @@ holds no quote of this table: `tests/t_12_scope.tcl`).
 | figure_beside | the brief's figure is printed beside it | build | met | spec_sch_run | |
 | laid_whole | The central block is laid out whole | build | met | layout_core_magic_drc_area | |
 | signoff | each layout has zero errors on the kit's full DRC deck (density and fill only on a finished tile) | build | met | layout_core_klayout_drc | |
-| lvs_sizes | matches its schematic in LVS with pins and device sizes | build | open | layout_core_klayout_lvs | the LVS reference takes the lengths of the 14 folded rppd resistors from the layout's own .series file, so a length changed in the schematic alone still matches (issue 13) |
+| lvs_sizes | matches its schematic in LVS with pins and device sizes | build | met | layout_core_klayout_lvs | the reference from the schematic and design/sizes.tcl: a folded resistor's segment length from the schematic card (::sz::rfold_len), the layout gives the count only; fault f11 (issue 13) |
 | memories | memories also pass a transistor-level write-and-read pattern test | build | n/a | | the design holds no memory |
 | ci_faults | CI also plants faults (a key device mis-sized, a net shorted or opened in the layout, a spacing cut) | build | met | faults_all_caught | f5, f6, f7, f4 |
 | ci_60min | ends within 60 minutes | build | met | | 1491 s on 2 cores (README) |
