@@ -27,6 +27,31 @@ caught **for the stated reason** (a crash or a failure of another kind counts as
 | f13_thin_shield | in the core cell (Magic's `vga_core.mag`, from which the GDS is written), the Metal4 VSS track beside the vctrl pin track (0.3 um away, 0.8 um wide) narrowed to 0.2 um, next to the track, over 5 um from 2 um inside the pin (DRC-legal; the old rule passed it) | `make ringcheck` | the only failing line is the core's vctrl shield on Metal4, on the edited side: "shield thinner than 0.300 um over 5.000 um (0.200 um wide)" |
 | f14_shield_gap | the same VSS track cut over 1 um (from 2 um inside the pin) | `make ringcheck` | the only failing line is the core's vctrl shield on Metal4, edited side: "grounded shield missing over" at least 1.000 um |
 
+
+## Last run: which check caught each fault, and the figure
+
+`tclsh scripts/faults.tcl` (FAULT_JOBS=2, `taskset -c 0,1`, 2026-12-17, issue 13 design; 102 s):
+
+```
+fault            check            caught  figure / message
+f1_cint_tenth    spec f_hpf       yes     f_hpf FAIL 1.19 MHz > 1 MHz (clean 0.548 MHz; CINT 6 -> 0.6 pF)
+f2_rf_half       spec g_max       yes     g_max FAIL 24.60 dB < 25.00 dB (clean 27.76 dB; RF 350.4 -> 175 ohm); gain_range PASS 60.07 dB
+f3_en_gate_open  LVS              yes     LVS mismatch; MOS gates on en in bias 3 -> 2 (one enable gate floating)
+f4_hbt_spacing   KLayout DRC      yes     KLayout DRC 3 marker(s): M1.b x2, pSD.b x1; pSD.b x1 at the moved unit (emitters 6.70 -> 4.70 um apart)
+f5_sch_missized  LVS property     yes     LVS mismatch on a property: 2 device pair(s) matched with different parameters in tas
+f6_short_vctrl   LVS              yes     LVS mismatch; layout net 'VSS|vctrl' (vctrl shorted)
+f7_open_outp     LVS              yes     LVS mismatch; pin outp reaches 0 of 2 block pins (cut off)
+f8_ring_removed  ring check       yes     ring check FAIL: guard ring open or not enclosing: 535 device shape(s) reachable from outside; shields still PASS
+f9_emit_cut05    emitter check    yes     EMITCHECK hcs FAIL: unit Q1P_r0c1 pitch to QDr0c0 6.200 um found vs 6.700 designed; kit DRC of the same GDS: 0 markers
+f10_emit_cut10   emitter check    yes     EMITCHECK hcs FAIL: unit Q1P_r0c1 pitch to QDr0c0 5.700 um found vs 6.700 designed
+f11_rfold_sch    LVS property     yes     LVS mismatch on a property: LIN RVT_S9 w=0.5 l=47.55 ps=0 b=0 m=1
+f12_block_ring   ring check       yes     ring check of tis FAIL: guard ring missing: no p+ tap contact on the ring net (the core-level check alone: PASS)
+f13_thin_shield  shield check     yes     vctrl Metal4 hi-side shield 0.200 um < 0.300 um over 5.000 um (edit: 0.800 -> 0.200 um over 5.0 um)
+f14_shield_gap   shield check     yes     vctrl Metal4 hi-side shield missing over 1.000 um (edit: cut over 1.0 um)
+clean            all above        pass    layout Magic DRC 0, 0.04755 mm2; KLayout DRC 0 markers; LVS match; ring/shield PASS (7 cells); emitter check PASS (5 arrays); f_hpf 0.548 MHz PASS; gain_range 60.01 dB PASS, g_max 27.76 dB PASS
+faults: 14 of 14 caught; clean design passes; jobs isolated: yes (17 shared read-only trees unchanged); wall time 102 s (2 jobs)
+```
+
 Notes
 
 * **f2 and the gain range.** Halving RF lowers the gain by the same few dB at every VCTRL setting, so max minus
