@@ -190,3 +190,68 @@ test gate_signoff_python_exe {
     }
     list $ok [join $res {; }]
 }
+
+# ---- the R+C extraction's HBT terminals (layout/check_extlog.tcl, layout/hbt_wiring.tcl; issue 13)
+# A synthetic R+C extraction log of one npn13g2 at (100 200): base b1, emitter e1, collector c1, substrate VSS.
+# extresist's messages as Magic 8.3.629 prints them; extract.tcl's HBTTERM lines for the terminals it moved.
+proc sg_t::extlog {name hbtterm {extra ""}} {
+    set d [file join $sg_t::dir extlog]
+    set ext [sg_t::write [file join $d $name.ext] \
+        "device msubckt npn13g2 100 200 101 201 w1=180 l1=14 \"VSS\" \"b1\" 0 0 \"e1\" 0 2520,388 \"c1\" 0 0\ndevice msubckt sg13_hv_nmos 500 600 501 601 l=1 w=2 \"VSS\" \"g\" 0 0 \"s\" 0 0 \"d\" 0 0\n"]
+    set log "Extracting vga_core_flat into vga_core_flat.ext:\n"
+    append log "Missing gate connection of device at (100 200) on net b1\nMissing substrate connection of device at (100 200) on net VSS\n"
+    append log "Missing terminal connection of device at (100 200) on net e1\nMissing terminal connection of device at (100 200) on net c1\n"
+    append log $hbtterm $extra "EXTRACT_DONE vga_core rc\n"
+    list [sg_t::write [file join $d $name.log] $log] $ext
+}
+proc sg_t::extlog_run {name hbtterm {extra ""}} {
+    runscript layout/check_extlog.tcl {*}[sg_t::extlog $name $hbtterm $extra]
+}
+set sg_t::wired "HBTTERM 100 200 b b1 -> b1.t3 (label)\nHBTTERM 100 200 e e1 -> e1.t0 (label)\nHBTTERM 100 200 c c1 -> c1.t1 (extresist)\n"
+test gate_extlog_hbt_wired_passes {
+    # every terminal moved off its net's own node: passes, the substrate message counted as known
+    lassign [sg_t::extlog_run wired $sg_t::wired] code out
+    list [expr {$code == 0 && [string match "*0 error(s); HBT terminals: 2 on their label nodes, 1 on extresist's own, 0 other; 1 npn13g2 substrate*" $out]}] "exit $code: [lindex [split [string trim $out] \n] end]"
+}
+test gate_extlog_hbt_unwired_fails {
+    # one terminal left on its net's own node (the old extraction's state), or its HBTTERM line missing, or the
+    # old log without any HBTTERM line: each fails
+    set res {}; set ok 1
+    foreach {what tt} [list "base on its net's node" [string map {"b1.t3 (label)" "b1 (none)"} $sg_t::wired] \
+                            "emitter line missing" [string map {"HBTTERM 100 200 e e1 -> e1.t0 (label)\n" ""} $sg_t::wired] \
+                            "old log (no HBTTERM)" ""] {
+        lassign [sg_t::extlog_run unwired $tt] code out
+        if {$code != 1 || ![string match "*HBT terminal*" $out]} { set ok 0 }
+        lappend res "$what: exit $code"
+    }
+    list $ok [join $res {; }]
+}
+test gate_extlog_not_hbt_fails {
+    # a missing terminal of any other device is an error, whatever its kind
+    lassign [sg_t::extlog_run nmos $sg_t::wired "Missing substrate connection of device at (500 600) on net VSS\n"] code out
+    list [expr {$code == 1 && [string match "*(not an npn13g2)*" $out]}] "exit $code: [lindex [split [string trim $out] \n] 0]"
+}
+# A synthetic R+C netlist: one HBT, base wired to the net's own node `inb` through `r` ohm (0: the same node).
+proc sg_t::hbtnet {name r} {
+    set b [expr {$r == 0 ? "inb" : "inb.t1"}]
+    set t ".subckt vga_core_rcflat inb c e VSS\n"
+    if {$r != 0} { append t "R1 inb inb.n0 [expr {$r / 2.0}]\nR2 inb.n0 inb.t1 [expr {$r / 2.0}]\n" }
+    append t "R3 c c.t0 2\nR4 e e.t0 3\nC1 inb VSS 1f\nX1 c.t0 $b e.t0 VSS npn13g2 we=70n le=0.9u\n.ends vga_core_rcflat\n"
+    sg_t::write [file join $sg_t::dir hbtwire $name.spice] $t
+}
+test gate_hbt_wiring_base_on_label_fails {
+    # the old netlist's state (base on the net's own node) fails; 2 ohm through two resistors in series passes
+    lassign [runscript layout/hbt_wiring.tcl [sg_t::hbtnet old 0] -nets inb] c0 o0
+    lassign [runscript layout/hbt_wiring.tcl [sg_t::hbtnet new 2] -nets inb] c1 o1
+    set r [lindex [regexp -inline -line {^HBTWIRE X1\s+B inb\.t1\s+inb\s+(\S+)} $o1] 1]
+    list [expr {$c0 == 1 && [string match "*on the net's own node*" $o0] && $c1 == 0 && $r eq "2.000"}] "on the label node: exit $c0; 2 ohm: exit $c1 (computed $r ohm)"
+}
+test gate_hbt_wiring_limit {
+    # at the limit fails, just past it passes (-min), and a bad -min is one line
+    lassign [runscript layout/hbt_wiring.tcl [sg_t::hbtnet at 1] -nets inb -min 1] c0 o0
+    lassign [runscript layout/hbt_wiring.tcl [sg_t::hbtnet past 1.001] -nets inb -min 1] c1 o1
+    lassign [runscript layout/hbt_wiring.tcl [sg_t::hbtnet past 1.001] -nets inb -min x] c2 o2
+    lassign [runscript layout/hbt_wiring.tcl [sg_t::hbtnet past 1.001] -nets nosuchnet] c3 o3
+    list [expr {$c0 == 1 && $c1 == 0 && $c2 == 2 && [llength [split [string trim $o2] \n]] == 1 && $c3 == 1}] \
+        "1 ohm at -min 1: exit $c0; 1.001 ohm: exit $c1; -min x: exit $c2 ([string trim $o2]); no HBT on the nets: exit $c3"
+}

@@ -51,6 +51,27 @@ test layout_core_extraction {
     list [expr {$code == 0 && $ok && $nr > 100 && $ncc > 100}] [expr {$ok ? "R+C: $nr R, $nc C; C-only: $ncc C" : "exit $code: [lindex [split [string trim $out] \n] end]"}]
 }
 
+# The HBTs' own wiring in the R+C netlist (issue 13): every npn13g2 terminal (C, B, E) sits on its own node of its
+# net's resistor network, at a resistance above zero from the net's label node, computed from the netlist
+# (layout/hbt_wiring.tcl); the input pair's bases (inp, inn) and emitters (et) named.  The extraction before issue 13
+# tied every HBT terminal to the label node: this test fails on it (R = 0, t_35 gate_hbt_wiring_*).
+test layout_pex_hbt_wiring {
+    set core [file join $::root build layout core]
+    set net [file join $core vga_core_pex_rc.spice]
+    if {![file isfile $net]} { return [list 0 "no $net: run make pex first"] }
+    lassign [runscript layout/check_extlog.tcl [file join $core ext_rc.log] [file join $core vga_core_flat.ext]] cl ol
+    lassign [runscript layout/hbt_wiring.tcl $net] code out
+    lassign [runscript layout/hbt_wiring.tcl $net -nets {inp inn et}] cp op
+    set pair {}
+    foreach {t n k} {B inp 2 B inn 2 E et 4} {
+        set rs [lmap {- r} [regexp -all -line -inline [format {^HBTWIRE \S+\s+%s \S+\s+%s\s+(\S+)$} $t $n] $op] {set r}]
+        lappend pair "$t/$n [join $rs {, }] ohm"
+        if {[llength $rs] != $k} { set cp 1 }
+    }
+    set last [lindex [split [string trim $out] \n] end]
+    list [expr {$cl == 0 && $code == 0 && $cp == 0}] "check_extlog: [lindex [split [string trim $ol] \n] end]; $last; input pair [join $pair {; }]"
+}
+
 # Two extractions of the built core in folders whose paths differ in length (Magic orders its netlists by heap
 # address; layout/magic_run.tcl makes that repeatable): the C-only and the final R+C pass (same anchor list) must
 # give the bytes of the build's vga_core_c.spice / vga_core_rc.spice in both.
