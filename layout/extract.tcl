@@ -28,11 +28,16 @@
 # network.  Before ext2spice, the .res.ext is rewritten (tg_res_fix): every
 # HBT terminal that extresist left on the net's origin is moved to its label
 # node, one line `HBTTERM x y <b|e|c> <net> -> <node>` per terminal in the
-# log (check_extlog.tcl judges them).  It also renames every node of the
-# resistor networks that carries a label name (the HBT labels and the block
-# layouts' own labels, e.g. xbias.MV2N.S1): ext2spice merges a node of that
-# name into the net's origin, which shorted the resistors up to it.  The new
-# names follow extresist's: <net>.t<k> for an HBT terminal, <net>.n<k> else.
+# log (check_extlog.tcl judges them).  The HBT label nodes are renamed
+# <net>.t<k> (extresist's naming): ext2spice merges a network node that
+# carries a name of the net (a label) into the net's origin, which would tie
+# the terminal to the label node again.
+# TG_PEX_LABELNODES=all (not the default; layout/README.md, issue 13): every
+# other label-named network node renamed <net>.n<k> as well (the block
+# layouts' own labels, e.g. xbias.MV2N.S1: 381 in the core).  Magic merges
+# each of them into its net's origin, which shorts the wiring up to it; kept
+# apart, the supply networks' resistance grows and the R+C operating point at
+# the typical corner no longer converges in the benches (VCTRL 1.45 V).
 
 set cell $env(TG_CELL)
 set mode $env(TG_MODE)
@@ -106,6 +111,13 @@ proc tg_ext_names {extfile} {
 # rewrite <cell>.res.ext (see the header): HBT terminals onto their label
 # nodes, label-named network nodes renamed.  Returns the HBTTERM lines.
 proc tg_res_fix {cell hbts} {
+    set all 0
+    if {[info exists ::env(TG_PEX_LABELNODES)]} {
+        switch -- $::env(TG_PEX_LABELNODES) {
+            hbt {} all {set all 1}
+            default {error "extract.tcl: TG_PEX_LABELNODES must be hbt or all, not '$::env(TG_PEX_LABELNODES)'"}
+        }
+    }
     set canon [tg_ext_names $cell.ext]
     set fh [open $cell.res.ext]; set lines [split [read $fh] \n]; close $fh
     # extresist's own nodes: <net>.tK / <net>.nK (a generated net name a_x_y# loses its #); highest K per net
@@ -128,6 +140,7 @@ proc tg_res_fix {cell hbts} {
         if {![dict exists $canon $r]} {error "extract.tcl: resistor network node $r is no name of the extraction"}
         set n [string trimright [dict get $canon $r] #]
         set k [expr {[string match tghbt_* $r] ? "t" : "n"}]
+        if {$k eq "n" && !$all} continue
         set i [expr {[info exists top($n,$k)] ? $top($n,$k) + 1 : 0}]
         set top($n,$k) $i
         dict set ren $r $n.$k$i

@@ -368,6 +368,8 @@ lvs: klayout-python $(CORE_GDS) $(CORE_DIR)/vga_core_ref.spice $(LAY_SRC)/cir_ca
 	@# KLayout's extracted netlist, in one form (its subcircuit pin order changes from run to run, line 1 is the date)
 	@$(TCLSH) $(LAY_SRC)/cir_canon.tcl $(CORE_DIR)/lvs/vga_core_extracted.cir $(CORE_DIR)/vga_core_lvs_extracted.cir
 
+# PEX_LABEL_NODES=all: every label-named node of the R+C networks kept apart, not only the HBT terminals
+# (extract.tcl, TG_PEX_LABELNODES; not the default: the typical-corner operating point then fails, issue 13).
 # C-only: hierarchical.  R+C: flattened; extresist fails on nets anchored on
 # an HBT emitter (README pitfall 7): each pass adds the nets it failed on to
 # the list anchored on port labels (their tracks), until a pass is clean (at
@@ -378,7 +380,8 @@ pex: $(CORE_GDS) $(LAY_OUT)/ref/vga_core_xs.spice $(LAY_SRC)/extract.tcl $(LAY_S
 	$(TCLSH) $(LAY_SRC)/pex_wrap.tcl c $(CORE_DIR)/vga_core_c.spice $(LAY_OUT)/ref/vga_core_xs.spice $(CORE_DIR)/vga_core_pex_c.spice
 	@cd $(CORE_DIR) && $(call LAY_TIMED,pex-rc,echo P > rc_anchor.txt; \
 	    for pass in 1 2 3 4 5; do \
-	      TG_CELL=vga_core TG_MODE=rc TG_PEX_PORTS=@rc_anchor.txt $(LAY_MAGIC) $(LAY_SRC)/extract.tcl > ext_rc.log 2>&1; \
+	      TG_CELL=vga_core TG_MODE=rc TG_PEX_PORTS=@rc_anchor.txt $(if $(PEX_LABEL_NODES),TG_PEX_LABELNODES=$(PEX_LABEL_NODES)) \
+	        $(LAY_MAGIC) $(LAY_SRC)/extract.tcl > ext_rc.log 2>&1; \
 	      $(TCLSH) $(LAY_SRC)/check_extlog.tcl ext_rc.log vga_core_flat.ext | grep -o "Error in extracting node [^ ]*" | \
 	        sed 's/.* //' > rc_new.txt; \
 	      test -s rc_new.txt || break; \
