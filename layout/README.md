@@ -243,7 +243,8 @@ one net group at a time:
   columns (0.3 um Metal3, about 20 um long) and its VDD track, and three
   parallel single-cut stacks.  Lower would need thick-metal (TopMetal1)
   supply straps and multi-cut vias — an open point.
-* **outp/outn, 14 mV — an extraction artefact (pitfall 7).**  Magic cannot
+* **outp/outn, 14 mV — an extraction artefact (pitfall 7; fixed in issue
+  13, below).**  Magic cannot
   attach npn13G2 terminals to the resistor network ("Missing terminal
   connection"); it ties them to the net's label node.  For outp that is the
   core pin, 27 ohm of wiring away from R2, so R2's current (1 mA, which
@@ -253,6 +254,132 @@ one net group at a time:
   HBT terminals to the nearest node of their net by coordinates
   (`.res.ext` rnodes) was not reliable (nets whose HBT branches extresist
   had pruned) and is not in the flow.
+
+### Issue 13: the HBTs' own wiring in the R+C netlist
+
+**What was missing.** extresist (Magic 8.3.629) does not find the terminals
+of an npn13g2: the device type (`npn`, pbase) is on the well plane, its
+emitter/collector contacts on the active plane, and after extresist dissolves
+the contacts the emitter contact is `gemitter` (not electrical) and metal1.
+It printed "Missing terminal connection" (emitter, collector: 139),
+"Missing gate connection" (base: 49) and "Missing substrate connection" (90)
+and left each of those terminals on its net's origin, the label or anchor
+node (`check_extlog.tcl` used to count only the first kind and passed the
+other two silently).  The 12 dummies' bases were the only HBT terminals
+extresist itself wired (to VSS).
+
+**How it is modelled now** (`extract.tcl`, rc mode; `make pex`):
+1. A first `extract all` of the flat copy lists the npn13g2 devices; every
+   one is hbt_n1 (npn13G2, le 0.9 um; any other HBT stops the extraction
+   with one line).  A label `tghbt_<x>_<y>_<b|e|c>` goes on the metal1 of
+   each HBT's base contact (pbc), emitter contact (gec, under its via1
+   stack) and collector contact (ndiffc), at fixed offsets from the
+   device's point in the `.ext`.
+2. extresist makes every label a node of its net's resistor network (a
+   labelled point is a breakpoint).
+3. Before `ext2spice`, `tg_res_fix` rewrites the `.res.ext`: each HBT
+   terminal that extresist left on its net's own node is moved onto its
+   label's node, and the label nodes are renamed `<net>.t<k>` (ext2spice
+   would otherwise merge a node that carries a name of the net, the label,
+   back into the net's origin).  One `HBTTERM x y <b|e|c> <net> -> <node>
+   (label|extresist|none)` line per terminal goes to the log; every label
+   must lie on the net that the `.ext` gives for that terminal (a wrong
+   offset stops the extraction).
+4. `check_extlog.tcl` fails on an HBT terminal or gate message that no
+   HBTTERM line answers, on an HBTTERM line left on the net's node, on fewer
+   than three HBTTERM lines per npn13g2, and on any missing-connection
+   message of another device; the substrate messages (90) are counted as
+   known: the substrate stays tied to VSS.
+5. `hbt_wiring.tcl <netlist>` computes, from the netlist's resistors, the
+   resistance between every HBT terminal and its net's own node (star-mesh
+   elimination of the net's other nodes, exact) and fails on a terminal at
+   0 ohm.  `make check`: `layout_pex_hbt_wiring` (t_40) on the build's
+   netlist; `gate_extlog_*` and `gate_hbt_wiring_*` (t_35) on synthetic
+   logs and netlists, the old state (terminal on the label node) failing.
+
+The extraction stays byte-repeatable (`layout_pex_repeatable`); pex-rc
+takes 8-9 s (was 2 s: two extractions of the flat copy per pass now).  Netlist: 2191 R, 2336
+C (before 1910 R, 2121 C).
+
+**The HBT wiring (typical netlist, `hbt_wiring.tcl`).**  Every one of the
+156 C/B/E terminals is now off its net's own node: 19-87 ohm for the
+active HBTs (the dummies' bases 19-4082 ohm, through their base
+diffusion to VSS, as extresist already had them).  Mostly via cuts (9 ohm per
+Via1..Via4 cut in Magic's kit values) in the HBT's own stack and the
+router's single-cut stacks:
+
+| terminal | R to the net's node (ohm) |
+|---|---|
+| input pair bases (inp, inn; from the pin) | 35.2, 37.0 / 36.6, 37.1 |
+| input pair emitters (et; from the tail's anchor) | 60.3-63.2; between the two halves' emitters 40.6 (about 20 per unit emitter) |
+| TIS QS collectors (outp, outn; from the pin) | 75-79 |
+| lin diodes and HCS bases (v1, v2, P) | 26-87 |
+
+`make pex-op` (typical, 27 C, VCTRL 1.5 V, inputs open): I(VDD) 4.738 ->
+4.731 mA, V(outp) 2.6440 -> 2.6480 V, V(inp) 1.4861 -> 1.4808 V (schematic
+4.795 mA, 2.6761 V, 1.4885 V).
+
+**Figures, before and after** (`spec_check.tcl --corners ci --dut rc --mc
+ci --mc-npts 0 --mc-wake rc`, the invocation of `make check`'s t_55; pinned
+to 2 cores, BENCH_JOBS=2; before 609 s, after 544 s; worst of the CI
+corners and the Monte Carlo; limits unchanged):
+
+| row | limit | before (HBT terminals on the label nodes) | after (HBT wiring) | change |
+|---|---|---|---|---|
+| gain_range | >= 40 dB | 58.26 dB (slow-hot) | 57.98 dB (slow-hot) | -0.28 dB |
+| g_max | >= 25 dB | 28.61 dB (slow-hot) | 27.34 dB (slow-hot) | -1.27 dB (typical 31.02 -> 29.42, fast-cold 33.25 -> 31.22) |
+| lin_err | <= 1 dB | 0.505 dB (fast-cold) | 0.519 dB (fast-cold) | +0.014 dB |
+| bw_min | >= 1 GHz | 1.150 GHz (slow-hot, VCTRL 1.7) | 1.033 GHz (slow-hot, VCTRL 1.7) | -10 % (margin 3 %) |
+| noise_in | <= 4 nV/rtHz | 3.187 (slow-hot) | 3.726 (slow-hot) | +0.54 nV/rtHz (+17 %) |
+| s11 | <= -10 dB | -18.79 dB (slow-hot) | -18.78 dB (slow-hot) | +0.01 dB |
+| vos_out | <= 10 mV | 4.555 mV (MC seed 16; mean+3 sigma 5.62) | 4.398 mV (seed 16; mean+3 sigma 5.49) | -0.16 mV |
+| f_hpf | <= 1 MHz | 0.814 MHz (fast-cold) | 0.806 MHz (fast-cold) | -0.008 MHz |
+| i_on | <= 8 mA | 5.262 mA (fast-cold) | 5.245 mA (fast-cold) | -0.017 mA |
+| i_off | <= 1 uA | 0.0194 uA (slow-hot) | 0.0200 uA (slow-hot) | +0.0005 uA |
+| area | <= 0.05 mm2 | 0.04755 mm2 | 0.04755 mm2 | - |
+| t_gain | <= 2 us | 1.35 us (slow-hot, min gain) | 1.35 us (slow-hot, min gain) | 0 |
+| t_offset | <= 2 us | 0.85 us (fast-cold, max gain) | 0.75 us (slow-hot, max gain) | -0.10 us |
+| vce_max | < 1.5 V | 1.383 V (fast-cold, EN low) | 1.402 V (fast-cold, EN low) | +0.020 V |
+| **vbc_max** | **<= 0.4 V** | 0.351 V (fast-cold, lin QE, max gain) | **0.4017 V (fast-cold, lin QE, max gain): FAIL** | +0.051 V |
+
+Where they come from: the input bases' 36 ohm each and the emitters' own
+stacks add thermal noise and degenerate the TAS pair (the maximum gain
+drops 1.3-2 dB, the bandwidth 10 %); vbc_max of the linearizer's QE (our own
+limit, not the brief's) is now read at the HBT's own terminal nodes, and
+the lin bias moved with its diode HBTs' wiring: at fast-cold and VCTRL 2.4 V
+node B +26 mV and QE's collector qc -21 mV (3 mV of it QE's own collector
+wiring).  **vbc_max fails by 1.7 mV: open, reported, the limit unchanged.**
+The fast-cold max-gain wake-up's first run did not converge (the EN-low
+operating point, issue 14) and passed on the runner's retry with ngspice's
+default gmin; every AC point converged without a fallback.
+
+**Nodes that only capacitors join.**  The 64 such nodes of the R+C netlist
+are exactly the bodies of the 64 rppd resistors (the `.ext` device's
+second node, `a_<x>_<y>#`), not floating metal, fill or shields: the kit's
+rppd (`.subckt rppd 1 2 bn`, r3_cmc) has no body terminal, and it already
+carries the body's capacitance to the substrate itself (area and perimeter
+terms, `c1=1 c2=1`), so the extracted body node is left floating: tied to a
+terminal it would count that capacitance twice.  Its extracted couplings:
+54.5 fF to VSS in all (the model's own share), 3.0 fF to other nets in all,
+at most 0.34 fF to one net (xbias.xsn; inp 0.11, outp 0.10 fF).  ngspice
+holds them with `.option rshunt` (pitfall 8).
+
+**Open: Magic also merges every other labelled point into its net's
+origin.**  The same merge that tied the HBT terminals to the label node
+happens to every network node that carries a label of its net: the block
+layouts' own labels (device terminals such as `xbias.MV2N.S1`): 381 in the
+core (nb 68, VSS 54, VDD 49, pb 43, x 17, ...).  ext2spice turns each into
+the net's origin, so the resistors up to it end on the origin (parallel
+paths that shorten the wiring; about 100 of them become self-loops and are
+dropped).  `make pex PEX_LABEL_NODES=all` keeps them apart too (renamed
+`<net>.n<k>`): the VDD and VSS networks then grow (I(VDD) 4.701 mA, V(inp)
++40 mV at the pex-op point) and the R+C operating point at the typical
+corner fails at VCTRL 1.45 V (the AC sweep's three fallbacks all failed;
+the S-parameter bench needed source stepping; a cold start at that point
+does not converge in 300 s).  Keeping only VDD's or only VSS's labels apart
+converges; both together do not.  So `make pex` keeps only the HBT label
+nodes apart until that is understood (physical: a weak operating point
+with the supply drops; or numerical).
 
 ### Issue 6: the extracted core against brief item 3
 
@@ -657,8 +784,9 @@ extraction netlists in another order.
 | `test_diffpair.tcl` | the test cell; `TG_VARIANT` = `noring brokenring noshield floatshield openen tightpitch` draws planted faults. |
 | `test_diffpair_lvs.spice` | hand-written CDL-style schematic netlist (KLayout LVS format: `Q … npn13G2 le= we=`, `R … $SUB= $[rppd]`, `M … ng=`, `C … cap_cmim`). |
 | `cdl2spice.tcl` | CDL → subcircuit-call form for netgen (MOS `ng` dropped: netgen adds finger widths) and, with `-sim`, for ngspice (keeps `ng`). |
-| `extract.tcl` | Magic extraction modes `lvs`, `c`, `rc` (flattened, extresist), `lef`. |
-| `check_extlog.tcl` | fails on any extraction error message; counts the one known npn13g2 extresist message (see pitfalls). |
+| `extract.tcl` | Magic extraction modes `lvs`, `c`, `rc` (flattened, extresist; HBT terminal labels and the `.res.ext` rewrite of issue 13), `lef`. |
+| `check_extlog.tcl` | fails on any extraction error message and on every device terminal extresist left unwired: an npn13g2 terminal/gate message must be answered by extract.tcl's `HBTTERM` line, three per HBT in rc mode; npn13g2 substrate messages counted as known (pitfall 7, issue 13). |
+| `hbt_wiring.tcl` | resistance from every npn13g2 terminal to its net's own node in an R+C netlist (`HBTWIRE` lines); fails on a terminal at 0 ohm (`-nets`, `-min`). |
 | `sim_bench.tcl` / `check_sim.tcl` | ngspice deck with ports mapped by name; comparison of schematic vs C vs R+C (gain ±1.5 dB, current ±5 %, extracted bandwidth below schematic, R+C ≤ C). |
 | `check_ring_shield.tcl` | ring/shield layout check (below). |
 | `test_libzoo.tcl` | DRC smoke test of the remaining device procs. |
@@ -754,12 +882,13 @@ and then, in plain Tcl:
    anchored on the emitter contact and extresist fails on it ("Error in extracting
    node", net left without R).  Fix: a port label on metal for such nets
    (`TG_PEX_PORTS=TAIL`, made a port only on the throw-away flat copy).
-   Remaining, **open**: extresist prints "Missing terminal connection" for every
-   npn13g2 terminal (device on the well plane, terminals on the active plane); the
-   HBT terminal is tied to the net's label node, so the wire resistance from each
-   HBT to its net's label is not in the R+C netlist (a few ohms here).
-   `check_extlog.tcl` accepts exactly these (verified against the `.ext` device
-   list, counted: 16 here) and fails on anything else.
+   extresist also prints "Missing terminal/gate/substrate connection" for every
+   npn13g2 terminal (device on the well plane, terminals on the active plane) and
+   ties the terminal to the net's label node.  Fixed in issue 13: a label on each
+   HBT terminal's contact and a rewrite of the `.res.ext` move the terminal onto
+   its own node of the network (section "Issue 13" above); `check_extlog.tcl`
+   fails on a terminal message that no `HBTTERM` line answers (substrate counted
+   as known).
 8. The rppd body area is extracted as a node with only capacitance: the bench sets
    `.option rshunt=1e12`.  ngspice R+C run shows "Dynamic gmin stepping failed"
    and then converges.
@@ -775,8 +904,10 @@ and then, in plain Tcl:
 
 ## Open points
 
-* R of the HBT-to-net wiring is missing from the R+C netlist (pitfall 7); for the
-  core, keep HBT terminal straps short and check with C-only vs R+C comparison.
+* The R+C netlist merges every labelled point of a net into the net's origin
+  (Magic ext2spice); the HBT terminals are kept apart (issue 13), the other 381
+  labelled points of the core only with `PEX_LABEL_NODES=all`, with which the
+  typical-corner operating point fails (section "Issue 13").
 * The LVS schematic is hand-written; once xschem writes the LVS netlist
   (`lvs_netlist 1`), check its rppd value / `m=@Nx` issues noted in flow-notes.
 * Density/fill is not checked (finished tile only, as agreed).
@@ -808,9 +939,13 @@ and then, in plain Tcl:
   ones given parallel columns; supplies on 0.3 um Metal3 columns and 0.6–2 um
   Metal4 tracks.  The TIS supply path is 23 ohm (18 mV of output common
   mode).  Thick-metal supply straps and multi-cut vias would lower it.
-* **HBT terminals in the R+C netlist** (pitfall 7): tied to the net's label
-  node; the outp/outn error is 14 mV; the HBTs' own stack resistance is
-  missing (optimistic).  Not solved.
+* **HBT terminals in the R+C netlist** (pitfall 7): each on its own node of
+  its net's network since issue 13 (19-87 ohm to the net's node for the
+  active HBTs, mostly single via cuts); with it R+C vbc_max (lin QE,
+  fast-cold, max gain) is 0.4017 V, 1.7 mV past our 0.4 V limit, and the
+  input bases' 36 ohm each and the emitter stacks cost 0.54 nV/rtHz and
+  1.3 dB of g_max.  Multi-cut vias at the input pair's bases and emitters
+  would win most of it back.
 * Electromigration not checked: tails (et, es 2 mA) use two parallel columns
   per terminal now; supply tracks 0.6–2 um.
 * The design sources change while the layout is built: the flow re-reads

@@ -40,7 +40,7 @@ holds no quote of this table: `tests/t_12_scope.tcl`).
 | fast_settle | A fast-settle switch shortens the loop's time constant during wake-up | build | met | spec_sch_t_offset | osloop one-shot window |
 | layout_whole | Layout of the whole core: common-centroid HBT pairs, dummies, a guard ring and shielded control lines | build | met | layout_core_ring_and_shields | |
 | ring_check | a layout check that fails if the ring or shield is removed | build | open | layout_ringcheck_variants_fail | a block whose own ring is removed still passes at core level, and any VSS metal within 1 um (a 0.05 um sliver) counts as a shield (issue 13) |
-| pex_item3 | Magic extraction and re-simulation must meet item 3 | build | open | spec_pex_rc_run | the R+C netlist lacks the wiring between every npn13G2 terminal and its net (extresist: 139 missing terminal connections; issue 13); the rows' post-layout figures are in the row items |
+| pex_item3 | Magic extraction and re-simulation must meet item 3 | build | open | spec_pex_rc_run, layout_pex_hbt_wiring | the HBT terminals are wired in the R+C netlist since issue 13 (layout/README.md), but Magic still merges every other labelled point of a net (381 block labels) into the net's origin, and keeping them apart (make pex PEX_LABEL_NODES=all) makes the typical-corner operating point fail; the rows' post-layout figures are in the row items |
 | symbol | Hand-over views: symbol | build | met | views_symbol | |
 | lef | LEF | build | met | views_lef | |
 | va_model | a Verilog-A model compiled by OpenVAF that agrees with the extracted gain curve within 1 dB | build | met | views_model_vs_extraction | |
