@@ -76,7 +76,7 @@ held against an independent computation with a tolerance (the hand analysis is p
 | 5 | CACE datasheet (`cace/`, `docs/vga_core_datasheet.md`) | regenerated on this design, schematic and R+C columns |
 | 6 | layout, DRC, LVS, ring/shield, extraction, post-layout check | DRC 0 / LVS match / ring pass; with the HBTs' own wiring in the R+C netlist (issue 13, `layout/README.md`) every row is met by the R+C extraction at the CI corners except **vbc_max: 0.4017 V, limit 0.4 V** (our own limit; lin QE, fast-cold, max gain) |
 | 7 | planted faults (`docs/faults.md`) | 8 of 8 caught, clean design passes; `make check` 70 passed, 0 failed in 24.8 min on 2 cores |
-| 8 | LEF, Verilog-A model, symbol (`views/`) | LEF from this layout (265.130 x 179.360 um); model refitted to this extraction: gain within 0.66 dB at 25 settings, t_gain 0.70/0.70 us (`make views-fit`) |
+| 8 | LEF, Verilog-A model, symbol (`views/`) | LEF from this layout (265.130 x 179.360 um); model refitted to this extraction (with the HBT wiring, issue 13): gain within 0.59 dB at 25 settings, noise 2.81/2.81 nV/rtHz, t_gain 0.55/0.55 us (`make views-fit`) |
 
 ### 2026-12-17: measurement and gate changes (issue 12; no circuit, limit or condition changed)
 
