@@ -36,8 +36,9 @@
 # other label-named network node renamed <net>.n<k> as well (the block
 # layouts' own labels, e.g. xbias.MV2N.S1: 381 in the core).  Magic merges
 # each of them into its net's origin, which shorts the wiring up to it; kept
-# apart, the supply networks' resistance grows and the R+C operating point at
-# the typical corner no longer converges in the benches (VCTRL 1.45 V).
+# apart, the supply networks' resistance grows and ngspice no longer finds the
+# R+C operating point at the typical corner in the benches (VCTRL 1.45 V; a
+# supply-ramp transient does reach it).
 
 set cell $env(TG_CELL)
 set mode $env(TG_MODE)

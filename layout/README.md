@@ -377,9 +377,14 @@ dropped).  `make pex PEX_LABEL_NODES=all` keeps them apart too (renamed
 corner fails at VCTRL 1.45 V (the AC sweep's three fallbacks all failed;
 the S-parameter bench needed source stepping; a cold start at that point
 does not converge in 300 s).  Keeping only VDD's or only VSS's labels apart
-converges; both together do not.  So `make pex` keeps only the HBT label
-nodes apart until that is understood (physical: a weak operating point
-with the supply drops; or numerical).
+converges; both together do not.  The operating point exists: a supply
+ramp (VDD and EN 0 -> 3.3 V in 2 us, VCTRL 1.45 V, typical, inputs open)
+settles by 6 us to V(outp)/V(outn) 2.602/2.601 V, V(inp) 1.526 V, I(VDD)
+4.71 mA (the same ramp on the default netlist: 2.648 V, 1.481 V, 4.73 mA),
+so it is ngspice's DC solution from the benches' starting point that fails,
+not the circuit.  Until the benches find it (e.g. a supply-ramp start, as
+the flow notes suggest for -40 C), `make pex` keeps only the HBT label
+nodes apart.
 
 ### Issue 6: the extracted core against brief item 3
 
