@@ -84,6 +84,10 @@ proc build_vga_core {} {
     rt::colwidth VSS 0.8
     rt::width inp 1.5 inn 1.5
     rt::colwidth inp 1.0 inn 1.0
+    # the TAS tail (et, 2 mA) from the TAS's et column to bias's current
+    # sinks: a wide track and columns with via arrays (issue 13)
+    rt::width et 1.5
+    rt::colwidth et 1.4
     set ring 0.6
     set jz $core::jogzone
     # block sizes (cell bounding boxes of the built blocks = their rings)
