@@ -16,7 +16,12 @@ proc build_tis {{pinside bottom}} {
     select top cell
     catch {delete}
     rt::reset
-    rt::width VDD 1.0 es 0.6 outp 0.4 outn 0.4
+    rt::width VDD 1.0 es 1.0 outp 0.72 outn 0.72
+    rt::colwidth es 1.0
+    # the output collectors (issue 13: every via cut is 9 ohm): via arrays
+    # on the QS collector stacks, the column-to-track Via3 (0.72 um tracks:
+    # 2 x 2 cuts) and the trunk's Via4 (1.0 um trunks)
+    rt::trunkwidth outp 1.0 outn 1.0
     # the input (v2) and output nodes set the TIS poles: extra clearance
     rt::clear outp 0.5 outn 0.5 v2p 0.5 v2n 0.5
     set blk::dummies 0
@@ -100,10 +105,32 @@ proc build_tis {{pinside bottom}} {
     foreach x $row {
         lassign [dict get $role $x] grp cn bn en
         set d [blk::hbt ${grp}_c$c [expr {$x0 + $c*$px}] $cy]
-        blk::hbt_c $d $cn ch1
-        blk::hbt_e $d $en ch1
+        if {[string match QS* $grp]} {
+            # output collector: Metal1 from the collector bar up onto a
+            # 3 x 3 cut Via1/Via2 array right over it, a 1.0 um column
+            # (2 x 2 cut Via3 on the track) straight up from there
+            set qx [dict get $d cx]
+            set yq [expr {$cy + 1.75}]
+            tg::rect m1 [expr {$qx-0.925}] [expr {$cy+1.01}] [expr {$qx+0.925}] [expr {$cy+1.7}]
+            tg::stackrect $qx $yq m1 m3 1.3 1.1
+            rt::term $cn m3 $yq $qx $qx ch1 xpref $qx cw 1.0
+        } else {
+            blk::hbt_c $d $cn ch1
+        }
+        if {![string match QS* $grp]} { blk::hbt_e $d $en ch1 }
         blk::hbt_b $d $bn ch0
+        lappend qx_$grp [dict get $d cx]
         incr c
+    }
+    # QS emitters: one Metal2 strap over every QS unit's emitter pad (the
+    # two halves' emitters meet there, not through the tail's wiring), es
+    # columns from it at the gaps between the units (2 x 3 cut Via2 arrays)
+    set qs [lsort -real [concat $qx_QSP $qx_QSN]]
+    tg::rect m2 [expr {[lindex $qs 0] - 0.925}] [expr {$cy - 0.6}] [expr {[lindex $qs end] + 0.925}] [expr {$cy + 0.6}]
+    foreach a [lrange $qs 0 end-1] {
+        set gx [expr {$a + $px/2.0}]
+        tg::viarect via2 $gx $cy 0.9 1.1
+        rt::term es m3 $cy $gx $gx ch1 xpref $gx
     }
 
     if {$pinside ne "bottom"} {error "tis: only pinside bottom is implemented"}
