@@ -7,7 +7,7 @@
 # mirrored about the row centre, dummies at the ends); resistors in one row,
 # mirrored: RFP R1P R2P | R2N R1N RFN.  Bottom up: pin channel, resistor row,
 # base channel, HBT row, collector/emitter channel.  Pins on the bottom edge
-# right of x = 50 um (the core stacks tis on tas).  Every size from ::sz.
+# right of x = 47 um (the core stacks tis on tas).  Every size from ::sz.
 
 proc build_tis {{pinside bottom}} {
     blk::sizes
@@ -17,7 +17,7 @@ proc build_tis {{pinside bottom}} {
     catch {delete}
     rt::reset
     rt::width VDD 1.0 es 1.0 outp 0.72 outn 0.72
-    rt::colwidth es 1.0
+    rt::colwidth es 1.0 outp 1.0 outn 1.0
     # the output collectors (issue 13: every via cut is 9 ohm): via arrays
     # on the QS collector stacks, the column-to-track Via3 (0.72 um tracks:
     # 2 x 2 cuts) and the trunk's Via4 (1.0 um trunks)
@@ -134,9 +134,9 @@ proc build_tis {{pinside bottom}} {
     }
 
     if {$pinside ne "bottom"} {error "tis: only pinside bottom is implemented"}
-    # pins only right of x = 50 um: the core stacks tis on tas (48.2 um
+    # pins only right of x = 47 um: the core stacks tis on tas (45.8 um
     # wide); their columns drop past tas into the core channel
-    set xpin 49.4
+    set xpin 47.0
     set k 0
     foreach p $pins {
         rt::edgepin $p 0 [expr {[dict exists $pinch $p] ? [dict get $pinch $p] : "chP"}] $xpin [expr {$xr - 1.4}] xpref [expr {$xpin + 0.5 + $k*($xlast + 1.5 - $xpin)/[llength $pins]}] \

@@ -88,6 +88,9 @@ proc build_vga_core {} {
     # sinks: a wide track and columns with via arrays (issue 13)
     rt::width et 1.5
     rt::colwidth et 1.4
+    # the TIS outputs: columns with via arrays (a single Via3 is 9 ohm in
+    # the output collectors' path)
+    rt::colwidth outp 1.0 outn 1.0
     set ring 0.6
     set jz $core::jogzone
     # block sizes (cell bounding boxes of the built blocks = their rings)
