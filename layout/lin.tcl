@@ -13,6 +13,10 @@
 #     (54 mV across 1.08 kohm; its ground end gets a via-array column, see
 #     blk::rfold) returns to VSS through them, and every ohm there is an
 #     error of the PTAT current that sets the control law;
+#   * the diodes' and QE's nets B, K, P and qc (issue 13: every via cut is
+#     9 ohm; the wiring of QR and QE moved the bias of QE's base-collector
+#     junction): 1.0 um columns (2-cut via arrays at every level), 0.72 um
+#     tracks (2 x 2 cut Via3);
 #   * HBT grid: QCL (the v2 clamp, E v2, C/B ps1) at the end of the second
 #     row, under QD23 (v2) and next to QPS2 (ps1);
 #   * pins: the core stacks hcs on lin (left end of the bottom band): every
@@ -21,7 +25,8 @@
 proc build_lin {{pinside bottom}} {
     set opts {
         ctrl {vctrl v1 v2}
-        wide {VDD 0.6 VSS 0.8}
+        wide {VDD 0.6 VSS 0.8 qc 0.72 B 0.72 K 0.72 P 0.72}
+        colw {B 1.0 K 1.0 P 1.0}
         ncol {VDD 2}
         lseg 12.5
         gap 1.5
