@@ -40,12 +40,12 @@ shared with other benches, load 1.5-2.5):
 | block | size (um) | area (um2) | Magic DRC | KLayout DRC | KLayout LVS | ring / shields | layout / DRC / LVS time |
 |---|---|---|---|---|---|---|---|
 | hcs    | 79.4 x 15.4  | 1 223 | 0 | 0 | match | pass (v1, v2) | 0.7 / 20 / 5 s |
-| tas    | 48.2 x 26.2  | 1 263 | 0 | 0 | match | pass | 0.7 / 20 / 5 s |
-| tis    | 61.6 x 33.0  | 2 033 | 0 | 0 | match | pass | 0.7 / 18 / 4 s |
+| tas    | 45.8 x 22.8  | 1 044 | 0 | 0 | match | pass | 0.5 / 13 / 3 s |
+| tis    | 62.8 x 34.7  | 2 180 | 0 | 0 | match | pass | 0.5 / 13 / 3 s |
 | bias   | 164.5 x 62.5 | 10 285 | 0 | 0 | match | pass (en) | 3.2 / 30 / 6 s |
-| lin    | 158.0 x 59.0 | 9 319 | 0 | 0 | match | pass (vctrl, v1, v2) | 3.0 / 29 / 6 s |
+| lin    | 158.0 x 60.7 | 9 584 | 0 | 0 | match | pass (vctrl, v1, v2) | 3.0 / 29 / 6 s |
 | osloop | 105.9 x 83.8 | 8 881 | 0 | 0 | match | pass | 2.6 / 27 / 5 s |
-| **vga_core** | **265.1 x 179.4** | **47 554 = 0.0476 mm2** | 0 | 0 | match (hier.) | pass (vctrl, en, v1, v2) | 6.5 / 47 / 7.5 s |
+| **vga_core** | **265.1 x 180.6** | **47 872 = 0.0479 mm2** | 0 | 0 | match (hier.) | pass (vctrl, en, v1, v2) | 6.5 / 47 / 7.5 s |
 
 Wall times with the verdicts of `signoff.tcl` (clean `build/`, `taskset -c 4,5`,
 load about 7, 2026-12-17): `taskset -c 4,5 make layout drc lvs ringcheck` 69 s
@@ -352,6 +352,97 @@ wiring).  **vbc_max fails by 1.7 mV: open, reported, the limit unchanged.**
 The fast-cold max-gain wake-up's first run did not converge (the EN-low
 operating point, issue 14) and passed on the runner's retry with ngspice's
 default gmin; every AC point converged without a fallback.
+
+**Winning the margins back by layout (issue 13 follow-up).**  Most of the
+loss came from single-cut via stacks (9 ohm per Via1..Via4 cut) and from
+the two halves of each differential pair meeting only through their tail's
+wiring.  Layout only (no size, schematic or limit changed):
+* `tas.tcl`: the inp/inn pin columns go straight up to the base channel
+  ch0 (Metal3 over the pin channel and the resistor row, as tis does for
+  v2p/v2n), where the bases and the termination resistors' input heads
+  (now their top heads; the vcm heads at the bottom, strapped) meet them:
+  no trunk (two Via4 levels) in the input path; inp/inn tracks 1.5 um,
+  columns 1.0 um; each base on a 3 x 3 cut Via1/Via2 array right under its
+  base bar.  The four emitters are joined by one Metal2 strap, and the et
+  pin is a 1.4 um Metal3 column from the block edge straight onto it
+  (3 x 3 cut Via2) between the two middle units: no et track or trunk.
+  Three trunks fewer: tas 48.2 x 26.2 -> 45.8 x 22.8 um.
+* `tis.tcl`: the QS collectors on 3 x 3 cut Via1/Via2 arrays with 1.0 um
+  columns, 0.72 um outp/outn tracks (2 x 2 cut Via3), 1.0 um output trunks
+  (2 x 2 cut Via4), 1.0 um output pin columns; the QS emitters joined by
+  one Metal2 strap with 1.0 um es columns (2 x 3 cut Via2) from the gaps
+  between the units, 1.0 um es tracks.  Pins right of 47 um (tas is 45.8 um
+  wide now; was 49.4).  tis 61.6 x 33.0 -> 62.8 x 34.7 um.
+* `lin.tcl`: nets B, K, P (QR, QE's emitter, the diodes QD1/QD23/QPS2)
+  on 1.0 um columns (2-cut arrays at every level) and 0.72 um tracks.  QE's
+  collector qc could not get wider columns (lin's router then needs 8 um
+  more width: no free column at QE), it keeps its single-cut stack.
+* `vga_core.tcl`: et track 1.5 um and columns 1.4 um (via arrays), outp/outn
+  columns 1.0 um.
+* Core 265.13 x 179.36 -> 265.13 x 180.56 um (the wider et track):
+  0.04755 -> 0.04787 mm2.  Magic DRC 0, KLayout DRC 0, LVS match, ring and
+  shields pass, extraction byte-repeatable (`tests/run.tcl 'layout_*'`: 8
+  passed).
+
+Wiring resistance, `hbt_wiring.tcl` on the typical R+C netlist, to the
+net's own node (before -> after, ohm):
+
+| terminal | before | after |
+|---|---|---|
+| TAS input bases (inp, inn; from the core pin) | 35.2-37.1 | **6.6-7.8** |
+| TAS emitters (et; to the et node) | 60.3-63.2 | **2.1-2.6** |
+| TAS emitter to emitter, P half to N half | 40.6 | **0.46** |
+| TIS QS collectors (outp, outn; from the core pin) | 74.9-79.3 | **21.3-23.8** |
+| TIS QS emitters (es) | 38.7-41.7 | **7.9-8.3** |
+| TIS QS emitter to emitter, P half to N half | 41.8 | **0.45** |
+| lin QR C/B (B) | 30.3-31.2 | **13.1-13.4** |
+| lin QR/QE emitters (K) | 22.0-33.7 | **8.2-13.1** |
+| lin diodes' emitters (P) | 26.5-53.4 | **11.7-20.7** |
+| lin QE collector (qc) / base (ne) | 36.6 / 45.8 | 34.8 / 45.9 |
+| TAS collectors (cp, cn), TIS bases (v2p, v2n), other | 19-87 | unchanged (within 2 ohm) |
+
+What "to the net's node" means for et and es: Magic merges every labelled
+point of a net into its origin (section above), here the TAS's (TIS's)
+pin label with bias's, so the core route from the pair to the tail sinks
+is not in series in the default netlist (nor was it before: then the
+TAS's pin label sat 40 ohm from the emitters, behind the trunk).  With
+every label node kept apart (`TG_PEX_LABELNODES=all`, diagnostic) each
+TAS emitter is 27.7-28.2 ohm and each TIS QS emitter 70.1-70.5 ohm from its
+tail's current sinks (all sinks' terminals shorted): in series with the
+tail current source only, common to both halves; what degenerates the pair
+is the emitter-to-emitter resistance above.
+
+Figures, same invocation as above (`spec_check.tcl --corners ci --dut rc
+--mc ci --mc-npts 0 --mc-wake rc`, 2 cores, BENCH_JOBS=2, 454 s; worst of
+the CI corners and the Monte Carlo; limits unchanged):
+
+| row | limit | HBT terminals on label nodes | HBT wiring (issue 13) | **this layout** | change vs issue 13 |
+|---|---|---|---|---|---|
+| gain_range | >= 40 dB | 58.26 dB | 57.98 dB (slow-hot) | **57.94 dB** (slow-hot) | -0.04 dB |
+| g_max | >= 25 dB | 28.61 dB | 27.34 dB (slow-hot) | **28.31 dB** (slow-hot; typical 30.75, fast-cold 32.99) | +0.97 dB (typical +1.33, fast-cold +1.77) |
+| lin_err | <= 1 dB | 0.505 dB | 0.519 dB (fast-cold) | **0.512 dB** (fast-cold, VCTRL 1.35..1.7) | -0.007 dB |
+| bw_min | >= 1 GHz | 1.150 GHz | 1.033 GHz (slow-hot, VCTRL 1.7) | **1.098 GHz** (slow-hot, VCTRL 1.6; peaking 0.31 dB at 1.2) | +6.3 % (margin 3 -> 10 %) |
+| noise_in | <= 4 nV/rtHz | 3.187 | 3.726 (slow-hot) | **3.399** (slow-hot) | -0.327 (-8.8 %) |
+| s11 | <= -10 dB | -18.79 dB | -18.78 dB (slow-hot) | **-19.53 dB** (slow-hot) | -0.75 dB |
+| vos_out | <= 10 mV | 4.555 mV | 4.398 mV (seed 16; mean+3 sigma 5.49) | **3.377 mV** (seed 24; mean+3 sigma 5.24) | -1.02 mV |
+| f_hpf | <= 1 MHz | 0.814 MHz | 0.806 MHz (fast-cold) | **0.854 MHz** (fast-cold) | +0.048 MHz |
+| i_on | <= 8 mA | 5.262 mA | 5.245 mA (fast-cold) | **5.264 mA** (fast-cold) | +0.019 mA |
+| i_off | <= 1 uA | 0.0194 uA | 0.0200 uA (slow-hot) | **0.0200 uA** (slow-hot) | 0 |
+| area | <= 0.05 mm2 | 0.04755 | 0.04755 mm2 | **0.04787 mm2** | +0.00032 mm2 |
+| t_gain | <= 2 us | 1.35 us | 1.35 us (slow-hot, min gain) | **1.4 us** (slow-hot, min gain) | +0.05 us |
+| t_offset | <= 2 us | 0.85 us | 0.75 us (slow-hot, max gain) | **1.1 us** (MC seed 1, max gain) | +0.35 us |
+| vce_max | < 1.5 V | 1.383 V | 1.402 V (fast-cold, EN low) | **1.402 V** (fast-cold, EN low) | 0 |
+| **vbc_max** | **<= 0.4 V** | 0.351 V | 0.4017 V: FAIL | **0.3706 V** (fast-cold, lin QE, max gain): **PASS** | -0.031 V |
+
+Every row passes; the R+C figures are between the "label node" state and
+the issue 13 state, except vbc_max and s11, which are better than both.
+vbc_max passes by layout alone, independently of the linearizer redesign
+on its own branch: lin's B, K and P wiring is 2-3 times lower, QE's own
+collector and base wiring is unchanged (which of the lin nets moved QE's
+bias back was not separated).  noise_in keeps 0.21 nV/rtHz and g_max 0.3 dB
+above the label-node state: 2.8 ohm of the 6.6-7.8 ohm bases is the core's
+input track from the pin to the TAS (unchanged), and the TIS bases (v2p,
+v2n, 43-47 ohm) and the TAS collectors were not touched.
 
 **Nodes that only capacitors join.**  The 64 such nodes of the R+C netlist
 are exactly the bodies of the 64 rppd resistors (the `.ext` device's
@@ -941,16 +1032,19 @@ and then, in plain Tcl:
 
 * **Supply and via resistance** (see "The R+C finding"): single-cut via
   stacks (9 ohm per cut in Magic's kit values) at every terminal except the
-  ones given parallel columns; supplies on 0.3 um Metal3 columns and 0.6–2 um
-  Metal4 tracks.  The TIS supply path is 23 ohm (18 mV of output common
-  mode).  Thick-metal supply straps and multi-cut vias would lower it.
+  ones given parallel columns or via arrays (the TAS bases and emitters,
+  the TIS QS collectors and emitters, lin's B/K/P, issue 13); supplies on
+  0.3 um Metal3 columns and 0.6–2 um Metal4 tracks.  The TIS supply path is
+  23 ohm (18 mV of output common mode).  Thick-metal supply straps and
+  multi-cut vias would lower it.
 * **HBT terminals in the R+C netlist** (pitfall 7): each on its own node of
-  its net's network since issue 13 (19-87 ohm to the net's node for the
-  active HBTs, mostly single via cuts); with it R+C vbc_max (lin QE,
-  fast-cold, max gain) is 0.4017 V, 1.7 mV past our 0.4 V limit, and the
-  input bases' 36 ohm each and the emitter stacks cost 0.54 nV/rtHz and
-  1.3 dB of g_max.  Multi-cut vias at the input pair's bases and emitters
-  would win most of it back.
+  its net's network since issue 13.  With via arrays and emitter straps at
+  the TAS and TIS pairs and lin's B/K/P (section "Issue 13"): input bases
+  6.6-7.8 ohm, TAS emitters 2.1-2.6 ohm (0.46 ohm half to half), every R+C
+  row passes (vbc_max 0.3706 V, noise_in 3.40 nV/rtHz, g_max 28.31 dB,
+  bw_min 1.098 GHz).  Still single-cut: the TIS bases v2p/v2n (43-47 ohm),
+  the TAS collectors cp/cn (70-77 ohm), lin's QE collector qc (35 ohm; wider
+  columns there need 8 um more lin width) and base ne (46 ohm).
 * Electromigration not checked: tails (et, es 2 mA) use two parallel columns
   per terminal now; supply tracks 0.6–2 um.
 * The design sources change while the layout is built: the flow re-reads
