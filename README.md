@@ -74,9 +74,9 @@ held against an independent computation with a tolerance (the hand analysis is p
 | 3 | core schematics, benches, CI corners, spec check (`scripts/spec_check.tcl`) | every row passes at the three CI corners; hand analysis printed beside the simulated curve; plots `docs/gain_vs_vctrl.png`, `docs/gain_vs_freq.png` (`make report`); **`make corners` (405 corners) not run to the end on this design** |
 | 4 | offset loop, fast-settle wake-up, Monte Carlo | every row passes in the 30-sample Monte Carlo (gain curve, offset, wake-up); `make mc-long` (200 samples, 20 wake-up): yield 200/200 on every row it holds |
 | 5 | CACE datasheet (`cace/`, `docs/vga_core_datasheet.md`) | regenerated on this design, schematic and R+C columns |
-| 6 | layout, DRC, LVS, ring/shield, extraction, post-layout check | DRC 0 / LVS match / ring pass; with the HBTs' own wiring in the R+C netlist (issue 13, `layout/README.md`) every row is met by the R+C extraction at the CI corners except **vbc_max: 0.4017 V, limit 0.4 V** (our own limit; lin QE, fast-cold, max gain) |
+| 6 | layout, DRC, LVS, ring/shield, extraction, post-layout check | DRC 0 / LVS match / ring pass; with the HBTs' own wiring in the R+C netlist (issue 13, `layout/README.md`) every row is met by the R+C extraction at the CI corners (vbc_max 0.3706 V since the input pairs, the TIS outputs and lin's diodes got via arrays and emitter straps; 0.4017 V before) |
 | 7 | planted faults (`docs/faults.md`) | 8 of 8 caught, clean design passes; `make check` 70 passed, 0 failed in 24.8 min on 2 cores |
-| 8 | LEF, Verilog-A model, symbol (`views/`) | LEF from this layout (265.130 x 179.360 um); model refitted to this extraction (with the HBT wiring, issue 13): gain within 0.59 dB at 25 settings, noise 2.81/2.81 nV/rtHz, t_gain 0.55/0.55 us (`make views-fit`) |
+| 8 | LEF, Verilog-A model, symbol (`views/`) | LEF from this layout (265.130 x 180.560 um); model refitted to this extraction (HBT wiring with via arrays, issue 13): gain within 0.95 dB at 25 settings (limit 1 dB), noise 2.50/2.50 nV/rtHz, t_gain 1.05/1.00 us (`make views-fit`) |
 
 ### 2026-12-17: measurement and gate changes (issue 12; no circuit, limit or condition changed)
 
@@ -136,21 +136,21 @@ sample; 30 wake-up samples). R+C: `make pex` then `tclsh scripts/spec_check.tcl 
 
 | row | brief | limit | schematic, worst of CI corners + MC | R+C extraction, worst of CI corners + MC |
 |-----|-------|-------|------------------------------|-------------------------------|
-| gain_range | >= 40 dB | >= 40 dB | 59.3 dB (MC seed 21) | 58.0 dB (slow-hot) |
-| g_max | >= 25 dB | >= 25 dB | 27.8 dB (slow-hot) | 27.3 dB (slow-hot) |
-| lin_err | <= 1 dB | <= 1 dB | 0.52 dB (MC seed 10) | 0.52 dB (fast-cold) |
-| bw_min | >= 1 GHz | >= 1 GHz | 1.413 GHz (slow-hot; first -3 dB crossing, peaking 0.00 dB) | 1.033 GHz (slow-hot; peaking 0.25 dB at VCTRL 1.2 V) |
-| noise_in | <= 4 nV/rtHz | <= 4 nV/rtHz | 3.24 (slow-hot) | 3.73 (slow-hot) |
-| s11 | <= -10 dB | <= -10 dB | -31.7 dB (fast-cold) | -18.8 dB (slow-hot) |
-| vos_out | <= 10 mV | <= 10 mV | 3.39 mV (30-sample MC; mean+3 sigma 3.86) | 4.40 mV (30-sample MC; mean+3 sigma 5.49) |
-| f_hpf | <= 1 MHz | <= 1 MHz | 0.75 MHz (fast-cold) | 0.81 MHz (fast-cold) |
-| i_on | <= 8 mA | <= 8 mA | 5.34 mA (fast-cold) | 5.25 mA (fast-cold) |
+| gain_range | >= 40 dB | >= 40 dB | 59.3 dB (MC seed 21) | 57.9 dB (slow-hot) |
+| g_max | >= 25 dB | >= 25 dB | 27.8 dB (slow-hot) | 28.3 dB (slow-hot) |
+| lin_err | <= 1 dB | <= 1 dB | 0.52 dB (MC seed 10) | 0.51 dB (fast-cold) |
+| bw_min | >= 1 GHz | >= 1 GHz | 1.413 GHz (slow-hot; first -3 dB crossing, peaking 0.00 dB) | 1.098 GHz (slow-hot; peaking 0.31 dB at VCTRL 1.2 V) |
+| noise_in | <= 4 nV/rtHz | <= 4 nV/rtHz | 3.24 (slow-hot) | 3.40 (slow-hot) |
+| s11 | <= -10 dB | <= -10 dB | -31.7 dB (fast-cold) | -19.5 dB (slow-hot) |
+| vos_out | <= 10 mV | <= 10 mV | 3.39 mV (30-sample MC; mean+3 sigma 3.86) | 3.38 mV (30-sample MC; mean+3 sigma 5.24) |
+| f_hpf | <= 1 MHz | <= 1 MHz | 0.75 MHz (fast-cold) | 0.85 MHz (fast-cold) |
+| i_on | <= 8 mA | <= 8 mA | 5.34 mA (fast-cold) | 5.26 mA (fast-cold) |
 | i_off | <= 1 uA | <= 1 uA | 0.017 uA (slow-hot) | 0.020 uA (slow-hot) |
-| area | <= 0.05 mm2 | <= 0.05 mm2 | 0.04755 mm2 (265.13 x 179.36 um, layout bounding box) | same |
-| t_gain | <= 2 us | <= 2 us | 1.25 us (slow-hot, min gain) | 1.35 us (slow-hot, min gain); 1.6 us (fast-cold, min gain) in a build whose extraction had another node order (2026-12-17, 4.) |
-| t_offset | <= 2 us | <= 2 us | 1.0 us (MC seed 18) | 0.75 us (slow-hot) |
+| area | <= 0.05 mm2 | <= 0.05 mm2 | 0.04787 mm2 (265.13 x 180.56 um, layout bounding box) | same |
+| t_gain | <= 2 us | <= 2 us | 1.25 us (slow-hot, min gain) | 1.4 us (slow-hot, min gain) |
+| t_offset | <= 2 us | <= 2 us | 1.0 us (MC seed 18) | 1.1 us (MC seed 1) |
 | vce_max | < 1.5 V | < 1.5 V | 1.38 V (HCS Q2, EN low, fast-cold) | 1.40 V |
-| vbc_max | (ours) | <= 0.4 V | 0.33 V (linearizer QE, fast-cold) | **0.4017 V: FAIL** (linearizer QE, fast-cold, max gain; 0.35 V before the HBT wiring, issue 13) |
+| vbc_max | (ours) | <= 0.4 V | 0.33 V (linearizer QE, fast-cold) | 0.3706 V (linearizer QE, fast-cold, max gain; 0.4017 V with the HBT wiring before its via arrays, issue 13) |
 
 `make check` (`CI=true .ci/run` on a clean clone with an empty HOME, pinned to 2 cores with `taskset -c 0,1` while
 another clean clone ran on two others; 2026-12-17): 129 passed, 0 failed, about 1200 s (t_50 schematic 391 s, t_55 R+C

@@ -348,7 +348,8 @@ drops 1.3-2 dB, the bandwidth 10 %); vbc_max of the linearizer's QE (our own
 limit, not the brief's) is now read at the HBT's own terminal nodes, and
 the lin bias moved with its diode HBTs' wiring: at fast-cold and VCTRL 2.4 V
 node B +26 mV and QE's collector qc -21 mV (3 mV of it QE's own collector
-wiring).  **vbc_max fails by 1.7 mV: open, reported, the limit unchanged.**
+wiring).  **vbc_max failed by 1.7 mV** (the limit unchanged); it passes
+since the via arrays and emitter straps below (0.3706 V).
 The fast-cold max-gain wake-up's first run did not converge (the EN-low
 operating point, issue 14) and passed on the runner's retry with ngspice's
 default gmin; every AC point converged without a fallback.
