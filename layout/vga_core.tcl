@@ -89,6 +89,13 @@ proc build_vga_core {} {
     rt::colwidth VSS 0.8
     rt::width inp 1.5 inn 1.5
     rt::colwidth inp 1.0 inn 1.0
+    # the TAS tail (et, 2 mA) from the TAS's et column to bias's current
+    # sinks: a wide track and columns with via arrays (issue 13)
+    rt::width et 1.5
+    rt::colwidth et 1.4
+    # the TIS outputs: columns with via arrays (a single Via3 is 9 ohm in
+    # the output collectors' path)
+    rt::colwidth outp 1.0 outn 1.0
     set ring 0.6
     set jz $core::jogzone
     # block sizes (cell bounding boxes of the built blocks = their rings)
