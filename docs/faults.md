@@ -30,7 +30,7 @@ caught **for the stated reason** (a crash or a failure of another kind counts as
 
 ## Last run: which check caught each fault, and the figure
 
-`tclsh scripts/faults.tcl` (FAULT_JOBS=2, `taskset -c 0,1`, 2026-12-17, issue 13 design; 102 s):
+`tclsh scripts/faults.tcl` (FAULT_JOBS=2, `taskset -c 0,1`, 2026-12-17, issue 13 design with the low-resistance HBT wiring; 107 s):
 
 ```
 fault            check            caught  figure / message
@@ -48,8 +48,8 @@ f11_rfold_sch    LVS property     yes     LVS mismatch on a property: LIN RVT_S9
 f12_block_ring   ring check       yes     ring check of tis FAIL: guard ring missing: no p+ tap contact on the ring net (the core-level check alone: PASS)
 f13_thin_shield  shield check     yes     vctrl Metal4 hi-side shield 0.200 um < 0.300 um over 5.000 um (edit: 0.800 -> 0.200 um over 5.0 um)
 f14_shield_gap   shield check     yes     vctrl Metal4 hi-side shield missing over 1.000 um (edit: cut over 1.0 um)
-clean            all above        pass    layout Magic DRC 0, 0.04755 mm2; KLayout DRC 0 markers; LVS match; ring/shield PASS (7 cells); emitter check PASS (5 arrays); f_hpf 0.548 MHz PASS; gain_range 60.01 dB PASS, g_max 27.76 dB PASS
-faults: 14 of 14 caught; clean design passes; jobs isolated: yes (17 shared read-only trees unchanged); wall time 102 s (2 jobs)
+clean            all above        pass    layout Magic DRC 0, 0.04787 mm2; KLayout DRC 0 markers; LVS match; ring/shield PASS (7 cells); emitter check PASS (5 arrays); f_hpf 0.548 MHz PASS; gain_range 60.01 dB PASS, g_max 27.76 dB PASS
+faults: 14 of 14 caught; clean design passes; jobs isolated: yes (17 shared read-only trees unchanged); wall time 107 s (2 jobs)
 ```
 
 Notes
