@@ -51,7 +51,7 @@ holds no quote of this table: `tests/t_12_scope.tcl`).
 | pvt_full | Corners come from cornerHBT, cornerMOShv, cornerRES and cornerCAP at −40, 27 and 125 °C | build | open | | the 405-combination cross product (`make corners`) has never been run to the end on this design (issue 15); CI runs three combinations |
 | selfheat | Corners come from cornerHBT | build | open | | the kit's models are not used as shipped: every bench runs npn13G2 with its self-heating network off (selft=0, scripts/lib/bench.tcl; issue 14) |
 | spiceinit | with the kit's .spiceinit beside each deck | build | met | spec_sch_run | scripts/lib/bench.tcl copies it |
-| mc_ci | Monte Carlo runs 30 seeded samples in CI | build | met | spec_sch_mc_mismatch_active, config_mc_seeds | |
+| mc_ci | Monte Carlo runs 30 seeded samples in CI | build | open | spec_sch_mc_mismatch_active, config_mc_seeds | the 30 samples run, but bench/mc.ctl's check that each AC point's operating point is a DC solution never runs: `reset` (every sample) drops `option keepopinfo`, so it reads a missing plot and passes; fixed on branch integ (issue 14, docs/issue14-status.md), not on main |
 | mc_long | make mc-long runs more | build | met | config_mc_seeds | 200 samples (spec/: mc_samples_long) |
 | drc_lvs | The KLayout SG13G2 DRC and LVS decks are clean | build | met | layout_core_klayout_drc, layout_core_klayout_lvs | |
 | faults | Planted faults must each fail | build | met | faults_all_caught | |
